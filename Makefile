@@ -1,0 +1,111 @@
+# Laitro build
+
+PYTHON ?= /usr/bin/python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := dco_stage dco_band_bit dco_dac_unit dco_output \
+         divider_cell divider_retime divider_modulus \
+         dtc bbpd pfd bias clock_buffer reference_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists test loop clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem keeps its settings under HOME, which CI leaves empty
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/netlist) $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+loop: all
+	signoff sim signoff/laitro.toml loop --corner tt
+
+clean:
+	rm -rf build
+
+# logic
+RTL := $(wildcard rtl/*.sv)
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
+
+.PHONY: cosim lint synth-check
+
+all: cosim
+
+cosim: build/cosim/laitro_cosim.so
+
+# The installed shim reads output bits with an int shift, so bits 32 and up of
+# the 54-bit output vector come back as bits 0 and up. vlnggen takes the shim
+# from the working folder first, so we build from a copy that shifts 64 bits.
+build/cosim/laitro_cosim.so: $(RTL) rtl/cosim/laitro_cosim.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim/src
+	cp -r $(NGSPICE_SCRIPTS)/src/ngspice $(NGSPICE_SCRIPTS)/src/verilator_main.cpp build/cosim/src/
+	sed 's/(1 << /(1ULL << /' $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp >build/cosim/src/verilator_shim.cpp
+	cd build/cosim && ngspice -- vlnggen -Wall --top-module laitro_cosim \
+	  $(abspath $(RTL) rtl/cosim/laitro_cosim.sv) >vlnggen.log 2>&1
+	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+lint:
+	verilator --lint-only -Wall --top-module laitro_control $(RTL)
+	verilator --lint-only -Wall --top-module laitro_cosim $(RTL) rtl/cosim/laitro_cosim.sv
+
+SYNTH_CHECK := read_slang $(RTL); synth -top laitro_control; check -assert; \
+  select -assert-none t:$$_DLATCH* t:$$dlatch*; tee -o build/synth-check.stat stat
+
+synth-check:
+	mkdir -p build
+	yosys -q -l build/synth-check.log -p '$(SYNTH_CHECK)'
+	cat build/synth-check.stat
+
+# model
+MODEL_SOURCES := model/laitro_model_pkg.sv model/laitro_model.sv
+MODEL_CASES := tests/cases
+MODEL_CORNER := $(MODEL_CASES)/model_corner_first_cut.txt
+MODEL_RUNS := build/model/runs
+
+.PHONY: model model-runs
+
+all: model
+
+model: build/model/Vlaitro_model
+
+# Keep Verilator's default optimization. A build with -O2 moved the modulus one logic
+# edge against the code, and the residue check stopped every run at its first ramp.
+build/model/Vlaitro_model: $(MODEL_SOURCES) $(wildcard rtl/*.sv)
+	@mkdir -p build/model
+	verilator --binary --timing -Wno-fatal --top-module laitro_model -Mdir build/model \
+	  -o Vlaitro_model $(MODEL_SOURCES) $(wildcard rtl/*.sv) >build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
+
+# Every run stops make on a model assertion, which exits non-zero
+model-runs: build/model/Vlaitro_model
+	@mkdir -p $(MODEL_RUNS)
+	@for run in loop 9p3 9p5 9p7; do \
+	  echo "model run $$run"; \
+	  build/model/Vlaitro_model +corner=$(MODEL_CORNER) +run=$(MODEL_CASES)/model_run_$$run.txt \
+	    +csv=$(MODEL_RUNS)/$$run.csv >$(MODEL_RUNS)/$$run.txt 2>&1; \
+	  status=$$?; grep ' = \|failed' $(MODEL_RUNS)/$$run.txt; \
+	  test $$status -eq 0 || exit 1; \
+	done
+
+# settling run
+SETTLING := model/settling/divider_fit.sv model/settling/laitro_cosim_settling.sv
+
+all: build/cosim-settling/laitro_settling.so
+
+# Built like the cosim library, from the same patched shim
+build/cosim-settling/laitro_settling.so: $(RTL) $(SETTLING) build/cosim/laitro_cosim.so
+	rm -rf build/cosim-settling
+	mkdir -p build/cosim-settling
+	cp -r build/cosim/src build/cosim-settling/src
+	cd build/cosim-settling && ngspice -- vlnggen -Wall --top-module laitro_cosim_settling \
+	  $(abspath $(RTL) $(SETTLING)) >vlnggen.log 2>&1
+	@test -f build/cosim-settling/.so || { cat build/cosim-settling/vlnggen.log; exit 1; }
+	mv build/cosim-settling/.so $@

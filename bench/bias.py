@@ -1,0 +1,54 @@
+"""Bias bench: start-up from a supply ramp, settling and currents."""
+
+import numpy as np
+
+from bench.measure import MeasureError, mean_power, read_wrdata
+
+RAMP = 1e-6
+STOP = 2.5e-6
+FINAL = 0.2e-6
+DTC_UNITS = 140
+TOLERANCE = 0.01
+
+
+def settle_time(time, value, start, final_window, tolerance=TOLERANCE):
+    """Time after start at which value last leaves a band of +-tolerance around its final mean.
+
+    The final mean is taken over the last final_window seconds; a value that still moves by more
+    than the band there has not settled, which is an error.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    tail = time >= time[-1] - final_window
+    if np.count_nonzero(tail) < 2 or start >= time[-1] - final_window:
+        raise MeasureError("too little waveform after start to judge settling")
+    final = float(np.mean(value[tail]))
+    band = tolerance * abs(final)
+    if band == 0 or np.any(np.abs(value[tail] - final) > band):
+        raise MeasureError(f"the value has not settled within {tolerance:.0%} of {final:.4g}")
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > band))[0]
+    return 0.0 if outside.size == 0 else float(time[outside[-1] + 1] - start)
+
+
+def measure(session):
+    folder = session.simulate("bias", "bias", params={"ramp": RAMP, "stop": STOP, "dtc_units": DTC_UNITS},
+                              expect=["bias.txt"])
+    time, _supply, vbp_dco, vbp_dtc, bias_current, dco_current, dtc_current = read_wrdata(folder / "bias.txt",
+                                                                                          columns=6)
+    tail = time >= STOP - FINAL
+    idco = float(np.mean(dco_current[tail]))
+    idtc = float(np.mean(dtc_current[tail]))
+    power = mean_power(time, -bias_current, session.vdd, STOP - FINAL, STOP)
+
+    # a cell stuck off ends with flat gates, so it must also show its currents
+    try:
+        settle = max(settle_time(time, vbp_dco, RAMP, FINAL), settle_time(time, vbp_dtc, RAMP, FINAL))
+        started = idco > 10e-6 and idtc > DTC_UNITS * 5e-6
+    except MeasureError:
+        settle, started = STOP - RAMP, False
+    return {
+        "bias_settle_us": settle * 1e6,
+        "bias_start_ok": 1.0 if started else 0.0,
+        "bias_idco_ua": idco * 1e6,
+        "bias_idtc_ua": idtc * 1e6,
+        "bias_power_mw": power * 1e3,
+    }

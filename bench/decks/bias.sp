@@ -1,0 +1,34 @@
+* bias start-up from a supply ramp
+.include header.spice
+.include cells.spice
+.include params.spice
+.option method=trap
+
+* supplies
+vbias_supply vdd_bias 0 pwl(0 0 {ramp} {vdd})
+vload_supply vdd 0 pwl(0 0 {ramp} {vdd})
+vss vss 0 0
+
+* reference clock through a kit inverter
+vref_clk ref_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+rref_clk ref_src ref_in 1k
+xdrive ref_in vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
+
+xbias clk vbp_dco vbp_dtc vdd_bias vss bias
+
+* DCO reference device, drain held at mid-supply
+xdco_ref dco_drain vbp_dco vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vdco_drain dco_drain 0 {vdd/2}
+
+* DTC current source as the vbp_dtc load, drain at its mean ramp voltage
+xdtc_source dtc_drain vbp_dtc vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={dtc_units}
+vdtc_drain dtc_drain 0 0.5
+
+.tran 100p {stop} 0 100p
+
+.control
+set num_threads=1
+run
+wrdata bias.txt v(vdd_bias) v(vbp_dco) v(vbp_dtc) i(vbias_supply) i(vdco_drain) i(vdtc_drain)
+.endc
+.end

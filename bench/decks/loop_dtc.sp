@@ -1,0 +1,39 @@
+* DTC end points for the loop preset: codes 0 and 255 in turn, with its bias cell
+.include header.spice
+.include cells.spice
+.include params.spice
+.option method=trap reltol=1e-4
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* reference and logic clocks through kit inverters
+vref_clk ref_src 0 pulse({vdd} 0 0 100p 100p 4.9n 10n)
+xref_drive ref_src vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
+vlogic_clk logic_src 0 pulse({vdd} 0 5n 100p 100p 4.9n 10n)
+xlogic_drive logic_src vss vss vdd vdd clear sky130_fd_sc_hd__inv_2
+
+* retimed divider edge, 8.5 ns after each reference edge
+vstart start_src 0 pulse({vdd} 0 8.5n 100p 100p 3n 10n)
+rstart start_src start_in 1k
+xstart_drive start_in vss vss vdd vdd start sky130_fd_sc_hd__inv_1
+
+* all code bits together: code 255 in odd periods after settling, 0 in even ones
+vcode code 0 pulse(0 {vdd} {settle + 16n} 100p 100p {10n - 100p} 20n)
+
+xbias clk vbp_dco vbp_dtc vdd vss bias
+xdtc start code code code code code code code code clear vbp_dtc out trip vdd vss dtc
+
+* next stages
+xdco_ref vss vbp_dco vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_load out vss vss vdd vdd out_next sky130_fd_sc_hd__inv_4
+xtrip_load trip vss vss vdd vdd trip_next sky130_fd_sc_hd__inv_1
+
+.tran 10p {settle + periods * 10n + 5n} 0 {max_step}
+
+.control
+run
+wrdata loop_dtc.txt v(start) v(out) v(vbp_dco) v(vbp_dtc) v(xbias.vbn) v(xbias.sc_node) v(xbias.sc_filtered)
+.endc
+.end

@@ -1,0 +1,299 @@
+"""Closed loop at N.frac = 9.95 in the specification's two-run form.
+
+The settling run has the DCO and divider as behavioural models fitted at the corner, with the
+reference buffer, bias, DTC and detectors on transistors. The transistor run has every analog
+block on transistors for ten reference cycles, started near lock.
+"""
+
+import resource
+
+import numpy as np
+
+from bench import dco, dtc
+from bench import measure as waves
+from bench.measure import MeasureError
+from bench.session import ROOT, BenchError
+
+REFERENCE_PERIOD = 10e-9
+CHANNEL = 9.95
+START_ERROR = 100e-12
+STEP = 150e-12
+STEP_CYCLE = 60
+CYCLES = 220
+TRANSISTOR_CYCLES = 10
+WINDOW = 100e-12
+EDGE = 40e-12
+RESET_CYCLES = 1
+SETTLE_CYCLES = 24
+
+# The settling run's fastest analog clock is the reference, so 100 steps a cycle is 100 ps
+SETTLING_STEP = "100p"
+BIAS_NODES = ["vbp_dco", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered"]
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bits(name, value, width, vdd):
+    if not 0 <= value < 1 << width:
+        raise BenchError(f"preset {name} = {value} does not fit {width} bits")
+    return [f"v{name}{bit} {name}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(width)]
+
+
+def reference_edges(rising):
+    """PWL points of a reference with the given rising edges and a falling edge half a period after each."""
+    points = [(0.0, 0.0)]
+    for edge in rising:
+        for time, level in ((edge, 0), (edge + EDGE, 1), (edge + REFERENCE_PERIOD / 2, 1), (edge + REFERENCE_PERIOD / 2 + EDGE, 0)):
+            if time <= points[-1][0]:
+                raise BenchError("reference edges overlap")
+            points.append((time, level))
+    return points
+
+
+def stimulus(points, presets, vdd, bias, prefix):
+    lines = ["* reference, reset and presets of this run"]
+    lines.append("vref ref_source 0 pwl(" + " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points) + ")")
+    release = RESET_CYCLES * REFERENCE_PERIOD + 2e-9
+    lines.append(f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})")
+    band, fine, k = presets
+    lines += bits("preset_band", band, 5, vdd) + bits("preset_fine", fine, 8, vdd) + bits("preset_k", k, 12, vdd)
+
+    # The bias cell's filter takes about 0.5 us to settle, so its nodes start where the DTC fit left them
+    lines.append(".ic " + " ".join(f"v({prefix}{node})={volts:.5f}" for node, volts in bias.items()))
+    return "\n".join(lines) + "\n"
+
+
+def link(folder, name, target):
+    path = folder / name
+    if path.is_symlink() or path.exists():
+        path.unlink()
+    if not target.exists():
+        raise BenchError(f"{target} is missing: run make first")
+    path.symlink_to(target)
+
+
+def fitted_oscillator(table):
+    """A d_osc model whose control is band * 256 + fine, through the DCO bench's three codes of every band."""
+    controls, frequencies = [], []
+    for band, codes in sorted(table.items()):
+        for fine in sorted(codes):
+            controls.append(band * 256 + fine)
+            frequencies.append(codes[fine])
+    if any(np.diff(controls) <= 0):
+        raise MeasureError("the DCO table's codes are not in order")
+    return (".model dco_fitted d_osc(cntl_array=[" + " ".join(f"{control:d}" for control in controls) + "]\n"
+            "+ freq_array=[" + " ".join(f"{frequency:.6e}" for frequency in frequencies) + "]\n"
+            "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)\n")
+
+
+def run_transistors(session, name, points, presets, stop, bias):
+    folder = session.run_folder(name)
+    link(folder, "laitro_cosim.so", ROOT / "build" / "cosim" / "laitro_cosim.so")
+    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, bias, "xana."))
+    folder = session.simulate(name, "loop", {"tstop": f"{stop:.6e}", "tmax": "20p"}, minutes=55, expect=["loop.txt"])
+    names = ["ref_in", "ref", "dtc_out", "dco_out", "divider_reset", "lock", "supply", "clk_out", "div_out", "early",
+             "modulus0", "modulus1", "modulus2", "fb0", "fb1", "fb2"] + [f"ft{line}" for line in range(31)]
+    return dict(zip(["time"] + names, waves.read_wrdata(folder / "loop.txt", len(names))))
+
+
+def run_settling(session, name, points, presets, stop, table, divider_latency, bias):
+    folder = session.run_folder(name)
+    link(folder, "laitro_settling.so", ROOT / "build" / "cosim-settling" / "laitro_settling.so")
+    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, bias, ""))
+    (folder / "dco_fit.spice").write_text(fitted_oscillator(table))
+    params = {"tstop": f"{stop:.6e}", "tmax": SETTLING_STEP, "latency": f"{divider_latency:.4e}"}
+    folder = session.simulate(name, "loop_settling", params, minutes=30, expect=["settling.txt"])
+    names = ["ref_in", "ref", "dtc_out", "div_out", "lock", "supply", "divider_reset"] + [f"fine{bit}" for bit in range(8)]
+    return dict(zip(["time"] + names, waves.read_wrdata(folder / "settling.txt", len(names))))
+
+
+def first_fall(time, value, level, what):
+    falls = waves.crossings(time, value, level, "fall")
+    if len(falls) == 0:
+        raise MeasureError(f"{what} never fell")
+    return falls[0]
+
+
+def first_rise_after(time, value, level, after, what):
+    rises = waves.crossings(time, value, level, "rise")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise MeasureError(f"{what} never rose after {after:.4g} s")
+    return rises[0]
+
+
+def edge_errors(reference, divided, period=REFERENCE_PERIOD):
+    """Divided edge minus reference edge, for each reference edge; inf where no divided edge lies within half a period."""
+    divided = np.asarray(divided, float)
+    errors = []
+    for edge in reference:
+        near = divided[np.abs(divided - edge) < period / 2]
+        errors.append(near[np.argmin(np.abs(near - edge))] - edge if near.size else np.inf)
+    return np.array(errors)
+
+
+def local_gain(codes, fine):
+    """Hz per fine LSB of one band, from the two measured codes that bracket fine."""
+    known = sorted(codes)
+    if len(known) < 2:
+        raise MeasureError("a band needs two measured fine codes for its gain")
+    upper = min(max(int(np.searchsorted(known, fine, "right")), 1), len(known) - 1)
+    low, high = known[upper - 1], known[upper]
+    gain = (codes[high] - codes[low]) / (high - low)
+    if not gain > 0:
+        raise MeasureError("frequency does not rise with the fine code")
+    return gain
+
+
+def latency(dco_edges, divided_edges):
+    """Mean delay from each divided edge's DCO edge (the last one before it) to the divided edge."""
+    dco_edges = np.asarray(dco_edges, float)
+    delays = []
+    for edge in divided_edges:
+        before = dco_edges[dco_edges < edge]
+        if before.size == 0:
+            raise MeasureError("a divided edge comes before any DCO edge")
+        delays.append(edge - before[-1])
+    if not delays:
+        raise MeasureError("no divided edge to take the latency from")
+    return float(np.mean(delays))
+
+
+def count_errors(dco_edges, divided_edges, moduli):
+    """Divided periods whose DCO-edge count differs from 8 + the modulus taken at the period's first edge."""
+    dco_edges = np.asarray(dco_edges, float)
+    if len(moduli) != len(divided_edges) - 1 or len(divided_edges) < 2:
+        raise MeasureError("each divided period needs its modulus")
+    counts = [np.count_nonzero((dco_edges > start) & (dco_edges <= stop)) for start, stop in zip(divided_edges[:-1], divided_edges[1:])]
+    return sum(count != 8 + modulus for count, modulus in zip(counts, moduli))
+
+
+def wrong_corrections(errors, early, fine_before, fine_after):
+    """Cycles whose decision or fine step goes against the edge error.
+
+    A late edge (error > 0) must read early = 0 and must not lower the fine code; an early edge the reverse.
+    """
+    if not len(errors) == len(early) == len(fine_before) == len(fine_after) or len(errors) == 0:
+        raise MeasureError("corrections need an error, a decision and a code before and after for each cycle")
+    wrong = 0
+    for error, decision, before, after in zip(errors, early, fine_before, fine_after):
+        if not np.isfinite(error) or bool(decision) != (error < 0) or (after - before) * error < 0:
+            wrong += 1
+    return wrong
+
+
+def sampled_code(time, lines, instants, vdd, weights):
+    """The code on a set of bridge nodes at each instant: the sum of the weights of the lines that are high."""
+    index = np.clip(np.searchsorted(time, instants), 0, len(time) - 1)
+    return np.array([sum(weight for line, weight in zip(lines, weights) if line[at] > vdd / 2) for at in index])
+
+
+def fit(session):
+    """Presets and the fitted DCO and DTC at this corner."""
+    target = CHANNEL / REFERENCE_PERIOD
+    table = dco.characterise(session, "loop_dco")
+    band, fine = dco.preset_for(table, target)
+    lsb, bias = dtc_lsb(session)
+    return table, band, fine, round(REFERENCE_PERIOD / lsb), bias
+
+
+def dtc_lsb(session, settle=0.5e-6, periods=8):
+    """End-point LSB of the DTC at this corner, from codes 0 and 255 in turn after the bias has settled,
+    and the bias cell's node voltages over the last period."""
+    folder = session.simulate("loop_dtc", "loop_dtc", {"settle": settle, "periods": periods, "max_step": "10p"},
+                              expect=["loop_dtc.txt"])
+    time, start, out, *nodes = waves.read_wrdata(folder / "loop_dtc.txt", 2 + len(BIAS_NODES))
+    after = time >= settle + 10e-9
+    delays = dtc.edge_delays(time[after], start[after], out[after], session.vdd / 2, periods - 1)
+
+    # the first start edge after settling sees code 255
+    lsb = float(np.mean(delays[1::2]) - np.mean(delays[0::2])) / 255
+    if not lsb > 0:
+        raise MeasureError(f"the DTC delay does not fall as its code rises (LSB {lsb * 1e12:.3g} ps)")
+    last = time >= time[-1] - REFERENCE_PERIOD
+    return lsb, {name: float(np.mean(volts[last])) for name, volts in zip(BIAS_NODES, nodes)}
+
+
+def measure(session):
+    spent = child_cpu_seconds()
+    vdd, level, target = session.vdd, session.vdd / 2, CHANNEL / REFERENCE_PERIOD
+    table, band, fine, k, bias = fit(session)
+    settle = [cycle * REFERENCE_PERIOD for cycle in range(1, SETTLE_CYCLES + 1)]
+
+    # where the logic releases the divider: the same logic and reference in both runs
+    wave = run_settling(session, "settling_release", reference_edges(settle), (band, fine, k), settle[-1] + REFERENCE_PERIOD,
+                        table, 0.2e-9, bias)
+    released = first_fall(wave["time"], wave["divider_reset"], level, "divider_reset")
+    held = [edge for edge in settle if edge + REFERENCE_PERIOD / 2 < released]
+    quiet = held + [held[-1] + 3 * REFERENCE_PERIOD]
+
+    # transistors up to the first trip, with no logic edge before it
+    wave = run_transistors(session, "transistor_first", reference_edges(quiet), (band, fine, k), quiet[-1], bias)
+    time = wave["time"]
+    released = first_fall(time, wave["divider_reset"], level, "divider_reset")
+    before = (time < released) & (time > released - 40e-9)
+    in_place = waves.frequency(time[before], wave["dco_out"][before], level)
+    fine = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
+    divided = waves.crossings(time, wave["div_out"], level, "rise")
+    divider_latency = latency(waves.crossings(time, wave["dco_out"], level, "rise"), divided[divided > released])
+    trip = first_rise_after(time, wave["dtc_out"], level, released, "dtc_out")
+    buffer_delay = waves.crossings(time, wave["ref"], level, "rise")[-1] - waves.crossings(time, wave["ref_in"], level, "rise")[-1]
+
+    # the fitted blocks up to their first trip
+    wave = run_settling(session, "settling_first", reference_edges(quiet), (band, fine, k), quiet[-1], table, divider_latency, bias)
+    settling_trip = first_rise_after(wave["time"], wave["dtc_out"], level, released, "dtc_out")
+
+    # settling run: +100 ps start, +150 ps reference step at cycle 60
+    first = settling_trip - START_ERROR - buffer_delay
+    rising = [first + cycle * REFERENCE_PERIOD + STEP * (cycle + 1 >= STEP_CYCLE) for cycle in range(CYCLES)]
+    wave = run_settling(session, "settling", reference_edges(held + rising), (band, fine, k), rising[-1] + REFERENCE_PERIOD / 2, table, divider_latency, bias)
+    reference = waves.crossings(wave["time"], wave["ref"], level, "rise")
+    reference = reference[reference > released]
+    if reference.size != CYCLES:
+        raise MeasureError(f"found {reference.size} reference edges in the settling run, expected {CYCLES}")
+    errors = edge_errors(reference, waves.crossings(wave["time"], wave["dtc_out"], level, "rise"))
+    np.savetxt(session.folder / "settling_errors.csv", np.column_stack([np.arange(1, CYCLES + 1), reference, errors]),
+               delimiter=",", header="cycle,reference_s,error_s", comments="")
+    lock = wave["lock"][np.clip(np.searchsorted(wave["time"], reference), 0, len(wave["time"]) - 1)] > level
+    settling_cpu = child_cpu_seconds() - spent
+
+    # transistors alone for ten cycles, started +100 ps off
+    first = trip - START_ERROR - buffer_delay
+    rising = [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES)]
+    wave = run_transistors(session, "transistor", reference_edges(held + rising), (band, fine, k), rising[-1] + REFERENCE_PERIOD / 2, bias)
+    time = wave["time"]
+    reference = waves.crossings(time, wave["ref"], level, "rise")
+    reference = reference[reference > released]
+    divided = waves.crossings(time, wave["div_out"], level, "rise")
+    divided = divided[divided > released]
+    transistor_errors = edge_errors(reference, waves.crossings(time, wave["dtc_out"], level, "rise"))
+    moduli = sampled_code(time, [wave[f"modulus{bit}"] for bit in range(3)], divided[:-1] - 0.1e-9, vdd, [1, 2, 4])
+    lines = [wave[f"ft{line}"] for line in range(31)] + [wave[f"fb{bit}"] for bit in range(3)]
+    weights = [8] * 31 + [1, 2, 4]
+    logic_edges = reference + REFERENCE_PERIOD / 2 + 1.5e-9
+    fine_codes = sampled_code(time, lines, np.concatenate([[logic_edges[0] - REFERENCE_PERIOD], logic_edges]), vdd, weights)
+    decisions = sampled_code(time, [wave["early"]], logic_edges - 1.5e-9, vdd, [1])
+    power = waves.mean_power(time, -wave["supply"], vdd, reference[0], reference[-1])
+
+    return {
+        "locked_cycles": waves.locked_cycles(errors, WINDOW),
+        "loop_settling_start_error_ps": errors[0] * 1e12,
+        "loop_settling_final_error_ps": errors[-1] * 1e12,
+        "lock_flag_cycles": float(np.count_nonzero(lock)),
+        "loop_settling_cpu_s": settling_cpu,
+        "loop_transistor_cycles": float(reference.size),
+        "loop_transistor_count_errors": float(count_errors(waves.crossings(time, wave["dco_out"], level, "rise"), divided, moduli)),
+        "loop_transistor_wrong_corrections": float(wrong_corrections(transistor_errors, decisions, fine_codes[:-1], fine_codes[1:])),
+        "loop_transistor_start_error_ps": transistor_errors[0] * 1e12,
+        "loop_transistor_final_error_ps": transistor_errors[-1] * 1e12,
+        "analog_power_mw": power * 1e3,
+        "loop_fout_mhz": waves.frequency(time[time > reference[0]], wave["clk_out"][time > reference[0]], level) / 1e6,
+        "loop_divider_latency_ps": divider_latency * 1e12,
+        "loop_preset_band": band,
+        "loop_preset_fine": fine,
+        "loop_preset_k": k,
+        "loop_cpu_s": child_cpu_seconds() - spent,
+    }

@@ -1,0 +1,75 @@
+"""Run folders and ngspice runs for the block and loop benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open|no such (command|vector)|^Undefined parameter|Too (few|many) parameters",
+                   re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+class Session:
+    """One corner's run: the header and cells that signoff wrote, and a folder for each deck."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.corner = environ["SIGNOFF_CORNER"]
+            self.process = environ["SIGNOFF_PROCESS"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        self.only = set(filter(None, environ.get("LAITRO_BLOCKS", "").split(",")))
+
+    def wanted(self, name):
+        return not self.only or name in self.only
+
+    def run_folder(self, name):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for link, target in (("header.spice", self.header), ("cells.spice", self.netlist), ("spice", ROOT / "spice")):
+            path = folder / link
+            if path.is_symlink() or path.exists():
+                path.unlink()
+            path.symlink_to(target)
+        return folder
+
+    def simulate(self, name, deck, params=None, minutes=30, expect=()):
+        """Run bench/decks/DECK.sp in its own folder with the given .params; return the folder.
+
+        Each file in expect must exist and be non-empty afterwards, or the run counts as failed.
+        """
+        folder = self.run_folder(name)
+        lines = [f".param {key}={value}" for key, value in (params or {}).items()]
+        (folder / "params.spice").write_text("* bench parameters\n" + "\n".join(lines) + "\n")
+        source = ROOT / "bench" / "decks" / f"{deck}.sp"
+        if not source.exists():
+            raise BenchError(f"no deck {source}")
+        (folder / "deck.sp").write_text(source.read_text())
+        log = folder / "deck.log"
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=open(log, "w"),
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+        text = log.read_text(errors="replace")
+        if done.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {log}")
+        if found := ERROR.search(text):
+            raise BenchError(f"{name}: ngspice said '{found.group(0).strip()}'; see {log}")
+        for file in expect:
+            path = folder / file
+            if not path.exists() or path.stat().st_size == 0:
+                raise BenchError(f"{name}: the run wrote no {file}; see {log}")
+        return folder

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases
+through it. A second reading of the plan later added cases S1 to S4, none of them simulated at the time. Each row
+gives the failing case, its severity, the fix now in the design and the test or run that covers it. A row whose
+test is not built yet says so and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first loop bench started 300 ps off, needed a 64-cycle lock window and stepped the reference by 200 ps
+       at cycle 150. Lock came late and was lost again, so the count of locked cycles ended between 0 and 53.
+     - serious
+     - The loop bench runs 220 cycles from a +100 ps start with a +150 ps reference step at cycle 60, and counts
+       back from the end the cycles whose edge error at the detector stays within 100 ps, on the analog nodes.
+     - ``loop`` bench (``locked_cycles``) at tt; the model runs the same sequence (``make model-runs``). Loss of
+       lock and the logic-bench case are not built yet.
+   * - R2
+     - Bottom plates that step up raise the ramp's start, so the delay falls as the code rises. With a code
+       proportional to the residue the DTC doubled the error and LMS ran into saturation.
+     - serious
+     - The code is k(1 - r)/N.frac and the delay falls with the code.
+     - DTC bench prints ``dtc_slope_sign``; the model asserts the sign of every ramp's delay step.
+   * - R3
+     - A DTC that reset itself from its output gave a pulse of 0.1 to 0.3 ns, so the StrongARM read any longer lead
+       as a lag and pushed the loop the wrong way.
+     - serious
+     - dtc_out is latched from its trip to the next logic edge, and the ramp resets on its own.
+     - DTC-plus-BBPD sweep from -5 to +5 ns in the ``blocks`` bench (``phase_sweep_wrong_decisions``).
+   * - R4
+     - up and down sampled 5 ns after the reference edge show only errors above about 5 ns, so the band search
+       and acquisition near lock were blind.
+     - serious
+     - The PFD block holds which edge came first each cycle until the logic reads it.
+     - PFD bench (``pfd_wrong_first``). The band-search sweep in the logic bench is not built yet.
+   * - R5
+     - A successive-approximation search ends up to one band step off, so a fine range of 1.6 steps railed on
+       about 20% of channels. At 0.3 MHz per LSB the fastest band's overlap fell below a third.
+     - serious
+     - Fine range of at least 1.8 band steps everywhere and 2.6 on the bands serving 0.8 to 1.0 GHz, and band
+       steps after acquisition when the integrator leaves the middle two thirds.
+     - DCO bench prints ``dco_fine_to_step_min`` and ``dco_fine_to_step_min_inband``. The channel sweep and the
+       logic-bench case are not built yet.
+   * - R6
+     - The lock rule rejected the loop's own limit cycle, and an uncalibrated DTC gave long runs of equal signs,
+       so lock waited for slow LMS, near 20 us.
+     - serious
+     - Lock on a quiet integrator with no run over 12 equal signs for 64 cycles, and a fast LMS gear until the
+       first lock.
+     - Not covered yet: lock detection, the lock-time runs and the logic bench are pending.
+   * - R7
+     - LSB = V Cu/I moved 1.5 to 21 ps over corners and crossings, wider than an 8-bit code can span.
+     - serious
+     - The DTC current comes from a switched-capacitor reference of the DTC's own MIM unit, so the LSB is
+       Cu/(m Cref fref).
+     - DTC bench (``dtc_lsb_ps``, ``dtc_range_ps``, ``dtc_step_max_ps``) at tt, ss and ff. The mismatch bench is
+       not built yet.
+   * - R8
+     - Carrying the residue with the modulus applied it one update early, so the edge wandered 68 ps and LMS
+       settled 22% off at N.frac = 9.7.
+     - serious
+     - One more register on the residue path than on the modulus path, and a model assertion that each ramp's
+       code comes from the update that set its period.
+     - Model runs at N.frac = 9.3, 9.5 and 9.7 with the assertion (``make model-runs``, ``tests/test_model.py``).
+   * - R9
+     - LMS on the channel-dependent gain learned only at residue wraps near integers, and a channel change left a
+       25% error.
+     - serious
+     - LMS adapts k = Tref/LSB, the code is k(1 - r)/N.frac and LMS freezes at a zero fraction.
+     - Not covered yet: the spur sweep by channel changes and the integer-channel logic-bench case are pending.
+   * - R10
+     - The clock buffer, DTC quantization and extracted ring speed were budgeted too low.
+     - minor
+     - Budgets corrected.
+     - ``loop`` prints ``analog_power_mw``. The noise budget is pending.
+   * - S1
+     - dtc_out is cleared only once a reference cycle, so the PFD and arbiter see at most one divided edge a cycle.
+       At N.frac = 8.0 and a band 12% fast, the search reads "slow" and picks faster bands still.
+     - serious
+     - The PFD and arbiter take the DTC's unlatched trip pulse, and the latch serves the BBPD alone.
+     - Built into the DTC and PFD ports. The cold-start check of the DCO frequency waits for the band search.
+   * - S2
+     - After a downward channel change lock can stay high at the old frequency, since the signs beat with both
+       polarities and the latched edge shows no slip.
+     - serious
+     - Drop lock and re-acquire on a channel write outside the tracking range, and require equal counts of
+       divided and reference edges in every lock window.
+     - Not built yet: lock detection and the register block are pending with this rule.
+   * - S3
+     - Starting on a near-integer channel such as 9.001, LMS learns only at residue wraps, about four times in the
+       40 us limit.
+     - serious
+     - Calibrate k at a fraction at least 0.05 from an integer at start-up, then move to the channel, and freeze
+       LMS close to integers.
+     - Not built yet: the start-up sequence is pending with this rule and a cold start at 9.001.
+   * - S4
+     - The band is fixed in tracking, so drift over temperature and supply can rail the fine code and drop lock.
+     - serious
+     - Allow band steps in tracking with a compensating fine-code jump inside the band overlap.
+     - Not built yet: the tracking band step and a model run with the DCO's simulated drift are pending.

@@ -1,0 +1,56 @@
+`timescale 1ns/1ps
+
+// d_cosim wrapper of the settling run: the real logic and the behavioural divider, whose
+// DCO clock (in[31]) comes from the fitted oscillator in the deck
+module laitro_cosim_settling (
+  input  logic [31:0] in,
+  output logic [27:0] out
+);
+
+  logic [4:0]  band;
+  logic [30:0] fine_therm;
+  logic [2:0]  fine_bin;
+  logic [2:0]  modulus;
+  logic        divider_reset;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        dco_enable;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0]  fine;
+
+  laitro_control control (
+    .clk           (in[0]),
+    .rst_n         (in[1]),
+    .early         (in[2]),
+    .first         (in[3]),
+    .up            (in[4]),
+    .down          (in[5]),
+    .preset_band   (in[10:6]),
+    .preset_fine   (in[18:11]),
+    .preset_k      (in[30:19]),
+    .channel       (20'h9F333),
+    .band          (band),
+    .fine_therm    (fine_therm),
+    .fine_bin      (fine_bin),
+    .dtc_code      (out[8:1]),
+    .modulus       (modulus),
+    .divider_reset (divider_reset),
+    .dco_enable    (dco_enable),
+    .lock          (out[9]),
+    .cal_fail      (out[10])
+  );
+
+  assign fine = 8'($countones(fine_therm)) * 8'd8 + {5'd0, fine_bin};
+
+  divider_fit divider (
+    .dco     (in[31]),
+    .reset   (divider_reset),
+    .modulus (modulus),
+    .out     (out[0])
+  );
+
+  assign out[18:11] = fine;
+  assign out[23:19] = band;
+  assign out[26:24] = modulus;
+  assign out[27] = divider_reset;
+
+endmodule

@@ -1,0 +1,202 @@
+`timescale 1ns/1ps
+
+// Scales the modulator residue into the DTC code, code = k*(1 - r)/N.frac, and
+// adapts k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). The reciprocal
+// of N.frac is found by a radix-4 restoring divider in 8 cycles whenever the
+// channel changes, and k*(1/N.frac) is kept as a registered gain. The code takes
+// two register stages from the residue.
+module dtc_calibration #(
+  parameter logic [11:0] K_LOW   = 12'd256,
+  parameter logic [11:0] K_HIGH  = 12'd2560,
+  parameter logic [11:0] K_GUARD = 12'd32
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [19:0] channel,
+  // The code uses the top 12 bits of the residue
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [15:0] residue,
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic        early,
+  input  logic        load,
+  input  logic        adapt,
+  input  logic        lock,
+  input  logic [11:0] preset_k,
+  output logic [7:0]  code,
+  output logic        cal_fail
+);
+
+  localparam logic [17:0] K_MIN = {K_LOW, 6'd0};
+  localparam logic [17:0] K_MAX = {K_HIGH, 6'd0};
+  localparam logic [17:0] K_LOW_GUARD  = {K_LOW + K_GUARD, 6'd0};
+  localparam logic [17:0] K_HIGH_GUARD = {K_HIGH - K_GUARD, 6'd0};
+
+  // Reciprocal, 2^18 / N.frac
+  // The divisor is N.frac to 10 fraction bits, which is exact to 1.2e-4, and LMS
+  // absorbs that. Each step tries 1, 2 and 3 times the divisor side by side, so
+  // that the path is one subtraction deep rather than two in series.
+  logic [19:0] channel_divided;
+  logic [13:0] divisor;
+  logic [15:0] divisor_triple;
+  logic [13:0] remainder;
+  logic [13:0] quotient;
+  logic [2:0]  step;
+  logic        busy;
+  logic [15:0] reciprocal;
+  logic [1:0]  quotient_bits;
+  logic [13:0] remainder_next;
+
+  function automatic logic [15:0] radix4_step(input logic [13:0] rest, input logic [13:0] by,
+                                              input logic [15:0] by_triple);
+    logic [15:0] shifted;
+    shifted = {rest, 2'b00};
+    if (shifted >= by_triple)
+      return {2'd3, 14'(shifted - by_triple)};
+    else if (shifted >= {1'b0, by, 1'b0})
+      return {2'd2, 14'(shifted - {1'b0, by, 1'b0})};
+    else if (shifted >= {2'b0, by})
+      return {2'd1, 14'(shifted - {2'b0, by})};
+    else
+      return {2'd0, shifted[13:0]};
+  endfunction
+
+  assign {quotient_bits, remainder_next} = radix4_step(remainder, divisor, divisor_triple);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      channel_divided <= 20'd0;
+      divisor         <= 14'd0;
+      divisor_triple  <= 16'd0;
+      remainder       <= 14'd0;
+      quotient        <= 14'd0;
+      step            <= 3'd0;
+      busy            <= 1'b0;
+      reciprocal      <= 16'd0;
+    end else if (channel != channel_divided) begin
+      channel_divided <= channel;
+      divisor         <= channel[19:6];
+      divisor_triple  <= {2'b0, channel[19:6]} + {1'b0, channel[19:6], 1'b0};
+      remainder       <= 14'h1000;
+      quotient        <= 14'd0;
+      step            <= 3'd0;
+      busy            <= 1'b1;
+    end else if (busy) begin
+      remainder <= remainder_next;
+      quotient  <= {quotient[11:0], quotient_bits};
+      step      <= step + 3'd1;
+      if (step == 3'd7) begin
+        busy <= 1'b0;
+        // A channel below 8.0 would overflow the quotient, so it gets the largest reciprocal
+        reciprocal <= divisor[13] ? {quotient, quotient_bits} : 16'hFFFF;
+      end
+    end
+  end
+
+  // Gain k/N.frac with 4 fraction bits, the code at r = 0
+  // Two partial products a cycle ahead keep the multiplier off one long path.
+  logic [17:0] k;
+  logic [19:0] gain_high, gain_low;
+  logic [13:0] gain;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gain_high <= 20'd0;
+      gain_low  <= 20'd0;
+      gain      <= 14'd0;
+    end else begin
+      gain_high <= {8'd0, k[17:6]} * {12'd0, reciprocal[15:8]};
+      gain_low  <= {8'd0, k[17:6]} * {12'd0, reciprocal[7:0]};
+      gain      <= 14'(({gain_high, 8'd0} + {8'd0, gain_low}) >> 14);
+    end
+  end
+
+  // Code from the residue, in two stages
+  // The inverted residue bits give 1 - r to 13 bits with the half-LSB rounding
+  // built in, so no adder sits ahead of the multiplier. The two partial products
+  // are summed in the second stage.
+  logic [12:0] complement;
+  logic [19:0] product_high;
+  logic [20:0] product_low;
+  logic [27:0] product;
+  logic [10:0] code_wide;
+  logic        residue_high_product, residue_high;
+
+  assign complement   = {~residue[15:4], 1'b1};
+  assign product      = {1'b0, product_high, 7'd0} + {7'd0, product_low};
+  assign code_wide    = 11'((product + 28'h10000) >> 17);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      product_high         <= 20'd0;
+      product_low          <= 21'd0;
+      residue_high_product <= 1'b0;
+      code                 <= 8'd0;
+      residue_high         <= 1'b0;
+    end else begin
+      product_high         <= 20'({6'd0, gain} * {14'd0, complement[12:7]});
+      product_low          <= 21'({7'd0, gain} * {14'd0, complement[6:0]});
+      residue_high_product <= residue[15];
+      code                 <= (code_wide > 11'd255) ? 8'd255 : code_wide[7:0];
+      residue_high         <= residue_high_product;
+    end
+  end
+
+  // Sign-sign LMS on k
+  // The step is mu*N.frac in units of k, so that mu is the change of the code
+  // at r = 0 (1/4 code a cycle before the first lock, 1/64 after). k has six
+  // fraction bits, and the slow step drops the fraction of N.frac.
+  logic        slow;
+  logic [17:0] k_step, k_raised, k_lowered;
+  logic        freeze;
+  logic        at_limit;
+  logic [7:0]  limit_count;
+
+  assign freeze   = (channel[15:0] == 16'd0) || !adapt;
+  // The step is below 4 in units of k, so the clamp is decided from k alone
+  assign k_raised  = (k >= K_MAX - 18'h100) ? K_MAX : k + k_step;
+  assign k_lowered = (k <= K_MIN + 18'h100) ? K_MIN : k - k_step;
+  // A dithering k leaves its limit now and then, so a guard band counts as saturated
+  assign at_limit = (k <= K_LOW_GUARD) || (k >= K_HIGH_GUARD);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      k_step <= 18'd0;
+    else
+      k_step <= slow ? {14'd0, channel[19:16]} : {10'd0, channel[19:12]};
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      k           <= K_MIN;
+      slow        <= 1'b0;
+      limit_count <= 8'd0;
+      cal_fail    <= 1'b0;
+    end else if (load) begin
+      if (preset_k < K_LOW)
+        k <= K_MIN;
+      else if (preset_k > K_HIGH)
+        k <= K_MAX;
+      else
+        k <= {preset_k, 6'd0};
+      slow        <= 1'b0;
+      limit_count <= 8'd0;
+      cal_fail    <= 1'b0;
+    end else begin
+      if (lock)
+        slow <= 1'b1;
+
+      if (!freeze) begin
+        // s*sign(r - 1/2) > 0 raises k
+        k <= (early == residue_high) ? k_raised : k_lowered;
+
+        if (!at_limit)
+          limit_count <= 8'd0;
+        else if (limit_count == 8'd255)
+          cal_fail <= 1'b1;
+        else
+          limit_count <= limit_count + 8'd1;
+      end
+    end
+  end
+
+endmodule

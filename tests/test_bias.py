@@ -1,0 +1,43 @@
+"""Known answers for the bias bench's settling time."""
+
+import numpy as np
+import pytest
+
+from bench.bias import settle_time
+from bench.measure import MeasureError
+
+TIME = np.linspace(0, 3e-6, 30001)
+
+
+def test_exponential_settles_at_known_time():
+    # 1 V final from 0.5 V with a 100 ns time constant from 1 us, so 1% is reached after tau ln(50)
+    value = np.where(TIME < 1e-6, 0.5, 1 - 0.5 * np.exp(-(TIME - 1e-6) / 100e-9))
+    assert settle_time(TIME, value, 1e-6, 0.2e-6) == pytest.approx(100e-9 * np.log(50), abs=2e-9)
+
+
+def test_falling_value_settles_too():
+    value = np.where(TIME < 1e-6, 1.8, 0.6 + 1.2 * np.exp(-(TIME - 1e-6) / 50e-9))
+    assert settle_time(TIME, value, 1e-6, 0.2e-6) == pytest.approx(50e-9 * np.log(200), abs=2e-9)
+
+
+def test_slower_of_two_is_larger():
+    fast = 1 - 0.5 * np.exp(-np.clip(TIME - 1e-6, 0, None) / 50e-9)
+    slow = 1 - 0.5 * np.exp(-np.clip(TIME - 1e-6, 0, None) / 150e-9)
+    assert settle_time(TIME, slow, 1e-6, 0.2e-6) > 2.5 * settle_time(TIME, fast, 1e-6, 0.2e-6)
+
+
+def test_still_moving_fails():
+    value = 1 - 0.5 * np.exp(-np.clip(TIME - 1e-6, 0, None) / 2e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        settle_time(TIME, value, 1e-6, 0.2e-6)
+
+
+def test_ripple_beyond_band_fails():
+    value = 1 + 0.02 * np.sin(2 * np.pi * 1e8 * TIME)
+    with pytest.raises(MeasureError):
+        settle_time(TIME, value, 1e-6, 0.2e-6)
+
+
+def test_start_past_the_end_fails():
+    with pytest.raises(MeasureError):
+        settle_time(TIME, np.ones_like(TIME), 2.9e-6, 0.2e-6)

@@ -1,0 +1,134 @@
+"""Known answers for the DCO bench's sweep reading, band figures and preset."""
+
+import numpy as np
+import pytest
+
+from bench import dco
+from bench.measure import MeasureError
+
+VDD = 1.8
+
+
+def square_sweep(frequency, bands=4, duty=0.5, current=1e-3, step=2e-12):
+    """A full-swing square wave whose frequency follows frequency(band) through one run of the sweep."""
+    points = dco.sweep_points(bands)
+    stop = points[-1][1] + dco.DWELL
+    time = np.arange(0, stop + step, step)
+    rate = np.full_like(time, frequency(0))
+    for band, begin in points:
+        rate[time >= begin] = frequency(band)
+    phase = np.concatenate(([0.0], np.cumsum(rate[:-1] * np.diff(time))))
+    out = np.where(np.mod(phase, 1.0) < duty, VDD, 0.0)
+    return time, out, np.full_like(time, -current)
+
+
+def linear_table(bands=32, low=700e6, band_step=20e6, fine_span=60e6):
+    return {band: {0: low + band * band_step, 128: low + band * band_step + fine_span * 128 / 255,
+                   255: low + band * band_step + fine_span} for band in range(bands)}
+
+
+def test_sweep_reads_known_frequencies_power_and_duty():
+    def frequency(band):
+        return 600e6 + 100e6 * band
+
+    points = dco.read_sweep(*square_sweep(frequency, duty=0.4, current=2e-3), VDD, 128, bands=4)
+    assert [point["band"] for point in points] == [0, 1, 2, 3]
+    for point in points:
+        assert point["fine"] == 128
+        assert point["frequency"] == pytest.approx(frequency(point["band"]), rel=2e-3)
+        assert point["power"] == pytest.approx(2e-3 * VDD, rel=1e-6)
+        assert point["duty"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_sweep_without_edges_fails():
+    time, out, current = square_sweep(lambda band: 900e6, bands=3)
+    out[(time > dco.START + dco.DWELL) & (time < dco.START + 2 * dco.DWELL)] = 0.0
+    with pytest.raises(MeasureError, match="band 1 fine 255"):
+        dco.read_sweep(time, out, current, VDD, 255, bands=3)
+
+
+def test_sweep_cut_short_fails():
+    time, out, current = square_sweep(lambda band: 900e6, bands=3)
+    keep = time < dco.START + 2.5 * dco.DWELL
+    with pytest.raises(MeasureError, match="stopped"):
+        dco.read_sweep(time[keep], out[keep], current[keep], VDD, 0, bands=3)
+
+
+def test_band_figures_of_a_linear_table():
+    # 60 MHz of fine range over 20 MHz steps: ratio 3, overlap (60 - 20) / 60
+    figures = dco.band_figures(linear_table())
+    assert figures["dco_fmin_mhz"] == pytest.approx(700)
+    assert figures["dco_fmax_mhz"] == pytest.approx(700 + 31 * 20 + 60)
+    assert figures["dco_band_overlap"] == pytest.approx(2 / 3)
+    assert figures["dco_fine_to_step_min"] == pytest.approx(3)
+    assert figures["dco_fine_to_step_min_inband"] == pytest.approx(3)
+
+
+@pytest.mark.parametrize("wide, narrow", [(3, 20), (20, 3)])
+def test_worst_overlap_is_found_in_either_order(wide, narrow):
+    table = linear_table()
+    table[wide + 1] = {code: value + 15e6 for code, value in table[wide + 1].items()}
+    table[narrow + 1] = {code: value + 10e6 for code, value in table[narrow + 1].items()}
+    figures = dco.band_figures(table)
+    # the larger shift leaves (60 - 35) / 60 of overlap and a 35 MHz step
+    assert figures["dco_band_overlap"] == pytest.approx(25 / 60)
+    assert figures["dco_fine_to_step_min"] == pytest.approx(60 / 35)
+
+
+def test_inband_ratio_ignores_bands_outside_800_to_1000_mhz():
+    table = linear_table()
+    table[31] = {code: value + 30e6 for code, value in table[31].items()}
+    figures = dco.band_figures(table)
+    assert table[30][0] > 1000e6
+    assert figures["dco_fine_to_step_min"] == pytest.approx(60 / 50)
+    assert figures["dco_fine_to_step_min_inband"] == pytest.approx(3)
+
+
+def test_band_that_falls_fails():
+    table = linear_table()
+    table[7], table[8] = table[8], table[7]
+    with pytest.raises(MeasureError, match="does not rise with the band"):
+        dco.band_figures(table)
+
+
+def test_missing_band_or_code_fails():
+    table = linear_table()
+    del table[5]
+    with pytest.raises(MeasureError, match="consecutive"):
+        dco.band_figures(table)
+    table = linear_table()
+    del table[5][255]
+    with pytest.raises(MeasureError, match="band 5"):
+        dco.band_figures(table)
+
+
+def test_preset_picks_band_nearest_middle():
+    table = linear_table()
+    # band 13 spans 960 to 1020 MHz and band 14 spans 980 to 1040 MHz
+    assert dco.preset_for(table, 995e6) == (13, 149)
+    assert dco.preset_for(table, 1012e6) == (14, 136)
+
+
+def test_preset_outside_every_band_fails():
+    with pytest.raises(MeasureError, match="no band"):
+        dco.preset_for(linear_table(), 650e6)
+
+
+def test_held_current_is_the_late_mean():
+    time = np.linspace(0, 4e-9, 201)
+    current = np.where(time < 2e-9, -1e-3, -2e-9)
+    assert dco.held_current(time, np.zeros_like(time), current, VDD) == pytest.approx(2e-9, rel=0.05)
+
+
+def test_output_that_moves_while_stopped_fails():
+    time = np.linspace(0, 4e-9, 201)
+    out = np.where(time > 3e-9, VDD, 0.0)
+    with pytest.raises(MeasureError, match="enable low"):
+        dco.held_current(time, out, np.zeros_like(time), VDD)
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    path = tmp_path / "dco_sweep.txt"
+    path.write_text("0 1.8 0\n1e-9 nonsense 0\n")
+    with pytest.raises(MeasureError):
+        dco.read_wrdata(path, 2)
