@@ -7,7 +7,7 @@ from bench.measure import MeasureError, crossings, dtc_curve, mean_power, read_w
 CODES = 256
 PERIOD = 10e-9
 SETTLE = 0.5e-6
-MAX_STEP = "10p"
+MAX_STEP = "50p"
 
 
 def edge_delays(time, start, out, level, count, window=PERIOD):

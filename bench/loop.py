@@ -92,7 +92,9 @@ def fitted_oscillator(table):
 def run_transistors(session, name, points, presets, stop, bias):
     folder = session.run_folder(name)
     link(folder, "laitro_cosim.so", ROOT / "build" / "cosim" / "laitro_cosim.so")
-    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, bias, "xana."))
+    # the DCO's gate line follows vbp_dco through its enable switch
+    nodes = bias | {"xdco.vgate": bias["vbp_dco"]}
+    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, nodes, "xana."))
     folder = session.simulate(name, "loop", {"tstop": f"{stop:.6e}", "tmax": "20p"}, minutes=55, expect=["loop.txt"])
     names = ["ref_in", "ref", "dtc_out", "dco_out", "divider_reset", "lock", "supply", "clk_out", "div_out", "early",
              "modulus0", "modulus1", "modulus2", "fb0", "fb1", "fb2"] + [f"ft{line}" for line in range(31)]
@@ -236,7 +238,8 @@ def measure(session):
     released = first_fall(time, wave["divider_reset"], level, "divider_reset")
     before = (time < released) & (time > released - 40e-9)
     in_place = waves.frequency(time[before], wave["dco_out"][before], level)
-    fine = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
+    # The transistor run starts from the DCO's own frequency in place; the fitted DCO needs no such trim
+    trimmed = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
     divided = waves.crossings(time, wave["div_out"], level, "rise")
     divider_latency = latency(waves.crossings(time, wave["dco_out"], level, "rise"), divided[divided > released])
     trip = first_rise_after(time, wave["dtc_out"], level, released, "dtc_out")
@@ -263,7 +266,7 @@ def measure(session):
     # transistors alone for ten cycles, started +100 ps off
     first = trip - START_ERROR - buffer_delay
     rising = [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES)]
-    wave = run_transistors(session, "transistor", reference_edges(held + rising), (band, fine, k), rising[-1] + REFERENCE_PERIOD / 2, bias)
+    wave = run_transistors(session, "transistor", reference_edges(held + rising), (band, trimmed, k), rising[-1] + REFERENCE_PERIOD / 2, bias)
     time = wave["time"]
     reference = waves.crossings(time, wave["ref"], level, "rise")
     reference = reference[reference > released]
@@ -294,6 +297,7 @@ def measure(session):
         "loop_divider_latency_ps": divider_latency * 1e12,
         "loop_preset_band": band,
         "loop_preset_fine": fine,
+        "loop_transistor_preset_fine": trimmed,
         "loop_preset_k": k,
         "loop_cpu_s": child_cpu_seconds() - spent,
     }

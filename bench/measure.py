@@ -79,9 +79,12 @@ def dtc_curve(codes, delays):
 
 
 def locked_cycles(errors, window):
-    """Cycles counted back from the last whose edge error stays within +-window."""
+    """Cycles counted back from the last whose edge error stays within +-window.
+
+    An infinite error stands for a cycle with no divided edge near its reference edge, so it is outside.
+    """
     errors = np.asarray(errors, float)
-    if errors.size == 0 or not np.all(np.isfinite(errors)):
+    if errors.size == 0 or np.any(np.isnan(errors)):
         raise MeasureError("no edge errors to judge")
     outside = np.nonzero(np.abs(errors) > window)[0]
     return int(errors.size if outside.size == 0 else errors.size - 1 - outside[-1])

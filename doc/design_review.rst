@@ -34,7 +34,8 @@ test is not built yet says so and stands in ``signoff/pending``.
        as a lag and pushed the loop the wrong way.
      - serious
      - dtc_out is latched from its trip to the next logic edge, and the ramp resets on its own.
-     - DTC-plus-BBPD sweep from -5 to +5 ns in the ``blocks`` bench (``phase_sweep_wrong_decisions``).
+     - DTC-plus-BBPD sweep from -4.4 to +4.5 ns in the ``blocks`` bench (``phase_sweep_wrong_decisions``) at
+       every corner.
    * - R4
      - up and down sampled 5 ns after the reference edge show only errors above about 5 ns, so the band search
        and acquisition near lock were blind.
@@ -86,7 +87,8 @@ test is not built yet says so and stands in ``signoff/pending``.
        At N.frac = 8.0 and a band 12% fast, the search reads "slow" and picks faster bands still.
      - serious
      - The PFD and arbiter take the DTC's unlatched trip pulse, and the latch serves the BBPD alone.
-     - Built into the DTC and PFD ports. The cold-start check of the DCO frequency waits for the band search.
+     - Built into the DTC and PFD ports, and the loop decks wire the PFD to ``trip``. The cold-start check of the
+       DCO frequency waits for the band search.
    * - S2
      - After a downward channel change lock can stay high at the old frequency, since the signs beat with both
        polarities and the latched edge shows no slip.

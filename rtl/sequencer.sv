@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Start-up control. After reset the DCO is enabled and the divider held for a
+// Start-up control. The DCO runs from reset, and the divider is held for a
 // fixed settling count while the presets are loaded, then the divider is released
 // on a logic edge and the loop runs in tracking from the preset band, fine code and k.
 module sequencer #(
@@ -33,7 +33,7 @@ module sequencer #(
       state         <= SETTLE;
       count         <= '0;
       band          <= 5'd16;
-      dco_enable    <= 1'b0;
+      dco_enable    <= 1'b1;
       divider_reset <= 1'b1;
     end else begin
       case (state)

@@ -62,8 +62,12 @@ def test_locked_cycles_count_back_from_the_end():
     assert measure.locked_cycles(errors, 100e-12) == 2
     assert measure.locked_cycles(errors[:5], 100e-12) == 3
     assert measure.locked_cycles([0.0] * 7, 100e-12) == 7
+    assert measure.locked_cycles([0.0, np.inf, 0.0, 0.0], 100e-12) == 2
+    assert measure.locked_cycles([0.0, -np.inf, 0.0], 100e-12) == 1
     with pytest.raises(MeasureError):
         measure.locked_cycles([], 100e-12)
+    with pytest.raises(MeasureError):
+        measure.locked_cycles([0.0, np.nan], 100e-12)
 
 
 def test_mean_power_of_a_known_current():

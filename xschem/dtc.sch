@@ -384,17 +384,22 @@ C {lab_pin.sym} 1560 3120 0 0 {name=l253 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} 1640 3120 0 0 {name=l254 sig_type=std_logic lab=clear_d1}
 C {sky130_stdcells/dlygate4sd1_1.sym} 2000 3120 0 0 {name=x62 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1960 3120 0 0 {name=l255 sig_type=std_logic lab=clear_d1}
-C {lab_pin.sym} 2040 3120 0 0 {name=l256 sig_type=std_logic lab=clear_late}
-T {clear pulse well under 0.5 ns} 1960 3180 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2040 3120 0 0 {name=l256 sig_type=std_logic lab=clear_mid}
+T {first half of the clear delay} 1960 3180 0 0 0.15 0.15 {}
+C {sky130_stdcells/dlygate4sd1_1.sym} 2400 3120 0 0 {name=x63 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2360 3120 0 0 {name=l268 sig_type=std_logic lab=clear_mid}
+C {lab_pin.sym} 2440 3120 0 0 {name=l269 sig_type=std_logic lab=clear_late}
+T {second gate widens the clear pulse to 0.18 ns at ff, 0.32 ns at ss} 2360 3180 0 0 0.15 0.15 {}
 C {sky130_stdcells/nor2_2.sym} 0 3380 0 0 {name=x64 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 3360 0 0 {name=l257 sig_type=std_logic lab=clear_b}
 C {lab_pin.sym} -60 3400 0 0 {name=l258 sig_type=std_logic lab=clear_late}
 C {lab_pin.sym} 60 3380 0 0 {name=l259 sig_type=std_logic lab=wipe}
 T {short, so a trip 0.5 ns later still sets} -40 3440 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 400 3380 0 0 {name=x65 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_2.sym} 400 3380 0 0 {name=x65 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 3360 0 0 {name=l260 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 340 3400 0 0 {name=l261 sig_type=std_logic lab=held}
 C {lab_pin.sym} 460 3380 0 0 {name=l262 sig_type=std_logic lab=held_b}
+T {nor2_2 lifts held_b into the inv_4 within the clear pulse} 360 3440 0 0 0.15 0.15 {}
 C {sky130_stdcells/nor2_1.sym} 800 3380 0 0 {name=x66 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 740 3360 0 0 {name=l263 sig_type=std_logic lab=wipe}
 C {lab_pin.sym} 740 3400 0 0 {name=l264 sig_type=std_logic lab=held_b}

@@ -68,7 +68,7 @@ rcal cal_fail 0 1meg
 set num_threads=1
 run
 wrdata loop.txt v(ref_in) v(xana.ref) v(xana.dtc_out) v(xana.dco_out) v(divider_reset) v(lock) i(vdda) v(clk_out)
-+ v(xana.div_out) v(xana.early) v(modulus0) v(modulus1) v(modulus2) v(fb0) v(fb1) v(fb2)
++ v(xana.div_out) v(early) v(modulus0) v(modulus1) v(modulus2) v(fb0) v(fb1) v(fb2)
 + v(ft0) v(ft1) v(ft2) v(ft3) v(ft4) v(ft5) v(ft6) v(ft7) v(ft8) v(ft9) v(ft10) v(ft11) v(ft12) v(ft13) v(ft14) v(ft15) v(ft16) v(ft17) v(ft18) v(ft19) v(ft20) v(ft21) v(ft22) v(ft23) v(ft24) v(ft25) v(ft26) v(ft27) v(ft28) v(ft29) v(ft30)
 quit
 .endc

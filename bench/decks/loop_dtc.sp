@@ -33,6 +33,7 @@ xtrip_load trip vss vss vdd vdd trip_next sky130_fd_sc_hd__inv_1
 .tran 10p {settle + periods * 10n + 5n} 0 {max_step}
 
 .control
+set num_threads=1
 run
 wrdata loop_dtc.txt v(start) v(out) v(vbp_dco) v(vbp_dtc) v(xbias.vbn) v(xbias.sc_node) v(xbias.sc_filtered)
 .endc

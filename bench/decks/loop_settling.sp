@@ -82,6 +82,7 @@ rload_divider_reset divider_reset 0 1meg
 .tran 10p {tstop} 0 {tmax}
 
 .control
+set num_threads=1
 run
 wrdata settling.txt v(ref_in) v(ref) v(dtc_out) v(div_out) v(lock) i(vdda) v(divider_reset) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)
 .endc

@@ -1,0 +1,115 @@
+"""Known answers for the DTC-plus-BBPD phase sweep."""
+
+import numpy as np
+import pytest
+
+from bench.detectors import decisions
+from bench.measure import MeasureError
+from bench.phase_sweep import GUARD, judge, placement_errors, start_source
+
+PERIOD = 10e-9
+OFFSETS = np.array([-4400, -1000, -50, -10, 2, 50, 1000, 4500]) * 1e-12
+RIGHT = (OFFSETS < 0).astype(int)
+
+
+def ramp_edges(time, rises, falls, edge=20e-12):
+    """A 1.8 V signal with linear edges that cross mid-rail at the given times."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1)
+    return 1.8 * value
+
+
+def sweep_waves(offsets, picks, time_step=1e-12):
+    """ref, a dtc_out latched from its rise to the next logic edge, and early, one reference period each."""
+    edges = PERIOD * (1 + np.arange(len(offsets)))
+    time = np.arange(0, edges[-1] + PERIOD, time_step)
+    ref = ramp_edges(time, edges, edges + PERIOD / 2)
+    out = ramp_edges(time, edges + np.asarray(offsets), edges + PERIOD / 2 + 50e-12)
+    chosen = edges[np.asarray(picks) == 1]
+    early = ramp_edges(time, chosen + 0.5e-9, chosen + PERIOD + 0.5e-9)
+    return time, ref, out, early
+
+
+def test_right_sweep_has_no_wrong_decision():
+    result = judge(OFFSETS, RIGHT)
+    assert result == {"wrong": 0, "points": 8, "near_zero": 2, "span": pytest.approx(8900e-12)}
+
+
+def test_one_wrong_decision_counts_one_in_both_orders():
+    picks = RIGHT.copy()
+    picks[1] = 0
+    assert judge(OFFSETS, picks)["wrong"] == 1
+    assert judge(OFFSETS[::-1], picks[::-1])["wrong"] == 1
+
+
+def test_swapped_sign_is_wrong_outside_the_guard():
+    assert judge(OFFSETS, 1 - RIGHT)["wrong"] == 6
+    assert judge(-OFFSETS, RIGHT)["wrong"] == 6
+
+
+def test_guard_keeps_near_zero_apart():
+    offsets = np.array([-3e-9, -GUARD, -GUARD - 1e-12, GUARD, GUARD + 1e-12, 3e-9])
+    picks = np.array([1, 0, 0, 1, 1, 0])
+    result = judge(offsets, picks)
+    assert result["near_zero"] == 2
+    assert result["wrong"] == 2
+
+
+def test_judge_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        judge([], [])
+    with pytest.raises(MeasureError):
+        judge(OFFSETS, RIGHT[:-1])
+    with pytest.raises(MeasureError):
+        judge(np.where(OFFSETS == 2e-12, np.nan, OFFSETS), RIGHT)
+    with pytest.raises(MeasureError):
+        judge(OFFSETS, np.where(RIGHT == 1, 2, 0))
+    with pytest.raises(MeasureError):
+        judge(OFFSETS[OFFSETS < 0], RIGHT[OFFSETS < 0])
+
+
+def test_latched_lead_read_as_lag_counts_from_waves():
+    picks = RIGHT.copy()
+    picks[0] = 0
+    time, ref, out, early = sweep_waves(OFFSETS, picks)
+    offsets, read = decisions(time, ref, out, early, 0.9)
+    assert offsets == pytest.approx(OFFSETS, abs=0.5e-12)
+    assert judge(offsets, read)["wrong"] == 1
+
+
+def test_missing_dtc_out_fails():
+    time, ref, out, early = sweep_waves(OFFSETS, RIGHT)
+    with pytest.raises(MeasureError):
+        decisions(time, ref, np.zeros_like(time), early, 0.9)
+
+
+def test_placement_errors_known_and_filled():
+    shifts = np.array([-7, -9, -12, -15, -20, -24, -30, -35]) * 1e-12
+    time, ref, out, _early = sweep_waves(OFFSETS + shifts, RIGHT)
+    assert placement_errors(time, ref, out, 0.9, OFFSETS, 0) == pytest.approx(shifts, abs=0.5e-12)
+
+    # the first lead lost: it takes its neighbour's error
+    lost = (time > PERIOD - 5e-9) & (time < PERIOD + 5.2e-9)
+    out = np.where(lost, 0.0, out)
+    errors = placement_errors(time, ref, out, 0.9, OFFSETS, 0)
+    assert errors[0] == pytest.approx(shifts[1], abs=0.5e-12)
+    assert errors[1:] == pytest.approx(shifts[1:], abs=0.5e-12)
+
+
+def test_placement_errors_refuse_bad_input():
+    time, ref, out, _early = sweep_waves(OFFSETS, RIGHT)
+    with pytest.raises(MeasureError):
+        placement_errors(time, ref, np.zeros_like(time), 0.9, OFFSETS, 0)
+    with pytest.raises(MeasureError):
+        placement_errors(time, ref, out, 0.9, OFFSETS, 1)
+
+
+def test_start_source_falls_at_each_start():
+    text = start_source([-2e-9, -6e-9], 1.8)
+    values = [float(word) for word in text[text.index("(") + 1:text.index(")")].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    falls = times[:-1][(levels[:-1] > 0.9) & (levels[1:] < 0.9)]
+    assert falls == pytest.approx([8e-9, 14e-9])
+    with pytest.raises(MeasureError):
+        start_source([-2e-9, -9e-9], 1.8)

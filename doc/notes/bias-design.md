@@ -32,7 +32,8 @@ The unit's edge capacitance moves Cu by 21 to 25% at the cap corners, but Cu and
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | DCO reference current (uA) | 20.05 | 19.85 | 20.09 |
+| DTC source current, 140 units at 0.5 V (mA) | 2.48 | | |
 | settling after the supply ramp (us) | 0.20 | | |
 | power (mW) | 0.15 | | |
 
-These come from the bias bench (bench/bias.py), which ramps the supply from 0 in 1 us and takes the settling time as the time after the ramp until both gate voltages stay within 1% of their final values.
+The tt column comes from the bias bench (bench/bias.py), which ramps the supply from 0 in 1 us and takes the settling time as the time after the ramp until both gate voltages stay within 1% of their final values. The reference currents at ss and ff come from scratch runs of the same deck and have not yet been repeated through the bench. The empty cells have not been run.

@@ -11,9 +11,10 @@ the fine code. The output stage turns one ring phase into a full-swing clock for
 Each dco_stage holds two inverters, one for each phase, and a pair of cross-coupled keepers at a quarter of their
 width that hold the phases apart. Both devices are at minimum length, W = 40 um for the PMOS and 20 um for the
 NMOS, and the PMOS bulk is on vtop. Longer devices could not draw the header current at a vtop low enough to keep
-the headers saturated (see the ring speed note). Each stage also carries a third of the fixed current as 22 copies of the bias reference device (W = 2,
-L = 1), so the fixed current is 66 times the 20 uA reference, about 1.3 mA. The ring settles at the vtop where it
-draws that current, 1.04 to 1.11 V over the corners, which leaves the headers about 0.6 V to stay saturated.
+the headers saturated (see the ring speed note). Each stage also carries a third of the fixed current as 22 copies
+of the bias reference device (W = 2, L = 1), so the fixed current is 66 times the 20 uA reference, about 1.3 mA.
+The ring settles at the vtop where it draws that current, 1.04 to 1.11 V over the corners, which leaves the headers
+about 0.6 V to stay saturated.
 
 Each side of the ring is a chain of three inverters, a1 to a2 to a3 and b1 to b2 to b3, closed back on itself.
 The keepers in each stage tie a and b in antiphase.
@@ -35,8 +36,8 @@ each thermometer line and m = 4, 2 and 1 for the binary lines. Steering keeps ev
 code steps from kicking the gate line (see the bias kick note).
 
 A large code step still leaves a tail. About 70% of the frequency change appears at once and the rest follows
-over about 0.4 us, the time constant of the gate line (some 10 pF) behind the bias cell. Small steps in tracking
-are not affected in practice.
+over about 0.4 us, the time constant of the gate line (some 10 pF) behind the bias cell. In tracking the code moves
+a few LSB at a time, so the tail is then a fraction of one LSB.
 
 ## Output and enable
 
@@ -48,8 +49,11 @@ over the corners.
 enable also gates the bias. When it is low, the pass gate from vbias to the gate line opens and a PMOS pulls the
 gate line to vdd, so every header and DAC source turns off and the ring stops. The cross-coupled pair in the output
 stage loses its ground at the same time, so both sense outputs rest high and `out` is held low. The DCO then draws
-a few nanoamperes. When enable rises, the bias cell has to pull the gate line back down, so the DCO needs several
-hundred nanoseconds to reach its frequency.
+a few nanoamperes. When enable rises, the gate line (about 10 pF at vdd) shares its charge with vbp_dco, which
+jumps to about 1.45 V, and the bias cell then has to pull both back down. In a scratch run at tt (band 16, fine 128,
+outside the bench) the first edge came 53 ns after enable rose, and the frequency was within 3% of its final
+874 MHz after 0.8 us and within 1% after 1.0 us. The start-up sequence must allow for this, or keep the DCO
+enabled from reset.
 
 ## Ports
 
@@ -112,3 +116,25 @@ range has the least at ss (3.1 band steps against 2.6). These are schematic figu
 to 0.8 of its schematic frequency, so the band plan would have to be redone if the DCO were drawn.
 
 One corner's DCO bench takes about 4 minutes of CPU, most of it in the three sweep transients.
+
+## Crossings
+
+We ran the sweep deck once, outside CI, at the two crossings of temperature against process, with the passives
+following the process. The DCO misses its range at both, so these cases are listed here as open.
+
+| Crossing | Lowest (band 0, fine 0) | Highest (band 31, fine 255) | Row missed |
+|---|---|---|---|
+| ss, -40 C, 1.71 V, passives high | 324 MHz | 811 MHz | dco_fmax |
+| ff, 125 C, 1.71 V, passives low | 946 MHz | 1669 MHz | dco_fmin |
+
+At slow and cold the bench itself stops, because bands 0 to 8 run slower than 530 MHz and leave fewer than two
+edges in a 3.8 ns window, so the slow-and-cold figures were read with a 0.7 ns settling time. The fast-and-hot
+figures are the bench's own (overlap 0.79, least fine-to-step ratio 4.8).
+
+The spread comes mostly from the ring's pull-up. At -40 C the regular PMOS needs more than the 1.1 V that vtop
+can reach with the headers saturated, and at 125 C the ring is no longer starved. A quick trial with
+pfet_01v8_lvt pull-ups (W = 40, L = 0.35 um), held from the operating point rather than swept, narrowed the
+range to 409 to 897 MHz at slow and cold and 743 to 1176 MHz at fast and hot, but it also lowered the top at tt
+to 1117 MHz. The next step is to retune the lvt ring (smaller width, more current) and rerun every corner. In
+that trial the DCO's supply current at slow and cold was also about 30% below tt with the headers still
+saturated, which points at the bias cell's current.
