@@ -203,16 +203,20 @@ def fit(session):
 
 
 def dtc_lsb(session, settle=0.5e-6, periods=8):
-    """End-point LSB of the DTC at this corner, from codes 0 and 255 in turn after the bias has settled,
-    and the bias cell's node voltages over the last period."""
+    """LSB of the DTC at this corner over the lower half of its codes, from codes 0 and 128 in turn after the
+    bias has settled, and the bias cell's node voltages over the last period.
+
+    At N.frac = 9.95 the code stays below about 130, where the curve is steeper than its end-point line (at tt
+    9.5 ps against 7.8 ps), so k is preset from this half. LMS then trims it.
+    """
     folder = session.simulate("loop_dtc", "loop_dtc", {"settle": settle, "periods": periods, "max_step": "10p"},
                               expect=["loop_dtc.txt"])
     time, start, out, *nodes = waves.read_wrdata(folder / "loop_dtc.txt", 2 + len(BIAS_NODES))
     after = time >= settle + 10e-9
     delays = dtc.edge_delays(time[after], start[after], out[after], session.vdd / 2, periods - 1)
 
-    # the first start edge after settling sees code 255
-    lsb = float(np.mean(delays[1::2]) - np.mean(delays[0::2])) / 255
+    # the first start edge after settling sees code 128
+    lsb = float(np.mean(delays[1::2]) - np.mean(delays[0::2])) / 128
     if not lsb > 0:
         raise MeasureError(f"the DTC delay does not fall as its code rises (LSB {lsb * 1e12:.3g} ps)")
     last = time >= time[-1] - REFERENCE_PERIOD

@@ -1,4 +1,4 @@
-* DTC end points for the loop preset: codes 0 and 255 in turn, with its bias cell
+* DTC gain for the loop preset: codes 0 and 128 in turn, with its bias cell
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -19,11 +19,11 @@ vstart start_src 0 pulse({vdd} 0 8.5n 100p 100p 3n 10n)
 rstart start_src start_in 1k
 xstart_drive start_in vss vss vdd vdd start sky130_fd_sc_hd__inv_1
 
-* all code bits together: code 255 in odd periods after settling, 0 in even ones
+* code 128 in odd periods after settling, 0 in even ones
 vcode code 0 pulse(0 {vdd} {settle + 16n} 100p 100p {10n - 100p} 20n)
 
 xbias clk vbp_dco vbp_dtc vdd vss bias
-xdtc start code code code code code code code code clear vbp_dtc out trip vdd vss dtc
+xdtc start vss vss vss vss vss vss vss code clear vbp_dtc out trip vdd vss dtc
 
 * next stages
 xdco_ref vss vbp_dco vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
