@@ -21,8 +21,8 @@ test is not built yet says so and stands in ``signoff/pending``.
      - serious
      - The loop bench runs 220 cycles from a +100 ps start with a +150 ps reference step at cycle 60, and counts
        back from the end the cycles whose edge error at the detector stays within 100 ps, on the analog nodes.
-     - ``loop`` bench (``locked_cycles``) at tt; the model runs the same sequence (``make model-runs``). Loss of
-       lock and the logic-bench case are not built yet.
+     - ``loop`` bench (``locked_cycles``, settling run) at tt, ss and ff; the model runs the same sequence
+       (``make model-runs``). Loss of lock on a slip and the logic-bench case are not built yet.
    * - R2
      - Bottom plates that step up raise the ramp's start, so the delay falls as the code rises. With a code
        proportional to the residue the DTC doubled the error and LMS ran into saturation.
