@@ -63,6 +63,13 @@ LMS ended within 1% of the DTC curve's gain, with first-cut parameters that are 
 
 At tt the loop bench took 2,776 s of CPU, of which the settling run took 1,869 s.
 
+![Edge error of the settling run at tt, ss and ff](doc/lock_transient.png)
+
+The plot shows the edge error at the BBPD in the settling runs of the same CI run, drawn by
+`doc/plots/lock_transient.py` from each corner's `settling_errors.csv`. The loop overshoots to about -150 ps after
+the +100 ps start, because the integrator keeps moving while the proportional step closes the error, and the
++150 ps reference step at cycle 60 is back inside the window within about 15 cycles.
+
 ## The closed-loop runs
 
 With every analog block on transistors and the logic in d_cosim, the deck has about 5,300 circuit equations. At tt
