@@ -19,9 +19,9 @@ the PDK, and the loop filter, modulator, LMS and sequencing are SystemVerilog on
           └───────────────────────────────────────────────┘
 ```
 
-This is the first cut: every block exists at transistor level and the loop locks at the typical corner, but the band
-search, the register block, the noise budget, the mismatch bench, the DTC layout and the logic's flow are still to
-come. `signoff/pending` lists each of them, and each row not met yet, with its reason.
+This is the first cut: every block exists at transistor level and the loop locks at tt, ss and ff in the loop bench's
+settling run, but the band search, the register block, the noise budget, the mismatch bench, the DTC layout and the
+logic's flow are still to come. `signoff/pending` lists each of them, and each row not met yet, with its reason.
 
 ## Results
 
