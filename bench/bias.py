@@ -10,6 +10,9 @@ FINAL = 0.2e-6
 DTC_UNITS = 140
 TOLERANCE = 0.01
 
+# Nodes of a bias instance xbias whose settled voltages let a later run start without 0.5 us of settling
+SETTLED_NODES = ["vbp_dco", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered"]
+
 
 def settle_time(time, value, start, final_window, tolerance=TOLERANCE):
     """Time after start at which value last leaves a band of +-tolerance around its final mean.

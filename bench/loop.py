@@ -10,6 +10,7 @@ import resource
 import numpy as np
 
 from bench import dco, dtc
+from bench.bias import SETTLED_NODES
 from bench import measure as waves
 from bench.measure import MeasureError
 from bench.session import ROOT, BenchError
@@ -28,7 +29,6 @@ SETTLE_CYCLES = 24
 
 # The settling run's fastest analog clock is the reference, so 100 steps a cycle is 100 ps
 SETTLING_STEP = "100p"
-BIAS_NODES = ["vbp_dco", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered"]
 
 
 def child_cpu_seconds():
@@ -211,7 +211,7 @@ def dtc_lsb(session, settle=0.5e-6, periods=8):
     """
     folder = session.simulate("loop_dtc", "loop_dtc", {"settle": settle, "periods": periods, "max_step": "10p"},
                               expect=["loop_dtc.txt"])
-    time, start, out, *nodes = waves.read_wrdata(folder / "loop_dtc.txt", 2 + len(BIAS_NODES))
+    time, start, out, *nodes = waves.read_wrdata(folder / "loop_dtc.txt", 2 + len(SETTLED_NODES))
     after = time >= settle + 10e-9
     delays = dtc.edge_delays(time[after], start[after], out[after], session.vdd / 2, periods - 1)
 
@@ -220,7 +220,7 @@ def dtc_lsb(session, settle=0.5e-6, periods=8):
     if not lsb > 0:
         raise MeasureError(f"the DTC delay does not fall as its code rises (LSB {lsb * 1e12:.3g} ps)")
     last = time >= time[-1] - REFERENCE_PERIOD
-    return lsb, {name: float(np.mean(volts[last])) for name, volts in zip(BIAS_NODES, nodes)}
+    return lsb, {name: float(np.mean(volts[last])) for name, volts in zip(SETTLED_NODES, nodes)}
 
 
 def measure(session):
@@ -267,7 +267,7 @@ def measure(session):
     lock = wave["lock"][np.clip(np.searchsorted(wave["time"], reference), 0, len(wave["time"]) - 1)] > level
     settling_cpu = child_cpu_seconds() - spent
 
-    # transistors alone for ten cycles, started +100 ps off
+    # transistors alone for ten cycles, aimed +100 ps off
     first = trip - START_ERROR - buffer_delay
     rising = [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES)]
     wave = run_transistors(session, "transistor", reference_edges(held + rising), (band, trimmed, k), rising[-1] + REFERENCE_PERIOD / 2, bias)

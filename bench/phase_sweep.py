@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.buffers import link_stdcells
+from bench.bias import SETTLED_NODES
 from bench.detectors import decisions
 from bench.measure import MeasureError, crossings, read_wrdata
 
@@ -14,7 +15,6 @@ EDGE = 100e-12
 LOGIC_DELAY = PERIOD / 2
 START_WIDTH = 3e-9
 MAX_STEP = "50p"
-BIAS_NODES = ["vbp_dco", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered"]
 
 SETTLE_CYCLES = 60
 WARM_CYCLES = 12
@@ -97,7 +97,7 @@ def placement_errors(time, ref, out, level, targets, first):
 
 
 def waves(folder):
-    return read_wrdata(folder / "phase_sweep.txt", 3 + len(BIAS_NODES))
+    return read_wrdata(folder / "phase_sweep.txt", 3 + len(SETTLED_NODES))
 
 
 def run(session, name, starts, bias=None):
@@ -120,7 +120,7 @@ def measure(session):
     # bias from a cold start with the DTC running
     time, ref, out, _early, *nodes = waves(run(session, "phase_sweep_settle", [SETTLE_START] * SETTLE_CYCLES))
     last = time >= time[-1] - PERIOD
-    bias = {node: float(np.mean(volts[last])) for node, volts in zip(BIAS_NODES, nodes)}
+    bias = {node: float(np.mean(volts[last])) for node, volts in zip(SETTLED_NODES, nodes)}
     settled = float(np.mean(placement_errors(time, ref, out, level, [0.0, 0.0], SETTLE_CYCLES - 2)))
 
     # The bias still drifts for a few hundred ns after the .ic, which moved the trip by 0.1 to 0.2 ns at tt. So the
