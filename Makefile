@@ -109,3 +109,13 @@ build/cosim-settling/laitro_settling.so: $(RTL) $(SETTLING) build/cosim/laitro_c
 	  $(abspath $(RTL) $(SETTLING)) >vlnggen.log 2>&1
 	@test -f build/cosim-settling/.so || { cat build/cosim-settling/vlnggen.log; exit 1; }
 	mv build/cosim-settling/.so $@
+
+# private sign-off configuration for one worker: its own run folders, and the crossings as extra corners
+.PHONY: work-config
+
+work-config:
+	@test -n "$(WORKER)" || { echo "usage: make work-config WORKER=name"; exit 1; }
+	@mkdir -p build/work
+	sed 's/^include = .*/&\nname = "laitro_$(WORKER)"/' signoff/laitro.toml >build/work/$(WORKER).toml
+	cat bench/crossings.toml >>build/work/$(WORKER).toml
+	signoff validate build/work/$(WORKER).toml
