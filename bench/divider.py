@@ -108,8 +108,8 @@ def reset_release(time, out, clock_edges, release, count, level, settle):
 def plan(period, test_delay, held_periods):
     """Modulus changes, reset release and stop time for one run, from the divider's expected edges.
 
-    Changes rotate among the logic's +5 ns after a divider edge, 1.5 DCO cycles after it and 2 cycles before
-    the next edge, skipping a time that leaves the period too short, so early and late changes are both tried.
+    Changes rotate among the logic's +5 ns after a divider edge, 1.5 DCO cycles after it, and 2 cycles and 1 cycle
+    before the next edge, skipping a time that leaves the period too short, so early and late changes are both tried.
     """
     moduli = [HELD_MODULUS] * held_periods + [modulus for modulus, periods in SEQUENCE for _ in range(periods)]
     release = (RESET_CYCLES + 1) * period
@@ -123,8 +123,8 @@ def plan(period, test_delay, held_periods):
             continue
         start = edges[index - 2] if index >= 2 else release
         stop = edges[index - 1]
-        options = [start + LOGIC_DELAY, start + 1.5 * period, stop - 2 * period]
-        fitting = [time for time in options if start + period < time < stop - 1.5 * period]
+        options = [start + LOGIC_DELAY, start + 1.5 * period, stop - 2 * period, stop - period]
+        fitting = [time for time in options if start + period < time <= stop - period]
         changes.append((fitting[turn % len(fitting)], moduli[index]))
         turn += 1
     return moduli, release, changes, edges[-1] + 2 * period

@@ -115,3 +115,12 @@ def test_garbled_edges_fail():
         divider.count_errors([10, 9], [2], 2)
     with pytest.raises(MeasureError):
         divider.retime_margin([], CLOCK, PERIOD)
+
+
+@pytest.mark.parametrize("mhz", [1000, 1300, 1400, 1600])
+def test_plan_changes_the_modulus_one_cycle_before_an_edge(mhz):
+    period = 1e-6 / mhz
+    moduli, release, changes, _ = divider.plan(period, 0.15e-9, 2)
+    _, edges, _, _ = ideal_divider(moduli, release, changes, period, 0.15e-9)
+    late = [time for time, _ in changes if np.any(np.isclose(edges - time, period, atol=1e-12))]
+    assert late
