@@ -119,3 +119,9 @@ work-config:
 	sed 's/^include = .*/&\nname = "laitro_$(WORKER)"/' signoff/laitro.toml >build/work/$(WORKER).toml
 	cat bench/crossings.toml >>build/work/$(WORKER).toml
 	signoff validate build/work/$(WORKER).toml
+
+# each block's bench once at the crossings, outside CI; writes doc/crossings.md
+.PHONY: crossings
+
+crossings: all
+	$(PYTHON) -m bench.crossings

@@ -18,6 +18,8 @@ from bench.session import ROOT, BenchError
 REFERENCE_PERIOD = 10e-9
 CHANNEL = 9.95
 START_ERROR = 100e-12
+# The ten transistor cycles start in lock, just late enough that the first decisions read late
+TRANSISTOR_AIM = 10e-12
 STEP = 150e-12
 STEP_CYCLE = 60
 CYCLES = 220
@@ -112,6 +114,13 @@ def run_settling(session, name, points, presets, stop, table, divider_latency, b
     return dict(zip(["time"] + names, waves.read_wrdata(folder / "settling.txt", len(names))))
 
 
+def frequency_before(wave, released, level, window=40e-9):
+    """The DCO's frequency over the window before the divider is released."""
+    time = wave["time"]
+    before = (time < released) & (time > released - window)
+    return waves.frequency(time[before], wave["dco_out"][before], level)
+
+
 def first_fall(time, value, level, what):
     falls = waves.crossings(time, value, level, "fall")
     if len(falls) == 0:
@@ -135,6 +144,35 @@ def edge_errors(reference, divided, period=REFERENCE_PERIOD):
         near = divided[np.abs(divided - edge) < period / 2]
         errors.append(near[np.argmin(np.abs(near - edge))] - edge if near.size else np.inf)
     return np.array(errors)
+
+
+def step_correction(errors, step_cycle, step, share=0.9, baseline_cycles=8):
+    """Cycles, interpolated, from the first stepped reference edge until share of the step is corrected.
+
+    errors holds one edge error a cycle from cycle 1; the reference moves later by step from cycle step_cycle on,
+    so the error first jumps by -step from its mean over the cycles before.
+    """
+    errors = np.asarray(errors, float)
+    first = step_cycle - 1
+    if step == 0 or first < baseline_cycles or first + 1 >= errors.size or not np.all(np.isfinite(errors)):
+        raise MeasureError("the edge errors do not hold a measurable step")
+    baseline = float(np.mean(errors[first - baseline_cycles:first]))
+    left = (errors[first:] - baseline) / -step
+    if left[0] < 0.5:
+        raise MeasureError(f"the step is not seen: the error moved {left[0] * 100:.0f}% of the step at its first edge")
+    done = np.nonzero(left <= 1 - share)[0]
+    if done.size == 0:
+        raise MeasureError(f"{share:.0%} of the step was never corrected")
+    index = int(done[0])
+    before, after = left[index - 1], left[index]
+    return index - 1 + (before - (1 - share)) / (before - after)
+
+
+def step_error_pct(model_cycles, transistor_cycles):
+    """Relative difference of the model's step correction from the transistors', in percent."""
+    if not transistor_cycles > 0 or not model_cycles > 0:
+        raise MeasureError("step corrections must take a positive time")
+    return 100 * abs(model_cycles - transistor_cycles) / transistor_cycles
 
 
 def local_gain(codes, fine):
@@ -204,7 +242,7 @@ def fit(session):
 
 def dtc_lsb(session, settle=0.5e-6, periods=8):
     """LSB of the DTC at this corner over the lower half of its codes, from codes 0 and 128 in turn after the
-    bias has settled, and the bias cell's node voltages over the last period.
+    bias has settled, and the bias cell's node voltages just before the last start edge.
 
     At N.frac = 9.95 the code stays below about 130, where the curve is steeper than its end-point line (at tt
     9.5 ps against 7.8 ps), so k is preset from this half. LMS then trims it.
@@ -219,8 +257,9 @@ def dtc_lsb(session, settle=0.5e-6, periods=8):
     lsb = float(np.mean(delays[1::2]) - np.mean(delays[0::2])) / 128
     if not lsb > 0:
         raise MeasureError(f"the DTC delay does not fall as its code rises (LSB {lsb * 1e12:.3g} ps)")
-    last = time >= time[-1] - REFERENCE_PERIOD
-    return lsb, {name: float(np.mean(volts[last])) for name, volts in zip(SETTLED_NODES, nodes)}
+    # bias nodes just before the last start edge, away from the ramp's kick and with the reference low, as at t = 0
+    instant = waves.crossings(time, start, session.vdd / 2, "rise")[-1] - 0.2e-9
+    return lsb, {name: float(np.interp(instant, time, volts)) for name, volts in zip(SETTLED_NODES, nodes)}
 
 
 def measure(session):
@@ -240,14 +279,17 @@ def measure(session):
     wave = run_transistors(session, "transistor_first", reference_edges(quiet), (band, fine, k), quiet[-1], bias)
     time = wave["time"]
     released = first_fall(time, wave["divider_reset"], level, "divider_reset")
-    before = (time < released) & (time > released - 40e-9)
-    in_place = waves.frequency(time[before], wave["dco_out"][before], level)
+    in_place = frequency_before(wave, released, level)
     # The transistor run starts from the DCO's own frequency in place; the fitted DCO needs no such trim
     trimmed = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
     divided = waves.crossings(time, wave["div_out"], level, "rise")
     divider_latency = latency(waves.crossings(time, wave["dco_out"], level, "rise"), divided[divided > released])
-    trip = first_rise_after(time, wave["dtc_out"], level, released, "dtc_out")
     buffer_delay = waves.crossings(time, wave["ref"], level, "rise")[-1] - waves.crossings(time, wave["ref_in"], level, "rise")[-1]
+
+    # the aim comes from a run with the trimmed code and the same history as the ten cycles
+    wave = run_transistors(session, "transistor_aim", reference_edges(quiet), (band, trimmed, k), quiet[-1], bias)
+    trip = first_rise_after(wave["time"], wave["dtc_out"], level, released, "dtc_out")
+    trimmed_frequency = frequency_before(wave, released, level)
 
     # the fitted blocks up to their first trip
     wave = run_settling(session, "settling_first", reference_edges(quiet), (band, fine, k), quiet[-1], table, divider_latency, bias)
@@ -267,8 +309,8 @@ def measure(session):
     lock = wave["lock"][np.clip(np.searchsorted(wave["time"], reference), 0, len(wave["time"]) - 1)] > level
     settling_cpu = child_cpu_seconds() - spent
 
-    # transistors alone for ten cycles, aimed +100 ps off
-    first = trip - START_ERROR - buffer_delay
+    # transistors alone for ten cycles, started in lock
+    first = trip - TRANSISTOR_AIM - buffer_delay
     rising = [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES)]
     wave = run_transistors(session, "transistor", reference_edges(held + rising), (band, trimmed, k), rising[-1] + REFERENCE_PERIOD / 2, bias)
     time = wave["time"]
@@ -295,6 +337,11 @@ def measure(session):
         "loop_transistor_count_errors": float(count_errors(waves.crossings(time, wave["dco_out"], level, "rise"), divided, moduli)),
         "loop_transistor_wrong_corrections": float(wrong_corrections(transistor_errors, decisions, fine_codes[:-1], fine_codes[1:])),
         "loop_transistor_start_error_ps": transistor_errors[0] * 1e12,
+        "loop_transistor_start_miss_ps": (transistor_errors[0] - TRANSISTOR_AIM) * 1e12,
+        "loop_transistor_worst_error_ps": float(np.max(np.abs(transistor_errors))) * 1e12,
+        "loop_transistor_early_decisions": float(np.count_nonzero(decisions)),
+        "loop_transistor_late_decisions": float(decisions.size - np.count_nonzero(decisions)),
+        "loop_transistor_trim_error_ppm": (trimmed_frequency / target - 1) * 1e6,
         "loop_transistor_final_error_ps": transistor_errors[-1] * 1e12,
         "analog_power_mw": power * 1e3,
         "loop_fout_mhz": waves.frequency(time[time > reference[0]], wave["clk_out"][time > reference[0]], level) / 1e6,

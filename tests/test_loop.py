@@ -1,0 +1,51 @@
+import numpy as np
+import pytest
+
+from bench import loop
+from bench.measure import MeasureError
+
+
+def stepped(step=150e-12, rate=10e-12, step_cycle=60, cycles=120, limit=0.0):
+    """Edge errors of a loop that slews back from a reference step at rate a cycle, around a limit cycle."""
+    errors = np.array([limit * (-1) ** cycle for cycle in range(cycles)], float)
+    first = step_cycle - 1
+    for index in range(first, cycles):
+        errors[index] -= max(step - rate * (index - first), 0.0)
+    return errors
+
+
+def test_step_correction_of_a_known_slew():
+    # 90% of 150 ps at 10 ps a cycle: 135 ps, so 13.5 cycles after the first stepped edge
+    assert loop.step_correction(stepped(), 60, 150e-12) == pytest.approx(13.5, abs=0.01)
+    assert loop.step_correction(stepped(rate=5e-12), 60, 150e-12) == pytest.approx(27.0, abs=0.01)
+
+
+def test_step_correction_around_a_limit_cycle():
+    assert loop.step_correction(stepped(limit=8e-12), 60, 150e-12) == pytest.approx(13.5, abs=1.0)
+
+
+def test_step_of_the_wrong_sign_is_refused():
+    errors = -stepped()
+    with pytest.raises(MeasureError):
+        loop.step_correction(errors, 60, 150e-12)
+
+
+def test_step_never_corrected_fails():
+    with pytest.raises(MeasureError):
+        loop.step_correction(stepped(rate=1e-12, cycles=80), 60, 150e-12)
+
+
+def test_garbled_errors_fail():
+    errors = stepped()
+    errors[70] = np.inf
+    with pytest.raises(MeasureError):
+        loop.step_correction(errors, 60, 150e-12)
+    with pytest.raises(MeasureError):
+        loop.step_correction(stepped()[:60], 60, 150e-12)
+
+
+def test_step_error_in_both_orders():
+    assert loop.step_error_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert loop.step_error_pct(10.0, 12.0) == pytest.approx(100 * 2 / 12)
+    with pytest.raises(MeasureError):
+        loop.step_error_pct(10.0, 0.0)
