@@ -103,6 +103,18 @@ def run_transistors(session, name, points, presets, stop, bias):
     return dict(zip(["time"] + names, waves.read_wrdata(folder / "loop.txt", len(names))))
 
 
+def run_trim(session, name, band, fine, bias, stop=100e-9, window=40e-9):
+    """Frequency of the DCO in place at one band and fine code, over the last window of a short run."""
+    folder = session.run_folder(name)
+    nodes = bias | {"xdco.vgate": bias["vbp_dco"]}
+    (folder / "stimulus.spice").write_text(".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in nodes.items()) + "\n")
+    folder = session.simulate(name, "loop_trim", {"tstop": f"{stop:.6e}", "tmax": "20p", "band": band, "fine": fine},
+                              expect=["loop_trim.txt"])
+    time, out = waves.read_wrdata(folder / "loop_trim.txt", 1)
+    late = time > stop - window
+    return waves.frequency(time[late], out[late], session.vdd / 2)
+
+
 def run_settling(session, name, points, presets, stop, table, divider_latency, bias):
     folder = session.run_folder(name)
     link(folder, "laitro_settling.so", ROOT / "build" / "cosim-settling" / "laitro_settling.so")
@@ -275,21 +287,19 @@ def measure(session):
     held = [edge for edge in settle if edge + REFERENCE_PERIOD / 2 < released]
     quiet = held + [held[-1] + 3 * REFERENCE_PERIOD]
 
-    # transistors up to the first trip, with no logic edge before it
-    wave = run_transistors(session, "transistor_first", reference_edges(quiet), (band, fine, k), quiet[-1], bias)
+    # The transistor run starts from the DCO's own frequency in place; the fitted DCO needs no such trim
+    in_place = run_trim(session, "transistor_trim", band, fine, bias)
+    trimmed = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
+
+    # transistors up to the first trip with the trimmed code, and no logic edge before it
+    wave = run_transistors(session, "transistor_aim", reference_edges(quiet), (band, trimmed, k), quiet[-1], bias)
     time = wave["time"]
     released = first_fall(time, wave["divider_reset"], level, "divider_reset")
-    in_place = frequency_before(wave, released, level)
-    # The transistor run starts from the DCO's own frequency in place; the fitted DCO needs no such trim
-    trimmed = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
+    trimmed_frequency = frequency_before(wave, released, level)
     divided = waves.crossings(time, wave["div_out"], level, "rise")
     divider_latency = latency(waves.crossings(time, wave["dco_out"], level, "rise"), divided[divided > released])
+    trip = first_rise_after(time, wave["dtc_out"], level, released, "dtc_out")
     buffer_delay = waves.crossings(time, wave["ref"], level, "rise")[-1] - waves.crossings(time, wave["ref_in"], level, "rise")[-1]
-
-    # the aim comes from a run with the trimmed code and the same history as the ten cycles
-    wave = run_transistors(session, "transistor_aim", reference_edges(quiet), (band, trimmed, k), quiet[-1], bias)
-    trip = first_rise_after(wave["time"], wave["dtc_out"], level, released, "dtc_out")
-    trimmed_frequency = frequency_before(wave, released, level)
 
     # the fitted blocks up to their first trip
     wave = run_settling(session, "settling_first", reference_edges(quiet), (band, fine, k), quiet[-1], table, divider_latency, bias)
@@ -341,6 +351,7 @@ def measure(session):
         "loop_transistor_worst_error_ps": float(np.max(np.abs(transistor_errors))) * 1e12,
         "loop_transistor_early_decisions": float(np.count_nonzero(decisions)),
         "loop_transistor_late_decisions": float(decisions.size - np.count_nonzero(decisions)),
+        "loop_dco_in_place_mhz": in_place / 1e6,
         "loop_transistor_trim_error_ppm": (trimmed_frequency / target - 1) * 1e6,
         "loop_transistor_final_error_ps": transistor_errors[-1] * 1e12,
         "analog_power_mw": power * 1e3,
