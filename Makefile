@@ -53,10 +53,25 @@ build/cosim/laitro_cosim.so: $(RTL) rtl/cosim/laitro_cosim.sv
 	mv build/cosim/.so $@
 
 lint:
-	verilator --lint-only -Wall --top-module laitro_control $(RTL)
+	verilator --lint-only -Wall --top-module laitro_logic $(RTL)
 	verilator --lint-only -Wall --top-module laitro_cosim $(RTL) rtl/cosim/laitro_cosim.sv
+	verilator --lint-only -Wall --top-module laitro_cosim_settling $(RTL) model/settling/divider_fit.sv \
+	  model/settling/laitro_cosim_settling.sv
 
-SYNTH_CHECK := read_slang $(RTL); synth -top laitro_control; check -assert; \
+# LMS residual gain error from the exact k on the five LMS channels of the first-cut corner
+LMS_CHANNELS := 9p95 8p0625 9p3 9p5 9p7
+
+.PHONY: logic-lms
+
+logic-lms: build/model/Vlaitro_model
+	@mkdir -p build/logic-lms
+	@for run in $(LMS_CHANNELS); do \
+	  build/model/Vlaitro_model +corner=tests/cases/model_corner_first_cut.txt +run=tests/cases/rtl_lms_$$run.txt \
+	    +csv=build/logic-lms/$$run.csv >build/logic-lms/$$run.txt 2>&1 || { cat build/logic-lms/$$run.txt; exit 1; }; \
+	  printf '%s ' $$run; grep 'lms_gain_error_pct\|first_lock_cycle' build/logic-lms/$$run.txt | tr '\n' ' '; echo; \
+	done
+
+SYNTH_CHECK := read_slang $(RTL); synth -top laitro_logic; check -assert; \
   select -assert-none t:$$_DLATCH* t:$$dlatch*; tee -o build/synth-check.stat stat
 
 synth-check:
@@ -76,13 +91,16 @@ all: model
 
 model: build/model/Vlaitro_model
 
-# Keep Verilator's default optimization. A build with -O2 moved the modulus one logic
-# edge against the code, and the residue check stopped every run at its first ramp.
+# Tests and benches start builds of their own, so each build has its own folder and the
+# binary is swapped in whole
 build/model/Vlaitro_model: $(MODEL_SOURCES) $(wildcard rtl/*.sv)
 	@mkdir -p build/model
-	verilator --binary --timing -Wno-fatal --top-module laitro_model -Mdir build/model \
-	  -o Vlaitro_model $(MODEL_SOURCES) $(wildcard rtl/*.sv) >build/model/verilator.log 2>&1 \
-	  || { cat build/model/verilator.log; exit 1; }
+	@work=build/model/obj.$$$$; \
+	verilator --binary --timing -Wno-fatal --build-jobs 1 --top-module laitro_model -Mdir $$work \
+	  -o Vlaitro_model $(MODEL_SOURCES) $(wildcard rtl/*.sv) >$$work.log 2>&1 \
+	  || { cat $$work.log; rm -rf $$work $$work.log; exit 1; }; \
+	cp $$work/Vlaitro_model $@.$$$$ && mv -f $@.$$$$ $@; \
+	mv -f $$work.log build/model/verilator.log; rm -rf $$work
 
 # Every run stops make on a model assertion, which exits non-zero
 model-runs: build/model/Vlaitro_model
@@ -94,6 +112,25 @@ model-runs: build/model/Vlaitro_model
 	  status=$$?; grep ' = \|failed' $(MODEL_RUNS)/$$run.txt; \
 	  test $$status -eq 0 || exit 1; \
 	done
+
+# Corner file of the logic bench, from the tt block benches of a blocks run
+SIGNOFF_CONFIG ?= signoff/laitro.toml
+SIGNOFF_NAME ?= laitro
+BLOCKS_RUN = build/signoff/$(SIGNOFF_NAME).sim.blocks/spec/blocks
+MODEL_BLOCKS := dco,dtc,divider,detectors
+
+.PHONY: logic-corner channel-sweep
+
+logic-corner: build/model/Vlaitro_model
+	LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner tt
+	$(PYTHON) -m bench.model logic-corner $(BLOCKS_RUN)/tt $(MODEL_CASES)/logic_corner_tt.txt
+
+# Cold starts over 8.0 to 10.0 in eighth-band steps at each corner, outside CI
+channel-sweep: build/model/Vlaitro_model
+	for corner in tt ss ff; do \
+	  LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner || exit 1; \
+	done
+	$(PYTHON) -m bench.model channel-sweep doc/notes/model-channel-sweep.md $(foreach corner,tt ss ff,$(BLOCKS_RUN)/$(corner))
 
 # settling run
 SETTLING := model/settling/divider_fit.sv model/settling/laitro_cosim_settling.sv

@@ -1,4 +1,4 @@
-"""DCO bench: band table, range, band overlap, fine gain, power and the stopped state."""
+"""DCO bench: band table, range, band overlap, fine gain, power, start, fine step, drift and the stopped state."""
 
 import csv
 import os
@@ -17,6 +17,25 @@ SETTLE = 1.2e-9
 MAX_STEP = 14e-12
 SERVED = (800e6, 1000e6)
 KDCO_TARGET = 1e9
+
+# bias cell settling before each DCO deck, and the instant its nodes are taken: just before a reference edge
+BIAS_STOP = 1.5e-6
+BIAS_INSTANT = BIAS_STOP - 0.5e-9
+DECK_NODES = ["vbias", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered"]
+RING_VTOP = 1.1
+
+# start and fine step, in one run
+ENABLE = 10e-9
+STEP_LSB = 38
+STEP_AT = ENABLE + 120e-9
+DYNAMICS_STOP = STEP_AT + 120e-9
+SETTLE_LIMIT = 50e-9
+WINDOW = 10e-9
+FINAL = 20e-9
+
+# drift at one code
+DRIFT_POINTS = ((-40, 1.71), (-40, 1.89), (27, 1.8), (125, 1.71), (125, 1.89))
+DRIFT_STOP = 30e-9
 
 
 def sweep_points(bands=BANDS):
@@ -153,8 +172,56 @@ def link_stdcells(session, name):
     link.symlink_to(library)
 
 
-def run_sweep(session, name):
+def code_lines(band, fine, level="vdd", step=None):
+    """Sources of the band and fine lines; step = (time, fine code after it) moves the fine lines with 50 ps edges."""
+    def source(name, bit, after=None):
+        if after is None or after == bit:
+            return f"v{name} {name} 0 {{{level}*{bit}}}"
+        time, edge = step[0], 50e-12
+        return f"v{name} {name} 0 pwl(0 {{{level}*{bit}}} {time:.4e} {{{level}*{bit}}} {time + edge:.4e} {{{level}*{after}}})"
+
+    def lines(code):
+        return [1 if index < code // 8 else 0 for index in range(31)], [(code % 8) >> index & 1 for index in range(3)]
+
+    therm, binary = lines(fine)
+    therm_after, binary_after = lines(step[1]) if step else (therm, binary)
+    text = [source(f"band{index}", band >> index & 1) for index in range(5)]
+    text += [source(f"ft{index}", therm[index], therm_after[index]) for index in range(31)]
+    text += [source(f"fb{index}", binary[index], binary_after[index]) for index in range(3)]
+    return "* band and fine code\n" + "\n".join(text) + "\n"
+
+
+def write_inputs(folder, supply, temp=None, bias=None, codes=None):
+    point = [f".param supply={supply}"] + ([f".temp {temp}"] if temp is not None else [])
+    (folder / "point.spice").write_text("* supply and temperature of this run\n" + "\n".join(point) + "\n")
+    if bias is not None:
+        text = ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in bias.items())
+        (folder / "bias_ic.spice").write_text("* bias nodes settled in the bias run\n" + text + "\n")
+    if codes is not None:
+        (folder / "codes.spice").write_text(codes)
+
+
+def settled_bias(session, name, supply=None, temp=None):
+    """The bias cell's node voltages just before a reference edge after BIAS_STOP, under the DCO's input and line.
+
+    The switched-capacitor references take about 0.5 us to settle, so every DCO deck starts from these.
+    """
+    supply = session.vdd if supply is None else supply
     link_stdcells(session, name)
+    write_inputs(session.run_folder(name), supply, temp)
+    folder = session.simulate(name, "dco_bias", params={"stop": BIAS_STOP, "vtop": RING_VTOP}, expect=["dco_bias.txt"])
+    time, *nodes, _vgate = read_wrdata(folder / "dco_bias.txt", len(DECK_NODES) + 1)
+    last = time >= BIAS_STOP - 0.2e-6
+    for node, volts in zip(DECK_NODES, nodes):
+        if np.ptp(volts[last]) > 0.05 * max(abs(float(np.mean(volts[last]))), 0.1):
+            raise MeasureError(f"bias node {node} still moves by {np.ptp(volts[last]):.3g} V at the end of the bias run")
+    return {node: float(np.interp(BIAS_INSTANT, time, volts)) for node, volts in zip(DECK_NODES, nodes)}
+
+
+def run_sweep(session, name, bias=None):
+    bias = settled_bias(session, f"{name}_bias") if bias is None else bias
+    link_stdcells(session, name)
+    write_inputs(session.run_folder(name), session.vdd, bias=bias)
     params = {"start": START, "dwell": DWELL, "tmax": MAX_STEP}
     files = [f"dco_sweep_{fine}.txt" for fine in FINE_CODES]
     folder = session.simulate(name, "dco_bands", params=params, expect=files)
@@ -172,6 +239,78 @@ def characterise(session, name):
     return run_sweep(session, name)[0]
 
 
+def window_frequency(edges, begin, end):
+    """Mean frequency from the rising edges inside [begin, end)."""
+    inside = edges[(edges >= begin) & (edges < end)]
+    if len(inside) < 3:
+        raise MeasureError(f"{len(inside)} rising edges between {begin:.4g} and {end:.4g} s, 3 needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def start_error(edges, start, settle, stop, window=WINDOW, final=FINAL):
+    """Largest error, as a share of the final frequency, of the window frequencies from settle after start.
+
+    The final frequency is the mean over the last final seconds before stop; windows are one reference period
+    long so that the reference's ripple averages out.
+    """
+    target = window_frequency(edges, stop - final, stop)
+    begins = np.arange(start + settle, stop - window * 0.999, window)
+    if len(begins) == 0:
+        raise MeasureError("no window between the settling limit and the end of the start")
+    return max(abs(window_frequency(edges, begin, begin + window) / target - 1) for begin in begins)
+
+
+def step_error(edges, step, after, stop, window=WINDOW, final=FINAL):
+    """Error of the window frequency at after seconds past a fine step, as a share of the whole step.
+
+    The step runs from the mean over final seconds before it to the mean over the last final seconds.
+    """
+    before = window_frequency(edges, step - final, step)
+    target = window_frequency(edges, stop - final, stop)
+    if not target - before > 1e-4 * before:
+        raise MeasureError(f"the fine step moved the frequency by {(target - before) / 1e6:.3g} MHz, upward needed")
+    return abs(window_frequency(edges, step + after, step + after + window) - target) / (target - before)
+
+
+def period_frequencies(edges, origin):
+    """(time from origin of each period's end, frequency of that period)."""
+    return edges[1:] - origin, 1 / np.diff(edges)
+
+
+def run_dynamics(session, name, bias, band, fine):
+    """Start from enable at (band, fine), then a STEP_LSB fine step up; returns the rising edges of out."""
+    link_stdcells(session, name)
+    folder = session.run_folder(name)
+    write_inputs(folder, session.vdd, bias=bias, codes=code_lines(band, fine, step=(STEP_AT, fine + STEP_LSB)))
+    params = {"start": ENABLE, "tstop": DYNAMICS_STOP, "tmax": MAX_STEP}
+    folder = session.simulate(name, "dco_dynamics", params=params, expect=["dco_dynamics.txt"])
+    time, out = read_wrdata(folder / "dco_dynamics.txt", 1)
+    return folder, crossings(time, out, session.vdd / 2, "rise")
+
+
+def run_drift(session, name, band, fine, points=DRIFT_POINTS):
+    """Frequency at one code at each (temperature, supply), each with its own settled bias."""
+    found = []
+    for index, (temp, supply) in enumerate(points):
+        folder_name = f"{name}_{index}"
+        bias = settled_bias(session, f"{folder_name}_bias", supply, temp)
+        link_stdcells(session, folder_name)
+        write_inputs(session.run_folder(folder_name), supply, temp, bias, code_lines(band, fine, level="supply"))
+        folder = session.simulate(folder_name, "dco_drift", params={"tstop": DRIFT_STOP, "tmax": MAX_STEP},
+                                  expect=["dco_drift.txt"])
+        time, out = read_wrdata(folder / "dco_drift.txt", 1)
+        edges = crossings(time, out, supply / 2, "rise")
+        found.append((temp, supply, window_frequency(edges, DRIFT_STOP - FINAL, DRIFT_STOP)))
+    return found
+
+
+def write_rows(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
 def held_current(time, out, current, vdd):
     """Mean supply current over the second half of a stopped run, once the output is seen to stay low throughout."""
     if np.max(out) > 0.1 * vdd:
@@ -182,20 +321,41 @@ def held_current(time, out, current, vdd):
     return -float(np.trapezoid(current[late], time[late]) / (time[late][-1] - time[late][0]))
 
 
-def stopped_current(session, name):
+def stopped_current(session, name, bias):
     link_stdcells(session, name)
+    write_inputs(session.run_folder(name), session.vdd, bias=bias)
     folder = session.simulate(name, "dco_off", expect=["dco_off.txt"])
     return held_current(*read_wrdata(folder / "dco_off.txt", 2), session.vdd)
 
 
 def measure(session):
-    table, points = run_sweep(session, "dco")
+    bias = settled_bias(session, "dco_bias")
+    table, points = run_sweep(session, "dco", bias)
+    folder = session.run_folder("dco")
     figures = band_figures(table)
-    band, _ = preset_for(table, KDCO_TARGET)
+    band, fine = preset_for(table, KDCO_TARGET)
     figures["dco_kdco_mhz_per_lsb"] = fine_range(table[band]) / FINE_MAX / 1e6
     nearest = min(points, key=lambda point: abs(point["frequency"] - KDCO_TARGET))
     figures["dco_power_mw"] = nearest["power"] * 1e3
     figures["dco_power_at_mhz"] = nearest["frequency"] / 1e6
     figures["dco_duty_pct"] = nearest["duty"] * 100
-    figures["dco_stopped_current_ua"] = stopped_current(session, "dco_off") * 1e6
+
+    # start from enable, then the fine step, around the code nearest 1 GHz
+    low = int(np.clip(fine - STEP_LSB // 2, 0, FINE_MAX - STEP_LSB))
+    _, edges = run_dynamics(session, "dco_dynamics", bias, band, low)
+    figures["dco_start_error_pct"] = start_error(edges, ENABLE, SETTLE_LIMIT, STEP_AT) * 100
+    figures["dco_fine_step_error_pct"] = step_error(edges, STEP_AT, SETTLE_LIMIT, DYNAMICS_STOP) * 100
+    after = edges[edges >= STEP_AT - FINAL]
+    times, frequencies = period_frequencies(after, STEP_AT)
+    write_rows(folder / "dco_fine_step.csv", ["time_ns", "frequency_mhz"],
+               [[f"{time * 1e9:.4f}", f"{value / 1e6:.3f}"] for time, value in zip(times, frequencies)])
+
+    drift = run_drift(session, "dco_drift", band, fine)
+    write_rows(folder / "dco_drift.csv", ["temp_c", "vdd_v", "frequency_mhz"],
+               [[temp, supply, f"{value / 1e6:.3f}"] for temp, supply, value in drift])
+    values = [value for _, _, value in drift]
+    figures["dco_drift_span_pct"] = (max(values) - min(values)) / float(np.mean(values)) * 100
+    figures["dco_drift_code"] = band * 256 + fine
+
+    figures["dco_stopped_current_ua"] = stopped_current(session, "dco_off", bias) * 1e6
     return figures

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // Real-number loop model around laitro_control. Physical time is kept in real
-// picoseconds and advanced from event to event (reference edge, detector
-// decision, logic edge, control settling, divider edge, DTC trip), while the
+// picoseconds and advanced from event to event (reference edge, detector sample
+// and decision, logic edge, control settling, divider edge, DTC trip), while the
 // logic is clocked in simulator time only when its inputs change.
 module laitro_model;
   import laitro_model_pkg::*;
@@ -12,6 +12,7 @@ module laitro_model;
   localparam int  RESET_CYCLES = 2;
   localparam int  START_LIMIT = 2000;
   localparam int  RESIDUE_WARMUP = 4;
+  localparam int  WRITE_HOLD = 32;
   localparam real RESIDUE_FORGET = 0.875;
   localparam int  LMS_BLOCK = 64;
   localparam real LMS_SETTLED_PCT = 2.0;
@@ -29,6 +30,13 @@ module laitro_model;
   logic [7:0]  preset_fine = '0;
   logic [11:0] preset_k = '0;
   logic [19:0] channel = '0;
+  logic        lms_enable = 1'b1;
+  logic        start_from_presets = 1'b1;
+  logic [7:0]  preset_step = 8'd48;
+  logic [5:0]  alpha_track = 6'd1;
+  logic [3:0]  beta_track = 4'd1;
+  logic [5:0]  alpha_acquire = 6'd16;
+  logic [3:0]  beta_acquire = 4'd12;
   logic [4:0]  band;
   logic [30:0] fine_therm;
   logic [2:0]  fine_bin;
@@ -38,13 +46,39 @@ module laitro_model;
   logic        dco_enable;
   logic        lock;
   logic        cal_fail;
+  logic [7:0]  status_fine;
+  logic [11:0] status_k;
+  logic [7:0]  status_band_step;
 
   laitro_control control (
     .clk, .rst_n, .early, .first, .up, .down,
-    .preset_band, .preset_fine, .preset_k, .channel,
+    .channel, .lms_enable, .preset_start (start_from_presets), .preset_band, .preset_fine, .preset_k, .preset_step,
+    .alpha_track, .beta_track, .alpha_acquire, .beta_acquire,
     .band, .fine_therm, .fine_bin, .dtc_code, .modulus,
-    .divider_reset, .dco_enable, .lock, .cal_fail
+    .divider_reset, .dco_enable, .lock, .cal_fail,
+    .status_fine, .status_k, .status_band_step
   );
+
+  // Logic inputs
+
+  task automatic load_presets();
+    start_from_presets = parameters.presets != 0;
+    if (parameters.presets != 0) begin
+      preset_band = 5'(parameters.preset_band);
+      preset_fine = 8'(parameters.preset_fine);
+      preset_k = 12'(parameters.preset_k);
+    end
+  endtask
+
+  task automatic write_channel(real value);
+    channel = 20'($rtoi(value * 65536.0 + 0.5));
+    nfrac = channel / 65536.0;
+  endtask
+
+  // The model drives laitro_control, past the register block that clamps and flags a channel word
+  function automatic int register_flag();
+    return -1;
+  endfunction
 
   // Control word as seen by the analog blocks
   typedef struct {
@@ -60,6 +94,7 @@ module laitro_model;
   Parameters parameters;
   Dco        dco;
   Dtc        dtc;
+  Flicker    flicker;
 
   controls_t applied, latest;
   controls_t pending[$];
@@ -69,25 +104,37 @@ module laitro_model;
   real nfrac;
   int  start_cycle = -1;
   int  next_reference = 0;
+  int  next_sample = 0;
   int  next_logic = 0;
   bit  decision_due = 0;
   real decision_time;
   int  logic_edges_in_run = 0;
 
-  // DCO phase in cycles at time phase_time, and the divider counting on it
+  // DCO phase in cycles at phase_time. The frequency is scale*(target - lag), where the lag is
+  // the slow part of the last fine-code steps and scale carries drift and flicker.
   real phase = 0.0;
   real phase_time = 0.0;
-  real dco_period;
+  real target_mhz;
+  real lag_mhz = 0.0;
+  real lag_tau_ps;
+  real scale = 1.0;
+  real flicker_ps = 0.0;
+  real drift_pct = 0.0;
+  real drift_per_unit_low, drift_per_unit_high;
   real edge_phase = 0.0;
   int  modulus_register = 0;
   bit  divider_started = 0;
   bit  first_edge_due = 0;
   real first_edge_time;
+  bit  restart_due = 0;
+  longint divider_edges = 0;
+  real white_mhz = 0.0;
 
   // DTC and detectors
   bit  trip_due = 0;
   real trip_time;
   bit  dtc_latch = 0;
+  real latch_time;
   bit  bbpd_early = 0;
   bit  bbpd_sample = 0;
   bit  pfd_up = 0;
@@ -102,8 +149,7 @@ module laitro_model;
   real last_logic_time = 0.0;
   int  resyncs = 0;
   real lead = 0.0;
-  real lead_low = 0.0;
-  real lead_high = 0.0;
+  int  ratios[$];
   int  previous_code = -1;
   real previous_delay;
   int  residue_assertions = 0;
@@ -112,19 +158,47 @@ module laitro_model;
   int  delay_failures = 0;
   int  sequence_failures = 0;
   int  first_lock_cycle = -1;
+  int  lock_losses = 0;
+  bit  lock_seen = 0;
+  int  write_lock_drop = 0;
+  int  final_lock_cycle = -1;
+  int  band_changes_after_lock = 0;
+  real worst_error_after_lock = 0.0;
+  int  code_low = CODES;
+  int  code_high = -1;
+  real measure_phase = 0.0;
+  real measure_time = 0.0;
+  real k_first = 0.0;
   LineFit residue_fit = new();
+  real residue_slope = 0.0;
   LineFit gain_fit = new();
   LineFit block_fit = new();
+  LineFit first_fit = new();
+  LineFit curve_fit = new();
   int  block_ramps = 0;
   real block_errors[$];
   int  block_ends[$];
   real errors[$];
   int  csv;
+  int  edge_file = 0;
+  real emitted = -1.0;
 
   function automatic real reference_time(int index);
+    real time_ps;
+    time_ps = index * reference_period;
     if (start_cycle >= 0 && index >= start_cycle + parameters.step_cycle)
-      return index * reference_period + parameters.step_ps;
-    return index * reference_period;
+      time_ps += parameters.step_ps;
+    if (parameters.reference_jitter_ps > 0.0)
+      time_ps += parameters.reference_jitter_ps * gaussian(parameters.seed, STREAM_REFERENCE, longint'(index));
+    return time_ps;
+  endfunction
+
+  function automatic real sample_time(int index);
+    real time_ps;
+    time_ps = reference_time(index) + parameters.bbpd_offset_ps;
+    if (parameters.bbpd_noise_ps > 0.0)
+      time_ps += parameters.bbpd_noise_ps * gaussian(parameters.seed, STREAM_BBPD, longint'(index));
+    return time_ps;
   endfunction
 
   function automatic int current_cycle();
@@ -171,45 +245,126 @@ module laitro_model;
 
   // DCO
 
+  function automatic real lag_left(real span_ps);
+    return (lag_tau_ps > 0.0) ? $exp(-span_ps / lag_tau_ps) : 0.0;
+  endfunction
+
+  function automatic real frequency_at(real time_ps);
+    return scale * (target_mhz - lag_mhz * lag_left(time_ps - phase_time)) + white_mhz;
+  endfunction
+
+  function automatic real phase_at(real time_ps);
+    real span, settled;
+    if (!applied.dco_enable)
+      return phase;
+    span = time_ps - phase_time;
+    settled = (lag_tau_ps > 0.0) ? lag_mhz * lag_tau_ps * (1.0 - lag_left(span)) : 0.0;
+    return phase + scale * 1.0e-6 * (target_mhz * span - settled) + white_mhz * 1.0e-6 * span;
+  endfunction
+
+  // Output edges between the last advance and this one are placed by linear interpolation,
+  // which is exact to well under a femtosecond over the few nanoseconds between events
   function automatic void advance(real time_ps);
-    if (applied.dco_enable)
-      phase += (time_ps - phase_time) / dco_period;
+    real next;
+    next = phase_at(time_ps);
+    if (edge_file != 0 && current_cycle() >= parameters.edges_from && next > phase) begin
+      real crossing;
+      crossing = $floor(phase) + 1.0;
+      crossing = (crossing <= emitted) ? emitted + 1.0 : crossing;
+      while (crossing <= next) begin
+        $fdisplay(edge_file, "%.4f", phase_time + (time_ps - phase_time) * (crossing - phase) / (next - phase));
+        emitted = crossing;
+        crossing += 1.0;
+      end
+    end
+    phase = next;
+    lag_mhz *= lag_left(time_ps - phase_time);
     phase_time = time_ps;
   endfunction
 
-  // D(n+1) = D(n) + (8 + modulus)*Tdco, with Tdco switching when a new band or fine code settles
+  function automatic real drift_at(int cycle);
+    int last;
+    real value;
+    last = parameters.drift_cycle.size() - 1;
+    if (last < 0)
+      return 0.0;
+    if (cycle <= parameters.drift_cycle[0])
+      value = parameters.drift_value[0];
+    else if (cycle >= parameters.drift_cycle[last])
+      value = parameters.drift_value[last];
+    else
+      for (int i = 0; i < last; i++)
+        if (cycle >= parameters.drift_cycle[i] && cycle < parameters.drift_cycle[i + 1])
+          value = parameters.drift_value[i] + (parameters.drift_value[i + 1] - parameters.drift_value[i]) *
+                  (cycle - parameters.drift_cycle[i]) / (parameters.drift_cycle[i + 1] - parameters.drift_cycle[i]);
+    return value * ((value < 0.0) ? drift_per_unit_low : drift_per_unit_high);
+  endfunction
+
+  // Drift and flicker move once a reference cycle
+  function automatic void rescale();
+    advance(now);
+    drift_pct = drift_at(current_cycle());
+    if (parameters.dco_flicker_ps > 0.0)
+      flicker_ps = flicker.step(reference_period);
+    scale = (1.0 + drift_pct / 100.0) / (1.0 + flicker_ps * target_mhz * 1.0e-6);
+  endfunction
+
+  // D(n+1) = D(n) + (8 + modulus)*Tdco, solved on the DCO's phase with two Newton steps
   function automatic real next_divider_edge();
+    real goal, time_ps;
     if (first_edge_due)
       return first_edge_time;
-    if (!divider_started || applied.divider_reset || !applied.dco_enable)
+    if (!divider_started || restart_due || applied.divider_reset || !applied.dco_enable)
       return NEVER;
-    return phase_time + (edge_phase + 8 + modulus_register - phase) * dco_period;
+    goal = edge_phase + 8 + modulus_register;
+    time_ps = phase_time + (goal - phase) * 1.0e6 / frequency_at(phase_time);
+    for (int i = 0; i < 2; i++)
+      time_ps += (goal - phase_at(time_ps)) * 1.0e6 / frequency_at(time_ps);
+    return (time_ps > now) ? time_ps : now;
   endfunction
 
   // Figures and failures
 
+  function automatic real lock_time_us(int cycle);
+    return (cycle < 0) ? -1.0 : ((start_cycle + cycle - RESET_CYCLES) * reference_period + reference_period / 2.0) * 1.0e-6;
+  endfunction
+
   task automatic report();
     int locked, correction;
-    real k_ideal, k_end;
+    real k_ideal, k_end, k_use;
 
     locked = locked_cycles(errors);
     correction = correction_cycles(errors, parameters.step_cycle, parameters.step_ps);
     k_ideal = dtc.k_ideal(reference_period);
-    k_end = (gain_fit.weight > 2 && gain_fit.spread() > 1.0e-3) ? -gain_fit.slope() * nfrac : NOT_A_NUMBER;
+    k_use = (curve_fit.weight > 2 && curve_fit.spread() > 1.0) ? reference_period / -curve_fit.slope() : k_ideal;
+    k_end = (gain_fit.weight > 2 && gain_fit.spread() > 1.0e-3) ? -gain_fit.slope() : NOT_A_NUMBER;
 
     $display("cycles = %0d", errors.size());
     $display("channel_word = %0d", channel);
     $display("kdco_mhz = %.6g", dco.kdco_mhz(parameters.preset_band));
     $display("dtc_lsb_ps = %.6g", dtc.lsb_ps());
     $display("dtc_k_ideal = %.6g", k_ideal);
+    $display("dtc_k_in_use = %.6g", k_use);
     $display("locked_cycles = %0d", locked);
     $display("step_correction_cycles = %0d", correction);
     $display("first_lock_cycle = %0d", first_lock_cycle);
+    $display("lock_time_us = %.6g", lock_time_us(first_lock_cycle));
+    $display("lock_losses = %0d", lock_losses);
+    $display("lock_at_end = %0d", lock);
+    $display("write_lock_drop = %0d", write_lock_drop);
+    $display("write_lock_us = %.6g", (parameters.write_cycle < 0 || !lock || final_lock_cycle < 0) ? -1.0 :
+             (final_lock_cycle > parameters.write_cycle ? final_lock_cycle - parameters.write_cycle : 0) * reference_period * 1.0e-6);
+    $display("worst_error_after_lock_ps = %.6g", worst_error_after_lock);
+    $display("band_changes_after_lock = %0d", band_changes_after_lock);
+    $display("dtc_code_span = %0d", (code_high < 0) ? -1 : code_high - code_low);
+    $display("output_ratio = %.8g", (measure_time > 0.0 && now > measure_time) ?
+             (phase - measure_phase) / (now - measure_time) * reference_period : -1.0);
+    $display("register_flag = %0d", register_flag());
     $display("cal_fail = %0d", cal_fail);
-    $display("lms_precal_error_pct = %.6g", 100.0 * (parameters.preset_k - k_ideal) / k_ideal);
+    $display("lms_precal_error_pct = %.6g", 100.0 * ((parameters.presets ? parameters.preset_k : k_first) - k_use) / k_use);
     $display("lms_k_end = %.6g", k_end);
-    $display("lms_gain_error_pct = %.6g", 100.0 * (k_end - k_ideal) / k_ideal);
-    report_settling();
+    $display("lms_gain_error_pct = %.6g", 100.0 * (k_end - k_use) / k_use);
+    report_settling(k_use);
     $display("residue_assertions = %0d", residue_assertions);
     $display("residue_failures = %0d", residue_failures);
     $display("delay_assertions = %0d", delay_assertions);
@@ -219,16 +374,33 @@ module laitro_model;
   endtask
 
   // LMS counts as settled at the end of the first block in the final run of blocks whose gain is within 2%
-  task automatic report_settling();
-    int settled;
+  task automatic report_settling(real k_use);
+    int settled, count;
+    real error, wander;
     settled = -1;
     for (int i = block_errors.size() - 1; i >= 0; i--) begin
-      if (is_nan(block_errors[i]) || block_errors[i] > LMS_SETTLED_PCT || block_errors[i] < -LMS_SETTLED_PCT)
+      error = 100.0 * (block_errors[i] - k_use) / k_use;
+      if (is_nan(error) || error > LMS_SETTLED_PCT || error < -LMS_SETTLED_PCT)
         break;
       settled = block_ends[i];
     end
     $display("lms_settle_cycles = %0d", settled);
     $display("lms_settle_us = %.6g", (settled < 0) ? -1.0 : settled * reference_period * 1.0e-6);
+    error = NOT_A_NUMBER;
+    for (int i = 0; i < block_errors.size(); i++)
+      if (first_lock_cycle >= 0 && block_ends[i] <= first_lock_cycle)
+        error = 100.0 * (block_errors[i] - k_use) / k_use;
+    $display("gain_error_at_lock_pct = %.6g", error);
+
+    // Wander of k from block to block over the measured part, which tells the slow gear from the fast
+    wander = 0.0;
+    count = 0;
+    for (int i = 1; i < block_errors.size(); i++)
+      if (block_ends[i - 1] >= parameters.measure_from && !is_nan(block_errors[i]) && !is_nan(block_errors[i - 1])) begin
+        wander += (block_errors[i] - block_errors[i - 1]) ** 2;
+        count++;
+      end
+    $display("lms_block_wander_pct = %.6g", (count > 0) ? 100.0 * $sqrt(wander / count) / k_use : -1.0);
   endtask
 
   task automatic assertion_failed(string message);
@@ -242,52 +414,75 @@ module laitro_model;
 
   task automatic divider_edge();
     real delay;
-    int code;
+    int code, ratio;
 
     advance(now);
+    if (first_edge_due)
+      edge_phase = phase;
+    else
+      edge_phase += 8 + modulus_register;
     first_edge_due = 0;
-    lead += nfrac - (8 + modulus_register);
+    ratio = 8 + modulus_register;
+    lead += nfrac - ratio;
+
+    // White period jitter adds up over the DCO cycles of the next divided period, which is given
+    // as a frequency offset over that period so that the phase stays continuous
     modulus_register = applied.modulus;
-    edge_phase = phase;
+    divider_edges++;
+    if (parameters.dco_white_ps > 0.0)
+      white_mhz = -parameters.dco_white_ps * target_mhz * target_mhz * 1.0e-6 / $sqrt(8.0 + modulus_register) *
+                  gaussian(parameters.seed, STREAM_WHITE, divider_edges);
 
     code = applied.code;
     delay = dtc.delay(code);
     trip_due = 1;
-    trip_time = now + delay;
+    trip_time = now + parameters.divider_latency_ps + delay;
+    if (parameters.dtc_noise_ps > 0.0)
+      trip_time += parameters.dtc_noise_ps * gaussian(parameters.seed, STREAM_DTC, divider_edges);
 
     // A divider edge that does not take exactly one settled update, as in a cycle slip,
     // breaks the tie between moduli and codes, so the checks start again after it.
     if (logic_edges_since_ramp != 1 || now < last_logic_time + LOGIC_SETTLE_PS) begin
       if (ramps_since_start >= RESIDUE_WARMUP)
         resyncs++;
-      ramps_since_start = 0;
+      if (ramps_since_start > 0)
+        ramps_since_start = 0;
     end
     logic_edges_since_ramp = 0;
 
     ramps_since_start++;
     if (ramps_since_start == RESIDUE_WARMUP) begin
       lead = 0.0;
-      lead_low = 0.0;
-      lead_high = 0.0;
+      ratios.delete();
       residue_fit.clear();
     end
-    if (ramps_since_start >= RESIDUE_WARMUP)
-      check_ramp(code, delay);
+    if (ramps_since_start >= RESIDUE_WARMUP && parameters.residue_checks)
+      check_ramp(code, delay, ratio, ramps_since_start > RESIDUE_WARMUP);
     previous_code = code;
     previous_delay = delay;
   endtask
 
-  // The edge leads its ideal time by r*Tdco, and r moves with the lead that the moduli
-  // left, so code = k*(1 - r)/N.frac must fall along a straight line in the lead.
-  task automatic check_ramp(int code, real delay);
-    real predicted, tolerance, slope;
+  // The edge leads its ideal time by r*Tdco, and r(n) = r(n-1) + frac - carry(n) for the update
+  // that set the period, so with code = k*(1 - r)/N.frac each ramp's code step must follow
+  // (k/N.frac)*(ratio - N.frac) of its own period. The step is fitted on the ratio rather than
+  // on N.frac, because the logic may run on a calibration channel other than the one written.
+  task automatic check_ramp(int code, real delay, int ratio, bit stepped);
+    real predicted, tolerance, step, offset;
+    int lowest, highest;
 
-    lead_low = (lead < lead_low) ? lead : lead_low;
-    lead_high = (lead > lead_high) ? lead : lead_high;
-    if (lead_high - lead_low >= 1.0 + 1.0e-9) begin
+    ratios.push_back(ratio);
+    if (ratios.size() > 8)
+      void'(ratios.pop_front());
+    lowest = ratio;
+    highest = ratio;
+    foreach (ratios[i]) begin
+      lowest = (ratios[i] < lowest) ? ratios[i] : lowest;
+      highest = (ratios[i] > highest) ? ratios[i] : highest;
+    end
+    if (highest - lowest > 1) begin
       sequence_failures++;
-      assertion_failed($sformatf("the moduli taken by the divider left a lead spread of %.4f cycles, more than a first-order accumulator can",
-                                 lead_high - lead_low));
+      assertion_failed($sformatf("the divider took ratios %0d to %0d within eight periods, more than a first-order accumulator can",
+                                 lowest, highest));
     end
 
     if (previous_code >= 0 && (code - previous_code >= 4 || previous_code - code >= 4)) begin
@@ -299,34 +494,43 @@ module laitro_model;
       end
     end
 
-    if (residue_fit.weight >= 4.0 && residue_fit.spread() >= 4.0e-3) begin
-      slope = residue_fit.slope();
-      predicted = residue_fit.at(lead);
-      predicted = (predicted < 0.0) ? 0.0 : (predicted > CODES - 1) ? CODES - 1 : predicted;
-      tolerance = 3.0 + 0.02 * ((slope < 0.0) ? -slope : slope);
+    // A code held at either end of its range has lost its residue. On channels near an integer
+    // the carries are too rare for the fit to keep its slope, so the last slope found stands in.
+    if (!stepped || code <= 0 || code >= CODES - 1 || previous_code <= 0 || previous_code >= CODES - 1)
+      return;
+    step = code - previous_code;
+    if (residue_fit.weight >= 4.0) begin
+      if (residue_fit.spread() >= 4.0e-3)
+        residue_slope = residue_fit.slope();
+      offset = ratio - residue_fit.sum_x / residue_fit.weight;
+      if (residue_slope == 0.0 && (offset > 0.5 || offset < -0.5)) begin
+        residue_fit.add(ratio, step, RESIDUE_FORGET);
+        return;
+      end
+      predicted = residue_fit.sum_y / residue_fit.weight + residue_slope * offset;
+      tolerance = 3.0 + 0.25 * ((residue_slope < 0.0) ? -residue_slope : residue_slope);
       residue_assertions++;
-      if (slope >= 0.0 || code > predicted + tolerance || code < predicted - tolerance) begin
+      if (residue_slope < 0.0 || step > predicted + tolerance || step < predicted - tolerance) begin
         residue_failures++;
-        assertion_failed($sformatf("ramp code %0d does not follow the residue of the update that set its period (lead %.4f, expected %.1f +- %.1f, slope %.1f codes per cycle)",
-                                   code, lead, predicted, tolerance, slope));
+        assertion_failed($sformatf("ramp code %0d does not follow the residue of the update that set its period (code step %0.0f on ratio %0d, expected %.1f +- %.1f, %.1f codes a ratio step)",
+                                   code, step, ratio, predicted, tolerance, residue_slope));
       end
     end
+    residue_fit.add(ratio, step, RESIDUE_FORGET);
 
-    // A code held at full scale has lost its residue
-    if (code >= CODES - 1)
-      return;
-    residue_fit.add(lead, code, RESIDUE_FORGET);
-
-    // Gain over the last quarter of the run, and in blocks for the settling time
-    if (current_cycle() >= parameters.cycles - parameters.cycles / 4)
-      gain_fit.add(lead, code);
-    block_fit.add(lead, code);
+    // k in use before LMS has moved it far, over the last quarter, and in blocks for the settling time
+    if (first_fit.weight < 8.0)
+      first_fit.add(lead, code * nfrac);
+    if (first_fit.weight == 8.0 && first_fit.spread() > 1.0e-3 && k_first == 0.0)
+      k_first = -first_fit.slope();
+    if (current_cycle() >= parameters.measure_from) begin
+      gain_fit.add(lead, code * nfrac);
+      curve_fit.add(code, delay);
+    end
+    block_fit.add(lead, code * nfrac);
     block_ramps++;
     if (block_ramps == LMS_BLOCK) begin
-      real k_block, k_ideal;
-      k_ideal = dtc.k_ideal(reference_period);
-      k_block = (block_fit.spread() > 1.0e-3) ? -block_fit.slope() * nfrac : NOT_A_NUMBER;
-      block_errors.push_back(100.0 * (k_block - k_ideal) / k_ideal);
+      block_errors.push_back((block_fit.spread() > 1.0e-3) ? -block_fit.slope() : NOT_A_NUMBER);
       block_ends.push_back(current_cycle());
       block_fit.clear();
       block_ramps = 0;
@@ -337,6 +541,8 @@ module laitro_model;
 
   task automatic dtc_trip();
     trip_due = 0;
+    if (!dtc_latch)
+      latch_time = now;
     dtc_latch = 1;
     if (!trip_in_window) begin
       trip_in_window = 1;
@@ -352,12 +558,9 @@ module laitro_model;
     drive_detectors();
   endtask
 
-  // The bbpd samples dtc_out at the reference edge and shows its decision a little later
+  // The PFD sees the reference edge, and drift and flicker take their next value
   task automatic reference_edge();
-    bbpd_sample = dtc_latch;
-    decision_due = 1;
-    decision_time = now + BBPD_DECISION_PS;
-
+    rescale();
     if (pfd_down) begin
       pfd_down = 0;
       pfd_first = 1;
@@ -366,11 +569,27 @@ module laitro_model;
     end
     drive_detectors();
 
+    // A divider released by the logic restarts on the next reference edge
+    if (restart_due) begin
+      restart_due = 0;
+      edge_phase = $ceil(phase);
+      modulus_register = applied.modulus;
+      ramps_since_start = 0;
+    end
+
     next_reference++;
     if (next_reference == RESET_CYCLES) begin
       rst_n = 1'b1;
       evaluate();
     end
+  endtask
+
+  // The bbpd samples dtc_out at its offset from the reference edge and shows its decision a little later
+  task automatic bbpd_sample_edge();
+    bbpd_sample = dtc_latch;
+    decision_due = 1;
+    decision_time = now + BBPD_DECISION_PS;
+    next_sample++;
   endtask
 
   task automatic bbpd_decision();
@@ -390,12 +609,27 @@ module laitro_model;
     if (cycle >= 0) begin
       error = trip_in_window ? window_trip_time - reference_time(next_logic) : NOT_A_NUMBER;
       errors.push_back(error);
-      if (lock && first_lock_cycle < 0)
-        first_lock_cycle = cycle;
+      track_lock(cycle, error);
+      if (cycle == parameters.measure_from) begin
+        advance(now);
+        measure_phase = phase;
+        measure_time = now;
+      end
+      if (cycle >= parameters.measure_from) begin
+        code_low = (applied.code < code_low) ? applied.code : code_low;
+        code_high = (applied.code > code_high) ? applied.code : code_high;
+      end
       $fdisplay(csv, "%0d,%s,%0d,%0d,%0d,%0d,%0d,%0d", cycle,
                 is_nan(error) ? "nan" : $sformatf("%.3f", error), early,
                 applied.code, applied.modulus, applied.band, applied.fine, lock);
       done = (cycle == parameters.cycles - 1);
+
+      // Channel write, with the checks held until the logic has its new reciprocal
+      if (cycle == parameters.write_cycle) begin
+        write_channel(parameters.write_channel);
+        ramps_since_start = -WRITE_HOLD;
+        residue_slope = 0.0;
+      end
     end
     trip_in_window = 0;
 
@@ -414,25 +648,52 @@ module laitro_model;
       assertion_failed($sformatf("the divider was not released within %0d reference cycles", START_LIMIT));
   endtask
 
+  task automatic track_lock(int cycle, real error);
+    real magnitude;
+    if (lock && first_lock_cycle < 0)
+      first_lock_cycle = cycle;
+    if (lock && !lock_seen)
+      final_lock_cycle = cycle;
+    if (!lock && lock_seen) begin
+      lock_losses++;
+      if (parameters.write_cycle >= 0 && cycle > parameters.write_cycle)
+        write_lock_drop = 1;
+    end
+    lock_seen = lock;
+    if (first_lock_cycle >= 0) begin
+      magnitude = is_nan(error) ? NEVER : (error < 0.0) ? -error : error;
+      worst_error_after_lock = (magnitude > worst_error_after_lock) ? magnitude : worst_error_after_lock;
+    end
+  endtask
+
   // New controls reach the DCO, DTC and divider
 
   task automatic settle();
     controls_t arriving;
     bit releasing;
+    real instant_mhz;
 
     arriving = pending.pop_front();
     advance(now);
     releasing = applied.divider_reset && !arriving.divider_reset;
+    if (first_lock_cycle >= 0 && arriving.band != applied.band)
+      band_changes_after_lock++;
+
+    // A fine step arrives in part at once and the rest with the gate line's time constant
+    instant_mhz = dco.frequency_mhz(arriving.band, arriving.fine) - dco.frequency_mhz(arriving.band, applied.fine);
+    if (lag_tau_ps > 0.0)
+      lag_mhz += (1.0 - parameters.fine_step_instant) * instant_mhz;
     applied = arriving;
-    dco_period = dco.period_ps(applied.band, applied.fine);
+    target_mhz = dco.frequency_mhz(applied.band, applied.fine);
 
     if (!divider_started) begin
       if (rst_n && logic_edges_in_run > 0 && !applied.divider_reset && applied.dco_enable)
-        preset_start();
+        if (parameters.presets)
+          preset_start();
+        else
+          cold_start();
     end else if (releasing) begin
-      // The divider restarts on the next DCO edge and the lead tracking with it
-      edge_phase = $ceil(phase);
-      modulus_register = applied.modulus;
+      restart_due = 1;
       ramps_since_start = 0;
     end else if (applied.divider_reset) begin
       ramps_since_start = 0;
@@ -440,11 +701,14 @@ module laitro_model;
   endtask
 
   // The first divider edge is placed so that its trip lands phase_error_ps after a reference
-  // edge, as the loop bench starts from preset codes with a phase error.
+  // edge, as the loop bench starts from preset codes with a phase error. The DCO starts settled
+  // at its preset codes, as the loop bench's does.
   task automatic preset_start();
     int index;
+    lag_mhz = 0.0;
     index = next_reference;
-    first_edge_time = reference_time(index) + parameters.phase_error_ps - dtc.delay(applied.code);
+    first_edge_time = reference_time(index) + parameters.phase_error_ps - dtc.delay(applied.code) -
+                      parameters.divider_latency_ps;
     if (first_edge_time <= now) begin
       index++;
       first_edge_time += reference_period;
@@ -455,10 +719,18 @@ module laitro_model;
     modulus_register = applied.modulus;
   endtask
 
+  // From reset, cycle 0 is the reference edge that releases rst_n and the divider starts as any release does
+  task automatic cold_start();
+    divider_started = 1;
+    restart_due = 1;
+    modulus_register = applied.modulus;
+  endtask
+
   // Event loop
 
   initial begin
-    string corner_path, run_path, csv_path, measure_path;
+    string corner_path, run_path, csv_path, measure_path, edges_path;
+    real start_mhz, kdco_start;
     bit done;
 
     parameters = new();
@@ -482,12 +754,26 @@ module laitro_model;
 
     dco = new(parameters);
     dtc = new(parameters);
+    flicker = new(parameters.seed, parameters.dco_flicker_ps);
     reference_period = parameters.reference_period_ps;
-    channel = 20'($rtoi(parameters.channel * 65536.0 + 0.5));
-    nfrac = channel / 65536.0;
-    preset_band = 5'(parameters.preset_band);
-    preset_fine = 8'(parameters.preset_fine);
-    preset_k = 12'(parameters.preset_k);
+    lag_tau_ps = parameters.fine_step_tau_ns * 1.0e3;
+    write_channel(parameters.channel);
+    load_presets();
+    if (!parameters.presets)
+      start_cycle = RESET_CYCLES;
+
+    // Drift in percent, in fine LSB of the preset band, or as a share of the corner's range
+    start_mhz = dco.frequency_mhz(parameters.preset_band, parameters.preset_fine);
+    kdco_start = dco.kdco_mhz(parameters.preset_band);
+    case (parameters.drift_unit)
+      0: begin drift_per_unit_low = 1.0; drift_per_unit_high = 1.0; end
+      1: begin drift_per_unit_low = 100.0 * kdco_start / start_mhz; drift_per_unit_high = drift_per_unit_low; end
+      default: begin drift_per_unit_low = -parameters.drift_low_pct; drift_per_unit_high = parameters.drift_high_pct; end
+    endcase
+    if (parameters.drift_unit == 2 && !parameters.seen.exists("drift_range_pct")) begin
+      parameters.where = "parameters";
+      parameters.fail("drift_unit 2 needs the corner's drift_range_pct");
+    end
 
     csv = $fopen(csv_path, "w");
     if (csv == 0) begin
@@ -495,17 +781,25 @@ module laitro_model;
       $fatal(1, "no edge error file");
     end
     $fdisplay(csv, "cycle,edge_error_ps,early,dtc_code,modulus,band,fine,lock");
+    if ($value$plusargs("edges=%s", edges_path)) begin
+      edge_file = $fopen(edges_path, "w");
+      if (edge_file == 0) begin
+        $display("model error: can't write %s", edges_path);
+        $fatal(1, "no edge file");
+      end
+    end
 
     now = 0.0;
     evaluate();
     applied = pending.pop_front();
-    dco_period = dco.period_ps(applied.band, applied.fine);
+    target_mhz = dco.frequency_mhz(applied.band, applied.fine);
 
     done = 0;
     while (!done) begin
-      real t_reference, t_decision, t_trip, t_logic, t_settle, t_divider, earliest;
+      real t_reference, t_sample, t_decision, t_trip, t_logic, t_settle, t_divider, earliest;
 
       t_reference = reference_time(next_reference);
+      t_sample = sample_time(next_sample);
       t_decision = decision_due ? decision_time : NEVER;
       t_trip = trip_due ? trip_time : NEVER;
       t_logic = reference_time(next_logic) + reference_period / 2.0;
@@ -513,6 +807,7 @@ module laitro_model;
       t_divider = next_divider_edge();
 
       earliest = t_reference;
+      earliest = (t_sample < earliest) ? t_sample : earliest;
       earliest = (t_decision < earliest) ? t_decision : earliest;
       earliest = (t_trip < earliest) ? t_trip : earliest;
       earliest = (t_logic < earliest) ? t_logic : earliest;
@@ -520,9 +815,11 @@ module laitro_model;
       earliest = (t_divider < earliest) ? t_divider : earliest;
       now = earliest;
 
-      // A trip at the very instant of the reference edge counts as late
+      // A trip at the very instant of the bbpd's sample counts as late
       if (t_reference == earliest)
         reference_edge();
+      else if (t_sample == earliest)
+        bbpd_sample_edge();
       else if (t_decision == earliest)
         bbpd_decision();
       else if (t_trip == earliest)
@@ -535,8 +832,11 @@ module laitro_model;
         divider_edge();
     end
 
+    advance(now);
     report();
     $fclose(csv);
+    if (edge_file != 0)
+      $fclose(edge_file);
     $finish;
   end
 

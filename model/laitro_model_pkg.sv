@@ -91,6 +91,7 @@ package laitro_model_pkg;
   class Parameters;
     real reference_period_ps;
     real band_f0_mhz[BANDS];
+    real band_f128_mhz[BANDS];
     real band_f255_mhz[BANDS];
     real dtc_delay_ps[CODES];
     real channel;
@@ -101,6 +102,31 @@ package laitro_model_pkg;
     real step_ps;
     int  step_cycle;
     int  cycles;
+
+    // Optional keys and their defaults
+    real divider_latency_ps = 0.0;
+    real bbpd_offset_ps = 0.0;
+    real fine_step_instant = 1.0;
+    real fine_step_tau_ns = 0.0;
+    real dco_white_ps = 0.0;
+    real dco_flicker_ps = 0.0;
+    real reference_jitter_ps = 0.0;
+    real dtc_noise_ps = 0.0;
+    real bbpd_noise_ps = 0.0;
+    real drift_low_pct = 0.0;
+    real drift_high_pct = 0.0;
+    int  seed = 1;
+    int  presets = 1;
+    real dtc_scale = 1.0;
+    real fine_span_steps = 0.0;
+    int  write_cycle = -1;
+    real write_channel = 0.0;
+    int  measure_from = -1;
+    int  edges_from = -1;
+    int  drift_unit = 0;
+    int  residue_checks = 1;
+    int  drift_cycle[$];
+    real drift_value[$];
 
     bit  seen[string];
     bit  band_seen[BANDS];
@@ -156,17 +182,20 @@ package laitro_model_pkg;
         if (tokens.size() == 0)
           continue;
 
+        // A band gives its frequencies at fine 0 and 255, and optionally at 128 between them
         if (tokens[0] == "band") begin
           int band;
-          if (tokens.size() != 4)
-            fail("expected: band INDEX F0_MHZ F255_MHZ");
+          if (tokens.size() != 4 && tokens.size() != 5)
+            fail("expected: band INDEX F0_MHZ [F128_MHZ] F255_MHZ");
           band = whole(tokens[1], 0, BANDS - 1);
           if (band_seen[band])
             fail($sformatf("band %0d is given twice", band));
           band_seen[band] = 1;
           band_f0_mhz[band] = number(tokens[2], 1.0, 1.0e5);
-          band_f255_mhz[band] = number(tokens[3], 1.0, 1.0e5);
-          if (band_f255_mhz[band] <= band_f0_mhz[band])
+          band_f255_mhz[band] = number(tokens[tokens.size() - 1], 1.0, 1.0e5);
+          band_f128_mhz[band] = (tokens.size() == 5) ? number(tokens[3], 1.0, 1.0e5)
+                                : band_f0_mhz[band] + (band_f255_mhz[band] - band_f0_mhz[band]) * 128.0 / 255.0;
+          if (band_f128_mhz[band] <= band_f0_mhz[band] || band_f255_mhz[band] <= band_f128_mhz[band])
             fail("the frequency must rise with the fine code");
           continue;
         end
@@ -183,6 +212,25 @@ package laitro_model_pkg;
           continue;
         end
 
+        if (tokens[0] == "drift") begin
+          if (tokens.size() != 3)
+            fail("expected: drift CYCLE VALUE");
+          drift_cycle.push_back(whole(tokens[1], 0, 100000000));
+          drift_value.push_back(number(tokens[2], -1.0e3, 1.0e3));
+          if (drift_cycle.size() > 1 && drift_cycle[$] <= drift_cycle[$ - 1])
+            fail("drift points must come in rising cycles");
+          continue;
+        end
+
+        if (tokens[0] == "drift_range_pct") begin
+          if (tokens.size() != 3)
+            fail("expected: drift_range_pct LOW HIGH");
+          once(tokens[0]);
+          drift_low_pct = number(tokens[1], -90.0, 0.0);
+          drift_high_pct = number(tokens[2], 0.0, 900.0);
+          continue;
+        end
+
         if (tokens.size() != 2)
           fail($sformatf("expected: %s VALUE", tokens[0]));
         once(tokens[0]);
@@ -196,6 +244,25 @@ package laitro_model_pkg;
           "step_ps":             step_ps = number(tokens[1], -5.0e3, 5.0e3);
           "step_cycle":          step_cycle = whole(tokens[1], 1, 100000000);
           "cycles":              cycles = whole(tokens[1], 1, 100000000);
+          "divider_latency_ps":  divider_latency_ps = number(tokens[1], 0.0, 5.0e3);
+          "bbpd_offset_ps":      bbpd_offset_ps = number(tokens[1], -500.0, 500.0);
+          "fine_step_instant":   fine_step_instant = number(tokens[1], 0.0, 1.5);
+          "fine_step_tau_ns":    fine_step_tau_ns = number(tokens[1], 0.0, 1.0e5);
+          "dco_white_ps":        dco_white_ps = number(tokens[1], 0.0, 100.0);
+          "dco_flicker_ps":      dco_flicker_ps = number(tokens[1], 0.0, 100.0);
+          "reference_jitter_ps": reference_jitter_ps = number(tokens[1], 0.0, 100.0);
+          "dtc_noise_ps":        dtc_noise_ps = number(tokens[1], 0.0, 100.0);
+          "bbpd_noise_ps":       bbpd_noise_ps = number(tokens[1], 0.0, 100.0);
+          "seed":                seed = whole(tokens[1], 1, 2147483647);
+          "presets":             presets = whole(tokens[1], 0, 1);
+          "dtc_scale":           dtc_scale = number(tokens[1], 0.05, 10.0);
+          "fine_span_steps":     fine_span_steps = number(tokens[1], 0.1, 20.0);
+          "write_cycle":         write_cycle = whole(tokens[1], 1, 100000000);
+          "write_channel":       write_channel = number(tokens[1], 0.0, 15.99);
+          "measure_from":        measure_from = whole(tokens[1], 0, 100000000);
+          "edges_from":          edges_from = whole(tokens[1], 0, 100000000);
+          "drift_unit":          drift_unit = whole(tokens[1], 0, 2);
+          "residue_checks":      residue_checks = whole(tokens[1], 0, 1);
           default:               fail($sformatf("unknown key '%s'", tokens[0]));
         endcase
       end
@@ -218,22 +285,114 @@ package laitro_model_pkg;
       for (int code = 0; code < CODES; code++)
         if (!dtc_seen[code])
           fail($sformatf("DTC code %0d is missing", code));
+      if (seen.exists("write_cycle") != seen.exists("write_channel"))
+        fail("write_cycle and write_channel go together");
+      if (measure_from >= cycles)
+        fail("measure_from must lie inside the run");
+      if (measure_from < 0)
+        measure_from = cycles - cycles / 4;
+      reshape();
+    endfunction
+
+    // Run-file changes to the corner: a DTC scaled about its shortest delay, and fine ranges
+    // set to a number of band steps about their middle
+    function void reshape();
+      for (int code = 0; code < CODES; code++)
+        dtc_delay_ps[code] = dtc_delay_ps[CODES - 1] + dtc_scale * (dtc_delay_ps[code] - dtc_delay_ps[CODES - 1]);
+      if (fine_span_steps > 0.0) begin
+        real step, middle, low, high;
+        for (int band = 0; band < BANDS; band++) begin
+          step = (band < BANDS - 1) ? band_f128_mhz[band + 1] - band_f128_mhz[band]
+                                    : band_f128_mhz[band] - band_f128_mhz[band - 1];
+          middle = band_f128_mhz[band];
+          low = (middle - band_f0_mhz[band]) / (band_f255_mhz[band] - band_f0_mhz[band]);
+          high = 1.0 - low;
+          band_f0_mhz[band] = middle - fine_span_steps * step * low;
+          band_f255_mhz[band] = middle + fine_span_steps * step * high;
+        end
+      end
     endfunction
   endclass
 
-  // DCO, linear in the fine code within each band
+  // Counter-based random numbers, so every noise sample belongs to one event index and
+  // a run repeats exactly with its seed
+
+  function automatic logic [63:0] mix(logic [63:0] value);
+    logic [63:0] z;
+    z = value + 64'h9E3779B97F4A7C15;
+    z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+    z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+    return z ^ (z >> 31);
+  endfunction
+
+  function automatic real uniform(int seed, int stream, longint index);
+    logic [63:0] bits;
+    bits = mix(mix({32'(seed), 32'(stream)}) ^ 64'(index));
+    return (real'(bits[63:11]) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gaussian(int seed, int stream, longint index);
+    real radius, angle;
+    radius = $sqrt(-2.0 * $ln(uniform(seed, stream, 2 * index)));
+    angle = 6.283185307179586 * uniform(seed, stream, 2 * index + 1);
+    return radius * $cos(angle);
+  endfunction
+
+  localparam int STREAM_REFERENCE = 1;
+  localparam int STREAM_DTC = 2;
+  localparam int STREAM_BBPD = 3;
+  localparam int STREAM_WHITE = 4;
+  localparam int STREAM_FLICKER = 5;
+
+  // Flicker as a sum of first-order processes a decade apart, of equal variance, which
+  // gives a 1/f spectrum from about 1 kHz to 20 MHz. It is stepped once a reference cycle.
+  class Flicker;
+    localparam int POLES = 5;
+    real state[POLES];
+    real share;
+    int  seed;
+    longint steps;
+
+    function new(int seed_value, real rms);
+      seed = seed_value;
+      steps = 0;
+      share = rms / $sqrt(POLES);
+      for (int pole = 0; pole < POLES; pole++)
+        state[pole] = share * gaussian(seed, STREAM_FLICKER, longint'(pole));
+    endfunction
+
+    function real step(real period_ps);
+      real tau_ps, keep, value;
+      value = 0.0;
+      steps++;
+      tau_ps = 8.0e3;
+      for (int pole = 0; pole < POLES; pole++) begin
+        keep = $exp(-period_ps / tau_ps);
+        state[pole] = keep * state[pole] + share * $sqrt(1.0 - keep * keep) * gaussian(seed, STREAM_FLICKER, steps * POLES + longint'(pole));
+        value += state[pole];
+        tau_ps *= 10.0;
+      end
+      return value;
+    endfunction
+  endclass
+
+  // DCO, piecewise linear in the fine code through fine 0, 128 and 255 of each band
 
   class Dco;
     real f0_mhz[BANDS];
+    real f128_mhz[BANDS];
     real f255_mhz[BANDS];
 
     function new(Parameters parameters);
       f0_mhz = parameters.band_f0_mhz;
+      f128_mhz = parameters.band_f128_mhz;
       f255_mhz = parameters.band_f255_mhz;
     endfunction
 
     function real frequency_mhz(int band, int fine);
-      return f0_mhz[band] + (f255_mhz[band] - f0_mhz[band]) * fine / 255.0;
+      if (fine <= 128)
+        return f0_mhz[band] + (f128_mhz[band] - f0_mhz[band]) * fine / 128.0;
+      return f128_mhz[band] + (f255_mhz[band] - f128_mhz[band]) * (fine - 128) / 127.0;
     endfunction
 
     function real period_ps(int band, int fine);

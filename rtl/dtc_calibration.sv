@@ -1,14 +1,18 @@
 `timescale 1ns/1ps
 
-// Scales the modulator residue into the DTC code, code = k*(1 - r)/N.frac, and
-// adapts k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). The reciprocal
-// of N.frac is found by a radix-4 restoring divider in 8 cycles whenever the
-// channel changes, and k*(1/N.frac) is kept as a registered gain. The code takes
-// two register stages from the residue.
+// Scales the modulator residue into the DTC code, code = k*(1 - r)/N.frac, and adapts
+// k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). LMS runs a fast gear until k has
+// reversed its direction twice over blocks of updates while the loop is steady, then counts
+// as settled and takes the slow gear, keeping both until reset or a calibration failure. The code is rounded with a
+// pseudo-random dither, because plain rounding correlates with the residue on slowly ramping
+// channels and biases LMS there.
 module dtc_calibration #(
-  parameter logic [11:0] K_LOW   = 12'd256,
-  parameter logic [11:0] K_HIGH  = 12'd2560,
-  parameter logic [11:0] K_GUARD = 12'd32
+  parameter logic [11:0] K_LOW         = 12'd256,
+  parameter logic [11:0] K_HIGH        = 12'd2560,
+  parameter logic [11:0] K_GUARD       = 12'd32,
+  parameter int unsigned BLOCK_UPDATES = 16,
+  parameter int unsigned REVERSALS     = 2,
+  parameter int unsigned FAIL_UPDATES  = 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -20,9 +24,14 @@ module dtc_calibration #(
   input  logic        early,
   input  logic        load,
   input  logic        adapt,
-  input  logic        lock,
+  input  logic        steady,
+  input  logic        override,
+  input  logic        override_long,
   input  logic [11:0] preset_k,
   output logic [7:0]  code,
+  output logic        settled,
+  output logic        near_integer,
+  output logic [11:0] k_value,
   output logic        cal_fail
 );
 
@@ -111,19 +120,28 @@ module dtc_calibration #(
   end
 
   // Code from the residue, in two stages
-  // The inverted residue bits give 1 - r to 13 bits with the half-LSB rounding
-  // built in, so no adder sits ahead of the multiplier. The two partial products
-  // are summed in the second stage.
+  // The inverted residue bits give 1 - r to 13 bits, and the two partial products are summed
+  // in the second stage with a dither of up to one code in place of the half-code rounding.
   logic [12:0] complement;
   logic [19:0] product_high;
   logic [20:0] product_low;
   logic [27:0] product;
   logic [10:0] code_wide;
   logic        residue_high_product, residue_high;
+  logic [15:0] dither;
 
   assign complement   = {~residue[15:4], 1'b1};
   assign product      = {1'b0, product_high, 7'd0} + {7'd0, product_low};
-  assign code_wide    = 11'((product + 28'h10000) >> 17);
+  assign code_wide    = 11'((product + {11'd0, dither, 1'b0}) >> 17);
+
+  // Dither from a 16-bit maximal-length LFSR
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      dither <= 16'hACE1;
+    else
+      dither <= {dither[14:0], dither[15] ^ dither[13] ^ dither[12] ^ dither[10]};
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -136,41 +154,65 @@ module dtc_calibration #(
       product_high         <= 20'({6'd0, gain} * {14'd0, complement[12:7]});
       product_low          <= 21'({7'd0, gain} * {14'd0, complement[6:0]});
       residue_high_product <= residue[15];
-      code                 <= (code_wide > 11'd255) ? 8'd255 : code_wide[7:0];
+      if (override)
+        code <= override_long ? 8'd0 : 8'd255;
+      else
+        code <= (code_wide > 11'd255) ? 8'd255 : code_wide[7:0];
       residue_high         <= residue_high_product;
     end
   end
 
   // Sign-sign LMS on k
-  // The step is mu*N.frac in units of k, so that mu is the change of the code
-  // at r = 0 (1/4 code a cycle before the first lock, 1/64 after). k has six
-  // fraction bits, and the slow step drops the fraction of N.frac.
+  // The step is mu*N.frac in units of k, so that mu is the change of the code at r = 0
+  // (1/2 code an update in the fast gear, 1/64 in the slow one). k has six fraction bits,
+  // and the slow step drops the fraction of N.frac.
+  localparam logic [5:0] BLOCK_LAST    = 6'(BLOCK_UPDATES - 1);
+  localparam logic [1:0] REVERSAL_LAST = 2'(REVERSALS - 1);
+  localparam logic [6:0] FAIL_LAST     = 7'(FAIL_UPDATES - 1);
+  localparam logic [13:0] GAIN_CLIPPED = 14'd4080;
+
   logic        slow;
   logic [17:0] k_step, k_raised, k_lowered;
   logic        freeze;
   logic        at_limit;
-  logic [7:0]  limit_count;
+  logic [6:0]  limit_count;
+  logic [5:0]  block_count;
+  logic [17:0] block_start;
+  logic        rising, last_rising, block_seen;
+  logic [1:0]  reversal_count;
 
-  assign freeze   = (channel[15:0] == 16'd0) || !adapt;
-  // The step is below 4 in units of k, so the clamp is decided from k alone
-  assign k_raised  = (k >= K_MAX - 18'h100) ? K_MAX : k + k_step;
-  assign k_lowered = (k <= K_MIN + 18'h100) ? K_MIN : k - k_step;
-  // A dithering k leaves its limit now and then, so a guard band counts as saturated
-  assign at_limit = (k <= K_LOW_GUARD) || (k >= K_HIGH_GUARD);
+  // Within 1/32 of an integer the residue wraps too seldom to teach LMS anything
+  assign near_integer = (channel[15:11] == 5'd0) || (channel[15:11] == 5'd31);
+  assign freeze       = near_integer || !adapt;
+
+  // The step is below 16 in units of k, so the clamp is decided from k alone
+  assign k_raised  = (k >= K_MAX - 18'h400) ? K_MAX : k + k_step;
+  assign k_lowered = (k <= K_MIN + 18'h400) ? K_MIN : k - k_step;
+  // A dithering k leaves its limit now and then, so a guard band counts as saturated. A gain
+  // whose code at r = 0 clips at 255 counts too, because the DTC has then run out of range.
+  assign at_limit = (k <= K_LOW_GUARD) || (k >= K_HIGH_GUARD) || (gain >= GAIN_CLIPPED);
+  assign rising   = k > block_start;
+  assign k_value  = k[17:6];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       k_step <= 18'd0;
     else
-      k_step <= slow ? {14'd0, channel[19:16]} : {10'd0, channel[19:12]};
+      k_step <= slow ? {14'd0, channel[19:16]} : {9'd0, channel[19:11]};
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      k           <= K_MIN;
-      slow        <= 1'b0;
-      limit_count <= 8'd0;
-      cal_fail    <= 1'b0;
+      k              <= K_MIN;
+      slow           <= 1'b0;
+      settled        <= 1'b0;
+      limit_count    <= '0;
+      block_count    <= '0;
+      block_start    <= K_MIN;
+      last_rising    <= 1'b0;
+      block_seen     <= 1'b0;
+      reversal_count <= '0;
+      cal_fail       <= 1'b0;
     end else if (load) begin
       if (preset_k < K_LOW)
         k <= K_MIN;
@@ -178,23 +220,52 @@ module dtc_calibration #(
         k <= K_MAX;
       else
         k <= {preset_k, 6'd0};
-      slow        <= 1'b0;
-      limit_count <= 8'd0;
-      cal_fail    <= 1'b0;
-    end else begin
-      if (lock)
-        slow <= 1'b1;
+      slow           <= 1'b0;
+      settled        <= 1'b0;
+      limit_count    <= '0;
+      block_count    <= '0;
+      block_start    <= {preset_k, 6'd0};
+      block_seen     <= 1'b0;
+      reversal_count <= '0;
+      cal_fail       <= 1'b0;
+    end else if (!freeze) begin
+      // s*sign(r - 1/2) > 0 raises k
+      k <= (early == residue_high) ? k_raised : k_lowered;
 
-      if (!freeze) begin
-        // s*sign(r - 1/2) > 0 raises k
-        k <= (early == residue_high) ? k_raised : k_lowered;
+      // Gear shift once k has turned back twice while the loop is steady
+      // Before the loop settles, its phase offset makes k swing with the residue pattern,
+      // and those swings would count as reversals.
+      block_count <= block_count + 6'd1;
+      if (!steady) begin
+        block_seen     <= 1'b0;
+        reversal_count <= '0;
+      end
+      if (block_count == BLOCK_LAST) begin
+        block_count <= '0;
+        block_start <= k;
+        block_seen  <= steady;
+        last_rising <= rising;
+        if (steady && block_seen && rising != last_rising && !settled && !at_limit) begin
+          reversal_count <= reversal_count + 2'd1;
+          if (reversal_count == REVERSAL_LAST) begin
+            settled <= 1'b1;
+            slow    <= 1'b1;
+          end
+        end
+      end
 
-        if (!at_limit)
-          limit_count <= 8'd0;
-        else if (limit_count == 8'd255)
-          cal_fail <= 1'b1;
-        else
-          limit_count <= limit_count + 8'd1;
+      // Failure, and a fresh start of the fast gear
+      if (!at_limit) begin
+        limit_count <= '0;
+      end else if (limit_count == FAIL_LAST) begin
+        cal_fail       <= 1'b1;
+        limit_count    <= '0;
+        settled        <= 1'b0;
+        slow           <= 1'b0;
+        block_seen     <= 1'b0;
+        reversal_count <= '0;
+      end else begin
+        limit_count <= limit_count + 7'd1;
       end
     end
   end

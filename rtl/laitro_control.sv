@@ -8,10 +8,17 @@ module laitro_control (
   input  logic        first,
   input  logic        up,
   input  logic        down,
+  input  logic [19:0] channel,
+  input  logic        lms_enable,
+  input  logic        preset_start,
   input  logic [4:0]  preset_band,
   input  logic [7:0]  preset_fine,
   input  logic [11:0] preset_k,
-  input  logic [19:0] channel,
+  input  logic [7:0]  preset_step,
+  input  logic [5:0]  alpha_track,
+  input  logic [3:0]  beta_track,
+  input  logic [5:0]  alpha_acquire,
+  input  logic [3:0]  beta_acquire,
   output logic [4:0]  band,
   output logic [30:0] fine_therm,
   output logic [2:0]  fine_bin,
@@ -20,8 +27,17 @@ module laitro_control (
   output logic        divider_reset,
   output logic        dco_enable,
   output logic        lock,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic [7:0]  status_fine,
+  output logic [11:0] status_k,
+  output logic [7:0]  status_band_step
 );
+
+  // Channel writes within 2^-10 are tracked, and those of 1/16 or more restart the band search
+  localparam logic [19:0] TRACK_RANGE  = 20'd64;
+  localparam logic [19:0] SEARCH_RANGE = 20'd4096;
+  localparam logic [15:0] NEAR_LOW     = 16'h0CCD;
+  localparam logic [15:0] NEAR_HIGH    = 16'hF333;
 
   // Reset synchroniser
   logic [1:0] reset_sync;
@@ -36,42 +52,137 @@ module laitro_control (
 
   assign reset_n = reset_sync[1];
 
-  // The PFD and arbiter inputs serve the acquisition states, which are not built yet
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic pfd_unused;
-  assign pfd_unused = first ^ up ^ down;
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic       load, search_start, acquire, track, gear_acquire, mask;
+
+  // Working channel
+  // Until LMS has settled, a channel within 0.05 of an integer is replaced by one 0.05 away,
+  // because near an integer the residue wraps too seldom for LMS to converge.
+  logic        lms_settled, near_integer;
+  logic        near_written, calibrating;
+  logic [19:0] calibration_channel, working_channel, previous_channel;
+  logic [19:0] channel_change;
+  logic        changed, retune, research;
+
+  assign near_written        = (channel[15:0] < NEAR_LOW) || (channel[15:0] > NEAR_HIGH);
+  assign calibrating         = lms_enable && !lms_settled && near_written;
+  assign calibration_channel = {channel[19:16], channel[15] ? NEAR_HIGH : NEAR_LOW};
+  assign working_channel     = calibrating ? calibration_channel : channel;
+
+  assign channel_change = (working_channel > previous_channel) ? working_channel - previous_channel
+                                                               : previous_channel - working_channel;
+  assign changed  = (acquire || track) && working_channel != previous_channel;
+  assign retune   = changed && channel_change >= TRACK_RANGE && channel_change < SEARCH_RANGE;
+  assign research = changed && channel_change >= SEARCH_RANGE;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      previous_channel <= 20'd0;
+    else
+      previous_channel <= working_channel;
+  end
 
   // Sequencing
-  logic load, track, acquire;
+  logic       search_busy, search_done, search_hold, long_ramp;
+  logic [4:0] search_band;
+  logic [7:0] search_fine;
+  logic       sequencer_hold;
+  logic       acquire_sign;
+  logic       band_up, band_down;
+  logic       lost, steady;
+
+  // The PFD decides while one of its outputs is still high, and the arbiter otherwise
+  assign acquire_sign = (up != down) ? down : first;
 
   sequencer sequencer (
     .clk           (clk),
     .rst_n         (reset_n),
+    .preset_start  (preset_start),
     .preset_band   (preset_band),
+    .search_done   (search_done),
+    .search_band   (search_band),
+    .acquire_sign  (acquire_sign),
+    .lost          (lost),
+    .steady        (steady),
+    .retune        (retune),
+    .research      (research),
+    .band_up       (band_up),
+    .band_down     (band_down),
     .band          (band),
     .dco_enable    (dco_enable),
-    .divider_reset (divider_reset),
+    .divider_reset (sequencer_hold),
     .load          (load),
+    .search_start  (search_start),
+    .acquire       (acquire),
     .track         (track),
-    .acquire       (acquire)
+    .gear_acquire  (gear_acquire),
+    .mask          (mask)
   );
+
+  band_search band_search (
+    .clk          (clk),
+    .rst_n        (reset_n),
+    .start        (search_start),
+    .release_idle (preset_start),
+    .load         (load),
+    .preset_step  (preset_step),
+    .first        (first),
+    .busy         (search_busy),
+    .done         (search_done),
+    .hold         (search_hold),
+    .long_ramp    (long_ramp),
+    .band         (search_band),
+    .fine         (search_fine),
+    .band_step    (status_band_step)
+  );
+
+  // Divider hold of the band search, released on the reference edge
+  // This one flop runs on the falling logic edge, so that every trial starts in phase with
+  // the reference. The preset path keeps its release on the logic edge.
+  logic hold_on_reference;
+
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n)
+      hold_on_reference <= 1'b1;
+    else
+      hold_on_reference <= search_hold;
+  end
+
+  assign divider_reset = sequencer_hold || hold_on_reference;
 
   // Loop filter and fine DAC
-  logic [7:0]  fine;
+  logic [7:0]  filter_fine, fine;
   logic [13:0] integrator;
+  logic        filter_sign, filter_load;
+  logic [7:0]  load_fine;
+
+  assign filter_sign = acquire ? acquire_sign : early;
+  assign filter_load = load || search_done;
+  assign load_fine   = search_done ? search_fine : preset_start ? preset_fine : 8'd128;
 
   loop_filter loop_filter (
-    .clk         (clk),
-    .rst_n       (reset_n),
-    .early       (early),
-    .load        (load),
-    .run         (track),
-    .acquire     (acquire),
-    .preset_fine (preset_fine),
-    .fine        (fine),
-    .integrator  (integrator)
+    .clk           (clk),
+    .rst_n         (reset_n),
+    .sign          (filter_sign),
+    .load          (filter_load),
+    .load_fine     (load_fine),
+    .run           (acquire || track),
+    .acquire       (gear_acquire),
+    .far           (acquire && (up || down)),
+    .step_enable   (acquire || (track && !mask)),
+    .band          (band),
+    .band_step     (status_band_step),
+    .alpha_track   (alpha_track),
+    .beta_track    (beta_track),
+    .alpha_acquire (alpha_acquire),
+    .beta_acquire  (beta_acquire),
+    .fine          (filter_fine),
+    .integrator    (integrator),
+    .band_up       (band_up),
+    .band_down     (band_down)
   );
+
+  assign fine        = search_busy ? search_fine : filter_fine;
+  assign status_fine = fine;
 
   thermometer_decoder thermometer_decoder (
     .clk        (clk),
@@ -88,32 +199,42 @@ module laitro_control (
   modulator modulator (
     .clk     (clk),
     .rst_n   (reset_n),
-    .channel (channel),
+    .channel (working_channel),
     .modulus (modulus_update),
     .residue (residue)
   );
 
   // The code takes two stages from the residue, so the modulus waits one stage
   // to keep each code one update behind the modulus that leaves with it.
+  // While a search trial holds the divider, its first period is made one DCO cycle short. That
+  // cancels most of the release delay and of the wait for the first DCO edge, which would
+  // otherwise read as a slow DCO.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
       modulus <= 3'd0;
+    else if (search_busy && search_hold && modulus_update != 3'd0)
+      modulus <= modulus_update - 3'd1;
     else
       modulus <= modulus_update;
   end
 
   dtc_calibration dtc_calibration (
-    .clk      (clk),
-    .rst_n    (reset_n),
-    .channel  (channel),
-    .residue  (residue),
-    .early    (early),
-    .load     (load),
-    .adapt    (track),
-    .lock     (lock),
-    .preset_k (preset_k),
-    .code     (dtc_code),
-    .cal_fail (cal_fail)
+    .clk           (clk),
+    .rst_n         (reset_n),
+    .channel       (working_channel),
+    .residue       (residue),
+    .early         (early),
+    .load          (load),
+    .adapt         (track && (!mask || gear_acquire) && lms_enable),
+    .steady        (steady),
+    .override      (search_busy),
+    .override_long (long_ramp),
+    .preset_k      (preset_k),
+    .code          (dtc_code),
+    .settled       (lms_settled),
+    .near_integer  (near_integer),
+    .k_value       (status_k),
+    .cal_fail      (cal_fail)
   );
 
   // Lock
@@ -121,9 +242,17 @@ module laitro_control (
     .clk        (clk),
     .rst_n      (reset_n),
     .run        (track),
+    .mask       (mask),
     .early      (early),
+    .first      (first),
+    .up         (up),
+    .down       (down),
+    .lms_ready  (((lms_settled && !cal_fail) || near_integer || !lms_enable) && !calibrating),
+    .retune     (retune || research),
     .integrator (integrator),
-    .lock       (lock)
+    .steady     (steady),
+    .lock       (lock),
+    .lost       (lost)
   );
 
 endmodule

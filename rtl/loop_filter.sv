@@ -1,36 +1,62 @@
 `timescale 1ns/1ps
 
-// Proportional-integral filter on the bang-bang sign s (+1 when early is set):
-// I <- I - alpha*s, fine = I - beta*s. The integrator carries six fraction bits,
-// so alpha = 1 is 1/64 LSB. Both outcomes are prepared from registered state and
-// early only selects one, because early arrives less than 5 ns before the edge.
-module loop_filter #(
-  parameter logic [13:0] ALPHA_TRACK   = 14'd1,
-  parameter logic [7:0]  BETA_TRACK    = 8'd1,
-  parameter logic [13:0] ALPHA_ACQUIRE = 14'd16,
-  parameter logic [7:0]  BETA_ACQUIRE  = 8'd4
-) (
+// Proportional-integral filter on a phase sign s (+1 when sign is set): I <- I - alpha*s,
+// fine = I - beta*s, with six fraction bits on I. When the integrator leaves the middle two
+// thirds of its range the band steps by one and I jumps by the stored band step, so the
+// frequency stays put. Both outcomes are prepared from registered state and the late sign
+// only selects one.
+module loop_filter (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        early,
+  input  logic        sign,
   input  logic        load,
+  input  logic [7:0]  load_fine,
   input  logic        run,
   input  logic        acquire,
-  input  logic [7:0]  preset_fine,
+  input  logic        far,
+  input  logic        step_enable,
+  input  logic [4:0]  band,
+  input  logic [7:0]  band_step,
+  input  logic [5:0]  alpha_track,
+  input  logic [3:0]  beta_track,
+  input  logic [5:0]  alpha_acquire,
+  input  logic [3:0]  beta_acquire,
   output logic [7:0]  fine,
-  output logic [13:0] integrator
+  output logic [13:0] integrator,
+  output logic        band_up,
+  output logic        band_down
 );
 
   localparam logic [13:0] TOP  = {8'd255, 6'd0};
   localparam logic [13:0] HALF = 14'd32;
+  localparam logic [7:0]  MIDDLE_LOW  = 8'd85;
+  localparam logic [7:0]  MIDDLE_HIGH = 8'd170;
 
   logic [13:0] alpha;
   logic [13:0] kick;
-  logic [13:0] integrator_up, integrator_down;
-  logic [7:0]  fine_up, fine_down;
 
-  assign alpha = acquire ? ALPHA_ACQUIRE : ALPHA_TRACK;
-  assign kick  = alpha + {acquire ? BETA_ACQUIRE : BETA_TRACK, 6'd0};
+  // Far from lock the acquisition integrator takes four times its step
+  assign alpha = !acquire ? {8'd0, alpha_track} : far ? {6'd0, alpha_acquire, 2'd0} : {8'd0, alpha_acquire};
+  assign kick  = alpha + {4'd0, acquire ? beta_acquire : beta_track, 6'd0};
+
+  // Band step
+  logic [14:0] jumped_down, jumped_up;
+  logic [13:0] base;
+
+  assign band_up   = run && step_enable && integrator[13:6] > MIDDLE_HIGH && band != 5'd31;
+  assign band_down = run && step_enable && integrator[13:6] < MIDDLE_LOW && band != 5'd0;
+
+  assign jumped_down = {1'b0, integrator} - {1'b0, band_step, 6'd0};
+  assign jumped_up   = {1'b0, integrator} + {1'b0, band_step, 6'd0};
+
+  always_comb begin
+    if (band_up)
+      base = jumped_down[14] ? 14'd0 : jumped_down[13:0];
+    else if (band_down)
+      base = (jumped_up > {1'b0, TOP}) ? TOP : jumped_up[13:0];
+    else
+      base = integrator;
+  end
 
   // The integrator tops out at 255.0, so rounding cannot overflow
   function automatic logic [7:0] rounded(input logic [13:0] value);
@@ -48,37 +74,37 @@ module loop_filter #(
   endfunction
 
   // Candidates for s = -1 and s = +1
-  // Each fine candidate folds round(I +- alpha) +- beta into one addition, and
-  // saturating the sum gives the same code as saturating the integrator first.
   logic [14:0] raised, lowered;
+  logic [13:0] integrator_up, integrator_down;
   logic [9:0]  fine_raised, fine_lowered;
+  logic [7:0]  fine_up, fine_down;
 
-  assign raised          = {1'b0, integrator} + {1'b0, alpha};
-  assign lowered         = {1'b0, integrator} - {1'b0, alpha};
+  assign raised          = {1'b0, base} + {1'b0, alpha};
+  assign lowered         = {1'b0, base} - {1'b0, alpha};
   assign integrator_up   = (raised > {1'b0, TOP}) ? TOP : raised[13:0];
   assign integrator_down = lowered[14] ? 14'd0 : lowered[13:0];
 
-  assign fine_raised  = 10'(({2'b0, integrator} + {2'b0, kick} + {2'b0, HALF}) >> 6);
-  assign fine_lowered = 10'(({2'b0, integrator} - {2'b0, kick} + {2'b0, HALF}) >> 6);
+  assign fine_raised  = 10'(({2'b0, base} + {2'b0, kick} + {2'b0, HALF}) >> 6);
+  assign fine_lowered = 10'(({2'b0, base} - {2'b0, kick} + {2'b0, HALF}) >> 6);
   assign fine_up      = saturated(fine_raised);
   assign fine_down    = saturated(fine_lowered);
 
   always_comb begin
     if (load)
-      fine = preset_fine;
+      fine = load_fine;
     else if (!run)
       fine = rounded(integrator);
     else
-      fine = early ? fine_down : fine_up;
+      fine = sign ? fine_down : fine_up;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       integrator <= {8'd128, 6'd0};
     else if (load)
-      integrator <= {preset_fine, 6'd0};
+      integrator <= {load_fine, 6'd0};
     else if (run)
-      integrator <= early ? integrator_down : integrator_up;
+      integrator <= sign ? integrator_down : integrator_up;
   end
 
 endmodule

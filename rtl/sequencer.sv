@@ -1,32 +1,61 @@
 `timescale 1ns/1ps
 
-// Start-up control. The DCO runs from reset, and the divider is held for a
-// fixed settling count while the presets are loaded, then the divider is released
-// on a logic edge and the loop runs in tracking from the preset band, fine code and k.
+// Start-up and mode control. After a settling count the loop either starts tracking from the
+// preset band, fine code and k, or runs the band search, acquires on the PFD and arbiter, and
+// hands over to the bang-bang detector once the arbiter has reversed four times. The filter
+// keeps its acquisition gear after the hand-over and after a band step in tracking, until the
+// loop is steady in it. A slip or a
+// loss of lock goes back to acquisition, and a large channel change back to the band search.
 module sequencer #(
-  parameter int unsigned SETTLE_CYCLES = 16
+  parameter int unsigned PRESET_CYCLES    = 16,
+  parameter int unsigned START_CYCLES     = 32,
+  parameter int unsigned HANDOVER_FLIPS   = 4,
+  parameter int unsigned GEAR_CYCLES      = 255,
+  parameter int unsigned START_MASK       = 8
 ) (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       preset_start,
   input  logic [4:0] preset_band,
+  input  logic       search_done,
+  input  logic [4:0] search_band,
+  input  logic       acquire_sign,
+  input  logic       lost,
+  input  logic       steady,
+  input  logic       retune,
+  input  logic       research,
+  input  logic       band_up,
+  input  logic       band_down,
   output logic [4:0] band,
   output logic       dco_enable,
   output logic       divider_reset,
   output logic       load,
+  output logic       search_start,
+  output logic       acquire,
   output logic       track,
-  output logic       acquire
+  output logic       gear_acquire,
+  output logic       mask
 );
 
-  localparam int unsigned COUNT_BITS = $clog2(SETTLE_CYCLES);
-  localparam logic [COUNT_BITS-1:0] COUNT_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
+  localparam logic [5:0] PRESET_LAST = 6'(PRESET_CYCLES - 1);
+  localparam logic [5:0] START_LAST  = 6'(START_CYCLES - 1);
+  localparam logic [2:0] FLIPS_LAST  = 3'(HANDOVER_FLIPS - 1);
+  localparam logic [7:0] GEAR_LAST   = 8'(GEAR_CYCLES - 1);
+  localparam logic [7:0] MASK_LAST   = 8'(START_MASK - 1);
 
   typedef enum logic [2:0] {
     SETTLE,
+    SEARCH,
+    ACQUIRE,
     TRACK
   } state_t;
 
-  state_t                state;
-  logic [COUNT_BITS-1:0] count;
+  state_t     state;
+  logic [5:0] count;
+  logic [2:0] flips;
+  logic       last_sign;
+  logic [7:0] window;
+  logic       window_gear;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -35,27 +64,95 @@ module sequencer #(
       band          <= 5'd16;
       dco_enable    <= 1'b1;
       divider_reset <= 1'b1;
+      search_start  <= 1'b0;
+      flips         <= '0;
+      last_sign     <= 1'b0;
+      window        <= '0;
+      window_gear   <= 1'b0;
     end else begin
+      search_start <= 1'b0;
+      // The acquisition gear ends once the loop is steady in it, or at the end of its window
+      // steady from before the window takes two edges to clear
+      if (window_gear && steady && window < GEAR_LAST - 8'd2)
+        window <= '0;
+      else if (window != '0)
+        window <= window - 8'd1;
+
       case (state)
+        // Presets load for a fixed count and the divider is released on a logic edge
         SETTLE: begin
           dco_enable <= 1'b1;
-          band       <= preset_band;
           count      <= count + 1'b1;
-          if (count == COUNT_LAST) begin
-            state         <= TRACK;
+          if (preset_start) begin
+            band <= preset_band;
+            if (count == PRESET_LAST) begin
+              state         <= TRACK;
+              divider_reset <= 1'b0;
+              window        <= MASK_LAST;
+              window_gear   <= 1'b0;
+            end
+          end else if (count == START_LAST) begin
+            state         <= SEARCH;
+            search_start  <= 1'b1;
             divider_reset <= 1'b0;
           end
         end
 
-        TRACK: ;
+        // The band search holds and releases the divider itself
+        SEARCH: begin
+          band <= search_band;
+          if (search_done) begin
+            state     <= ACQUIRE;
+            flips     <= '0;
+            last_sign <= acquire_sign;
+          end
+        end
+
+        ACQUIRE: begin
+          if (band_up)
+            band <= band + 5'd1;
+          else if (band_down)
+            band <= band - 5'd1;
+
+          last_sign <= acquire_sign;
+          if (research) begin
+            state        <= SEARCH;
+            search_start <= 1'b1;
+          end else if (acquire_sign != last_sign) begin
+            flips <= flips + 3'd1;
+            if (flips == FLIPS_LAST) begin
+              state       <= TRACK;
+              window      <= GEAR_LAST;
+              window_gear <= 1'b1;
+            end
+          end
+        end
+
+        // A band step opens a window in the acquisition gear with the lock rules held
+        TRACK: begin
+          if (research) begin
+            state        <= SEARCH;
+            search_start <= 1'b1;
+          end else if (lost || retune) begin
+            state     <= ACQUIRE;
+            flips     <= '0;
+            last_sign <= acquire_sign;
+          end else if (band_up || band_down) begin
+            band        <= band_up ? band + 5'd1 : band - 5'd1;
+            window      <= GEAR_LAST;
+            window_gear <= 1'b1;
+          end
+        end
 
         default: state <= SETTLE;
       endcase
     end
   end
 
-  assign load    = (state == SETTLE);
-  assign track   = (state == TRACK);
-  assign acquire = 1'b0;
+  assign load         = (state == SETTLE);
+  assign acquire      = (state == ACQUIRE);
+  assign track        = (state == TRACK);
+  assign gear_acquire = acquire || (track && window != '0 && window_gear);
+  assign mask         = track && window != '0;
 
 endmodule

@@ -1,15 +1,21 @@
-"""Loop model runs on the default cases, and known answers of its own measurements."""
+"""Loop model runs on the default cases, the logic's behaviour in it, and known answers of its measurements."""
 
 import math
+import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from bench import model as bench_model
+from bench.model import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "build" / "model" / "Vlaitro_model"
 CORNER = CASES / "model_corner_first_cut.txt"
+SOURCES = [ROOT / "model" / "laitro_model_pkg.sv", ROOT / "model" / "laitro_model.sv"]
 
 
 @pytest.fixture(scope="module")
@@ -28,23 +34,31 @@ def run(model, *args, cwd):
     return done, figures
 
 
-def run_loop(model, tmp_path, run_file, corner=CORNER):
-    return run(model, f"+corner={corner}", f"+run={run_file}", f"+csv={tmp_path / 'edges.csv'}", cwd=tmp_path)
+def run_loop(model, tmp_path, run_file, corner=CORNER, *extra):
+    return run(model, f"+corner={corner}", f"+run={run_file}", f"+csv={tmp_path / 'edges.csv'}", *extra, cwd=tmp_path)
 
 
-def write_run(path, **changes):
+def write_run(path, drift=(), **changes):
     keys = {"channel": 9.5, "preset_band": 18, "preset_fine": 123, "preset_k": 1300, "phase_error_ps": 0,
             "step_ps": 0, "step_cycle": 1, "cycles": 4000}
     keys.update(changes)
-    path.write_text("".join(f"{key} {value}\n" for key, value in keys.items()))
+    lines = [f"{key} {value}\n" for key, value in keys.items()] + [f"drift {cycle} {value}\n" for cycle, value in drift]
+    path.write_text("".join(lines))
     return path
 
 
-def corner_with_dtc(path, t0_ps, lsb_ps):
-    lines = [line for line in CORNER.read_text().splitlines() if not line.startswith("dtc ")]
-    lines += [f"dtc {code} {t0_ps + (255 - code) * lsb_ps:.3f}" for code in range(256)]
-    path.write_text("\n".join(lines) + "\n")
+def corner_with(path, *lines, dtc=None):
+    kept = [line for line in CORNER.read_text().splitlines() if dtc is None or not line.startswith("dtc ")]
+    if dtc is not None:
+        t0_ps, lsb_ps = dtc
+        kept += [f"dtc {code} {t0_ps + (255 - code) * lsb_ps:.3f}" for code in range(256)]
+    path.write_text("\n".join(kept + list(lines)) + "\n")
     return path
+
+
+def column(path, name):
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    return data[name]
 
 
 # Default cases
@@ -73,25 +87,130 @@ def test_lms_settles_with_matching_residue(model, tmp_path, channel):
     assert abs(figures["lms_gain_error_pct"]) < 2.0
 
 
-# Known answers
+# The logic's behaviour in the model
+
+def test_first_lock_is_declared(model, tmp_path):
+    done, figures = run_loop(model, tmp_path, CASES / "model_run_9p5.txt")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert 0 <= figures["first_lock_cycle"] <= 400
+    assert figures["lock_at_end"] == 1 and figures["lock_losses"] == 0
+    lock = column(tmp_path / "edges.csv", "lock")
+    assert lock[int(figures["first_lock_cycle"])] == 1 and not lock[:int(figures["first_lock_cycle"])].any()
+
+
+@pytest.mark.parametrize("scale, fails", [(0.4, 1), (0.6, 0)])
+def test_short_dtc_raises_cal_fail(model, tmp_path, scale, fails):
+    # k must reach 1/scale of 1428: 3571 is beyond the logic's range of k, and 2381 is within it
+    done, figures = run_loop(model, tmp_path, write_run(tmp_path / "run.txt", channel=9.95, preset_band=22,
+                                                         preset_fine=127, preset_k=1429, dtc_scale=scale, cycles=3000))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["cal_fail"] == fails
+    if fails:
+        assert figures["first_lock_cycle"] == -1
+
+
+@pytest.mark.parametrize("channel", ["9p3", "9p7"])
+def test_lms_gears(model, tmp_path, channel):
+    # From k 9% low the fast gear settles within 250 cycles, where the slow gear alone would need
+    # about 800; the slow gear then keeps k within 0.25% from block to block, where the fast gear wanders
+    # by about 0.5%
+    done, figures = run_loop(model, tmp_path, CASES / f"model_run_{channel}.txt")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert 0 <= figures["lms_settle_cycles"] <= 250
+    assert 0 <= figures["lms_block_wander_pct"] <= 0.25
+
+
+def test_lms_freezes_at_integer_channel(model, tmp_path):
+    run_file = write_run(tmp_path / "run.txt", channel=10.0, preset_band=22, preset_fine=138, preset_k=1429,
+                         cycles=9000, measure_from=3000, drift_unit=1, drift=[(0, 0), (3000, 0), (8500, 50)])
+    done, figures = run_loop(model, tmp_path, run_file)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["cal_fail"] == 0
+    assert 0 <= figures["dtc_code_span"] <= 1
+
+
+# Model parts with known answers
 
 def test_dtc_curve_gives_its_k(model, tmp_path):
-    corner = corner_with_dtc(tmp_path / "corner.txt", 400.0, 5.0)
+    corner = corner_with(tmp_path / "corner.txt", dtc=(400.0, 5.0))
     done, figures = run_loop(model, tmp_path, write_run(tmp_path / "run.txt", preset_k=2200), corner)
     assert done.returncode == 0, done.stdout + done.stderr
     assert figures["dtc_lsb_ps"] == pytest.approx(5.0)
     assert figures["dtc_k_ideal"] == pytest.approx(2000.0)
+    assert figures["dtc_k_in_use"] == pytest.approx(2000.0)
     assert figures["lms_precal_error_pct"] == pytest.approx(10.0)
     assert figures["lms_k_end"] == pytest.approx(2000.0, rel=0.02)
 
 
 def test_rising_dtc_curve_fails(model, tmp_path):
-    corner = corner_with_dtc(tmp_path / "corner.txt", 2085.0, -7.0)
+    corner = corner_with(tmp_path / "corner.txt", dtc=(2085.0, -7.0))
     done, figures = run_loop(model, tmp_path, CASES / "model_run_loop.txt", corner)
     assert done.returncode != 0
     assert "DTC delay went" in done.stdout
     assert figures["delay_failures"] == 1
 
+
+@pytest.mark.parametrize("lsb", [20, -20])
+def test_drift_moves_the_fine_code(model, tmp_path, lsb):
+    # The first-cut bands are linear, so a drift of n fine LSB must leave the fine code n lower
+    still = write_run(tmp_path / "still.txt")
+    done, _ = run_loop(model, tmp_path, still)
+    assert done.returncode == 0, done.stdout + done.stderr
+    before = column(tmp_path / "edges.csv", "fine")[-1000:].mean()
+    drifting = write_run(tmp_path / "drift.txt", drift_unit=1, drift=[(0, 0), (500, 0), (1500, lsb)])
+    done, _ = run_loop(model, tmp_path, drifting)
+    assert done.returncode == 0, done.stdout + done.stderr
+    after = column(tmp_path / "edges.csv", "fine")[-1000:].mean()
+    assert after - before == pytest.approx(-lsb, abs=2.0)
+
+
+def test_output_edges_give_the_channel(model, tmp_path):
+    done, figures = run_loop(model, tmp_path, write_run(tmp_path / "run.txt", edges_from=3000),
+                             CORNER, f"+edges={tmp_path / 'out.edges'}")
+    assert done.returncode == 0, done.stdout + done.stderr
+    edges = np.loadtxt(tmp_path / "out.edges")
+    periods = np.diff(edges)
+    assert edges.size == pytest.approx(1000 * 9.5, abs=20)
+    assert periods.mean() == pytest.approx(10000 / 9.5, rel=1e-4)
+    assert periods.min() > 0.98 * periods.mean() and periods.max() < 1.02 * periods.mean()
+    assert figures["output_ratio"] == pytest.approx(9.5, abs=1e-3)
+
+
+def test_noise_is_seeded(model, tmp_path):
+    corner = corner_with(tmp_path / "corner.txt", "dco_white_ps 1", "dco_flicker_ps 0.3", "reference_jitter_ps 0.5",
+                         "dtc_noise_ps 1", "bbpd_noise_ps 0.5", "fine_step_instant 0.7", "fine_step_tau_ns 50")
+    runs = {}
+    for name, seed in (("a", 1), ("b", 1), ("c", 2)):
+        done, _ = run_loop(model, tmp_path, write_run(tmp_path / f"{name}.txt", seed=seed, cycles=1000), corner)
+        assert done.returncode == 0, done.stdout + done.stderr
+        runs[name] = column(tmp_path / "edges.csv", "edge_error_ps")
+    quiet, _ = run_loop(model, tmp_path, write_run(tmp_path / "quiet.txt", cycles=1000))
+    runs["quiet"] = column(tmp_path / "edges.csv", "edge_error_ps")
+    assert np.array_equal(runs["a"], runs["b"])
+    assert not np.array_equal(runs["a"], runs["c"])
+    assert not np.array_equal(runs["a"], runs["quiet"])
+
+
+@pytest.mark.skipif(shutil.which("patch") is None, reason="needs patch")
+def test_residue_check_catches_a_late_modulus(model, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patched = subprocess.run(["patch", "-p1", "-i", str(CASES / "model_residue_fault.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1",
+                            "--top-module", "laitro_model", "-Mdir", str(tmp_path / "obj"), "-o", "Vfault",
+                            *map(str, SOURCES), *map(str, sorted((copy / "rtl").glob("*.sv")))],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
+    for channel in ("9p3", "9p5"):
+        done, figures = run_loop(tmp_path / "obj" / "Vfault", tmp_path, CASES / f"model_run_{channel}.txt")
+        assert done.returncode != 0
+        assert "does not follow the residue" in done.stdout
+        assert figures["residue_failures"] == 1
+
+
+# Figures of recorded edge errors
 
 def write_edges(path, errors):
     rows = ["cycle,edge_error_ps"]
@@ -126,7 +245,8 @@ def test_step_of_the_wrong_sign_is_not_seen(model, tmp_path):
 
 @pytest.mark.parametrize("outlier", [120.0, -120.0])
 def test_locked_cycles_count_back_from_the_end(model, tmp_path, outlier):
-    errors = [10.0 * (-1) ** cycle for cycle in range(220)]
+    # Edges of 75 ps sit inside the 100 ps window and outside half of it
+    errors = [75.0 * (-1) ** cycle for cycle in range(220)]
     errors[100] = outlier
     errors[40] = -outlier
     done, figures = measure(model, tmp_path, errors)
@@ -152,6 +272,9 @@ def test_missing_parameter_file_fails(model, tmp_path):
     ("channel", "channel 9.95 9.5", "expected: channel VALUE"),
     ("channel", "chanel 9.95", "unknown key"),
     (None, "preset_k 1429", "given twice"),
+    (None, "drift 100 1\ndrift 50 2", "rising cycles"),
+    (None, "write_cycle 100", "go together"),
+    (None, "drift_unit 2", "drift_range_pct"),
 ])
 def test_garbled_line_fails(model, tmp_path, key, bad, message):
     lines = [line for line in (CASES / "model_run_loop.txt").read_text().splitlines()
@@ -179,3 +302,123 @@ def test_garbled_edge_file_fails(model, tmp_path):
     done, _ = run(model, f"+measure={edges}", f"+run={run_file}", cwd=tmp_path)
     assert done.returncode != 0
     assert "expected cycle 1" in done.stdout
+
+
+# bench.model: block results into the corner file
+
+@pytest.mark.parametrize("instant, tau", [(0.7, 400.0), (0.95, 40.0)])
+def test_fine_step_fit(instant, tau):
+    times = np.concatenate([[-20.0, -10.0, 0.0], np.linspace(2, 8 * tau, 200)])
+    response = np.where(times <= 0, 1000.0, 1000.0 + 17.0 * (1 - (1 - instant) * np.exp(-times / tau)))
+    found_instant, found_tau = bench_model.fit_fine_step(times, response)
+    assert found_instant == pytest.approx(instant, abs=0.01)
+    assert found_tau == pytest.approx(tau, rel=0.03)
+
+    falling = 2000.0 - response
+    assert bench_model.fit_fine_step(times, falling)[0] == pytest.approx(instant, abs=0.01)
+
+
+def test_fine_step_without_a_start_fails():
+    with pytest.raises(ModelError, match="at or before time 0"):
+        bench_model.fit_fine_step(np.linspace(1, 100, 20), np.linspace(1000, 1017, 20))
+
+
+@pytest.mark.parametrize("rows", [
+    [(27, 1.8, 1000.0), (-40, 1.89, 1080.0), (125, 1.71, 900.0)],
+    [(125, 1.71, 900.0), (-40, 1.89, 1080.0), (27, 1.8, 1000.0)],
+])
+def test_drift_range(rows):
+    assert bench_model.fit_drift(rows) == pytest.approx((-10.0, 8.0))
+
+
+def band_rows(bands=32):
+    return ["band,fine0_mhz,fine128_mhz,fine255_mhz"] + [f"{band},{700 + 10 * band},{750 + 10 * band},{800 + 10 * band}"
+                                                        for band in range(bands)]
+
+
+def test_band_table_reads_three_codes(tmp_path):
+    path = tmp_path / "dco_table.csv"
+    path.write_text("\n".join(band_rows()) + "\n")
+    table = bench_model.read_band_table(path)
+    assert table[3] == (730.0, 780.0, 830.0)
+
+
+@pytest.mark.parametrize("change", ["drop", "garble", "fall"])
+def test_bad_band_table_fails(tmp_path, change):
+    rows = band_rows()
+    if change == "drop":
+        rows.pop(5)
+    elif change == "garble":
+        rows[5] = "4,7x0,750,800"
+    else:
+        rows[5] = "4,800,750,700"
+    path = tmp_path / "dco_table.csv"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(ModelError):
+        bench_model.read_band_table(path)
+
+
+def test_bad_dtc_curve_fails(tmp_path):
+    path = tmp_path / "dtc_curve.csv"
+    path.write_text("code,delay_ps\n" + "".join(f"{code},{2000 - 7 * code}\n" for code in range(255)))
+    with pytest.raises(ModelError):
+        bench_model.read_dtc_curve(path)
+
+
+def test_noise_figures_take_their_units(tmp_path):
+    path = tmp_path / "noise_sources.csv"
+    path.write_text("source,kind,value,unit\ndco,white period jitter,1.5,ps\ndco,flicker period jitter,400,fs\n"
+                    "reference,phase jitter,0.2,ps\ndtc,delay noise,0.8,ps\nbbpd,input noise,0.3,ps\nbbpd,offset,-2,ps\n")
+    noise = bench_model.read_noise(path)
+    assert noise == pytest.approx({"dco_white_ps": 1.5, "dco_flicker_ps": 0.4, "reference_jitter_ps": 0.2,
+                                   "dtc_noise_ps": 0.8, "bbpd_noise_ps": 0.3})
+    path.write_text("source,kind,value,unit\ndco,white,1.x,ps\n")
+    with pytest.raises(ModelError):
+        bench_model.read_noise(path)
+
+
+def test_k_in_use_follows_the_codes_in_use():
+    # Steeper over the low codes, as the DTC is at tt: 10 ps up to code 100 and 5 ps above
+    delays = np.array([2000 - 10 * code if code <= 100 else 1000 - 5 * (code - 100) for code in range(256)], float)
+    assert bench_model.k_in_use(delays, 9.95) == pytest.approx(1000.0, rel=0.05)
+    with pytest.raises(ModelError):
+        bench_model.k_in_use(delays[::-1], 9.95)
+
+
+@pytest.mark.parametrize("values, worst", [([1.0, 3.0, 2.0], 3.0), ([3.0, 1.0, 2.0], 3.0), ([1.0, math.inf], 60.0)])
+def test_worst_or_limit(values, worst):
+    assert bench_model.worst_or_limit(values, 60.0, "test") == worst
+
+
+def test_corner_from_missing_runs_says_so(tmp_path):
+    notes = []
+    text = bench_model.corner_text(tmp_path, 1.8, 27.0, notes)
+    assert len([line for line in text.splitlines() if line.startswith("band ")]) == 32
+    assert len([line for line in text.splitlines() if line.startswith("dtc ")]) == 256
+    assert any("band table" in note for note in notes) and any("noise" in note for note in notes)
+
+
+def test_sweep_targets_step_an_eighth_band():
+    bands = {band: (700 + 10 * band, 705 + 10 * band, 710 + 10 * band) for band in range(32)}
+    targets = bench_model.sweep_targets(bands)
+    assert targets[0] == 8.0 and targets[-1] == 10.0
+    assert np.diff(targets)[:-1] == pytest.approx(0.0125)
+
+
+class FakeSession:
+    def __init__(self, folder):
+        self.folder, self.vdd, self.temp = folder, 1.8, 27.0
+
+    def run_folder(self, name):
+        (self.folder / name).mkdir(parents=True, exist_ok=True)
+        return self.folder / name
+
+
+def test_settling_edges_of_the_loop_sequence(model, tmp_path):
+    errors, presets = bench_model.settling_edges(FakeSession(tmp_path))
+    assert errors.size == 220
+    assert errors[0] == pytest.approx(100e-12, abs=1e-12)
+    assert np.all(np.abs(errors[-50:]) < 100e-12)
+    assert presets == (22, 127, round(bench_model.k_in_use(bench_model.read_corner(CORNER)[1], 9.95)))
+    corner = (tmp_path / "model_settling" / "corner.txt").read_text()
+    assert "dco_white_ps" not in corner and "fine_step" not in corner

@@ -5,6 +5,7 @@
 .include stdcells.spice
 .include spice/dco.spice
 .include params.spice
+.include bias_ic.spice
 .option method=trap
 
 .param fine=0 therm={floor(fine/8)} rest={fine-8*floor(fine/8)}
@@ -20,7 +21,7 @@ vref_clock ref_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rref_clock ref_source ref_in 1k
 xref_drive ref_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 xbias clk vbias vbp_dtc vdd 0 bias
-xdtc_source dtc_drain vbp_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdtc_source dtc_drain vbp_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=140
 vdtc_drain dtc_drain 0 0.5
 
 * band count, one band a dwell
@@ -76,7 +77,6 @@ cclock clock_in 0 20f
 * kick the ring off its metastable point
 .ic v(xdco.a1)=0 v(xdco.b1)={vdd}
 
-* The fine code stays put during a run because the bias line takes far longer than a dwell to recover from a large code step.
 .control
 set num_threads=1
 save out vdco#branch

@@ -17,6 +17,12 @@ module laitro_cosim_settling (
   /* verilator lint_on UNUSEDSIGNAL */
   logic [7:0]  fine;
 
+  // Status outputs serve the register block only
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0]  status_fine, status_band_step;
+  logic [11:0] status_k;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   laitro_control control (
     .clk           (in[0]),
     .rst_n         (in[1]),
@@ -27,7 +33,14 @@ module laitro_cosim_settling (
     .preset_band   (in[10:6]),
     .preset_fine   (in[18:11]),
     .preset_k      (in[30:19]),
+    .preset_step   (8'd48),
     .channel       (20'h9F333),
+    .lms_enable    (1'b1),
+    .preset_start  (1'b1),
+    .alpha_track   (6'd1),
+    .beta_track    (4'd1),
+    .alpha_acquire (6'd16),
+    .beta_acquire  (4'd12),
     .band          (band),
     .fine_therm    (fine_therm),
     .fine_bin      (fine_bin),
@@ -36,7 +49,10 @@ module laitro_cosim_settling (
     .divider_reset (divider_reset),
     .dco_enable    (dco_enable),
     .lock          (out[9]),
-    .cal_fail      (out[10])
+    .cal_fail      (out[10]),
+    .status_fine      (status_fine),
+    .status_k         (status_k),
+    .status_band_step (status_band_step)
   );
 
   assign fine = 8'($countones(fine_therm)) * 8'd8 + {5'd0, fine_bin};

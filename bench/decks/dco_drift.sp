@@ -1,0 +1,40 @@
+* Laitro DCO at one code, temperature and supply
+
+.include header.spice
+.include cells.spice
+.include stdcells.spice
+.include spice/dco.spice
+.include params.spice
+.include point.spice
+.include bias_ic.spice
+.include codes.spice
+.option method=trap
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+
+vdco vdco 0 {supply}
+vsupply vdd 0 {supply}
+
+* bias cell, clocked by the reference through a kit inverter, with the DTC sources on its other output
+vref_clock ref_source 0 pulse(0 {supply} 0 100p 100p 4.9n 10n)
+rref_clock ref_source ref_in 1k
+xref_drive ref_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xbias clk vbias vbp_dtc vdd 0 bias
+xdtc_source dtc_drain vbp_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=140
+vdtc_drain dtc_drain 0 0.5
+
+venable enable 0 {supply}
+
+xdco vbias enable band0 band1 band2 band3 band4 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30 fb0 fb1 fb2 out vdco 0 dco
+cload out 0 30f
+xclock out 0 0 vdd vdd clock_in sky130_fd_sc_hd__inv_4
+cclock clock_in 0 20f
+
+.control
+set num_threads=1
+save out
+tran $&tmax $&tstop 0 $&tmax
+wrdata dco_drift.txt v(out)
+.endc
+
+.end

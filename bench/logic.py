@@ -1,0 +1,229 @@
+"""Logic bench: the real logic closed around the loop model, on the committed tt corner file."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from bench import model
+from bench.model import ModelError
+from bench.session import ROOT
+
+CORNER = model.CASES / "logic_corner_tt.txt"
+RESET_TEST = ROOT / "bench" / "logic_reset.py"
+LOCK_LIMIT_US = 10.0
+GAIN_LIMIT_PCT = 2.0
+LOCKED_CYCLES = 100
+SWEEP_SHARES = [round(0.05 * step, 2) for step in range(21)]
+SWEEP_CHANNEL = 9.5
+FINE_SHORT_OFFSET = 0.9
+BENCH_KEYS = {"k_error"}
+
+
+def read_case(path):
+    """(key, value) pairs of a case file in order, with # comments dropped."""
+    pairs = []
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        tokens = line.split("#")[0].split()
+        if not tokens:
+            continue
+        if len(tokens) < 2:
+            raise ModelError(f"{path}:{number}: expected a key and its value")
+        pairs.append((tokens[0], " ".join(tokens[1:])))
+    return pairs
+
+
+def fill(pairs, bands, delays, channel=None):
+    """The run text of a case, with the bench's own keys taken out and every auto value filled in."""
+    keys = dict(pair for pair in pairs if pair[0] in BENCH_KEYS)
+    values = dict(pairs)
+    nfrac = channel if channel is not None else float(values["channel"])
+    band, fine = model.preset_for(bands, nfrac)
+    k = model.k_in_use(delays, nfrac) * (1 + float(keys.get("k_error", 0)))
+    auto = {"channel": f"{nfrac:.8f}", "preset_band": band, "preset_fine": fine, "preset_k": int(round(k))}
+    lines = []
+    for key, value in pairs:
+        if key in BENCH_KEYS:
+            continue
+        if value == "auto":
+            if key not in auto:
+                raise ModelError(f"{key} can't be auto")
+            value = auto[key]
+        lines.append(f"{key} {value}")
+    lines.append(f"seed {model.SEED}")
+    return "\n".join(lines) + "\n"
+
+
+def band_step_mhz(bands, frequency):
+    middles = sorted(bands[band][1] for band in bands)
+    above = [middle for middle in middles if middle > frequency]
+    below = [middle for middle in middles if middle <= frequency]
+    if not above or not below:
+        raise ModelError(f"no band on both sides of {frequency:.1f} MHz")
+    return above[0] - below[-1], below[-1]
+
+
+# Pass rules: each takes the figures of a run and gives the reasons it failed
+
+def need(figures, name, test, text):
+    value = figures.get(name, math.nan)
+    return [] if (not math.isnan(value) and test(value)) else [f"{name} = {value:g}, expected {text}"]
+
+
+def held(figures):
+    """The lock flag high at the end, over a loop whose edges really are in the window."""
+    return (need(figures, "lock_at_end", lambda v: v == 1, "1") +
+            need(figures, "locked_cycles", lambda v: v >= LOCKED_CYCLES, f"at least {LOCKED_CYCLES}"))
+
+
+def locks_in_time(figures):
+    return need(figures, "lock_time_us", lambda v: 0 <= v <= LOCK_LIMIT_US, f"0 to {LOCK_LIMIT_US:g}") + held(figures)
+
+
+def rule_short_dtc(figures):
+    return need(figures, "cal_fail", lambda v: v == 1, "1") + need(figures, "first_lock_cycle", lambda v: v < 0, "no lock")
+
+
+def rule_reference_step(figures):
+    return (need(figures, "first_lock_cycle", lambda v: 0 <= v < 1500, "lock before the step") +
+            need(figures, "lock_losses", lambda v: v == 0, "0") + held(figures))
+
+
+def rule_k_preset(figures):
+    return (locks_in_time(figures) +
+            need(figures, "gain_error_at_lock_pct", lambda v: abs(v) <= GAIN_LIMIT_PCT, f"within {GAIN_LIMIT_PCT:g}% at the first lock") +
+            need(figures, "lms_gain_error_pct", lambda v: abs(v) <= GAIN_LIMIT_PCT, f"within {GAIN_LIMIT_PCT:g}%"))
+
+
+def rule_integer_drift(figures):
+    return (need(figures, "cal_fail", lambda v: v == 0, "0") + need(figures, "dtc_code_span", lambda v: 0 <= v <= 1, "0 or 1") +
+            need(figures, "lock_losses", lambda v: v == 0, "0") + held(figures))
+
+
+def rule_channel_down(figures):
+    return (need(figures, "write_lock_drop", lambda v: v == 1, "1") +
+            need(figures, "write_lock_us", lambda v: 0 <= v <= LOCK_LIMIT_US, f"0 to {LOCK_LIMIT_US:g}") + held(figures))
+
+
+def rule_write(figures):
+    return need(figures, "write_lock_us", lambda v: 0 <= v <= LOCK_LIMIT_US, f"0 to {LOCK_LIMIT_US:g}") + held(figures)
+
+
+def rule_start_near_integer(figures):
+    return locks_in_time(figures) + need(figures, "lms_gain_error_pct", lambda v: abs(v) <= GAIN_LIMIT_PCT,
+                                         f"within {GAIN_LIMIT_PCT:g}%")
+
+
+def rule_band_step(figures):
+    return (need(figures, "band_changes_after_lock", lambda v: v >= 1, "at least 1") +
+            need(figures, "worst_error_after_lock_ps", lambda v: v < 1000, "under one DCO period") + held(figures))
+
+
+def rule_drift(figures):
+    return (need(figures, "first_lock_cycle", lambda v: 0 <= v < 2000, "lock before the drift") +
+            need(figures, "lock_losses", lambda v: v == 0, "0") +
+            need(figures, "worst_error_after_lock_ps", lambda v: v < 1000, "under one DCO period") + held(figures))
+
+
+def rule_clamp(figures):
+    return need(figures, "register_flag", lambda v: v == 1, "1") + need(figures, "output_ratio", lambda v: abs(v - 10.0) < 0.01,
+                                                                         "10.0 within 0.01")
+
+
+CASES = [
+    ("short_dtc", rule_short_dtc),
+    ("reference_step", rule_reference_step),
+    ("band_sweep", locks_in_time),
+    ("fine_short", locks_in_time),
+    ("k_high", rule_k_preset),
+    ("k_low", rule_k_preset),
+    ("integer_drift", rule_integer_drift),
+    ("channel_down", rule_channel_down),
+    ("write_10", rule_write),
+    ("write_9p0039", rule_write),
+    ("start_9p001", rule_start_near_integer),
+    ("band_step_low", rule_band_step),
+    ("band_step_high", rule_band_step),
+    ("drift_ramp", rule_drift),
+    ("register_clamp", rule_clamp),
+]
+
+
+def case_runs(name, pairs, bands, delays):
+    """(run name, run text) of each run of a case: the band sweep has one a step, fine_short one."""
+    if name == "band_sweep":
+        step, middle = band_step_mhz(bands, SWEEP_CHANNEL * 100)
+        return [(f"{name}_{share:.2f}".replace(".", "p"), fill(pairs, bands, delays, (middle + share * step) / 100))
+                for share in SWEEP_SHARES]
+    if name == "fine_short":
+        step, middle = band_step_mhz(bands, SWEEP_CHANNEL * 100)
+        return [(name, fill(pairs, bands, delays, (middle + FINE_SHORT_OFFSET * step) / 100))]
+    return [(name, fill(pairs, bands, delays))]
+
+
+def run_case(name, rule, corner, bands, delays, folder, binary):
+    pairs = read_case(model.CASES / f"logic_{name}.txt")
+    reasons, figures = [], {}
+    for run, text in case_runs(name, pairs, bands, delays):
+        figures = model.run_model(corner, text, folder, run, model=binary, check=False)
+        if figures["returncode"] != 0:
+            reasons.append(f"{run}: the model stopped with {figures['returncode']:g} (see {folder / run}.log)")
+            continue
+        reasons += [f"{run}: {reason}" for reason in rule(figures)]
+    return reasons, figures
+
+
+def reset_test(folder):
+    """Unknown outputs after reset from the logic's Icarus reset test."""
+    if not RESET_TEST.exists():
+        raise ModelError(f"{RESET_TEST.relative_to(ROOT)} is missing, so the reset test can't run")
+    done = subprocess.run([sys.executable, "-m", "bench.logic_reset"], cwd=ROOT, capture_output=True, text=True)
+    (folder / "logic_reset.log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"^reset_unknown_outputs = (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or len(found) != 1:
+        raise ModelError(f"the reset test exited with {done.returncode} and printed {len(found)} reset_unknown_outputs lines")
+    return float(found[0])
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv):
+    start = time.process_time()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "logic")) / "logic"
+    binary = Path(argv[1]) if len(argv) > 1 else model.MODEL
+    try:
+        bands, delays = model.read_corner(CORNER)
+        print(f"* logic bench on {CORNER.relative_to(ROOT)}")
+        failures, short_dtc = 0, 0
+        for name, rule in CASES:
+            reasons, figures = run_case(name, rule, CORNER, bands, delays, folder, binary)
+            if name == "short_dtc":
+                short_dtc = int(figures.get("cal_fail", 0) == 1)
+            failures += bool(reasons)
+            print(f"* case {name}: {'pass' if not reasons else 'MISS'}")
+            for reason in reasons:
+                print(f"*   {reason}")
+        print(f"failures = {failures}")
+        print(f"short_dtc_cal_fail = {short_dtc}")
+        sys.stdout.flush()
+        print(f"reset_unknown_outputs = {reset_test(folder):g}")
+    except ModelError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"logic_cpu_s = {time.process_time() - start + child_cpu():.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,558 @@
+"""Loop model at one corner, fitted to the block benches of the same run."""
+
+import csv
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench import dco
+from bench.measure import MeasureError, crossings, read_wrdata
+from bench.session import ROOT
+
+MODEL = ROOT / "build" / "model" / "Vlaitro_model"
+CASES = ROOT / "tests" / "cases"
+FIRST_CUT = CASES / "model_corner_first_cut.txt"
+REFERENCE_PERIOD_PS = 10000.0
+BANDS = 32
+CODES = 256
+
+# Noise figures used when the noise budget has not written its own, in ps rms: DCO period
+# jitter from -90 dBc/Hz at 1 MHz, the reference's -150 dBc/Hz floor, and the budget's shares
+# of the DTC and detector noise
+NOISE_FALLBACK = {
+    "dco_white_ps": 1.0,
+    "dco_flicker_ps": 0.3,
+    "reference_jitter_ps": 0.5,
+    "dtc_noise_ps": 1.0,
+    "bbpd_noise_ps": 0.5,
+}
+DRIFT_FALLBACK_PCT = (-10.0, 10.0)
+
+LMS_CHANNELS = (9.95, 8.0625, 9.3, 9.5, 9.7)
+LMS_PRESET_ERROR = 0.4
+LMS_CYCLES = 6000
+LOCK_CYCLES = 3000
+SPUR_CHANNELS = (8.00390625, 8.015625, 8.99609375, 9.00390625, 9.015625, 9.99609375)
+SPUR_APPROACH = 0.0625
+SPUR_WRITE_CYCLE = 3000
+SPUR_SETTLE_CYCLES = 1000
+SPUR_CYCLES = 4096
+# Fractional spurs are sought from half the channel's offset from its integer up to just below the reference
+SPUR_HIGHEST = 45e6
+DEFAULT_CHANNEL = 9.95
+SEED = 1
+
+SETTLING_RUN = CASES / "model_run_loop.txt"
+
+
+class ModelError(MeasureError):
+    pass
+
+
+# Block results
+
+def read_band_table(path):
+    """{band: (f0, f128, f255) in MHz} from the DCO bench's dco_table.csv."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ModelError(f"can't read {path}: {error}") from None
+    table = {}
+    for row in rows:
+        try:
+            band = int(row["band"])
+            values = tuple(float(row[f"fine{code}_mhz"]) for code in (0, 128, 255))
+        except (KeyError, TypeError, ValueError):
+            raise ModelError(f"{path}: expected band,fine0_mhz,fine128_mhz,fine255_mhz, got {row}") from None
+        if not values[0] < values[1] < values[2]:
+            raise ModelError(f"{path}: band {band} does not rise with the fine code")
+        table[band] = values
+    if sorted(table) != list(range(BANDS)):
+        raise ModelError(f"{path}: expected bands 0 to {BANDS - 1}, got {sorted(table)}")
+    return table
+
+
+def read_dtc_curve(path):
+    """Delays in ps of codes 0 to 255 from the DTC bench's dtc_curve.csv."""
+    try:
+        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"can't read {path}: {error}") from None
+    if data.shape != (CODES, 2) or not np.array_equal(data[:, 0], np.arange(CODES)):
+        raise ModelError(f"{path}: expected codes 0 to {CODES - 1} with their delays")
+    if not np.all(np.isfinite(data[:, 1])) or np.any(data[:, 1] < 0):
+        raise ModelError(f"{path}: a delay is not a positive number")
+    return data[:, 1]
+
+
+def divider_latency_ps(path, vdd):
+    """Mean delay from the DCO edge that launches each divided edge to that edge, from the divider bench's run."""
+    time, clock, out, reset, *_ = read_wrdata(path)
+    level = vdd / 2
+    falls = crossings(time, reset, level, "fall")
+    if len(falls) != 1:
+        raise ModelError(f"{path}: reset fell {len(falls)} times")
+    clock_edges = crossings(time, clock, level, "rise")
+    out_edges = crossings(time, out, level, "rise")
+    out_edges = out_edges[out_edges > falls[0]]
+    if len(out_edges) < 2:
+        raise ModelError(f"{path}: fewer than two divided edges after reset")
+    delays = []
+    for edge in out_edges:
+        before = clock_edges[clock_edges < edge]
+        if before.size == 0:
+            raise ModelError(f"{path}: a divided edge comes before any clock edge")
+        delays.append(edge - before[-1])
+    return float(np.mean(delays)) * 1e12
+
+
+def bbpd_offset_ps(path, vdd):
+    from bench.detectors import decisions, threshold
+    time, clock, data, early, _current = read_wrdata(path, 4)
+    offsets, picks = decisions(time, clock, data, early, vdd / 2)
+    return threshold(offsets, picks) * 1e12
+
+
+def fit_fine_step(times_ns, frequencies_mhz):
+    """(share that arrives at once, time constant in ns) of a fine-code step's frequency response.
+
+    Samples at or before time 0 give the frequency before the step and the last tenth the final one.
+    The rest is fitted to a + (1 - a)(1 - exp(-t/tau)).
+    """
+    times, frequencies = np.asarray(times_ns, float), np.asarray(frequencies_mhz, float)
+    if times.size < 8 or times.size != frequencies.size or np.any(np.diff(times) <= 0):
+        raise ModelError("a fine step needs at least 8 samples in rising time")
+    before = frequencies[times <= 0]
+    if before.size == 0:
+        raise ModelError("a fine step needs a sample at or before time 0")
+    after = times > 0
+    final = float(np.mean(frequencies[-max(times.size // 10, 1):]))
+    jump = final - float(np.mean(before))
+    if abs(jump) < 1e-6:
+        raise ModelError("the fine step does not move the frequency")
+    remaining = 1 - (frequencies[after] - np.mean(before)) / jump
+    t = times[after]
+    best = None
+    for tau in np.geomspace(1.0, 1e4, 400):
+        shape = np.exp(-t / tau)
+        share = float(np.dot(shape, remaining) / np.dot(shape, shape))
+        error = float(np.sum((remaining - share * shape) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, share)
+    _, tau, share = best
+    return float(np.clip(1 - share, 0.0, 1.5)), float(tau)
+
+
+def fit_drift(rows, temp=27.0, vdd=1.8):
+    """Lowest and highest frequency over the drift table, in percent of the point nearest temp and vdd."""
+    if len(rows) < 2:
+        raise ModelError("the drift table needs at least two points")
+    nominal = min(rows, key=lambda row: abs(row[0] - temp) / 100 + abs(row[1] - vdd) / 0.1)
+    frequencies = np.array([row[2] for row in rows])
+    if not np.all(frequencies > 0):
+        raise ModelError("a drift frequency is not positive")
+    low = 100 * (frequencies.min() / nominal[2] - 1)
+    high = 100 * (frequencies.max() / nominal[2] - 1)
+    return min(low, 0.0), max(high, 0.0)
+
+
+def read_rows(path, columns):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ModelError(f"can't read {path}: {error}") from None
+    try:
+        return [tuple(float(row[column]) for column in columns) for row in rows]
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"{path}: expected the columns {', '.join(columns)}") from None
+
+
+UNITS = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
+
+
+def read_noise(path):
+    """Model noise keys in ps rms from the noise budget's noise_sources.csv (source,kind,value,unit)."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ModelError(f"can't read {path}: {error}") from None
+    found = {}
+    for row in rows:
+        try:
+            words = f"{row['source']} {row['kind']}".lower()
+            value = float(row["value"]) * UNITS[row["unit"].strip().lower().removesuffix(" rms")]
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise ModelError(f"{path}: can't read the row {row}") from None
+        if "offset" in words:
+            continue
+        if "dco" in words and "flicker" in words:
+            key = "dco_flicker_ps"
+        elif "dco" in words:
+            key = "dco_white_ps"
+        elif "ref" in words:
+            key = "reference_jitter_ps"
+        elif "dtc" in words:
+            key = "dtc_noise_ps"
+        elif "bbpd" in words or "detector" in words:
+            key = "bbpd_noise_ps"
+        else:
+            continue
+        if not value >= 0:
+            raise ModelError(f"{path}: {words} is not a noise figure")
+        found[key] = found.get(key, 0.0) + value ** 2
+    return {key: math.sqrt(value) for key, value in found.items()}
+
+
+def first_cut_lines(prefix):
+    return [line for line in FIRST_CUT.read_text().splitlines() if line.startswith(prefix + " ")]
+
+
+def find(folder, names):
+    for name in names:
+        if (folder / name).exists():
+            return folder / name
+    return None
+
+
+def corner_text(folder, vdd, temp, notes):
+    """The corner file's text from the block runs in folder; each fallback adds a line to notes."""
+    folder = Path(folder)
+    lines = [f"reference_period_ps {REFERENCE_PERIOD_PS:g}"]
+
+    path = find(folder, ["dco/dco_table.csv", "loop_dco/dco_table.csv"])
+    if path:
+        table = read_band_table(path)
+        lines += [f"band {band} {f0:.4f} {f128:.4f} {f255:.4f}" for band, (f0, f128, f255) in sorted(table.items())]
+    else:
+        notes.append("no DCO band table in this run, so the first-cut bands are used")
+        lines += first_cut_lines("band")
+
+    path = find(folder, ["dtc/dtc_curve.csv"])
+    if path:
+        lines += [f"dtc {code} {delay:.3f}" for code, delay in enumerate(read_dtc_curve(path))]
+    else:
+        notes.append("no DTC curve in this run, so the first-cut curve is used")
+        lines += first_cut_lines("dtc")
+
+    path = find(folder, ["divider_1000/divider.txt"])
+    if path:
+        lines.append(f"divider_latency_ps {divider_latency_ps(path, vdd):.2f}")
+    else:
+        notes.append("no divider run, so the divider latency is taken as 0")
+
+    path = find(folder, ["bbpd/bbpd.txt"])
+    if path:
+        lines.append(f"bbpd_offset_ps {bbpd_offset_ps(path, vdd):.2f}")
+    else:
+        notes.append("no bbpd run, so the detector offset is taken as 0")
+
+    path = find(folder, ["dco/dco_fine_step.csv"])
+    if path:
+        instant, tau = fit_fine_step(*zip(*read_rows(path, ["time_ns", "frequency_mhz"])))
+        lines += [f"fine_step_instant {instant:.4f}", f"fine_step_tau_ns {tau:.2f}"]
+    else:
+        notes.append("no DCO fine-step run, so a fine step arrives at once")
+
+    path = find(folder, ["dco/dco_drift.csv"])
+    if path:
+        low, high = fit_drift(read_rows(path, ["temp_c", "vdd_v", "frequency_mhz"]), temp)
+    else:
+        notes.append(f"no DCO drift run, so the drift range is taken as {DRIFT_FALLBACK_PCT[0]:g} to {DRIFT_FALLBACK_PCT[1]:g}%")
+        low, high = DRIFT_FALLBACK_PCT
+    lines.append(f"drift_range_pct {low:.3f} {high:.3f}")
+
+    path = find(folder, ["noise_sources.csv"])
+    noise = read_noise(path) if path else {}
+    if not path:
+        notes.append("no noise_sources.csv in this run, so the model's fixed noise figures are used")
+    for key, value in NOISE_FALLBACK.items():
+        if path and key not in noise:
+            notes.append(f"noise_sources.csv has no figure for {key}, so {value:g} ps is used")
+        lines.append(f"{key} {noise.get(key, value):.4f}")
+    return "\n".join(lines) + "\n"
+
+
+# Model runs
+
+def read_corner(path):
+    """Bands {band: (f0, f128, f255)} and DTC delays of a corner file, for presets."""
+    bands, delays = {}, {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        tokens = line.split("#")[0].split()
+        try:
+            if tokens[:1] == ["band"]:
+                values = [float(token) for token in tokens[2:]]
+                bands[int(tokens[1])] = (values[0], values[1], values[-1]) if len(values) == 3 else \
+                    (values[0], values[0] + (values[1] - values[0]) * 128 / 255, values[1])
+            elif tokens[:1] == ["dtc"]:
+                delays[int(tokens[1])] = float(tokens[2])
+        except (ValueError, IndexError):
+            raise ModelError(f"{path}:{number}: can't read '{line}'") from None
+    if sorted(bands) != list(range(BANDS)) or sorted(delays) != list(range(CODES)):
+        raise ModelError(f"{path} lacks bands or DTC codes")
+    return bands, np.array([delays[code] for code in range(CODES)])
+
+
+def preset_for(bands, channel):
+    table = {band: {0: f0 * 1e6, 128: f128 * 1e6, 255: f255 * 1e6} for band, (f0, f128, f255) in bands.items()}
+    return dco.preset_for(table, channel * 1e8)
+
+
+def k_in_use(delays, channel):
+    """Tref/LSB with the LSB fitted over the codes that a channel uses, 0 to k/N.frac, found by iteration."""
+    lsb = (delays[0] - delays[-1]) / (CODES - 1)
+    if not lsb > 0:
+        raise ModelError("the DTC delay does not fall with the code")
+    for _ in range(20):
+        top = int(min(CODES - 1, max(8, round(REFERENCE_PERIOD_PS / channel / lsb))))
+        lsb = -np.polyfit(np.arange(top + 1), delays[:top + 1], 1)[0]
+        if not lsb > 0:
+            raise ModelError("the DTC delay does not fall over the codes in use")
+    return REFERENCE_PERIOD_PS / lsb
+
+
+def run_text(**keys):
+    drift = keys.pop("drift", [])
+    lines = [f"{key} {value}" for key, value in keys.items()]
+    lines += [f"drift {cycle} {value}" for cycle, value in drift]
+    return "\n".join(lines) + "\n"
+
+
+def loop_keys(bands, delays, channel, k_error=0.0, **changes):
+    band, fine = preset_for(bands, channel)
+    keys = {"channel": channel, "preset_band": band, "preset_fine": fine,
+            "preset_k": int(round(k_in_use(delays, channel) * (1 + k_error))),
+            "phase_error_ps": 0, "step_ps": 0, "step_cycle": 1, "cycles": LMS_CYCLES, "seed": SEED}
+    keys.update(changes)
+    return keys
+
+
+def run_model(corner, run, folder, name, edges=False, model=MODEL, check=True):
+    """Run the model on a corner file and a run file (a path, or the run's text); return its figures."""
+    folder, corner, model = Path(folder).resolve(), Path(corner).resolve(), Path(model).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not isinstance(run, Path):
+        (folder / f"{name}.run").write_text(run)
+        run = folder / f"{name}.run"
+    run = Path(run).resolve()
+    args = [str(model), f"+corner={corner}", f"+run={run}", f"+csv={folder / name}.csv"]
+    if edges:
+        args.append(f"+edges={folder / name}.edges")
+    if not Path(model).exists():
+        raise ModelError(f"{model} is missing: run make model")
+    done = subprocess.run(args, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    figures = {}
+    for line in done.stdout.splitlines():
+        key, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                figures[key.strip()] = float(value)
+            except ValueError:
+                raise ModelError(f"{name}: can't read '{line}'; see {folder / name}.log") from None
+    if check and done.returncode != 0:
+        raise ModelError(f"{name}: the model stopped with {done.returncode}; see {folder / name}.log")
+    figures["returncode"] = done.returncode
+    return figures
+
+
+def lms_figures(corner, bands, delays, folder):
+    """Worst LMS gain error and settling time over the channels, each from k preset 40% high and low."""
+    errors, settles = [], []
+    for channel in LMS_CHANNELS:
+        for sign in (1, -1):
+            name = f"lms_{channel:g}_{'high' if sign > 0 else 'low'}".replace(".", "p")
+            figures = run_model(corner, run_text(**loop_keys(bands, delays, channel, sign * LMS_PRESET_ERROR)), folder, name)
+            print(f"* model {name}: gain error {figures['lms_gain_error_pct']:.3g}%, settled at "
+                  f"{figures['lms_settle_us']:.3g} us, first lock at {figures['lock_time_us']:.3g} us")
+            error = figures["lms_gain_error_pct"]
+            errors.append(abs(error) if math.isfinite(error) else math.inf)
+            settles.append(figures["lms_settle_us"] if figures["lms_settle_us"] >= 0 else math.inf)
+    return errors, settles
+
+
+def worst_or_limit(values, ceiling, what):
+    """The largest value, or ceiling with a note when one is infinite (never measured within its run)."""
+    worst = max(values)
+    if not math.isfinite(worst):
+        print(f"* model: {what} was not reached within a run, so the run length {ceiling:g} is printed")
+        return ceiling
+    return worst
+
+
+def cold_start(corner, folder, channel=DEFAULT_CHANNEL, cycles=LOCK_CYCLES, name="cold_start"):
+    keys = {"channel": channel, "presets": 0, "preset_band": 0, "preset_fine": 0, "preset_k": 0,
+            "phase_error_ps": 0, "step_ps": 0, "step_cycle": 1, "cycles": cycles, "seed": SEED}
+    return run_model(corner, run_text(**keys), folder, name)
+
+
+def read_edges(path):
+    try:
+        edges = np.loadtxt(path, ndmin=1) * 1e-12
+    except (OSError, ValueError) as error:
+        raise ModelError(f"can't read {path}: {error}") from None
+    if edges.size < 1000 or np.any(np.diff(edges) <= 0):
+        raise ModelError(f"{path}: too few output edges, or not in rising order")
+    return edges
+
+
+def spur_figures(corner, bands, delays, folder):
+    """Worst fractional spur over near-integer channels, each entered by a channel change from SPUR_APPROACH away
+    with LMS running."""
+    from bench import spectrum
+    worst = []
+    for channel in SPUR_CHANNELS:
+        near = round(channel)
+        start = channel + SPUR_APPROACH if channel > near else channel - SPUR_APPROACH
+        name = f"spur_{channel:.6g}".replace(".", "p")
+        keys = loop_keys(bands, delays, start, cycles=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES + SPUR_CYCLES,
+                         write_cycle=SPUR_WRITE_CYCLE, write_channel=channel,
+                         edges_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES,
+                         measure_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES)
+        figures = run_model(corner, run_text(**keys), folder, name, edges=True)
+        offset = abs(channel - near) / (REFERENCE_PERIOD_PS * 1e-12)
+        spur = float(spectrum.spur_dbc(read_edges(Path(folder) / f"{name}.edges"), lowest=offset / 2, highest=SPUR_HIGHEST))
+        print(f"* model {name}: spur {spur:.3g} dBc, lock at end {figures['lock_at_end']:g}")
+        worst.append(spur)
+    return worst
+
+
+def measure(session):
+    folder = session.run_folder("model")
+    notes = []
+    (folder / "corner.txt").write_text(corner_text(session.folder, session.vdd, session.temp, notes))
+    for note in notes:
+        print(f"* model: {note}")
+    corner = folder / "corner.txt"
+    bands, delays = read_corner(corner)
+    figures = {}
+
+    errors, settles = lms_figures(corner, bands, delays, folder)
+    figures["lms_gain_error_pct"] = worst_or_limit(errors, 100.0, "a measured LMS gain")
+    figures["lms_settle_us"] = worst_or_limit(settles, LMS_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "LMS settling")
+
+    start = cold_start(corner, folder)
+    figures["lms_precal_error_pct"] = start["lms_precal_error_pct"]
+    figures["lock_time_us"] = worst_or_limit([start["lock_time_us"] if start["lock_time_us"] >= 0 else math.inf],
+                                             LOCK_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "lock from reset")
+    sys.stdout.flush()
+    figures["spur_worst_dbc"] = max(spur_figures(corner, bands, delays, folder))
+    return figures
+
+
+# The loop bench's settling sequence on the model
+
+def settling_edges(session, folder=None, presets=None):
+    """Per-cycle edge errors (s) of the loop's settling sequence on the model, with its corner file written
+    from the block runs in folder (by default the session's own), and the presets (band, fine, k) it used.
+
+    NaN marks a cycle without a DTC trip near its reference edge.
+    """
+    folder = Path(folder or session.folder)
+    notes = []
+    out = session.run_folder("model_settling")
+    text = corner_text(folder, session.vdd, session.temp, notes)
+
+    # The settling run is a noiseless transient whose DCO steps at once, so the model's is too
+    quiet = tuple(NOISE_FALLBACK) + ("fine_step_instant", "fine_step_tau_ns")
+    (out / "corner.txt").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith(quiet)))
+    for note in notes:
+        print(f"* model settling: {note}")
+    bands, delays = read_corner(out / "corner.txt")
+    keys = {}
+    for line in SETTLING_RUN.read_text().splitlines():
+        tokens = line.split("#")[0].split()
+        if tokens:
+            keys[tokens[0]] = tokens[1]
+    band, fine = preset_for(bands, float(keys["channel"]))
+    k = int(round(k_in_use(delays, float(keys["channel"]))))
+    if presets is not None:
+        band, fine, k = presets
+    keys.update(preset_band=band, preset_fine=fine, preset_k=k, seed=SEED)
+    figures = run_model(out / "corner.txt", run_text(**keys), out, "settling")
+    data = np.genfromtxt(out / "settling.csv", delimiter=",", names=True)
+    if data.size != int(keys["cycles"]) or figures["cycles"] != data.size:
+        raise ModelError(f"the settling run wrote {data.size} cycles, expected {keys['cycles']}")
+    return data["edge_error_ps"] * 1e-12, (band, fine, k)
+
+
+# Corner file for the logic bench, and the channel sweep
+
+def write_logic_corner(folder, target, run_name):
+    notes = []
+    text = corner_text(folder, 1.8, 27.0, notes)
+    header = [f"# Generated by `python3 -m bench.model logic-corner` (make logic-corner) from the tt block run {run_name}.",
+              "# Rerun that target to refresh it, rather than editing it."]
+    header += [f"# {note}" for note in notes]
+    Path(target).write_text("\n".join(header) + "\n" + text)
+
+
+SWEEP_STEP = 0.125
+
+
+def sweep_targets(bands, low=8.0, high=10.0):
+    """Channels from low to high in eighth-band steps, the band step taken near each channel."""
+    middles = np.array([bands[band][1] for band in range(BANDS)])
+    channels = [low]
+    while channels[-1] < high:
+        frequency = channels[-1] * 100
+        index = int(np.clip(np.searchsorted(middles, frequency), 1, BANDS - 1))
+        channels.append(channels[-1] + SWEEP_STEP * (middles[index] - middles[index - 1]) / 100)
+    channels[-1] = high
+    return channels
+
+
+def channel_sweep(runs, target, work):
+    """Cold starts over the channels at each corner, from the block runs in runs; returns the misses."""
+    rows, corners = [], []
+    for run in runs:
+        corner_name = Path(run).name
+        notes = []
+        corner = Path(work) / corner_name / "corner.txt"
+        corner.parent.mkdir(parents=True, exist_ok=True)
+        corner.write_text(corner_text(run, 1.8, 27.0, notes))
+        for note in notes:
+            print(f"* {corner_name}: {note}")
+        corners.append((corner_name, run))
+        bands, _ = read_corner(corner)
+        for index, channel in enumerate(sweep_targets(bands)):
+            figures = cold_start(corner, Path(work) / corner_name, channel=round(channel, 5), name=f"channel_{index}")
+            rows.append((corner_name, channel, figures["lock_time_us"], figures["lock_at_end"]))
+    misses = [row for row in rows if row[2] < 0 or row[3] != 1]
+    lines = ["# Model channel sweep",
+             "",
+             "Generated by `make channel-sweep` (`python3 -m bench.model channel-sweep`), which starts the model from reset",
+             "at each channel from 8.0 to 10.0 in eighth-band steps, with corner files written from these block runs:",
+             ""]
+    lines += [f"- {name}: `{Path(path).relative_to(ROOT) if Path(path).is_absolute() else path}`" for name, path in corners]
+    lines += ["", f"{len(rows) - len(misses)} of {len(rows)} channels locked and held lock to the end of "
+              f"{LOCK_CYCLES} cycles.", "", "| Corner | Channel | Lock time (us) | Lock at end |", "|---|---|---|---|"]
+    lines += [f"| {name} | {channel:.5f} | {time:.3g} | {int(end)} |" for name, channel, time, end in rows]
+    Path(target).write_text("\n".join(lines) + "\n")
+    return misses
+
+
+def main(argv):
+    if len(argv) == 4 and argv[1] == "logic-corner":
+        write_logic_corner(Path(argv[2]), Path(argv[3]), argv[2])
+        return 0
+    if len(argv) >= 4 and argv[1] == "channel-sweep":
+        misses = channel_sweep(argv[3:], Path(argv[2]), ROOT / "build" / "model" / "channel_sweep")
+        print(f"channel_sweep_misses = {len(misses)}")
+        return 0
+    print("usage: python3 -m bench.model logic-corner BLOCK_RUN OUT | channel-sweep OUT BLOCK_RUN...", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,81 @@
+"""Spurs and integrated jitter of an output clock."""
+
+import numpy as np
+
+from bench.measure import MeasureError
+
+JITTER_BAND = (10e3, 50e6)
+
+
+def flat_top(count):
+    """Flat-top window, whose scalloping loss is below 0.02 dB, so a tone between bins keeps its level."""
+    phase = 2 * np.pi * np.arange(count) / (count - 1)
+    terms = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
+    return sum((-1) ** index * weight * np.cos(index * phase) for index, weight in enumerate(terms))
+
+
+def phase_error(edge_times):
+    """Phase error (rad) of each edge against the straight line through them all, and the mean period (s)."""
+    edges = np.asarray(edge_times, float)
+    if edges.ndim != 1 or edges.size < 64:
+        raise MeasureError(f"a spur needs at least 64 edge times, got {edges.size}")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("an edge time is not a number")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must rise")
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    return 2 * np.pi * (edges - (offset + slope * index)) / slope, float(slope)
+
+
+def spur_dbc(edge_times, lowest=0.0, highest=None):
+    """Worst spur (dBc) of a clock given its rising edge times (s), between offsets lowest and highest (Hz)."""
+    phase, period = phase_error(edge_times)
+    window = flat_top(phase.size)
+    spectrum = np.abs(np.fft.rfft((phase - np.mean(phase)) * window))
+    offsets = np.fft.rfftfreq(phase.size, period)
+
+    # one sideband of a tone of phase amplitude A rad sits at A/2 against the carrier
+    sideband = spectrum / np.sum(window)
+    lobe = 5
+    highest = offsets[-1] if highest is None else highest
+    inside = (np.arange(offsets.size) > lobe) & (offsets >= lowest) & (offsets <= highest)
+    if not np.any(inside):
+        raise MeasureError(f"no spectral line between {lowest:g} and {highest:g} Hz in {phase.size} edges")
+    worst = float(np.max(sideband[inside]))
+    if worst <= 0:
+        raise MeasureError("the phase error has no spectral line at all")
+    return 20 * np.log10(worst)
+
+
+def integrated_jitter(offsets, dbc_per_hz, carrier, band=JITTER_BAND):
+    """Rms jitter (s) of a single-sideband phase-noise profile L(f) in dBc/Hz, integrated over band (Hz).
+
+    The profile is taken as a power law between its points, and it must cover the whole band.
+    """
+    offsets, level = np.asarray(offsets, float), np.asarray(dbc_per_hz, float)
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.size != level.size:
+        raise MeasureError("a phase-noise profile needs two or more offsets, each with a level")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(level))):
+        raise MeasureError("a phase-noise point is not a number")
+    if np.any(np.diff(offsets) <= 0) or offsets[0] <= 0:
+        raise MeasureError("phase-noise offsets must be positive and rise")
+    low, high = band
+    if not (carrier > 0 and 0 < low < high):
+        raise MeasureError(f"bad carrier {carrier!r} or band {band!r}")
+    if offsets[0] > low * (1 + 1e-9) or offsets[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the profile spans {offsets[0]:g} to {offsets[-1]:g} Hz, not the band {low:g} to {high:g} Hz")
+
+    # clip the profile to the band, interpolating in log-log at its ends
+    grid = np.unique(np.concatenate([[low, high], offsets[(offsets > low) & (offsets < high)]]))
+    power = 10 ** (np.interp(np.log10(grid), np.log10(offsets), level) / 10)
+
+    # exact integral of each power-law segment
+    total = 0.0
+    for (f1, f2), (p1, p2) in zip(zip(grid, grid[1:]), zip(power, power[1:])):
+        slope = np.log(p2 / p1) / np.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * np.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return float(np.sqrt(2 * total) / (2 * np.pi * carrier))

@@ -1,0 +1,186 @@
+`timescale 1ns/1ps
+
+// Successive approximation of the DCO band at mid-scale fine code, then of the top five fine
+// bits on that band and on its neighbour, whose difference is the band step in fine LSB. Each
+// trial holds the divider, releases it on a reference edge and reads the arbiter 16 reference
+// cycles later (8 for the coarse bits): a divided edge first means the DCO is fast and the
+// trial bit is cleared. Because the
+// tri-state PFD keeps its sign once the phase has slipped, large errors read right as well.
+module band_search #(
+  parameter int unsigned HOLD_CYCLES    = 2,
+  parameter int unsigned MEASURE_CYCLES = 16,
+  parameter int unsigned COARSE_CYCLES  = 8
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       release_idle,
+  input  logic       load,
+  input  logic [7:0] preset_step,
+  input  logic       first,
+  output logic       busy,
+  output logic       done,
+  output logic       hold,
+  output logic       long_ramp,
+  output logic [4:0] band,
+  output logic [7:0] fine,
+  output logic [7:0] band_step
+);
+
+  localparam logic [4:0] HOLD_LAST = 5'(HOLD_CYCLES - 1);
+  localparam logic [4:0] MEASURED  = 5'(MEASURE_CYCLES);
+  localparam logic [4:0] COARSE    = 5'(COARSE_CYCLES);
+  localparam logic [7:0] FINE_LOW_BITS = 8'b0000_0100;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    BAND,
+    FINE_HOME,
+    FINE_NEIGHBOUR,
+    HOME
+  } phase_t;
+
+  phase_t      phase;
+  logic        counting;
+  logic [4:0]  count;
+  logic [2:0]  bit_index;
+  logic [4:0]  band_home;
+  logic [7:0]  fine_home;
+  logic        fast;
+  logic        last_bit;
+  logic        coarse;
+  logic [4:0]  measure_last;
+  logic [4:0]  band_decided;
+  logic [7:0]  fine_decided;
+  logic [4:0]  neighbour;
+  logic [7:0]  step_found;
+
+  assign fast     = first;
+  assign last_bit = (phase == BAND) ? (bit_index == 3'd0) : (bit_index == 3'd3);
+
+  // Bits worth two band steps or more are decided on the shorter count
+  assign coarse       = (phase == BAND) ? (bit_index >= 3'd2) : (bit_index >= 3'd6);
+  assign measure_last = coarse ? COARSE : MEASURED;
+
+  // Trial bit kept or cleared
+  assign band_decided = fast ? band & ~(5'd1 << bit_index) : band;
+  assign fine_decided = fast ? fine & ~(8'd1 << bit_index) : fine;
+
+  // A fine code above mid-scale needs a faster band, so the faster neighbour is measured
+  always_comb begin
+    if (fine_decided[7])
+      neighbour = (band_home == 5'd31) ? 5'd30 : band_home + 5'd1;
+    else
+      neighbour = (band_home == 5'd0) ? 5'd1 : band_home - 5'd1;
+  end
+
+  assign step_found = (fine_home > fine_decided) ? fine_home - fine_decided : fine_decided - fine_home;
+
+  // Trial sequencing
+  // hold falls HOLD_CYCLES edges into a trial, the divider restarts on the next reference
+  // edge, and the arbiter is read MEASURE_CYCLES edges after that.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase     <= IDLE;
+      counting  <= 1'b0;
+      count     <= '0;
+      bit_index <= 3'd0;
+      band      <= 5'd16;
+      fine      <= 8'd128;
+      band_home <= 5'd16;
+      fine_home <= 8'd128;
+      band_step <= 8'd0;
+      hold      <= 1'b1;
+      long_ramp <= 1'b1;
+      done      <= 1'b0;
+    end else begin
+      done <= 1'b0;
+
+      if (phase == IDLE && load) begin
+        band_step <= preset_step;
+      end
+
+      if (phase == IDLE) begin
+        // The hold stays up from reset until a search runs, unless the loop starts from presets
+        if (start)
+          hold <= 1'b1;
+        else if (release_idle)
+          hold <= 1'b0;
+        long_ramp <= 1'b1;
+        if (start) begin
+          phase     <= BAND;
+          bit_index <= 3'd4;
+          band      <= 5'd16;
+          fine      <= 8'd128;
+          counting  <= 1'b0;
+          count     <= '0;
+        end
+      end else if (!counting) begin
+        long_ramp <= 1'b1;
+        count     <= count + 5'd1;
+        if (count == HOLD_LAST) begin
+          hold     <= 1'b0;
+          counting <= 1'b1;
+          count    <= '0;
+        end
+      end else begin
+        long_ramp <= 1'b0;
+        count     <= count + 5'd1;
+
+        if (phase == HOME) begin
+          phase <= IDLE;
+          done  <= 1'b1;
+        end else if (count == measure_last) begin
+          hold     <= 1'b1;
+          counting <= 1'b0;
+          count    <= '0;
+
+          case (phase)
+            BAND: begin
+              if (last_bit) begin
+                band      <= band_decided;
+                band_home <= band_decided;
+                phase     <= FINE_HOME;
+                bit_index <= 3'd7;
+                fine      <= 8'd128 | FINE_LOW_BITS;
+              end else begin
+                band      <= band_decided | (5'd1 << (bit_index - 3'd1));
+                bit_index <= bit_index - 3'd1;
+              end
+            end
+
+            FINE_HOME: begin
+              if (last_bit) begin
+                fine_home <= fine_decided;
+                band      <= neighbour;
+                phase     <= FINE_NEIGHBOUR;
+                bit_index <= 3'd7;
+                fine      <= 8'd128 | FINE_LOW_BITS;
+              end else begin
+                fine      <= fine_decided | (8'd1 << (bit_index - 3'd1));
+                bit_index <= bit_index - 3'd1;
+              end
+            end
+
+            FINE_NEIGHBOUR: begin
+              if (last_bit) begin
+                band_step <= step_found;
+                band      <= band_home;
+                fine      <= fine_home;
+                phase     <= HOME;
+              end else begin
+                fine      <= fine_decided | (8'd1 << (bit_index - 3'd1));
+                bit_index <= bit_index - 3'd1;
+              end
+            end
+
+            default: phase <= IDLE;
+          endcase
+        end
+      end
+    end
+  end
+
+  assign busy = (phase != IDLE);
+
+endmodule

@@ -1,0 +1,152 @@
+"""Logic bench: its case files, pass rules and reset-test call, and one case on the real logic."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import logic, model
+from bench.model import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def binary():
+    subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True)
+    return model.MODEL
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return model.read_corner(logic.CORNER)
+
+
+def good(**changes):
+    figures = {"lock_time_us": 5.0, "lock_at_end": 1, "locked_cycles": 500, "first_lock_cycle": 300, "lock_losses": 0,
+               "cal_fail": 0, "gain_error_at_lock_pct": 1.5, "lms_gain_error_pct": -1.5, "dtc_code_span": 1,
+               "write_lock_drop": 1, "write_lock_us": 6.0, "band_changes_after_lock": 1,
+               "worst_error_after_lock_ps": 600.0, "register_flag": 1, "output_ratio": 10.004}
+    figures.update(changes)
+    return figures
+
+
+# Pass rules, with values between half and the whole of each limit on both sides
+
+@pytest.mark.parametrize("rule", [logic.locks_in_time, logic.rule_k_preset, logic.rule_integer_drift,
+                                  logic.rule_channel_down, logic.rule_write, logic.rule_start_near_integer,
+                                  logic.rule_band_step, logic.rule_clamp])
+def test_rules_pass_a_good_run(rule):
+    assert rule(good()) == []
+
+
+@pytest.mark.parametrize("rule, name, value", [
+    (logic.locks_in_time, "lock_time_us", 10.5),
+    (logic.locks_in_time, "lock_time_us", -1),
+    (logic.locks_in_time, "locked_cycles", 99),
+    (logic.locks_in_time, "lock_at_end", 0),
+    (logic.rule_k_preset, "gain_error_at_lock_pct", 2.5),
+    (logic.rule_k_preset, "gain_error_at_lock_pct", -2.5),
+    (logic.rule_k_preset, "lms_gain_error_pct", 2.5),
+    (logic.rule_k_preset, "lms_gain_error_pct", float("nan")),
+    (logic.rule_integer_drift, "dtc_code_span", 2),
+    (logic.rule_integer_drift, "cal_fail", 1),
+    (logic.rule_channel_down, "write_lock_drop", 0),
+    (logic.rule_channel_down, "write_lock_us", 10.5),
+    (logic.rule_write, "write_lock_us", -1),
+    (logic.rule_band_step, "band_changes_after_lock", 0),
+    (logic.rule_band_step, "worst_error_after_lock_ps", 1000.0),
+    (logic.rule_drift, "lock_losses", 1),
+    (logic.rule_clamp, "register_flag", -1),
+    (logic.rule_clamp, "output_ratio", 12.0),
+    (logic.rule_clamp, "output_ratio", 9.985),
+])
+def test_rules_catch_a_miss(rule, name, value):
+    reasons = rule(good(**{name: value}))
+    assert len(reasons) == 1 and reasons[0].startswith(name)
+
+
+def test_short_dtc_rule():
+    assert logic.rule_short_dtc(good(cal_fail=1, first_lock_cycle=-1)) == []
+    assert len(logic.rule_short_dtc(good(cal_fail=1, first_lock_cycle=2000))) == 1
+    assert len(logic.rule_short_dtc(good(cal_fail=0, first_lock_cycle=-1))) == 1
+
+
+def test_missing_figure_is_a_miss():
+    figures = good()
+    del figures["locked_cycles"]
+    assert logic.locks_in_time(figures) == ["locked_cycles = nan, expected at least 100"]
+
+
+# Case files
+
+def test_every_case_has_its_file():
+    for name, _ in logic.CASES:
+        assert (model.CASES / f"logic_{name}.txt").exists(), name
+
+
+def test_fill_puts_in_presets(corner):
+    bands, delays = corner
+    pairs = logic.read_case(model.CASES / "logic_k_high.txt")
+    text = logic.fill(pairs, bands, delays)
+    keys = dict(line.split(" ", 1) for line in text.splitlines())
+    assert "k_error" not in keys and "auto" not in text
+    assert int(keys["preset_k"]) == round(1.4 * model.k_in_use(delays, 9.95))
+    band, fine = model.preset_for(bands, 9.95)
+    assert (int(keys["preset_band"]), int(keys["preset_fine"])) == (band, fine)
+
+
+def test_fill_refuses_an_unknown_auto(corner):
+    with pytest.raises(ModelError, match="can't be auto"):
+        logic.fill([("channel", "9.5"), ("cycles", "auto")], *corner)
+
+
+def test_garbled_case_fails(tmp_path):
+    path = tmp_path / "case.txt"
+    path.write_text("channel 9.5\ncycles\n")
+    with pytest.raises(ModelError, match="expected a key"):
+        logic.read_case(path)
+    with pytest.raises(ModelError, match="can't read"):
+        logic.read_case(tmp_path / "absent.txt")
+
+
+def test_band_sweep_crosses_one_band(corner):
+    bands, delays = corner
+    runs = logic.case_runs("band_sweep", logic.read_case(model.CASES / "logic_band_sweep.txt"), bands, delays)
+    channels = [float(dict(line.split(" ", 1) for line in text.splitlines())["channel"]) for _, text in runs]
+    step, middle = logic.band_step_mhz(bands, 950.0)
+    assert len(channels) == 21
+    assert channels[0] * 100 == pytest.approx(middle, abs=1e-4)
+    assert channels[-1] * 100 == pytest.approx(middle + step, abs=1e-4)
+    assert np.diff(channels) * 100 == pytest.approx(0.05 * step, abs=1e-4)
+
+
+def test_band_step_of_a_known_table():
+    bands = {band: (0.0, 700.0 + 10.0 * band, 0.0) for band in range(32)}
+    assert logic.band_step_mhz(bands, 955.0) == pytest.approx((10.0, 950.0))
+    with pytest.raises(ModelError):
+        logic.band_step_mhz(bands, 1100.0)
+
+
+# Reset test
+
+def test_missing_reset_test_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "RESET_TEST", ROOT / "bench" / "absent_reset.py")
+    with pytest.raises(ModelError, match="missing"):
+        logic.reset_test(tmp_path)
+
+
+def test_missing_corner_fails_the_bench(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(logic, "CORNER", tmp_path / "absent.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main(["logic"]) == 1
+    assert "failures" not in capsys.readouterr().out
+
+
+# One case on the real logic
+
+def test_short_dtc_case_raises_cal_fail(binary, corner, tmp_path):
+    reasons, figures = logic.run_case("short_dtc", logic.rule_short_dtc, logic.CORNER, *corner, tmp_path, binary)
+    assert reasons == []
+    assert figures["cal_fail"] == 1

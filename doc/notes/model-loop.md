@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a real-number SystemVerilog model of the DCO, divider, DTC and detectors wrapped around the real `laitro_control`. It runs in Verilator (`make model` builds `build/model/Vlaitro_model`). Physical time is kept in real picoseconds and moves from one event to the next, so a run of 4000 reference cycles takes well under a second.
+The loop model is a real-number SystemVerilog model of the DCO, divider, DTC and detectors wrapped around the real `laitro_control`. It runs in Verilator (`make model` builds `build/model/Vlaitro_model`). Physical time is kept in real picoseconds and moves from one event to the next, so a run of 10,000 reference cycles takes about 0.1 s of CPU.
 
 ## How a reference period is modelled
 
@@ -8,49 +8,87 @@ The events follow the timing of the loop in lock, and the model keeps their orde
 
 | Event | Time | What the model does |
 |---|---|---|
-| reference edge n | n·Tref, plus the reference step from its cycle on | bbpd samples the dtc_out latch, and the PFD sees its ref edge |
-| bbpd decision | +0.3 ns | `early` changes at the logic's input |
-| logic edge | +Tref/2 | edge error of cycle n recorded, `clk` rises, dtc_out latch cleared |
+| reference edge n | n·Tref, plus the reference step from its cycle on, plus reference jitter | the PFD sees its ref edge, drift and flicker take their next value |
+| bbpd sample | reference edge + detector offset + detector noise | bbpd samples the dtc_out latch |
+| bbpd decision | sample + 0.3 ns | `early` changes at the logic's input |
+| logic edge | reference edge + Tref/2 | edge error of cycle n recorded, `clk` rises, dtc_out latch cleared |
 | controls settle | 1.5 ns after any output change | band, fine, dtc_code, modulus, divider_reset and dco_enable reach the blocks |
-| divider edge D(n+1) | D(n) + (8 + modulus)·Tdco | the modulus register takes the next modulus, the DTC ramp starts with the code present |
-| DTC trip | D(n+1) + delay(code) | dtc_out latch set, PFD sees its fb edge |
+| divider edge D(n+1) | when the DCO has run 8 + modulus cycles since D(n) | the modulus register takes the next modulus, the DTC ramp starts with the code present |
+| DTC trip | D(n+1) + divider latency + delay(code) + DTC noise | dtc_out latch set, PFD sees its fb edge |
 
-Tdco comes from the band table, linear in the fine code between its values at fine 0 and 255. When a new fine code settles in the middle of a divider period, the rest of that period runs at the new Tdco, as the ring would. The DTC delay is read from its code-to-delay curve, which falls with the code (t0 − code·LSB). The PFD is the usual tri-state machine, and `first` records which edge came first in the latest PFD cycle.
+The DCO frequency of a band is piecewise linear in the fine code through the DCO bench's frequencies at fine 0, 128 and 255. A fine-code step arrives in two parts, a share at once and the rest with the gate line's time constant, as fitted to the DCO bench's 38-LSB step. The DCO's phase is integrated exactly over that exponential, and each divider edge is found on the phase by Newton steps. The DTC delay is read from its code-to-delay curve, which falls with the code. The PFD is the usual tri-state machine, and `first` records which edge came first in the latest PFD cycle.
 
 The edge error of cycle n is the time of the first DTC trip between the logic edges around reference edge n, minus that reference edge. It is positive when dtc_out lags, and a missing trip is written as `nan`. A positive reference step makes the reference edges later, so it shows as a negative jump in the edge error.
 
-The logic is released from reset after two reference cycles. The first divider edge after the sequencer lets the divider go is placed so that its trip lands `phase_error_ps` after a reference edge, because the loop bench also starts from preset codes with a phase error. That reference edge is cycle 0 of the run. A later release restarts the divider on the next DCO edge with the DCO phase left as it was.
+The logic is released from reset after two reference cycles. There are two ways to start:
+
+- From presets (`presets 1`, the default), the logic loads the preset band, fine code and k and starts in tracking. The first divider edge after the divider is released is placed so that its trip lands `phase_error_ps` after a reference edge, because the loop bench starts the same way, and that reference edge is cycle 0. The DCO starts settled at its preset codes.
+- From reset (`presets 0`), every register keeps its reset value and the sequencer runs its band search and acquisition. Cycle 0 is the reference edge that releases `rst_n`.
+
+Every later release of the divider restarts it on the next reference edge with the DCO's phase left as it was.
+
+## Noise
+
+Every noise source is seeded (`seed`, default 1) and counter based, so a sample belongs to its reference edge, ramp or divider period, and a run repeats exactly. The figures come from the noise budget's `noise_sources.csv` in the same blocks run. Where that file or one of its figures is missing, `bench/model.py` uses fixed figures and prints a note.
+
+| Key | Meaning | Fixed figure (ps rms) | Where the fixed figure comes from |
+|---|---|---|---|
+| `dco_white_ps` | white period jitter of one DCO period | 1.0 | −90 dBc/Hz at 1 MHz from 1 GHz |
+| `dco_flicker_ps` | period deviation of the 1/f part, 1 kHz to 20 MHz | 0.3 | a share of the white part |
+| `reference_jitter_ps` | jitter of each reference edge | 0.5 | the −150 dBc/Hz floor over 50 MHz |
+| `dtc_noise_ps` | delay noise of each DTC trip | 1.0 | the DTC's share of the jitter budget |
+| `bbpd_noise_ps` | input-referred noise of each decision | 0.5 | the detector's share of the jitter budget |
+
+White period jitter is given to each divided period as a frequency offset over that period, so the DCO phase stays continuous and the output edges stay in order. The flicker part is a sum of five first-order processes a decade apart, stepped once a reference cycle. The detector's offset (`bbpd_offset_ps`) is not noise. It is the detector bench's decision threshold.
 
 ## Parameter files
 
-The model reads two plain text files, `+corner=FILE` and `+run=FILE`, and writes the edge errors to `+csv=FILE` (default `edge_error.csv`). Both files use the same format: one key and its values a line, separated by spaces, with `#` starting a comment. Every key must be given exactly once over the two files, so the split between them is a convention. Any unknown key, bad number, value out of range, repeated or missing entry stops the model with a message naming the file and line.
+The model reads two plain text files, `+corner=FILE` and `+run=FILE`, and writes the edge errors to `+csv=FILE` (default `edge_error.csv`). `+edges=FILE` also writes the DCO's rising edge times in ps from cycle `edges_from` on. Both files use the same format: one key and its values a line, separated by spaces, with `#` starting a comment. A key may be given only once over the two files, so the split between them is a convention. Any unknown key, bad number, value out of range, repeated or missing entry stops the model with a message naming the file and line.
+
+Keys that every run needs:
 
 | Key | Values | Usually in |
 |---|---|---|
 | `reference_period_ps` | reference period | corner |
-| `band` | band index (0 to 31), frequency at fine 0 and at fine 255 in MHz | corner, 32 lines |
+| `band` | band index (0 to 31), then frequency in MHz at fine 0, (optionally) 128 and 255 | corner, 32 lines |
 | `dtc` | code (0 to 255), delay from start to out in ps | corner, 256 lines |
 | `channel` | N.frac as a decimal number, rounded to the 4.16 word | run |
 | `preset_band`, `preset_fine`, `preset_k` | presets of the logic | run |
-| `phase_error_ps` | edge error at cycle 0 | run |
+| `phase_error_ps` | edge error at cycle 0 of a preset start | run |
 | `step_ps`, `step_cycle` | reference phase step and the cycle it starts | run |
 | `cycles` | run length in reference cycles | run |
 
-The DCO gain is not a key of its own. It follows from each band's two frequencies, and `kdco_mhz` is printed for the preset band.
+Optional keys, with their defaults:
 
-The default files in `tests/cases` are first-cut estimates, not fits. `model_corner_first_cut.txt` has 32 bands from 0.70 to 1.15 GHz at 0.45 MHz per fine LSB and a DTC of 7 ps LSB whose delay at code 255 is 0.3 ns. With these three numbers fixed, the band step is 10.8 MHz and adjacent bands overlap by about 90% rather than 40%. The run files hold the loop bench sequence (`model_run_loop.txt`: N.frac = 9.95, +100 ps start, +150 ps step at cycle 60, 220 cycles) and the LMS runs at N.frac = 9.3, 9.5 and 9.7 (4000 cycles from a k 9% low). The loop bench is meant to write a corner file for each corner from the block benches.
+| Key | Default | Meaning |
+|---|---|---|
+| `divider_latency_ps` | 0 | DCO edge to divided edge, from the divider bench |
+| `bbpd_offset_ps` | 0 | detector decision threshold, from the detector bench |
+| `fine_step_instant`, `fine_step_tau_ns` | 1, 0 | share of a fine step that arrives at once, and the time constant of the rest |
+| noise keys | 0 | see above |
+| `drift_range_pct` | none | lowest and highest DCO frequency over temperature and supply, in % of nominal |
+| `seed` | 1 | noise seed |
+| `presets` | 1 | 1 starts from presets, 0 from reset |
+| `dtc_scale` | 1 | DTC curve scaled about its shortest delay (a short DTC below 1) |
+| `fine_span_steps` | unchanged | every fine range set to this many band steps about its middle |
+| `write_cycle`, `write_channel` | none | channel written at that cycle |
+| `drift` | none | `drift CYCLE VALUE`, one line a point of a piecewise-linear DCO drift |
+| `drift_unit` | 0 | drift values in %, 1 in fine LSB of the preset band, 2 as a share of `drift_range_pct` |
+| `measure_from` | last quarter | first cycle of the LMS and output figures |
+| `edges_from` | none | first cycle of the edge file |
+| `residue_checks` | 1 | 0 turns the residue and sequence checks off, for a channel the logic clamps |
+
+The default files in `tests/cases` are first-cut estimates, not fits. `model_corner_first_cut.txt` has 32 bands from 0.70 to 1.15 GHz at 0.45 MHz per fine LSB and a DTC of 7 ps LSB whose delay at code 255 is 0.3 ns, with no noise. `bench/model.py` writes each corner's own file from the block benches of the same blocks run (see below).
 
 ## Checks
 
 Every check that fails ends the run with a message, the figures so far and a non-zero exit.
 
-The residue check guards against the pipeline mistake of the design review (R8). The model keeps its own account of the lead of each divider edge from the moduli that the divider actually took, lead(n+1) = lead(n) + N.frac − (8 + modulus). The true residue is this lead plus an unknown constant, so with code = k·(1 − r)/N.frac every ramp's code must lie on a falling straight line in the lead. The line is fitted to the previous ramps with a forgetting factor of 7/8, which follows the LMS gain, and each new code must fall within 3 codes plus 2% of the slope of it. A code held at 255 is not fitted. The check starts again after a divider edge that does not take exactly one settled logic update, as happens in a cycle slip. The same account also asserts that the lead never spreads over more than one DCO cycle, as no first-order accumulator can.
+The residue check guards against the pipeline mistake of the design review (R8). With code = k·(1 − r)/N.frac and r(n) = r(n−1) + frac − carry(n), the step from one ramp's code to the next is (k/N.frac)·(ratio − N.frac), where ratio is the division ratio of the period that the update set. So each code step must lie on a rising line in the ratio of its own period. The line is fitted to the steps of the previous ramps with a forgetting factor of 7/8, and each new step must fall within 3 codes plus a quarter of the line's slope. A mistake of one update puts the large step of a carry on the wrong ramp, which misses by about the whole slope. The check uses the ratio rather than N.frac because the logic can run on a calibration channel other than the one written. On channels near an integer the carries are too rare for the fit to hold its slope, so the last slope found stands in. A code at 0 or 255 is not fitted. The check starts again after a divider edge that does not take exactly one settled logic update, as in a cycle slip, and 32 ramps after a channel write, while the logic brings in its new reciprocal.
 
-The delay check (R2) compares each ramp with the one before: when the code moved by 4 or more, the delay must have moved the other way.
+The sequence check asserts that the divider never takes ratios more than one apart within eight periods, as no first-order accumulator can. The delay check (R2) compares each ramp with the one before: when the code moved by 4 or more, the delay must have moved the other way.
 
-To see the residue check work, we fed `dtc_calibration` with the residue of the same update as the modulus in a patched copy of `laitro_control`. All four default runs then stopped at cycle 9, the first ramp checked, while the unpatched logic passes every check.
-
-The model is built with Verilator's default optimization. A build with `-O2` moved the modulus one logic edge against the code, and the residue check stopped every run at cycle 9. The same sources built with `-O3`, or with a few extra signal displays, ran clean, so we suspect the simulator rather than the logic, but the cause is not known.
+`tests/cases/model_residue_fault.patch` is a deliberate test bug that makes the logic's modulus leave one update late. `tests/test_model.py` applies it to a copy of `rtl/` and builds a model from it, and the residue check stops that model at N.frac = 9.3 and 9.5, as it also did at 9.95 and 9.7 when we tried them.
 
 ## Figures
 
@@ -60,14 +98,39 @@ Each run prints `name = value` lines.
 |---|---|
 | `locked_cycles` | cycles counted back from the end whose edge error is within ±100 ps |
 | `step_correction_cycles` | cycles from the reference step until 90% of it is corrected, against the mean error of the 16 cycles before (−1 if the step is not seen with its sign or never corrected) |
-| `first_lock_cycle` | first cycle with `lock` high, −1 if never |
-| `lms_precal_error_pct` | preset k against Tref/LSB of the DTC curve's end-point fit |
-| `lms_k_end`, `lms_gain_error_pct` | k of the logic over the last quarter of the run, found as the slope of the codes against the lead, and its error against the same reference |
+| `first_lock_cycle`, `lock_time_us` | first cycle with `lock` high (−1 if never), and its time after `rst_n` rose |
+| `lock_losses`, `lock_at_end` | falling edges of `lock`, and `lock` at the end |
+| `write_lock_drop`, `write_lock_us` | whether `lock` fell after the channel write, and how long after the write it rose for the last time (0 if it never fell, −1 if low at the end) |
+| `worst_error_after_lock_ps`, `band_changes_after_lock` | largest edge error and number of band changes after the first lock |
+| `dtc_code_span`, `output_ratio` | DTC code range, and DCO frequency over the reference frequency, from `measure_from` on |
+| `cal_fail` | `cal_fail` at the end |
+| `dtc_k_ideal`, `dtc_k_in_use` | Tref/LSB of the curve's end-point line, and of its fit over the codes the run used from `measure_from` on |
+| `lms_precal_error_pct` | the preset k, or from reset the k of the first 8 checked ramps, against `dtc_k_in_use` |
+| `lms_k_end`, `lms_gain_error_pct` | k of the logic from `measure_from` on, found as the slope of code·N.frac against the lead that the moduli left, and its error against `dtc_k_in_use` |
 | `lms_settle_cycles`, `lms_settle_us` | end of the first 64-ramp block after which no block's k is off by more than 2% |
-| `residue_assertions`, `residue_failures`, `delay_assertions`, `delay_failures`, `sequence_failures`, `residue_resyncs` | check counts |
+| `gain_error_at_lock_pct` | error of k in the last block that ended by the first lock |
+| `lms_block_wander_pct` | rms change of k from block to block from `measure_from` on, which is about 0.1% in the slow gear and 0.2 to 0.5% in the fast one |
+| `register_flag` | −1, because the model drives `laitro_control` past the register block |
+| check counts | `residue_assertions`, `residue_failures`, `delay_assertions`, `delay_failures`, `sequence_failures`, `residue_resyncs` |
+
+We take k against the curve's fit over the codes in use rather than its end-point line, because the DTC's INL makes the two differ by up to 20% at tt, and LMS converges to the slope over the codes the loop uses.
 
 `Vlaitro_model +measure=FILE +run=FILE` measures `locked_cycles` and `step_correction_cycles` on any edge-error file in the model's CSV form (cycle and error in ps as the first two columns), with the step taken from the run file. That way a transistor run can be judged exactly as the model is.
 
+## Use in the benches
+
+`bench/model.py` is the last block of the `blocks` bench. It writes `model/corner.txt` in the corner's run folder from the block benches of the same run: the band table (`dco/dco_table.csv`), the DTC curve (`dtc/dtc_curve.csv`), the divider latency (from `divider_1000`), the detector's offset (from `bbpd`), the fine-step response (`dco/dco_fine_step.csv`), the drift range (`dco/dco_drift.csv`) and the noise (`noise_sources.csv`). It prints a note for each that it had to take from elsewhere. Then it runs:
+
+| Row | Runs |
+|---|---|
+| `lms_gain_error_pct`, `lms_settle_us` | N.frac = 9.95, 8.0625, 9.3, 9.5 and 9.7, each from k preset 40% high and 40% low, 6,000 cycles; the worst magnitude and the longest settling |
+| `lms_precal_error_pct`, `lock_time_us` | a start from reset at the reset channel, 3,000 cycles |
+| `spur_worst_dbc` | channels 8.0039, 8.0156, 8.9961, 9.0039, 9.0156 and 9.9961, each entered at cycle 3,000 by a write from 0.0625 further from the integer, with LMS running; the spur is taken by `bench/spectrum.py` on the DCO edges of 4,096 cycles from cycle 4,000, from half the channel's offset from its integer up to 45 MHz |
+
+A figure that a run never reached (LMS not settled, no lock) is printed as the run's length, with a note. The whole model part takes a few seconds of CPU a corner.
+
+`bench.model.settling_edges(session, folder)` runs the loop bench's settling sequence (`model_run_loop.txt`) on a corner file written from the block runs in `folder`, with the loop bench's presets if given, and returns the per-cycle edge errors in seconds. It leaves the noise out and makes fine steps arrive at once, because the settling run it is compared with is a noiseless transient with a behavioural DCO.
+
 ## What the model leaves out
 
-The model has no noise, no DCO settling after a band step, and no metastability or dead zone in the bbpd. The logic outputs reach the blocks a fixed 1.5 ns after they change, and the retiming flop's fixed delay is folded into the DTC curve's t0. A curve with INL makes LMS converge to the curve's slope over the codes in use, which can differ from the end-point fit by a few percent.
+The model has no DCO settling after a band step, and no metastability or dead zone in the bbpd beyond its noise. The logic outputs reach the blocks a fixed 1.5 ns after they change, and the retiming flop's delay is the divider latency.
