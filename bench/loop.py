@@ -9,7 +9,7 @@ import resource
 
 import numpy as np
 
-from bench import dco, dtc
+from bench import dco, dtc, model
 from bench.bias import SETTLED_NODES
 from bench import measure as waves
 from bench.measure import MeasureError
@@ -101,6 +101,19 @@ def run_transistors(session, name, points, presets, stop, bias):
     names = ["ref_in", "ref", "dtc_out", "dco_out", "divider_reset", "lock", "supply", "clk_out", "div_out", "early",
              "modulus0", "modulus1", "modulus2", "fb0", "fb1", "fb2"] + [f"ft{line}" for line in range(31)]
     return dict(zip(["time"] + names, waves.read_wrdata(folder / "loop.txt", len(names))))
+
+
+def model_inputs(session, name, table, lsb, start):
+    """A folder of block results for the model: this bench's band table and the DTC as a line through its
+    two measured codes, which is all of the curve that the loop bench measures."""
+    folder = session.run_folder(name)
+    (folder / "dco").mkdir(exist_ok=True)
+    (folder / "dtc").mkdir(exist_ok=True)
+    dco.write_table(table, folder / "dco" / "dco_table.csv")
+    codes = np.arange(256)
+    np.savetxt(folder / "dtc" / "dtc_curve.csv", np.column_stack([codes, (start - codes * lsb) * 1e12]), delimiter=",",
+               fmt=["%d", "%.3f"], header="code,delay_ps", comments="")
+    return folder
 
 
 def run_trim(session, name, band, fine, bias, stop=100e-9, window=40e-9):
@@ -248,8 +261,8 @@ def fit(session):
     target = CHANNEL / REFERENCE_PERIOD
     table = dco.characterise(session, "loop_dco")
     band, fine = dco.preset_for(table, target)
-    lsb, bias = dtc_lsb(session)
-    return table, band, fine, round(REFERENCE_PERIOD / lsb), bias
+    lsb, start, bias = dtc_lsb(session)
+    return table, band, fine, round(REFERENCE_PERIOD / lsb), bias, (lsb, start)
 
 
 def dtc_lsb(session, settle=0.5e-6, periods=8):
@@ -271,13 +284,14 @@ def dtc_lsb(session, settle=0.5e-6, periods=8):
         raise MeasureError(f"the DTC delay does not fall as its code rises (LSB {lsb * 1e12:.3g} ps)")
     # bias nodes just before the last start edge, away from the ramp's kick and with the reference low, as at t = 0
     instant = waves.crossings(time, start, session.vdd / 2, "rise")[-1] - 0.2e-9
-    return lsb, {name: float(np.interp(instant, time, volts)) for name, volts in zip(SETTLED_NODES, nodes)}
+    bias = {name: float(np.interp(instant, time, volts)) for name, volts in zip(SETTLED_NODES, nodes)}
+    return lsb, float(np.mean(delays[1::2])), bias
 
 
 def measure(session):
     spent = child_cpu_seconds()
     vdd, level, target = session.vdd, session.vdd / 2, CHANNEL / REFERENCE_PERIOD
-    table, band, fine, k, bias = fit(session)
+    table, band, fine, k, bias, dtc_line = fit(session)
     settle = [cycle * REFERENCE_PERIOD for cycle in range(1, SETTLE_CYCLES + 1)]
 
     # where the logic releases the divider: the same logic and reference in both runs
@@ -319,6 +333,12 @@ def measure(session):
     lock = wave["lock"][np.clip(np.searchsorted(wave["time"], reference), 0, len(wave["time"]) - 1)] > level
     settling_cpu = child_cpu_seconds() - spent
 
+    # the model on the same sequence, fitted to this bench's own block runs
+    inputs = model_inputs(session, "loop_model_inputs", table, *dtc_line)
+    model_errors, _presets = model.settling_edges(session, inputs, (band, fine, k))
+    settling_step = step_correction(errors, STEP_CYCLE, STEP)
+    model_step = step_correction(model_errors, STEP_CYCLE, STEP)
+
     # transistors alone for ten cycles, started in lock
     first = trip - TRANSISTOR_AIM - buffer_delay
     rising = [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES)]
@@ -355,6 +375,9 @@ def measure(session):
         "loop_transistor_trim_error_ppm": (trimmed_frequency / target - 1) * 1e6,
         "loop_transistor_final_error_ps": transistor_errors[-1] * 1e12,
         "analog_power_mw": power * 1e3,
+        "model_step_error_pct": step_error_pct(model_step, settling_step),
+        "loop_settling_step_cycles": settling_step,
+        "loop_model_step_cycles": model_step,
         "loop_fout_mhz": waves.frequency(time[time > reference[0]], wave["clk_out"][time > reference[0]], level) / 1e6,
         "loop_divider_latency_ps": divider_latency * 1e12,
         "loop_preset_band": band,
