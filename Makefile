@@ -71,6 +71,19 @@ logic-lms: build/model/Vlaitro_model
 	  printf '%s ' $$run; grep 'lms_gain_error_pct\|first_lock_cycle' build/logic-lms/$$run.txt | tr '\n' ' '; echo; \
 	done
 
+# The logic around the behavioural loop of tests/rtl/loop_tb.sv, one line of figures a case
+.PHONY: logic-loop
+
+logic-loop:
+	@mkdir -p build/logic-loop
+	@iverilog -g2012 -o build/logic-loop/loop_tb.vvp tests/rtl/loop_tb.sv $(RTL) 2>build/logic-loop/iverilog.log \
+	  || { cat build/logic-loop/iverilog.log; exit 1; }
+	@grep -v '^#' tests/rtl/loop_cases.txt | while read name args; do \
+	  vvp -n build/logic-loop/loop_tb.vvp $$args >build/logic-loop/$$name.txt || exit 1; \
+	  printf '%s ' $$name; grep 'first_lock_cycle\|lock_losses\|relock_cycle\|cal_fail_cycle\|^k =\|^band =\|search_band\|search_end\|band_step\|worst_after_lock' \
+	    build/logic-loop/$$name.txt | sed 's/ = /=/' | tr '\n' ' '; echo; \
+	done
+
 SYNTH_CHECK := read_slang $(RTL); synth -top laitro_logic; check -assert; \
   select -assert-none t:$$_DLATCH* t:$$dlatch*; tee -o build/synth-check.stat stat
 
@@ -125,12 +138,19 @@ logic-corner: build/model/Vlaitro_model
 	LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner tt
 	$(PYTHON) -m bench.model logic-corner $(BLOCKS_RUN)/tt $(MODEL_CASES)/logic_corner_tt.txt
 
-# Cold starts over 8.0 to 10.0 in eighth-band steps at each corner, outside CI
+# Cold starts over 8.0 to 10.0 in eighth-band steps at each corner, outside CI. Each corner's
+# block run has its own folder, because a run empties the folder it is given. SWEEP_BLOCKS=no
+# takes the block runs already in place.
+SWEEP_BLOCKS ?= yes
+SWEEP_RUNS := build/model/sweep_blocks
+
 channel-sweep: build/model/Vlaitro_model
-	for corner in tt ss ff; do \
-	  LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner || exit 1; \
+	test "$(SWEEP_BLOCKS)" = no || for corner in tt ss ff; do \
+	  LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner \
+	    --out $(SWEEP_RUNS)/$$corner || exit 1; \
 	done
-	$(PYTHON) -m bench.model channel-sweep doc/notes/model-channel-sweep.md $(foreach corner,tt ss ff,$(BLOCKS_RUN)/$(corner))
+	$(PYTHON) -m bench.model channel-sweep doc/notes/model-channel-sweep.md \
+	  $(foreach corner,tt ss ff,$(SWEEP_RUNS)/$(corner)/spec/blocks/$(corner))
 
 # settling run
 SETTLING := model/settling/divider_fit.sv model/settling/laitro_cosim_settling.sv

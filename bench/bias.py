@@ -1,4 +1,4 @@
-"""Bias bench: start-up from a supply ramp, settling and currents."""
+"""Bias bench: start-up from a supply ramp under the DCO's gate line, settling and currents."""
 
 import numpy as np
 
@@ -32,11 +32,21 @@ def settle_time(time, value, start, final_window, tolerance=TOLERANCE):
     return 0.0 if outside.size == 0 else float(time[outside[-1] + 1] - start)
 
 
+def period_mean(time, value, period=10e-9, step=0.1e-9):
+    """value averaged over one reference period, on a uniform grid, so that the references' ripple drops out."""
+    grid = np.arange(time[0], time[-1], step)
+    samples = int(round(period / step))
+    if len(grid) < 2 * samples:
+        raise MeasureError("the waveform is shorter than two reference periods")
+    smooth = np.convolve(np.interp(grid, time, value), np.ones(samples) / samples, mode="valid")
+    return grid[samples - 1:], smooth
+
+
 def measure(session):
     folder = session.simulate("bias", "bias", params={"ramp": RAMP, "stop": STOP, "dtc_units": DTC_UNITS},
                               expect=["bias.txt"])
-    time, _supply, vbp_dco, vbp_dtc, bias_current, dco_current, dtc_current = read_wrdata(folder / "bias.txt",
-                                                                                          columns=6)
+    time, _supply, vbp_dco, vbp_dtc, bias_current, dco_current, dtc_current, vgate = read_wrdata(folder / "bias.txt",
+                                                                                                 columns=7)
     tail = time >= STOP - FINAL
     idco = float(np.mean(dco_current[tail]))
     idtc = float(np.mean(dtc_current[tail]))
@@ -44,7 +54,7 @@ def measure(session):
 
     # a cell stuck off ends with flat gates, so it must also show its currents
     try:
-        settle = max(settle_time(time, vbp_dco, RAMP, FINAL), settle_time(time, vbp_dtc, RAMP, FINAL))
+        settle = max(settle_time(*period_mean(time, node), RAMP, FINAL) for node in (vbp_dco, vbp_dtc, vgate))
         started = idco > 10e-6 and idtc > DTC_UNITS * 5e-6
     except MeasureError:
         settle, started = STOP - RAMP, False

@@ -11,7 +11,7 @@ from bench.measure import MeasureError, crossings, mean_power, read_wrdata, wors
 BANDS = 32
 FINE_CODES = (0, 128, 255)
 FINE_MAX = 255
-START = 5e-9
+START = 8e-9
 DWELL = 5e-9
 SETTLE = 1.2e-9
 MAX_STEP = 14e-12
@@ -21,21 +21,22 @@ KDCO_TARGET = 1e9
 # bias cell settling before each DCO deck, and the instant its nodes are taken: just before a reference edge
 BIAS_STOP = 1.5e-6
 BIAS_INSTANT = BIAS_STOP - 0.5e-9
-DECK_NODES = ["vbias", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered"]
+DECK_NODES = ["vbias", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered", "xdco.xoutput.vbias_filtered",
+              "xdco.vgate"]
 RING_VTOP = 1.1
 
 # start and fine step, in one run
 ENABLE = 10e-9
 STEP_LSB = 38
-STEP_AT = ENABLE + 120e-9
-DYNAMICS_STOP = STEP_AT + 120e-9
+STEP_AT = ENABLE + 90e-9
+DYNAMICS_STOP = STEP_AT + 80e-9
 SETTLE_LIMIT = 50e-9
 WINDOW = 10e-9
 FINAL = 20e-9
 
 # drift at one code
 DRIFT_POINTS = ((-40, 1.71), (-40, 1.89), (27, 1.8), (125, 1.71), (125, 1.89))
-DRIFT_STOP = 30e-9
+DRIFT_STOP = 20e-9
 
 
 def sweep_points(bands=BANDS):
@@ -201,20 +202,28 @@ def write_inputs(folder, supply, temp=None, bias=None, codes=None):
         (folder / "codes.spice").write_text(codes)
 
 
-def settled_bias(session, name, supply=None, temp=None):
-    """The bias cell's node voltages just before a reference edge after BIAS_STOP, under the DCO's input and line.
+def window_mean(time, value, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {begin:.4g} and {end:.4g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
-    The switched-capacitor references take about 0.5 us to settle, so every DCO deck starts from these.
+
+def settled_bias(session, name, supply=None, temp=None):
+    """The bias cell's and the DCO input's node voltages just before a reference edge after BIAS_STOP.
+
+    The switched-capacitor references take about 0.5 us to settle and the DCO's input filter 50 ns more, so every
+    DCO deck starts from these.
     """
     supply = session.vdd if supply is None else supply
     link_stdcells(session, name)
     write_inputs(session.run_folder(name), supply, temp)
     folder = session.simulate(name, "dco_bias", params={"stop": BIAS_STOP, "vtop": RING_VTOP}, expect=["dco_bias.txt"])
-    time, *nodes, _vgate = read_wrdata(folder / "dco_bias.txt", len(DECK_NODES) + 1)
-    last = time >= BIAS_STOP - 0.2e-6
+    time, *nodes = read_wrdata(folder / "dco_bias.txt", len(DECK_NODES))
     for node, volts in zip(DECK_NODES, nodes):
-        if np.ptp(volts[last]) > 0.05 * max(abs(float(np.mean(volts[last]))), 0.1):
-            raise MeasureError(f"bias node {node} still moves by {np.ptp(volts[last]):.3g} V at the end of the bias run")
+        early, late = (window_mean(time, volts, BIAS_STOP - span, BIAS_STOP - span + 0.1e-6) for span in (0.2e-6, 0.1e-6))
+        if abs(late - early) > 2e-3:
+            raise MeasureError(f"bias node {node} still moves by {(late - early) * 1e3:.3g} mV in 0.1 us at the end")
     return {node: float(np.interp(BIAS_INSTANT, time, volts)) for node, volts in zip(DECK_NODES, nodes)}
 
 
@@ -300,7 +309,7 @@ def run_drift(session, name, band, fine, points=DRIFT_POINTS):
                                   expect=["dco_drift.txt"])
         time, out = read_wrdata(folder / "dco_drift.txt", 1)
         edges = crossings(time, out, supply / 2, "rise")
-        found.append((temp, supply, window_frequency(edges, DRIFT_STOP - FINAL, DRIFT_STOP)))
+        found.append((temp, supply, window_frequency(edges, DRIFT_STOP - WINDOW, DRIFT_STOP)))
     return found
 
 

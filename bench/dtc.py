@@ -1,13 +1,39 @@
-"""DTC bench: code-to-delay curve with the bias cell's switched-capacitor reference."""
+"""DTC bench: code-to-delay curve, memory and bias kick, with the bias cell's switched-capacitor reference."""
+
+import resource
 
 import numpy as np
 
-from bench.measure import MeasureError, crossings, dtc_curve, mean_power, read_wrdata
+from bench.measure import (MeasureError, crossings, dtc_curve, dtc_used_codes, largest_time_step, mean_power,
+                           read_wrdata)
 
 CODES = 256
 PERIOD = 10e-9
-SETTLE = 0.5e-6
-MAX_STEP = "50p"
+START = 8.5e-9
+CODE_AT = 6e-9
+SPAN = 1.25e-9
+
+# bias settling with the DTC running at code 0, then its nodes just before a reference edge
+SETTLE_STOP = 1.5e-6
+SETTLE_STEP = "200p"
+BIAS_INSTANT = SETTLE_STOP - 0.5e-9
+BIAS_NODES = ["vbp_dco", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered"]
+BIAS_DRIFT = 1e-3
+
+# sweep: code 0 to settle at the fine step, 0 after 255 for memory, then every code rising
+LEAD = 3
+SEQUENCE = [0] * LEAD + [255, 0] + list(range(1, CODES)) + [0]
+QUIET_STEP = "50p"
+MAX_STEP = 5e-12
+
+# The guard is a sine on a capacitor of its own, switched on through each ramp. Its truncation error holds the
+# solver's step near 4.5 ps there, and 50 ps is left for the rest of the period, which saves two thirds of the
+# run. The bench checks every step around each ramp against MAX_STEP afterwards.
+GUARD_PERIOD = 22e-12
+GUARD_BEFORE = 0.2e-9
+GUARD_SLACK = 0.9
+GUARD_LEAST = 0.75e-9
+GUARD_AFTER = 0.25e-9
 
 
 def edge_delays(time, start, out, level, count, window=PERIOD):
@@ -30,39 +56,183 @@ def edge_delays(time, start, out, level, count, window=PERIOD):
     return delays
 
 
+def guard_windows(sequence, t0, lsb):
+    """(begin, end) of the fine-step window around each ramp, from coarse estimates of the delay t0 at code 0 and
+    of the LSB. The top codes trip on the plates' edge and come late against the line, which GUARD_LEAST covers."""
+    windows = []
+    for index, code in enumerate(sequence):
+        edge = index * PERIOD + START
+        windows.append((edge - GUARD_BEFORE, edge + max(GUARD_LEAST, t0 - code * lsb * GUARD_SLACK) + GUARD_AFTER))
+    return windows
+
+
+def code_sources(sequence, vdd):
+    """PWL sources for code0 to code7 that take each code of sequence 6 ns into its period."""
+    lines = []
+    for bit in range(8):
+        points = [(0.0, vdd if sequence[0] >> bit & 1 else 0.0)]
+        for index, code in enumerate(sequence[1:], 1):
+            level = vdd if code >> bit & 1 else 0.0
+            if level != points[-1][1]:
+                moment = index * PERIOD + CODE_AT
+                points += [(moment, points[-1][1]), (moment + 100e-12, level)]
+        values = " ".join(f"{moment:.6e} {level:g}" for moment, level in points)
+        lines.append(f"vcode{bit} code{bit} 0 pwl({values})")
+    return "\n".join(lines) + "\n"
+
+
+def guard_source(windows):
+    if not windows:
+        return "* no step guard\n"
+    points = [(0.0, 0)]
+    for begin, end in windows:
+        points += [(begin - 10e-12, 0), (begin, 1), (end, 1), (end + 10e-12, 0)]
+    values = " ".join(f"{moment:.6e} {level}" for moment, level in points)
+    return (f"vguard_window guard_window 0 pwl({values})\n"
+            f"bguard guard 0 v=v(guard_window)*sin(6.283185*time/{GUARD_PERIOD:g})\n"
+            "cguard guard 0 10f\n")
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(session, name, sequence, stop, max_step, windows, bias):
+    folder = session.run_folder(name)
+    (folder / "codes.spice").write_text(code_sources(sequence, session.vdd))
+    (folder / "guard.spice").write_text(guard_source(windows))
+    start = " ".join(f"v({node})={volts:.6f}" for node, volts in bias.items())
+    (folder / "bias_start.spice").write_text(f".ic {start}\n" if bias else "* bias cell from its operating point\n")
+    return session.simulate(name, "dtc", params={"stop": stop, "max_step": max_step},
+                            expect=["dtc.txt", "dtc_bias.txt"])
+
+
+def settled_bias(session, name):
+    """The bias cell's nodes just before a reference edge after SETTLE_STOP with the DTC running, and coarse
+    estimates of the delay at code 0 and of the LSB from the last periods, which alternate codes 0 and 128."""
+    count = int(SETTLE_STOP / PERIOD)
+    sequence = [0] * (count - 6) + [0, 128] * 3
+    folder = run(session, name, sequence, SETTLE_STOP, SETTLE_STEP, [], {})
+    time, start, out, *_rest = read_wrdata(folder / "dtc.txt", 7)
+    last = (time >= SETTLE_STOP - 5 * PERIOD) & (time < SETTLE_STOP - 0.5 * PERIOD)
+    delays = edge_delays(time[last], start[last], out[last], session.vdd / 2, 4)
+    codes = np.array(sequence[count - 5:count - 1])
+    t0 = float(np.mean(delays[codes == 0]))
+    lsb = (t0 - float(np.mean(delays[codes == 128]))) / 128
+    if not lsb > 0:
+        raise MeasureError(f"the DTC delay does not fall as its code rises (LSB {lsb * 1e12:.3g} ps while settling)")
+    time, *nodes = read_wrdata(folder / "dtc_bias.txt", len(BIAS_NODES))
+    for node, volts in zip(BIAS_NODES, nodes):
+        early, late = (float(np.interp(BIAS_INSTANT - span, time, volts)) for span in (0.2e-6, 0.1e-6))
+        now = float(np.interp(BIAS_INSTANT, time, volts))
+        if abs(now - late) > BIAS_DRIFT or abs(late - early) > BIAS_DRIFT:
+            raise MeasureError(f"bias node {node} still moves by {(now - late) * 1e3:.3g} mV in the last 0.1 us")
+    bias = {node: float(np.interp(BIAS_INSTANT, time, volts)) for node, volts in zip(BIAS_NODES, nodes)}
+    return bias, t0, lsb
+
+
+def run_sequence(session, name, sequence):
+    """Run one code sequence after the bias has settled; return each period's delay and the figures of memory,
+    ramp, kick, drift, power and the largest solver step, for a sequence that begins with LEAD periods of code 0,
+    code 255 and code 0 again."""
+    if sequence[:LEAD + 2] != [0] * LEAD + [255, 0]:
+        raise MeasureError("a DTC sequence begins with code 0, then 255 and 0 again")
+    bias, t0, lsb = settled_bias(session, f"{name}_settle")
+    windows = guard_windows(sequence, t0, lsb)
+    stop = len(sequence) * PERIOD + 2e-9
+    folder = run(session, name, sequence, stop, QUIET_STEP, windows, bias)
+    time, start, out, vbias, idle, sensed, dtc_current, _bias_current = read_wrdata(folder / "dtc.txt", 7)
+    level = session.vdd / 2
+
+    delays = edge_delays(time, start, out, level, len(sequence))
+    starts = crossings(time, start, level, "rise")
+    for index, (edge, delay) in enumerate(zip(starts, delays)):
+        if edge + delay + GUARD_AFTER / 2 > windows[index][1]:
+            raise MeasureError(f"code {sequence[index]}: out rose {delay * 1e12:.0f} ps after start, "
+                               "past the end of its fine-step window")
+    step = largest_time_step(time, [(edge, edge + delay) for edge, delay in zip(starts, delays)])
+    if step > MAX_STEP * 1.001:
+        raise MeasureError(f"the solver took a step of {step * 1e12:.3g} ps inside a ramp, above {MAX_STEP * 1e12:g} ps")
+
+    # ramp of code 0 after code 0: from the reset's release to the sense
+    edge = starts[LEAD - 1]
+    release = crossings(time, idle, level, "fall")
+    sense = crossings(time, sensed, level, "fall")
+    release = release[(release > edge) & (release < edge + delays[LEAD - 1])]
+    sense = sense[(sense > edge) & (sense < edge + delays[LEAD - 1])]
+    if len(release) != 1 or len(sense) != 1:
+        raise MeasureError(f"code 0: found {len(release)} releases and {len(sense)} sense edges in its ramp")
+
+    # kick: vbias against its value at each start edge, through the ramp
+    kick = 0.0
+    for edge, delay in zip(starts[LEAD:], delays[LEAD:]):
+        inside = (time >= edge) & (time <= edge + delay)
+        kick = max(kick, float(np.max(np.abs(vbias[inside] - np.interp(edge, time, vbias)))))
+
+    begin = starts[LEAD] - START
+    found = {
+        "memory": delays[LEAD + 1] - delays[LEAD - 1],
+        "ramp": sense[0] - release[0],
+        "kick": kick,
+        "drift": float(np.interp(starts[-1], time, vbias) - np.interp(starts[LEAD - 1], time, vbias)),
+        "power": mean_power(time, -dtc_current, session.vdd, begin, begin + (len(sequence) - LEAD) * PERIOD),
+        "step": step,
+    }
+    return folder, delays, found
+
+
 def sweep(session, name):
-    """Run the code sweep; return the codes, their delays and the power of the DTC and bias cell."""
-    folder = session.simulate(name, "dtc", params={"settle": SETTLE, "codes": CODES, "max_step": MAX_STEP},
-                              expect=["dtc.txt"])
-    time, start, out, _trip, _clear, dtc_current, bias_current = read_wrdata(folder / "dtc.txt", columns=6)
+    """Run the whole sweep; return codes 0 to 255, their delays (s) and the run's other figures.
 
-    # start edges before the sweep come from the settling part and are dropped
-    after = time >= SETTLE
-    delays = edge_delays(time[after], start[after], out[after], session.vdd / 2, CODES)
+    Code 0 is the last lead-in period, so it follows code 0; the rest come from the rising part."""
+    folder, delays, found = run_sequence(session, name, SEQUENCE)
     codes = np.arange(CODES)
-    np.savetxt(folder / "dtc_curve.csv", np.column_stack([codes, delays * 1e12]), delimiter=",",
+    curve = np.empty(CODES)
+    curve[0] = delays[LEAD - 1]
+    curve[1:] = delays[LEAD + 2:LEAD + 2 + CODES - 1]
+    np.savetxt(folder / "dtc_curve.csv", np.column_stack([codes, curve * 1e12]), delimiter=",",
                fmt=["%d", "%.3f"], header="code,delay_ps", comments="")
-
-    stop = SETTLE + CODES * PERIOD
-    power = mean_power(time, -(dtc_current + bias_current), session.vdd, SETTLE, stop)
-    return codes, delays, power
+    return codes, curve, found
 
 
 def characterise(session, name):
     """Codes and delays (s) of one DTC sweep, for the loop bench and the model."""
-    codes, delays, _power = sweep(session, name)
+    codes, delays, _figures = sweep(session, name)
     return codes, delays
 
 
-def measure(session):
-    codes, delays, power = sweep(session, "dtc")
+def curve_figures(codes, delays):
+    """The specification's DTC figures and those of the codes in use, from one curve."""
     curve = dtc_curve(codes, delays)
+    used = dtc_used_codes(codes, delays, SPAN)
     return {
         "dtc_range_ps": curve["range"] * 1e12,
         "dtc_step_max_ps": curve["step_max"] * 1e12,
         "dtc_inl_lsb": curve["inl_lsb"],
-        "dtc_lsb_ps": curve["lsb"] * 1e12,
         "dtc_slope_sign": curve["slope_sign"],
-        "dtc_t0_ps": float(delays[-1]) * 1e12,
-        "dtc_power_mw": power * 1e3,
+        "dtc_reversal_ps": curve["reversal"] * 1e12,
+        "dtc_t0_ps": float(delays[0]) * 1e12,
+        "dtc_top_code": used["top"],
+        "dtc_lsb_ps": used["lsb"] * 1e12,
+        "dtc_inl_used_lsb": used["inl_lsb"],
+        "dtc_inl_used_endpoint_lsb": used["inl_endpoint_lsb"],
     }
+
+
+def measure(session):
+    spent = child_cpu_seconds()
+    codes, delays, found = sweep(session, "dtc")
+    figures = curve_figures(codes, delays)
+    top = figures["dtc_top_code"]
+    figures.update({
+        "dtc_memory_ps": found["memory"] * 1e12,
+        "dtc_ramp_ps": found["ramp"] * 1e12,
+        "dtc_top_start": (delays[0] - delays[top]) / found["ramp"],
+        "dtc_kick_mv": found["kick"] * 1e3,
+        "dtc_bias_drift_mv": found["drift"] * 1e3,
+        "dtc_power_mw": found["power"] * 1e3,
+        "dtc_time_step_ps": found["step"] * 1e12,
+        "dtc_cpu_s": child_cpu_seconds() - spent,
+    })
+    return figures

@@ -69,13 +69,58 @@ def dtc_curve(codes, delays):
     if lsb == 0:
         raise MeasureError("the DTC delay does not change with its code")
     line = delays[0] + span * (codes - codes[0]) / (codes[-1] - codes[0])
+    steps = np.diff(delays)
     return {
         "range": float(np.max(delays) - np.min(delays)),
-        "step_max": float(np.max(np.abs(np.diff(delays)))),
+        "step_max": float(np.max(np.abs(steps))),
         "inl_lsb": float(np.max(np.abs(delays - line)) / lsb),
         "lsb": float(lsb),
         "slope_sign": float(np.sign(span)),
+        "reversal": float(max(0.0, np.max(-np.sign(span) * steps))),
     }
+
+
+def dtc_used_codes(codes, delays, span=1.25e-9):
+    """Top code, LSB and INL (in LSB) of the codes a loop uses, 0 to span/LSB.
+
+    The LSB is the slope of the least-squares line over the codes in use, which is the gain that calibration finds,
+    and the INL is the largest distance from that line. The end-point INL of the same codes is given as well. The
+    top code starts from the lower half of the curve and is refined until it holds.
+    """
+    codes, delays = np.asarray(codes), np.asarray(delays, float)
+    if len(codes) < 3 or codes[0] != 0 or np.any(np.diff(codes) != 1):
+        raise MeasureError("the codes in use are consecutive and counted from code 0")
+    if not np.all(np.isfinite(delays)):
+        raise MeasureError("a DTC delay is missing")
+    top = int(codes[len(codes) // 2])
+    for _ in range(8):
+        slope, offset = np.polyfit(codes[:top + 1], delays[:top + 1], 1)
+        lsb = abs(slope)
+        if lsb == 0:
+            raise MeasureError("the DTC delay does not change with its code")
+        wanted = int(np.floor(span / lsb + 1e-9))
+        if wanted > codes[-1]:
+            raise MeasureError(f"the loop would use code {wanted}, beyond the last code {codes[-1]}")
+        if wanted == top:
+            break
+        top = wanted
+    else:
+        raise MeasureError("the top code in use does not settle")
+    error = delays[:top + 1] - (offset + slope * codes[:top + 1])
+    return {"top": top, "lsb": float(lsb), "inl_lsb": float(np.max(np.abs(error)) / lsb),
+            "inl_endpoint_lsb": dtc_curve(codes[:top + 1], delays[:top + 1])["inl_lsb"]}
+
+
+def largest_time_step(time, windows):
+    """Largest solver step between samples inside any of the (begin, end) windows."""
+    time = np.asarray(time, float)
+    largest = 0.0
+    for begin, end in windows:
+        first, last = np.searchsorted(time, begin, "right") - 1, np.searchsorted(time, end, "left")
+        if first < 0 or last >= len(time):
+            raise MeasureError(f"the samples do not cover {begin:.4g} to {end:.4g} s")
+        largest = max(largest, float(np.max(np.diff(time[first:last + 1]))))
+    return largest
 
 
 def locked_cycles(errors, window):

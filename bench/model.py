@@ -2,6 +2,7 @@
 
 import csv
 import math
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -20,11 +21,11 @@ BANDS = 32
 CODES = 256
 
 # Noise figures used when the noise budget has not written its own, in ps rms: DCO period
-# jitter from -90 dBc/Hz at 1 MHz, the reference's -150 dBc/Hz floor, and the budget's shares
-# of the DTC and detector noise
+# jitter from -90 dBc/Hz at 1 MHz with a 1 MHz flicker corner, the reference's -150 dBc/Hz
+# floor, and the budget's shares of the DTC and detector noise
 NOISE_FALLBACK = {
     "dco_white_ps": 1.0,
-    "dco_flicker_ps": 0.3,
+    "dco_flicker_ps": 0.15,
     "reference_jitter_ps": 0.5,
     "dtc_noise_ps": 1.0,
     "bbpd_noise_ps": 0.5,
@@ -43,6 +44,8 @@ SPUR_CYCLES = 4096
 # Fractional spurs are sought from half the channel's offset from its integer up to just below the reference
 SPUR_HIGHEST = 45e6
 DEFAULT_CHANNEL = 9.95
+# Reset values of the register block's preset band, fine code and k, which a start from reset uses
+RESET_PRESETS = (16, 128, 1429)
 SEED = 1
 
 SETTLING_RUN = CASES / "model_run_loop.txt"
@@ -121,7 +124,8 @@ def fit_fine_step(times_ns, frequencies_mhz):
     """(share that arrives at once, time constant in ns) of a fine-code step's frequency response.
 
     Samples at or before time 0 give the frequency before the step and the last tenth the final one.
-    The rest is fitted to a + (1 - a)(1 - exp(-t/tau)).
+    The rest is fitted to a + (1 - a)(1 - exp(-t/tau)), leaving out the first two sample spacings after
+    the step, whose periods straddle it. An overshoot gives a above 1.
     """
     times, frequencies = np.asarray(times_ns, float), np.asarray(frequencies_mhz, float)
     if times.size < 8 or times.size != frequencies.size or np.any(np.diff(times) <= 0):
@@ -129,7 +133,7 @@ def fit_fine_step(times_ns, frequencies_mhz):
     before = frequencies[times <= 0]
     if before.size == 0:
         raise ModelError("a fine step needs a sample at or before time 0")
-    after = times > 0
+    after = times > 2 * float(np.median(np.diff(times)))
     final = float(np.mean(frequencies[-max(times.size // 10, 1):]))
     jump = final - float(np.mean(before))
     if abs(jump) < 1e-6:
@@ -373,8 +377,9 @@ def lms_figures(corner, bands, delays, folder):
         for sign in (1, -1):
             name = f"lms_{channel:g}_{'high' if sign > 0 else 'low'}".replace(".", "p")
             figures = run_model(corner, run_text(**loop_keys(bands, delays, channel, sign * LMS_PRESET_ERROR)), folder, name)
-            print(f"* model {name}: gain error {figures['lms_gain_error_pct']:.3g}%, settled at "
-                  f"{figures['lms_settle_us']:.3g} us, first lock at {figures['lock_time_us']:.3g} us")
+            settled = f"settled at {figures['lms_settle_us']:.3g} us" if figures["lms_settle_us"] >= 0 else "not settled"
+            print(f"* model {name}: gain error {figures['lms_gain_error_pct']:.3g}%, {settled}, "
+                  f"first lock at {figures['lock_time_us']:.3g} us")
             error = figures["lms_gain_error_pct"]
             errors.append(abs(error) if math.isfinite(error) else math.inf)
             settles.append(figures["lms_settle_us"] if figures["lms_settle_us"] >= 0 else math.inf)
@@ -391,7 +396,8 @@ def worst_or_limit(values, ceiling, what):
 
 
 def cold_start(corner, folder, channel=DEFAULT_CHANNEL, cycles=LOCK_CYCLES, name="cold_start"):
-    keys = {"channel": channel, "presets": 0, "preset_band": 0, "preset_fine": 0, "preset_k": 0,
+    band, fine, k = RESET_PRESETS
+    keys = {"channel": channel, "presets": 0, "preset_band": band, "preset_fine": fine, "preset_k": k,
             "phase_error_ps": 0, "step_ps": 0, "step_cycle": 1, "cycles": cycles, "seed": SEED}
     return run_model(corner, run_text(**keys), folder, name)
 
@@ -427,7 +433,13 @@ def spur_figures(corner, bands, delays, folder):
     return worst
 
 
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def measure(session):
+    spent = cpu_seconds()
     folder = session.run_folder("model")
     notes = []
     (folder / "corner.txt").write_text(corner_text(session.folder, session.vdd, session.temp, notes))
@@ -447,16 +459,18 @@ def measure(session):
                                              LOCK_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "lock from reset")
     sys.stdout.flush()
     figures["spur_worst_dbc"] = max(spur_figures(corner, bands, delays, folder))
+    figures["model_cpu_s"] = cpu_seconds() - spent
     return figures
 
 
 # The loop bench's settling sequence on the model
 
-def settling_edges(session, folder=None, presets=None):
+def settling_edges(session, folder=None, presets=None, latency=None):
     """Per-cycle edge errors (s) of the loop's settling sequence on the model, with its corner file written
     from the block runs in folder (by default the session's own), and the presets (band, fine, k) it used.
 
-    NaN marks a cycle without a DTC trip near its reference edge.
+    presets and latency (s, DCO edge to divided edge) replace those the corner file would take from the
+    block runs. NaN marks a cycle without a DTC trip near its reference edge.
     """
     folder = Path(folder or session.folder)
     notes = []
@@ -465,7 +479,11 @@ def settling_edges(session, folder=None, presets=None):
 
     # The settling run is a noiseless transient whose DCO steps at once, so the model's is too
     quiet = tuple(NOISE_FALLBACK) + ("fine_step_instant", "fine_step_tau_ns")
-    (out / "corner.txt").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith(quiet)))
+    lines = [line for line in text.splitlines() if not line.startswith(quiet)]
+    if latency is not None:
+        lines = [line for line in lines if not line.startswith("divider_latency_ps")]
+        lines.append(f"divider_latency_ps {latency * 1e12:.2f}")
+    (out / "corner.txt").write_text("".join(line + "\n" for line in lines))
     for note in notes:
         print(f"* model settling: {note}")
     bands, delays = read_corner(out / "corner.txt")
@@ -527,8 +545,8 @@ def channel_sweep(runs, target, work):
         bands, _ = read_corner(corner)
         for index, channel in enumerate(sweep_targets(bands)):
             figures = cold_start(corner, Path(work) / corner_name, channel=round(channel, 5), name=f"channel_{index}")
-            rows.append((corner_name, channel, figures["lock_time_us"], figures["lock_at_end"]))
-    misses = [row for row in rows if row[2] < 0 or row[3] != 1]
+            rows.append((corner_name, channel, figures["lock_time_us"], figures["lock_at_end"], figures["locked_cycles"]))
+    misses = [row for row in rows if row[2] < 0 or row[3] != 1 or row[4] < 100]
     lines = ["# Model channel sweep",
              "",
              "Generated by `make channel-sweep` (`python3 -m bench.model channel-sweep`), which starts the model from reset",
@@ -536,8 +554,11 @@ def channel_sweep(runs, target, work):
              ""]
     lines += [f"- {name}: `{Path(path).relative_to(ROOT) if Path(path).is_absolute() else path}`" for name, path in corners]
     lines += ["", f"{len(rows) - len(misses)} of {len(rows)} channels locked and held lock to the end of "
-              f"{LOCK_CYCLES} cycles.", "", "| Corner | Channel | Lock time (us) | Lock at end |", "|---|---|---|---|"]
-    lines += [f"| {name} | {channel:.5f} | {time:.3g} | {int(end)} |" for name, channel, time, end in rows]
+              f"{LOCK_CYCLES} cycles, with at least 100 cycles in the ±100 ps window before the end. A lock time of "
+              "−1 means that lock was never declared.", "",
+              "| Corner | Channel | Lock time (us) | Lock at end | Cycles in the window at the end |", "|---|---|---|---|---|"]
+    lines += [f"| {name} | {channel:.5f} | {time:.3g} | {int(end)} | {int(locked)} |"
+              for name, channel, time, end, locked in rows]
     Path(target).write_text("\n".join(lines) + "\n")
     return misses
 

@@ -18,17 +18,17 @@ ESTIMATE_CORNERS = ("tt",)
 # kicks of the impulse-sensitivity run
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
-RING_KICKS = 20
+RING_KICKS = 14
 SUPPLY_KICKS = 6
 KICK_SPACING = 2.618
 LEAD = 8e-9
 SETTLE_CYCLES = 1.0
 SUPPLY_STEP = 5e-6
 STEP_CYCLES = 9
-KICK_STEP = "5p"
+KICK_STEP = "8p"
 
 # bias points of the cycle for .noise
-BIAS_POINTS = 24
+BIAS_POINTS = 16
 NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 RING_NODES = ("a1", "b1", "a2", "b2", "a3", "b3")
 HELD = RING_NODES + ("top",)
@@ -95,29 +95,32 @@ def kick_sources(kicks, step_at, charge=KICK_CHARGE, width=KICK_WIDTH, step=SUPP
     return "\n".join(lines) + "\n"
 
 
-def kick_shifts(edges, kick_times, period, settle=SETTLE_CYCLES, degree=3):
-    """Edge delay (s) caused by each kick: a least-squares fit of the edges to a slow polynomial drift plus one
-    step at each kick, leaving out the edges within settle periods after a kick."""
+def kick_shifts(edges, kick_times, period, step_at=None, settle=SETTLE_CYCLES, degree=6):
+    """Edge delay (s) caused by each kick, and the period change (s) under a constant current step at step_at.
+
+    The edges are fitted by least squares to a slow drift (Legendre polynomials), a ramp from the step on and one
+    step at each kick, leaving out the edges within settle periods after a kick.
+    """
     edges = np.asarray(edges, float)
     kick_times = np.asarray(kick_times, float)
     if kick_times.size == 0 or np.any(np.diff(kick_times) <= settle * period):
         raise MeasureError("kicks must be in order and further apart than the settling window")
-    if edges.size < 2 * kick_times.size + degree + 2 or edges[0] > kick_times[0] or edges[-1] < kick_times[-1]:
+    if edges.size < 2 * kick_times.size + degree + 3 or edges[0] > kick_times[0] or edges[-1] < kick_times[-1]:
         raise MeasureError(f"{edges.size} edges can't resolve {kick_times.size} kicks")
     since = edges[:, None] - kick_times[None, :]
     keep = ~np.any((since > 0) & (since < settle * period), axis=1)
-    index = np.arange(edges.size, dtype=float)
-    scaled = (index - index.mean()) / max(float(np.ptp(index)), 1.0)
-    columns = [scaled ** power for power in range(degree + 1)] + [(since[:, kick] > 0).astype(float)
-                                                                   for kick in range(kick_times.size)]
-    matrix = np.column_stack(columns)[keep]
-    # each kick needs an edge kept before and after it
     after = (since > settle * period)[keep]
-    counts = np.diff(np.concatenate([after.sum(axis=0), [0]]))
-    if np.any(after.sum(axis=0) == 0) or np.any(counts[:-1] == 0):
+    if np.any(np.diff(np.r_[after.sum(axis=0), 0])[:-1] == 0) or after[:, -1].sum() == 0:
         raise MeasureError("a kick has no settled edge after it before the next kick")
+    scaled = np.linspace(-1, 1, edges.size)
+    columns = [np.polynomial.legendre.Legendre.basis(power)(scaled) for power in range(degree + 1)]
+    if step_at is not None:
+        columns.append(np.clip((edges - step_at) / period, 0, None))
+    columns += [(since[:, kick] > 0).astype(float) for kick in range(kick_times.size)]
+    matrix = np.column_stack(columns)[keep]
     solution, *_ = np.linalg.lstsq(matrix, edges[keep] - edges[0], rcond=None)
-    return solution[degree + 1:]
+    shifts = solution[-kick_times.size:]
+    return (shifts, float(solution[degree + 1])) if step_at is not None else shifts
 
 
 def kick_phases(kick_times, rises, period):
@@ -137,17 +140,6 @@ def periodic(phases, values, grid, period):
     order = np.argsort(phases)
     phases, values = np.asarray(phases)[order], np.asarray(values)[order]
     return np.interp(grid, np.r_[phases - period, phases, phases + period], np.r_[values, values, values])
-
-
-def supply_sensitivity(edges, step_at, first_kick, period, settle=SETTLE_CYCLES):
-    """Mean timing sensitivity (s/C) of the supply node from the period change under the supply step."""
-    edges = np.asarray(edges, float)
-    before = edges[(edges < step_at) & (edges > step_at - 4.5 * period)]
-    after = edges[(edges > step_at + settle * period) & (edges < first_kick)]
-    if before.size < 4 or after.size < 4:
-        raise MeasureError("too few edges around the supply step")
-    change = np.polyfit(np.arange(after.size), after, 1)[0] - np.polyfit(np.arange(before.size), before, 1)[0]
-    return change / (SUPPLY_STEP * period)
 
 
 # --- device noise at the bias points
@@ -223,7 +215,13 @@ def device_spectra(folder, points):
 
 # --- runs
 
-def run_kicks(session, band, fine, period):
+def bias_start(bias, dco_node="vbias"):
+    """An .ic line for a deck's bias cell xbias, with its DCO output on net dco_node."""
+    names = {"vbp_dco": dco_node}
+    return ".ic " + " ".join(f"v({names.get(node, node)})={volts:.5f}" for node, volts in bias.items()) + "\n"
+
+
+def run_kicks(session, band, fine, period, bias):
     """The one kick transient: the kicks' delays and phases against xdco.a1, the supply node's mean sensitivity,
     and the ring's voltages over the cycle before the supply step."""
     name = "noise_dco_kicks"
@@ -232,6 +230,7 @@ def run_kicks(session, band, fine, period):
     folder = session.run_folder(name)
     dco.link_stdcells(session, name)
     (folder / "kicks.spice").write_text(kick_sources(kicks, step_at=LEAD))
+    (folder / "bias_start.spice").write_text(bias_start(bias))
     folder = session.simulate(name, "noise_dco_kicks", {"band": band, "fine": fine, "tstop": f"{stop:.6e}",
                                                          "tmax": KICK_STEP}, expect=["noise_kicks.txt"])
     return read_kicks(folder / "noise_kicks.txt", kicks, period)
@@ -254,9 +253,9 @@ def read_kicks(path, kicks, period):
         raise MeasureError(f"the ring runs at {1e-6 / measured:.1f} MHz, not the {1e-6 / period:.1f} MHz of its table")
 
     times = np.array([time for _node, time in kicks])
-    shifts = kick_shifts(rises[rises > LEAD + SETTLE_CYCLES * period], times, measured)
+    shifts, change = kick_shifts(rises[rises > LEAD - 4 * period], times, measured, step_at=LEAD)
     phases = kick_phases(times, rises, measured)
-    top_mean = supply_sensitivity(rises, LEAD, times[0], measured)
+    top_mean = change / (SUPPLY_STEP * measured)
 
     # bias points over the last whole cycle before the step, each ring node's rise placed within it
     start = before[-2]
@@ -273,12 +272,13 @@ def read_kicks(path, kicks, period):
             "top_mean": top_mean, "points": points, "node_rises": node_rises}
 
 
-def run_points(session, band, fine, points):
+def run_points(session, band, fine, points, bias):
     name = "noise_dco_points"
     folder = session.run_folder(name)
     dco.link_stdcells(session, name)
     (folder / "points.spice").write_text(hold_script(points))
-    folder = session.simulate(name, "noise_dco_points", {"band": band, "fine": fine},
+    folder = session.simulate(name, "noise_dco_points", {"band": band, "fine": fine, "vbn_level": bias["xbias.vbn"],
+                                                          "filter_level": bias["xbias.sc_filtered"]},
                               expect=[f"noise_{node}_{len(points) - 1}.raw" for node in HELD])
     return device_spectra(folder, len(points))
 
@@ -287,7 +287,7 @@ def run_points(session, band, fine, points):
 
 GROUPS = (("ring", re.compile(r"xstage\d\.xm[1-4]")), ("header", re.compile(r"xstage\d\.xm5")),
           ("fine DAC", re.compile(r"xfine_")), ("band bank", re.compile(r"xband\d")),
-          ("gate switch", re.compile(r"xoutput\.")), ("bias cell", re.compile(r"xbias\.")))
+          ("gate-line driver", re.compile(r"xoutput\.")), ("bias cell", re.compile(r"xbias\.")))
 
 
 def group_of(device):
@@ -313,7 +313,7 @@ def sensitivities(kicks, grid):
     return found
 
 
-def dco_noise(kicks, frequencies, devices, grid_points=240, share=0.02):
+def dco_noise(kicks, frequencies, devices, grid_points=240, share=0.1):
     """Rate-of-timing PSDs (1/Hz, one-sided) of the free-running DCO by device, {device: (high, low)}.
 
     low holds the noise near each of frequencies that the mean sensitivity turns into rate noise there, flicker
@@ -400,43 +400,57 @@ def stable(gain, step=PROPORTIONAL_STEP, integral=INTEGRAL_SHARE):
     return bool(np.all(np.abs(np.roots(polynomial)) < 1))
 
 
-def loop_noise(offsets, dco_timing, input_jitter, reference=REFERENCE, iterations=60):
-    """Output timing PSDs (s^2/Hz, one-sided) by source and the detector's input jitter (s) of the linearised loop.
+def loop_noise(offsets, dco_timing, input_jitter, gain, reference=REFERENCE):
+    """Output timing PSDs (s^2/Hz, one-sided) by source of the loop linearised at detector gain (1/s).
 
     dco_timing is the free-running DCO's timing PSD at offsets, input_jitter {source: rms per reference edge (s)}.
-    The detector gain is sqrt(2/pi) over the rms error at its input, solved for by iteration.
     """
-    offsets = np.asarray(offsets, float)
-    if offsets[-1] > reference / 2 * (1 + 1e-9):
-        raise MeasureError("the loop model holds only up to half the reference rate")
-    grid = np.linspace(reference / 2 / 4000, reference / 2, 4000)
-    dco_grid = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(dco_timing)))
-    white = {source: 2 * jitter ** 2 / reference for source, jitter in input_jitter.items()}
-    quantization = 2 * (1 - 2 / np.pi) / reference
-
-    error = np.sqrt(sum(jitter ** 2 for jitter in input_jitter.values()) + 1e-24) + PROPORTIONAL_STEP
-    for _ in range(iterations):
-        gain = np.sqrt(2 / np.pi) / error
-        path = correction(grid)
-        rejection = np.abs(1 / (1 + gain * path)) ** 2
-        error_psd = rejection * (dco_grid + sum(white.values()) + np.abs(path) ** 2 * quantization)
-        updated = float(np.sqrt(np.trapezoid(error_psd, grid)))
-        if abs(updated / error - 1) < 1e-6:
-            break
-        error = np.sqrt(error * updated)
-    else:
-        raise MeasureError("the detector gain did not converge")
-    gain = np.sqrt(2 / np.pi) / updated
     if not stable(gain):
         raise MeasureError(f"the linearised loop is unstable at a detector gain of {gain * 1e-12:.3g} per ps")
-
-    path = correction(offsets)
+    path = correction(np.asarray(offsets, float), reference=reference)
     closed = gain * path / (1 + gain * path)
     found = {"dco": np.abs(1 / (1 + gain * path)) ** 2 * dco_timing}
-    for source, psd in white.items():
-        found[source] = np.abs(closed) ** 2 * psd
-    found["bang-bang quantization"] = np.abs(path / (1 + gain * path)) ** 2 * quantization
-    return found, updated, gain
+    for source, jitter in input_jitter.items():
+        found[source] = np.abs(closed) ** 2 * 2 * jitter ** 2 / reference
+    found["bang-bang quantization"] = np.abs(path / (1 + gain * path)) ** 2 * 2 * (1 - 2 / np.pi) / reference
+    return found
+
+
+def synthesised(offsets, timing, cycles, generator, reference=REFERENCE):
+    """A timing sequence (s) at the reference edges with the one-sided PSD timing (s^2/Hz) at offsets."""
+    frequency = np.fft.rfftfreq(cycles, 1 / reference)[1:]
+    density = power_law(offsets, timing, frequency)
+    spectrum = np.sqrt(cycles * reference * density / 4) * (generator.standard_normal(frequency.size)
+                                                            + 1j * generator.standard_normal(frequency.size))
+    return np.fft.irfft(np.r_[0, spectrum], cycles)
+
+
+def bang_bang(dco_timing_sequence, input_sequence, step=PROPORTIONAL_STEP, integral=INTEGRAL_SHARE):
+    """Output timing error and detector input of the loop, cycle by cycle: sign detector, PI filter, the DCO's
+    phase integration with the logic's latency."""
+    cycles = len(dco_timing_sequence)
+    output, error = np.empty(cycles), np.empty(cycles)
+    correction_sum = 0.0
+    integrator = 0.0
+    previous = 0.0
+    for index in range(cycles):
+        output[index] = dco_timing_sequence[index] + correction_sum
+        error[index] = input_sequence[index] - output[index]
+        decision = 1.0 if error[index] > 0 else -1.0
+        integrator += integral * decision
+        fine = decision + integrator
+        correction_sum += step * (LATE_SHARE * fine + (1 - LATE_SHARE) * previous)
+        previous = fine
+    return output, error
+
+
+def band_jitter(sequence, reference=REFERENCE, band=JITTER_BAND):
+    """Rms (s) of a timing sequence at the reference edges over band, from a Hann-windowed periodogram."""
+    window = np.hanning(len(sequence))
+    spectrum = np.abs(np.fft.rfft((sequence - np.mean(sequence)) * window)) ** 2
+    frequency = np.fft.rfftfreq(len(sequence), 1 / reference)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return float(np.sqrt(2 * np.sum(spectrum[inside]) / np.sum(window ** 2) / len(sequence)))
 
 
 def bandwidth(gain, reference=REFERENCE):
@@ -456,8 +470,8 @@ BIAS_NODES = ["vbp_dco", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filt
 EDGE_SETTLE = 30e-9
 EDGE_PERIODS = 6
 EDGE_STEP = "50p"
-EDGE_NAMES = ["ref_in", "ref", "clk_logic", "start", "dtc_out", "ramp", "sensed_b", "idle", "switch_off", "clkb",
-              "clkd", "sc_filtered", "vbp_dtc"]
+EDGE_NAMES = ["ref_in", "ref", "clk_logic", "start", "dtc_out", "ramp", "sensed_b", "idle", "clkb", "clkd",
+              "sc_filtered", "vbp_dtc"]
 PERIOD = 1 / REFERENCE
 STAGES = {
     "sense": ("dtc", "ramp", "rise"),
@@ -513,8 +527,9 @@ def read_edges(path, vdd, settle=EDGE_SETTLE, periods=EDGE_PERIODS):
     if sensed.size != 1:
         raise MeasureError(f"the sense inverter trips {sensed.size} times in the last code-0 ramp")
     middle = (begin + sensed[0]) / 2
-    levels = {name: float(np.interp(middle, time, wave[name])) for name in ("ramp", "idle", "switch_off",
-                                                                           "start", "clk_logic", "sc_filtered")}
+    levels = {name: float(np.interp(middle, time, wave[name])) for name in ("ramp", "idle", "start", "clk_logic",
+                                                                           "sc_filtered")}
+    levels["sense"] = float(np.interp(sensed[0], time, wave["ramp"]))
     slopes = {}
     for stage, (_block, node, edge) in STAGES.items():
         level = levels["ramp"] if stage == "sense" else half
@@ -532,12 +547,10 @@ def settled_bias(session):
     return {name: float(np.mean(volts[last])) for name, volts in zip(BIAS_NODES, nodes)}
 
 
-def run_edges(session):
-    bias = settled_bias(session)
+def run_edges(session, bias):
     folder = session.run_folder("noise_edges_run")
     dco.link_stdcells(session, "noise_edges_run")
-    (folder / "bias_start.spice").write_text(".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in bias.items())
-                                             + "\n")
+    (folder / "bias_start.spice").write_text(bias_start(bias, "vbp_dco"))
     stop = EDGE_SETTLE + EDGE_PERIODS * PERIOD + 2e-9
     folder = session.simulate("noise_edges_run", "noise_edges_run",
                               {"settle": EDGE_SETTLE, "stop": f"{stop:.6e}", "tmax": EDGE_STEP},
@@ -570,34 +583,154 @@ def crossing_jitter(frequency, output, referred, slope, low=JITTER_BAND[0]):
 
 def ramp_jitter(frequency, current_density, ramp_time, current, low=JITTER_BAND[0]):
     """Rms jitter (s) of a constant-current ramp of ramp_time: the noise charge of the current over the ramp,
-    integrated above low, over the current (A)."""
-    offsets = np.logspace(np.log10(low), np.log10(frequency[-1]), 2000)
-    density = power_law(frequency, current_density ** 2, offsets)
+    integrated above low, over the current (A). Above the last frequency the noise is taken as white."""
+    turn = 1 / ramp_time
+    offsets = np.unique(np.concatenate([np.logspace(np.log10(low), np.log10(0.1 * turn), 400),
+                                        np.linspace(0.1 * turn, 20 * turn, 4000)]))
+    density = power_law(frequency, current_density ** 2, np.minimum(offsets, frequency[-1]))
     window = (np.sin(np.pi * offsets * ramp_time) / (np.pi * offsets)) ** 2
     charge = np.trapezoid(density * window, offsets)
 
-    # above the last frequency the noise is white and the window averages to 1/(2 pi^2 f^2)
-    charge += density[-1] / (2 * np.pi ** 2 * offsets[-1])
+    # far above 1/ramp_time the window averages to 1/(2 pi^2 f^2)
+    charge += current_density[-1] ** 2 / (2 * np.pi ** 2 * offsets[-1])
     return float(np.sqrt(charge) / abs(current))
 
 
 def run_edge_noise(session, edges):
-    """Per-edge jitter (s) of the DTC, the reference buffer and the detector, and the DTC's ramp current."""
+    """Per-edge jitter (s) of the DTC, the reference buffer and the detector, the DTC's ramp current, and each
+    stage's own share."""
     levels = edges["levels"]
-    dco.link_stdcells(session, "noise_edges")
     params = {"start_level": levels["start"], "clear_level": levels["clk_logic"], "ramp_level": levels["ramp"],
-              "idle_level": levels["idle"], "switch_level": levels["switch_off"],
-              "filter_level": levels["sc_filtered"]}
-    expect = ["noise_ramp.raw"] + [f"noise_{stage}.raw" for stage in STAGES]
+              "idle_level": levels["idle"], "filter_level": levels["sc_filtered"], "sense_level": levels["sense"]}
+    dco.link_stdcells(session, "noise_edges")
     folder = session.simulate("noise_edges", "noise_edges", {key: f"{value:.6f}" for key, value in params.items()},
-                              expect=expect)
+                              expect=["noise_ramp.raw", "noise_sense.raw"])
     found = re.search(r"^\s*ramp_current\s*=\s*(\S+)", (folder / "deck.log").read_text(errors="replace"), re.M)
     if not found:
         raise MeasureError("the edge noise run printed no ramp current")
     current = abs(float(found.group(1)))
     frequency, density, _referred = spectrum(folder / "noise_ramp.raw")
-    jitter = {"dtc": [ramp_jitter(frequency, density, edges["ramp_time"], current)]}
-    for stage, (block, _node, _edge) in STAGES.items():
-        frequency, output, referred = spectrum(folder / f"noise_{stage}.raw")
-        jitter.setdefault(block, []).append(crossing_jitter(frequency, output, referred, edges["slopes"][stage]))
-    return {block: float(np.sqrt(np.sum(np.square(values)))) for block, values in jitter.items()}, current, jitter
+    stages = {"ramp": ramp_jitter(frequency, density, edges["ramp_time"], current)}
+
+    dco.link_stdcells(session, "noise_inverters")
+    inverters = session.simulate("noise_inverters", "noise_inverters",
+                                 expect=[f"noise_{stage}.raw" for stage in STAGES if stage != "sense"])
+    for stage in STAGES:
+        frequency, output, referred = spectrum((folder if stage == "sense" else inverters) / f"noise_{stage}.raw")
+        stages[stage] = crossing_jitter(frequency, output, referred, edges["slopes"][stage])
+    blocks = {}
+    for stage, jitter in stages.items():
+        block = "dtc" if stage == "ramp" else STAGES[stage][0]
+        blocks[block] = float(np.hypot(blocks.get(block, 0.0), jitter))
+    return blocks, current, stages
+
+
+# --- budget
+
+OFFSETS = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 121)
+LOOP_CYCLES = 1 << 17
+LOOP_SEED = 1
+
+
+def reference_jitter(floor_dbc=REFERENCE_FLOOR_DBC, reference=REFERENCE, band=JITTER_BAND):
+    """Rms jitter (s) of a reference with a flat phase-noise floor over the band."""
+    return float(np.sqrt(2 * 10 ** (floor_dbc / 10) * (band[1] - band[0])) / (2 * np.pi * reference))
+
+
+def dco_sources(noise, frequencies, period):
+    """DCO rows of noise_sources.csv: white and flicker period jitter, flicker corner and slope."""
+    high = sum(value[0] for value in noise.values())
+    low = sum(value[1] for value in noise.values())
+    white = high + low[-1]
+    flicker = power_law(frequencies, np.maximum(low - low[-1], low * 1e-6), OFFSETS)
+    above = np.nonzero(flicker < white)[0]
+    corner = float(OFFSETS[above[0]]) if above.size else float(OFFSETS[-1])
+    index = int(np.argmin(np.abs(np.log10(frequencies) - 5)))
+    slope = float(np.log10(low[index + 1] / low[index - 1]) / np.log10(frequencies[index + 1] / frequencies[index - 1]))
+    return [("dco", "white_period_jitter", np.sqrt(white * period / 2) * 1e12, "ps"),
+            ("dco", "flicker_period_jitter", period * np.sqrt(np.trapezoid(flicker, OFFSETS)) * 1e12, "ps"),
+            ("dco", "flicker_corner", corner, "Hz"),
+            ("dco", "flicker_rate_slope", slope, "")]
+
+
+def write_rows(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
+
+
+def measure(session):
+    if session.corner not in ESTIMATE_CORNERS:
+        return {}
+    spent = child_cpu_seconds()
+    folder = session.run_folder("noise_budget")
+
+    # DCO at the channel: kicks, then device noise at the bias points of the cycle
+    table = channel_table(session)
+    band, fine = dco.preset_for(table, CARRIER)
+    codes = table[band]
+    period = 1 / float(np.interp(fine, sorted(codes), [codes[code] for code in sorted(codes)]))
+    bias = settled_bias(session)
+    kicks = run_kicks(session, band, fine, period, bias)
+    frequencies, devices = run_points(session, band, fine, kicks["points"], bias)
+    noise = dco_noise(kicks, frequencies, devices)
+    groups = {}
+    for device, (high, low) in noise.items():
+        high_sum, low_sum = groups.get(group_of(device), (0.0, 0.0))
+        groups[group_of(device)] = (high_sum + high, low_sum + low)
+    free = {group: timing_psd(high, low, frequencies, OFFSETS) for group, (high, low) in groups.items()}
+    dco_timing = sum(free.values())
+
+    # the other blocks' edges
+    edges = run_edges(session, bias)
+    blocks, _current, stages = run_edge_noise(session, edges)
+    inputs = {"reference": float(np.hypot(reference_jitter(), blocks["reference"])), "dtc": blocks["dtc"],
+              "detector": blocks["detector"]}
+
+    # the loop, cycle by cycle with seeded noise, and without noise for its limit cycle
+    generator = np.random.default_rng(LOOP_SEED)
+    drift = synthesised(OFFSETS, dco_timing, LOOP_CYCLES, generator)
+    edge_noise = sum(generator.standard_normal(LOOP_CYCLES) * jitter for jitter in inputs.values())
+    edge_noise += (generator.random(LOOP_CYCLES) - 0.5) * edges["lsb"]
+    output, error = bang_bang(drift, edge_noise)
+    quiet, _error = bang_bang(np.zeros(LOOP_CYCLES), np.zeros(LOOP_CYCLES))
+
+    # shares from the loop linearised at the detector gain of the in-band jitter at its input
+    inputs["dtc quantization"] = edges["lsb"] / np.sqrt(12)
+    error_in_band = band_jitter(error)
+    gain = np.sqrt(2 / np.pi) / error_in_band
+    shaped = loop_noise(OFFSETS, dco_timing, inputs, gain)
+    rejection = shaped["dco"] / dco_timing
+    total = sum(shaped.values())
+
+    def jitter(psd):
+        return integrated_jitter(OFFSETS, dbc(psd, CARRIER), CARRIER) * 1e12
+
+    figures = {"jitter_rms_ps": band_jitter(output) * 1e12, "noise_linear_jitter_ps": jitter(total)}
+    for source, psd in shaped.items():
+        figures["noise_share_" + re.sub(r"\W+", "_", source) + "_ps"] = jitter(psd)
+    for group, psd in free.items():
+        figures["noise_share_dco_" + re.sub(r"\W+", "_", group) + "_ps"] = jitter(rejection * psd)
+    figures["noise_limit_cycle_ps"] = band_jitter(quiet) * 1e12
+    figures["noise_detector_input_ps"] = error_in_band * 1e12
+    figures["noise_loop_bandwidth_mhz"] = bandwidth(gain) / 1e6
+    figures["noise_dco_free_1mhz_dbc"] = float(dbc(np.interp(1e6, OFFSETS, dco_timing), CARRIER))
+    figures["noise_dco_free_jitter_ps"] = jitter(dco_timing)
+
+    # files for the model and the phase-noise plot
+    rows = dco_sources(noise, frequencies, kicks["period"])
+    rows += [(source, "white_jitter", inputs[source] * 1e12, "ps") for source in ("reference", "dtc", "detector")]
+    write_rows(folder / "noise_sources.csv", ["source", "kind", "value", "unit"], rows)
+    names = list(shaped)
+    write_rows(folder / "phase_noise.csv", ["offset_hz", "dco_free_dbc", "total_dbc"]
+               + [re.sub(r"\W+", "_", name) + "_dbc" for name in names],
+               [[float(offset), float(dbc(dco_timing[index], CARRIER)), float(dbc(total[index], CARRIER))]
+                + [float(dbc(shaped[name][index], CARRIER)) for name in names]
+                for index, offset in enumerate(OFFSETS)])
+    write_rows(folder / "edge_stages.csv", ["stage", "jitter_ps"],
+               [(stage, value * 1e12) for stage, value in stages.items()])
+
+    figures["noise_budget_cpu_s"] = child_cpu_seconds() - spent
+    return figures

@@ -7,7 +7,7 @@ import time
 from bench.measure import MeasureError
 from bench.session import BenchError, Session
 
-BLOCKS = ["dco", "divider", "dtc", "detectors", "bias", "buffers", "phase_sweep", "model"]
+BLOCKS = ["dco", "divider", "dtc", "detectors", "bias", "buffers", "phase_sweep", "noise_budget", "model"]
 
 
 def report(figures):

@@ -108,3 +108,20 @@ test is not built yet says so and stands in ``signoff/pending``.
      - serious
      - Allow band steps in tracking with a compensating fine-code jump inside the band overlap.
      - Not built yet: the tracking band step and a model run with the DCO's simulated drift are pending.
+
+Review of the first cut
+-----------------------
+
+The first closed loop was read in full (netlists, benches, logic, model and tests) and probed with short schematic
+runs of single blocks at tt and at the crossings, and with model runs on channels and starts that its benches did not
+use. Each row below was shown by such a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by

@@ -35,8 +35,8 @@ module laitro_model;
   logic [7:0]  preset_step = 8'd48;
   logic [5:0]  alpha_track = 6'd1;
   logic [3:0]  beta_track = 4'd1;
-  logic [5:0]  alpha_acquire = 6'd16;
-  logic [3:0]  beta_acquire = 4'd12;
+  logic [5:0]  alpha_acquire = 6'd32;
+  logic [3:0]  beta_acquire = 4'd15;
   logic [4:0]  band;
   logic [30:0] fine_therm;
   logic [2:0]  fine_bin;
@@ -61,13 +61,12 @@ module laitro_model;
 
   // Logic inputs
 
+  // From reset the preset inputs carry the register block's reset values, given in the run file
   task automatic load_presets();
     start_from_presets = parameters.presets != 0;
-    if (parameters.presets != 0) begin
-      preset_band = 5'(parameters.preset_band);
-      preset_fine = 8'(parameters.preset_fine);
-      preset_k = 12'(parameters.preset_k);
-    end
+    preset_band = 5'(parameters.preset_band);
+    preset_fine = 8'(parameters.preset_fine);
+    preset_k = 12'(parameters.preset_k);
   endtask
 
   task automatic write_channel(real value);
@@ -134,7 +133,6 @@ module laitro_model;
   bit  trip_due = 0;
   real trip_time;
   bit  dtc_latch = 0;
-  real latch_time;
   bit  bbpd_early = 0;
   bit  bbpd_sample = 0;
   bit  pfd_up = 0;
@@ -361,7 +359,7 @@ module laitro_model;
              (phase - measure_phase) / (now - measure_time) * reference_period : -1.0);
     $display("register_flag = %0d", register_flag());
     $display("cal_fail = %0d", cal_fail);
-    $display("lms_precal_error_pct = %.6g", 100.0 * ((parameters.presets ? parameters.preset_k : k_first) - k_use) / k_use);
+    $display("lms_precal_error_pct = %.6g", 100.0 * ((parameters.presets != 0 ? parameters.preset_k : k_first) - k_use) / k_use);
     $display("lms_k_end = %.6g", k_end);
     $display("lms_gain_error_pct = %.6g", 100.0 * (k_end - k_use) / k_use);
     report_settling(k_use);
@@ -456,7 +454,7 @@ module laitro_model;
       ratios.delete();
       residue_fit.clear();
     end
-    if (ramps_since_start >= RESIDUE_WARMUP && parameters.residue_checks)
+    if (ramps_since_start >= RESIDUE_WARMUP && parameters.residue_checks != 0)
       check_ramp(code, delay, ratio, ramps_since_start > RESIDUE_WARMUP);
     previous_code = code;
     previous_delay = delay;
@@ -541,8 +539,6 @@ module laitro_model;
 
   task automatic dtc_trip();
     trip_due = 0;
-    if (!dtc_latch)
-      latch_time = now;
     dtc_latch = 1;
     if (!trip_in_window) begin
       trip_in_window = 1;
@@ -688,7 +684,7 @@ module laitro_model;
 
     if (!divider_started) begin
       if (rst_n && logic_edges_in_run > 0 && !applied.divider_reset && applied.dco_enable)
-        if (parameters.presets)
+        if (parameters.presets != 0)
           preset_start();
         else
           cold_start();
@@ -759,7 +755,7 @@ module laitro_model;
     lag_tau_ps = parameters.fine_step_tau_ns * 1.0e3;
     write_channel(parameters.channel);
     load_presets();
-    if (!parameters.presets)
+    if (parameters.presets == 0)
       start_cycle = RESET_CYCLES;
 
     // Drift in percent, in fine LSB of the preset band, or as a share of the corner's range

@@ -3,13 +3,11 @@
 // Successive approximation of the DCO band at mid-scale fine code, then of the top five fine
 // bits on that band and on its neighbour, whose difference is the band step in fine LSB. Each
 // trial holds the divider, releases it on a reference edge and reads the arbiter 16 reference
-// cycles later (8 for the coarse bits): a divided edge first means the DCO is fast and the
-// trial bit is cleared. Because the
-// tri-state PFD keeps its sign once the phase has slipped, large errors read right as well.
+// cycles later: a divided edge first means the DCO is fast and the trial bit is cleared. Because the tri-state PFD keeps its sign once the phase has slipped,
+// large errors read right as well.
 module band_search #(
   parameter int unsigned HOLD_CYCLES    = 2,
-  parameter int unsigned MEASURE_CYCLES = 16,
-  parameter int unsigned COARSE_CYCLES  = 8
+  parameter int unsigned MEASURE_CYCLES = 16
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -17,6 +15,8 @@ module band_search #(
   input  logic       release_idle,
   input  logic       load,
   input  logic [7:0] preset_step,
+  input  logic       learn,
+  input  logic [7:0] step_learnt,
   input  logic       first,
   output logic       busy,
   output logic       done,
@@ -29,8 +29,8 @@ module band_search #(
 
   localparam logic [4:0] HOLD_LAST = 5'(HOLD_CYCLES - 1);
   localparam logic [4:0] MEASURED  = 5'(MEASURE_CYCLES);
-  localparam logic [4:0] COARSE    = 5'(COARSE_CYCLES);
   localparam logic [7:0] FINE_LOW_BITS = 8'b0000_0100;
+  localparam logic [7:0] STEP_MAX      = 8'd80;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -48,19 +48,13 @@ module band_search #(
   logic [7:0]  fine_home;
   logic        fast;
   logic        last_bit;
-  logic        coarse;
-  logic [4:0]  measure_last;
   logic [4:0]  band_decided;
   logic [7:0]  fine_decided;
   logic [4:0]  neighbour;
-  logic [7:0]  step_found;
+  logic [7:0]  step_difference, step_found, step_kept;
 
   assign fast     = first;
   assign last_bit = (phase == BAND) ? (bit_index == 3'd0) : (bit_index == 3'd3);
-
-  // Bits worth two band steps or more are decided on the shorter count
-  assign coarse       = (phase == BAND) ? (bit_index >= 3'd2) : (bit_index >= 3'd6);
-  assign measure_last = coarse ? COARSE : MEASURED;
 
   // Trial bit kept or cleared
   assign band_decided = fast ? band & ~(5'd1 << bit_index) : band;
@@ -74,7 +68,11 @@ module band_search #(
       neighbour = (band_home == 5'd0) ? 5'd1 : band_home - 5'd1;
   end
 
-  assign step_found = (fine_home > fine_decided) ? fine_home - fine_decided : fine_decided - fine_home;
+  // A step beyond a third of the fine range would land the next jump outside the middle third
+  // and step the band straight back, so it is held at 80 LSB
+  assign step_difference = (fine_home > fine_decided) ? fine_home - fine_decided : fine_decided - fine_home;
+  assign step_found      = (step_difference > STEP_MAX) ? STEP_MAX : step_difference;
+  assign step_kept       = (step_learnt > STEP_MAX) ? STEP_MAX : step_learnt;
 
   // Trial sequencing
   // hold falls HOLD_CYCLES edges into a trial, the divider restarts on the next reference
@@ -96,9 +94,10 @@ module band_search #(
     end else begin
       done <= 1'b0;
 
-      if (phase == IDLE && load) begin
+      if (phase == IDLE && load)
         band_step <= preset_step;
-      end
+      else if (phase == IDLE && learn)
+        band_step <= step_kept;
 
       if (phase == IDLE) begin
         // The hold stays up from reset until a search runs, unless the loop starts from presets
@@ -130,7 +129,7 @@ module band_search #(
         if (phase == HOME) begin
           phase <= IDLE;
           done  <= 1'b1;
-        end else if (count == measure_last) begin
+        end else if (count == MEASURED) begin
           hold     <= 1'b1;
           counting <= 1'b0;
           count    <= '0;

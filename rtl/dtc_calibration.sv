@@ -2,7 +2,7 @@
 
 // Scales the modulator residue into the DTC code, code = k*(1 - r)/N.frac, and adapts
 // k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). LMS runs a fast gear until k has
-// reversed its direction twice over blocks of updates while the loop is steady, then counts
+// reversed its direction three times over blocks of updates while the loop is steady, then counts
 // as settled and takes the slow gear, keeping both until reset or a calibration failure. The code is rounded with a
 // pseudo-random dither, because plain rounding correlates with the residue on slowly ramping
 // channels and biases LMS there.
@@ -11,7 +11,7 @@ module dtc_calibration #(
   parameter logic [11:0] K_HIGH        = 12'd2560,
   parameter logic [11:0] K_GUARD       = 12'd32,
   parameter int unsigned BLOCK_UPDATES = 16,
-  parameter int unsigned REVERSALS     = 2,
+  parameter int unsigned REVERSALS     = 3,
   parameter int unsigned FAIL_UPDATES  = 16
 ) (
   input  logic        clk,
@@ -232,7 +232,7 @@ module dtc_calibration #(
       // s*sign(r - 1/2) > 0 raises k
       k <= (early == residue_high) ? k_raised : k_lowered;
 
-      // Gear shift once k has turned back twice while the loop is steady
+      // Gear shift once k has turned back three times while the loop is steady
       // Before the loop settles, its phase offset makes k swing with the residue pattern,
       // and those swings would count as reversals.
       block_count <= block_count + 6'd1;

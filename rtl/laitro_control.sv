@@ -1,6 +1,9 @@
 `timescale 1ns/1ps
 
-// Laitro loop logic, clocked by the inverted reference
+// Laitro loop logic, clocked by the inverted reference. The sequencer starts the loop from
+// presets or by the band search and PFD acquisition, the filter steers band and fine code from
+// the detector's sign, and the modulator and LMS set the divider's modulus and the DTC code.
+// Channels near an integer are replaced by one 0.05 away until LMS has settled.
 module laitro_control (
   input  logic        clk,
   input  logic        rst_n,
@@ -56,7 +59,8 @@ module laitro_control (
 
   // Working channel
   // Until LMS has settled, a channel within 0.05 of an integer is replaced by one 0.05 away,
-  // because near an integer the residue wraps too seldom for LMS to converge.
+  // because near an integer the residue wraps too seldom for LMS to converge. A start from
+  // presets keeps the written channel, since its codes and k were set for it.
   logic        lms_settled, near_integer;
   logic        near_written, calibrating;
   logic [19:0] calibration_channel, working_channel, previous_channel;
@@ -64,7 +68,7 @@ module laitro_control (
   logic        changed, retune, research;
 
   assign near_written        = (channel[15:0] < NEAR_LOW) || (channel[15:0] > NEAR_HIGH);
-  assign calibrating         = lms_enable && !lms_settled && near_written;
+  assign calibrating         = lms_enable && !lms_settled && near_written && !preset_start;
   assign calibration_channel = {channel[19:16], channel[15] ? NEAR_HIGH : NEAR_LOW};
   assign working_channel     = calibrating ? calibration_channel : channel;
 
@@ -89,6 +93,7 @@ module laitro_control (
   logic       acquire_sign;
   logic       band_up, band_down;
   logic       lost, steady;
+  logic [13:0] integrator;
 
   // The PFD decides while one of its outputs is still high, and the arbiter otherwise
   assign acquire_sign = (up != down) ? down : first;
@@ -118,6 +123,29 @@ module laitro_control (
     .mask          (mask)
   );
 
+  // Band step learnt from each band step in tracking
+  // The integrator before the jump and after the acquisition gear has settled hold the same
+  // frequency, so their difference is the true step of that pair of bands.
+  logic [7:0] fine_before, step_learnt;
+  logic       learning, learn;
+
+  assign step_learnt = (fine_before > integrator[13:6]) ? fine_before - integrator[13:6]
+                                                          : integrator[13:6] - fine_before;
+  assign learn       = learning && track && !mask && steady;
+
+  // A window that ran out before the loop was steady teaches nothing
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      fine_before <= 8'd128;
+      learning    <= 1'b0;
+    end else if (track && !mask && (band_up || band_down)) begin
+      fine_before <= integrator[13:6];
+      learning    <= 1'b1;
+    end else if (!track || (learning && !mask)) begin
+      learning    <= 1'b0;
+    end
+  end
+
   band_search band_search (
     .clk          (clk),
     .rst_n        (reset_n),
@@ -125,6 +153,8 @@ module laitro_control (
     .release_idle (preset_start),
     .load         (load),
     .preset_step  (preset_step),
+    .learn        (learn),
+    .step_learnt  (step_learnt),
     .first        (first),
     .busy         (search_busy),
     .done         (search_done),
@@ -151,7 +181,6 @@ module laitro_control (
 
   // Loop filter and fine DAC
   logic [7:0]  filter_fine, fine;
-  logic [13:0] integrator;
   logic        filter_sign, filter_load;
   logic [7:0]  load_fine;
 
@@ -243,6 +272,7 @@ module laitro_control (
     .rst_n      (reset_n),
     .run        (track),
     .mask       (mask),
+    .gear       (gear_acquire),
     .early      (early),
     .first      (first),
     .up         (up),

@@ -1,15 +1,16 @@
 `timescale 1ns/1ps
 
 // The loop counts as steady after 64 tracking cycles in which the integrator stays within
-// 4 LSB of its value at the start of the window, no run of equal signs is longer than 12 and
-// the signs are about even. Lock is declared while it is steady once LMS is ready (settled, or
-// frozen at an integer). Once locked, a run of 64 equal signs, a slip or a channel write
-// outside the tracking range drops lock and asks for re-acquisition. A slip is the
-// arbiter, or a PFD output still high at the logic edge, contradicting the detector for 16
-// cycles in a row. It is only trusted if the PFD was quiet through the lock window, because
-// a PFD that pairs each divided edge with the wrong reference edge, as after a preset start
-// with a leading edge, stays so while the loop is locked. While mask is high the loss rules
-// and the lock flag are held, and steady is still judged.
+// 4 LSB of its value at the start of the window and no run of equal signs is longer than 12,
+// with the signs about even in the acquisition gear. Lock is declared while the loop is steady
+// in the tracking gear and LMS has been ready (settled, or frozen at an integer) for 64 cycles.
+// Once locked, a run of 64 equal signs, a slip or a channel write outside the tracking range
+// drops lock and asks for re-acquisition. A slip is the arbiter, or a PFD output still high at
+// the logic edge, contradicting the detector for 16 cycles in a row. It is only trusted if the
+// PFD was quiet through the lock window, because a PFD that pairs each divided edge with the
+// wrong reference edge, as after a preset start with a leading edge, stays so while the loop
+// is locked. While mask is high the loss rules and the lock flag are held, and steady is
+// still judged.
 module lock_detect #(
   parameter int unsigned WINDOW_CYCLES = 64,
   parameter int unsigned RUN_LIMIT     = 12,
@@ -22,6 +23,7 @@ module lock_detect #(
   input  logic        rst_n,
   input  logic        run,
   input  logic        mask,
+  input  logic        gear,
   input  logic        early,
   input  logic        first,
   input  logic        up,
@@ -54,6 +56,17 @@ module lock_detect #(
   logic [6:0]  early_count;
   logic        balanced;
   logic        pfd_clean, pfd_trusted;
+  logic [5:0]  ready_count;
+
+  // Cycles since LMS became ready
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      ready_count <= '0;
+    else if (!lms_ready)
+      ready_count <= '0;
+    else if (ready_count != WINDOW_LAST)
+      ready_count <= ready_count + 6'd1;
+  end
 
   // The detector inputs are registered first, because early arrives late in the cycle
   always_ff @(posedge clk or negedge rst_n) begin
@@ -75,8 +88,8 @@ module lock_detect #(
                   : run_length + 7'd1;
   assign drift    = (integrator > anchor) ? integrator - anchor : anchor - integrator;
   assign restart  = (drift > SPAN) || (run_next > RUN_MAX);
-  // A large gear holds the phase with an uneven duty of signs while the integrator is still
-  // off, so a window also needs about as many early signs as late ones
+  // The acquisition gear holds the phase with an uneven duty of signs while its integrator is
+  // still off, so a window in that gear also needs about as many early signs as late ones
   assign balanced = early_count >= 7'(WINDOW_CYCLES / 2 - IMBALANCE)
                  && early_count <= 7'(WINDOW_CYCLES / 2 + IMBALANCE);
   assign disagree = (arbiter != sign) || (up_pending && sign) || (down_pending && !sign);
@@ -118,8 +131,8 @@ module lock_detect #(
       if (!lms_ready)
         lock <= 1'b0;
 
-      // A new mask starts a new window, and lock is only decided outside the mask
-      if (restart || (mask && !mask_last) || (window_count == WINDOW_LAST && !steady && !balanced)) begin
+      // Each gear change starts a new window, and lock is only decided outside the mask
+      if (restart || mask != mask_last || (window_count == WINDOW_LAST && !steady && gear && !balanced)) begin
         steady       <= 1'b0;
         window_count <= 6'd0;
         early_count  <= '0;
@@ -128,7 +141,7 @@ module lock_detect #(
       end else if (window_count == WINDOW_LAST) begin
         steady <= 1'b1;
         if (!mask && !lock) begin
-          lock        <= lms_ready;
+          lock        <= lms_ready && ready_count == WINDOW_LAST;
           pfd_trusted <= pfd_clean;
         end
       end else begin

@@ -82,8 +82,8 @@ module registers (
       preset_step   <= 8'd48;
       alpha_track   <= 6'd1;
       beta_track    <= 4'd1;
-      alpha_acquire <= 6'd16;
-      beta_acquire  <= 4'd12;
+      alpha_acquire <= 6'd32;
+      beta_acquire  <= 4'd15;
     end else if (write) begin
       case (word)
         CHANNEL: begin

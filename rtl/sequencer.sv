@@ -2,10 +2,10 @@
 
 // Start-up and mode control. After a settling count the loop either starts tracking from the
 // preset band, fine code and k, or runs the band search, acquires on the PFD and arbiter, and
-// hands over to the bang-bang detector once the arbiter has reversed four times. The filter
-// keeps its acquisition gear after the hand-over and after a band step in tracking, until the
-// loop is steady in it. A slip or a
-// loss of lock goes back to acquisition, and a large channel change back to the band search.
+// hands over to the bang-bang detector once the acquisition sign has reversed four times. The
+// filter keeps its acquisition gear after the hand-over and after a band step in tracking,
+// until the loop is steady in it. A loss of lock or a channel change goes back to acquisition,
+// and a channel change of 1/16 or more back to the band search.
 module sequencer #(
   parameter int unsigned PRESET_CYCLES    = 16,
   parameter int unsigned START_CYCLES     = 32,

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bench.bias import settle_time
+from bench.bias import period_mean, settle_time
 from bench.measure import MeasureError
 
 TIME = np.linspace(0, 3e-6, 30001)
@@ -41,3 +41,18 @@ def test_ripple_beyond_band_fails():
 def test_start_past_the_end_fails():
     with pytest.raises(MeasureError):
         settle_time(TIME, np.ones_like(TIME), 2.9e-6, 0.2e-6)
+
+
+def test_ripple_of_the_reference_averages_out():
+    # 3% of 100 MHz ripple on a 100 ns settling from 0.5 to 1 V: the period mean settles as the plain exponential
+    plain = np.where(TIME < 1e-6, 0.5, 1 - 0.5 * np.exp(-(TIME - 1e-6) / 100e-9))
+    rippled = plain + 0.03 * np.sin(2 * np.pi * 1e8 * TIME)
+    with pytest.raises(MeasureError):
+        settle_time(TIME, rippled, 1e-6, 0.2e-6)
+    expected = 100e-9 * np.log(50)
+    assert settle_time(*period_mean(TIME, rippled), 1e-6, 0.2e-6) == pytest.approx(expected, abs=8e-9)
+
+
+def test_period_mean_of_a_short_wave_fails():
+    with pytest.raises(MeasureError, match="shorter"):
+        period_mean(TIME[:100], TIME[:100])

@@ -132,3 +132,69 @@ def test_garbled_sweep_file_fails(tmp_path):
     path.write_text("0 1.8 0\n1e-9 nonsense 0\n")
     with pytest.raises(MeasureError):
         dco.read_wrdata(path, 2)
+
+
+def edges_of(frequency, stop, step=1e-12):
+    """Rising edges of a clock whose frequency follows frequency(time)."""
+    time = np.arange(0, stop, step)
+    phase = np.concatenate(([0.0], np.cumsum(frequency(time[:-1])) * step))
+    return np.interp(np.arange(1, np.floor(phase[-1]) + 1), phase, time)
+
+
+def test_window_frequency_reads_a_known_clock():
+    edges = edges_of(lambda time: np.full_like(time, 1e9), 100e-9)
+    assert dco.window_frequency(edges, 20e-9, 30e-9) == pytest.approx(1e9, rel=1e-3)
+    with pytest.raises(MeasureError, match="3 needed"):
+        dco.window_frequency(edges, 20e-9, 21.5e-9)
+
+
+def test_start_error_of_an_exponential_settling():
+    # 2% low at enable, tau 10 ns: the first window, 50 to 60 ns after enable, averages 2% (e^-5 - e^-6)
+    edges = edges_of(lambda time: 1e9 * (1 - 0.02 * np.exp(-np.clip(time - 10e-9, 0, None) / 10e-9)), 200e-9)
+    error = dco.start_error(edges, 10e-9, 50e-9, 200e-9)
+    assert error == pytest.approx(0.02 * (np.exp(-5) - np.exp(-6)), rel=0.15)
+    slow = edges_of(lambda time: 1e9 * (1 - 0.02 * np.exp(-np.clip(time - 10e-9, 0, None) / 40e-9)), 200e-9)
+    assert dco.start_error(slow, 10e-9, 50e-9, 200e-9) > 10 * error
+
+
+def test_step_error_is_a_share_of_the_step():
+    # 1000 to 1020 MHz, 10% of the step left at the window after 50 ns
+    def frequency(time):
+        return np.where(time < 100e-9, 1e9, np.where(time < 150e-9, 1.02e9 - 4e6, 1.02e9))
+    edges = edges_of(frequency, 300e-9)
+    assert dco.step_error(edges, 100e-9, 40e-9, 300e-9) == pytest.approx(0.2, abs=0.01)
+    assert dco.step_error(edges, 100e-9, 50e-9, 300e-9) == pytest.approx(0.0, abs=0.01)
+
+
+def test_step_the_wrong_way_fails():
+    edges = edges_of(lambda time: np.where(time < 100e-9, 1.02e9, 1e9), 300e-9)
+    with pytest.raises(MeasureError, match="upward"):
+        dco.step_error(edges, 100e-9, 50e-9, 300e-9)
+
+
+def test_code_lines_spell_band_and_fine_codes():
+    text = dco.code_lines(21, 8 * 5 + 3)
+    assert "vband0 band0 0 {vdd*1}" in text and "vband1 band1 0 {vdd*0}" in text and "vband4 band4 0 {vdd*1}" in text
+    assert "vft4 ft4 0 {vdd*1}" in text and "vft5 ft5 0 {vdd*0}" in text
+    assert "vfb0 fb0 0 {vdd*1}" in text and "vfb1 fb1 0 {vdd*1}" in text and "vfb2 fb2 0 {vdd*0}" in text
+
+
+def test_code_lines_step_moves_only_the_changed_lines():
+    text = dco.code_lines(3, 100, step=(50e-9, 138))
+    moving = [line.split()[0] for line in text.splitlines() if "pwl" in line]
+    # 100 = 12 lines + 4 and 138 = 17 lines + 2
+    assert moving == ["vft12", "vft13", "vft14", "vft15", "vft16", "vfb1", "vfb2"]
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 10e-9, 1001)
+    assert dco.window_mean(time, 2 * time / 10e-9, 2e-9, 6e-9) == pytest.approx(0.8, abs=0.002)
+    with pytest.raises(MeasureError, match="no samples"):
+        dco.window_mean(time, time, 11e-9, 12e-9)
+
+
+def test_period_frequencies_are_per_period():
+    edges = np.array([0.0, 1e-9, 2.5e-9, 3.5e-9])
+    times, frequencies = dco.period_frequencies(edges, 1e-9)
+    assert list(times) == pytest.approx([0.0, 1.5e-9, 2.5e-9])
+    assert list(frequencies) == pytest.approx([1e9, 1e9 / 1.5, 1e9])

@@ -1,8 +1,9 @@
-"""Known answers for the DTC bench's edge pairing."""
+"""Known answers for the DTC bench's edge pairing, code sources, step windows and figures."""
 
 import numpy as np
 import pytest
 
+from bench import dtc
 from bench.dtc import edge_delays
 from bench.measure import MeasureError
 
@@ -62,3 +63,42 @@ def test_garbled_input_fails():
     out = np.full_like(TIME, np.nan)
     with pytest.raises(MeasureError):
         edge_delays(TIME, start, out, 0.9, 4)
+
+
+def test_code_sources_change_each_bit_six_ns_into_its_period():
+    text = dtc.code_sources([0, 1, 3, 2], 1.8)
+    lines = text.splitlines()
+    assert len(lines) == 8
+    bit0 = [float(word) for word in lines[0].split("pwl(")[1].rstrip(")").split()]
+    # bit 0 rises into period 1 and falls into period 3
+    assert bit0 == pytest.approx([0, 0, 16e-9, 0, 16.1e-9, 1.8, 36e-9, 1.8, 36.1e-9, 0])
+    bit1 = [float(word) for word in lines[1].split("pwl(")[1].rstrip(")").split()]
+    assert bit1 == pytest.approx([0, 0, 26e-9, 0, 26.1e-9, 1.8])
+    assert lines[7].endswith("pwl(0.000000e+00 0)")
+
+
+def test_guard_windows_shrink_with_the_code():
+    windows = dtc.guard_windows([0, 255, 100], 2.0e-9, 7e-12)
+    assert windows[0] == pytest.approx((8.3e-9, 8.5e-9 + 2.0e-9 + 0.25e-9))
+    assert windows[1] == pytest.approx((18.3e-9, 18.5e-9 + 0.75e-9 + 0.25e-9))
+    assert windows[2][1] - 28.5e-9 == pytest.approx(2.0e-9 - 100 * 7e-12 * 0.9 + 0.25e-9)
+
+
+def test_curve_figures_of_a_falling_line():
+    codes = np.arange(256)
+    delays = 1.9e-9 - 7e-12 * codes
+    figures = dtc.curve_figures(codes, delays)
+    assert figures["dtc_t0_ps"] == pytest.approx(1900)
+    assert figures["dtc_range_ps"] == pytest.approx(255 * 7)
+    assert figures["dtc_lsb_ps"] == pytest.approx(7)
+    assert figures["dtc_top_code"] == 178
+    assert figures["dtc_slope_sign"] == -1
+    assert figures["dtc_inl_used_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_curve_figures_refuse_a_missing_delay():
+    codes = np.arange(256)
+    delays = 1.9e-9 - 7e-12 * codes
+    delays[40] = np.nan
+    with pytest.raises(MeasureError):
+        dtc.curve_figures(codes, delays)

@@ -1,11 +1,10 @@
 """The logic's Icarus reset test, on the real logic and on copies with known faults."""
 
+import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def reset_test(tmp_path, rtl=None):
     args = [sys.executable, "-m", "bench.logic_reset"] + (["--rtl", str(rtl)] if rtl else [])
     done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=300,
-                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": subprocess.os.environ["PATH"]})
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     found = [line for line in done.stdout.splitlines() if line.startswith("reset_unknown_outputs = ")]
     return done, (int(found[0].split(" = ")[1]) if len(found) == 1 else None)
 

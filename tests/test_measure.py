@@ -123,3 +123,36 @@ def test_edge_errors_pair_each_reference_edge_with_the_nearest_divided_edge():
     assert errors[0] == pytest.approx(100e-12)
     assert errors[1] == pytest.approx(-50e-12)
     assert errors[2] == np.inf
+
+
+def test_dtc_step_of_a_five_code_ripple():
+    # 2 ps ripple with a period of five codes on a 7 ps line: steps of 5, 9, 9, 5 and 7 ps
+    codes = np.arange(256)
+    ripple = np.array([0.0, 2.0, 0.0, -2.0, 0.0])[codes % 5] * 1e-12
+    figures = measure.dtc_curve(codes, 2.0e-9 - 7e-12 * codes + ripple)
+    assert figures["step_max"] == pytest.approx(9e-12)
+    assert figures["reversal"] == 0
+    deep = np.array([0.0, 8.0, 0.0, -8.0, 0.0])[codes % 5] * 1e-12
+    assert measure.dtc_curve(codes, 2.0e-9 - 7e-12 * codes + deep)["reversal"] == pytest.approx(1e-12)
+
+
+def test_dtc_used_codes_of_a_line_and_of_a_bent_top():
+    codes = np.arange(256)
+    line = 2.0e-9 - 7e-12 * codes
+    used = measure.dtc_used_codes(codes, line)
+    assert used["top"] == 178
+    assert used["lsb"] == pytest.approx(7e-12)
+    assert used["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    bent = line + np.where(codes > 150, 0.04 * (codes - 150) ** 2 * 1e-12, 0)
+    assert measure.dtc_used_codes(codes, bent)["inl_lsb"] > 1
+
+
+def test_dtc_used_codes_inl_of_a_bow_from_both_lines():
+    # a parabola of height h over the codes in use sits h/6 from the least-squares line and h/4 from the end points
+    codes = np.arange(256)
+    bow = 2.0e-9 - 7e-12 * codes + 42e-12 * (codes / 178.0) ** 2
+    used = measure.dtc_used_codes(codes, bow)
+    top = used["top"]
+    height = 42e-12 * (top / 178.0) ** 2
+    assert used["inl_lsb"] == pytest.approx(height / 6 / used["lsb"], rel=0.05)
+    assert used["inl_endpoint_lsb"] == pytest.approx(height / 4 / ((bow[0] - bow[top]) / top), rel=0.05)

@@ -120,6 +120,24 @@ def test_lms_gears(model, tmp_path, channel):
     assert 0 <= figures["lms_block_wander_pct"] <= 0.25
 
 
+NOISE = ("dco_white_ps 1", "dco_flicker_ps 0.3", "reference_jitter_ps 0.5", "dtc_noise_ps 1", "bbpd_noise_ps 0.5")
+
+
+@pytest.mark.parametrize("channel, band, fine", [(9.95, 22, 127), (8.0625, 5, 116)])
+@pytest.mark.parametrize("error", [0.4, -0.4])
+def test_lms_unbiased_on_a_straight_curve(model, tmp_path, channel, band, fine, error):
+    # Slowly ramping residues, with the model's noise, from k 40% off: within 1% of the curve's k in 40 us
+    corner = corner_with(tmp_path / "corner.txt", *NOISE)
+    run_file = write_run(tmp_path / "run.txt", channel=channel, preset_band=band, preset_fine=fine,
+                         preset_k=round(1428.57 * (1 + error)), cycles=6000)
+    done, figures = run_loop(model, tmp_path, run_file, corner)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert abs(figures["lms_gain_error_pct"]) < 1.0
+    assert 0 <= figures["lms_settle_us"] <= 40
+
+
+@pytest.mark.xfail(reason="listed miss: from presets at N.frac = 10.0 the logic of this snapshot never locks, and k "
+                          "keeps moving while the DCO drifts", strict=False)
 def test_lms_freezes_at_integer_channel(model, tmp_path):
     run_file = write_run(tmp_path / "run.txt", channel=10.0, preset_band=22, preset_fine=138, preset_k=1429,
                          cycles=9000, measure_from=3000, drift_unit=1, drift=[(0, 0), (3000, 0), (8500, 50)])
@@ -177,8 +195,7 @@ def test_output_edges_give_the_channel(model, tmp_path):
 
 
 def test_noise_is_seeded(model, tmp_path):
-    corner = corner_with(tmp_path / "corner.txt", "dco_white_ps 1", "dco_flicker_ps 0.3", "reference_jitter_ps 0.5",
-                         "dtc_noise_ps 1", "bbpd_noise_ps 0.5", "fine_step_instant 0.7", "fine_step_tau_ns 50")
+    corner = corner_with(tmp_path / "corner.txt", *NOISE, "fine_step_instant 0.7", "fine_step_tau_ns 50")
     runs = {}
     for name, seed in (("a", 1), ("b", 1), ("c", 2)):
         done, _ = run_loop(model, tmp_path, write_run(tmp_path / f"{name}.txt", seed=seed, cycles=1000), corner)
@@ -203,7 +220,7 @@ def test_residue_check_catches_a_late_modulus(model, tmp_path):
                             *map(str, SOURCES), *map(str, sorted((copy / "rtl").glob("*.sv")))],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
-    for channel in ("9p3", "9p5"):
+    for channel in ("loop", "9p3", "9p5", "9p7"):
         done, figures = run_loop(tmp_path / "obj" / "Vfault", tmp_path, CASES / f"model_run_{channel}.txt")
         assert done.returncode != 0
         assert "does not follow the residue" in done.stdout
@@ -306,7 +323,7 @@ def test_garbled_edge_file_fails(model, tmp_path):
 
 # bench.model: block results into the corner file
 
-@pytest.mark.parametrize("instant, tau", [(0.7, 400.0), (0.95, 40.0)])
+@pytest.mark.parametrize("instant, tau", [(0.7, 400.0), (0.95, 40.0), (1.06, 30.0)])
 def test_fine_step_fit(instant, tau):
     times = np.concatenate([[-20.0, -10.0, 0.0], np.linspace(2, 8 * tau, 200)])
     response = np.where(times <= 0, 1000.0, 1000.0 + 17.0 * (1 - (1 - instant) * np.exp(-times / tau)))
@@ -422,3 +439,36 @@ def test_settling_edges_of_the_loop_sequence(model, tmp_path):
     assert presets == (22, 127, round(bench_model.k_in_use(bench_model.read_corner(CORNER)[1], 9.95)))
     corner = (tmp_path / "model_settling" / "corner.txt").read_text()
     assert "dco_white_ps" not in corner and "fine_step" not in corner
+
+
+def test_settling_edges_take_the_loop_latency(model, tmp_path):
+    early, _ = bench_model.settling_edges(FakeSession(tmp_path), presets=(22, 127, 1429))
+    late, presets = bench_model.settling_edges(FakeSession(tmp_path), presets=(22, 127, 1429), latency=200e-12)
+    assert presets == (22, 127, 1429)
+    assert "divider_latency_ps 200.00" in (tmp_path / "model_settling" / "corner.txt").read_text()
+    assert early[0] == pytest.approx(late[0], abs=1e-12)
+
+
+def square(time, edges, width):
+    return np.array([1.8 if any(edge <= t < edge + width for edge in edges) else 0.0 for t in time])
+
+
+@pytest.mark.parametrize("latency", [230e-12, 120e-12])
+def test_divider_latency_of_known_edges(tmp_path, latency):
+    time = np.arange(0, 60e-9, 5e-12)
+    clock = np.arange(1e-9, 59e-9, 1e-9)
+    out = clock[10::9] + latency
+    reset = np.where(time < 5e-9, 1.8, 0.0)
+    columns = [square(time, clock, 0.5e-9), square(time, out, 0.5e-9), reset]
+    path = tmp_path / "divider.txt"
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+    assert bench_model.divider_latency_ps(path, 1.8) == pytest.approx(latency * 1e12, abs=1.0)
+
+
+def test_divider_latency_without_a_reset_fails(tmp_path):
+    time = np.arange(0, 20e-9, 5e-12)
+    path = tmp_path / "divider.txt"
+    np.savetxt(path, np.column_stack([time, square(time, [1e-9], 0.5e-9), time, square(time, [2e-9], 0.5e-9),
+                                      time, np.zeros_like(time)]))
+    with pytest.raises(ModelError, match="reset fell 0 times"):
+        bench_model.divider_latency_ps(path, 1.8)

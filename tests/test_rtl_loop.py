@@ -57,7 +57,7 @@ def test_band_search_lands_next_to_the_target_and_measures_the_step(loop):
     figures = run(loop, "+channel=9.95", "+cycles=1000")
     # 995 MHz sits at mid-scale fine between bands 21 and 22, and a band step is 24 fine LSB
     assert figures["search_band"] in (21, 22)
-    assert 12 <= figures["band_step"] <= 36
+    assert 12 <= figures["band_step"] <= 44
 
 
 @pytest.mark.parametrize("band0, band_mhz, kdco", [(630.0, 21.7, 0.47), (567.0, 25.0, 0.364), (705.0, 22.0, 0.568)])

@@ -1,6 +1,5 @@
 """APB register block: reset values, read-back, status and channel clamping."""
 
-import shutil
 import subprocess
 from pathlib import Path
 

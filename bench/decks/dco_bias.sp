@@ -31,7 +31,7 @@ cout out 0 30f
 .control
 set num_threads=1
 tran 1n $&tstop 0 1n
-wrdata dco_bias.txt v(vbias) v(vbp_dtc) v(xbias.vbn) v(xbias.sc_node) v(xbias.sc_filtered) v(vgate)
+wrdata dco_bias.txt v(vbias) v(vbp_dtc) v(xbias.vbn) v(xbias.sc_node) v(xbias.sc_filtered) v(xoutput.vbias_filtered) v(vgate)
 .endc
 
 .end

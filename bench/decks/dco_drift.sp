@@ -30,6 +30,9 @@ cload out 0 30f
 xclock out 0 0 vdd vdd clock_in sky130_fd_sc_hd__inv_4
 cclock clock_in 0 20f
 
+* kick the ring off its metastable point
+.ic v(xdco.a1)=0 v(xdco.b1)={supply}
+
 .control
 set num_threads=1
 save out

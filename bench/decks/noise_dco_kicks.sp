@@ -73,7 +73,8 @@ cclock clock_in 0 20f
 * kicks, written by the bench for the period it expects
 .include kicks.spice
 
-* kick the ring off its metastable point
+* the bias cell starts where its settling run left it; kick the ring off its metastable point
+.include bias_start.spice
 .ic v(xdco.a1)=0 v(xdco.b1)={vdd}
 
 .control

@@ -68,6 +68,10 @@ cload out 0 30f
 xclock out 0 0 vdd vdd clock_in sky130_fd_sc_hd__inv_4
 cclock clock_in 0 20f
 
+* The bias cell's switched-capacitor nodes are held where they settled, since the clock stands still here
+vhold_vbn xbias.vbn 0 {vbn_level}
+vhold_filter xbias.sc_filtered 0 {filter_level}
+
 * The ring's nodes are held at one instant of the cycle, so each noise current flows into a holding source
 vhold_a1 xdco.a1 0 0
 vhold_b1 xdco.b1 0 0

@@ -36,9 +36,9 @@ xtrip_load trip vss vss vdd vdd trip_next sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save ref_in ref clk_logic start dtc_out xdtc.ramp xdtc.sensed_b xdtc.idle xdtc.switch_off xbbpd.clkb xbbpd.clkd xbias.sc_filtered vbp_dtc
+save ref_in ref clk_logic start dtc_out xdtc.ramp xdtc.sensed_b xdtc.idle xbbpd.clkb xbbpd.clkd xbias.sc_filtered vbp_dtc
 tran 10p $&stop 0 $&tmax
-wrdata noise_edges.txt v(ref_in) v(ref) v(clk_logic) v(start) v(dtc_out) v(xdtc.ramp) v(xdtc.sensed_b) v(xdtc.idle) v(xdtc.switch_off) v(xbbpd.clkb) v(xbbpd.clkd) v(xbias.sc_filtered) v(vbp_dtc)
+wrdata noise_edges.txt v(ref_in) v(ref) v(clk_logic) v(start) v(dtc_out) v(xdtc.ramp) v(xdtc.sensed_b) v(xdtc.idle) v(xbbpd.clkb) v(xbbpd.clkd) v(xbias.sc_filtered) v(vbp_dtc)
 .endc
 
 .end

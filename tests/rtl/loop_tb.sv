@@ -25,8 +25,8 @@ module loop_tb;
   integer k_preset = 1429;
   integer step_preset = 48;
   integer trace = 0;
-  integer alpha_acquire = 16;
-  integer beta_acquire = 12;
+  integer alpha_acquire = 32;
+  integer beta_acquire = 15;
 
   // Logic
   logic        clk = 1'b1;
@@ -175,6 +175,7 @@ module loop_tb;
   integer losses = 0;
   integer cal_fail_cycle = -1;
   integer search_band = -1;
+  integer search_end = -1;
   integer handover_cycle = -1;
   real    worst_late = 0.0;
   real    worst_locked = 0.0;
@@ -207,8 +208,10 @@ module loop_tb;
       last_lock = lock;
       if (cal_fail && cal_fail_cycle < 0)
         cal_fail_cycle = cycle;
-      if (control.sequencer.state == 3'd2 && handover_cycle < 0 && search_band < 0)
+      if (control.sequencer.state == 3'd2 && handover_cycle < 0 && search_band < 0) begin
         search_band = band;
+        search_end = cycle;
+      end
       if (cycle > cycles - 200) begin
         lock_cycles = lock_cycles + lock;
         if (edge_error > worst_late)
@@ -264,6 +267,7 @@ module loop_tb;
     $display("band = %0d", band);
     $display("fine = %0d", status_fine);
     $display("band_step = %0d", status_band_step);
+    $display("search_end_cycle = %0d", search_end);
     $display("k = %0d", status_k);
     $display("worst_late_ps = %.1f", worst_late);
     $display("worst_after_lock_ps = %.1f", worst_locked);

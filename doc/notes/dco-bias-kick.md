@@ -24,3 +24,6 @@ current costs at most 0.3 mW at fine 0.
 
 The tail matters to the loop only for large code steps (band search and acquisition), because in tracking the fine
 code moves by a few LSB at a time.
+
+The gate line is now driven from a local diode in dco_output and each unit dumps into vdump near vtop, which
+together take the tail down to the gate line's 15 ns time constant (see the gate-line note).

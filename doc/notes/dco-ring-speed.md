@@ -21,5 +21,6 @@ with vtop at 1.48 to 1.57 V. At L = 0.2 um vtop sat at 1.34 V at tt and 1.28 V a
 to 10% of the carrier because the headers were leaving saturation. vtop is now 1.04 to 1.11 V over the corners,
 so the header keeps at least 0.6 V across it.
 
-The twice-minimum length asked for flicker noise is therefore not met in the ring. The large width keeps the gate
-area at 6 um2 per pull-up. An lvt PMOS at its least length (0.35 um) might allow it, but we have not tried it.
+The twice-minimum length asked for flicker noise was therefore not met in the first ring. The pull-ups are now
+pfet_01v8_lvt at their least length (0.35 um, 14 um2 of gate), which also fixed the ring's range at the crossings
+(see the crossings note). The pull-downs are still at 0.15 um.

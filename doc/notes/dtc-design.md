@@ -1,6 +1,8 @@
 # DTC
 
-The DTC delays the retimed divider edge by t0 − code·LSB. A ramp node is held at ground between edges. At the rising edge of start the reset opens, the bottom plates of a binary MIM bank step from 0 to vdd according to the code, and a PMOS current source charges the whole bank at a constant slope. An inverter senses the threshold crossing, which sets the output latch and resets the ramp.
+Schematic xschem/dtc.sch, testbench bench/dtc.py with bench/decks/dtc.sp.
+
+The DTC delays the retimed divider edge by t0 − code·LSB. A current source charges a ramp node that holds the top plates of a binary MIM bank. Between edges a reset nfet holds the ramp near ground and takes the whole source current. At the rising edge of start the reset lets go, the bottom plates of the bank step from 0 to vdd by the code, and the current charges the bank at a constant slope until a sense inverter trips, which sets the output latch and resets the ramp.
 
 ## Ports
 
@@ -16,42 +18,24 @@ The DTC delays the retimed divider edge by t0 − code·LSB. A ramp node is held
 
 Every input enters through the block's own inverter.
 
-## How the delay is set
+## Source and ramp
 
-The ramp node holds the top plates of 255 + 110 units of cap_mim_m3_1 (1.5 um by 1.5 um, Cu = 5.45 fF at tt) plus the parasitics of the switches and the sense inverter, Ctot in total. Stepping the plates of code units by vdd lifts the ramp by code·Cu·vdd/Ctot, and the source current I then takes it to the threshold Vth. So the delay is
+The source is 57 copies of the bias cell's mirror device (pfet_01v8, W = 2 um, L = 0.5 um), so it carries about 0.95 mA at tt. The source never switches. Its current goes through a cascode (pfet_01v8, W = 40 um) with its gate at vss into the ramp node, and between ramps the reset nfet (W = 20 um) simply takes it to ground with the ramp near 40 mV. The cascode holds the sources' drain near 1.1 V whatever the ramp does, so the gate line vbias sees neither a switch nor the ramp, and the ramp's current stays flat up to the threshold.
 
-delay = (Vth·Ctot − code·Cu·vdd)/I + logic delay
+The ramp node holds 255 + 338 units of cap_mim_m3_1 of 1.2 um by 1.2 um (Cu = 3.6 fF at tt). Stepping the plates of code units by vdd lifts the ramp by code·Cu·vdd/Ctot, so the LSB is vdd·Cu/I whatever Ctot is, and the 338 fixed units set the length of the code-0 ramp. One unit moves 6.6 fC, and the DTC draws about 2 mW from its supply.
 
-and the LSB is vdd·Cu/I, whatever Ctot is. The current comes from 140 pfet units (W = 2 um, L = 0.5 um) that copy the bias cell's switched-capacitor reference, so the LSB follows Cu/Cref and the reference frequency rather than the MIM corner (see the bias cell's note). The 110 fixed units keep the ramp's starting point at the full code below the threshold at every corner.
-
-Only the final plate voltages matter, since the charge on the ramp node is conserved. The plate drivers must still finish before the earliest trip, or the highest codes are compressed.
+The sense inverter has a 4 um nfet against a 0.42 um pfet, which puts its threshold near 0.8 V, set mostly by the nfet. We chose it this way because the nfet threshold falls at 125 C, where the bias cell's current is lowest, and the two effects partly cancel in the ramp time. A threshold set by the pfet rose at 125 C and made the spread between ss and ff worse (1.40 instead of 1.2 in the ramp time).
 
 ## Sequencing
 
-The start edge is turned into a pulse of about 0.6 ns by a dlygate4sd3_1, which sets a NOR latch. The latch output (idle) releases the reset nfet, enables the plate drivers and, through two inverters, turns on a 60 um source switch in series with the current source. The current source is switched off between ramps to save about 2 mW, and the switch sits on the source side because a drain-side switch would not conduct with the ramp near ground.
+The start edge passes two inverters and releases the reset through an AOI gate (idle = not((start_i and armed) or run)). The run latch holds the release until the sense trips. The armed latch drops as soon as the ramp runs and comes back only while start is low, so a start pulse of a whole DCO period can't restart a ramp that has already tripped. The reset lets go about 0.14 ns after the start edge at tt (0.19 ns at ss).
 
-The sense inverter has a strong pfet, which puts its threshold near 1.0 V at tt. Its output (stop) resets the run latch and sets the output latch. The run latch then resets the ramp, the plates fall, and the trip pulse ends after about 0.3 ns. The ramp is back at ground well within 6 ns.
+idle_b then enables the eight plate drivers (a NAND of idle_b and the code, and an inverter sized with the bit). The plates step after the reset has let go, because charge that they push while the reset conducts is lost.
 
-The output latch is cleared by a pulse made from the rising edge of clear by two dlygate4sd1_1 in series. It is about 0.18 ns wide at ff and 0.32 ns at ss, which is long enough for the nor2_2 to flip the latch at -40 C. A trip that comes while the clear pulse is still high drives out high at once and is held when the pulse ends, so a trip 0.5 ns after the clear edge is never lost.
+The sense output sets out through one NAND, and the trip resets the ramp through the run latch. out is cleared by a pulse made from the rising edge of clear by two dlygate4sd1_1, as in the first cut.
 
 ## Hazards
 
-Turning the source switch on lifts the source node of the current source by about 0.3 V, which couples into vbias through the gate capacitance of the 280 um of source devices. vbias rises by 50 to 75 mV at the start of every ramp and stays there for its length, so it acts as a fixed gain error. The bench therefore runs the DTC during the whole settling time, because the mean of vbias moves by several millivolts when the DTC starts running.
+The top codes trip on the plates' own edge. The plates step about 0.1 ns after the release, and above about code 150 at tt the ramp's start comes within 0.2 of the threshold, so those codes trip while the plates still rise, and the curve flattens there. It stays monotonic.
 
-## Results
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| range, code 0 to 255 (ps) | 1980 | 2163 | 1912 | at least 1300 |
-| largest step (ps) | 15.5 | 18.9 | 20.2 | at most 15 |
-| LSB, end points (ps) | 7.76 | 8.48 | 7.50 | 7 at tt, 5.1 to 15 |
-| INL (LSB) | 35.3 | 30.7 | 39.5 | within 1 (stretch) |
-| slope sign | −1 | −1 | −1 | −1 |
-| delay at code 255 (ps) | 896 | 1197 | 697 | t0 at most 400 |
-| power of the DTC and the bias cell at 100 MHz (mW) | 0.67 | 0.75 | 0.62 | 1.2 |
-
-These figures come from the DTC bench (bench/dtc.py) through signoff. The bench starts the DTC every 10 ns, also during the 0.5 us in which the bias settles, and steps the code by one each period from 0 to 255. dtc_t0_ps is the delay at code 255, the least delay. The crossings have not been run with this version.
-
-The curve is linear to within a few LSB up to about code 150 and then flattens, so the INL and the delay at full code both miss. The plates of the upper bits are still rising when the ramp reaches the threshold, and the logic from start to the ramp and from the sense to out adds about 0.45 ns. Faster plate drivers and a shorter start path are the next step. Note also that one step near the top of the code range is positive (6 to 8 ps), so the curve is not monotonic there.
-
-The largest step at tt and ss is between codes 0 and 16. The bias has not quite settled when the sweep starts, and the delay at code 0 is still falling by about 10 ps per period at ss (3 ps at tt), which adds to every early step. The solver also scatters each delay by up to 3 ps between runs that differ only in the output latch, so a step limit of 15 ps is within the noise at tt. A tighter reltol in the deck, or a longer settling time before the sweep, would separate the two.
+The bias cell's switched-capacitor reference settles slowly (vbp_dtc still moves by about 2.6 mV in 0.1 us after 0.7 us at ss), and 1 mV on vbias moves the delay at code 0 by about 10 ps. The bench therefore settles the bias for 1.5 us with the DTC running and checks that its nodes have stopped moving before it starts the sweep.

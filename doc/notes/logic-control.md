@@ -1,66 +1,81 @@
 # Loop logic
 
-The loop logic (`laitro_control`) runs on the inverted reference, so its rising edge comes 5 ns after each reference edge. At that edge it samples the detector's `early`, updates the loop filter, the modulator and the DTC calibration, and presents new band, fine, DTC code and modulus to the analog blocks. Every output is a flop output with an asynchronous reset, and `rst_n` is released through a two-flop synchroniser.
+The loop logic (`laitro_control`) runs on the inverted reference, so its rising edge comes 5 ns after each reference edge. At that edge it samples the detector's `early`, the arbiter's `first` and the PFD's `up` and `down`, updates the loop filter, the modulator and the DTC calibration, and presents new band, fine, DTC code and modulus to the analog blocks. `rst_n` is released through a two-flop synchroniser. Every output is a flop output with an asynchronous reset, except `divider_reset`, which is the OR of two flops (below). The top for the register block and the flow is `laitro_logic`, whose ports and registers are in logic-registers.md.
 
 | Module | Function |
 |---|---|
-| `laitro_control` | top, reset synchroniser |
-| `sequencer` | settling count, preset loading, divider release, tracking |
-| `loop_filter` | PI filter on the bang-bang sign with a gear input |
-| `thermometer_decoder` | registers `fine[7:3]` as 31 thermometer lines and `fine[2:0]` as `fine_bin` on the same edge |
-| `modulator` | first-order accumulator on the 16-bit fraction, modulus and residue |
-| `dtc_calibration` | reciprocal of N.frac, code = k(1 − r)/N.frac, sign-sign LMS on k, calibration failure |
-| `lock_detect` | first lock and loss of lock |
+| `laitro_logic` | top: register block and loop control |
+| `registers` | APB registers, channel clamping |
+| `laitro_control` | reset synchroniser, working channel, divider hold on the reference edge |
+| `sequencer` | settling count, preset start, search, acquisition, hand-over, tracking, re-acquisition |
+| `band_search` | successive approximation of band and fine code, band step measurement |
+| `loop_filter` | PI filter with two gears, band steps with a fine-code jump |
+| `thermometer_decoder` | registers `fine[7:3]` as 31 thermometer lines and `fine[2:0]` as `fine_bin` |
+| `modulator` | first-order accumulator, modulus and residue |
+| `dtc_calibration` | reciprocal of N.frac, dithered code k(1 − r)/N.frac, sign-sign LMS with gears, calibration failure |
+| `lock_detect` | steady loop, lock, loss of lock, slips |
 
-## Start-up
+## Start-up from reset
 
-After `rst_n` rises the synchroniser needs two edges. The sequencer then enables the DCO, holds the divider in reset and loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles. The divider is released on the 18th logic edge after `rst_n` rises, and from that edge on the loop tracks with the filter in its tracking gear. The band search, the PFD acquisition and the hand-over will be further states of the same state machine. The PFD inputs (`first`, `up`, `down`) are not used yet.
+During reset the outputs are band 16, fine 128, DTC code 0, modulus 0, `divider_reset` high, `dco_enable` high, `lock` and `cal_fail` low. The DCO runs from reset, and the logic never drives `dco_enable` low.
 
-During reset the outputs are band 16, fine 128, DTC code 0, modulus 0, `divider_reset` high and `dco_enable` low.
+After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it on a reference edge and reads the arbiter 16 cycles later. A divided edge first means the DCO is fast, so the trial bit is cleared. The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 80 LSB at most, is the band step in fine LSB, which is kept for band steps later. The whole search takes 288 cycles, and it ends with one more release on the chosen band and fine code, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
+
+Acquisition runs the filter in its acquisition gear on the PFD: while `up` or `down` is still high at the logic edge it decides the sign, and otherwise the arbiter does. With a PFD output pending the integrator step is four times the acquisition α. After four reversals of the sign the sequencer hands over to `early`. The filter keeps its acquisition gear until the loop is steady in it (at most 255 cycles) and then drops to the tracking gear.
+
+## Start from presets
+
+With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step`.
 
 ## Loop filter
 
-The integrator I is held as 8.6 fixed point between 0 and 255.0, so one integrator step of 1 is 1/64 LSB. With s = +1 when `early` is set, each edge does I ← I − αs and fine = round(I) − βs, saturated to 0..255.
+The integrator I is held as 8.6 fixed point between 0 and 255.0. With s = +1 when the sign is early, each edge does I ← I − αs and fine = round(I) − βs, saturated to 0..255. Both outcomes are prepared from registered state, and the late sign only selects one.
 
-| Gear | β (LSB) | α (LSB) |
-|---|---|---|
-| tracking | 1 | 1/64 |
-| acquisition | 4 | 1/4 |
+| Gear | β (LSB) | α (LSB) | Register reset value |
+|---|---|---|---|
+| tracking | 1 | 1/64 | `beta_track` 1, `alpha_track` 1 |
+| acquisition | 15 | 1/2 (2 with a PFD output pending) | `beta_acquire` 15, `alpha_acquire` 32 |
 
-The acquisition gains are placeholders until the acquisition is designed. Both outcomes of the update are computed from registered state and `early` only selects one of them, because `early` settles 0.3 ns after the reference edge and so has only 4.7 ns to reach the thermometer and integrator flops. The fine code therefore changes on the same logic edge that samples the detector, with no further pipeline stage.
+When the integrator leaves the middle two thirds of its range (below 85 or above 170), in acquisition or in tracking, the band steps by one and I jumps by the stored band step in the opposite direction. After a band step in tracking the filter runs its acquisition gear until the loop is steady again, with the loss rules held. If the window ends with the loop steady, the difference between the integrator before the jump and after the window replaces the stored step, because both hold the same frequency. In `make logic-loop` a stored step 8 LSB off the true one of 24 LSB keeps the phase error after lock under 190 ps.
 
 ## Modulator and DTC code
 
-The accumulator adds the fraction at every edge. The carry gives modulus = N − 8 + carry, and the sum that stays in the accumulator is the residue r of that update. The modulator registers both on the same edge.
-
-The code is computed from the residue in two register stages (partial products, then their sum with rounding and saturation), and the modulus passes one extra register in `laitro_control` on its way out. The residue path thus has one register more than the modulus path, and the code that leaves at an edge belongs to the update made one edge before the one whose modulus leaves with it. That earlier update set the period that ends at the divider edge the code will ramp. The modulator runs open loop, so the extra latency costs nothing.
-
-Take 9.95 (fraction 0xF333) as an example. The residue falls by 0.05 each update, so consecutive codes step up by about 7 at k = 1428. Every twentieth update has no carry, and the modulus leaving with the code of the update before it is 1 instead of 2.
+The accumulator adds the fraction at every edge. The carry gives modulus = N − 8 + carry, and the sum that stays in the accumulator is the residue r of that update. The code is computed from the residue in two register stages, and the modulus passes one extra register in `laitro_control`. The residue path thus has one register more than the modulus path, and the code that leaves at an edge belongs to the update that set the period its ramp ends. During a search trial the code is forced to 0 for the first ramp and to 255 after it, and the first period is one DCO cycle short (logic-band-search.md).
 
 | Quantity | Format | At 9.95, k = 1428 |
 |---|---|---|
 | 1/N.frac | 2^18/N.frac, 16 bits, from N.frac to 10 fraction bits | 26348 |
 | gain = k/N.frac | 10.4, from the integer part of k, two stages | 143.5 |
 | 1 − r | inverted top 12 bits of r with a half-LSB bit appended | |
-| code | round(gain × (1 − r)), saturated to 255 | 7 at r = 0.95 |
+| code | floor(gain × (1 − r) + d), d uniform in [0, 1) from a 16-bit LFSR, saturated to 255 | 7 at r = 0.95 |
 
-The reciprocal comes from a radix-4 restoring divider that starts whenever the channel differs from the one last divided and finishes 8 cycles later. Until then the old reciprocal is used. After reset it is 0, so the code stays 0 for the first 13 edges after the synchronised reset releases (the division, the two gain stages and the two code stages), which is inside the settling count. A channel below 8.0 gets the largest reciprocal.
+The dither replaces the half-code rounding of the first cut, which biased LMS on slowly ramping channels (logic-lms-bias.md). The reciprocal comes from a radix-4 restoring divider that starts whenever the working channel changes and finishes 8 cycles later.
 
 ## Calibration
 
-LMS adapts k = Tref/LSB with k ← k + μ·s·sign(r − 1/2), using the residue that produced the code the detector has just judged. We scale the step by N.frac (μ·N.frac in units of k), so μ is the change of the code at r = 0. The fast gear (μ = 1/4) runs until `lock` is first asserted and the slow gear (μ = 1/64) from then on. k carries 6 fraction bits. At 9.95 the fast step is 2.48 and the slow step 0.14 in units of k, because the slow step uses only the integer part of N.frac.
+LMS adapts k = Tref/LSB with k ← k + μ·s·sign(r − 1/2), using the residue that produced the code the detector has just judged. The step is μ·N.frac in units of k, so μ is the change of the code at r = 0: 1/2 code in the fast gear and 1/64 in the slow one. LMS runs in tracking, also during the acquisition-gear windows, and stops within 1/32 of an integer channel.
 
-k is held between 256 and 2560. Above 2560 the code at r = 0 exceeds 255 on every channel up to 10.0, and below 256 the LSB would be over 39 ps. LMS stops while the fraction is zero, and the failure count holds with it.
+LMS counts as settled once k has reversed its direction three times over blocks of 16 updates while the loop is steady, and then takes the slow gear. It keeps both across channel writes and re-acquisition, because k does not depend on the channel. Only reset or a calibration failure restart the fast gear. Before the loop is steady its phase offset makes k swing with the residue pattern, and those swings would pass for reversals.
 
-`cal_fail` is set when k stays within 32 of either limit for 256 consecutive updates, and stays set until reset. The guard band is needed because a k that is pinned still steps away from its limit now and then, which would restart an exact count. Note that on low channels a DTC can run out of range (code clipped at 255) without k reaching 2560, and that is not flagged.
+`cal_fail` is set when, for 16 updates in a row, k sits within 32 of either limit (256 and 2560) or the code at r = 0 reaches 255, and it stays set until reset. A failure also restarts the fast gear and drops lock.
 
-## Lock detection
+If the written channel is within 0.05 of an integer, LMS first calibrates on a working channel 0.05 from the integer (N + 0.05 or N + 0.95), and the loop moves to the written channel once LMS has settled. That move is a channel change like any other.
 
-Lock is declared after 64 consecutive tracking cycles in which the integrator stays within ±4 LSB of its value at the start of the window and no run of equal signs is longer than 12. A longer run or a larger drift restarts the window. Once locked, a run of 64 equal signs clears `lock` and a new window starts. Loss of lock is therefore armed only after the first lock. The detector registers `early` before counting, so `lock` follows the signs one cycle later than the filter does.
+## Lock
+
+The loop is steady after 64 cycles in which the integrator stays within ±4 LSB of its value at the start of the window and no run of equal signs is longer than 12. In the acquisition gear 28 to 36 of the 64 signs must also be early, because that gear can hold the phase with an uneven duty of signs while its integrator is still a few LSB off, and the tracking gear then loses the phase (logic-gear-shift.md). Every gear change starts a new window. Lock is declared while the loop is steady in the tracking gear and LMS has been ready for 64 cycles, where ready means settled without a failure, or frozen at an integer channel, or switched off, and never while the start-up calibration channel is in use.
+
+After lock, each of these drops lock and sends the sequencer back to acquisition:
+
+- a run of 64 equal signs;
+- a slip: the arbiter, or a PFD output still high at the logic edge, contradicting `early` for 16 cycles in a row;
+- a channel write outside the tracking range.
+
+The slip rule is only used if the PFD was quiet through the lock window (logic-pfd-pairing.md). A channel change of less than 2^-10 is tracked, one below 1/16 goes to acquisition, and a larger one restarts the band search.
 
 ## Co-simulation
 
-`rtl/cosim/laitro_cosim.sv` wraps the logic for `d_cosim` with one input and one output vector, because vlnggen does not keep the port order. The channel is tied to 9.95 (20'h9F333).
+`rtl/cosim/laitro_cosim.sv` wraps the logic for `d_cosim` with one input and one output vector, because vlnggen does not keep the port order. The channel is tied to 9.95 (20'h9F333), the start to the presets (`preset_start` 1), LMS on, the band step to 48 and the gains to their reset values. The vectors are unchanged from the first cut.
 
 | Vector | Bits, most significant first |
 |---|---|
@@ -77,3 +92,23 @@ alogic [din30 din29 ... din1 din0] [dout53 dout52 ... dout1 dout0] laitro
 ```
 
 Here `din0` is the logic clock and `dout0` is `band[0]`. The library name must stay lower case because ngspice lowers the case of the path, and a deck that runs elsewhere should link the library into its run folder.
+
+## Tests
+
+`tests/rtl/loop_tb.sv` closes the logic around a behavioural loop in Icarus: a linear band table of 10.8 MHz steps and 0.45 MHz per fine LSB (a band step is 24 LSB), a counting divider, a linear DTC of 7 ps LSB, the PFD with its arbiter and the latched detector. `make logic-loop` runs the cases of `tests/rtl/loop_cases.txt`, and `tests/test_rtl_loop.py` asserts on the same kind of runs. Cycles count logic edges from the release of `rst_n`, so 1000 cycles are 10 us. The figures below are from `make logic-loop`.
+
+| Case | Result |
+|---|---|
+| cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 673 to 708, k within 1% of 1428.6 |
+| cold start at 8.0, 10.0, 9.001 | lock at cycle 856 to 958 |
+| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 647 and 826 |
+| k preset 40% low and 40% high | lock at cycle 761 and 839 |
+| DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 698, no lock |
+| preset start | lock at cycle 217, band unchanged |
+| +150 ps reference step | lock kept |
+| writes of 9.5, 10.0 and 9.0039 after lock | lock drops and returns 172 to 501 cycles after the write |
+| band step in tracking, stored step 16 and 32 against 24 | lock kept, phase error after lock at most 183 ps |
+
+The channels near an integer take longest, because the loop acquires twice, first on the calibration channel and then on the written one. At 9.001 lock comes at 9.6 us, close to the 10 us limit.
+
+`tests/test_rtl_registers.py` checks the register block and `tests/test_logic_reset.py` the reset test (`bench/logic_reset.py`).

@@ -34,7 +34,7 @@ Every noise source is seeded (`seed`, default 1) and counter based, so a sample 
 | Key | Meaning | Fixed figure (ps rms) | Where the fixed figure comes from |
 |---|---|---|---|
 | `dco_white_ps` | white period jitter of one DCO period | 1.0 | −90 dBc/Hz at 1 MHz from 1 GHz |
-| `dco_flicker_ps` | period deviation of the 1/f part, 1 kHz to 20 MHz | 0.3 | a share of the white part |
+| `dco_flicker_ps` | period deviation of the 1/f part, 1 kHz to 20 MHz | 0.15 | the same with a 1 MHz flicker corner |
 | `reference_jitter_ps` | jitter of each reference edge | 0.5 | the −150 dBc/Hz floor over 50 MHz |
 | `dtc_noise_ps` | delay noise of each DTC trip | 1.0 | the DTC's share of the jitter budget |
 | `bbpd_noise_ps` | input-referred noise of each decision | 0.5 | the detector's share of the jitter budget |
@@ -88,7 +88,7 @@ The residue check guards against the pipeline mistake of the design review (R8).
 
 The sequence check asserts that the divider never takes ratios more than one apart within eight periods, as no first-order accumulator can. The delay check (R2) compares each ramp with the one before: when the code moved by 4 or more, the delay must have moved the other way.
 
-`tests/cases/model_residue_fault.patch` is a deliberate test bug that makes the logic's modulus leave one update late. `tests/test_model.py` applies it to a copy of `rtl/` and builds a model from it, and the residue check stops that model at N.frac = 9.3 and 9.5, as it also did at 9.95 and 9.7 when we tried them.
+`tests/cases/model_residue_fault.patch` is a deliberate test bug that makes the logic's modulus leave one update late. `tests/test_model.py` applies it to a copy of `rtl/` and builds a model from it, and the residue check must stop that model in each of the four default runs (N.frac = 9.95, 9.3, 9.5 and 9.7).
 
 ## Figures
 

@@ -1,0 +1,47 @@
+xschem/dco_output.sch, xschem/dco_dac_unit.sch, xschem/dco_stage.sch; testbench bench/dco.py (deck dco_dynamics)
+
+# DCO gate line driven from the bias cell's diode
+
+## Symptom
+
+In the first cut the DCO's gate line (the gates of every header and fine source, some 10 pF) hung on the bias
+cell's diode, about 45 kohm, so its time constant was about 0.45 us. After enable the frequency crept from 1023
+to 997 MHz over 300 ns, and a fine-code step arrived 70% at once and 30% over 0.4 us. The loop's transistor run
+and the compensating jump at a band step both suffered from it.
+
+## Cause
+
+Two things moved the line. Enable pulled the whole line to vdd while the DCO was stopped, so every start had to
+discharge it through the diode. Each fine unit dumped its current to ground while its bit was clear, so its
+source's drain swung by the ring supply (about 1.1 V) at every code change and kicked the line through the
+overlap capacitance.
+
+## Fix
+
+We now drive the line locally and keep it biased while the DCO is stopped:
+- dco_output copies vbp_dco into an NMOS mirror (40 uA) that feeds a diode of four header devices (80 uA). The
+  line (93 header devices and 255 fine sources) sees about 2 kohm, a time constant near 15 ns.
+- A 50 kohm and 1 pF filter in front of the copy takes out the bias cell's 100 MHz ripple (see the reference
+  ripple note).
+- Enable no longer touches the line. It opens a footer (W = 60 um) under the ring's NMOS, so vtop rises to vdd
+  and the ring draws nothing while the line stays where it is.
+- Each fine unit steers its current between vtop and vdump with a pair of PMOS switches. vdump is held near
+  vtop by a wide PMOS to ground, so the source's drain moves by about 0.2 V at a code change instead of 1.1 V.
+
+The price is the driver's 120 uA and the dumped fine current, which now flow also while the DCO is stopped
+(`dco_stopped_current_ua`).
+
+## Results
+
+The dynamics deck starts the DCO from enable at the code nearest 1 GHz less 19 LSB, then steps the fine code by
++38 LSB 100 ns after enable and runs 90 ns more. Frequencies are taken over windows of one reference period so
+that what is left of the reference ripple averages out. `dco_start_error_pct` is the largest error from 50 ns
+after enable, against the mean over the 20 ns before the step. `dco_fine_step_error_pct` is the error of the
+window that starts 50 ns after the step, as a share of the step, against the mean over the last 20 ns. The
+limits are 0.2% and 2%.
+
+RESULTS_TABLE
+
+Right after enable the ring runs fast for about 30 ns, because vtop starts at vdd and has to come down to the
+level where the ring draws the header current. After a fine step the first periods overshoot and settle within
+about 20 ns as vdump and the steered sources find their new level.
