@@ -32,6 +32,7 @@ MAX_STEP = 5e-12
 GUARD_PERIOD = 22e-12
 GUARD_BEFORE = 0.2e-9
 GUARD_SLACK = 0.9
+GUARD_T0 = 0.3e-9
 GUARD_LEAST = 0.75e-9
 GUARD_AFTER = 0.25e-9
 
@@ -58,11 +59,12 @@ def edge_delays(time, start, out, level, count, window=PERIOD):
 
 def guard_windows(sequence, t0, lsb):
     """(begin, end) of the fine-step window around each ramp, from coarse estimates of the delay t0 at code 0 and
-    of the LSB. The top codes trip on the plates' edge and come late against the line, which GUARD_LEAST covers."""
+    of the LSB. The coarse step places the trips up to about 0.15 ns early, and the top codes trip on the plates'
+    edge and come late against the line, which GUARD_T0 and GUARD_LEAST cover."""
     windows = []
     for index, code in enumerate(sequence):
         edge = index * PERIOD + START
-        windows.append((edge - GUARD_BEFORE, edge + max(GUARD_LEAST, t0 - code * lsb * GUARD_SLACK) + GUARD_AFTER))
+        windows.append((edge - GUARD_BEFORE, edge + max(GUARD_LEAST, t0 + GUARD_T0 - code * lsb * GUARD_SLACK) + GUARD_AFTER))
     return windows
 
 

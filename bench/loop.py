@@ -29,6 +29,9 @@ EDGE = 40e-12
 RESET_CYCLES = 1
 SETTLE_CYCLES = 24
 
+# The DCO's input filter and gate line, loaded as in the loop in the DTC fit run, and named as in the loop
+DCO_INPUT_NODES = ["xdco.xoutput.vbias_filtered", "xdco.vgate"]
+
 # The settling run's fastest analog clock is the reference, so 100 steps a cycle is 100 ps
 SETTLING_STEP = "100p"
 
@@ -45,8 +48,15 @@ def bits(name, value, width, vdd):
 
 
 def reference_edges(rising):
-    """PWL points of a reference with the given rising edges and a falling edge half a period after each."""
-    points = [(0.0, 0.0)]
+    """PWL points of a reference with the given rising edges and a falling edge half a period after each.
+
+    The reference starts high and falls half a period before the first rising edge, as if a cycle were under way,
+    because the bias cell starts from a state taken just after a rising edge.
+    """
+    fall = rising[0] - REFERENCE_PERIOD / 2
+    if fall < EDGE:
+        raise BenchError("the first reference edge comes too early")
+    points = [(0.0, 1), (fall, 1), (fall + EDGE, 0)]
     for edge in rising:
         for time, level in ((edge, 0), (edge + EDGE, 1), (edge + REFERENCE_PERIOD / 2, 1), (edge + REFERENCE_PERIOD / 2 + EDGE, 0)):
             if time <= points[-1][0]:
@@ -94,9 +104,7 @@ def fitted_oscillator(table):
 def run_transistors(session, name, points, presets, stop, bias):
     folder = session.run_folder(name)
     link(folder, "laitro_cosim.so", ROOT / "build" / "cosim" / "laitro_cosim.so")
-    # the DCO's gate line follows vbp_dco through its enable switch
-    nodes = bias | {"xdco.vgate": bias["vbp_dco"]}
-    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, nodes, "xana."))
+    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, bias, "xana."))
     folder = session.simulate(name, "loop", {"tstop": f"{stop:.6e}", "tmax": "20p"}, minutes=55, expect=["loop.txt"])
     names = ["ref_in", "ref", "dtc_out", "dco_out", "divider_reset", "lock", "supply", "clk_out", "div_out", "early",
              "modulus0", "modulus1", "modulus2", "fb0", "fb1", "fb2"] + [f"ft{line}" for line in range(31)]
@@ -116,11 +124,11 @@ def model_inputs(session, name, table, lsb, start):
     return folder
 
 
-def run_trim(session, name, band, fine, bias, stop=100e-9, window=40e-9):
-    """Frequency of the DCO in place at one band and fine code, over the last window of a short run."""
+def run_trim(session, name, band, fine, bias, stop, window):
+    """Frequency of the DCO in place at one band and fine code, over the last window of a run that ends with the
+    transistor run's ten cycles."""
     folder = session.run_folder(name)
-    nodes = bias | {"xdco.vgate": bias["vbp_dco"]}
-    (folder / "stimulus.spice").write_text(".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in nodes.items()) + "\n")
+    (folder / "stimulus.spice").write_text(".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in bias.items()) + "\n")
     folder = session.simulate(name, "loop_trim", {"tstop": f"{stop:.6e}", "tmax": "20p", "band": band, "fine": fine},
                               expect=["loop_trim.txt"])
     time, out = waves.read_wrdata(folder / "loop_trim.txt", 1)
@@ -131,7 +139,9 @@ def run_trim(session, name, band, fine, bias, stop=100e-9, window=40e-9):
 def run_settling(session, name, points, presets, stop, table, divider_latency, bias):
     folder = session.run_folder(name)
     link(folder, "laitro_settling.so", ROOT / "build" / "cosim-settling" / "laitro_settling.so")
-    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, bias, ""))
+    # the settling run loads vbp_dco with the DCO's input alone, outside any dco instance
+    nodes = {node.removeprefix("xdco."): volts for node, volts in bias.items()}
+    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, nodes, ""))
     (folder / "dco_fit.spice").write_text(fitted_oscillator(table))
     params = {"tstop": f"{stop:.6e}", "tmax": SETTLING_STEP, "latency": f"{divider_latency:.4e}"}
     folder = session.simulate(name, "loop_settling", params, minutes=30, expect=["settling.txt"])
@@ -267,14 +277,15 @@ def fit(session):
 
 def dtc_lsb(session, settle=0.5e-6, periods=8):
     """LSB of the DTC at this corner over the lower half of its codes, from codes 0 and 128 in turn after the
-    bias has settled, and the bias cell's node voltages just before the last start edge.
+    bias has settled, and the bias cell's node voltages just after the last reference edge.
 
     At N.frac = 9.95 the code stays below about 130, where the curve is steeper than its end-point line (at tt
     9.5 ps against 7.8 ps), so k is preset from this half. LMS then trims it.
     """
     folder = session.simulate("loop_dtc", "loop_dtc", {"settle": settle, "periods": periods, "max_step": "10p"},
                               expect=["loop_dtc.txt"])
-    time, start, out, *nodes = waves.read_wrdata(folder / "loop_dtc.txt", 2 + len(SETTLED_NODES))
+    names = SETTLED_NODES + DCO_INPUT_NODES
+    time, start, out, *nodes = waves.read_wrdata(folder / "loop_dtc.txt", 2 + len(names))
     after = time >= settle + 10e-9
     delays = dtc.edge_delays(time[after], start[after], out[after], session.vdd / 2, periods - 1)
 
@@ -282,9 +293,9 @@ def dtc_lsb(session, settle=0.5e-6, periods=8):
     lsb = float(np.mean(delays[1::2]) - np.mean(delays[0::2])) / 128
     if not lsb > 0:
         raise MeasureError(f"the DTC delay does not fall as its code rises (LSB {lsb * 1e12:.3g} ps)")
-    # bias nodes just before the last start edge, away from the ramp's kick and with the reference low, as at t = 0
-    instant = waves.crossings(time, start, session.vdd / 2, "rise")[-1] - 0.2e-9
-    bias = {name: float(np.interp(instant, time, volts)) for name, volts in zip(SETTLED_NODES, nodes)}
+    # Bias nodes 0.5 ns after the last reference edge (8 ns before its start edge), where every loop run starts
+    instant = waves.crossings(time, start, session.vdd / 2, "rise")[-1] - 8.0e-9
+    bias = {name: float(np.interp(instant, time, volts)) for name, volts in zip(names, nodes)}
     return lsb, float(np.mean(delays[1::2])), bias
 
 
@@ -302,7 +313,8 @@ def measure(session):
     quiet = held + [held[-1] + 3 * REFERENCE_PERIOD]
 
     # The transistor run starts from the DCO's own frequency in place; the fitted DCO needs no such trim
-    in_place = run_trim(session, "transistor_trim", band, fine, bias)
+    window = TRANSISTOR_CYCLES * REFERENCE_PERIOD
+    in_place = run_trim(session, "transistor_trim", band, fine, bias, released + window, window)
     trimmed = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
 
     # transistors up to the first trip with the trimmed code, and no logic edge before it

@@ -36,7 +36,6 @@ HELD = RING_NODES + ("top",)
 # loop, linearised around the bang-bang detector
 PROPORTIONAL_STEP = 4.5e-12
 INTEGRAL_SHARE = 1 / 64
-LATENCY = 1
 REFERENCE_FLOOR_DBC = -150.0
 
 
@@ -45,7 +44,7 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-# --- DCO channel
+# DCO channel
 
 def read_table(path):
     """{band: {fine: Hz}} from a DCO bench's dco_table.csv."""
@@ -69,7 +68,7 @@ def channel_table(session):
     return dco.characterise(session, "noise_dco_table")
 
 
-# --- impulse sensitivity
+# impulse sensitivity
 
 def kick_schedule(period, ring=RING_KICKS, supply=SUPPLY_KICKS, spacing=KICK_SPACING, lead=LEAD):
     """(node, time) of every kick, after the supply step: the ring node first, then the supply node, spaced by a
@@ -142,7 +141,7 @@ def periodic(phases, values, grid, period):
     return np.interp(grid, np.r_[phases - period, phases, phases + period], np.r_[values, values, values])
 
 
-# --- device noise at the bias points
+# device noise at the bias points
 
 def hold_script(points, frequencies=NOISE_FREQUENCIES):
     """The control block that holds the ring at each bias point and writes one noise spectrum a held node."""
@@ -213,7 +212,7 @@ def device_spectra(folder, points):
     return frequencies, devices
 
 
-# --- runs
+# runs
 
 def bias_start(bias, dco_node="vbias"):
     """An .ic line for a deck's bias cell xbias, with its DCO output on net dco_node."""
@@ -283,7 +282,7 @@ def run_points(session, band, fine, points, bias):
     return device_spectra(folder, len(points))
 
 
-# --- DCO phase noise
+# DCO phase noise
 
 GROUPS = (("ring", re.compile(r"xstage\d\.xm[1-4]")), ("header", re.compile(r"xstage\d\.xm5")),
           ("fine DAC", re.compile(r"xfine_")), ("band bank", re.compile(r"xband\d")),
@@ -376,7 +375,7 @@ def dbc(timing, carrier):
     return 10 * np.log10((2 * np.pi * carrier) ** 2 * np.asarray(timing) / 2)
 
 
-# --- loop, linearised around the bang-bang detector
+# loop
 
 LATE_SHARE = 0.35
 
@@ -398,6 +397,17 @@ def stable(gain, step=PROPORTIONAL_STEP, integral=INTEGRAL_SHARE):
     numerator = np.polymul([1 + a, -1.0], [c, 1 - c])
     polynomial = np.polyadd(np.r_[one_minus_b_squared, 0.0], g * np.r_[0.0, numerator])
     return bool(np.all(np.abs(np.roots(polynomial)) < 1))
+
+
+def stable_gain(gain, margin=0.9):
+    """gain, or margin times the largest stable detector gain when gain itself would make the loop unstable."""
+    if stable(gain):
+        return gain
+    low, high = 0.0, gain
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if stable(middle) else (low, middle)
+    return margin * low
 
 
 def loop_noise(offsets, dco_timing, input_jitter, gain, reference=REFERENCE):
@@ -462,7 +472,7 @@ def bandwidth(gain, reference=REFERENCE):
     return float(offsets[below[0]]) if below.size else reference / 2
 
 
-# --- edge noise of the reference buffer, DTC and detector
+# edge noise of the reference buffer, DTC and detector
 
 BIAS_SETTLE = 0.5e-6
 BIAS_STEP = "100p"
@@ -625,7 +635,7 @@ def run_edge_noise(session, edges):
     return blocks, current, stages
 
 
-# --- budget
+# budget
 
 OFFSETS = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 121)
 LOOP_CYCLES = 1 << 17
@@ -699,8 +709,9 @@ def measure(session):
 
     # shares from the loop linearised at the detector gain of the in-band jitter at its input
     inputs["dtc quantization"] = edges["lsb"] / np.sqrt(12)
+    # A limit cycle larger than the random jitter would ask for an unstable linear gain, so the gain is capped.
     error_in_band = band_jitter(error)
-    gain = np.sqrt(2 / np.pi) / error_in_band
+    gain = stable_gain(np.sqrt(2 / np.pi) / error_in_band)
     shaped = loop_noise(OFFSETS, dco_timing, inputs, gain)
     rejection = shaped["dco"] / dco_timing
     total = sum(shaped.values())
@@ -715,6 +726,7 @@ def measure(session):
         figures["noise_share_dco_" + re.sub(r"\W+", "_", group) + "_ps"] = jitter(rejection * psd)
     figures["noise_limit_cycle_ps"] = band_jitter(quiet) * 1e12
     figures["noise_detector_input_ps"] = error_in_band * 1e12
+    figures["noise_gain_capped"] = float(gain < np.sqrt(2 / np.pi) / error_in_band)
     figures["noise_loop_bandwidth_mhz"] = bandwidth(gain) / 1e6
     figures["noise_dco_free_1mhz_dbc"] = float(dbc(np.interp(1e6, OFFSETS, dco_timing), CARRIER))
     figures["noise_dco_free_jitter_ps"] = jitter(dco_timing)

@@ -125,3 +125,98 @@ use. Each row below was shown by such a run.
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - The DCO missed 0.8 to 1.0 GHz at both crossings (811 to 833 MHz at the top at ss, -40 C, 1.71 V; 946 MHz at
+       the bottom at ff, 125 C, 1.71 V), because the constant-gm current moved 14.5 to 25 uA. The DCO bench stopped
+       at slow and cold.
+     - serious
+     - The constant-gm core is gone. The ring's fixed current comes from a second switched-capacitor reference
+       with one large MIM plate, the ring's pull-ups are low-Vt, and the DCO bench starts its sweep later.
+     - DCO bench (``blocks``) at tt, ss and ff, and at the four crossings by ``make crossings``.
+   * - C2
+     - The 10 pF gate line sat behind about 45 kOhm, so the frequency crept for 0.5 us after start and a fine step
+       arrived 70% at once.
+     - serious
+     - A local mirror in ``dco_output`` drives the line (about 15 ns), and unused fine current is steered into a
+       sink held near vtop.
+     - DCO bench: ``dco_start_error_pct`` (from 50 ns on) and ``dco_fine_step_error_pct`` (50 ns after a 38-LSB
+       step) at every corner and crossing.
+   * - C3
+     - The DTC's source switch kicked vbias by 80 to 86 mV a ramp, so the delay remembered earlier codes by up to
+       70 ps.
+     - serious
+     - DTC_C3_FIX
+     - DTC_C3_TEST
+   * - C4
+     - The DTC's delay at code 0 was 2.6 to 3.4 ns, which put the modulus register's clock inside the window in
+       which the logic's outputs settle. The transistor run's count error sat there.
+     - serious
+     - DTC_C4_FIX
+     - Divider bench: a modulus change one DCO cycle before the divided edge, at 1 GHz and at the corner's fastest
+       band. DTC bench prints ``dtc_t0_ps``. The loop's transistor run counts DCO edges in every divided period.
+   * - C5
+     - The DTC bench's 50 ps time step made the steps ripple with a period of five codes, and the bias was still
+       settling over the first codes.
+     - serious
+     - DTC_C5_FIX
+     - DTC_C5_TEST
+   * - C6
+     - The ten-cycle transistor run was aimed from a run with another fine code and started from bias voltages
+       averaged over a ramp, so it started up to 0.87 ns off and was never in lock.
+     - serious
+     - The fine code is trimmed first from a short run of the DCO in place, the aim comes from a run with the
+       trimmed code and the same history, the bias starts from the values just before a start edge with the DCO's
+       real input as its load, and the run is aimed 10 ps late so that it starts in lock.
+     - ``loop`` prints the start miss, the worst edge error, the counts of early and late decisions, the count
+       errors and the wrong corrections of the ten cycles at every corner.
+   * - C7
+     - Figures quoted in notes came from scratch runs, and the bias bench loaded vbp_dco with one device.
+     - serious
+     - Crossing figures come from ``make crossings`` (``doc/crossings.md``). The bias bench loads vbp_dco with the
+       DCO's input and the whole gate line.
+     - ``make crossings``; bias bench (``blocks``).
+   * - C8
+     - After a downward channel change lock stayed high while the edge error was 1 to 4 ns.
+     - serious
+     - Lock drops on a channel write outside the tracking range and on a slip seen by the arbiter or PFD, and the
+       sequencer acquires again.
+     - ``tests/test_rtl_loop.py`` (channel write drops and regains lock); logic bench case ``channel_down``.
+   * - C9
+     - Lock came before calibration, LMS dropped to its slow gear at lock with k still 28% off, and a short DTC
+       raised cal_fail only after 69 us.
+     - serious
+     - LMS shifts gear when k has reversed three times with the loop steady, lock waits for LMS, and cal_fail is
+       set after 16 updates at a limit or with the code clipped.
+     - ``tests/test_rtl_loop.py`` (k preset 40% off, short DTC); logic bench cases ``k_high``, ``k_low`` and
+       ``short_dtc``; model rows ``lock_time`` and ``lms_*`` at every corner.
+   * - C10
+     - LMS walked to -1.96% at N.frac = 9.95 and -1.48% at 8.0625 from the exact k, on the noiseless model.
+     - serious
+     - The DTC code's rounding is dithered, and the model carries seeded noise sized from the noise budget.
+     - ``make logic-lms``; model row ``lms_gain_error`` over 9.95, 8.0625, 9.3, 9.5 and 9.7 from k 40% high and
+       low at every corner.
+   * - C11
+     - Starting at N.frac = 9.001, k stayed 7% low for 4000 cycles.
+     - serious
+     - Start-up calibrates on a channel at least 0.05 from an integer, then moves to the written one. LMS freezes
+       within 1/32 of an integer.
+     - ``tests/test_rtl_loop.py`` (8.0, 10.0 and 9.001); logic bench case ``start_9p001``.
+   * - C12
+     - No test asserted first lock, cal_fail, the LMS gears or the freeze, and a lock window halved to 50 ps passed.
+     - serious
+     - MODEL_C12_FIX
+     - MODEL_C12_TEST
+   * - C13
+     - A note claimed that a Verilator -O2 build moved the modulus by one logic edge.
+     - minor
+     - MODEL_C13_FIX
+     - none
+   * - C14
+     - The StrongARM's offset was -30 ps at slow and cold, the ring devices were at minimum length, 3 fF a ring node
+       was low, and a note had dco_enable low in reset.
+     - minor
+     - The model carries the detector's measured offset. The ring's pull-ups are 0.35 um low-Vt devices and the
+       ring nodes carry 12 fF. The note is corrected. The noise budget shows the ring's own devices at 0.72 ps of
+       the jitter, so their length is kept.
+     - Phase sweep at the crossings (``make crossings``); noise budget in ``blocks`` at tt
+       (``noise_share_dco_ring_ps``).

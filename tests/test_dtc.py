@@ -79,9 +79,9 @@ def test_code_sources_change_each_bit_six_ns_into_its_period():
 
 def test_guard_windows_shrink_with_the_code():
     windows = dtc.guard_windows([0, 255, 100], 2.0e-9, 7e-12)
-    assert windows[0] == pytest.approx((8.3e-9, 8.5e-9 + 2.0e-9 + 0.25e-9))
+    assert windows[0] == pytest.approx((8.3e-9, 8.5e-9 + 2.3e-9 + 0.25e-9))
     assert windows[1] == pytest.approx((18.3e-9, 18.5e-9 + 0.75e-9 + 0.25e-9))
-    assert windows[2][1] - 28.5e-9 == pytest.approx(2.0e-9 - 100 * 7e-12 * 0.9 + 0.25e-9)
+    assert windows[2][1] - 28.5e-9 == pytest.approx(2.3e-9 - 100 * 7e-12 * 0.9 + 0.25e-9)
 
 
 def test_curve_figures_of_a_falling_line():

@@ -136,8 +136,6 @@ def test_lms_unbiased_on_a_straight_curve(model, tmp_path, channel, band, fine, 
     assert 0 <= figures["lms_settle_us"] <= 40
 
 
-@pytest.mark.xfail(reason="listed miss: from presets at N.frac = 10.0 the logic of this snapshot never locks, and k "
-                          "keeps moving while the DCO drifts", strict=False)
 def test_lms_freezes_at_integer_channel(model, tmp_path):
     run_file = write_run(tmp_path / "run.txt", channel=10.0, preset_band=22, preset_fine=138, preset_k=1429,
                          cycles=9000, measure_from=3000, drift_unit=1, drift=[(0, 0), (3000, 0), (8500, 50)])

@@ -163,6 +163,14 @@ def test_stability_bounds_the_detector_gain():
         budget.loop_noise(np.array([1e4, 1e6]), np.ones(2) * 1e-20, {}, np.sqrt(2 / np.pi) / 0.5e-12)
 
 
+def test_gain_is_capped_only_when_unstable():
+    low = np.sqrt(2 / np.pi) / 5e-12
+    assert budget.stable_gain(low) == low
+    capped = budget.stable_gain(np.sqrt(2 / np.pi) / 0.5e-12)
+    assert budget.stable(capped)
+    assert not budget.stable(capped / 0.9 * 1.01)
+
+
 def test_bang_bang_tracks_a_frequency_offset_in_either_direction():
     cycles = 4000
     for slope in (2e-12, -2e-12):

@@ -95,11 +95,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=
 C {lab_pin.sym} 0 1010 0 0 {name=l52 lab=vbp_dtc}
 C {lab_pin.sym} 0 1070 0 0 {name=l53 lab=vdd}
 T {holds vbp_dtc against the DTC switching} 40 1080 0 0 0.2 0.2 {}
-T {DCO reference: one large MIM plate, 20 uA at tt} -40 1220 0 0 0.25 0.25 {}
+T {DCO reference: one large MIM plate, about 22 uA at tt} -40 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C6 model=cap_mim_m3_1 W=9.7 L=9.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l54 lab=plate_dco}
 C {lab_pin.sym} 0 1330 0 0 {name=l55 lab=vss}
-T {one 9.7 um plate: follows the MIM corner by 13%, about half the swing of the band units} 40 1340 0 0 0.2 0.2 {}
+T {one large plate: about half the cap-corner swing of the band units} 40 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 380 1300 0 0 {name=l57 lab=phase1_b}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1620 1270 0 0 {name=l68 lab=vbn}
 C {lab_pin.sym} 1580 1300 0 0 {name=l69 lab=vbn}
 C {lab_pin.sym} 1620 1330 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1620 1300 0 0 {name=l71 lab=vss}
-T {low Vt diode: vdd minus its 0.5 V moves less with process and temperature} 1640 1340 0 0 0.2 0.2 {}
+T {low Vt diode: vdd minus its 0.6 V moves less with process and temperature} 1640 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1560 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=16 spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 0 {name=l72 lab=vbn}
 C {lab_pin.sym} 0 1590 0 0 {name=l73 lab=vss}

@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vtop}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vtop}
-T {lvt at its least length: holds speed at -40 C within 1.2 V of vtop} 40 40 0 0 0.2 0.2 {}
+T {lvt at its least length: keeps the speed at -40 C with vtop near 1.1 V} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1N W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inp}
@@ -56,13 +56,13 @@ C {lab_pin.sym} 1220 230 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 1220 290 0 0 {name=l31 lab=foot}
 C {lab_pin.sym} 1220 260 0 0 {name=l32 lab=vss}
-T {header, a third of the fixed current, 0.62 mA at tt} -40 440 0 0 0.25 0.25 {}
+T {header, a third of the fixed current, about 0.65 mA at tt} -40 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M5 W=6 L=1 nf=1 mult=31 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=vgate}
 C {lab_pin.sym} 20 550 0 0 {name=l35 lab=vtop}
 C {lab_pin.sym} 20 520 0 0 {name=l36 lab=vdd}
-T {31 copies of the gate-line diode at 20 uA each; W = 6 keeps it saturated with vtop at 1.15 V, ss and -40 C} 40 560 0 0 0.2 0.2 {}
+T {31 copies of the gate-line diode at about 21 uA each, W = 6 for headroom at slow and cold} 40 560 0 0 0.2 0.2 {}
 T {wire load} -40 700 0 0 0.25 0.25 {}
 C {capa.sym} 0 780 0 0 {name=cwire_outp m=1 value=12f}
 C {lab_pin.sym} 0 750 0 0 {name=l37 lab=outp}

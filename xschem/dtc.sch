@@ -19,7 +19,7 @@ C {opin.sym} -400 40 0 0 {name=p12 lab=out}
 C {opin.sym} -400 80 0 0 {name=p13 lab=trip}
 C {iopin.sym} -400 120 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 160 0 0 {name=p15 lab=vss}
-T {start latch, releases the ramp 0.1 to 0.2 ns after start} -40 -70 0 0 0.2 0.2 {}
+T {start latch} -40 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=start_b}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=start}
@@ -431,7 +431,7 @@ T {ramp} -40 5230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5300 0 0 {name=C8 model=cap_mim_m3_1 W=1.2 L=1.2 MF=338 spiceprefix=X}
 C {lab_pin.sym} 0 5270 0 0 {name=l298 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 0 5330 0 0 {name=l299 sig_type=std_logic lab=vss}
-T {338 fixed units put the code-0 ramp near 1.55 ns} -40 5360 0 0 0.15 0.15 {}
+T {338 fixed units set the code-0 ramp, 1.74 ns at tt} -40 5360 0 0 0.15 0.15 {}
 C {capa.sym} 400 5300 0 0 {name=cwire_ramp m=1 value=40f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 400 5270 0 0 {name=l300 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 400 5330 0 0 {name=l301 sig_type=std_logic lab=vss}
@@ -444,7 +444,7 @@ C {capa.sym} 1200 5300 0 0 {name=cwire_plate6 m=1 value=8f footprint=1206 device
 C {lab_pin.sym} 1200 5270 0 0 {name=l304 sig_type=std_logic lab=plate6}
 C {lab_pin.sym} 1200 5330 0 0 {name=l305 sig_type=std_logic lab=vss}
 T {plate 6 wire, 8 fF} 1160 5360 0 0 0.15 0.15 {}
-T {current source, always on, 0.95 mA at tt} -40 5530 0 0 0.2 0.2 {}
+T {current source, always on, about 1 mA at tt} -40 5530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5600 0 0 {name=M80 W=2 L=0.5 nf=1 mult=57 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5630 0 0 {name=l306 sig_type=std_logic lab=source_drain}
 C {lab_pin.sym} -20 5600 0 0 {name=l307 sig_type=std_logic lab=vbias}

@@ -26,7 +26,15 @@ xbias clk vbp_dco vbp_dtc vdd vss bias
 xdtc start vss vss vss vss vss vss vss code clear vbp_dtc out trip vdd vss dtc
 
 * next stages
-xdco_ref vss vbp_dco vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the DCO's input: its gate-line driver with the whole line, drains near vtop, as in the DCO's bias run
+xoutput vdd vbp_dco ring_a ring_b vgate vdump foot dco_stopped vdd vss dco_output
+xheaders vtop vgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=93
+xsources vtop vgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=255
+vtop vtop 0 1.1
+vring_a ring_a 0 0
+vring_b ring_b 0 {vdd}
+rfoot foot 0 1k
+cstopped dco_stopped 0 30f
 xout_load out vss vss vdd vdd out_next sky130_fd_sc_hd__inv_4
 xtrip_load trip vss vss vdd vdd trip_next sky130_fd_sc_hd__inv_1
 
@@ -36,5 +44,6 @@ xtrip_load trip vss vss vdd vdd trip_next sky130_fd_sc_hd__inv_1
 set num_threads=1
 run
 wrdata loop_dtc.txt v(start) v(out) v(vbp_dco) v(vbp_dtc) v(xbias.vbn) v(xbias.sc_node) v(xbias.sc_filtered)
++ v(xoutput.vbias_filtered) v(vgate)
 .endc
 .end

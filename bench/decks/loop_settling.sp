@@ -22,8 +22,15 @@ xdtc div_out dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 clk_logic vbp_dtc dtc_out t
 xbbpd ref dtc_out early vdda 0 bbpd
 xpfd ref trip up down first vdda 0 pfd
 
-* the DCO's mirror reference device stands for its bias load
-xdco_ref 0 vbp_dco vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the DCO's input: its gate-line driver with the whole line, drains near vtop, as in the DCO's bias run
+xoutput vdda vbp_dco ring_a ring_b vgate vdump foot dco_stopped vdda 0 dco_output
+xheaders vtop vgate vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=93
+xsources vtop vgate vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=255
+vtop vtop 0 1.1
+vring_a ring_a 0 0
+vring_b ring_b 0 {vdd}
+rfoot foot 0 1k
+cstopped dco_stopped 0 30f
 
 * logic with the fitted DCO and divider
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)

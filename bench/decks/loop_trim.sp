@@ -15,7 +15,7 @@ Laitro DCO in place for the loop's fine-code trim
 vdda vdda 0 {vdd}
 
 * reference through a 50 ohm source, into the reference buffer and the bias cell
-vref ref_source 0 pulse(0 {vdd} 10n 40p 40p {5n-40p} 10n)
+vref ref_source 0 pulse({vdd} 0 5n 40p 40p {5n-40p} 10n)
 rref ref_source ref_in 50
 xref ref_in ref clk_logic vdda 0 reference_buffer
 xbias ref vbp_dco vbp_dtc vdda 0 bias

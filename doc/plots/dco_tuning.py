@@ -26,10 +26,10 @@ def main(argv):
         colour = f"C{index}"
         axes.fill_between(data[:, 0], data[:, 1], data[:, 3], color=colour, alpha=0.25, linewidth=0)
         axes.plot(data[:, 0], data[:, 2], color=colour, linewidth=1, label=corner)
-    for limit in (800, 1000):
-        axes.axhline(limit, color="0.3", linestyle="--", linewidth=1)
-    for limit in (760, 1050):
-        axes.axhline(limit, color="0.6", linestyle=":", linewidth=1)
+    for limit, label in ((800, "0.8 and 1.0 GHz"), (1000, None)):
+        axes.axhline(limit, color="0.3", linestyle="--", linewidth=1, label=label)
+    for limit, label in ((760, "5% to spare"), (1050, None)):
+        axes.axhline(limit, color="0.6", linestyle=":", linewidth=1, label=label)
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (MHz), fine 0 to 255, line at 128")
     axes.grid(True, color="0.9")

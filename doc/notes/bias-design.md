@@ -25,9 +25,9 @@ the mean current is Cref·fref·(vdd − Vdiode). The diode's voltage is copied 
 input geometry, whose gate is vbp_dco. A pfet of 20 by 10 um on vbp_dco serves as a 3.4 pF gate capacitor, which
 with the diode's 11 kohm makes a 4 MHz pole on the reference's ripple.
 
-We chose a single large plate because its capacitance moves by only -13 and +14% at the cap corners. The band
-units of the DCO move by about twice as much, and about half of the slowest band's load is MIM, so the current
-follows the ring's own cap corner at the bottom of the range and costs the top band only 13%. The low-Vt diode
+We chose a single large plate because its edge term is small, so at the cap corners it moves about half as much
+as the DCO's 1.8 um band units. About half of the slowest band's load is MIM, so the current follows the ring's
+own cap corner at the bottom of the range and costs the top band only part of it. The low-Vt diode
 keeps vdd − Vdiode from moving much with process and temperature. The crossings note for the DCO says why this
 replaced the constant-gm core.
 
@@ -57,4 +57,18 @@ within 1% of their final values.
 
 ## Results
 
-RESULTS_TABLE
+Bias bench (`LAITRO_BLOCKS=bias`), one run per corner and crossing. The DCO current is the 2/1 copy's; the DTC
+current is that of all 140 units.
+
+| Corner | settling (us) | started | DCO reference (uA) | DTC sources (mA) | power (mW) |
+|---|---|---|---|---|---|
+| tt | 0.24 | yes | 21.7 | 2.48 | 0.157 |
+| ss | 0.33 | yes | 21.8 | 2.74 | 0.157 |
+| ff | 0.18 | yes | 20.9 | 2.15 | 0.153 |
+| ss, -40 C, 1.71 V, passives high | 0.45 | yes | 19.2 | 2.31 | 0.140 |
+| ff, 125 C, 1.71 V, passives low | 0.21 | yes | 19.2 | 2.00 | 0.127 |
+| tt, passives high | 0.32 | yes | 24.0 | 2.98 | 0.179 |
+| tt, passives low | 0.22 | yes | 19.4 | 2.02 | 0.136 |
+
+The settling at slow and cold, 0.45 us, leaves little of the 0.5 us in the start-up budget. The DTC's current at
+tt, 2.48 mA, is the same as the first cut's, as it should be, since its reference did not change.

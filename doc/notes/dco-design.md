@@ -106,4 +106,34 @@ fine code between the measured points. The loop bench uses it with `characterise
 
 ## Results
 
-RESULTS_TABLE
+Schematic with estimated wire loads, bench `blocks` through signoff (`LAITRO_BLOCKS=dco`), one run per corner
+on a private configuration (build/work/NAME.toml from `make work-config`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| dco_fmin_mhz | 646.6 | 537.9 | 774.8 |
+| dco_fmax_mhz | 1381 | 1204 | 1559 |
+| dco_band_overlap | 0.718 | 0.619 | 0.788 |
+| dco_fine_to_step_min | 3.46 | 2.56 | 4.61 |
+| dco_fine_to_step_min_inband | 4.33 | 2.84 | 6.32 |
+| dco_kdco_mhz_per_lsb | 0.426 | 0.350 | 0.491 |
+| dco_power_mw (at MHz) | 4.66 (1000) | 4.34 (1001) | 4.89 (1000) |
+| dco_duty_pct | 49.7 | 49.9 | 51.6 |
+| dco_start_error_pct | 0.089 | 0.142 | 0.079 |
+| dco_fine_step_error_pct | 0.90 | 0.17 | 0.43 |
+| dco_drift_span_pct | 19.3 | 21.0 | 21.1 |
+| dco_stopped_current_ua | 285 | 255 | 328 |
+
+The crossings are in the crossings note. Three figures miss the plan. The lowest frequency at ff is 775 MHz,
+inside the specification's 800 MHz but short of the 760 MHz that leaves 5% to spare. The gain near 1 GHz at ss is
+0.35 MHz per LSB against 0.4 to 0.5. The DCO draws 4.7 mW near 1 GHz at tt against its 4.0 mW budget, because the
+fixed current grew by 1.4 times to hold the range at the crossings and the gate-line driver and the dumped fine
+current add about 0.4 mW. These are schematic figures. An extracted ring runs at 0.45 to 0.8 of its schematic
+frequency, so the band plan would have to be redone if the DCO were drawn.
+
+The drift at one code is about 20% over -40 to 125 C and 1.71 to 1.89 V, so the loop must step bands while it
+tracks (eight or nine band steps over the whole span near 1 GHz).
+
+One corner's DCO bench takes about 12 minutes of CPU: 6 in the three sweep transients, 2.5 in the dynamics
+run, 3 in the five drift points and their bias runs, and the rest in the bias run and the stopped run. That is
+three times the 4 minutes a corner set for it.

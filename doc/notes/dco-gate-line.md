@@ -34,13 +34,25 @@ The price is the driver's 120 uA and the dumped fine current, which now flow als
 ## Results
 
 The dynamics deck starts the DCO from enable at the code nearest 1 GHz less 19 LSB, then steps the fine code by
-+38 LSB 100 ns after enable and runs 90 ns more. Frequencies are taken over windows of one reference period so
++38 LSB 90 ns after enable and runs 80 ns more. Frequencies are taken over windows of one reference period so
 that what is left of the reference ripple averages out. `dco_start_error_pct` is the largest error from 50 ns
 after enable, against the mean over the 20 ns before the step. `dco_fine_step_error_pct` is the error of the
 window that starts 50 ns after the step, as a share of the step, against the mean over the last 20 ns. The
 limits are 0.2% and 2%.
 
-RESULTS_TABLE
+DCO bench (`LAITRO_BLOCKS=dco`), one run per corner and crossing.
+
+| Corner | dco_start_error_pct | dco_fine_step_error_pct |
+|---|---|---|
+| tt | 0.089 | 0.90 |
+| ss | 0.142 | 0.17 |
+| ff | 0.079 | 0.43 |
+| ss, -40 C, 1.71 V, passives high | 0.095 | 0.32 |
+| ff, 125 C, 1.71 V, passives low | 0.168 | 0.29 |
+| tt, passives high | 0.071 | 0.65 |
+| tt, passives low | 0.121 | 0.65 |
+
+We did not run the first-cut DCO through these decks. Its figures in the symptom above are the design review's.
 
 Right after enable the ring runs fast for about 30 ns, because vtop starts at vdd and has to come down to the
 level where the ring draws the header current. After a fine step the first periods overshoot and settle within

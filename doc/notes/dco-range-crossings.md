@@ -45,4 +45,22 @@ DCO bench, `LAITRO_BLOCKS=dco signoff sim build/work/dco.toml blocks --corner CO
 bench/crossings.toml through `make work-config`), one run each. The limits with 5% to spare are 760 MHz at the
 bottom and 1050 MHz at the top.
 
-RESULTS_TABLE
+| Corner | Lowest (MHz) | Highest (MHz) | Least overlap (band) | Least fine to step, in band | Gain near 1 GHz (MHz per LSB) |
+|---|---|---|---|---|---|
+| tt | 646.6 | 1381 | 0.718 | 4.33 | 0.426 |
+| ss | 537.9 | 1204 | 0.619 | 2.84 | 0.350 |
+| ff | 774.8 | 1559 | 0.788 | 6.32 | 0.491 |
+| ss, -40 C, 1.71 V, passives high | 505.7 | 1296 | 0.648 | 3.09 | 0.462 |
+| ff, 125 C, 1.71 V, passives low | 646.2 | 1189 | 0.808 | 5.33 | 0.443 |
+| tt, passives high | 614.7 | 1459 | 0.641 | 3.58 | 0.415 |
+| tt, passives low | 671.4 | 1298 | 0.783 | 5.17 | 0.441 |
+
+Every corner and crossing covers 0.8 to 1.0 GHz with more than a third of a band of overlap. All but ff also
+keep 5% to spare at both ends. At ff (-40 C, 1.89 V, passives low) the lowest frequency is 775 MHz, which is
+inside 800 MHz but 15 MHz short of the 760 MHz target. A larger band unit would lower it, but it would also
+shrink the in-band fine range at ss (2.84 band steps against the plan's 2.6), so we left it for the next pass.
+
+![DCO band tables at every corner and crossing](../plots/dco_tuning.png)
+
+The plot shows each band's span from fine 0 to 255, with fine 128 as a line, from the dco_table.csv of each run
+above, drawn by `doc/plots/dco_tuning.py OUT.png CORNER=CSV ...`.

@@ -34,8 +34,26 @@ The drift rates are held well below what the tracking integrator can follow (1/6
 
 ## Results
 
-The run of `signoff sim build/work/model.toml logic` at the end of this work (the logic as it then stood in `rtl/`, and the corner file from the tt blocks run `build/signoff/laitro_model.sim.blocks/spec/blocks/tt`) gave the verdicts below.
+The run of `signoff sim build/work/model.toml logic` at the end of this work, on the logic as it then stood in `rtl/` and the committed corner file, gave the verdicts below. The logic was still being changed, so these are a snapshot. In `integer_drift` lock fell at cycle 6,636, during the drift, and in `drift_ramp` at cycle 1,023,729, on the way back from the high end.
 
-RESULTS_TABLE
+| Case | Verdict | Reasons |
+|---|---|---|
+| `short_dtc` | pass |  |
+| `reference_step` | pass |  |
+| `band_sweep` | miss | band_sweep_0p60: lock_time_us = 10.295, expected 0 to 10 |
+| `fine_short` | miss | fine_short: lock_time_us = 11.885, expected 0 to 10; fine_short: locked_cycles = 0, expected at least 100 |
+| `k_high` | pass |  |
+| `k_low` | pass |  |
+| `integer_drift` | miss | integer_drift: lock_losses = 1, expected 0 |
+| `channel_down` | pass |  |
+| `write_10` | pass |  |
+| `write_9p0039` | pass |  |
+| `start_9p001` | pass |  |
+| `band_step_low` | pass |  |
+| `band_step_high` | pass |  |
+| `drift_ramp` | miss | drift_ramp: lock_losses = 1, expected 0 |
+| `register_clamp` | miss | register_clamp: register_flag = -1, expected 1; register_clamp: output_ratio = 11.4979, expected 10.0 within 0.01 |
+
+The bench printed `failures = 5`, `short_dtc_cal_fail = 1`, `reset_unknown_outputs = 0` and `logic_cpu_s = 22.7`.
 
 `register_clamp` can't pass in this bench yet: the model drives `laitro_control` directly, past the register block that clamps and flags the channel word, so `register_flag` is −1 and the unclamped 12.0 reaches the modulator. The case stays in as a listed miss until the model's logic block drives the channel through the registers.

@@ -29,9 +29,6 @@ We get the DCO's phase noise from its impulse sensitivity and from `.noise` at t
    turns the noise near each offset (flicker included) into frequency noise there, and the rest of the thermal
    noise, taken at 100 MHz, adds the white part that comes from around the harmonics.
 
-The DCO bench's fine gain fits the vtop sensitivity: 1 uA into vtop moves the frequency by a few hundred ppm,
-the size of one fine LSB.
-
 ## Other blocks
 
 The DTC, reference buffer and detector are run through one reference period after the bias cell has settled, with
@@ -65,14 +62,50 @@ DCO it has no solution: the DCO's wander grows faster than the loop's gain falls
 
 ## Results at tt (estimates)
 
-RESULTS
+The figures below come from the `blocks` bench at tt with the noise budget alone
+(`LAITRO_BLOCKS=noise_budget`), run on the tree that has the DCO's gate-line driver, its switched-capacitor
+current reference and the steered DTC. Its run folder is `spec/blocks/tt/noise_budget` of that sign-off run. Every
+CI run repeats the budget, and its figures replace these. Run alone, the bench sweeps the DCO's bands itself, which
+took about 6.5 minutes. Inside the whole `blocks` bench it reuses the DCO bench's table, and the budget's own decks
+took about 3.5 minutes.
+
+| Figure | tt | Note |
+|---|---|---|
+| `jitter_rms_ps` | 17.5 ps | seeded cycle-by-cycle loop, 10 kHz to 50 MHz; limit 20, stretch 15 |
+| linearised total | 15.6 ps | root sum of the shares below |
+| DCO, in the loop | 14.8 ps | gate-line driver 14.0, bias cell 4.5, ring 0.72, headers 0.57, fine DAC 0.15 |
+| bang-bang quantization | 4.8 ps | |
+| DTC device noise | 1.2 ps | 3.3 ps on each edge: sense inverter 3.0, ramp 1.3 |
+| DTC quantization | 0.72 ps | LSB 7.0 ps at codes 0 to 128 |
+| reference | 0.18 ps | 0.50 ps on each edge, nearly all the assumed crystal |
+| detector | 0.013 ps | 0.035 ps on each edge |
+| limit cycle without noise | 2.4 ps | deterministic, not part of the random jitter |
+| jitter at the detector input, in the band | 17.9 ps | sets the linearised gain |
+| loop bandwidth, linearised | 4.6 MHz | |
+| DCO free-running at 1 MHz | -78.8 dBc/Hz | plan: -90 |
+| DCO free-running jitter, 10 kHz to 50 MHz | 1.13 ns | |
 
 ![Phase noise at tt by source, estimate](../phase_noise.png)
 
 doc/phase_noise.png is drawn by `python3 doc/plots/phase_noise.py doc/phase_noise.png .../noise_budget/phase_noise.csv`
 from the same run.
 
-FINDINGS
+The row holds at tt with about 2.5 ps to spare, and the stretch row does not. Most of what is left is the
+DCO's flicker, and it does not come from the ring. The flicker of the NMOS mirror in the gate-line driver
+(xoutput XM21 and XM22) and of the bias cell's DCO mirror (XM18 and XM19) reaches vtop as flicker of the whole fixed
+current, so it moves the frequency by the same share. The ring's own devices give 0.7 ps, so a longer ring device
+buys nothing that the budget can see, and the ring can keep its drawn lengths (lvt pull-ups at 0.35 um, pull-downs
+at 0.15 um). The lever is the gate area of those mirrors, because a device's flicker current falls with its area.
+Four times the area of XM21, XM22, XM18 and XM19 should cut the DCO's share by up to a half. This has not been
+run.
+
+The free-running DCO misses the plan's -90 dBc/Hz at 1 MHz by 11 dB for the same reason, and its flicker frequency
+noise stays above its white noise up to about 16 MHz. The loop holds the output because it pushes that noise down
+by 78 dB at 10 kHz, 39 dB at 100 kHz and 10 dB at 1 MHz.
+
+The DTC's 3.3 ps on each edge is mostly its sense inverter, a pair of minimum-length devices that a ramp of only
+0.41 mV/ps takes slowly through its threshold. It is above the plan's 2.2 ps for DTC noise and quantization together, but
+the loop's low-pass leaves 1.2 ps of it at the output.
 
 ## Files for the model
 
