@@ -347,9 +347,10 @@ def measure(session):
 
     # the model on the same sequence, fitted to this bench's own block runs
     inputs = model_inputs(session, "loop_model_inputs", table, *dtc_line)
-    model_errors, _presets = model.settling_edges(session, inputs, (band, fine, k))
+    model_errors, _presets = model.settling_edges(session, inputs, (band, fine, k), divider_latency)
     settling_step = step_correction(errors, STEP_CYCLE, STEP)
-    model_step = step_correction(model_errors, STEP_CYCLE, STEP)
+    # The model counts its cycles from 0, so its step comes on the 61st reference edge
+    model_step = step_correction(model_errors, STEP_CYCLE + 1, STEP)
 
     # transistors alone for ten cycles, started in lock
     first = trip - TRANSISTOR_AIM - buffer_delay

@@ -44,24 +44,28 @@ The bias cell's switched-capacitor reference settles slowly, most of all at ss, 
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| range, code 0 to 255 (ps) | 1500 | 1575 | FF_RANGE | at least 1300 |
-| largest step (ps) | 8.59 | 9.68 | FF_STEP | at most 15 |
-| delay at code 0, dtc_t0_ps (ps) | 2020 | 2229 | FF_T0 | at most 2000 (plan) |
-| ramp of code 0, release to sense (ps) | 1737 | 1881 | FF_RAMP | at least 1560 (plan) |
-| start of the top code in use, share of the ramp | 0.71 | 0.66 | FF_START | at most 0.8 (plan) |
-| top code in use (1250 ps/LSB) | 180 | 164 | FF_TOP | |
-| LSB over the codes in use (ps) | 6.92 | 7.58 | FF_LSB | 7 at tt, 5.5 to 8 (plan) |
-| INL over the codes in use, least-squares line (LSB) | 1.19 | 1.36 | FF_INLU | within 1 (plan) |
-| the same from the end points (LSB) | 1.23 | 1.47 | FF_INLE | |
-| INL over all codes, end points (LSB) | 30.2 | 36.2 | FF_INL | within 1 (stretch) |
-| largest step against the slope (ps) | 0 | 0 | FF_REV | 0 |
-| code 0 after 255 less code 0 after 0 (ps) | -1.55 | -1.65 | FF_MEM | within 2 |
-| largest move of vbias during a ramp (mV) | 0.40 | 0.46 | FF_KICK | under 2 |
-| vbias drift over the sweep (mV) | 0.38 | 0.15 | FF_DRIFT | |
-| power of the DTC at 100 MHz (mW) | 1.98 | 2.06 | FF_POWER | at most 3 |
-| largest solver step inside a ramp (ps) | 4.99 | 4.98 | FF_TSTEP | at most 5 |
-| CPU of the DTC bench (s) | 1512 | 1575 | FF_CPU | about 300 (plan) |
+| range, code 0 to 255 (ps) | 1500 | 1575 | 1413 | at least 1300 |
+| largest step (ps) | 8.59 | 9.68 | 7.35 | at most 15 |
+| delay at code 0, dtc_t0_ps (ps) | 2020 | 2229 | 1810 | at most 2000 (plan) |
+| ramp of code 0, release to sense (ps) | 1737 | 1881 | 1578 | at least 1560 (plan) |
+| start of the top code in use, share of the ramp | 0.71 | 0.66 | 0.78 | at most 0.8 (plan) |
+| top code in use (1250 ps/LSB) | 180 | 164 | 194 | |
+| LSB over the codes in use (ps) | 6.92 | 7.58 | 6.44 | 7 at tt, 5.5 to 8 (plan) |
+| INL over the codes in use, least-squares line (LSB) | 1.19 | 1.36 | 1.51 | within 1 (plan) |
+| the same from the end points (LSB) | 1.23 | 1.47 | 1.55 | |
+| INL over all codes, end points (LSB) | 30.2 | 36.2 | 29.0 | within 1 (stretch) |
+| largest step against the slope (ps) | 0 | 0 | 0 | 0 |
+| code 0 after 255 less code 0 after 0 (ps) | -1.55 | -1.65 | -1.13 | within 2 |
+| largest move of vbias during a ramp (mV) | 0.40 | 0.46 | 0.52 | under 2 |
+| vbias drift over the sweep (mV) | 0.38 | 0.15 | 0.49 | |
+| power of the DTC at 100 MHz (mW) | 1.98 | 2.06 | 1.84 | at most 3 |
+| largest solver step inside a ramp (ps) | 4.99 | 4.98 | 5.00 | at most 5 |
+| CPU of the DTC bench (s) | 1512 | 1575 | 1169 | about 300 (plan) |
 
-The figures come from the DTC bench through signoff on a private copy of signoff/laitro.toml (`LAITRO_BLOCKS=dtc signoff sim CONFIG blocks --corner C`), runs in build/signoff/laitro_dtc.sim.blocks (tt) and laitro_dtc_b.sim.blocks (ss) and laitro_dtc_c.sim.blocks (ff). FF_NOTE The crossings have not been run with this version.
+The figures come from the DTC bench through signoff on a private copy of signoff/laitro.toml (`LAITRO_BLOCKS=dtc signoff sim CONFIG blocks --corner C`), runs in build/signoff/laitro_dtc.sim.blocks (tt) and laitro_dtc_b.sim.blocks (ss) and laitro_dtc_c.sim.blocks (ff). The crossings have not been run with this version.
 
 The curve is straight to within a fraction of an LSB up to about code 150 and then flattens, as the top codes trip on the plates' edge (see dtc-ramp-window.md). The largest step is the first one, from code 0 to code 1, because code 1 follows the 255-to-0 pair of the memory check.
+
+## Mismatch
+
+bench/mismatch.py runs the DTC over code 0, 255 and 0, then the fifteen carries of the upper bits (15 to 16, 31 to 32 and so on up to 239 to 240), and then the DCO bench's band sweep, in one mismatch sample. The seed reaches the decks through the header that signoff writes for the sample (MC_MM_SWITCH = 1 and `.option seed`), which every deck includes, so the settling run and the sweep see the same devices. One sample (seed 1, at tt) was run by hand with the header of a signoff sample, because `signoff sim` takes no single sample: the largest carry step was 7.32 ps, the delay at code 0 2052 ps, and the band overlap 0.719. The DTC part took 277 s and the DCO part 332 s of CPU. The five samples of the rows have not been run.
