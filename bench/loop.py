@@ -105,7 +105,7 @@ def run_transistors(session, name, points, presets, stop, bias):
     folder = session.run_folder(name)
     link(folder, "laitro_cosim.so", ROOT / "build" / "cosim" / "laitro_cosim.so")
     (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, bias, "xana."))
-    folder = session.simulate(name, "loop", {"tstop": f"{stop:.6e}", "tmax": "20p"}, minutes=55, expect=["loop.txt"])
+    folder = session.simulate(name, "loop", {"tstop": f"{stop:.6e}", "tmax": "20p"}, minutes=90, expect=["loop.txt"])
     names = ["ref_in", "ref", "dtc_out", "dco_out", "divider_reset", "lock", "supply", "clk_out", "div_out", "early",
              "modulus0", "modulus1", "modulus2", "fb0", "fb1", "fb2"] + [f"ft{line}" for line in range(31)]
     return dict(zip(["time"] + names, waves.read_wrdata(folder / "loop.txt", len(names))))
@@ -144,7 +144,7 @@ def run_settling(session, name, points, presets, stop, table, divider_latency, b
     (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, nodes, ""))
     (folder / "dco_fit.spice").write_text(fitted_oscillator(table))
     params = {"tstop": f"{stop:.6e}", "tmax": SETTLING_STEP, "latency": f"{divider_latency:.4e}"}
-    folder = session.simulate(name, "loop_settling", params, minutes=30, expect=["settling.txt"])
+    folder = session.simulate(name, "loop_settling", params, minutes=90, expect=["settling.txt"])
     names = ["ref_in", "ref", "dtc_out", "div_out", "lock", "supply", "divider_reset"] + [f"fine{bit}" for bit in range(8)]
     return dict(zip(["time"] + names, waves.read_wrdata(folder / "settling.txt", len(names))))
 

@@ -188,6 +188,9 @@ def read_noise(path):
         raise ModelError(f"can't read {path}: {error}") from None
     found = {}
     for row in rows:
+        # a flicker corner (Hz) or slope (no unit) describes the DCO's spectrum; the model reads jitter figures alone
+        if str(row.get("unit") or "").strip().lower() in ("hz", ""):
+            continue
         try:
             words = f"{row['source']} {row['kind']}".lower()
             value = float(row["value"]) * UNITS[row["unit"].strip().lower().removesuffix(" rms")]
@@ -271,7 +274,7 @@ def corner_text(folder, vdd, temp, notes):
         low, high = DRIFT_FALLBACK_PCT
     lines.append(f"drift_range_pct {low:.3f} {high:.3f}")
 
-    path = find(folder, ["noise_sources.csv"])
+    path = find(folder, ["noise_budget/noise_sources.csv", "noise_sources.csv"])
     noise = read_noise(path) if path else {}
     if not path:
         notes.append("no noise_sources.csv in this run, so the model's fixed noise figures are used")

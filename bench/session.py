@@ -45,7 +45,7 @@ class Session:
             path.symlink_to(target)
         return folder
 
-    def simulate(self, name, deck, params=None, minutes=30, expect=()):
+    def simulate(self, name, deck, params=None, minutes=90, expect=()):
         """Run bench/decks/DECK.sp in its own folder with the given .params; return the folder.
 
         Each file in expect must exist and be non-empty afterwards, or the run counts as failed.

@@ -392,6 +392,17 @@ def test_noise_figures_take_their_units(tmp_path):
         bench_model.read_noise(path)
 
 
+def test_noise_budget_spectrum_rows_are_left_out(tmp_path):
+    path = tmp_path / "noise_sources.csv"
+    path.write_text("source,kind,value,unit\ndco,white_period_jitter,0.3,ps\ndco,flicker_period_jitter,0.4,ps\n"
+                    "dco,flicker_corner,1.6e+07,Hz\ndco,flicker_rate_slope,-0.77,\ndtc,white_jitter,3.3,ps\n")
+    assert bench_model.read_noise(path) == pytest.approx({"dco_white_ps": 0.3, "dco_flicker_ps": 0.4,
+                                                          "dtc_noise_ps": 3.3})
+    path.write_text("source,kind,value,unit\ndco,white_period_jitter,0.3,furlongs\n")
+    with pytest.raises(ModelError):
+        bench_model.read_noise(path)
+
+
 def test_k_in_use_follows_the_codes_in_use():
     # Steeper over the low codes, as the DTC is at tt: 10 ps up to code 100 and 5 ps above
     delays = np.array([2000 - 10 * code if code <= 100 else 1000 - 5 * (code - 100) for code in range(256)], float)
