@@ -22,7 +22,8 @@ test is not built yet says so and stands in ``signoff/pending``.
      - The loop bench runs 220 cycles from a +100 ps start with a +150 ps reference step at cycle 60, and counts
        back from the end the cycles whose edge error at the detector stays within 100 ps, on the analog nodes.
      - ``loop`` bench (``locked_cycles``, settling run) at tt, ss and ff; the model runs the same sequence
-       (``make model-runs``). Loss of lock on a slip and the logic-bench case are not built yet.
+       (``make model-runs``) and ``loop`` compares the two (``model_step_error_pct``); logic bench case
+       ``reference_step``; ``tests/test_rtl_loop.py`` (a 150 ps step keeps lock).
    * - R2
      - Bottom plates that step up raise the ramp's start, so the delay falls as the code rises. With a code
        proportional to the residue the DTC doubled the error and LMS ran into saturation.
@@ -41,29 +42,31 @@ test is not built yet says so and stands in ``signoff/pending``.
        and acquisition near lock were blind.
      - serious
      - The PFD block holds which edge came first each cycle until the logic reads it.
-     - PFD bench (``pfd_wrong_first``). The band-search sweep in the logic bench is not built yet.
+     - PFD bench (``pfd_wrong_first``); logic bench case ``band_sweep`` (one target of the sweep locks at
+       10.3 us, a listed miss).
    * - R5
      - A successive-approximation search ends up to one band step off, so a fine range of 1.6 steps railed on
        about 20% of channels. At 0.3 MHz per LSB the fastest band's overlap fell below a third.
      - serious
      - Fine range of at least 1.8 band steps everywhere and 2.6 on the bands serving 0.8 to 1.0 GHz, and band
        steps after acquisition when the integrator leaves the middle two thirds.
-     - DCO bench prints ``dco_fine_to_step_min`` and ``dco_fine_to_step_min_inband``. The channel sweep and the
-       logic-bench case are not built yet.
+     - DCO bench prints ``dco_fine_to_step_min`` and ``dco_fine_to_step_min_inband``; ``make channel-sweep`` on
+       the model; logic bench case ``fine_short`` (a listed miss).
    * - R6
      - The lock rule rejected the loop's own limit cycle, and an uncalibrated DTC gave long runs of equal signs,
        so lock waited for slow LMS, near 20 us.
      - serious
      - Lock on a quiet integrator with no run over 12 equal signs for 64 cycles, and a fast LMS gear until the
        first lock.
-     - Not covered yet: lock detection, the lock-time runs and the logic bench are pending.
+     - Model row ``lock_time`` at every corner; logic bench cases ``k_high`` and ``k_low``;
+       ``tests/test_rtl_loop.py``.
    * - R7
      - LSB = V Cu/I moved 1.5 to 21 ps over corners and crossings, wider than an 8-bit code can span.
      - serious
      - The DTC current comes from a switched-capacitor reference of the DTC's own MIM unit, so the LSB is
        Cu/(m Cref fref).
-     - DTC bench (``dtc_lsb_ps``, ``dtc_range_ps``, ``dtc_step_max_ps``) at tt, ss and ff. The mismatch bench is
-       not built yet.
+     - DTC bench (``dtc_lsb_ps``, ``dtc_range_ps``, ``dtc_step_max_ps``) at tt, ss and ff; ``mismatch`` bench
+       (five samples at tt).
    * - R8
      - Carrying the residue with the modulus applied it one update early, so the edge wandered 68 ps and LMS
        settled 22% off at N.frac = 9.7.
@@ -76,38 +79,42 @@ test is not built yet says so and stands in ``signoff/pending``.
        25% error.
      - serious
      - LMS adapts k = Tref/LSB, the code is k(1 - r)/N.frac and LMS freezes at a zero fraction.
-     - Not covered yet: the spur sweep by channel changes and the integer-channel logic-bench case are pending.
+     - Model row ``spur`` (each near-integer channel entered by a channel write with LMS running); logic bench
+       case ``integer_drift`` (k held and no cal_fail, but one loss of lock, a listed miss).
    * - R10
      - The clock buffer, DTC quantization and extracted ring speed were budgeted too low.
      - minor
      - Budgets corrected.
-     - ``loop`` prints ``analog_power_mw``. The noise budget is pending.
+     - ``loop`` prints ``analog_power_mw``; the noise budget in ``blocks`` at tt prints each source
+       (``noise_share_*_ps``).
    * - S1
      - dtc_out is cleared only once a reference cycle, so the PFD and arbiter see at most one divided edge a cycle.
        At N.frac = 8.0 and a band 12% fast, the search reads "slow" and picks faster bands still.
      - serious
      - The PFD and arbiter take the DTC's unlatched trip pulse, and the latch serves the BBPD alone.
      - Built into the DTC and PFD ports, and the loop decks wire the PFD to ``trip``. The cold-start check of the
-       DCO frequency waits for the band search.
+       DCO frequency is the band search's cold starts in ``tests/test_rtl_loop.py`` (8.0 and 10.0) and the model's
+       ``lock_time`` run from reset.
    * - S2
      - After a downward channel change lock can stay high at the old frequency, since the signs beat with both
        polarities and the latched edge shows no slip.
      - serious
      - Drop lock and re-acquire on a channel write outside the tracking range, and require equal counts of
        divided and reference edges in every lock window.
-     - Not built yet: lock detection and the register block are pending with this rule.
+     - ``tests/test_rtl_loop.py`` (channel write drops and regains lock); logic bench case ``channel_down``.
    * - S3
      - Starting on a near-integer channel such as 9.001, LMS learns only at residue wraps, about four times in the
        40 us limit.
      - serious
      - Calibrate k at a fraction at least 0.05 from an integer at start-up, then move to the channel, and freeze
        LMS close to integers.
-     - Not built yet: the start-up sequence is pending with this rule and a cold start at 9.001.
+     - ``tests/test_rtl_loop.py`` (starts at 8.0, 10.0 and 9.001); logic bench case ``start_9p001``.
    * - S4
      - The band is fixed in tracking, so drift over temperature and supply can rail the fine code and drop lock.
      - serious
      - Allow band steps in tracking with a compensating fine-code jump inside the band overlap.
-     - Not built yet: the tracking band step and a model run with the DCO's simulated drift are pending.
+     - ``tests/test_rtl_loop.py`` (band step in tracking); logic bench cases ``band_step_low``,
+       ``band_step_high`` and ``drift_ramp`` (one loss of lock, a listed miss).
 
 Review of the first cut
 -----------------------
@@ -145,21 +152,27 @@ use. Each row below was shown by such a run.
      - The DTC's source switch kicked vbias by 80 to 86 mV a ramp, so the delay remembered earlier codes by up to
        70 ps.
      - serious
-     - DTC_C3_FIX
-     - DTC_C3_TEST
+     - The source devices always conduct: 57 mirror units feed a cascode, and between ramps the reset device carries
+       the whole current to ground.
+     - DTC bench (``blocks``): ``dtc_memory_ps`` (code 0 after code 255 against code 0 after code 0) and
+       ``dtc_kick_mv`` at tt, ss and ff.
    * - C4
      - The DTC's delay at code 0 was 2.6 to 3.4 ns, which put the modulus register's clock inside the window in
        which the logic's outputs settle. The transistor run's count error sat there.
      - serious
-     - DTC_C4_FIX
+     - A 1.2 um MIM unit with 338 fixed units sets the ramp from code 0 to at least 1.56 ns. The delay at code 0 is
+       2.02 ns at tt and 2.23 ns at ss, still over 2.0 ns, and stands in ``signoff/pending`` (``dtc_t0``).
      - Divider bench: a modulus change one DCO cycle before the divided edge, at 1 GHz and at the corner's fastest
        band. DTC bench prints ``dtc_t0_ps``. The loop's transistor run counts DCO edges in every divided period.
    * - C5
      - The DTC bench's 50 ps time step made the steps ripple with a period of five codes, and the bias was still
        settling over the first codes.
      - serious
-     - DTC_C5_FIX
-     - DTC_C5_TEST
+     - A guard source keeps the solver's step under 5 ps through every ramp, the bench checks every step between
+       a start edge and its trip, the bias settles with the DTC running for 1.5 us first, and the sweep runs
+       0, 0, 0, 255, 0, then 1 to 255 and 0.
+     - DTC bench: ``dtc_time_step_ps`` and ``dtc_step_max_ps`` at every corner;
+       ``tests/test_measure.py::test_dtc_step_of_a_five_code_ripple``.
    * - C6
      - The ten-cycle transistor run was aimed from a run with another fine code and started from bias voltages
        averaged over a ramp, so it started up to 0.87 ns off and was never in lock.
@@ -204,12 +217,14 @@ use. Each row below was shown by such a run.
    * - C12
      - No test asserted first lock, cal_fail, the LMS gears or the freeze, and a lock window halved to 50 ps passed.
      - serious
-     - MODEL_C12_FIX
-     - MODEL_C12_TEST
+     - Tests assert first lock, cal_fail, both LMS gears and the freeze, with values between half and the whole
+       of each window.
+     - ``tests/test_model.py`` (first lock, short DTC, LMS gears, freeze at an integer channel, a 75 ps edge
+       error against the 100 ps window); ``tests/test_rtl_loop.py``; ``tests/test_spectrum.py``.
    * - C13
      - A note claimed that a Verilator -O2 build moved the modulus by one logic edge.
      - minor
-     - MODEL_C13_FIX
+     - The claim is removed from the Makefile, since no command that shows it was recorded.
      - none
    * - C14
      - The StrongARM's offset was -30 ps at slow and cold, the ring devices were at minimum length, 3 fF a ring node
@@ -220,3 +235,50 @@ use. Each row below was shown by such a run.
        the jitter, so their length is kept.
      - Phase sweep at the crossings (``make crossings``); noise budget in ``blocks`` at tt
        (``noise_share_dco_ring_ps``).
+
+Review of the revised plan
+--------------------------
+
+The plan as revised after C1 to C14 was worked through again by arithmetic and a short bang-bang loop sketch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A full-code start at most 0.8 of the threshold with code 255 needs a 2.23 ns ramp, which breaks the code-0
+       delay limit, and the loop uses codes up to 179 at 0.8 GHz.
+     - serious
+     - The 0.8 limit applies at the loop's top code, 1250 ps/LSB. The curve is held linear over the codes in use and
+       monotonic above.
+     - DTC bench: ``dtc_ramp_ps``, ``dtc_top_start``, ``dtc_inl_used_lsb`` and ``dtc_reversal_ps`` at every
+       corner. The INL over the codes in use (1.19 to 1.51 LSB) stands in ``signoff/pending``.
+   * - P2
+     - A steered source with a 10 fC unit draws 2.7 mW, over the DTC's budget.
+     - serious
+     - A 1.2 um MIM unit (6.6 fC), with the DTC budgeted at 3 mW and the loop at 10 mW.
+     - DTC bench ``dtc_power_mw``; ``loop`` ``analog_power_mw``.
+   * - P3
+     - With lock gated on LMS and LMS frozen near integers, a write of 10.0 or 9.0039 after lock never locked again.
+     - serious
+     - LMS keeps its state and gear across channel writes, and lock at a frozen channel does not wait for LMS.
+     - ``tests/test_rtl_loop.py`` (writes after lock); logic bench cases ``write_10`` and ``write_9p0039``.
+   * - P4
+     - A DCO current from the switched-capacitor reference of the DTC's small unit moves the top band with the MIM
+       corner.
+     - serious
+     - The DCO has its own switched-capacitor reference with one 9.7 um plate, whose cap corner moves half as much
+       as the small units'. The passives crossings were run first.
+     - DCO bench at tt with passives high and low, and at the other crossings (``doc/notes/dco-range-crossings.md``).
+   * - P5
+     - A band step in tracking with one fine-code jump is off by up to 4.75 LSB, about 2 ns of phase.
+     - serious
+     - The band search measures the band step, each band step in tracking refines it, and the acquisition gear runs
+       for a window afterwards with the loss rules masked.
+     - ``tests/test_rtl_loop.py`` (band step in tracking with the stored step 8 LSB off); logic bench cases
+       ``band_step_low`` and ``band_step_high``; model drift case ``drift_ramp`` (a listed miss).

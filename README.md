@@ -5,7 +5,8 @@ Laitro is a fractional-N bang-bang digital PLL for SKY130 at 1.8 V that makes a 
 small area first. A ring DCO drives the core clock buffer and a TSPC multi-modulus divider. A constant-slope DTC
 delays each divided edge by the modulator's residue, so the sense-amplifier bang-bang detector sees only the loop's
 own phase error, and sign-sign LMS keeps the DTC gain calibrated. The analog blocks are transistor-level circuits on
-the PDK, and the loop filter, modulator, LMS and sequencing are SystemVerilog on sky130_fd_sc_hd.
+the PDK, and the loop filter, modulator, LMS, start-up sequencer, lock detection and registers are SystemVerilog on
+sky130_fd_sc_hd.
 
 ```
  ref_clk ─► reference_buffer ─┬─ ref ─────────────► bbpd ─ early ───────┐
@@ -19,78 +20,114 @@ the PDK, and the loop filter, modulator, LMS and sequencing are SystemVerilog on
           └───────────────────────────────────────────────┘
 ```
 
-This is the first cut: every block exists at transistor level and the loop locks at tt, ss and ff in the loop bench's
-settling run, but the band search, the register block, the noise budget, the mismatch bench, the DTC layout and the
-logic's flow are still to come. `signoff/pending` lists each of them, and each row not met yet, with its reason.
+From reset the logic runs a successive-approximation band search on the PFD's arbiter, acquires with the PFD and a
+fast filter gear, hands over to the bang-bang detector, and declares lock once LMS has settled. With no register
+write it locks at N.frac = 9.95 (995 MHz). The DCO's fixed current and the DTC's current both come from
+switched-capacitor references of MIM plates clocked by the reference, so the DCO's range and the DTC's LSB follow
+the capacitor corner instead of a resistor. The DTC's current source always conducts and is steered, so one ramp
+leaves no trace on the next.
+
+The DTC is not drawn yet and the logic has not been through its OpenROAD flow. `signoff/pending` lists these and
+every other open item, with its reason.
 
 ## Results
 
-The figures come from the clean-clone CI run of commit becdeb9 (`signoff run signoff/laitro.toml`, benches
-`blocks` and `loop`), whose report gave SIGNOFF FAIL only because `lock_corners` was still on the pending list
-although it was met at every corner. That row has since been taken off the list. Rows whose limit is marked "plan"
-are the plan's budgets, printed by the benches but not rows of the specification. The DTC is not drawn yet, so its
-rows come from the schematic and not from an extracted layout.
+RESULTS
 
-| Row or figure | Limit | tt | ss | ff | From |
+## Ports
+
+The analog top (`spice/laitro_analog.spice`) and the logic top (`rtl/laitro_logic.sv`) meet at the signals in the
+lower part of the table. In ngspice the logic is one d_cosim instance built by vlnggen, with one input and one
+output vector.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| vdda, vssa | supply | | analog 1.8 V |
+| ref_in | input | 1 | 100 MHz reference, into the reference buffer |
+| clk_out | output | 1 | core clock into 0.5 pF |
+| rst_n | input | 1 | asynchronous reset of the logic, released through a two-flop synchroniser |
+| psel, penable, pwrite | input | 1 each | APB control, reference domain |
+| paddr | input | 6 | byte address, bits 1:0 ignored |
+| pwdata, prdata | input, output | 32 each | APB data |
+| pready | output | 1 | always high |
+| lock | output | 1 | lock indicator |
+| early | analog to logic | 1 | bang-bang detector, high when the divided edge leads |
+| first | analog to logic | 1 | arbiter, high when the divided edge came first |
+| up, down | analog to logic | 1 each | PFD outputs |
+| band | logic to analog | 5 | DCO band |
+| fine_therm, fine_bin | logic to analog | 31, 3 | fine DAC, thermometer lines of fine[7:3] and binary fine[2:0] |
+| dtc_code | logic to analog | 8 | DTC code |
+| modulus | logic to analog | 3 | divide ratio minus 8 |
+| divider_reset, dco_enable | logic to analog | 1 each | divider hold (high in reset) and DCO enable (high from reset on) |
+
+## Registers
+
+Every register is in the reference domain. Unused bits and unmapped addresses read 0. A channel word below 8.0 or
+above 10.0 is written as the nearer limit and sets `clamped`, which the next in-range write clears. The presets and
+`preset_start` act only when the loop leaves reset.
+
+| Address | Name | Access | Bits | Field | Reset value |
 |---|---|---|---|---|---|
-| Lowest DCO frequency (MHz) | at most 800 | 629.9 | 567.6 | 705.3 | schematic, DCO bench |
-| Highest DCO frequency (MHz) | at least 1000 | 1302 | 1231 | 1380 | schematic, DCO bench |
-| Least band overlap (band) | at least 1/3 | 0.7664 | 0.6543 | 0.8326 | schematic, DCO bench |
-| Least fine range in band steps, bands in 0.8 to 1.0 GHz | plan: 2.6 | 4.836 | 3.121 | 7.104 | schematic, DCO bench |
-| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.4719 | 0.3641 | 0.568 | schematic, DCO bench |
-| DTC range (ps) | at least 1300 | 1980 | 2163 | 1912 | schematic, DTC bench (not yet drawn) |
-| Largest DTC step (ps) | at most 15 (missed, pending) | 15.5 | 18.95 | 20.18 | schematic, DTC bench (not yet drawn) |
-| DTC LSB (ps) | plan: 5.1 to 15 | 7.763 | 8.483 | 7.496 | schematic, DTC bench |
-| DTC INL (LSB) | stretch: 1 | 35.33 | 30.67 | 39.45 | schematic, DTC bench |
-| DTC slope sign | -1 | -1 | -1 | -1 | schematic, DTC bench |
-| Wrong BBPD decisions in the DTC-plus-BBPD sweep | 0 | 0 | 0 | 0 | schematic, phase sweep |
-| Divider count errors, moduli 8 to 15 | 0 | 0 | 0 | 0 | schematic, divider bench |
-| Divider retiming margin (% of Tdco) | plan: 25 | 33.8 | 32.01 | 33.78 | schematic, divider bench |
-| Clock buffer duty cycle, least (%) | plan: 45 to 55 | 48.51 | 48.06 | 48.64 | schematic, buffer bench |
-| Cycles in lock at the end of 220 | at least 100 | 151 | 157 | 157 | settling run |
-| Edge error at the end (ps) |  | 5.667 | 17.52 | -7.803 | settling run |
-| Lock flag high (cycles of 220) |  | 50 | 27 | 50 | settling run |
-| Divider count errors in ten cycles |  | 1 | 0 | 0 | transistor run |
-| Wrong decisions or fine steps in ten cycles |  | 0 | 0 | 0 | transistor run |
-| Start error of the ten cycles (ps) | aimed at +100 | -871.8 | -725.4 | 456.3 | transistor run |
-| Analog power near 1 GHz (mW) | at most 12 (tt) | 7.094 | 6.875 | 7.365 | transistor run, schematic |
-| CPU of the whole loop bench (s) |  | 2776 | 2394 | 3178 | loop bench |
-
-The rows that come from the model (jitter, spur, LMS gain error and settling, lock time), the model's agreement
-with the transistors, the logic bench and the logic's flow are not measured yet. The model itself runs in
-`make test` at N.frac = 9.95, 9.3, 9.5 and 9.7, where its residue assertion (the review's R8) found no error and
-LMS ended within 1% of the DTC curve's gain, with first-cut parameters that are not a fit.
-
-At tt the loop bench took 2,776 s of CPU, of which the settling run took 1,869 s.
-
-![Edge error of the settling run at tt, ss and ff](doc/lock_transient.png)
-
-The plot shows the edge error at the BBPD in the settling runs of the same CI run, drawn by
-`doc/plots/lock_transient.py` from each corner's `settling_errors.csv`. The loop overshoots to about -150 ps after
-the +100 ps start, because the integrator keeps moving while the proportional step closes the error, and the
-+150 ps reference step at cycle 60 is back inside the window within about 15 cycles.
+| 0x00 | CHANNEL | read, write | 19:0 | N.frac in 4.16 fixed point, 8.0 to 10.0 | 0x9F333 (9.95) |
+| 0x04 | CONTROL | read, write | 0 | lms_enable | 1 |
+| | | | 1 | preset_start: start in tracking from the presets, no band search | 0 |
+| 0x08 | PRESET | read, write | 4:0 | preset_band | 16 |
+| | | | 15:8 | preset_fine | 128 |
+| | | | 27:16 | preset_k (Tref/LSB) | 1429 |
+| 0x0C | GAINS | read, write | 5:0 | alpha_track, 1/64 LSB | 1 |
+| | | | 11:8 | beta_track, LSB | 1 |
+| | | | 21:16 | alpha_acquire, 1/64 LSB | 32 |
+| | | | 27:24 | beta_acquire, LSB | 15 |
+| 0x10 | STATUS | read | 0 | lock | |
+| | | | 1 | cal_fail | |
+| | | | 2 | clamped | 0 |
+| | | | 12:8 | band | |
+| | | | 23:16 | fine code | |
+| 0x14 | CALIBRATION | read | 11:0 | k, integer part | |
+| | | | 23:16 | band step in fine LSB, from the band search or from STEP | |
+| 0x18 | STEP | read, write | 7:0 | preset band step in fine LSB, for a preset start | 48 |
 
 ## The closed-loop runs
 
-With every analog block on transistors and the logic in d_cosim, the deck has about 5,300 circuit equations. At tt
-a 30 ns probe took 38 s of CPU with KLU, so the 220-cycle sequence would need about 50 minutes at one corner, which
-is more than the 30 minutes a corner that the specification allows. The `loop` bench therefore uses the
-specification's two-run form, and each figure names the run that made it:
+With every analog block on transistors and the logic in d_cosim, the deck has about 5,300 circuit equations and
+needs about 2.5 s of CPU a nanosecond, so the 220-cycle sequence would take far more than the 30 minutes a corner
+that the specification allows. The `loop` bench therefore uses the specification's two-run form, and each figure
+names the run that made it:
 
 - The settling run keeps the reference buffer, bias, DTC, BBPD and PFD on transistors. The DCO is a d_osc through
   the DCO bench's band table at that corner, and the divider is a counter in the cosim library with the transistor
-  divider's latency at that corner. It starts from the preset band, fine code and k with a +100 ps phase error,
-  steps the reference by +150 ps at cycle 60 and runs 220 reference cycles. `locked_cycles` counts back from the
-  end the cycles whose edge error at the detector stays within 100 ps, measured on the analog nodes.
-- The transistor run has every block on transistors for ten reference cycles. It counts the DCO edges in each
-  divided period against the modulus (`loop_transistor_count_errors`) and checks that each detector decision and
-  each fine step has the right sign (`loop_transistor_wrong_corrections`). `analog_power_mw` comes from this run.
-  The run is aimed to start 100 ps late, with the fine code trimmed from the DCO's frequency in place. The transistor
-  DCO still creeps toward its final frequency for about 0.5 us after the logic loads the preset codes, so the trim
-  overshoots and the run starts early by the amount in `loop_transistor_start_error_ps`. This is on the pending list.
+  divider's latency. It starts from the preset band, fine code and k with a +100 ps phase error, steps the
+  reference by +150 ps at cycle 60 and runs 220 reference cycles. `locked_cycles` counts back from the end the
+  cycles whose edge error at the detector stays within 100 ps, measured on the analog nodes.
+- The transistor run has every block on transistors for ten reference cycles. The fine code is first trimmed from a
+  short run of the DCO in place over the same window, the start is aimed from a run with the trimmed code and the
+  same history, and the ten cycles start 10 ps late, in lock. The bench counts the DCO edges in each divided period
+  against the modulus, checks the sign of every decision and fine step, and takes `analog_power_mw` from this run.
+- The model runs the settling run's sequence with the same band table, presets and divider latency, and
+  `model_step_error_pct` compares the time to correct 90% of the reference step.
 
-Both runs start with the bias cell's nodes at the voltages that the DTC fit reached after 0.5 us, because the
-switched-capacitor reference would otherwise need 0.5 us of settling in every run.
+Every run starts from the bias cell's nodes and the DCO's input filter taken 0.5 ns after a reference edge in the
+DTC fit run, because the switched-capacitor references would otherwise need 0.5 us of settling in every run.
+
+## Model, noise budget and logic bench
+
+The real-number model (`model/`) wraps the real logic with the DCO, divider, DTC and detector fitted at each corner
+to the block benches of the same `blocks` run: the band table, the DTC's code-to-delay curve, the divider's
+latency, the detector's offset and the DCO's response to a fine-code step. It carries seeded noise sources from the
+noise budget, so LMS, lock and spur figures are not judged on a noiseless limit cycle. The noise budget
+(`bench/noise_budget.py`) takes the DCO's impulse sensitivity from charge kicks in one transient and its device
+noise from `.noise` at 16 points of a cycle, adds the DTC, detector and reference, and integrates the output phase
+noise from 10 kHz to 50 MHz. Its figures are estimates, because ngspice has no periodic noise analysis and its
+devices are silent in a transient.
+
+![Phase noise by source at tt, an estimate](doc/phase_noise.png)
+
+The logic bench (`bench/logic.py`) closes the real logic around the model at tt with the committed corner file
+`tests/cases/logic_corner_tt.txt` and runs 15 cases, among them a DTC whose range is too short, channel writes after
+lock, a start at 9.001, band steps in tracking and a drift over the temperature and supply range. It also runs the
+Icarus reset test of `laitro_logic`. A case that fails stays in as a listed miss.
+
+![DCO tuning curves](doc/plots/dco_tuning.png)
 
 ## Using it
 
@@ -100,14 +137,20 @@ means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the netlists, the cosim libraries and the model, then runs the known-answer tests and the model runs |
+| `make test` | builds the netlists, the cosim libraries and the model, then runs the known-answer tests, the RTL tests in Icarus and the model tests |
 | `make loop` | runs the closed loop at the typical corner (`signoff sim signoff/laitro.toml loop --corner tt`) |
 | `make model-runs` | runs the model at N.frac = 9.95 (the loop sequence), 9.3, 9.5 and 9.7 |
+| `make logic-lms`, `make logic-loop` | LMS on the model at five channels, and the logic's loop cases in Icarus |
+| `make logic-corner` | regenerates `tests/cases/logic_corner_tt.txt` from the tt block benches |
+| `make channel-sweep` | cold starts on the model from 8.0 to 10.0 in eighth-band steps at every corner, into `doc/notes/model-channel-sweep.md` (outside CI) |
+| `make crossings` | each block's bench once at the four crossings, into `doc/crossings.md` (outside CI) |
+| `make work-config WORKER=name` | a private copy of the configuration with the crossings as corners, for one designer's runs |
 | `signoff run signoff/laitro.toml` | the whole sign-off at tt, ss and ff, as CI runs it |
 
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. A whole run takes about an hour on 8 cores, most of it in
-the loop bench.
+configuration in `signoff/`, and prints `signoff/pending`.
+
+CPU
 
 ## Layout of the project
 
@@ -115,12 +158,12 @@ the loop bench.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics; `make netlists` writes their SPICE to `build/netlist/` |
 | `spice/` | hand-written levels above the leaves: `dco`, `divider` and the analog top `laitro_analog` |
-| `rtl/` | the loop logic (`laitro_control` and its modules) and the d_cosim wrapper |
+| `rtl/` | the logic (`laitro_logic` with its registers, `laitro_control` and their modules) and the d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model around the real logic, and the settling run's divider and wrapper |
-| `bench/` | the block and loop benches that `signoff` runs, their ngspice decks and the measurement code |
+| `bench/` | the block, loop, mismatch and logic benches that `signoff` runs, their ngspice decks, the noise budget and the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | known-answer tests of the measurement code and the model; `tests/cases/` holds the model's run files |
-| `doc/` | the design review table and short notes on the design failures met so far |
+| `tests/` | known-answer tests of the measurement code, the RTL tests, the model tests and the faults; `tests/cases/` holds the run files |
+| `doc/` | the design review table, short notes on the design and on each design failure met so far, and the plots with their scripts |
 
 The cosim libraries are built with a copy of ngspice's Verilator shim in which the output bits are read with a 64-bit
 shift, because the installed shim returns bits 32 and up of a wide output vector as copies of the low bits.

@@ -37,8 +37,8 @@
 | | | | 27:16 | preset_k (Tref/LSB) | 1429 |
 | 0x0C | GAINS | read, write | 5:0 | alpha_track, 1/64 LSB | 1 |
 | | | | 11:8 | beta_track, LSB | 1 |
-| | | | 21:16 | alpha_acquire, 1/64 LSB | 16 |
-| | | | 27:24 | beta_acquire, LSB | 12 |
+| | | | 21:16 | alpha_acquire, 1/64 LSB | 32 |
+| | | | 27:24 | beta_acquire, LSB | 15 |
 | 0x10 | STATUS | read | 0 | lock | |
 | | | | 1 | cal_fail | |
 | | | | 2 | clamped: the last channel write was out of range | 0 |

@@ -7,3 +7,8 @@ too small for the ramp to trip, so no divided edge reached the detector.
 The loop bench now takes the bias cell's node voltages at the end of its DTC fit (after 0.5 us of settling at the
 same corner) and starts every loop run from them with `.ic`, which is the preset voltage start that the loop
 bench's sequence calls for.
+
+With the DCO's own switched-capacitor reference (see bias-design.md), the state must also be taken at the right
+phase of the reference. The bench now takes the nodes 0.5 ns after a reference edge, with the DCO's input filter and
+gate line included and loaded as in the loop, and every loop run starts with the reference high, falling half a
+period before its first rising edge (loop-transistor-start.md).

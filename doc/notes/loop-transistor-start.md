@@ -1,11 +1,27 @@
 # Transistor run starts away from lock
 
-The ten-cycle transistor run trims the fine code from the DCO's frequency just before the divider is released, to
-start 100 ps late. The transistor DCO still creeps about 2% upward for some 0.5 us after the logic loads the preset
-band and fine code, because a code step couples into its 10 pF gate line, which the bias cell recovers slowly. The
-trim therefore overshoots, and in the CI run the ten cycles started 0.87 ns early at tt, 0.73 ns early at ss and
-0.46 ns late at ff. The count and sign checks still hold, apart from one count at tt where the drifting edge met a
-modulus change.
+Files: `bench/loop.py`, `bench/decks/loop.sp`, `bench/decks/loop_trim.sp`, `bench/decks/loop_dtc.sp`; bench `loop`.
 
-This is not fixed yet. Either the logic should drive the preset codes from reset, so the DCO settles before the
-divider is released, or the DCO's gate line should be made stiff to code steps. It stands in the pending list.
+In the first cut the ten-cycle transistor run started 0.87 ns early at tt, 0.73 ns early at ss and 0.46 ns late at
+ff against a +100 ps aim, and ended 2.3 ns off. Three things added up. The DCO crept about 2% for 0.5 us after
+start (C2). The aim came from a run with the untrimmed fine code, so the trimmed run met a different DCO. And the
+bias cell started from voltages averaged over a period that held the DTC's source kick.
+
+We now do it in this order:
+
+1. A short run of the DCO in place (`loop_trim.sp`: reference buffer, bias cell, DCO with the clock buffer, its
+   0.5 pF load and the divider held in reset) gives the DCO's frequency at the preset code over exactly the window
+   in which the ten cycles will run, and the fine code is trimmed from it.
+2. A transistor run with the trimmed code, the same reference edges and the same start state gives the first trip,
+   and the ten cycles are aimed from it, 10 ps late, so they start in lock and show decisions of both signs.
+3. Every run starts from the bias cell's nodes and the DCO's input filter and gate line taken 0.5 ns after a
+   reference edge in the DTC fit run, and the reference in every run starts high and falls half a period before
+   its first rising edge, so the run starts where that state was taken.
+
+The last point mattered more than expected. With the reference held low for a whole period at t = 0, and the
+DCO's input loaded by a single stand-in device in the fit run, the switched-capacitor reference of the DCO went
+without charge for one extra half period, and the DCO in place fell by a few percent and took about 200 ns to
+recover. These were runs of `loop_trim.sp` while the bench was being repaired, and their figures are not kept. The
+fit run now carries the DCO's real input and gate line (`dco_output` with its headers and fine sources). The loop
+bench prints the start miss (`loop_transistor_start_miss_ps`), the worst edge error, the early and late decisions
+and the trim error (`loop_transistor_trim_error_ppm`) at every corner.
