@@ -42,18 +42,9 @@ module laitro_control (
   localparam logic [15:0] NEAR_LOW     = 16'h0CCD;
   localparam logic [15:0] NEAR_HIGH    = 16'hF333;
 
-  // Reset synchroniser
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  logic reset_n;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      reset_sync <= 2'b00;
-    else
-      reset_sync <= {reset_sync[0], 1'b1};
-  end
-
-  assign reset_n = reset_sync[1];
+  reset_synchroniser reset_synchroniser (.clk, .rst_n, .reset_n);
 
   logic       load, search_start, acquire, track, gear_acquire, mask;
 

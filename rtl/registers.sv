@@ -42,18 +42,9 @@ module registers (
   localparam logic [31:0] CHANNEL_LOW  = 32'h0008_0000;
   localparam logic [31:0] CHANNEL_HIGH = 32'h000A_0000;
 
-  // Reset synchroniser
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  logic reset_n;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      reset_sync <= 2'b00;
-    else
-      reset_sync <= {reset_sync[0], 1'b1};
-  end
-
-  assign reset_n = reset_sync[1];
+  reset_synchroniser reset_synchroniser (.clk, .rst_n, .reset_n);
 
   // The two low address bits select a byte within the word and are ignored
   /* verilator lint_off UNUSEDSIGNAL */

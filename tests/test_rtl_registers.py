@@ -5,11 +5,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests" / "rtl" / "registers_tb.sv"
+SYNCHRONISER = ROOT / "rtl" / "reset_synchroniser.sv"
 
 
 def errors(tmp_path, source):
     binary = tmp_path / "registers.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(TESTBENCH), str(source)],
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(TESTBENCH), str(source), str(SYNCHRONISER)],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
