@@ -15,11 +15,12 @@ PFD_OFFSETS_PS = [4500, 2000, 1000, 500, 200, 100, 50, 20, 10]
 FB_WIDTH = 300e-12
 
 
-def decisions(time, clock, data, decision, level, sample=LOGIC_DELAY, span=LOGIC_DELAY):
+def decisions(time, clock, data, decision, level, sample=LOGIC_DELAY, span=LOGIC_DELAY, missing=None):
     """Offset of each data rise from its clock rise, and the decision read sample seconds after that clock rise.
 
-    A data rise belongs to the clock rise within span of it. Clock rises without one, or whose decision is
-    not at a logic level when read, fail.
+    A data rise belongs to the clock rise within span of it. Clock rises without one fail, unless a list is given
+    as missing: then their offset is NaN and their index is added to it. A decision that is not at a logic level
+    when read fails.
     """
     rises = crossings(time, clock, level, "rise")
     data_rises = crossings(time, data, level, "rise")
@@ -29,12 +30,14 @@ def decisions(time, clock, data, decision, level, sample=LOGIC_DELAY, span=LOGIC
     offsets, picks = [], []
     for edge in rises:
         near = data_rises[np.abs(data_rises - edge) < span]
-        if len(near) != 1:
+        if len(near) != 1 and (missing is None or len(near) > 1):
             raise MeasureError(f"{len(near)} data edges within {span:g} s of the clock edge at {edge:g} s")
         value = np.interp(edge + sample, time, decision)
         if abs(value - level) < 0.3 * level:
             raise MeasureError(f"decision {value:.3g} V at {edge + sample:g} s is not a logic level")
-        offsets.append(near[0] - edge)
+        if len(near) == 0:
+            missing.append(len(offsets))
+        offsets.append(near[0] - edge if len(near) else np.nan)
         picks.append(int(value > level))
     return np.array(offsets), np.array(picks)
 

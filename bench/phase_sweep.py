@@ -75,6 +75,15 @@ def judge(offsets, picks, guard=GUARD):
     }
 
 
+def with_missed_trips(offsets, targets):
+    """Offsets with each point whose dtc_out never rose taken at its target, so that its decision is judged
+    against the lead or lag that the point asked for."""
+    offsets, targets = np.asarray(offsets, float), np.asarray(targets, float)
+    if offsets.shape != targets.shape or not np.all(np.isfinite(targets)):
+        raise MeasureError("need one target for each offset")
+    return np.where(np.isnan(offsets), targets, offsets)
+
+
 def placement_errors(time, ref, out, level, targets, first):
     """Measured minus target offset of dtc_out from ref for each target, from reference edge first.
 
@@ -134,9 +143,11 @@ def measure(session):
 
     time, ref, out, early, *_nodes = waves(folder)
     after = time >= (WARM_CYCLES + 1) * PERIOD - LOGIC_DELAY
-    offsets, picks = decisions(time[after], ref[after], out[after], early[after], level)
+    missed = []
+    offsets, picks = decisions(time[after], ref[after], out[after], early[after], level, missing=missed)
     if len(offsets) != len(targets):
         raise MeasureError(f"expected {len(targets)} sweep edges, found {len(offsets)}")
+    offsets = with_missed_trips(offsets, targets)
     result = judge(offsets, picks)
 
     right = (picks == 1) == (offsets < 0)
@@ -148,6 +159,7 @@ def measure(session):
         "phase_sweep_wrong_decisions": result["wrong"],
         "phase_sweep_points": result["points"],
         "phase_sweep_near_zero": result["near_zero"],
+        "phase_sweep_missed_trips": len(missed),
         "phase_sweep_span_ps": result["span"] * 1e12,
         "phase_sweep_cpu_s": child_cpu_seconds() - spent,
     }

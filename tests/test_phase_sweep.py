@@ -5,7 +5,7 @@ import pytest
 
 from bench.detectors import decisions
 from bench.measure import MeasureError
-from bench.phase_sweep import GUARD, judge, placement_errors, start_source
+from bench.phase_sweep import GUARD, judge, placement_errors, start_source, with_missed_trips
 
 PERIOD = 10e-9
 OFFSETS = np.array([-4400, -1000, -50, -10, 2, 50, 1000, 4500]) * 1e-12
@@ -82,6 +82,31 @@ def test_missing_dtc_out_fails():
     time, ref, out, early = sweep_waves(OFFSETS, RIGHT)
     with pytest.raises(MeasureError):
         decisions(time, ref, np.zeros_like(time), early, 0.9)
+
+
+def test_missed_trip_is_judged_at_its_target():
+    # the 4.4 ns lead never sets dtc_out, so the detector reads a lag there: one wrong decision
+    time, ref, out, early = sweep_waves(OFFSETS, RIGHT)
+    edges = PERIOD * (1 + np.arange(len(OFFSETS)))
+    out = ramp_edges(time, edges[1:] + OFFSETS[1:], edges[1:] + PERIOD / 2 + 50e-12)
+    picks = RIGHT.copy()
+    picks[0] = 0
+    early = ramp_edges(time, edges[picks == 1] + 0.5e-9, edges[picks == 1] + PERIOD + 0.5e-9)
+    missed = []
+    offsets, read = decisions(time, ref, out, early, 0.9, missing=missed)
+    assert missed == [0] and np.isnan(offsets[0])
+    filled = with_missed_trips(offsets, OFFSETS)
+    assert filled[0] == OFFSETS[0] and filled[1:] == pytest.approx(OFFSETS[1:], abs=0.5e-12)
+    assert judge(filled, read)["wrong"] == 1
+
+
+def test_missed_trip_with_the_right_decision_is_not_wrong():
+    # a lag point whose dtc_out never rose still reads a lag, which is right for its target
+    offsets = np.array([-1000e-12, np.nan, 50e-12])
+    targets = np.array([-1000e-12, 4500e-12, 50e-12])
+    assert judge(with_missed_trips(offsets, targets), np.array([1, 0, 0]))["wrong"] == 0
+    with pytest.raises(MeasureError):
+        with_missed_trips(offsets, targets[:2])
 
 
 def test_placement_errors_known_and_filled():
