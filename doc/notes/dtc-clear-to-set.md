@@ -10,5 +10,5 @@ the blocks bench at ss with it.
 A trip that never shows is a result, not a bench failure, so the sweep now takes such a point at its target offset
 and judges the detector's decision against it, and prints the count as `phase_sweep_missed_trips`. A run of the
 phase sweep alone at ss (`LAITRO_BLOCKS=phase_sweep signoff sim ... blocks --corner ss`) then gave one missed trip
-and no wrong decision, because the latch was still set from the cycle before and the detector read a lead. The
-latch's clear-to-set time at ss stands in `signoff/pending` (`dtc_clear_to_set`).
+and no wrong decision: the detector still read a lead at that edge. Whether the latch missed its clear or set
+outside the 5 ns window was not examined. The point stands in `signoff/pending` (`dtc_clear_to_set`).
