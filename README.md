@@ -32,7 +32,59 @@ every other open item, with its reason.
 
 ## Results
 
-RESULTS
+The figures come from one clean-clone run of `.ci/run` on commit 279fc98 (`signoff run signoff/laitro.toml`),
+which ended SIGNOFF FAIL. Its blocks bench stopped at ss in the phase sweep, where one point's dtc_out made no
+rising edge (doc/notes/dtc-clear-to-set.md), so the blocks figures at ss are those that the bench printed before it
+stopped and its model rows were not run at ss. The phase sweep was mended after that run and run alone at ss, and
+the model's lock time at tt missed its row in the same run. Both stand in `signoff/pending`. "Model" figures come
+from the real-number model fitted to the block benches of the same run, "schematic" ones from the transistor
+benches. Rows whose limit says "plan" are the plan's budgets, printed by the benches but not rows of the
+specification. The DTC is not drawn yet, so its rows come from the schematic.
+
+| Row or figure | Limit | tt | ss | ff | From |
+|---|---|---|---|---|---|
+| Lowest DCO frequency (MHz) | at most 800 | 646.6 | 537.9 | 774.8 | schematic, DCO bench |
+| Highest DCO frequency (MHz) | at least 1000 | 1381 | 1204 | 1559 | schematic, DCO bench |
+| Least band overlap (band) | at least 1/3 | 0.718 | 0.619 | 0.788 | schematic, DCO bench |
+| Least band overlap in five mismatch samples (band) | at least 1/3 | 0.711 | | | schematic, mismatch bench |
+| DCO start error from 50 ns on (%) | plan: 0.2 | 0.089 | 0.142 | 0.079 | schematic, DCO bench |
+| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 0.90 | 0.17 | 0.43 | schematic, DCO bench |
+| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.426 | 0.350 | 0.491 | schematic, DCO bench |
+| DCO power near 1 GHz (mW) | plan: 4.0 | 4.66 | 4.34 | 4.89 | schematic, DCO bench |
+| DTC range (ps) | at least 1300 | 1500 | 1575 | 1413 | schematic, DTC bench (not yet drawn) |
+| Largest DTC step (ps) | at most 15 | 8.59 | 9.68 | 7.35 | schematic, DTC bench (not yet drawn) |
+| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 9.93 | | | schematic, mismatch bench |
+| DTC INL over all codes (LSB) | stretch: 1 | 30.2 | 36.2 | 29.0 | schematic, DTC bench |
+| DTC INL over the codes in use (LSB) | plan: 1 | 1.19 | 1.36 | 1.51 | schematic, DTC bench |
+| DTC LSB (ps) | plan: 5.5 to 8 | 6.92 | 7.58 | 6.44 | schematic, DTC bench |
+| DTC delay at code 0 (ps) | plan: 2000 | 2020 | 2229 | 1810 | schematic, DTC bench |
+| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -1.55 | -1.65 | -1.13 | schematic, DTC bench |
+| DTC power (mW) | plan: 3 | 1.98 | 2.06 | 1.84 | schematic, DTC bench |
+| Divider count errors, moduli 8 to 15 | 0 | 0 | 0 | 0 | schematic, divider bench |
+| Wrong decisions in the DTC-plus-BBPD sweep | 0 | 0 | | 0 | schematic, phase sweep |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15) | 17.5 | | | estimate, noise budget |
+| Worst fractional spur after LMS (dBc) | at most -30 | -37.0 | | -39.5 | model |
+| Residual DTC gain error after LMS (%) | at most 2 | 0.50 | | 0.64 | model |
+| LMS settling (us) | at most 40 | 22.9 | | 3.24 | model |
+| DTC gain error before calibration (%) | printed | -0.77 | | -7.75 | model |
+| Lock declared after reset (us) | at most 10 | 12.4 (missed) | | 6.49 | model |
+| Cycles in lock at the end of 220 | at least 100 | 139 | 138 | FF_LOCK | settling run |
+| Model against transistors, 90% step correction (%) | at most 20 | 12.9 | 2.07 | FF_AGREE | model and settling run |
+| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.83 | 9.57 | FF_POWER | transistor run, schematic |
+| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.5 | -20.7 | FF_MISS | transistor run |
+| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1450 | 946 | FF_WORST | transistor run |
+| Transistor run, divider count errors | 0 | 0 | 0 | FF_COUNT | transistor run |
+| Logic bench failures | 0 | 5 | | | model with the real logic |
+| Logic bench, short DTC raises cal_fail | 1 | 1 | | | model with the real logic |
+| Logic outputs unknown after reset | 0 | 0 | | | Icarus |
+
+The transistor run's DCO slows by about 1.7% within 100 ns of the divider's release while its fine code holds, so
+all ten decisions read late and the edge walks away. This stands in `signoff/pending` with the other open items.
+
+![Edge error of the settling run at tt, ss and ff](doc/lock_transient.png)
+
+The plot shows the edge error at the BBPD in the settling runs of the same CI run, drawn by
+`doc/plots/lock_transient.py` from each corner's `settling_errors.csv`.
 
 ## Ports
 
@@ -150,7 +202,11 @@ means that everything that failed is on the pending list.
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
 
-CPU
+In the clean-clone run of commit 279fc98 the blocks bench took about 50 minutes a corner (its DTC sweep alone about
+1,500 s of CPU at its 5 ps step), the loop bench 3,660 s of CPU at tt and 3,196 s at ss (the settling run and the
+block fits 2,795 s and 2,537 s of that), a mismatch sample about 840 s and the logic bench 25 s. The whole CI run took
+about 80 minutes on 8 cores and well over the 200 minutes of CPU that a 2-core machine allows, which stands in
+`signoff/pending` (`ci_cpu`).
 
 ## Layout of the project
 

@@ -25,3 +25,11 @@ recover. These were runs of `loop_trim.sp` while the bench was being repaired, a
 fit run now carries the DCO's real input and gate line (`dco_output` with its headers and fine sources). The loop
 bench prints the start miss (`loop_transistor_start_miss_ps`), the worst edge error, the early and late decisions
 and the trim error (`loop_transistor_trim_error_ppm`) at every corner.
+
+## Still open
+
+In the clean-clone run of commit 279fc98 the ten cycles started 20.5 ps (tt) and 20.7 ps (ss) before their aim,
+with no count error. After the divider's release, though, the DCO in the transistor run slows by about 1.7% at a
+fixed fine code (at ss from 995 MHz just before the release to 978 MHz 100 ns later, read from that run's
+`loop.txt`), so all ten decisions read late and the edge walks to +1.45 ns at tt and +0.95 ns at ss. The trim run,
+with the divider held, does not show it. What couples the running divider and DTC into the DCO is not found yet.
