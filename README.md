@@ -68,12 +68,12 @@ specification. The DTC is not drawn yet, so its rows come from the schematic.
 | LMS settling (us) | at most 40 | 22.9 | | 3.24 | model |
 | DTC gain error before calibration (%) | printed | -0.77 | | -7.75 | model |
 | Lock declared after reset (us) | at most 10 | 12.4 (missed) | | 6.49 | model |
-| Cycles in lock at the end of 220 | at least 100 | 139 | 138 | FF_LOCK | settling run |
-| Model against transistors, 90% step correction (%) | at most 20 | 12.9 | 2.07 | FF_AGREE | model and settling run |
-| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.83 | 9.57 | FF_POWER | transistor run, schematic |
-| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.5 | -20.7 | FF_MISS | transistor run |
-| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1450 | 946 | FF_WORST | transistor run |
-| Transistor run, divider count errors | 0 | 0 | 0 | FF_COUNT | transistor run |
+| Cycles in lock at the end of 220 | at least 100 | 139 | 138 | 148 | settling run |
+| Model against transistors, 90% step correction (%) | at most 20 | 12.9 | 2.07 | 5.72 | model and settling run |
+| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.83 | 9.57 | 9.89 | transistor run, schematic |
+| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.5 | -20.7 | -20.8 | transistor run |
+| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1450 | 946 | 1920 | transistor run |
+| Transistor run, divider count errors | 0 | 0 | 0 | 0 | transistor run |
 | Logic bench failures | 0 | 5 | | | model with the real logic |
 | Logic bench, short DTC raises cal_fail | 1 | 1 | | | model with the real logic |
 | Logic outputs unknown after reset | 0 | 0 | | | Icarus |
@@ -203,9 +203,9 @@ CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and th
 configuration in `signoff/`, and prints `signoff/pending`.
 
 In the clean-clone run of commit 279fc98 the blocks bench took about 50 minutes a corner (its DTC sweep alone about
-1,500 s of CPU at its 5 ps step), the loop bench 3,660 s of CPU at tt and 3,196 s at ss (the settling run and the
-block fits 2,795 s and 2,537 s of that), a mismatch sample about 840 s and the logic bench 25 s. The whole CI run took
-about 80 minutes on 8 cores and well over the 200 minutes of CPU that a 2-core machine allows, which stands in
+1,500 s of CPU at its 5 ps step), the loop bench 3,660 s of CPU at tt, 3,196 s at ss and 4,007 s at ff (the settling run and
+the block fits 2,795 s and 2,537 s of that at tt and ss), a mismatch sample about 840 s and the logic bench 25 s. The whole CI run took
+85 minutes on 8 cores and 403 minutes of CPU, twice the 200 minutes that a 2-core machine allows, which stands in
 `signoff/pending` (`ci_cpu`).
 
 ## Layout of the project
