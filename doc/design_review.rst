@@ -181,7 +181,9 @@ use. Each row below was shown by such a run.
        trimmed code and the same history, the bias starts from the values just before a start edge with the DCO's
        real input as its load, and the run is aimed 10 ps late so that it starts in lock.
      - ``loop`` prints the start miss, the worst edge error, the counts of early and late decisions, the count
-       errors and the wrong corrections of the ten cycles at every corner.
+       errors and the wrong corrections of the ten cycles at every corner. The start is now 20.5 to 20.8 ps before
+       its aim with no count error, but the DCO slows by about 1.7% after the divider's release, so the ten cycles
+       still walk out of lock; this stands in ``signoff/pending`` (``loop_transistor_start``).
    * - C7
      - Figures quoted in notes came from scratch runs, and the bias bench loaded vbp_dco with one device.
      - serious
