@@ -74,8 +74,12 @@ def stimulus(points, presets, vdd, bias, prefix):
     lines += bits("preset_band", band, 5, vdd) + bits("preset_fine", fine, 8, vdd) + bits("preset_k", k, 12, vdd)
 
     # The bias cell's filter takes about 0.5 us to settle, so its nodes start where the DTC fit left them
-    lines.append(".ic " + " ".join(f"v({prefix}{node})={volts:.5f}" for node, volts in bias.items()))
+    lines.append(initial_conditions(bias, prefix))
     return "\n".join(lines) + "\n"
+
+
+def initial_conditions(nodes, prefix=""):
+    return ".ic " + " ".join(f"v({prefix}{node})={volts:.5f}" for node, volts in nodes.items())
 
 
 def link(folder, name, target):
@@ -128,7 +132,7 @@ def run_trim(session, name, band, fine, bias, stop, window):
     """Frequency of the DCO in place at one band and fine code, over the last window of a run that ends with the
     transistor run's ten cycles."""
     folder = session.run_folder(name)
-    (folder / "stimulus.spice").write_text(".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in bias.items()) + "\n")
+    (folder / "stimulus.spice").write_text(initial_conditions(bias) + "\n")
     folder = session.simulate(name, "loop_trim", {"tstop": f"{stop:.6e}", "tmax": "20p", "band": band, "fine": fine},
                               expect=["loop_trim.txt"])
     time, out = waves.read_wrdata(folder / "loop_trim.txt", 1)
