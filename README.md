@@ -62,21 +62,21 @@ specification. The DTC is not drawn yet, so its rows come from the schematic.
 | DTC power (mW) | plan: 3 | 1.98 | 2.06 | 1.84 | schematic, DTC bench |
 | Divider count errors, moduli 8 to 15 | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Wrong decisions in the DTC-plus-BBPD sweep | 0 | 0 | | 0 | schematic, phase sweep |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15) | 17.5 | | | estimate, noise budget |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15) | 17.5 | | | model estimate, noise budget |
 | Worst fractional spur after LMS (dBc) | at most -30 | -37.0 | | -39.5 | model |
 | Residual DTC gain error after LMS (%) | at most 2 | 0.50 | | 0.64 | model |
 | LMS settling (us) | at most 40 | 22.9 | | 3.24 | model |
 | DTC gain error before calibration (%) | printed | -0.77 | | -7.75 | model |
 | Lock declared after reset (us) | at most 10 | 12.4 (missed) | | 6.49 | model |
-| Cycles in lock at the end of 220 | at least 100 | 139 | 138 | 148 | settling run |
-| Model against transistors, 90% step correction (%) | at most 20 | 12.9 | 2.07 | 5.72 | model and settling run |
+| Cycles in lock at the end of 220 | at least 100 | 139 | 138 | 148 | schematic, settling run |
+| Model against transistors, 90% step correction (%) | at most 20 | 12.9 | 2.07 | 5.72 | model and schematic, settling run |
 | Analog power near 1 GHz (mW) | at most 12 (tt) | 9.83 | 9.57 | 9.89 | transistor run, schematic |
-| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.5 | -20.7 | -20.8 | transistor run |
-| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1450 | 946 | 1920 | transistor run |
-| Transistor run, divider count errors | 0 | 0 | 0 | 0 | transistor run |
+| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.5 | -20.7 | -20.8 | schematic, transistor run |
+| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1450 | 946 | 1920 | schematic, transistor run |
+| Transistor run, divider count errors | 0 | 0 | 0 | 0 | schematic, transistor run |
 | Logic bench failures | 0 | 5 | | | model with the real logic |
 | Logic bench, short DTC raises cal_fail | 1 | 1 | | | model with the real logic |
-| Logic outputs unknown after reset | 0 | 0 | | | Icarus |
+| Logic outputs unknown after reset | 0 | 0 | | | logic, Icarus reset test |
 
 The transistor run's DCO slows by about 1.7% within 100 ns of the divider's release while its fine code holds, so
 all ten decisions read late and the edge walks away. This stands in `signoff/pending` with the other open items.
