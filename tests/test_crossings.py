@@ -18,6 +18,7 @@ def test_garbled_figure_fails():
 def test_table_marks_a_failed_run():
     results = {"ss_cold": {"dco": ({"dco_fmax_mhz": 811.0}, None)},
                "ff_hot": {"dco": ({}, "bench failed: band 0 fine 0: 1 rising edges")}}
-    text = crossings.table(results, ["dco"])
+    text = crossings.table(results, ["dco"], "0123abc")
     assert "| dco_fmax_mhz | 811 |  |" in text
     assert "At ff_hot the bench failed: bench failed: band 0" in text
+    assert "on commit 0123abc;" in text
