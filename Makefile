@@ -182,3 +182,9 @@ work-config:
 
 crossings: all
 	$(PYTHON) -m bench.crossings
+
+# The DTC bench alone at tt, then the model's worst spur with the curve it measured (the DTC curve fault's check)
+.PHONY: dtc-curve-check
+
+dtc-curve-check: netlists build/model/Vlaitro_model
+	$(PYTHON) -m bench.dtc_curve_check

@@ -198,7 +198,7 @@ def run(session, mhz):
 
 
 def measure(session):
-    results = [run(session, mhz) for mhz in (POWER_MHZ, TEST_MHZ[session.corner])]
+    results = [run(session, mhz) for mhz in (POWER_MHZ, TEST_MHZ[session.process])]
     return {
         "divider_count_errors": int(sum(result["errors"] for result in results)),
         "divider_periods_checked": int(sum(result["periods"] for result in results)),

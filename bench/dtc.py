@@ -11,10 +11,14 @@ CODES = 256
 PERIOD = 10e-9
 START = 8.5e-9
 CODE_AT = 6e-9
+CLEAR_AT = 5e-9
+CLEAR_EDGE = 100e-12
 SPAN = 1.25e-9
 
-# bias settling with the DTC running at code 0, then its nodes just before a reference edge
+# bias settling with the DTC running at code 0 over the last SETTLE_RUNNING, then its nodes just before a
+# reference edge
 SETTLE_STOP = 1.5e-6
+SETTLE_RUNNING = 0.5e-6
 SETTLE_STEP = "200p"
 BIAS_INSTANT = SETTLE_STOP - 0.5e-9
 BIAS_NODES = ["vbp_dco", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filtered"]
@@ -23,18 +27,19 @@ BIAS_DRIFT = 1e-3
 # sweep: code 0 to settle at the fine step, 0 after 255 for memory, then every code rising
 LEAD = 3
 SEQUENCE = [0] * LEAD + [255, 0] + list(range(1, CODES)) + [0]
-QUIET_STEP = "50p"
+QUIET_STEP = "200p"
 MAX_STEP = 5e-12
 
-# The guard is a sine on a capacitor of its own, switched on through each ramp. Its truncation error holds the
-# solver's step near 4.5 ps there, and 50 ps is left for the rest of the period, which saves two thirds of the
-# run. The bench checks every step around each ramp against MAX_STEP afterwards.
-GUARD_PERIOD = 22e-12
-GUARD_BEFORE = 0.2e-9
-GUARD_SLACK = 0.9
-GUARD_T0 = 0.3e-9
-GUARD_LEAST = 0.75e-9
-GUARD_AFTER = 0.25e-9
+# The guard is a three-phase sine on capacitors of their own, switched on shortly before start crosses mid-supply
+# and off once out has risen. Their truncation error holds the solver's step between 4 and 4.8 ps there and leaves 200 ps
+# for the rest of the period. With three phases one of the sines is always near its steepest, so the step stays
+# even and few points are rejected, which a single sine did not manage. The bench checks every step around each
+# ramp against MAX_STEP afterwards.
+GUARD_PERIOD = 34e-12
+GUARD_PHASES = 3
+GUARD_OPEN = 50e-12
+GUARD_OFF = 0.6
+GUARD_MARGIN = 0.1e-9
 
 
 def edge_delays(time, start, out, level, count, window=PERIOD):
@@ -57,15 +62,13 @@ def edge_delays(time, start, out, level, count, window=PERIOD):
     return delays
 
 
-def guard_windows(sequence, t0, lsb):
-    """(begin, end) of the fine-step window around each ramp, from coarse estimates of the delay t0 at code 0 and
-    of the LSB. The coarse step places the trips up to about 0.15 ns early, and the top codes trip on the plates'
-    edge and come late against the line, which GUARD_T0 and GUARD_LEAST cover."""
-    windows = []
-    for index, code in enumerate(sequence):
-        edge = index * PERIOD + START
-        windows.append((edge - GUARD_BEFORE, edge + max(GUARD_LEAST, t0 + GUARD_T0 - code * lsb * GUARD_SLACK) + GUARD_AFTER))
-    return windows
+def guard_windows(count):
+    """(begin, end) of the window of each of count periods in which the guard may run, from shortly before start
+    crosses mid-supply to the next clear edge. The guard itself stops as soon as out has risen.
+
+    start crosses mid-supply 0.13 to 0.15 ns after the edge of its source at every corner, so the window opens
+    GUARD_OPEN after that edge."""
+    return [(index * PERIOD + START + GUARD_OPEN, (index + 1) * PERIOD + CLEAR_AT) for index in range(count)]
 
 
 def code_sources(sequence, vdd):
@@ -83,16 +86,21 @@ def code_sources(sequence, vdd):
     return "\n".join(lines) + "\n"
 
 
-def guard_source(windows):
+def guard_source(windows, vdd):
     if not windows:
         return "* no step guard\n"
+    # the window closes on the clear edge's own breakpoints, which saves a cluster of short steps each period
     points = [(0.0, 0)]
     for begin, end in windows:
-        points += [(begin - 10e-12, 0), (begin, 1), (end, 1), (end + 10e-12, 0)]
+        points += [(begin - 10e-12, 0), (begin, 1), (end, 1), (end + CLEAR_EDGE, 0)]
     values = " ".join(f"{moment:.6e} {level}" for moment, level in points)
-    return (f"vguard_window guard_window 0 pwl({values})\n"
-            f"bguard guard 0 v=v(guard_window)*sin(6.283185*time/{GUARD_PERIOD:g})\n"
-            "cguard guard 0 10f\n")
+    enable = f"v(guard_window)*0.5*(1-tanh((v(out)-{GUARD_OFF * vdd:.4g})/0.05))"
+    lines = [f"vguard_window guard_window 0 pwl({values})"]
+    for phase in range(GUARD_PHASES):
+        shift = 2 * np.pi * phase / GUARD_PHASES
+        lines += [f"bguard{phase} guard{phase} 0 v={enable}*sin(6.283185*time/{GUARD_PERIOD:g}+{shift:.6f})",
+                  f"cguard{phase} guard{phase} 0 10f"]
+    return "\n".join(lines) + "\n"
 
 
 def child_cpu_seconds():
@@ -100,22 +108,24 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(session, name, sequence, stop, max_step, windows, bias):
+def run(session, name, sequence, stop, max_step, windows, bias, first_start=START):
     folder = session.run_folder(name)
     (folder / "codes.spice").write_text(code_sources(sequence, session.vdd))
-    (folder / "guard.spice").write_text(guard_source(windows))
+    (folder / "guard.spice").write_text(guard_source(windows, session.vdd))
     start = " ".join(f"v({node})={volts:.6f}" for node, volts in bias.items())
     (folder / "bias_start.spice").write_text(f".ic {start}\n" if bias else "* bias cell from its operating point\n")
-    return session.simulate(name, "dtc", params={"stop": stop, "max_step": max_step},
+    return session.simulate(name, "dtc", params={"stop": stop, "max_step": max_step, "first_start": first_start},
                             expect=["dtc.txt", "dtc_bias.txt"])
 
 
 def settled_bias(session, name):
-    """The bias cell's nodes just before a reference edge after SETTLE_STOP with the DTC running, and coarse
-    estimates of the delay at code 0 and of the LSB from the last periods, which alternate codes 0 and 128."""
+    """The bias cell's nodes just before a reference edge after SETTLE_STOP with the DTC running. The last periods
+    alternate codes 0 and 128, and the delay must fall between them."""
     count = int(SETTLE_STOP / PERIOD)
     sequence = [0] * (count - 6) + [0, 128] * 3
-    folder = run(session, name, sequence, SETTLE_STOP, SETTLE_STEP, [], {})
+    # The ramps start only for the last SETTLE_RUNNING, which saves a quarter of the run. The reference settles
+    # towards its own level meanwhile, and the DTC's small load on it settles well within that time.
+    folder = run(session, name, sequence, SETTLE_STOP, SETTLE_STEP, [], {}, SETTLE_STOP - SETTLE_RUNNING + START)
     time, start, out, *_rest = read_wrdata(folder / "dtc.txt", 7)
     last = (time >= SETTLE_STOP - 5 * PERIOD) & (time < SETTLE_STOP - 0.5 * PERIOD)
     delays = edge_delays(time[last], start[last], out[last], session.vdd / 2, 4)
@@ -130,8 +140,7 @@ def settled_bias(session, name):
         now = float(np.interp(BIAS_INSTANT, time, volts))
         if abs(now - late) > BIAS_DRIFT or abs(late - early) > BIAS_DRIFT:
             raise MeasureError(f"bias node {node} still moves by {(now - late) * 1e3:.3g} mV in the last 0.1 us")
-    bias = {node: float(np.interp(BIAS_INSTANT, time, volts)) for node, volts in zip(BIAS_NODES, nodes)}
-    return bias, t0, lsb
+    return {node: float(np.interp(BIAS_INSTANT, time, volts)) for node, volts in zip(BIAS_NODES, nodes)}
 
 
 def run_sequence(session, name, sequence):
@@ -140,8 +149,8 @@ def run_sequence(session, name, sequence):
     code 255 and code 0 again."""
     if sequence[:LEAD + 2] != [0] * LEAD + [255, 0]:
         raise MeasureError("a DTC sequence begins with code 0, then 255 and 0 again")
-    bias, t0, lsb = settled_bias(session, f"{name}_settle")
-    windows = guard_windows(sequence, t0, lsb)
+    bias = settled_bias(session, f"{name}_settle")
+    windows = guard_windows(len(sequence))
     stop = len(sequence) * PERIOD + 2e-9
     folder = run(session, name, sequence, stop, QUIET_STEP, windows, bias)
     time, start, out, vbias, idle, sensed, dtc_current, _bias_current = read_wrdata(folder / "dtc.txt", 7)
@@ -150,7 +159,7 @@ def run_sequence(session, name, sequence):
     delays = edge_delays(time, start, out, level, len(sequence))
     starts = crossings(time, start, level, "rise")
     for index, (edge, delay) in enumerate(zip(starts, delays)):
-        if edge + delay + GUARD_AFTER / 2 > windows[index][1]:
+        if edge + delay + GUARD_MARGIN > windows[index][1]:
             raise MeasureError(f"code {sequence[index]}: out rose {delay * 1e12:.0f} ps after start, "
                                "past the end of its fine-step window")
     step = largest_time_step(time, [(edge, edge + delay) for edge, delay in zip(starts, delays)])

@@ -77,11 +77,29 @@ def test_code_sources_change_each_bit_six_ns_into_its_period():
     assert lines[7].endswith("pwl(0.000000e+00 0)")
 
 
-def test_guard_windows_shrink_with_the_code():
-    windows = dtc.guard_windows([0, 255, 100], 2.0e-9, 7e-12)
-    assert windows[0] == pytest.approx((8.3e-9, 8.5e-9 + 2.3e-9 + 0.25e-9))
-    assert windows[1] == pytest.approx((18.3e-9, 18.5e-9 + 0.75e-9 + 0.25e-9))
-    assert windows[2][1] - 28.5e-9 == pytest.approx(2.3e-9 - 100 * 7e-12 * 0.9 + 0.25e-9)
+def test_guard_windows_run_from_before_start_crosses_to_the_next_clear_edge():
+    windows = dtc.guard_windows(3)
+    assert len(windows) == 3
+    assert windows[0] == pytest.approx((8.55e-9, 15e-9))
+    assert windows[2] == pytest.approx((28.55e-9, 35e-9))
+    assert dtc.guard_windows(0) == []
+
+
+def test_guard_source_switches_three_phases_by_window_and_out():
+    text = dtc.guard_source([(8.45e-9, 15e-9), (18.45e-9, 25e-9)], 1.8)
+    lines = text.splitlines()
+    window = [float(word) for word in lines[0].split("pwl(")[1].rstrip(")").split()]
+    # closes over the clear edge, 5 ns to 5.1 ns into the next period
+    assert window == pytest.approx([0, 0, 8.44e-9, 0, 8.45e-9, 1, 15e-9, 1, 15.1e-9, 0,
+                                    18.44e-9, 0, 18.45e-9, 1, 25e-9, 1, 25.1e-9, 0])
+    sources = [line for line in lines if line.startswith("bguard")]
+    assert len(sources) == 3
+    shifts = [float(line.rsplit("+", 1)[1].rstrip(")")) for line in sources]
+    assert shifts == pytest.approx([0, 2.094395, 4.18879])
+    # off once out passes 0.6 of the supply, whatever the supply
+    assert all("v(out)-1.08)" in line and "time/3.4e-11" in line for line in sources)
+    assert "v(out)-1.026)" in dtc.guard_source([(8.45e-9, 15e-9)], 1.71)
+    assert dtc.guard_source([], 1.8).startswith("*")
 
 
 def test_curve_figures_of_a_falling_line():
@@ -102,3 +120,46 @@ def test_curve_figures_refuse_a_missing_delay():
     delays[40] = np.nan
     with pytest.raises(MeasureError):
         dtc.curve_figures(codes, delays)
+
+
+class Recorder:
+    """A session that records what a deck is asked for and stops there."""
+
+    vdd = 1.8
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.params = {}
+
+    def run_folder(self, name):
+        return self.folder
+
+    def simulate(self, name, deck, params=None, expect=()):
+        self.params = dict(params)
+        raise MeasureError("recorded")
+
+
+def test_settling_run_starts_the_ramps_half_a_microsecond_before_its_end(tmp_path):
+    session = Recorder(tmp_path)
+    with pytest.raises(MeasureError, match="recorded"):
+        dtc.settled_bias(session, "settle")
+    assert session.params["first_start"] == pytest.approx(1.5e-6 - 0.5e-6 + 8.5e-9)
+    assert session.params["stop"] == pytest.approx(1.5e-6)
+    assert "pwl(0.000000e+00 0)" in (tmp_path / "codes.spice").read_text()
+    assert (tmp_path / "guard.spice").read_text().startswith("*")
+
+
+def test_sweep_starts_the_ramps_in_its_first_period(tmp_path, monkeypatch):
+    monkeypatch.setattr(dtc, "settled_bias", lambda session, name: {"vbp_dtc": 0.5})
+    session = Recorder(tmp_path)
+    with pytest.raises(MeasureError, match="recorded"):
+        dtc.run_sequence(session, "dtc", dtc.SEQUENCE)
+    assert session.params["first_start"] == pytest.approx(8.5e-9)
+    assert session.params["max_step"] == "200p"
+    assert (tmp_path / "bias_start.spice").read_text() == ".ic v(vbp_dtc)=0.500000\n"
+    assert (tmp_path / "guard.spice").read_text().count("bguard") == 3
+
+
+def test_sequence_must_begin_with_the_memory_lead_in():
+    with pytest.raises(MeasureError, match="begins with code 0"):
+        dtc.run_sequence(None, "dtc", [0, 0, 255, 0, 1])

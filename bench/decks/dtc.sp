@@ -16,8 +16,8 @@ xref_drive ref_src vss vss vdd vdd clk sky130_fd_sc_hd__inv_2
 vlogic_clk logic_src 0 pulse({vdd} 0 5n 100p 100p 4.9n 10n)
 xlogic_drive logic_src vss vss vdd vdd clear sky130_fd_sc_hd__inv_2
 
-* retimed divider edge, 8.5 ns after each reference edge and one DCO period wide
-vstart start_src 0 pulse({vdd} 0 8.5n 100p 100p 1n 10n)
+* retimed divider edge, 8.5 ns after each reference edge from first_start on, and one DCO period wide
+vstart start_src 0 pulse({vdd} 0 {first_start} 100p 100p 1n 10n)
 rstart start_src start_in 1k
 xstart_drive start_in vss vss vdd vdd start sky130_fd_sc_hd__inv_1
 
@@ -43,6 +43,7 @@ xtrip_load trip vss vss vdd vdd trip_next sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 run
+rusage accept rejected traniter trantime tranloadtime tranfactortime transolvetime
 wrdata dtc.txt v(start) v(out) v(vbp_dtc) v(xdtc.idle) v(xdtc.sensed_b) i(vdtc_supply) i(vbias_supply)
 wrdata dtc_bias.txt v(vbp_dco) v(vbp_dtc) v(xbias.vbn) v(xbias.sc_node) v(xbias.sc_filtered)
 .endc

@@ -1,0 +1,114 @@
+"""DTC curve check: the DTC bench alone at tt, then the model's worst spur with the curve it measured."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from bench import model
+from bench.measure import MeasureError
+from bench.session import ROOT
+
+CONFIG = ROOT / "signoff" / "laitro.toml"
+LIMITS = ROOT / "signoff" / "laitro.limits.toml"
+CORNER = ROOT / "tests" / "cases" / "logic_corner_tt.txt"
+WORK = ROOT / "build" / "dtc_curve_check"
+NAME = "laitro_dtc_curve"
+SPUR_FIGURE = "blocks.spur_worst_dbc"
+FAILED = "FAIL: the worst fractional spur"
+
+
+def spur_limit(path=LIMITS):
+    """The specification's highest worst spur (dBc), from the locked limits."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    for row in rows:
+        if row.get("figure") == SPUR_FIGURE and "max" in row:
+            return float(row["max"])
+    raise MeasureError(f"{path} has no upper limit on {SPUR_FIGURE}")
+
+
+def private_config(text, name):
+    """The sign-off configuration under a name of its own, so that its run has its own folder."""
+    try:
+        named = "name" in tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"can't read the sign-off configuration: {error}") from None
+    if named:
+        raise MeasureError("the sign-off configuration already names itself")
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("include = "):
+            return "\n".join(lines[:index + 1] + [f'name = "{name}"'] + lines[index + 1:]) + "\n"
+    raise MeasureError("the sign-off configuration has no include line")
+
+
+def corner_with_curve(text, delays):
+    """A model corner file with its 256 DTC lines replaced by delays (ps) of codes 0 to 255."""
+    lines = text.splitlines()
+    old = [line for line in lines if line.split()[:1] == ["dtc"]]
+    if len(old) != model.CODES or len(delays) != model.CODES:
+        raise MeasureError(f"expected {model.CODES} DTC delays in the corner file and in the curve, "
+                           f"found {len(old)} and {len(delays)}")
+    kept = [line for line in lines if line.split()[:1] != ["dtc"]]
+    return "\n".join(kept + [f"dtc {code} {delay:.3f}" for code, delay in enumerate(delays)]) + "\n"
+
+
+def bench_cpu(log):
+    found = re.search(r"^dtc_cpu_s = (\S+)$", log, re.M)
+    if not found:
+        raise MeasureError("the DTC bench printed no dtc_cpu_s, so it did not finish")
+    return float(found.group(1))
+
+
+def run_dtc_bench(work):
+    """The DTC bench at tt through signoff on the project's netlist; returns its curve (ps) and CPU (s)."""
+    work.mkdir(parents=True, exist_ok=True)
+    config = work / f"{NAME}.toml"
+    config.write_text(private_config(CONFIG.read_text(), NAME))
+    out = work / "sim"
+    done = subprocess.run(["signoff", "sim", str(config), "blocks", "--corner", "tt", "--out", str(out)],
+                          cwd=ROOT, env={**os.environ, "LAITRO_BLOCKS": "dtc"}, capture_output=True, text=True)
+    (work / "signoff.log").write_text(done.stdout + done.stderr)
+    run = out / "spec" / "blocks" / "tt"
+    try:
+        log = (run / "command.log").read_text()
+    except OSError:
+        raise MeasureError(f"signoff sim left no command.log (exit {done.returncode}); see {work / 'signoff.log'}") from None
+    if "bench failed" in log:
+        raise MeasureError(f"the DTC bench failed; see {run / 'command.log'}")
+    return model.read_dtc_curve(run / "dtc" / "dtc_curve.csv"), bench_cpu(log)
+
+
+def main(work=WORK):
+    try:
+        limit = spur_limit()
+        delays, dtc_cpu = run_dtc_bench(work)
+        corner = work / "corner.txt"
+        corner.write_text(corner_with_curve(CORNER.read_text(), delays))
+        spent = model.cpu_seconds()
+        bands, delays = model.read_corner(corner)
+        worst = max(model.spur_figures(corner, bands, delays, work / "model"))
+        model_cpu = model.cpu_seconds() - spent
+    except MeasureError as error:
+        print(f"DTC curve check could not run: {error}", file=sys.stderr)
+        return 2
+    print(f"dtc_t0_ps = {delays[0]:.6g}")
+    print(f"dtc_range_ps = {delays[0] - delays[-1]:.6g}")
+    print(f"spur_worst_dbc = {worst:.6g}")
+    print(f"dtc_cpu_s = {dtc_cpu:.6g}")
+    print(f"model_cpu_s = {model_cpu:.6g}")
+    print(f"check_cpu_s = {model.cpu_seconds():.6g}")
+    if worst > limit:
+        print(f"{FAILED} with the measured DTC curve is {worst:.3g} dBc, over the specification's {limit:g} dBc")
+        return 1
+    print(f"The worst fractional spur with the measured DTC curve is {worst:.3g} dBc, within {limit:g} dBc")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
