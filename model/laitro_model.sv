@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Real-number loop model around laitro_control. Physical time is kept in real
+// Real-number loop model around laitro_logic. Physical time is kept in real
 // picoseconds and advanced from event to event (reference edge, detector sample
 // and decision, logic edge, control settling, divider edge, DTC trip), while the
 // logic is clocked in simulator time only when its inputs change.
@@ -26,17 +26,14 @@ module laitro_model;
   logic        first = 1'b0;
   logic        up = 1'b0;
   logic        down = 1'b0;
-  logic [4:0]  preset_band = '0;
-  logic [7:0]  preset_fine = '0;
-  logic [11:0] preset_k = '0;
   logic [19:0] channel = '0;
-  logic        lms_enable = 1'b1;
-  logic        start_from_presets = 1'b1;
-  logic [7:0]  preset_step = 8'd48;
-  logic [5:0]  alpha_track = 6'd1;
-  logic [3:0]  beta_track = 4'd1;
-  logic [5:0]  alpha_acquire = 6'd32;
-  logic [3:0]  beta_acquire = 4'd15;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
   logic [4:0]  band;
   logic [30:0] fine_therm;
   logic [2:0]  fine_bin;
@@ -46,37 +43,71 @@ module laitro_model;
   logic        dco_enable;
   logic        lock;
   logic        cal_fail;
-  logic [7:0]  status_fine;
-  logic [11:0] status_k;
-  logic [7:0]  status_band_step;
 
-  laitro_control control (
-    .clk, .rst_n, .early, .first, .up, .down,
-    .channel, .lms_enable, .preset_start (start_from_presets), .preset_band, .preset_fine, .preset_k, .preset_step,
-    .alpha_track, .beta_track, .alpha_acquire, .beta_acquire,
-    .band, .fine_therm, .fine_bin, .dtc_code, .modulus,
-    .divider_reset, .dco_enable, .lock, .cal_fail,
-    .status_fine, .status_k, .status_band_step
+  // The real top with its register block, so that channel words are clamped and flagged as in the IP
+  laitro_logic logic_top (
+    .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .lock,
+    .early, .first, .up, .down,
+    .band, .fine_therm, .fine_bin, .dtc_code, .modulus, .divider_reset, .dco_enable
   );
+
+  assign cal_fail = logic_top.cal_fail;
 
   // Logic inputs
 
-  // From reset the preset inputs carry the register block's reset values, given in the run file
-  task automatic load_presets();
-    start_from_presets = parameters.presets != 0;
-    preset_band = 5'(parameters.preset_band);
-    preset_fine = 8'(parameters.preset_fine);
-    preset_k = 12'(parameters.preset_k);
+  // Register writes over APB, one every two logic edges once the register block is out of reset
+  localparam logic [5:0] CHANNEL_ADDRESS = 6'h00;
+  localparam logic [5:0] CONTROL_ADDRESS = 6'h04;
+  localparam logic [5:0] PRESET_ADDRESS  = 6'h08;
+
+  typedef struct {
+    logic [5:0]  address;
+    logic [31:0] data;
+  } apb_write_t;
+
+  apb_write_t apb_queue[$];
+  bit apb_setup = 0;
+
+  // Called before each rising logic edge: the access phase of the write set up at the last edge, or the next setup
+  task automatic apb_step();
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+    if (apb_setup) begin
+      psel = 1'b1;
+      penable = 1'b1;
+      pwrite = 1'b1;
+      apb_setup = 0;
+      void'(apb_queue.pop_front());
+    end else if (apb_queue.size() != 0 && logic_top.registers.reset_n) begin
+      psel = 1'b1;
+      pwrite = 1'b1;
+      paddr = apb_queue[0].address;
+      pwdata = apb_queue[0].data;
+      apb_setup = 1;
+    end
   endtask
 
+  // The sequencer reads the presets in its settling count, so they go in right after the channel
+  task automatic load_presets();
+    apb_queue.push_back('{CONTROL_ADDRESS, {30'd0, parameters.presets != 0, 1'b1}});
+    apb_queue.push_back('{PRESET_ADDRESS, {4'd0, 12'(parameters.preset_k), 8'(parameters.preset_fine), 3'd0,
+                                           5'(parameters.preset_band)}});
+  endtask
+
+  // The word is written as it is, so the register block clamps one out of range
   task automatic write_channel(real value);
-    channel = 20'($rtoi(value * 65536.0 + 0.5));
+    apb_queue.push_back('{CHANNEL_ADDRESS, 32'($rtoi(value * 65536.0 + 0.5))});
+  endtask
+
+  // The channel that the logic runs on, from the register block
+  task automatic follow_channel();
+    channel = logic_top.channel;
     nfrac = channel / 65536.0;
   endtask
 
-  // The model drives laitro_control, past the register block that clamps and flags a channel word
   function automatic int register_flag();
-    return -1;
+    return int'(logic_top.registers.clamped);
   endfunction
 
   // Control word as seen by the analog blocks
@@ -125,7 +156,6 @@ module laitro_model;
   bit  divider_started = 0;
   bit  first_edge_due = 0;
   real first_edge_time;
-  bit  restart_due = 0;
   longint divider_edges = 0;
   real white_mhz = 0.0;
 
@@ -312,7 +342,7 @@ module laitro_model;
     real goal, time_ps;
     if (first_edge_due)
       return first_edge_time;
-    if (!divider_started || restart_due || applied.divider_reset || !applied.dco_enable)
+    if (!divider_started || applied.divider_reset || !applied.dco_enable)
       return NEVER;
     goal = edge_phase + 8 + modulus_register;
     time_ps = phase_time + (goal - phase) * 1.0e6 / frequency_at(phase_time);
@@ -555,7 +585,11 @@ module laitro_model;
   endtask
 
   // The PFD sees the reference edge, and drift and flicker take their next value
+  // The logic clock falls at the reference edge, where the divider hold of the band search is
+  // released, so the divider restarts at that edge as it does in the IP
   task automatic reference_edge();
+    clk = 1'b0;
+    evaluate();
     rescale();
     if (pfd_down) begin
       pfd_down = 0;
@@ -564,14 +598,6 @@ module laitro_model;
       pfd_up = 1;
     end
     drive_detectors();
-
-    // A divider released by the logic restarts on the next reference edge
-    if (restart_due) begin
-      restart_due = 0;
-      edge_phase = $ceil(phase);
-      modulus_register = applied.modulus;
-      ramps_since_start = 0;
-    end
 
     next_reference++;
     if (next_reference == RESET_CYCLES) begin
@@ -629,10 +655,11 @@ module laitro_model;
     end
     trip_in_window = 0;
 
+    apb_step();
     clk = 1'b1;
     dtc_latch = 0;
     evaluate();
-    clk = 1'b0;
+    follow_channel();
     #1;
     if (rst_n)
       logic_edges_in_run++;
@@ -689,8 +716,7 @@ module laitro_model;
         else
           cold_start();
     end else if (releasing) begin
-      restart_due = 1;
-      ramps_since_start = 0;
+      restart();
     end else if (applied.divider_reset) begin
       ramps_since_start = 0;
     end
@@ -718,8 +744,14 @@ module laitro_model;
   // From reset, cycle 0 is the reference edge that releases rst_n and the divider starts as any release does
   task automatic cold_start();
     divider_started = 1;
-    restart_due = 1;
+    restart();
+  endtask
+
+  // A released divider counts from the next DCO edge
+  task automatic restart();
+    edge_phase = $ceil(phase);
     modulus_register = applied.modulus;
+    ramps_since_start = 0;
   endtask
 
   // Event loop
@@ -755,6 +787,7 @@ module laitro_model;
     lag_tau_ps = parameters.fine_step_tau_ns * 1.0e3;
     write_channel(parameters.channel);
     load_presets();
+    nfrac = parameters.channel;
     if (parameters.presets == 0)
       start_cycle = RESET_CYCLES;
 

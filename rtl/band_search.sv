@@ -30,7 +30,7 @@ module band_search #(
   localparam logic [4:0] HOLD_LAST = 5'(HOLD_CYCLES - 1);
   localparam logic [4:0] MEASURED  = 5'(MEASURE_CYCLES);
   localparam logic [7:0] FINE_LOW_BITS = 8'b0000_0100;
-  localparam logic [7:0] STEP_MAX      = 8'd80;
+  localparam logic [7:0] STEP_MAX      = 8'd224;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -68,8 +68,7 @@ module band_search #(
       neighbour = (band_home == 5'd0) ? 5'd1 : band_home - 5'd1;
   end
 
-  // A step beyond a third of the fine range would land the next jump outside the middle third
-  // and step the band straight back, so it is held at 80 LSB
+  // The filter's widest band-step window (8 to 247) takes a step of up to 224 LSB
   assign step_difference = (fine_home > fine_decided) ? fine_home - fine_decided : fine_decided - fine_home;
   assign step_found      = (step_difference > STEP_MAX) ? STEP_MAX : step_difference;
   assign step_kept       = (step_learnt > STEP_MAX) ? STEP_MAX : step_learnt;

@@ -1,17 +1,18 @@
 `timescale 1ns/1ps
 
 // Scales the modulator residue into the DTC code, code = k*(1 - r)/N.frac, and adapts
-// k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). LMS runs a fast gear until k has
-// reversed its direction three times over blocks of updates while the loop is steady, then counts
-// as settled and takes the slow gear, keeping both until reset or a calibration failure. The code is rounded with a
-// pseudo-random dither, because plain rounding correlates with the residue on slowly ramping
-// channels and biases LMS there.
+// k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). LMS starts in a fast gear and halves
+// its step each time k reverses its direction over blocks of updates while the loop holds in its
+// tracking gear. It counts as settled once k has turned back at 1/16 code, and keeps that until
+// reset or a calibration failure, while the ladder carries on to the slow gear. Before the first
+// reversal, k running one way doubles the step. The code is rounded with a pseudo-random dither,
+// because plain rounding correlates with the residue on slowly ramping channels and biases LMS
+// there.
 module dtc_calibration #(
   parameter logic [11:0] K_LOW         = 12'd256,
   parameter logic [11:0] K_HIGH        = 12'd2560,
   parameter logic [11:0] K_GUARD       = 12'd32,
   parameter int unsigned BLOCK_UPDATES = 16,
-  parameter int unsigned REVERSALS     = 3,
   parameter int unsigned FAIL_UPDATES  = 16
 ) (
   input  logic        clk,
@@ -24,7 +25,7 @@ module dtc_calibration #(
   input  logic        early,
   input  logic        load,
   input  logic        adapt,
-  input  logic        steady,
+  input  logic        holding,
   input  logic        override,
   input  logic        override_long,
   input  logic [11:0] preset_k,
@@ -163,15 +164,15 @@ module dtc_calibration #(
   end
 
   // Sign-sign LMS on k
-  // The step is mu*N.frac in units of k, so that mu is the change of the code at r = 0
-  // (1/2 code an update in the fast gear, 1/64 in the slow one). k has six fraction bits,
-  // and the slow step drops the fraction of N.frac.
-  localparam logic [5:0] BLOCK_LAST    = 6'(BLOCK_UPDATES - 1);
-  localparam logic [1:0] REVERSAL_LAST = 2'(REVERSALS - 1);
-  localparam logic [6:0] FAIL_LAST     = 7'(FAIL_UPDATES - 1);
+  // The step is mu*N.frac in units of k, so that mu is the change of the code at r = 0. Gear g
+  // takes mu = 2^-g codes, from 1 code in gear 0 to 1/64 code in gear 6, which drops the fraction
+  // of N.frac. LMS starts in gear 1. k has six fraction bits.
+  localparam logic [5:0] BLOCK_LAST = 6'(BLOCK_UPDATES - 1);
+  localparam logic [6:0] FAIL_LAST  = 7'(FAIL_UPDATES - 1);
+  localparam logic [2:0] GEAR_SLOW  = 3'd6;
   localparam logic [13:0] GAIN_CLIPPED = 14'd4080;
 
-  logic        slow;
+  logic [2:0]  gear;
   logic [17:0] k_step, k_raised, k_lowered;
   logic        freeze;
   logic        at_limit;
@@ -179,7 +180,10 @@ module dtc_calibration #(
   logic [5:0]  block_count;
   logic [17:0] block_start;
   logic        rising, last_rising, block_seen;
-  logic [1:0]  reversal_count;
+  logic        reversal;
+  logic        first_seen;
+  logic [4:0]  raise_count, raises;
+  logic        one_way, last_one_way;
 
   // Within 1/32 of an integer the residue wraps too seldom to teach LMS anything
   assign near_integer = (channel[15:11] == 5'd0) || (channel[15:11] == 5'd31);
@@ -193,26 +197,34 @@ module dtc_calibration #(
   assign at_limit = (k <= K_LOW_GUARD) || (k >= K_HIGH_GUARD) || (gain >= GAIN_CLIPPED);
   assign rising   = k > block_start;
   assign k_value  = k[17:6];
+  // A block whose updates went at least three to one the same way
+  assign raises   = raise_count + {4'd0, early == residue_high};
+  assign one_way  = raises >= 5'(BLOCK_UPDATES * 3 / 4) || raises <= 5'(BLOCK_UPDATES / 4);
+  // Before the loop holds in its tracking gear, its phase offset makes k swing with the residue
+  // pattern, and those swings would pass for reversals
+  assign reversal = holding && block_seen && rising != last_rising && !at_limit;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       k_step <= 18'd0;
     else
-      k_step <= slow ? {14'd0, channel[19:16]} : {9'd0, channel[19:11]};
+      k_step <= {8'd0, channel[19:10] >> gear};
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      k              <= K_MIN;
-      slow           <= 1'b0;
-      settled        <= 1'b0;
-      limit_count    <= '0;
-      block_count    <= '0;
-      block_start    <= K_MIN;
-      last_rising    <= 1'b0;
-      block_seen     <= 1'b0;
-      reversal_count <= '0;
-      cal_fail       <= 1'b0;
+      k            <= K_MIN;
+      gear         <= 3'd1;
+      first_seen   <= 1'b0;
+      last_one_way <= 1'b0;
+      raise_count  <= '0;
+      settled      <= 1'b0;
+      limit_count  <= '0;
+      block_count  <= '0;
+      block_start  <= K_MIN;
+      last_rising  <= 1'b0;
+      block_seen   <= 1'b0;
+      cal_fail     <= 1'b0;
     end else if (load) begin
       if (preset_k < K_LOW)
         k <= K_MIN;
@@ -220,37 +232,44 @@ module dtc_calibration #(
         k <= K_MAX;
       else
         k <= {preset_k, 6'd0};
-      slow           <= 1'b0;
-      settled        <= 1'b0;
-      limit_count    <= '0;
-      block_count    <= '0;
-      block_start    <= {preset_k, 6'd0};
-      block_seen     <= 1'b0;
-      reversal_count <= '0;
-      cal_fail       <= 1'b0;
+      gear         <= 3'd1;
+      first_seen   <= 1'b0;
+      last_one_way <= 1'b0;
+      raise_count  <= '0;
+      settled      <= 1'b0;
+      limit_count  <= '0;
+      block_count  <= '0;
+      block_start  <= {preset_k, 6'd0};
+      block_seen   <= 1'b0;
+      cal_fail     <= 1'b0;
     end else if (!freeze) begin
       // s*sign(r - 1/2) > 0 raises k
       k <= (early == residue_high) ? k_raised : k_lowered;
 
-      // Gear shift once k has turned back three times while the loop is steady
-      // Before the loop settles, its phase offset makes k swing with the residue pattern,
-      // and those swings would count as reversals.
+      // One gear down for each reversal, settled on leaving the 1/16-code gear
       block_count <= block_count + 6'd1;
-      if (!steady) begin
-        block_seen     <= 1'b0;
-        reversal_count <= '0;
-      end
+      raise_count <= raises;
+      if (!holding)
+        block_seen <= 1'b0;
       if (block_count == BLOCK_LAST) begin
-        block_count <= '0;
-        block_start <= k;
-        block_seen  <= steady;
-        last_rising <= rising;
-        if (steady && block_seen && rising != last_rising && !settled && !at_limit) begin
-          reversal_count <= reversal_count + 2'd1;
-          if (reversal_count == REVERSAL_LAST) begin
+        block_count  <= '0;
+        raise_count  <= '0;
+        block_start  <= k;
+        block_seen   <= holding;
+        last_rising  <= rising;
+        last_one_way <= one_way;
+
+        // Until the first reversal, two blocks that ran one way in the same direction take the
+        // 1-code gear, so that a k far off, or the limit of a DTC that is too short, is reached
+        // sooner. The first reversal only ends that, and the 1/2-code gear waits for the second,
+        // because its swing of k is the widest.
+        if (reversal && gear != GEAR_SLOW) begin
+          first_seen <= 1'b1;
+          gear       <= first_seen ? gear + 3'd1 : 3'd1;
+          if (first_seen && gear == GEAR_SLOW - 3'd2)
             settled <= 1'b1;
-            slow    <= 1'b1;
-          end
+        end else if (!first_seen && one_way && last_one_way && rising == last_rising) begin
+          gear <= 3'd0;
         end
       end
 
@@ -258,12 +277,12 @@ module dtc_calibration #(
       if (!at_limit) begin
         limit_count <= '0;
       end else if (limit_count == FAIL_LAST) begin
-        cal_fail       <= 1'b1;
-        limit_count    <= '0;
-        settled        <= 1'b0;
-        slow           <= 1'b0;
-        block_seen     <= 1'b0;
-        reversal_count <= '0;
+        cal_fail    <= 1'b1;
+        limit_count <= '0;
+        settled     <= 1'b0;
+        gear        <= 3'd1;
+        first_seen  <= 1'b0;
+        block_seen  <= 1'b0;
       end else begin
         limit_count <= limit_count + 7'd1;
       end

@@ -83,7 +83,7 @@ module laitro_control (
   logic       sequencer_hold;
   logic       acquire_sign;
   logic       band_up, band_down;
-  logic       lost, steady;
+  logic       lost, steady, holding;
   logic [13:0] integrator;
 
   // The PFD decides while one of its outputs is still high, and the arbiter otherwise
@@ -246,7 +246,7 @@ module laitro_control (
     .early         (early),
     .load          (load),
     .adapt         (track && (!mask || gear_acquire) && lms_enable),
-    .steady        (steady),
+    .holding       (holding),
     .override      (search_busy),
     .override_long (long_ramp),
     .preset_k      (preset_k),
@@ -272,6 +272,7 @@ module laitro_control (
     .retune     (retune || research),
     .integrator (integrator),
     .steady     (steady),
+    .holding    (holding),
     .lock       (lock),
     .lost       (lost)
   );

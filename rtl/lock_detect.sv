@@ -10,10 +10,12 @@
 // PFD was quiet through the lock window, because a PFD that pairs each divided edge with the
 // wrong reference edge, as after a preset start with a leading edge, stays so while the loop
 // is locked. While mask is high the loss rules and the lock flag are held, and steady is
-// still judged.
+// still judged. LMS learns on a looser holding flag, the same window in the tracking gear with
+// runs of up to 32 equal signs.
 module lock_detect #(
   parameter int unsigned WINDOW_CYCLES = 64,
   parameter int unsigned RUN_LIMIT     = 12,
+  parameter int unsigned HOLD_RUN      = 32,
   parameter int unsigned LOSS_RUN      = 64,
   parameter int unsigned DISAGREE_RUN  = 16,
   parameter int unsigned IMBALANCE     = 4,
@@ -32,12 +34,14 @@ module lock_detect #(
   input  logic        retune,
   input  logic [13:0] integrator,
   output logic        steady,
+  output logic        holding,
   output logic        lock,
   output logic        lost
 );
 
   localparam logic [6:0] RUN_TOP       = 7'(LOSS_RUN);
   localparam logic [6:0] RUN_MAX       = 7'(RUN_LIMIT);
+  localparam logic [6:0] HOLD_MAX      = 7'(HOLD_RUN);
   localparam logic [5:0] WINDOW_LAST   = 6'(WINDOW_CYCLES - 1);
   localparam logic [3:0] DISAGREE_LAST = 4'(DISAGREE_RUN - 1);
 
@@ -57,6 +61,8 @@ module lock_detect #(
   logic        balanced;
   logic        pfd_clean, pfd_trusted;
   logic [5:0]  ready_count;
+  logic [5:0]  hold_count;
+  logic [13:0] hold_anchor, hold_drift;
 
   // Cycles since LMS became ready
   always_ff @(posedge clk or negedge rst_n) begin
@@ -66,6 +72,27 @@ module lock_detect #(
       ready_count <= '0;
     else if (ready_count != WINDOW_LAST)
       ready_count <= ready_count + 6'd1;
+  end
+
+  // Loop holding in the tracking gear, for LMS
+  // These are the steady rules with runs of equal signs allowed up to HOLD_RUN, because LMS must
+  // keep learning while the residue pattern still breaks runs of 12.
+  assign hold_drift = (integrator > hold_anchor) ? integrator - hold_anchor : hold_anchor - integrator;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      holding     <= 1'b0;
+      hold_count  <= '0;
+      hold_anchor <= '0;
+    end else if (!run || mask || gear || retune || hold_drift > SPAN || run_next > HOLD_MAX) begin
+      holding     <= 1'b0;
+      hold_count  <= '0;
+      hold_anchor <= integrator;
+    end else if (hold_count == WINDOW_LAST) begin
+      holding <= 1'b1;
+    end else begin
+      hold_count <= hold_count + 6'd1;
+    end
   end
 
   // The detector inputs are registered first, because early arrives late in the cycle

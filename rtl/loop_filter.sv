@@ -3,8 +3,9 @@
 // Proportional-integral filter on a phase sign s (+1 when sign is set): I <- I - alpha*s,
 // fine = I - beta*s, with six fraction bits on I. When the integrator leaves the middle two
 // thirds of its range the band steps by one and I jumps by the stored band step, so the
-// frequency stays put. Both outcomes are prepared from registered state and the late sign
-// only selects one.
+// frequency stays put. A band step of more than 80 LSB widens that window and one of more
+// than 96 LSB doubles both gains, since the fine code then moves the frequency less. Both
+// outcomes are prepared from registered state and the late sign only selects one.
 module loop_filter (
   input  logic        clk,
   input  logic        rst_n,
@@ -29,22 +30,45 @@ module loop_filter (
 
   localparam logic [13:0] TOP  = {8'd255, 6'd0};
   localparam logic [13:0] HALF = 14'd32;
-  localparam logic [7:0]  MIDDLE_LOW  = 8'd85;
-  localparam logic [7:0]  MIDDLE_HIGH = 8'd170;
+  localparam logic [7:0]  STEP_NORMAL = 8'd80;
+  localparam logic [7:0]  STEP_SLOW   = 8'd96;
+  localparam logic [7:0]  HALF_MIDDLE = 8'd43;
+  localparam logic [8:0]  HALF_WIDEST = 9'd120;
+  localparam logic [8:0]  STEP_GAP    = 9'd16;
 
-  logic [13:0] alpha;
-  logic [13:0] kick;
+  logic [13:0] alpha, alpha_base;
+  logic [13:0] kick, beta_base;
+  logic        slow_fine;
 
   // Far from lock the acquisition integrator takes four times its step
-  assign alpha = !acquire ? {8'd0, alpha_track} : far ? {6'd0, alpha_acquire, 2'd0} : {8'd0, alpha_acquire};
-  assign kick  = alpha + {4'd0, acquire ? beta_acquire : beta_track, 6'd0};
+  assign alpha_base = !acquire ? {8'd0, alpha_track} : far ? {6'd0, alpha_acquire, 2'd0} : {8'd0, alpha_acquire};
+  assign beta_base  = {4'd0, acquire ? beta_acquire : beta_track, 6'd0};
+
+  // A band step of more than 96 LSB means a fine LSB of under half the usual frequency, so the
+  // gains are doubled to keep the loop's bandwidth against the DCO's noise
+  assign slow_fine = band_step > STEP_SLOW;
+  assign alpha     = slow_fine ? alpha_base << 1 : alpha_base;
+  assign kick      = alpha + (slow_fine ? beta_base << 1 : beta_base);
+
+  // Band step window
+  // The middle two thirds (85 to 170) serve a band step of up to 80 LSB. A larger step is
+  // given a window STEP_GAP wider than itself, centred on 127.5, so that the jump lands inside
+  // the window and can't step the band straight back.
+  logic [8:0] half_step;
+  logic [7:0] half_window, middle_low, middle_high;
+
+  assign half_step   = ({1'b0, band_step} + STEP_GAP) >> 1;
+  assign half_window = (band_step <= STEP_NORMAL) ? HALF_MIDDLE
+                     : (half_step >= HALF_WIDEST) ? HALF_WIDEST[7:0] : half_step[7:0];
+  assign middle_low  = 8'd128 - half_window;
+  assign middle_high = 8'd127 + half_window;
 
   // Band step
   logic [14:0] jumped_down, jumped_up;
   logic [13:0] base;
 
-  assign band_up   = run && step_enable && integrator[13:6] > MIDDLE_HIGH && band != 5'd31;
-  assign band_down = run && step_enable && integrator[13:6] < MIDDLE_LOW && band != 5'd0;
+  assign band_up   = run && step_enable && integrator[13:6] > middle_high && band != 5'd31;
+  assign band_down = run && step_enable && integrator[13:6] < middle_low && band != 5'd0;
 
   assign jumped_down = {1'b0, integrator} - {1'b0, band_step, 6'd0};
   assign jumped_up   = {1'b0, integrator} + {1'b0, band_step, 6'd0};

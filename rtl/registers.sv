@@ -71,8 +71,8 @@ module registers (
       preset_fine   <= 8'd128;
       preset_k      <= 12'd1429;
       preset_step   <= 8'd48;
-      alpha_track   <= 6'd1;
-      beta_track    <= 4'd1;
+      alpha_track   <= 6'd2;
+      beta_track    <= 4'd2;
       alpha_acquire <= 6'd32;
       beta_acquire  <= 4'd15;
     end else if (write) begin

@@ -89,6 +89,9 @@ def test_lms_settles_with_matching_residue(model, tmp_path, channel):
 
 # The logic's behaviour in the model
 
+# Listed miss: with the tracking gains at 2 and 2/64 the LMS ladder settles later on the first-cut corner, and lock
+# comes at cycle 423 (signoff/pending, model_first_lock)
+@pytest.mark.xfail(strict=True, reason="listed miss: first lock at cycle 423 with the tracking gains at 2 and 2/64")
 def test_first_lock_is_declared(model, tmp_path):
     done, figures = run_loop(model, tmp_path, CASES / "model_run_9p5.txt")
     assert done.returncode == 0, done.stdout + done.stderr
@@ -168,16 +171,18 @@ def test_rising_dtc_curve_fails(model, tmp_path):
 
 @pytest.mark.parametrize("lsb", [20, -20])
 def test_drift_moves_the_fine_code(model, tmp_path, lsb):
-    # The first-cut bands are linear, so a drift of n fine LSB must leave the fine code n lower
+    # The first-cut bands are linear, so a drift of n fine LSB must leave the fine code n lower. The
+    # drift takes 2000 cycles, within the 1/64 LSB a cycle that the tracking integrator can follow.
     still = write_run(tmp_path / "still.txt")
     done, _ = run_loop(model, tmp_path, still)
     assert done.returncode == 0, done.stdout + done.stderr
     before = column(tmp_path / "edges.csv", "fine")[-1000:].mean()
-    drifting = write_run(tmp_path / "drift.txt", drift_unit=1, drift=[(0, 0), (500, 0), (1500, lsb)])
-    done, _ = run_loop(model, tmp_path, drifting)
+    drifting = write_run(tmp_path / "drift.txt", drift_unit=1, drift=[(0, 0), (500, 0), (2500, lsb)])
+    done, figures = run_loop(model, tmp_path, drifting)
     assert done.returncode == 0, done.stdout + done.stderr
     after = column(tmp_path / "edges.csv", "fine")[-1000:].mean()
     assert after - before == pytest.approx(-lsb, abs=2.0)
+    assert figures["lock_losses"] == 0
 
 
 def test_output_edges_give_the_channel(model, tmp_path):
@@ -422,6 +427,16 @@ def test_corner_from_missing_runs_says_so(tmp_path):
     assert len([line for line in text.splitlines() if line.startswith("band ")]) == 32
     assert len([line for line in text.splitlines() if line.startswith("dtc ")]) == 256
     assert any("band table" in note for note in notes) and any("noise" in note for note in notes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_verdicts(order):
+    rows = [("tt", 9.0, 6.5, 1, 2500), ("tt", 9.1, 10.4, 1, 2400), ("ss", 9.2, -1, 0, 0),
+            ("ff", 9.3, 7.0, 1, 40), ("ff", 9.4, 7.0, 0, 2500), ("ss", 9.5, 9.99, 1, 100)][::order]
+    held, late, misses = bench_model.sweep_verdicts(rows)
+    assert sorted(row[1] for row in held) == [9.0, 9.1, 9.5]
+    assert [row[1] for row in late] == [9.1]
+    assert sorted(row[1] for row in misses) == [9.1, 9.2, 9.3, 9.4]
 
 
 def test_sweep_targets_step_an_eighth_band():

@@ -134,6 +134,8 @@ module loop_tb;
   logic latch = 1'b0;
   real  last_reference_time = 0.0;
   real  edge_error = 0.0;
+  real  last_error = 0.0;
+  real  step_jump = 0.0;
   real  trip_time;
 
   always @(posedge divider_out) begin
@@ -212,6 +214,10 @@ module loop_tb;
         search_band = band;
         search_end = cycle;
       end
+      // Largest fall of the edge error from one cycle to the next, just after the reference step
+      if (step_cycle >= 0 && cycle > step_cycle && cycle <= step_cycle + 4 && edge_error - last_error < step_jump)
+        step_jump = edge_error - last_error;
+      last_error = edge_error;
       if (cycle > cycles - 200) begin
         lock_cycles = lock_cycles + lock;
         if (edge_error > worst_late)
@@ -271,6 +277,7 @@ module loop_tb;
     $display("k = %0d", status_k);
     $display("worst_late_ps = %.1f", worst_late);
     $display("worst_after_lock_ps = %.1f", worst_locked);
+    $display("step_jump_ps = %.1f", step_jump);
     $display("relock_cycle = %0d", relock);
     $display("worst_while_locked_ps = %.1f", worst_while_locked);
     $display("lock_drop_cycles = %0d", lock_drop);

@@ -53,7 +53,7 @@ module registers_tb;
     expect_read(6'h00, 32'h0009_F333, "channel after reset");
     expect_read(6'h04, 32'h0000_0001, "control after reset");
     expect_read(6'h08, {4'd0, 12'd1429, 8'd128, 3'd0, 5'd16}, "presets after reset");
-    expect_read(6'h0C, {4'd0, 4'd15, 2'd0, 6'd32, 4'd0, 4'd1, 2'd0, 6'd1}, "gains after reset");
+    expect_read(6'h0C, {4'd0, 4'd15, 2'd0, 6'd32, 4'd0, 4'd2, 2'd0, 6'd2}, "gains after reset");
     expect_read(6'h18, 32'd48, "band step after reset");
     if (channel !== 20'h9F333 || !lms_enable || preset_start) begin
       errors++;

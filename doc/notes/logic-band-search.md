@@ -13,7 +13,7 @@ The divider starts on the first DCO edge after the release, so c holds the relea
 
 The first ramp uses code 0, the longest delay. That keeps the first divided edge after the first reference edge, so the PFD pairs the edges as described, unless the DCO is fast by more than the first edge's offset c1. For such a DCO the first pair is taken one cycle off, but the phase then slips past a full cycle within the trial and the arbiter reads fast anyway, provided c1 is at least (Tref + c)/16, about 0.7 ns. A tri-state PFD keeps its sign once it has slipped, so large errors read right, and only errors within c/16 of the target are judged wrong. We first decided the coarse bits on 8 cycles, which needs c1 of 1.4 ns, and the logic bench's band sweep (bench/logic.py on the loop model) then missed several of its targets.
 
-With 16 cycles a bit and c between 0 and 1 ns the bias is below 0.6%, half a band step. The random wait for the first DCO edge makes each trial uncertain by about Tdco/(16·Tref), 7 fine LSB, and the measured band step carries that error. It is held at 80 LSB, a third of the fine range, so that a wrong step can't make the band step back and forth. The first band step in tracking then replaces it by the step it sees (logic-control.md).
+With 16 cycles a bit and c between 0 and 1 ns the bias is below 0.6%, half a band step. The random wait for the first DCO edge makes each trial uncertain by about Tdco/(16·Tref), 7 fine LSB, and the measured band step carries that error. It is held at 224 LSB, the largest step that the filter's widest band-step window can take (logic-control.md). The first band step in tracking then replaces it by the step it sees (logic-control.md).
 
 ## Timing
 
@@ -29,4 +29,4 @@ In `make logic-loop` the search ends 324 cycles after reset and lands on band 22
 
 ## Model
 
-The loop model clocks the logic by toggling `clk` high and low at the logic edge, so there the hold flop releases the divider at the logic edge, 5 ns late, and the search would read every trial 5 ns slow. The model must drive `clk` low at the reference edge for the search to be judged there.
+The loop model drives `clk` low at each reference edge and high at each logic edge, so the hold flop releases the divider at the reference edge there too. Until 2026-12-20 it pulsed `clk` at the logic edge only, and each trial started one cycle late, so its first period was not shortened and its first ramp had code 255 instead of 0. A DCO fast by a few percent then had its first divided edge ahead of the first reference edge, the PFD paired the edges one cycle off, and the trial read slow unless the phase slipped two cycles within it. In the logic bench's band sweep on the first-cut bands that put the search up to five bands high and cost up to 3 us of acquisition. With the clock as in the IP every target of the sweep locks within 8.8 us (model-logic-bench.md).

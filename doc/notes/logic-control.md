@@ -19,7 +19,7 @@ The loop logic (`laitro_control`) runs on the inverted reference, so its rising 
 
 During reset the outputs are band 16, fine 128, DTC code 0, modulus 0, `divider_reset` high, `dco_enable` high, `lock` and `cal_fail` low. The DCO runs from reset, and the logic never drives `dco_enable` low.
 
-After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it on a reference edge and reads the arbiter 16 cycles later. A divided edge first means the DCO is fast, so the trial bit is cleared. The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 80 LSB at most, is the band step in fine LSB, which is kept for band steps later. The whole search takes 288 cycles, and it ends with one more release on the chosen band and fine code, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
+After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it on a reference edge and reads the arbiter 16 cycles later. A divided edge first means the DCO is fast, so the trial bit is cleared. The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 224 LSB at most, is the band step in fine LSB, which is kept for band steps later. The whole search takes 288 cycles, and it ends with one more release on the chosen band and fine code, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
 
 Acquisition runs the filter in its acquisition gear on the PFD: while `up` or `down` is still high at the logic edge it decides the sign, and otherwise the arbiter does. With a PFD output pending the integrator step is four times the acquisition α. After four reversals of the sign the sequencer hands over to `early`. The filter keeps its acquisition gear until the loop is steady in it (at most 255 cycles) and then drops to the tracking gear.
 
@@ -33,10 +33,12 @@ The integrator I is held as 8.6 fixed point between 0 and 255.0. With s = +1 whe
 
 | Gear | β (LSB) | α (LSB) | Register reset value |
 |---|---|---|---|
-| tracking | 1 | 1/64 | `beta_track` 1, `alpha_track` 1 |
+| tracking | 2 | 2/64 | `beta_track` 2, `alpha_track` 2 |
 | acquisition | 15 | 1/2 (2 with a PFD output pending) | `beta_acquire` 15, `alpha_acquire` 32 |
 
-When the integrator leaves the middle two thirds of its range (below 85 or above 170), in acquisition or in tracking, the band steps by one and I jumps by the stored band step in the opposite direction. After a band step in tracking the filter runs its acquisition gear until the loop is steady again, with the loss rules held. If the window ends with the loop steady, the difference between the integrator before the jump and after the window replaces the stored step, because both hold the same frequency. In `make logic-loop` a stored step 8 LSB off the true one of 24 LSB keeps the phase error after lock under 190 ps.
+The tracking gains are twice the architecture's β = 1 LSB and α = 1/64 LSB, because the DCO's flicker noise moves its frequency by about one fine LSB rms, which the smaller gains could not follow without runs of 64 equal signs (logic-tracking-gains.md).
+
+When the integrator leaves the middle two thirds of its range (below 85 or above 170), in acquisition or in tracking, the band steps by one and I jumps by the stored band step in the opposite direction. That window serves a band step of up to 80 LSB. A larger step would land the jump outside it and step the band straight back, so for a step S above 80 LSB the window runs from 128 − (S + 16)/2 to 127 + (S + 16)/2, at most 8 to 247. A step above 96 LSB also doubles α and β in both gears, because a fine LSB then moves the frequency by less than half the usual 0.4 to 0.5 MHz and the loop would lose its bandwidth against the DCO's noise. In the DCO tables of the channel sweep's block runs every band step is under 80 LSB at tt and ff, while at ss the bands from 25 up step by 81 to 97 LSB. The logic bench's `fine_short`, with band steps of about 170 LSB, is the case that needs both rules (model-logic-bench.md). After a band step in tracking the filter runs its acquisition gear until the loop is steady again, with the loss rules held. If the window ends with the loop steady, the difference between the integrator before the jump and after the window replaces the stored step, because both hold the same frequency. In `make logic-loop` a stored step 8 LSB off the true one of 24 LSB keeps the phase error after lock under 190 ps.
 
 ## Modulator and DTC code
 
@@ -53,11 +55,24 @@ The dither replaces the half-code rounding of the first cut, which biased LMS on
 
 ## Calibration
 
-LMS adapts k = Tref/LSB with k ← k + μ·s·sign(r − 1/2), using the residue that produced the code the detector has just judged. The step is μ·N.frac in units of k, so μ is the change of the code at r = 0: 1/2 code in the fast gear and 1/64 in the slow one. LMS runs in tracking, also during the acquisition-gear windows, and stops within 1/32 of an integer channel.
+LMS adapts k = Tref/LSB with k ← k + μ·s·sign(r − 1/2), using the residue that produced the code the detector has just judged. The step is μ·N.frac in units of k, so μ is the change of the code at r = 0. LMS runs in tracking, also during the acquisition-gear windows, and stops within 1/32 of an integer channel.
 
-LMS counts as settled once k has reversed its direction three times over blocks of 16 updates while the loop is steady, and then takes the slow gear. It keeps both across channel writes and re-acquisition, because k does not depend on the channel. Only reset or a calibration failure restart the fast gear. Before the loop is steady its phase offset makes k swing with the residue pattern, and those swings would pass for reversals.
+The step comes down a ladder of gears. Each rung ends when k reverses its direction from one block of 16 updates to the next while the loop holds in its tracking gear:
 
-`cal_fail` is set when, for 16 updates in a row, k sits within 32 of either limit (256 and 2560) or the code at r = 0 reaches 255, and it stays set until reset. A failure also restarts the fast gear and drops lock.
+| Gear | μ (code) | Leaves after |
+|---|---|---|
+| 0 | 1 | the first reversal, to gear 1 |
+| 1 | 1/2 | two reversals |
+| 2, 3 | 1/4, 1/8 | one reversal each |
+| 4 | 1/16 | one reversal, after which LMS counts as settled |
+| 5 | 1/32 | one reversal |
+| 6 | 1/64 | never |
+
+LMS starts in gear 1. Before the first reversal, two blocks in which at least 12 of the 16 updates went the same way take gear 0, so that a k far off, or the limit of a DTC that is too short, is reached sooner. LMS keeps its gear and the settled state across channel writes and re-acquisition, because k does not depend on the channel. Only reset or a calibration failure restart the ladder.
+
+`holding` is the lock rules of a 64-cycle window in the tracking gear with runs of equal signs allowed up to 32. Before the loop holds, its phase offset makes k swing with the residue pattern, and those swings would pass for reversals. The lock rule of at most 12 equal signs is not used here, because at 9.95 the code's sawtooth over the DTC's curvature breaks it every hundred cycles or so while k is still being learned (model-lock-time.md).
+
+`cal_fail` is set when, for 16 updates in a row, k sits within 32 of either limit (256 and 2560) or the code at r = 0 reaches 255, and it stays set until reset. A failure also restarts the ladder and drops lock.
 
 If the written channel is within 0.05 of an integer, LMS first calibrates on a working channel 0.05 from the integer (N + 0.05 or N + 0.95), and the loop moves to the written channel once LMS has settled. That move is a channel change like any other.
 
@@ -75,7 +90,7 @@ The slip rule is only used if the PFD was quiet through the lock window (logic-p
 
 ## Co-simulation
 
-`rtl/cosim/laitro_cosim.sv` wraps the logic for `d_cosim` with one input and one output vector, because vlnggen does not keep the port order. The channel is tied to 9.95 (20'h9F333), the start to the presets (`preset_start` 1), LMS on, the band step to 48 and the gains to their reset values. The vectors are unchanged from the first cut.
+`rtl/cosim/laitro_cosim.sv` wraps the logic for `d_cosim` with one input and one output vector, because vlnggen does not keep the port order. The channel is tied to 9.95 (20'h9F333), the start to the presets (`preset_start` 1), LMS on, the band step to 48, the acquisition gains to their reset values and the tracking gains to β = 1 and α = 1/64, the reset values before logic-tracking-gains.md. The vectors are unchanged from the first cut.
 
 | Vector | Bits, most significant first |
 |---|---|
@@ -95,20 +110,20 @@ Here `din0` is the logic clock and `dout0` is `band[0]`. The library name must s
 
 ## Tests
 
-`tests/rtl/loop_tb.sv` closes the logic around a behavioural loop in Icarus: a linear band table of 10.8 MHz steps and 0.45 MHz per fine LSB (a band step is 24 LSB), a counting divider, a linear DTC of 7 ps LSB, the PFD with its arbiter and the latched detector. `make logic-loop` runs the cases of `tests/rtl/loop_cases.txt`, and `tests/test_rtl_loop.py` asserts on the same kind of runs. Cycles count logic edges from the release of `rst_n`, so 1000 cycles are 10 us. The figures below are from `make logic-loop`.
+`tests/rtl/loop_tb.sv` closes the logic around a behavioural loop in Icarus: a linear band table of 10.8 MHz steps and 0.45 MHz per fine LSB (a band step is 24 LSB), a counting divider, a linear DTC of 7 ps LSB, the PFD with its arbiter and the latched detector. It ties the tracking gains to β = 1 and α = 1/64, because its loop has no noise and the larger limit cycle of the reset gains biases LMS there (logic-tracking-gains.md). `make logic-loop` runs the cases of `tests/rtl/loop_cases.txt`, and `tests/test_rtl_loop.py` asserts on the same kind of runs. Cycles count logic edges from the release of `rst_n`, so 1000 cycles are 10 us. The figures below are from `make logic-loop` on 2026-12-20.
 
 | Case | Result |
 |---|---|
-| cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 673 to 708, k within 1% of 1428.6 |
-| cold start at 8.0, 10.0, 9.001 | lock at cycle 856 to 958 |
-| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 647 and 826 |
-| k preset 40% low and 40% high | lock at cycle 761 and 839 |
-| DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 698, no lock |
-| preset start | lock at cycle 217, band unchanged |
-| +150 ps reference step | lock kept |
-| writes of 9.5, 10.0 and 9.0039 after lock | lock drops and returns 172 to 501 cycles after the write |
-| band step in tracking, stored step 16 and 32 against 24 | lock kept, phase error after lock at most 183 ps |
+| cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 713 to 788, k within 0.3% of 1428.6 |
+| cold start at 8.0, 10.0, 9.001 | lock at cycle 870 to 918 |
+| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 743 and 807 |
+| k preset 40% low and 40% high | lock at cycle 729 and 839 |
+| DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 614, no lock |
+| preset start | lock at cycle 265, band unchanged |
+| +150 ps reference step | lock kept, the edge error falls by 140 ps in one cycle |
+| writes of 9.5, 10.0 and 9.0039 after lock | lock drops and returns 265 to 494 cycles after the write |
+| band step in tracking, stored step 16 and 32 against 24 | lock kept, phase error after lock at most 184 ps |
 
-The channels near an integer take longest, because the loop acquires twice, first on the calibration channel and then on the written one. At 9.001 lock comes at 9.6 us, close to the 10 us limit.
+The loop in this testbench has no noise, so k wanders little and the LMS ladder takes longer to see its reversals than in the model. The channels near an integer take longest, because the loop acquires twice, first on the calibration channel and then on the written one. At 10.0 lock comes at 9.2 us.
 
 `tests/test_rtl_registers.py` checks the register block and `tests/test_logic_reset.py` the reset test (`bench/logic_reset.py`).

@@ -1,6 +1,6 @@
 # Logic top and registers
 
-`laitro_logic` holds the APB register block and the loop control, and it is the top for the reset test and the OpenROAD flow. The model and the co-simulation wrappers instantiate `laitro_control` directly and tie the register values. Everything runs on the logic clock, the inverted reference, so an APB master clocked by the reference sees its setup phase sampled 5 ns after its own edge, and the read data is registered in the setup phase, ready for the access phase. `pready` is always high, and the block has no `pslverr`.
+`laitro_logic` holds the APB register block and the loop control, and it is the top for the reset test and the OpenROAD flow. The co-simulation wrappers instantiate `laitro_control` directly and tie the register values, while the loop model instantiates `laitro_logic` and writes its registers over APB. Everything runs on the logic clock, the inverted reference, so an APB master clocked by the reference sees its setup phase sampled 5 ns after its own edge, and the read data is registered in the setup phase, ready for the access phase. `pready` is always high, and the block has no `pslverr`.
 
 ## Ports
 
@@ -35,8 +35,8 @@
 | 0x08 | PRESET | read, write | 4:0 | preset_band | 16 |
 | | | | 15:8 | preset_fine | 128 |
 | | | | 27:16 | preset_k (Tref/LSB) | 1429 |
-| 0x0C | GAINS | read, write | 5:0 | alpha_track, 1/64 LSB | 1 |
-| | | | 11:8 | beta_track, LSB | 1 |
+| 0x0C | GAINS | read, write | 5:0 | alpha_track, 1/64 LSB | 2 |
+| | | | 11:8 | beta_track, LSB | 2 |
 | | | | 21:16 | alpha_acquire, 1/64 LSB | 32 |
 | | | | 27:24 | beta_acquire, LSB | 15 |
 | 0x10 | STATUS | read | 0 | lock | |

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench (`python3 -m bench.logic`, bench `logic`) closes the real `laitro_control` around the loop model and checks how the logic behaves in each case that the design review raised. It has no corners: every case runs on `tests/cases/logic_corner_tt.txt`, a corner file that `make logic-corner` writes from the tt block benches of a blocks run and that is committed with the name of its generator and run. Refresh it with that target rather than by hand. The bench also runs the logic's Icarus reset test (`bench/logic_reset.py`) and fails when that script is missing.
+The logic bench (`python3 -m bench.logic`, bench `logic`) closes the real logic top, `laitro_logic`, around the loop model and checks how the logic behaves in each case that the design review raised. It has no corners: every case runs on `tests/cases/logic_corner_tt.txt`, a corner file that `make logic-corner` writes from the tt block benches of a blocks run and that is committed with the name of its generator and run. Refresh it with that target rather than by hand. The bench also runs the logic's Icarus reset test (`bench/logic_reset.py`) and fails when that script is missing.
 
 It prints each case's verdict with the reasons for a miss, then:
 
@@ -34,26 +34,49 @@ The drift rates are held well below what the tracking integrator can follow (1/6
 
 ## Results
 
-The run of `signoff sim build/work/model.toml logic` at the end of this work, on the logic as it then stood in `rtl/` and the committed corner file, gave the verdicts below. The logic was still being changed, so these are a snapshot. In `integer_drift` lock fell at cycle 6,636, during the drift, and in `drift_ramp` at cycle 1,023,729, on the way back from the high end.
+The committed corner file was first written from a run with no block results, so the bench ran on the first-cut estimates. It now comes from the tt blocks of the clean-clone run of commit 279fc98: the DCO's own band table (band steps of 32 to 71 fine LSB), its fine-step response (6% overshoot settling in 33 ns), a drift range of −9.5 to +9.7%, a detector offset of −1.8 ps and the noise budget's sources, among them 0.41 ps of DCO flicker, which is about one fine LSB rms of frequency.
 
-| Case | Verdict | Reasons |
+`python3 -m bench.logic MODEL` on 2026-12-20 (24 s of CPU), where MODEL was built from this tree as `make model` builds it, with the tracking gains of logic-tracking-gains.md and the band-step window and gain doubling for large band steps (logic-control.md):
+
+| Case | Verdict | Figures |
 |---|---|---|
-| `short_dtc` | pass |  |
-| `reference_step` | pass |  |
-| `band_sweep` | miss | band_sweep_0p60: lock_time_us = 10.295, expected 0 to 10 |
-| `fine_short` | miss | fine_short: lock_time_us = 11.885, expected 0 to 10; fine_short: locked_cycles = 0, expected at least 100 |
-| `k_high` | pass |  |
-| `k_low` | pass |  |
-| `integer_drift` | miss | integer_drift: lock_losses = 1, expected 0 |
-| `channel_down` | pass |  |
-| `write_10` | pass |  |
-| `write_9p0039` | pass |  |
-| `start_9p001` | pass |  |
-| `band_step_low` | pass |  |
-| `band_step_high` | pass |  |
-| `drift_ramp` | miss | drift_ramp: lock_losses = 1, expected 0 |
-| `register_clamp` | miss | register_clamp: register_flag = -1, expected 1; register_clamp: output_ratio = 11.4979, expected 10.0 within 0.01 |
+| `short_dtc` | pass | `cal_fail` set, no lock |
+| `reference_step` | pass | lock at 3.9 us, no loss |
+| `band_sweep` | pass | all 21 targets lock within 7.0 to 8.9 us |
+| `fine_short` | pass | lock at 8.3 us, 979 cycles in the window at the end |
+| `k_high` | pass | k 1.0% off at the first lock, −0.31% at the end |
+| `k_low` | pass | k 0.7% off at the first lock, −0.20% at the end |
+| `integer_drift` | pass | no loss, code span 1 |
+| `channel_down` | pass | lock back 5.1 us after the write |
+| `write_10` | pass | lock back 2.0 us after the write |
+| `write_9p0039` | pass | lock back 4.9 us after the write |
+| `start_9p001` | pass | lock at 8.5 us, k 1.56% high at the end |
+| `band_step_low` | pass | two band steps after lock, worst edge error 172 ps |
+| `band_step_high` | pass | two band steps after lock, worst edge error 130 ps |
+| `drift_ramp` | pass | no loss, 16 band steps after lock, worst edge error 218 ps |
+| `register_clamp` | pass | flagged, output ratio 10.000 |
 
-The bench printed `failures = 5`, `short_dtc_cal_fail = 1`, `reset_unknown_outputs = 0` and `logic_cpu_s = 22.7`.
+The bench printed `failures = 0`, `short_dtc_cal_fail = 1` and `reset_unknown_outputs = 0`. On the same corner file the logic before these changes missed four cases:
 
-`register_clamp` can't pass in this bench yet: the model drives `laitro_control` directly, past the register block that clamps and flags the channel word, so `register_flag` is −1 and the unclamped 12.0 reaches the modulator. The case stays in as a listed miss until the model's logic block drives the channel through the registers.
+| Case | Figures before | Cause |
+|---|---|---|
+| `integer_drift` | 11 losses of lock | runs of 64 equal signs under the DCO's flicker (logic-tracking-gains.md) |
+| `drift_ramp` | 104 losses of lock | the same, about one every 11,000 cycles, mostly away from band steps |
+| `start_9p001` | k 2.14% high | the LMS ladder left the calibration channel at a turn of k that the noisier loop had pushed 2% out, and k stays frozen at 9.001 |
+| `fine_short` | no lock, 35 cycles in the window | the cause below |
+
+The larger tracking gains closed the first three. `start_9p001` is now within the rule but still the case closest to it, since k is frozen wherever the ladder happens to leave the calibration channel. With the old gains the ladder left gear 1 at cycle 582 and then took one rung a block, settling at cycle 630 with k at 1472 on the calibration channel 9.05, where LMS from reset ends within 0.1% of the k in use (1441). With β = 2 it settled at cycle 662 with k at 1464. Below the 1/2-code gear a block's direction is close to a coin toss, so a reversal comes about every other block whether or not k is near its value, and the frozen k keeps the offset of the 1/2-code gear's swing. Tracking gains of β = 1 and α = 4/64, which also passed `integer_drift`, `drift_ramp` and `fine_short`, left `start_9p001` at 2.14%, so the pass at β = 2 rests on this one noise sequence. A stricter rung for the calibration channel (for example two reversals below gear 1 before the move) is the fix we would try next, at some cost in lock time on channels near an integer.
+
+## `fine_short`
+
+With every fine range cut to 1.5 band steps a band step is about 170 fine LSB and a fine LSB moves the frequency by only 0.12 MHz, against 0.39 MHz in the uncut table. Two things failed. The band search's step was held at 80 LSB, a cap that protected the middle-two-thirds window, so every band step during acquisition landed the frequency far from where it had been. And once the loop tracked, β = 2 LSB was worth only 0.24 MHz against the DCO's 0.41 MHz rms of flicker, so the loop made runs of equal signs long enough to miss the lock rules. The filter now widens its window for a band step above 80 LSB, the search keeps steps up to 224 LSB, and a band step above 96 LSB doubles both gears' gains. Each attempt below was the model built from this tree with the change, on the committed corner file, 2026-12-20:
+
+| Change | `fine_short` |
+|---|---|
+| tracking gains β = 2, α = 2/64 alone | no lock, 191 cycles in the window at the end |
+| tracking gains β = 2, α = 3/64 | lock at 12.4 us, one loss |
+| wider window and step cap of 224, gains 2 and 2/64 | no lock, 174 cycles; lock at 11.6 us with the corner's flicker set to zero |
+| the same with tracking gains 4 and 4/64 | lock at 13.7 us, the acquisition taking 430 cycles |
+| wider window, step cap of 224 and gains doubled in both gears above 96 LSB (kept) | lock at 8.3 us, no loss |
+
+Apart from `fine_short` the kept change left every case of the bench with the same figures, because the tt table has no band step above 71 LSB.

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a real-number SystemVerilog model of the DCO, divider, DTC and detectors wrapped around the real `laitro_control`. It runs in Verilator (`make model` builds `build/model/Vlaitro_model`). Physical time is kept in real picoseconds and moves from one event to the next, so a run of 10,000 reference cycles takes about 0.1 s of CPU.
+The loop model is a real-number SystemVerilog model of the DCO, divider, DTC and detectors wrapped around the real logic top, `laitro_logic`, so that the register block clamps and flags channel words as in the IP. It runs in Verilator (`make model` builds `build/model/Vlaitro_model`). Physical time is kept in real picoseconds and moves from one event to the next, so a run of 10,000 reference cycles takes about 0.1 s of CPU.
 
 ## How a reference period is modelled
 
@@ -8,10 +8,10 @@ The events follow the timing of the loop in lock, and the model keeps their orde
 
 | Event | Time | What the model does |
 |---|---|---|
-| reference edge n | n·Tref, plus the reference step from its cycle on, plus reference jitter | the PFD sees its ref edge, drift and flicker take their next value |
+| reference edge n | n·Tref, plus the reference step from its cycle on, plus reference jitter | `clk` falls, the PFD sees its ref edge, drift and flicker take their next value |
 | bbpd sample | reference edge + detector offset + detector noise | bbpd samples the dtc_out latch |
 | bbpd decision | sample + 0.3 ns | `early` changes at the logic's input |
-| logic edge | reference edge + Tref/2 | edge error of cycle n recorded, `clk` rises, dtc_out latch cleared |
+| logic edge | reference edge + Tref/2 | edge error of cycle n recorded, APB signals set, `clk` rises, dtc_out latch cleared |
 | controls settle | 1.5 ns after any output change | band, fine, dtc_code, modulus, divider_reset and dco_enable reach the blocks |
 | divider edge D(n+1) | when the DCO has run 8 + modulus cycles since D(n) | the modulus register takes the next modulus, the DTC ramp starts with the code present |
 | DTC trip | D(n+1) + divider latency + delay(code) + DTC noise | dtc_out latch set, PFD sees its fb edge |
@@ -20,12 +20,12 @@ The DCO frequency of a band is piecewise linear in the fine code through the DCO
 
 The edge error of cycle n is the time of the first DTC trip between the logic edges around reference edge n, minus that reference edge. It is positive when dtc_out lags, and a missing trip is written as `nan`. A positive reference step makes the reference edges later, so it shows as a negative jump in the edge error.
 
-The logic is released from reset after two reference cycles. There are two ways to start:
+The logic is released from reset after two reference cycles. Once the register block is out of reset the model writes the run's channel, then CONTROL (`lms_enable` and `preset_start`) and PRESET over APB, one write every two logic edges, so the presets are in place within the sequencer's settling count. There are two ways to start:
 
 - From presets (`presets 1`, the default), the logic loads the preset band, fine code and k and starts in tracking. The first divider edge after the divider is released is placed so that its trip lands `phase_error_ps` after a reference edge, because the loop bench starts the same way, and that reference edge is cycle 0. The DCO starts settled at its preset codes.
-- From reset (`presets 0`), every register keeps its reset value and the sequencer runs its band search and acquisition. Cycle 0 is the reference edge that releases `rst_n`.
+- From reset (`presets 0`), the presets keep the register block's reset values (the run file gives them) and the sequencer runs its band search and acquisition. Cycle 0 is the reference edge that releases `rst_n`.
 
-Every later release of the divider restarts it on the next reference edge with the DCO's phase left as it was.
+Every later release of the divider restarts it at the next DCO edge once the controls have settled, with the DCO's phase left as it was. The band search releases its trials through the one flop of the logic that runs on the falling logic edge, so `clk` must fall at the reference edge for the trial to start there (logic-band-search.md). The first version of the model pulsed `clk` high and low at the logic edge and restarted the divider at the reference edge after the change had settled, which started every trial one cycle late. Its first period was then not shortened and its first ramp had code 255 instead of 0, and a DCO a few percent fast could be paired one cycle off by the PFD and read as slow. In the logic bench's band sweep that put the search up to five bands high.
 
 ## Noise
 
@@ -71,7 +71,7 @@ Optional keys, with their defaults:
 | `presets` | 1 | 1 starts from presets, 0 from reset |
 | `dtc_scale` | 1 | DTC curve scaled about its shortest delay (a short DTC below 1) |
 | `fine_span_steps` | unchanged | every fine range set to this many band steps about its middle |
-| `write_cycle`, `write_channel` | none | channel written at that cycle |
+| `write_cycle`, `write_channel` | none | channel word written over APB at that cycle, in place two logic edges later |
 | `drift` | none | `drift CYCLE VALUE`, one line a point of a piecewise-linear DCO drift |
 | `drift_unit` | 0 | drift values in %, 1 in fine LSB of the preset band, 2 as a share of `drift_range_pct` |
 | `measure_from` | last quarter | first cycle of the LMS and output figures |
@@ -110,7 +110,7 @@ Each run prints `name = value` lines.
 | `lms_settle_cycles`, `lms_settle_us` | end of the first 64-ramp block after which no block's k is off by more than 2% |
 | `gain_error_at_lock_pct` | error of k in the last block that ended by the first lock |
 | `lms_block_wander_pct` | rms change of k from block to block from `measure_from` on, which is about 0.1% in the slow gear and 0.2 to 0.5% in the fast one |
-| `register_flag` | −1, because the model drives `laitro_control` past the register block |
+| `register_flag` | the register block's clamped flag (STATUS bit 2) at the end |
 | check counts | `residue_assertions`, `residue_failures`, `delay_assertions`, `delay_failures`, `sequence_failures`, `residue_resyncs` |
 
 We take k against the curve's fit over the codes in use rather than its end-point line, because the DTC's INL makes the two differ by up to 20% at tt, and LMS converges to the slope over the codes the loop uses.
