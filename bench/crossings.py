@@ -68,6 +68,15 @@ def run_corner(corner, blocks):
     return corner, {block: run_block(worker, corner, block) for block in blocks}
 
 
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise SystemExit("make crossings names the commit it ran on, and git gave none")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
 # Results file: one row a figure, or one row a failed block run with an empty name
 FIELDS = ["block", "corner", "commit", "name", "value", "failure"]
 

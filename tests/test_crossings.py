@@ -40,3 +40,7 @@ def test_results_file_with_other_columns_fails(tmp_path):
     path.write_text("block,corner,value\ndco,ss_cold,1\n")
     with pytest.raises(ValueError):
         crossings.read_rows(path)
+
+
+def test_the_run_names_its_commit():
+    assert crossings.commit().split()[0].isalnum()
