@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from bench.dco import child_cpu_seconds
 from bench.measure import MeasureError, mean_power, read_wrdata
 
 RAMP = 1e-6
@@ -43,6 +44,7 @@ def period_mean(time, value, period=10e-9, step=0.1e-9):
 
 
 def measure(session):
+    begin = child_cpu_seconds()
     folder = session.simulate("bias", "bias", params={"ramp": RAMP, "stop": STOP, "dtc_units": DTC_UNITS},
                               expect=["bias.txt"])
     time, _supply, vbp_dco, vbp_dtc, bias_current, dco_current, dtc_current, vgate = read_wrdata(folder / "bias.txt",
@@ -64,4 +66,5 @@ def measure(session):
         "bias_idco_ua": idco * 1e6,
         "bias_idtc_ua": idtc * 1e6,
         "bias_power_mw": power * 1e3,
+        "bias_cpu_s": child_cpu_seconds() - begin,
     }

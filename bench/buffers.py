@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bench.dco import child_cpu_seconds
 from bench.measure import MeasureError, crossings, mean_power, read_wrdata, worst
 
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -106,4 +107,7 @@ def reference_buffer(session):
 
 
 def measure(session):
-    return clock_buffer(session) | reference_buffer(session)
+    begin = child_cpu_seconds()
+    figures = clock_buffer(session) | reference_buffer(session)
+    figures["buffers_cpu_s"] = child_cpu_seconds() - begin
+    return figures

@@ -2,6 +2,7 @@
 
 import csv
 import os
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -11,10 +12,14 @@ from bench.measure import MeasureError, crossings, mean_power, read_wrdata, wors
 BANDS = 32
 FINE_CODES = (0, 128, 255)
 FINE_MAX = 255
+EDGE_CODES = (0, FINE_MAX)
 START = 8e-9
 DWELL = 5e-9
 SETTLE = 1.2e-9
 MAX_STEP = 14e-12
+# The fastest band at ff runs near 1.56 GHz, so the band sweep needs 12.5 ps for 50 steps a cycle
+SWEEP_STEP = 12.5e-12
+STEPS_PER_CYCLE = 50
 SERVED = (800e6, 1000e6)
 KDCO_TARGET = 1e9
 
@@ -154,11 +159,12 @@ def preset_for(table, f_target_hz):
 
 
 def write_table(table, path):
+    codes = [code for code in FINE_CODES if all(code in table[band] for band in table)]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band"] + [f"fine{code}_mhz" for code in FINE_CODES])
+        writer.writerow(["band"] + [f"fine{code}_mhz" for code in codes])
         for band in sorted(table):
-            writer.writerow([band] + [f"{table[band][code] / 1e6:.3f}" for code in FINE_CODES])
+            writer.writerow([band] + [f"{table[band][code] / 1e6:.3f}" for code in codes])
 
 
 def link_stdcells(session, name):
@@ -227,15 +233,23 @@ def settled_bias(session, name, supply=None, temp=None):
     return {node: float(np.interp(BIAS_INSTANT, time, volts)) for node, volts in zip(DECK_NODES, nodes)}
 
 
-def run_sweep(session, name, bias=None):
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_sweep(session, name, bias=None, fines=FINE_CODES):
+    """Band sweeps at fine codes 0 and 255, and at 128 as well unless fines leaves it out."""
+    if tuple(fines) not in (FINE_CODES, EDGE_CODES):
+        raise MeasureError(f"the band sweep runs fine codes {FINE_CODES} or {EDGE_CODES}, not {tuple(fines)}")
     bias = settled_bias(session, f"{name}_bias") if bias is None else bias
     link_stdcells(session, name)
     write_inputs(session.run_folder(name), session.vdd, bias=bias)
-    params = {"start": START, "dwell": DWELL, "tmax": MAX_STEP}
-    files = [f"dco_sweep_{fine}.txt" for fine in FINE_CODES]
+    params = {"start": START, "dwell": DWELL, "tmax": SWEEP_STEP, "middle": int(128 in fines)}
+    files = [f"dco_sweep_{fine}.txt" for fine in fines]
     folder = session.simulate(name, "dco_bands", params=params, expect=files)
     points = []
-    for fine, file in zip(FINE_CODES, files):
+    for fine, file in zip(fines, files):
         time, out, current = read_wrdata(folder / file, 2)
         points += read_sweep(time, out, current, session.vdd, fine)
     table = band_table(points)
@@ -286,6 +300,16 @@ def period_frequencies(edges, origin):
     return edges[1:] - origin, 1 / np.diff(edges)
 
 
+def check_step(edges, step, after, steps=STEPS_PER_CYCLE):
+    """Refuse a run whose shortest period after the given time holds fewer than steps time steps."""
+    periods = np.diff(edges[edges >= after])
+    if len(periods) == 0:
+        raise MeasureError(f"no whole period after {after:.4g} s to check the time step against")
+    if np.min(periods) < steps * step:
+        raise MeasureError(f"a {np.min(periods) * 1e12:.1f} ps period holds fewer than {steps} steps of "
+                           f"{step * 1e12:.1f} ps")
+
+
 def run_dynamics(session, name, bias, band, fine):
     """Start from enable at (band, fine), then a STEP_LSB fine step up; returns the rising edges of out."""
     link_stdcells(session, name)
@@ -294,15 +318,21 @@ def run_dynamics(session, name, bias, band, fine):
     params = {"start": ENABLE, "tstop": DYNAMICS_STOP, "tmax": MAX_STEP}
     folder = session.simulate(name, "dco_dynamics", params=params, expect=["dco_dynamics.txt"])
     time, out = read_wrdata(folder / "dco_dynamics.txt", 1)
-    return folder, crossings(time, out, session.vdd / 2, "rise")
+    edges = crossings(time, out, session.vdd / 2, "rise")
+    check_step(edges, MAX_STEP, ENABLE + SETTLE_LIMIT)
+    return folder, edges
 
 
-def run_drift(session, name, band, fine, points=DRIFT_POINTS):
-    """Frequency at one code at each (temperature, supply), each with its own settled bias."""
+def run_drift(session, name, band, fine, points=DRIFT_POINTS, settled=None):
+    """Frequency at one code at each (temperature, supply), each with its own settled bias.
+
+    settled maps (temperature, supply) to a bias already settled there, which is used in place of a new run.
+    """
+    settled = settled or {}
     found = []
     for index, (temp, supply) in enumerate(points):
         folder_name = f"{name}_{index}"
-        bias = settled_bias(session, f"{folder_name}_bias", supply, temp)
+        bias = settled.get((temp, supply)) or settled_bias(session, f"{folder_name}_bias", supply, temp)
         link_stdcells(session, folder_name)
         write_inputs(session.run_folder(folder_name), supply, temp, bias, code_lines(band, fine, level="supply"))
         folder = session.simulate(folder_name, "dco_drift", params={"tstop": DRIFT_STOP, "tmax": MAX_STEP},
@@ -338,8 +368,10 @@ def stopped_current(session, name, bias):
 
 
 def measure(session):
+    begin = child_cpu_seconds()
     bias = settled_bias(session, "dco_bias")
     table, points = run_sweep(session, "dco", bias)
+    spent = {"sweep": child_cpu_seconds() - begin}
     folder = session.run_folder("dco")
     figures = band_figures(table)
     band, fine = preset_for(table, KDCO_TARGET)
@@ -351,7 +383,9 @@ def measure(session):
 
     # start from enable, then the fine step, around the code nearest 1 GHz
     low = int(np.clip(fine - STEP_LSB // 2, 0, FINE_MAX - STEP_LSB))
+    mark = child_cpu_seconds()
     _, edges = run_dynamics(session, "dco_dynamics", bias, band, low)
+    spent["dynamics"] = child_cpu_seconds() - mark
     figures["dco_start_error_pct"] = start_error(edges, ENABLE, SETTLE_LIMIT, STEP_AT) * 100
     figures["dco_fine_step_error_pct"] = step_error(edges, STEP_AT, SETTLE_LIMIT, DYNAMICS_STOP) * 100
     after = edges[edges >= STEP_AT - FINAL]
@@ -359,7 +393,10 @@ def measure(session):
     write_rows(folder / "dco_fine_step.csv", ["time_ns", "frequency_mhz"],
                [[f"{time * 1e9:.4f}", f"{value / 1e6:.3f}"] for time, value in zip(times, frequencies)])
 
-    drift = run_drift(session, "dco_drift", band, fine)
+    # the corner's own point needs no second bias run
+    mark = child_cpu_seconds()
+    drift = run_drift(session, "dco_drift", band, fine, settled={(session.temp, session.vdd): bias})
+    spent["drift"] = child_cpu_seconds() - mark
     write_rows(folder / "dco_drift.csv", ["temp_c", "vdd_v", "frequency_mhz"],
                [[temp, supply, f"{value / 1e6:.3f}"] for temp, supply, value in drift])
     values = [value for _, _, value in drift]
@@ -367,4 +404,7 @@ def measure(session):
     figures["dco_drift_code"] = band * 256 + fine
 
     figures["dco_stopped_current_ua"] = stopped_current(session, "dco_off", bias) * 1e6
+    for part, seconds in spent.items():
+        figures[f"dco_{part}_cpu_s"] = seconds
+    figures["dco_cpu_s"] = child_cpu_seconds() - begin
     return figures

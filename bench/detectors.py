@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.buffers import link_stdcells
+from bench.dco import child_cpu_seconds
 from bench.measure import MeasureError, crossings, mean_power, read_wrdata
 
 PERIOD = 10e-9
@@ -133,4 +134,7 @@ def pfd(session):
 
 
 def measure(session):
-    return bbpd(session) | pfd(session)
+    begin = child_cpu_seconds()
+    figures = bbpd(session) | pfd(session)
+    figures["detectors_cpu_s"] = child_cpu_seconds() - begin
+    return figures

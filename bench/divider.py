@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bench.dco import child_cpu_seconds
 from bench.measure import MeasureError, crossings, mean_power, read_wrdata, worst
 
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -198,6 +199,7 @@ def run(session, mhz):
 
 
 def measure(session):
+    begin = child_cpu_seconds()
     results = [run(session, mhz) for mhz in (POWER_MHZ, TEST_MHZ[session.process])]
     return {
         "divider_count_errors": int(sum(result["errors"] for result in results)),
@@ -205,4 +207,5 @@ def measure(session):
         "divider_retime_margin_pct": 100 * worst([result["margin"] for result in results], min),
         "divider_power_mw": 1e3 * float(results[0]["power"]),
         "divider_reset_ok": int(min(result["reset_ok"] for result in results)),
+        "divider_cpu_s": child_cpu_seconds() - begin,
     }

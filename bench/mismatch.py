@@ -34,7 +34,8 @@ def measure(session):
         "dtc_cpu_s": dtc.child_cpu_seconds() - spent,
     }
     spent = dtc.child_cpu_seconds()
-    table, _points = dco.run_sweep(session, "dco_mismatch")
+    # the band edges need fine codes 0 and 255 alone
+    table, _points = dco.run_sweep(session, "dco_mismatch", fines=dco.EDGE_CODES)
     bands = dco.band_figures(table)
     figures["dco_band_overlap"] = bands["dco_band_overlap"]
     figures["dco_fmin_mhz"] = bands["dco_fmin_mhz"]

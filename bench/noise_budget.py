@@ -25,7 +25,8 @@ LEAD = 8e-9
 SETTLE_CYCLES = 1.0
 SUPPLY_STEP = 5e-6
 STEP_CYCLES = 9
-KICK_STEP = "8p"
+# 200 steps a cycle near 1 GHz
+KICK_STEP = "5p"
 
 # bias points of the cycle for .noise
 BIAS_POINTS = 16
@@ -34,7 +35,8 @@ RING_NODES = ("a1", "b1", "a2", "b2", "a3", "b3")
 HELD = RING_NODES + ("top",)
 
 # loop, linearised around the bang-bang detector
-PROPORTIONAL_STEP = 4.5e-12
+# two fine LSB of the tracking gear (beta = 2) at about 4.5 ps a reference period each
+PROPORTIONAL_STEP = 9e-12
 INTEGRAL_SHARE = 1 / 64
 REFERENCE_FLOOR_DBC = -150.0
 

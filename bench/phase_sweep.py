@@ -15,6 +15,8 @@ EDGE = 100e-12
 LOGIC_DELAY = PERIOD / 2
 START_WIDTH = 3e-9
 MAX_STEP = "50p"
+# The settling run only sets the start values and a first aim, which the two passes correct.
+SETTLE_STEP = "200p"
 
 SETTLE_CYCLES = 60
 WARM_CYCLES = 12
@@ -109,7 +111,7 @@ def waves(folder):
     return read_wrdata(folder / "phase_sweep.txt", 3 + len(SETTLED_NODES))
 
 
-def run(session, name, starts, bias=None):
+def run(session, name, starts, bias=None, max_step=MAX_STEP):
     link_stdcells(session, name)
     folder = Path(session.folder) / name
     (folder / "start_source.spice").write_text(start_source(starts, session.vdd))
@@ -118,7 +120,7 @@ def run(session, name, starts, bias=None):
         text += ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in bias.items()) + "\n"
     (folder / "bias_ic.spice").write_text(text)
     stop = len(starts) * PERIOD + LOGIC_DELAY + PERIOD / 10
-    return session.simulate(name, "phase_sweep", params={"stop": stop, "max_step": MAX_STEP},
+    return session.simulate(name, "phase_sweep", params={"stop": stop, "max_step": max_step},
                             expect=["phase_sweep.txt"])
 
 
@@ -127,7 +129,8 @@ def measure(session):
     level = session.vdd / 2
 
     # bias from a cold start with the DTC running
-    time, ref, out, _early, *nodes = waves(run(session, "phase_sweep_settle", [SETTLE_START] * SETTLE_CYCLES))
+    time, ref, out, _early, *nodes = waves(run(session, "phase_sweep_settle", [SETTLE_START] * SETTLE_CYCLES,
+                                               max_step=SETTLE_STEP))
     last = time >= time[-1] - PERIOD
     bias = {node: float(np.mean(volts[last])) for node, volts in zip(SETTLED_NODES, nodes)}
     settled = float(np.mean(placement_errors(time, ref, out, level, [0.0, 0.0], SETTLE_CYCLES - 2)))

@@ -198,3 +198,65 @@ def test_period_frequencies_are_per_period():
     times, frequencies = dco.period_frequencies(edges, 1e-9)
     assert list(times) == pytest.approx([0.0, 1.5e-9, 2.5e-9])
     assert list(frequencies) == pytest.approx([1e9, 1e9 / 1.5, 1e9])
+
+
+def test_table_of_the_band_edges_has_two_columns(tmp_path):
+    edges = {band: {code: codes[code] for code in dco.EDGE_CODES} for band, codes in linear_table(bands=2).items()}
+    dco.write_table(edges, tmp_path / "edges.csv")
+    dco.write_table(linear_table(bands=2), tmp_path / "full.csv")
+    assert (tmp_path / "edges.csv").read_text().splitlines() == ["band,fine0_mhz,fine255_mhz", "0,700.000,760.000",
+                                                                 "1,720.000,780.000"]
+    assert (tmp_path / "full.csv").read_text().splitlines()[0] == "band,fine0_mhz,fine128_mhz,fine255_mhz"
+
+
+@pytest.mark.parametrize("fines", [(0, 128), (255, 0), (0, 64, 255)])
+def test_sweep_refuses_other_fine_codes(fines):
+    with pytest.raises(MeasureError, match="fine codes"):
+        dco.run_sweep(None, "sweep", fines=fines)
+
+
+def test_time_step_check_takes_the_shortest_period():
+    edges = np.arange(0, 50e-9, 1e-9)
+    dco.check_step(edges, 19e-12, 0.0)
+    with pytest.raises(MeasureError, match="fewer than 50"):
+        dco.check_step(edges, 21e-12, 0.0)
+    # one period of 0.9 ns after the check starts
+    short = np.array([0.0, 1e-9, 2e-9, 2.9e-9, 3.9e-9])
+    with pytest.raises(MeasureError, match="900.0 ps"):
+        dco.check_step(short, 19e-12, 0.0)
+    dco.check_step(short[short >= 2.9e-9], 19e-12, 2.5e-9)
+    with pytest.raises(MeasureError, match="no whole period"):
+        dco.check_step(edges, 19e-12, 49.5e-9)
+
+
+class DriftSession:
+    """Writes a clock whose frequency follows the supply of each drift run."""
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def run_folder(self, name):
+        path = self.folder / name
+        path.mkdir(exist_ok=True)
+        return path
+
+    def simulate(self, name, deck, params=None, expect=()):
+        folder = self.run_folder(name)
+        supply = float((folder / "point.spice").read_text().split("supply=")[1].split()[0])
+        time = np.arange(0, params["tstop"], 5e-12)
+        out = np.where(np.mod(time * supply * 5e8, 1.0) < 0.5, supply, 0.0)
+        np.savetxt(folder / "dco_drift.txt", np.column_stack([time, out]))
+        return folder
+
+
+def test_drift_reuses_a_bias_settled_at_its_point(tmp_path, monkeypatch):
+    settled = []
+    monkeypatch.setattr(dco, "link_stdcells", lambda session, name: None)
+    monkeypatch.setattr(dco, "settled_bias", lambda session, name, supply, temp: settled.append((temp, supply)) or
+                        {"vbias": 0.3})
+    points = ((-40, 1.71), (27, 1.8), (125, 1.89))
+    found = dco.run_drift(DriftSession(tmp_path), "drift", 20, 149, points, settled={(27.0, 1.8): {"vbias": 0.25}})
+    assert settled == [(-40, 1.71), (125, 1.89)]
+    assert "v(vbias)=0.25000" in (tmp_path / "drift_1" / "bias_ic.spice").read_text()
+    assert "v(vbias)=0.30000" in (tmp_path / "drift_2" / "bias_ic.spice").read_text()
+    assert [frequency / 1e6 for _, _, frequency in found] == pytest.approx([855, 900, 945], rel=1e-3)

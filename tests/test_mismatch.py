@@ -29,3 +29,22 @@ def test_carry_steps_refuse_garbled_input():
         mismatch.carry_steps(delays, SEQUENCE)
     with pytest.raises(MeasureError):
         mismatch.carry_steps([2e-9, 1e-9, 0.5e-9], [0, 255, 0])
+
+
+def test_dco_part_sweeps_the_band_edges_alone(monkeypatch):
+    asked = []
+    delays = np.full(len(mismatch.SEQUENCE), 2e-9)
+    monkeypatch.setattr(mismatch.dtc, "run_sequence", lambda session, name, sequence: (None, delays,
+                                                                                       {"memory": 0.0, "step": 5e-12}))
+
+    def sweep(session, name, bias=None, fines=mismatch.dco.FINE_CODES):
+        asked.append(tuple(fines))
+        table = {band: {0: 700e6 + 20e6 * band, 255: 760e6 + 20e6 * band} for band in range(32)}
+        return table, []
+
+    monkeypatch.setattr(mismatch.dco, "run_sweep", sweep)
+    figures = mismatch.measure(None)
+    assert asked == [(0, 255)]
+    assert figures["dco_band_overlap"] == pytest.approx(40 / 60)
+    assert figures["dco_fmin_mhz"] == pytest.approx(700)
+    assert figures["dco_fmax_mhz"] == pytest.approx(760 + 20 * 31)

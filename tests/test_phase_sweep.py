@@ -138,3 +138,18 @@ def test_start_source_falls_at_each_start():
     assert falls == pytest.approx([8e-9, 14e-9])
     with pytest.raises(MeasureError):
         start_source([-2e-9, -9e-9], 1.8)
+
+
+def test_settling_run_takes_the_coarse_step(monkeypatch):
+    from bench import phase_sweep
+    runs = []
+
+    def run(session, name, starts, bias=None, max_step=phase_sweep.MAX_STEP):
+        runs.append((name, max_step))
+        raise MeasureError("stop after the first run")
+
+    monkeypatch.setattr(phase_sweep, "run", run)
+    with pytest.raises(MeasureError, match="first run"):
+        phase_sweep.measure(type("Session", (), {"vdd": 1.8})())
+    assert runs == [("phase_sweep_settle", "200p")]
+    assert phase_sweep.MAX_STEP == "50p"

@@ -1,9 +1,10 @@
-* Laitro DCO band sweep at fine codes 0, 128 and 255
+* Laitro DCO band sweep at fine codes 0, 128 and 255, or 0 and 255 alone
 
 .include header.spice
 .include cells.spice
 .include stdcells.spice
 .include spice/dco.spice
+.param middle=1
 .include params.spice
 .include bias_ic.spice
 .option method=trap
@@ -11,6 +12,7 @@
 .param fine=0 therm={floor(fine/8)} rest={fine-8*floor(fine/8)}
 .csparam tstop={start+32*dwell}
 .csparam tmax={tmax}
+.csparam middle={middle}
 
 * supplies, the DCO alone on vdco so that its power can be read
 vdco vdco 0 {vdd}
@@ -81,10 +83,14 @@ cclock clock_in 0 20f
 set num_threads=1
 save out vdco#branch
 foreach code 0 128 255
-  alterparam fine = $code
-  reset
-  tran $&tmax $&tstop 0 $&tmax
-  wrdata dco_sweep_{$code}.txt v(out) i(vdco)
+  if $code = 128 & middle = 0
+    echo fine code 128 left out
+  else
+    alterparam fine = $code
+    reset
+    tran $&tmax $&tstop 0 $&tmax
+    wrdata dco_sweep_{$code}.txt v(out) i(vdco)
+  end
 end
 .endc
 

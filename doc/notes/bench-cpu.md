@@ -1,0 +1,79 @@
+Testbenches bench/dco.py, bench/divider.py, bench/detectors.py, bench/bias.py, bench/buffers.py, bench/phase_sweep.py,
+bench/mismatch.py
+
+# Bench CPU of the block benches
+
+The blocks bench runs the same ngspice decks at tt, ss and ff, and the mismatch bench reruns the DCO's band sweep
+in each of its five samples, so these benches take most of CI's CPU outside the DTC and the closed loop. Each
+block now prints its own CPU as a figure (`dco_cpu_s`, `divider_cpu_s`, `detectors_cpu_s`, `bias_cpu_s`,
+`buffers_cpu_s`, `phase_sweep_cpu_s`), and the DCO also splits its own (`dco_sweep_cpu_s` with the nominal bias
+run, `dco_dynamics_cpu_s`, `dco_drift_cpu_s`). The figures are the CPU of the bench's ngspice runs, so they grow
+when the machine is shared. Accepted time points, which ngspice writes one a line, are a steadier measure.
+
+## Where the time goes
+
+The table compares the clean-clone CI run at tt (its CPU taken from the file times of each deck's run folder)
+with our run of `LAITRO_BLOCKS=dco,divider,detectors,bias,buffers,phase_sweep signoff sim
+build/work/benchcpu.toml blocks --corner tt --out build/signoff/laitro_benchcpu_tt` on 2026-12-20. Its mismatch
+line comes from `signoff sim build/work/benchcpu.toml mismatch --corner tt --samples 2 -j 1` on the same day.
+Both machines were shared, and differently, so the unchanged DCO sweep took 550 s in the CI run and 386 s in ours.
+
+| Part | ngspice runs | Time points, CI | Time points, now | CPU s, CI | CPU s, now |
+|---|---|---|---|---|---|
+| DCO band sweep and its bias run | 2 | 43769 | 43769 | 565 | 386 |
+| DCO start and fine step | 1 | 13077 | 13077 | 219 | 175 |
+| DCO drift, five points | 10 (now 9) | 40558 | 33974 | 190 | 147 |
+| DCO stopped | 1 | 211 | 211 | 4 | 5 |
+| Divider | 2 | 14610 | 14610 | 116 | 129 |
+| Detectors | 2 | 21949 | 21949 | 49 | 60 |
+| Bias | 1 | 28733 | 28733 | 38 | 35 |
+| Buffers | 3 | 3982 | 3982 | 7 | 10 |
+| Phase sweep | 3 | 30568 | 23383 | 281 | 254 |
+| Mismatch sample, DCO part | 2 | 43769 | 31374 | 472 | 263 and 266 |
+
+Every figure of these benches came out as in the CI run, except the phase sweep's placed offsets, which moved
+by up to 2.5 ps near zero and 44 ps at the 4.4 ns lead (span 8884 ps against 8840 ps), with the same 22 points,
+4 near zero and no wrong decision. The phase sweep alone (`LAITRO_BLOCKS=phase_sweep`, same day) gave the same
+counts at ss and ff. At ss it kept one missed trip and a span of 8900 ps, as a run of the unchanged bench at ss
+had shown earlier that day, and at ff the span was 8899 ps (8900 ps in the CI run). Its settling run took 7771
+time points at ff against 14761.
+
+The DCO's band sweep is the floor. It runs 32 bands at 5 ns each for every fine code, now at 12.5 ps, which gives
+the fastest band at ff (1559 MHz) 51 steps a cycle. Every step costs about 10 to 15 ms because the DCO carries about
+400 transistors (the fine DAC alone has 238), and nearly every step is taken at the maximum step.
+
+## What was cut
+
+The mismatch bench only needs the band edges, so its sweep now runs fine codes 0 and 255 and leaves out 128.
+The blocks bench keeps all three, because the loop model reads fine code 128 of every band from `dco_table.csv`.
+
+The phase sweep's settling run now takes steps of up to 200 ps instead of 50 ps. It only sets the bias start
+values and the first pass's aim, and both passes start from the same values, so the second pass still corrects
+what the first one measured. Its accepted time points fell from 14205 to about 7000.
+
+The drift point at the corner's own temperature and supply uses the bias that the DCO bench settled at the start,
+so the DCO bench runs one bias deck fewer at tt, ss and ff.
+
+## What stays
+
+The start and fine-step run stays at 14 ps. Its fine-step error compares two window frequencies whose difference
+is about 0.15 MHz for each percent of the 38-LSB step, so the figure follows the solver's step closely.
+
+The sweep keeps its step and its dwell. Each band's frequency is read from a few periods and carries the step's
+error, while the low bands are only about 10 MHz apart, so a coarser step there would show in the fine-to-step
+figures. Shorter dwells for the faster fine codes would average fewer periods in the top bands, where single
+periods already scatter by about 0.05% (fine code 255 at tt in the CI run). Dwells that are not whole half periods
+of the reference would also read each band at another phase of the reference's ripple.
+
+## Open points
+
+The sweep ran at 14 ps in every run above, which gave the fastest band at ff 46 steps a cycle, short of the 50
+that a frequency figure needs. It now steps at 12.5 ps, about an eighth more of the sweep's CPU, and the noise
+budget's impulse-sensitivity run now steps at 5 ps (200 steps a cycle at 995 MHz, where it had 125 at 8 ps).
+Neither change had been run when this was written; the next clean-clone run is the first.
+
+The drift runs read the frequency 10 to 20 ns after start, while it still falls by 0.02 to 0.04% a nanosecond
+(0.23 to 0.43 MHz/ns in the clean-clone run's drift waveforms at tt, ss and ff). The drift span is a ratio of such
+readings, so much of it cancels, but the frequencies that the model reads sit above the settled ones by an amount
+that no run has measured yet. Reading them after 50 ns would take the drift runs to about three times their CPU.
+This stands in `signoff/pending` (`dco_drift_settling`).
