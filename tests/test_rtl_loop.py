@@ -99,7 +99,8 @@ def test_reference_step_keeps_lock(loop):
     figures = run(loop, "+preset=1", "+preset_band=22", "+preset_fine=127", "+cycles=800", "+step_cycle=500",
                   "+step_ps=150")
     assert figures["lock_losses"] == 0 and figures["lock_end"] == 1
-    assert figures["worst_after_lock_ps"] > 140.0
+    # The step reaches the detector in one cycle, less the DTC's quantization and one proportional step
+    assert -165.0 < figures["step_jump_ps"] < -130.0
 
 
 # Channel writes after lock
