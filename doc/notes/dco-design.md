@@ -137,3 +137,43 @@ tracks (eight or nine band steps over the whole span near 1 GHz).
 One corner's DCO bench takes about 12 minutes of CPU: 6 in the three sweep transients, 2.5 in the dynamics
 run, 3 in the five drift points and their bias runs, and the rest in the bias run and the stopped run. That is
 three times the 4 minutes a corner set for it.
+
+## Range margin and power
+
+Two of the misses above are small and pull against each other: the lowest frequency at ff (775 MHz against the 760
+MHz that 5% to spare asks for) and the power near 1 GHz at tt (4.66 mW against the 4.0 mW budget). We tried changes
+to copies of the leaves in scratch runs. The records are runs/attempts/dco_range_margin.md and
+runs/attempts/dco_power.md, and their figures stay scratch figures until this bench runs on a committed change.
+
+Near 1 GHz at tt the headers take 3.48 mW, the fine DAC 0.64 mW and dco_output 0.55 mW, of which about 0.23 mW is
+the gate-line driver (split-supply run at band 19, fine 128, 971 MHz). The fine current always flows and
+dco_output's share is fixed, so the power follows the fixed current. Near 1 GHz the frequency goes roughly as the
+0.65th power of the ring's current, so a cut in current costs less range than its own size.
+
+Four figures set the limits:
+- The top band at the slow corners (about 1190 to 1200 MHz at ss and at the fast and hot crossing) sets how far
+  the fixed current can fall.
+- The gain at ff (0.49 MHz per LSB) sets how large the fine current can be against the fixed one.
+- The in-band fine range at ss (2.84 band steps) goes as the fine current over the band unit at a given frequency.
+- The lowest frequency at ff goes as the fixed current over the whole bank.
+
+A larger band unit alone lowers the bottom at ff but costs the fine range at ss in proportion. At 1.86 um the bottom
+at ff came to 751 MHz and the in-band fine range at ss to 2.59 steps, and the unit sizes that meet both lie in a
+window under 1% wide. Note that the in-band figure at ss moves in steps. It is taken on the highest band whose fine
+0 lies at or below 1000 MHz, and band 28 at ss sits at 1001 MHz in the committed design.
+
+Cutting the fixed current, the fine current and the band unit together keeps the gain and the fine range at a given
+frequency, and lowers both ends of the range. The bottom at ff then gains margin and the top at the slow corners
+limits. Halving the band switches (W = 0.5 um) lowers the load of the bits that are open, which should lift the top
+band by several percent (it was not run apart from the other changes). With 25 header devices a stage, fine sources
+at L = 2.7 um and 1.6 um band units, and the gate-line driver as it is, the scratch runs met the range with 5% to
+spare, the overlap, both fine-range figures, the start and fine-step settling and the power budget (3.85 mW at tt)
+at tt, ss, ff and the four crossings. The driver must stay. With 87 uA instead of 130 uA in it, the start error grew
+to 0.32% at tt and 0.53% at the fast and hot crossing, most likely because the line recovers more slowly from the
+kick it gets when vtop falls at enable.
+
+That design has its costs. The gain at ss falls from 0.350 to 0.331 MHz per LSB, further below 0.4, while tt (0.404)
+and ff (0.490) sit at the two edges of the window. The gain spreads over the corners by 1.4 to 1 in the committed
+design and 1.5 to 1 here, both wider than the window's 1.25 to 1. The top band at the fast and hot crossing keeps
+only 1.8% over 1050 MHz. And less current raises the ring's phase noise, which the noise budget has not assessed
+yet. The fine-step error also grows (0.43% to 0.98% at ff), though it stays well within 2%.

@@ -60,6 +60,12 @@ keep 5% to spare at both ends. At ff (-40 C, 1.89 V, passives low) the lowest fr
 inside 800 MHz but 15 MHz short of the 760 MHz target. A larger band unit would lower it, but it would also
 shrink the in-band fine range at ss (2.84 band steps against the plan's 2.6), so we left it for the next pass.
 
+The ff corner is itself the crossing of fast, cold, high supply and low passives, so no crossing run is needed
+for this figure. In scratch runs (runs/attempts/dco_range_margin.md) a 1.86 um unit took the bottom at ff to 751
+MHz and the in-band fine range at ss to 2.59 steps, which confirms the trade. Cutting the fixed current, the fine
+current and the unit together, with half-width band switches, gave 740 MHz at ff and kept every other DCO figure
+except the gain at ss (see the DCO note, Range margin and power).
+
 ![DCO band tables at every corner and crossing](../plots/dco_tuning.png)
 
 The plot shows each band's span from fine 0 to 255, with fine 128 as a line, from the dco_table.csv of each run
