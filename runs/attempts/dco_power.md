@@ -136,3 +136,5 @@ Costs and what was not run:
   final.
 - The kept bench decks that model the gate line as a load (bench/decks/bias.sp, dco_bias.sp, loop_dtc.sp and
   loop_settling.sp) carry 93 header devices and sources at L = 2 um, and must follow the change.
+
+The schematic change of attempt 3 is kept as `runs/attempts/dco_attempt3.diff` (for `patch -p1`). It is not on the schematics yet, because the bias, noise, mismatch and loop benches have not run on it, and the four bench decks that copy the gate-line load (m = 93 headers, sources at L = 2) would change with it.

@@ -88,3 +88,5 @@ that was run. The exception is the gain at ss, which falls from 0.350 to 0.331 M
 P3 resolves this item in the scratch runs. It is one change for both pending DCO items. It must be confirmed by the
 DCO bench through signoff at tt, ss and ff and at the crossings once it is committed, together with the bias bench
 on the new gate-line load. A band unit alone cannot do it with useful margin.
+
+The schematic change of attempt 3 is kept as `runs/attempts/dco_attempt3.diff` (for `patch -p1`). It is not on the schematics yet, because the bias, noise, mismatch and loop benches have not run on it, and the four bench decks that copy the gate-line load (m = 93 headers, sources at L = 2) would change with it.
