@@ -22,15 +22,28 @@ START_ERROR = 100e-12
 TRANSISTOR_AIM = 10e-12
 STEP = 150e-12
 STEP_CYCLE = 60
-CYCLES = 220
+# The edge is back inside the window 13 to 23 cycles after the step, so 200 cycles leave over 100 in lock
+CYCLES = 200
 TRANSISTOR_CYCLES = 10
 WINDOW = 100e-12
 EDGE = 40e-12
 RESET_CYCLES = 1
-SETTLE_CYCLES = 24
+SETTLE_CYCLES = 20
 
 # The DCO's input filter and gate line, loaded as in the loop in the DTC fit run, and named as in the loop
 DCO_INPUT_NODES = ["xdco.xoutput.vbias_filtered", "xdco.vgate"]
+
+# The DTC fit's bias run at a 1 ns step, then its fine run from that state
+BIAS_SETTLE = 0.6e-6
+DTC_SETTLE = 40e-9
+
+# The DCO bench's bias nodes by their names in the loop
+DCO_BENCH_NODES = {"vbias": "vbp_dco"}
+
+# The reference-gap check: the ten-cycle run's long reference cycle (tt, clean-clone run of 279fc98) and the tt
+# preset band with its trimmed fine code from that run
+GAP = 17.3e-9
+GAP_CODE = (20, 146)
 
 # The settling run's fastest analog clock is the reference, so 100 steps a cycle is 100 ps
 SETTLING_STEP = "100p"
@@ -65,9 +78,13 @@ def reference_edges(rising):
     return points
 
 
+def reference_source(points, vdd):
+    return "vref ref_source 0 pwl(" + " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points) + ")"
+
+
 def stimulus(points, presets, vdd, bias, prefix):
     lines = ["* reference, reset and presets of this run"]
-    lines.append("vref ref_source 0 pwl(" + " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points) + ")")
+    lines.append(reference_source(points, vdd))
     release = RESET_CYCLES * REFERENCE_PERIOD + 2e-9
     lines.append(f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})")
     band, fine, k = presets
@@ -128,14 +145,24 @@ def model_inputs(session, name, table, lsb, start):
     return folder
 
 
+def dco_in_place(session, name, band, fine, bias, rising, stop):
+    """The DCO's output and gate line in place at one band and fine code, with the divider held, under the given
+    reference."""
+    if rising[-1] < stop:
+        raise BenchError("the reference must run to the end of the run")
+    folder = session.run_folder(name)
+    text = reference_source(reference_edges(rising), session.vdd) + "\n" + initial_conditions(bias) + "\n"
+    (folder / "stimulus.spice").write_text(text)
+    folder = session.simulate(name, "loop_trim", {"tstop": f"{stop:.6e}", "tmax": "20p", "band": band, "fine": fine},
+                              expect=["loop_trim.txt"])
+    return waves.read_wrdata(folder / "loop_trim.txt", 2)
+
+
 def run_trim(session, name, band, fine, bias, stop, window):
     """Frequency of the DCO in place at one band and fine code, over the last window of a run that ends with the
     transistor run's ten cycles."""
-    folder = session.run_folder(name)
-    (folder / "stimulus.spice").write_text(initial_conditions(bias) + "\n")
-    folder = session.simulate(name, "loop_trim", {"tstop": f"{stop:.6e}", "tmax": "20p", "band": band, "fine": fine},
-                              expect=["loop_trim.txt"])
-    time, out = waves.read_wrdata(folder / "loop_trim.txt", 1)
+    rising = [cycle * REFERENCE_PERIOD for cycle in range(1, int(stop / REFERENCE_PERIOD) + 2)]
+    time, out, _ = dco_in_place(session, name, band, fine, bias, rising, stop)
     late = time > stop - window
     return waves.frequency(time[late], out[late], session.vdd / 2)
 
@@ -266,6 +293,9 @@ def wrong_corrections(errors, early, fine_before, fine_after):
 
 def sampled_code(time, lines, instants, vdd, weights):
     """The code on a set of bridge nodes at each instant: the sum of the weights of the lines that are high."""
+    instants = np.asarray(instants, float)
+    if instants.size and (np.min(instants) < time[0] or np.max(instants) > time[-1]):
+        raise MeasureError("a code is sampled outside the run")
     index = np.clip(np.searchsorted(time, instants), 0, len(time) - 1)
     return np.array([sum(weight for line, weight in zip(lines, weights) if line[at] > vdd / 2) for at in index])
 
@@ -273,23 +303,40 @@ def sampled_code(time, lines, instants, vdd, weights):
 def fit(session):
     """Presets and the fitted DCO and DTC at this corner."""
     target = CHANNEL / REFERENCE_PERIOD
-    table = dco.characterise(session, "loop_dco")
+    settled = dco.settled_bias(session, "loop_dco_bias")
+    table = dco.run_sweep(session, "loop_dco", settled)[0]
     band, fine = dco.preset_for(table, target)
-    lsb, start, bias = dtc_lsb(session)
+    lsb, start, bias = dtc_lsb(session, {DCO_BENCH_NODES.get(node, node): volts for node, volts in settled.items()})
     return table, band, fine, round(REFERENCE_PERIOD / lsb), bias, (lsb, start)
 
 
-def dtc_lsb(session, settle=0.5e-6, periods=8):
+def dtc_run(session, name, settle, periods, max_step, state=None):
+    """One run of the DTC fit deck: its waves and the bias nodes 0.5 ns after the last reference edge.
+
+    The reference edge comes 8 ns before the last start edge, and every loop run starts at that phase.
+    """
+    folder = session.run_folder(name)
+    # the DCO's input stands outside any dco instance here, as in the settling run
+    state = {node.removeprefix("xdco."): volts for node, volts in (state or {}).items()}
+    (folder / "stimulus.spice").write_text((initial_conditions(state) if state else "* bias from zero") + "\n")
+    folder = session.simulate(name, "loop_dtc", {"settle": settle, "periods": periods, "max_step": max_step},
+                              expect=["loop_dtc.txt"])
+    names = SETTLED_NODES + DCO_INPUT_NODES
+    time, start, out, *nodes = waves.read_wrdata(folder / "loop_dtc.txt", 2 + len(names))
+    instant = waves.crossings(time, start, session.vdd / 2, "rise")[-1] - 8.0e-9
+    return (time, start, out), {name: float(np.interp(instant, time, volts)) for name, volts in zip(names, nodes)}
+
+
+def dtc_lsb(session, settled, settle=DTC_SETTLE, periods=8):
     """LSB of the DTC at this corner over the lower half of its codes, from codes 0 and 128 in turn after the
-    bias has settled, and the bias cell's node voltages just after the last reference edge.
+    bias has settled, and the bias cell's node voltages just after a reference edge once settled.
 
     At N.frac = 9.95 the code stays below about 130, where the curve is steeper than its end-point line (at tt
     9.5 ps against 7.8 ps), so k is preset from this half. LMS then trims it.
     """
-    folder = session.simulate("loop_dtc", "loop_dtc", {"settle": settle, "periods": periods, "max_step": "10p"},
-                              expect=["loop_dtc.txt"])
-    names = SETTLED_NODES + DCO_INPUT_NODES
-    time, start, out, *nodes = waves.read_wrdata(folder / "loop_dtc.txt", 2 + len(names))
+    # The bias settles from the DCO bench's state at a 1 ns step, which costs a fraction of the 10 ps fit run
+    _, bias = dtc_run(session, "loop_dtc_bias", BIAS_SETTLE, 2, "1n", settled)
+    (time, start, out), _ = dtc_run(session, "loop_dtc", settle, periods, "10p", bias)
     after = time >= settle + 10e-9
     delays = dtc.edge_delays(time[after], start[after], out[after], session.vdd / 2, periods - 1)
 
@@ -297,16 +344,55 @@ def dtc_lsb(session, settle=0.5e-6, periods=8):
     lsb = float(np.mean(delays[1::2]) - np.mean(delays[0::2])) / 128
     if not lsb > 0:
         raise MeasureError(f"the DTC delay does not fall as its code rises (LSB {lsb * 1e12:.3g} ps)")
-    # Bias nodes 0.5 ns after the last reference edge (8 ns before its start edge), where every loop run starts
-    instant = waves.crossings(time, start, session.vdd / 2, "rise")[-1] - 8.0e-9
-    bias = {name: float(np.interp(instant, time, volts)) for name, volts in zip(names, nodes)}
     return lsb, float(np.mean(delays[1::2])), bias
 
 
+def window_frequencies(time, out, level, begin, end, window=REFERENCE_PERIOD):
+    """The frequency over each window from begin to end."""
+    starts = np.arange(begin, end - window * 0.999, window)
+    if starts.size == 0:
+        raise MeasureError("no whole window between begin and end")
+    return np.array([waves.frequency(time[(time >= start) & (time < start + window)],
+                                     out[(time >= start) & (time < start + window)], level) for start in starts])
+
+
+def reference_gap(session):
+    """The DCO in place with the divider held, under a regular reference and under the ten-cycle run's reference,
+    whose cycle before the ten is GAP long. Run alone with LAITRO_BLOCKS=reference_gap."""
+    spent = child_cpu_seconds()
+    settled = dco.settled_bias(session, "loop_dco_bias")
+    _, bias = dtc_run(session, "loop_dtc_bias", BIAS_SETTLE, 2, "1n",
+                      {DCO_BENCH_NODES.get(node, node): volts for node, volts in settled.items()})
+    held = [cycle * REFERENCE_PERIOD for cycle in range(1, 19)]
+    first = held[-1] + GAP
+    window = TRANSISTOR_CYCLES * REFERENCE_PERIOD
+    runs = {"regular": held + [held[-1] + cycle * REFERENCE_PERIOD for cycle in range(1, TRANSISTOR_CYCLES + 3)],
+            "gap": held + [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES + 1)]}
+    figures = {}
+    for name, rising in runs.items():
+        time, out, gate = dco_in_place(session, f"reference_{name}", *GAP_CODE, bias, rising, first + window)
+        before = window_frequencies(time, out, session.vdd / 2, held[-1] - 2 * REFERENCE_PERIOD, held[-1])
+        during = window_frequencies(time, out, session.vdd / 2, first, first + window)
+        figures[f"loop_{name}_before_mhz"] = float(np.mean(before)) / 1e6
+        figures[f"loop_{name}_ten_cycles_mhz"] = float(np.mean(during)) / 1e6
+        figures[f"loop_{name}_slowest_mhz"] = float(np.min(during)) / 1e6
+        # the gate line's largest move from its mean over the two cycles before, in 10 ns means
+        starts = np.arange(held[-1] - 2 * REFERENCE_PERIOD, first + window - REFERENCE_PERIOD * 0.999, REFERENCE_PERIOD)
+        line = np.array([np.mean(gate[(time >= start) & (time < start + REFERENCE_PERIOD)]) for start in starts])
+        moves = line - np.mean(line[:2])
+        figures[f"loop_{name}_gate_rise_mv"] = float(moves[np.argmax(np.abs(moves))]) * 1e3
+    figures["loop_gap_slowing_pct"] = 100 * (1 - figures["loop_gap_slowest_mhz"] / figures["loop_regular_slowest_mhz"])
+    figures["loop_cpu_s"] = child_cpu_seconds() - spent
+    return figures
+
+
 def measure(session):
+    if "reference_gap" in session.only:
+        return reference_gap(session)
     spent = child_cpu_seconds()
     vdd, level, target = session.vdd, session.vdd / 2, CHANNEL / REFERENCE_PERIOD
     table, band, fine, k, bias, dtc_line = fit(session)
+    fit_cpu = child_cpu_seconds() - spent
     settle = [cycle * REFERENCE_PERIOD for cycle in range(1, SETTLE_CYCLES + 1)]
 
     # where the logic releases the divider: the same logic and reference in both runs
@@ -314,10 +400,12 @@ def measure(session):
                         table, 0.2e-9, bias)
     released = first_fall(wave["time"], wave["divider_reset"], level, "divider_reset")
     held = [edge for edge in settle if edge + REFERENCE_PERIOD / 2 < released]
-    quiet = held + [held[-1] + 3 * REFERENCE_PERIOD]
+    # the first trip comes about 12 ns after the release, and the run ends before the next logic edge
+    quiet = held + [held[-1] + 2.5 * REFERENCE_PERIOD]
 
     # The transistor run starts from the DCO's own frequency in place; the fitted DCO needs no such trim
     window = TRANSISTOR_CYCLES * REFERENCE_PERIOD
+    mark = child_cpu_seconds()
     in_place = run_trim(session, "transistor_trim", band, fine, bias, released + window, window)
     trimmed = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
 
@@ -330,6 +418,7 @@ def measure(session):
     divider_latency = latency(waves.crossings(time, wave["dco_out"], level, "rise"), divided[divided > released])
     trip = first_rise_after(time, wave["dtc_out"], level, released, "dtc_out")
     buffer_delay = waves.crossings(time, wave["ref"], level, "rise")[-1] - waves.crossings(time, wave["ref_in"], level, "rise")[-1]
+    transistor_cpu = child_cpu_seconds() - mark
 
     # the fitted blocks up to their first trip
     wave = run_settling(session, "settling_first", reference_edges(quiet), (band, fine, k), quiet[-1], table, divider_latency, bias)
@@ -338,6 +427,7 @@ def measure(session):
     # settling run: +100 ps start, +150 ps reference step at cycle 60
     first = settling_trip - START_ERROR - buffer_delay
     rising = [first + cycle * REFERENCE_PERIOD + STEP * (cycle + 1 >= STEP_CYCLE) for cycle in range(CYCLES)]
+    mark = child_cpu_seconds()
     wave = run_settling(session, "settling", reference_edges(held + rising), (band, fine, k), rising[-1] + REFERENCE_PERIOD / 2, table, divider_latency, bias)
     reference = waves.crossings(wave["time"], wave["ref"], level, "rise")
     reference = reference[reference > released]
@@ -347,6 +437,7 @@ def measure(session):
     np.savetxt(session.folder / "settling_errors.csv", np.column_stack([np.arange(1, CYCLES + 1), reference, errors]),
                delimiter=",", header="cycle,reference_s,error_s", comments="")
     lock = wave["lock"][np.clip(np.searchsorted(wave["time"], reference), 0, len(wave["time"]) - 1)] > level
+    settling_run_cpu = child_cpu_seconds() - mark
     settling_cpu = child_cpu_seconds() - spent
 
     # the model on the same sequence, fitted to this bench's own block runs
@@ -359,7 +450,11 @@ def measure(session):
     # transistors alone for ten cycles, started in lock
     first = trip - TRANSISTOR_AIM - buffer_delay
     rising = [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES)]
-    wave = run_transistors(session, "transistor", reference_edges(held + rising), (band, trimmed, k), rising[-1] + REFERENCE_PERIOD / 2, bias)
+    # the run ends after the last logic edge, so that the tenth fine step is seen
+    stop = rising[-1] + REFERENCE_PERIOD / 2 + 2.5e-9
+    mark = child_cpu_seconds()
+    wave = run_transistors(session, "transistor", reference_edges(held + rising), (band, trimmed, k), stop, bias)
+    transistor_cpu += child_cpu_seconds() - mark
     time = wave["time"]
     reference = waves.crossings(time, wave["ref"], level, "rise")
     reference = reference[reference > released]
@@ -401,5 +496,8 @@ def measure(session):
         "loop_preset_fine": fine,
         "loop_transistor_preset_fine": trimmed,
         "loop_preset_k": k,
+        "loop_fit_cpu_s": fit_cpu,
+        "loop_settling_run_cpu_s": settling_run_cpu,
+        "loop_transistor_runs_cpu_s": transistor_cpu,
         "loop_cpu_s": child_cpu_seconds() - spent,
     }

@@ -49,3 +49,31 @@ def test_step_error_in_both_orders():
     assert loop.step_error_pct(10.0, 12.0) == pytest.approx(100 * 2 / 12)
     with pytest.raises(MeasureError):
         loop.step_error_pct(10.0, 0.0)
+
+
+def test_sampled_code_reads_the_weights_of_high_lines():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    low_bit = np.array([0.0, 1.8, 1.8, 0.0])
+    high_bit = np.array([1.8, 1.8, 0.0, 0.0])
+    codes = loop.sampled_code(time, [low_bit, high_bit], [0.0, 1.0, 2.0, 3.0], 1.8, [1, 2])
+    assert list(codes) == [2, 3, 1, 0]
+
+
+def test_sampled_code_past_the_run_fails():
+    time = np.array([0.0, 1.0, 2.0])
+    line = np.array([0.0, 1.8, 1.8])
+    with pytest.raises(MeasureError):
+        loop.sampled_code(time, [line], [1.0, 2.5], 1.8, [1])
+    with pytest.raises(MeasureError):
+        loop.sampled_code(time, [line], [-0.5, 1.0], 1.8, [1])
+
+
+def test_window_frequencies_follow_a_slowing_clock():
+    # 1.0 GHz for 10 ns, then 0.8 GHz for 10 ns, sampled finely
+    time = np.arange(0, 20e-9, 1e-12)
+    phase = np.where(time < 10e-9, time * 1.0e9, 10 + (time - 10e-9) * 0.8e9)
+    out = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    found = loop.window_frequencies(time, out, 0.9, 0.0, 20e-9)
+    assert found == pytest.approx([1.0e9, 0.8e9], rel=1e-3)
+    with pytest.raises(MeasureError):
+        loop.window_frequencies(time, out, 0.9, 15e-9, 20e-9)

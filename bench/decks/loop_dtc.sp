@@ -2,6 +2,7 @@
 .include header.spice
 .include cells.spice
 .include params.spice
+.include stimulus.spice
 .option method=trap reltol=1e-4
 
 * supplies

@@ -1,6 +1,7 @@
 Laitro DCO in place for the loop's fine-code trim
 * The DCO at the preset band and fine code, fed by the bias cell and loaded by the clock buffer and the divider held
-* in reset, as in the closed loop before the divider is released.
+* in reset, as in the closed loop before the divider is released. The bench writes params.spice (tstop, tmax, band,
+* fine) and stimulus.spice (the reference and the start state).
 
 .include header.spice
 .include cells.spice
@@ -14,8 +15,7 @@ Laitro DCO in place for the loop's fine-code trim
 * supply
 vdda vdda 0 {vdd}
 
-* reference through a 50 ohm source, into the reference buffer and the bias cell
-vref ref_source 0 pulse({vdd} 0 5n 40p 40p {5n-40p} 10n)
+* reference through a 50 ohm source, into the reference buffer and the bias cell; the bench writes vref
 rref ref_source ref_in 50
 xref ref_in ref clk_logic vdda 0 reference_buffer
 xbias ref vbp_dco vbp_dtc vdda 0 bias
@@ -83,7 +83,7 @@ xdiv dco_out modulus0 modulus1 modulus2 divider_reset div_out vdda 0 divider
 .control
 set num_threads=1
 run
-wrdata loop_trim.txt v(dco_out)
+wrdata loop_trim.txt v(dco_out) v(xdco.vgate)
 .endc
 
 .end
