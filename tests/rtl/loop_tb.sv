@@ -45,7 +45,7 @@ module loop_tb;
     .clk, .rst_n, .early, .first, .up, .down, .channel,
     .lms_enable (1'b1), .preset_start (preset[0]),
     .preset_band (band_preset[4:0]), .preset_fine (fine_preset[7:0]), .preset_k (k_preset[11:0]), .preset_step (step_preset[7:0]),
-    .alpha_track (6'd1), .beta_track (4'd1), .alpha_acquire (alpha_acquire[5:0]), .beta_acquire (beta_acquire[3:0]),
+    .alpha_track (6'd2), .beta_track (4'd2), .alpha_acquire (alpha_acquire[5:0]), .beta_acquire (beta_acquire[3:0]),
     .band, .fine_therm, .fine_bin, .dtc_code, .modulus, .divider_reset, .dco_enable,
     .lock, .cal_fail, .status_fine, .status_k, .status_band_step
   );

@@ -38,45 +38,40 @@ Run on commit b5cfd26.
 
 ## dtc
 
-Run on commit b5cfd26.
+Run on commit 06cf454.
 
 | Figure | ss_cold | ff_hot | tt_passives_high | tt_passives_low |
 |---|---|---|---|---|
-| dtc_range_ps | 2192 |  | 1567 | 1440 |
-| dtc_step_max_ps | 9.492 |  | 9.179 | 7.987 |
-| dtc_inl_lsb | 13.94 |  | 34.24 | 26 |
-| dtc_slope_sign | -1 |  | -1 | -1 |
-| dtc_reversal_ps | 0 |  | 0 | 0 |
-| dtc_t0_ps | 2943 |  | 2094 | 1956 |
-| dtc_top_code | 135 |  | 168 | 192 |
-| dtc_lsb_ps | 9.233 |  | 7.407 | 6.481 |
-| dtc_inl_used_lsb | 0.2274 |  | 0.7036 | 1.792 |
-| dtc_inl_used_endpoint_lsb | 0.2514 |  | 0.7556 | 1.822 |
-| dtc_memory_ps | -0.04868 |  | -1.531 | -1.525 |
-| dtc_ramp_ps | 2566 |  | 1806 | 1676 |
-| dtc_top_start | 0.4866 |  | 0.6856 | 0.7344 |
-| dtc_kick_mv | 0.3411 |  | 0.3975 | 0.4182 |
-| dtc_bias_drift_mv | -0.1224 |  | 0.3112 | 0.4481 |
-| dtc_power_mw | 1.735 |  | 2.335 | 1.653 |
-| dtc_time_step_ps | 4.98 |  | 4.864 | 4.864 |
-| dtc_cpu_s | 1877 |  | 1458 | 1446 |
-
-At ff_hot the bench failed: bench failed: the solver took a step of 5.03 ps inside a ramp, above 5 ps
+| dtc_range_ps | 2192 | 1256 | 1567 | 1440 |
+| dtc_step_max_ps | 9.717 | 8 | 9.195 | 7.969 |
+| dtc_inl_lsb | 13.96 | 39.19 | 34.25 | 25.99 |
+| dtc_slope_sign | -1 | -1 | -1 | -1 |
+| dtc_reversal_ps | 0 | 0 | 0 | 0 |
+| dtc_t0_ps | 2943 | 1751 | 2094 | 1956 |
+| dtc_top_code | 135 | 212 | 168 | 192 |
+| dtc_lsb_ps | 9.23 | 5.873 | 7.405 | 6.481 |
+| dtc_inl_used_lsb | 0.2659 | 12.6 | 0.6831 | 1.783 |
+| dtc_inl_used_endpoint_lsb | 0.2799 | 14.4 | 0.7385 | 1.818 |
+| dtc_memory_ps | -0.2126 | -1.683 | -1.528 | -1.542 |
+| dtc_ramp_ps | 2566 | 1481 | 1806 | 1676 |
+| dtc_top_start | 0.4866 | 0.8017 | 0.6856 | 0.7343 |
+| dtc_kick_mv | 0.341 | 0.7268 | 0.3959 | 0.4182 |
+| dtc_bias_drift_mv | -0.06225 | 0.3534 | 0.3031 | 0.4502 |
+| dtc_power_mw | 1.735 | 1.603 | 2.336 | 1.654 |
+| dtc_time_step_ps | 4.826 | 4.818 | 4.818 | 4.818 |
+| dtc_cpu_s | 790.5 | 582.7 | 641.3 | 651.7 |
 
 ## divider
 
-Run on commit b5cfd26.
+Run on commit 06cf454.
 
 | Figure | ss_cold | ff_hot | tt_passives_high | tt_passives_low |
 |---|---|---|---|---|
-
-At ss_cold the bench failed: the bench printed no figure
-
-At ff_hot the bench failed: the bench printed no figure
-
-At tt_passives_high the bench failed: the bench printed no figure
-
-At tt_passives_low the bench failed: the bench printed no figure
+| divider_count_errors | 0 | 0 | 0 | 0 |
+| divider_periods_checked | 17 | 17 | 17 | 17 |
+| divider_retime_margin_pct | 26.14 | 33.09 | 33.8 | 33.8 |
+| divider_power_mw | 0.2918 | 0.3273 | 0.3374 | 0.3374 |
+| divider_reset_ok | 1 | 1 | 1 | 1 |
 
 ## detectors
 
