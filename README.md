@@ -32,54 +32,57 @@ every other open item, with its reason.
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` on commit 279fc98 (`signoff run signoff/laitro.toml`),
-which ended SIGNOFF FAIL. Its blocks bench stopped at ss in the phase sweep, where one point's dtc_out made no
-rising edge (doc/notes/dtc-clear-to-set.md), so the blocks figures at ss are those that the bench printed before it
-stopped and its model rows were not run at ss. The phase sweep was mended after that run and run alone at ss, and
-the model's lock time at tt missed its row in the same run. Both stand in `signoff/pending`. "Model" figures come
-from the real-number model fitted to the block benches of the same run, "schematic" ones from the transistor
-benches. Rows whose limit says "plan" are the plan's budgets, printed by the benches but not rows of the
-specification. The DTC is not drawn yet, so its rows come from the schematic.
+The figures come from one clean-clone run of `.ci/run` on commit 2db92ca (`signoff run signoff/laitro.toml`). Its
+`make test` passed (323 tests, 3 listed misses as expected failures), both faults were caught, and every row of the
+specification that is built held at every corner but one. At ff the model corrected the reference step in 16.2
+cycles where the settling run took 13.3, so `model_step_error_pct` read 21.3% against 20%. That row had held at
+every corner in the run before, with the tracking gains at 1 and 1/64, and this run is the first with the reset
+gains of 2 and 2/64 (doc/notes/loop-model-agreement-ff.md). The run therefore ended SIGNOFF FAIL. "Model" figures come from the real-number model fitted to the block benches of the same run,
+"schematic" ones from the transistor benches. Rows whose limit says "plan" are the plan's budgets, printed by the
+benches but not rows of the specification. The DTC is not drawn yet, so its rows come from the schematic.
 
 | Row or figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| Lowest DCO frequency (MHz) | at most 800 | 646.6 | 537.9 | 774.8 | schematic, DCO bench |
-| Highest DCO frequency (MHz) | at least 1000 | 1381 | 1204 | 1559 | schematic, DCO bench |
-| Least band overlap (band) | at least 1/3 | 0.718 | 0.619 | 0.788 | schematic, DCO bench |
+| Lowest DCO frequency (MHz) | at most 800 | 646.6 | 538.0 | 774.8 | schematic, DCO bench |
+| Highest DCO frequency (MHz) | at least 1000 | 1382 | 1204 | 1559 | schematic, DCO bench |
+| Least band overlap (band) | at least 1/3 | 0.717 | 0.620 | 0.786 | schematic, DCO bench |
 | Least band overlap in five mismatch samples (band) | at least 1/3 | 0.711 | | | schematic, mismatch bench |
-| DCO start error from 50 ns on (%) | plan: 0.2 | 0.089 | 0.142 | 0.079 | schematic, DCO bench |
-| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 0.90 | 0.17 | 0.43 | schematic, DCO bench |
-| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.426 | 0.350 | 0.491 | schematic, DCO bench |
+| DCO start error from 50 ns on (%) | plan: 0.2 | 0.089 | 0.136 | 0.079 | schematic, DCO bench |
+| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 0.90 | 0.004 | 0.43 | schematic, DCO bench |
+| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.427 | 0.349 | 0.493 | schematic, DCO bench |
 | DCO power near 1 GHz (mW) | plan: 4.0 | 4.66 | 4.34 | 4.89 | schematic, DCO bench |
 | DTC range (ps) | at least 1300 | 1500 | 1575 | 1413 | schematic, DTC bench (not yet drawn) |
-| Largest DTC step (ps) | at most 15 | 8.59 | 9.68 | 7.35 | schematic, DTC bench (not yet drawn) |
-| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 9.93 | | | schematic, mismatch bench |
+| Largest DTC step (ps) | at most 15 | 8.64 | 9.61 | 7.28 | schematic, DTC bench (not yet drawn) |
+| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 9.92 | | | schematic, mismatch bench |
 | DTC INL over all codes (LSB) | stretch: 1 | 30.2 | 36.2 | 29.0 | schematic, DTC bench |
-| DTC INL over the codes in use (LSB) | plan: 1 | 1.19 | 1.36 | 1.51 | schematic, DTC bench |
+| DTC INL over the codes in use (LSB) | plan: 1 | 1.17 | 1.34 | 1.51 | schematic, DTC bench |
 | DTC LSB (ps) | plan: 5.5 to 8 | 6.92 | 7.58 | 6.44 | schematic, DTC bench |
 | DTC delay at code 0 (ps) | plan: 2000 | 2020 | 2229 | 1810 | schematic, DTC bench |
-| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -1.55 | -1.65 | -1.13 | schematic, DTC bench |
+| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -1.62 | -1.61 | -1.14 | schematic, DTC bench |
 | DTC power (mW) | plan: 3 | 1.98 | 2.06 | 1.84 | schematic, DTC bench |
 | Divider count errors, moduli 8 to 15 | 0 | 0 | 0 | 0 | schematic, divider bench |
-| Wrong decisions in the DTC-plus-BBPD sweep | 0 | 0 | | 0 | schematic, phase sweep |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15) | 17.5 | | | model estimate, noise budget |
-| Worst fractional spur after LMS (dBc) | at most -30 | -37.0 | | -39.5 | model |
-| Residual DTC gain error after LMS (%) | at most 2 | 0.50 | | 0.64 | model |
-| LMS settling (us) | at most 40 | 22.9 | | 3.24 | model |
-| DTC gain error before calibration (%) | printed | -0.77 | | -7.75 | model |
-| Lock declared after reset (us) | at most 10 | 12.4 (missed) | | 6.49 | model |
-| Cycles in lock at the end of 220 | at least 100 | 139 | 138 | 148 | schematic, settling run |
-| Model against transistors, 90% step correction (%) | at most 20 | 12.9 | 2.07 | 5.72 | model and schematic, settling run |
-| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.83 | 9.57 | 9.89 | transistor run, schematic |
-| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.5 | -20.7 | -20.8 | schematic, transistor run |
-| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1450 | 946 | 1920 | schematic, transistor run |
+| Wrong decisions in the DTC-plus-BBPD sweep | 0 | 0 | 0 | 0 | schematic, phase sweep |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15) | 10.0 | | | model estimate, noise budget |
+| Worst fractional spur after LMS (dBc) | at most -30 | -40.1 | -41.6 | -33.5 | model |
+| Residual DTC gain error after LMS (%) | at most 2 | 0.53 | 0.51 | 0.55 | model |
+| LMS settling (us) | at most 40 | 11.8 | 2.59 | 11.7 | model |
+| DTC gain error before calibration (%) | printed | -0.95 | 8.68 | -7.90 | model |
+| Lock declared after reset (us) | at most 10 | 8.10 | 8.45 | 8.10 | model |
+| Cycles in lock at the end of 200 | at least 100 | 131 | 124 | 132 | schematic, settling run |
+| Model against transistors, 90% step correction (%) | at most 20 | 7.73 | 8.46 | 21.3 (missed) | model and schematic, settling run |
+| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.82 | 9.57 | 9.90 | transistor run, schematic |
+| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.5 | -20.6 | -20.7 | schematic, transistor run |
+| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1536 | 1001 | 1835 | schematic, transistor run |
 | Transistor run, divider count errors | 0 | 0 | 0 | 0 | schematic, transistor run |
-| Logic bench failures | 0 | 5 | | | model with the real logic |
+| Logic bench failures | 0 | 0 | | | model with the real logic |
 | Logic bench, short DTC raises cal_fail | 1 | 1 | | | model with the real logic |
 | Logic outputs unknown after reset | 0 | 0 | | | logic, Icarus reset test |
 
-The transistor run's DCO slows by about 1.7% within 100 ns of the divider's release while its fine code holds, so
-all ten decisions read late and the edge walks away. This stands in `signoff/pending` with the other open items.
+At ss the phase sweep's 4.4 ns lead asks the DTC to trip 0.43 ns after its latch is cleared, where dtc_out stays
+high through the clear and reads as a lead (doc/notes/dtc-clear-to-set.md). The transistor run's DCO slows by about
+2.5% after the divider's release, because the bench's reference has one 17.3 ns cycle before the ten cycles, which
+starves the bias cell's switched-capacitor references (doc/notes/loop-transistor-start.md). All ten decisions then
+read late and the edge walks away. This and the other open items stand in `signoff/pending`.
 
 ![Edge error of the settling run at tt, ss and ff](doc/lock_transient.png)
 
@@ -126,8 +129,8 @@ above 10.0 is written as the nearer limit and sets `clamped`, which the next in-
 | 0x08 | PRESET | read, write | 4:0 | preset_band | 16 |
 | | | | 15:8 | preset_fine | 128 |
 | | | | 27:16 | preset_k (Tref/LSB) | 1429 |
-| 0x0C | GAINS | read, write | 5:0 | alpha_track, 1/64 LSB | 1 |
-| | | | 11:8 | beta_track, LSB | 1 |
+| 0x0C | GAINS | read, write | 5:0 | alpha_track, 1/64 LSB | 2 |
+| | | | 11:8 | beta_track, LSB | 2 |
 | | | | 21:16 | alpha_acquire, 1/64 LSB | 32 |
 | | | | 27:24 | beta_acquire, LSB | 15 |
 | 0x10 | STATUS | read | 0 | lock | |
@@ -142,14 +145,14 @@ above 10.0 is written as the nearer limit and sets `clamped`, which the next in-
 ## The closed-loop runs
 
 With every analog block on transistors and the logic in d_cosim, the deck has about 5,300 circuit equations and
-needs about 2.5 s of CPU a nanosecond, so the 220-cycle sequence would take far more than the 30 minutes a corner
+needs about 2.5 s of CPU a nanosecond, so the 200-cycle sequence would take far more than the 30 minutes a corner
 that the specification allows. The `loop` bench therefore uses the specification's two-run form, and each figure
 names the run that made it:
 
 - The settling run keeps the reference buffer, bias, DTC, BBPD and PFD on transistors. The DCO is a d_osc through
   the DCO bench's band table at that corner, and the divider is a counter in the cosim library with the transistor
   divider's latency. It starts from the preset band, fine code and k with a +100 ps phase error, steps the
-  reference by +150 ps at cycle 60 and runs 220 reference cycles. `locked_cycles` counts back from the end the
+  reference by +150 ps at cycle 60 and runs 200 reference cycles. `locked_cycles` counts back from the end the
   cycles whose edge error at the detector stays within 100 ps, measured on the analog nodes.
 - The transistor run has every block on transistors for ten reference cycles. The fine code is first trimmed from a
   short run of the DCO in place over the same window, the start is aimed from a run with the trimmed code and the
@@ -158,8 +161,9 @@ names the run that made it:
 - The model runs the settling run's sequence with the same band table, presets and divider latency, and
   `model_step_error_pct` compares the time to correct 90% of the reference step.
 
-Every run starts from the bias cell's nodes and the DCO's input filter taken 0.5 ns after a reference edge in the
-DTC fit run, because the switched-capacitor references would otherwise need 0.5 us of settling in every run.
+Every run starts from the bias cell's nodes and the DCO's input filter as a 0.6 us run of the DTC fit deck at a
+1 ns step leaves them, itself started from the DCO bench's settled bias, because the switched-capacitor references
+would otherwise need 0.5 us of settling in every run. All loop runs use the reset gains of the register block.
 
 ## Model, noise budget and logic bench
 
@@ -195,18 +199,29 @@ means that everything that failed is on the pending list.
 | `make logic-lms`, `make logic-loop` | LMS on the model at five channels, and the logic's loop cases in Icarus |
 | `make logic-corner` | regenerates `tests/cases/logic_corner_tt.txt` from the tt block benches |
 | `make channel-sweep` | cold starts on the model from 8.0 to 10.0 in eighth-band steps at every corner, into `doc/notes/model-channel-sweep.md` (outside CI) |
-| `make crossings` | each block's bench once at the four crossings, into `doc/crossings.md` (outside CI) |
+| `make crossings` | each block's bench once at the four crossings, into `doc/crossings.csv` and `doc/crossings.md` (outside CI); `--blocks` in `bench/crossings.py` reruns some blocks and keeps the others |
+| `make dtc-curve-check` | the DTC bench at tt and the model's worst spur on the curve it measured, the check of the DTC curve fault |
 | `make work-config WORKER=name` | a private copy of the configuration with the crossings as corners, for one designer's runs |
 | `signoff run signoff/laitro.toml` | the whole sign-off at tt, ss and ff, as CI runs it |
 
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
 
-In the clean-clone run of commit 279fc98 the blocks bench took about 50 minutes a corner (its DTC sweep alone about
-1,500 s of CPU at its 5 ps step), the loop bench 3,660 s of CPU at tt, 3,196 s at ss and 4,007 s at ff (the settling run and
-the block fits 2,795 s and 2,537 s of that at tt and ss), a mismatch sample about 840 s and the logic bench 25 s. The whole CI run took
-85 minutes on 8 cores and 403 minutes of CPU, twice the 200 minutes that a 2-core machine allows, which stands in
-`signoff/pending` (`ci_cpu`).
+In the clean-clone run of commit 2db92ca the blocks bench took 2,301 s of CPU at tt, 2,043 s at ss and 2,183 s at ff
+(the DCO bench about 890 s a corner, the DTC bench about 720 s at its 5 ps step, the noise budget 265 s at tt), the
+loop bench 3,510 s, 3,078 s and 3,953 s (the three transistor runs 1,921 s, 1,543 s and 2,193 s of that), the five
+mismatch samples 2,523 s together and the logic bench 33 s. The whole run took 95 minutes on 8 cores and 350 minutes of CPU, far over
+the 200 minutes that a 2-core machine allows, which stands in `signoff/pending` (`ci_cpu`).
+
+## Faults
+
+Each fault is a patch that signoff applies to a copy of the project, and it must turn a passing check into a
+failing one.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| `logic_lock_before_lms` | lock detection is told that LMS is ready whenever calibration has not failed, so lock comes before LMS has settled | `tests/test_rtl_loop.py -k short_dtc`: a short DTC must raise cal_fail and never lock |
+| `dtc_top_plate_pullup` | the top bit's plate pull-up (M74) drawn at 10 um instead of 64 um, which bends the upper half of the DTC curve | `make dtc-curve-check`: the DTC bench at tt and the model's worst fractional spur on the measured curve, against the specification's -30 dBc |
 
 ## Layout of the project
 

@@ -88,7 +88,7 @@ took about 3.5 minutes.
 ![Phase noise at tt by source, estimate](../phase_noise.png)
 
 doc/phase_noise.png is drawn by `python3 doc/plots/phase_noise.py doc/phase_noise.png .../noise_budget/phase_noise.csv`
-from the same run.
+from the clean-clone run of commit 2db92ca (the last section), not from the run of the table above.
 
 The row holds at tt with about 2.5 ps to spare, and the stretch row does not. Most of what is left is the
 DCO's flicker, and it does not come from the ring. The flicker of the NMOS mirror in the gate-line driver
@@ -121,3 +121,14 @@ seeded noise sources, `phase_noise.csv` for the plot, and `edge_stages.csv` with
 | reference, dtc, detector | white_jitter | rms jitter of each edge (ps) |
 
 The budget runs at tt alone, so the file exists only there. At ss and ff it would cost the same CPU again.
+
+## At the tracking gains of 2 and 2/64
+
+The logic now resets its tracking gains to 2 and 2/64 (logic-tracking-gains.md), because at 1 and 1/64 the loop
+could not follow the DCO's flicker and lost lock in the drift cases. The budget's proportional step is two fine
+LSB, 9 ps a reference period, and its impulse-sensitivity run now steps at 5 ps. In the clean-clone run of commit
+2db92ca (blocks bench at tt) the seeded loop gives 10.0 ps, the linearised total 9.9 ps with the DCO at 6.7 ps
+(gate-line driver 6.6, bias cell 1.4), bang-bang quantization 6.5 ps, DTC 2.6 ps and DTC quantization 1.6 ps, and the
+loop bandwidth is 22 MHz. Both the row (20 ps) and the stretch row (15 ps) hold at tt. The DCO's free-running
+noise is unchanged at -78.8 dBc/Hz at 1 MHz, so the mirror areas above are still the lever for the DCO's share.
+
