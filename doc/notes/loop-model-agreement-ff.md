@@ -21,3 +21,12 @@ The ff model is also the only one where the model is slower than the transistors
 from the other yet; the model's fine-step response and the DCO gain it reads at ff (0.49 MHz per LSB, the top of the
 plan's window) are the first things to check, on the settling run that this CI run kept. The row had held at every
 corner before, so the CI run ended SIGNOFF FAIL and the row is not in `signoff/pending`.
+
+A first reading of the two records of that run at ff (`settling_errors.csv` of the settling run and
+`model_settling/settling.csv` of the model) shows where they part. Before the step the settling run's edge sits
+near -30 ps and the model's near 0 ps. After it the settling run closes 13 to 15 ps a cycle, steadily, while the
+model alternates between 13.9 and 7.4 ps a cycle. Two fine LSB at 0.49 MHz per LSB move the edge by about 9.8 ps a
+period, so the model, which carries the DCO's measured fine-step response, looks closer to that figure than the
+settling run, whose DCO is a d_osc that takes each fine step at once. This was read from the records only, and
+no run has tested it.
+
