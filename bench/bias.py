@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench.dco import child_cpu_seconds
+from bench.session import child_cpu_seconds
 from bench.measure import MeasureError, mean_power, read_wrdata
 
 RAMP = 1e-6

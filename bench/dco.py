@@ -2,12 +2,12 @@
 
 import csv
 import os
-import resource
 from pathlib import Path
 
 import numpy as np
 
 from bench.measure import MeasureError, crossings, mean_power, read_wrdata, worst
+from bench.session import child_cpu_seconds
 
 BANDS = 32
 FINE_CODES = (0, 128, 255)
@@ -231,11 +231,6 @@ def settled_bias(session, name, supply=None, temp=None):
         if abs(late - early) > 2e-3:
             raise MeasureError(f"bias node {node} still moves by {(late - early) * 1e3:.3g} mV in 0.1 us at the end")
     return {node: float(np.interp(BIAS_INSTANT, time, volts)) for node, volts in zip(DECK_NODES, nodes)}
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_sweep(session, name, bias=None, fines=FINE_CODES):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.buffers import link_stdcells
-from bench.dco import child_cpu_seconds
+from bench.session import child_cpu_seconds
 from bench.measure import MeasureError, crossings, mean_power, read_wrdata
 
 PERIOD = 10e-9

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.dco import child_cpu_seconds
+from bench.session import child_cpu_seconds
 from bench.measure import MeasureError, crossings, mean_power, read_wrdata, worst
 
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

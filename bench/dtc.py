@@ -1,11 +1,10 @@
 """DTC bench: code-to-delay curve, memory and bias kick, with the bias cell's switched-capacitor reference."""
 
-import resource
-
 import numpy as np
 
 from bench.measure import (MeasureError, crossings, dtc_curve, dtc_used_codes, largest_time_step, mean_power,
                            read_wrdata)
+from bench.session import child_cpu_seconds
 
 CODES = 256
 PERIOD = 10e-9
@@ -101,11 +100,6 @@ def guard_source(windows, vdd):
         lines += [f"bguard{phase} guard{phase} 0 v={enable}*sin(6.283185*time/{GUARD_PERIOD:g}+{shift:.6f})",
                   f"cguard{phase} guard{phase} 0 10f"]
     return "\n".join(lines) + "\n"
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run(session, name, sequence, stop, max_step, windows, bias, first_start=START):

@@ -11,11 +11,10 @@ from bench import model
 from bench.measure import MeasureError
 from bench.session import ROOT
 
-CONFIG = ROOT / "signoff" / "laitro.toml"
 LIMITS = ROOT / "signoff" / "laitro.limits.toml"
 CORNER = ROOT / "tests" / "cases" / "logic_corner_tt.txt"
 WORK = ROOT / "build" / "dtc_curve_check"
-NAME = "laitro_dtc_curve"
+WORKER = "dtc_curve"
 SPUR_FIGURE = "blocks.spur_worst_dbc"
 FAILED = "FAIL: the worst fractional spur"
 
@@ -30,21 +29,6 @@ def spur_limit(path=LIMITS):
         if row.get("figure") == SPUR_FIGURE and "max" in row:
             return float(row["max"])
     raise MeasureError(f"{path} has no upper limit on {SPUR_FIGURE}")
-
-
-def private_config(text, name):
-    """The sign-off configuration under a name of its own, so that its run has its own folder."""
-    try:
-        named = "name" in tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"can't read the sign-off configuration: {error}") from None
-    if named:
-        raise MeasureError("the sign-off configuration already names itself")
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith("include = "):
-            return "\n".join(lines[:index + 1] + [f'name = "{name}"'] + lines[index + 1:]) + "\n"
-    raise MeasureError("the sign-off configuration has no include line")
 
 
 def corner_with_curve(text, delays):
@@ -68,8 +52,10 @@ def bench_cpu(log):
 def run_dtc_bench(work):
     """The DTC bench at tt through signoff on the project's netlist; returns its curve (ps) and CPU (s)."""
     work.mkdir(parents=True, exist_ok=True)
-    config = work / f"{NAME}.toml"
-    config.write_text(private_config(CONFIG.read_text(), NAME))
+    made = subprocess.run(["make", "-s", "work-config", f"WORKER={WORKER}"], cwd=ROOT, capture_output=True, text=True)
+    if made.returncode != 0:
+        raise MeasureError(f"make work-config failed: {(made.stdout + made.stderr).strip()[-300:]}")
+    config = ROOT / "build" / "work" / f"{WORKER}.toml"
     out = work / "sim"
     done = subprocess.run(["signoff", "sim", str(config), "blocks", "--corner", "tt", "--out", str(out)],
                           cwd=ROOT, env={**os.environ, "LAITRO_BLOCKS": "dtc"}, capture_output=True, text=True)

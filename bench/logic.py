@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -11,7 +10,7 @@ from pathlib import Path
 
 from bench import model
 from bench.model import ModelError
-from bench.session import ROOT
+from bench.session import ROOT, child_cpu_seconds
 
 CORNER = model.CASES / "logic_corner_tt.txt"
 RESET_TEST = ROOT / "bench" / "logic_reset.py"
@@ -193,11 +192,6 @@ def reset_test(folder):
     return float(found[0])
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv):
     start = time.process_time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "logic")) / "logic"
@@ -221,7 +215,7 @@ def main(argv):
     except ModelError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"logic_cpu_s = {time.process_time() - start + child_cpu():.3g}")
+    print(f"logic_cpu_s = {time.process_time() - start + child_cpu_seconds():.3g}")
     return 0
 
 

@@ -5,15 +5,13 @@ reference buffer, bias, DTC and detectors on transistors. The transistor run has
 block on transistors for ten reference cycles, started near lock.
 """
 
-import resource
-
 import numpy as np
 
 from bench import dco, dtc, model
 from bench.bias import SETTLED_NODES
 from bench import measure as waves
 from bench.measure import MeasureError
-from bench.session import ROOT, BenchError
+from bench.session import BenchError, child_cpu_seconds, ROOT
 
 REFERENCE_PERIOD = 10e-9
 CHANNEL = 9.95
@@ -47,11 +45,6 @@ GAP_CODE = (20, 146)
 
 # The settling run's fastest analog clock is the reference, so 100 steps a cycle is 100 ps
 SETTLING_STEP = "100p"
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def bits(name, value, width, vdd):

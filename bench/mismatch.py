@@ -7,7 +7,7 @@ import numpy as np
 
 from bench import dco, dtc
 from bench.measure import MeasureError, worst
-from bench.session import BenchError, Session
+from bench.session import BenchError, child_cpu_seconds, Session
 
 # Mismatch moves the bank's weights, so the steps that change it most are those where the upper bits carry.
 CARRIES = [16 * index - 1 for index in range(1, 16)]
@@ -24,23 +24,23 @@ def carry_steps(delays, sequence=SEQUENCE):
 
 
 def measure(session):
-    spent = dtc.child_cpu_seconds()
+    spent = child_cpu_seconds()
     _folder, delays, found = dtc.run_sequence(session, "dtc_mismatch", SEQUENCE)
     figures = {
         "dtc_step_max_ps": carry_steps(delays) * 1e12,
         "dtc_t0_ps": float(delays[dtc.LEAD - 1]) * 1e12,
         "dtc_memory_ps": found["memory"] * 1e12,
         "dtc_time_step_ps": found["step"] * 1e12,
-        "dtc_cpu_s": dtc.child_cpu_seconds() - spent,
+        "dtc_cpu_s": child_cpu_seconds() - spent,
     }
-    spent = dtc.child_cpu_seconds()
+    spent = child_cpu_seconds()
     # the band edges need fine codes 0 and 255 alone
     table, _points = dco.run_sweep(session, "dco_mismatch", fines=dco.EDGE_CODES)
     bands = dco.band_figures(table)
     figures["dco_band_overlap"] = bands["dco_band_overlap"]
     figures["dco_fmin_mhz"] = bands["dco_fmin_mhz"]
     figures["dco_fmax_mhz"] = bands["dco_fmax_mhz"]
-    figures["dco_cpu_s"] = dtc.child_cpu_seconds() - spent
+    figures["dco_cpu_s"] = child_cpu_seconds() - spent
     return figures
 
 

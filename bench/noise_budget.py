@@ -2,12 +2,12 @@
 
 import csv
 import re
-import resource
 
 import numpy as np
 
 from bench import dco
 from bench.measure import MeasureError, crossings, read_wrdata
+from bench.session import child_cpu_seconds
 from bench.spectrum import JITTER_BAND, integrated_jitter
 
 CHANNEL = 9.95
@@ -39,11 +39,6 @@ HELD = RING_NODES + ("top",)
 PROPORTIONAL_STEP = 9e-12
 INTEGRAL_SHARE = 1 / 64
 REFERENCE_FLOOR_DBC = -150.0
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # DCO channel

@@ -1,6 +1,5 @@
 """DTC-plus-BBPD phase sweep: the sign of every decision as dtc_out moves from 4.4 ns lead to 4.5 ns lag."""
 
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +8,7 @@ from bench.buffers import link_stdcells
 from bench.bias import SETTLED_NODES
 from bench.detectors import decisions
 from bench.measure import MeasureError, crossings, read_wrdata
+from bench.session import child_cpu_seconds
 
 PERIOD = 10e-9
 EDGE = 100e-12
@@ -33,11 +33,6 @@ SWEEP_PS = [-50, 50, -10, 10, -2, 2, -200, 200, 500, 1000, 2000, 3000, 4000, 450
 # The bbpd's own threshold sits up to about 10 ps from zero (at ff), so a decision within 15 ps of zero
 # is not counted wrong whichever way it falls. Such points are counted apart as near_zero.
 GUARD = 15e-12
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def start_source(starts, level, period=PERIOD, edge=EDGE, width=START_WIDTH):

@@ -33,24 +33,6 @@ def test_spur_limit_missing_or_garbled_fails(tmp_path):
         check.spur_limit(tmp_path / "none.toml")
 
 
-def test_private_config_names_itself_after_the_include():
-    source = 'include = "signoff/laitro.limits.toml"\n\n[library]\ncells = ["dtc"]\n\n[[bench]]\nname = "blocks"\n'
-    text = check.private_config(source, "laitro_x")
-    assert text.splitlines()[:3] == ['include = "signoff/laitro.limits.toml"', 'name = "laitro_x"', ""]
-    assert text.endswith('[[bench]]\nname = "blocks"\n')
-
-
-def test_private_config_of_the_projects_configuration():
-    text = check.private_config(check.CONFIG.read_text(), "laitro_x")
-    assert text.count('name = "laitro_x"') == 1
-    with pytest.raises(MeasureError):
-        check.private_config('include = "a.toml"\nname = "other"\n', "laitro_x")
-    with pytest.raises(MeasureError):
-        check.private_config('[library]\ncells = ["dtc"]\n', "laitro_x")
-    with pytest.raises(MeasureError):
-        check.private_config('include = "a.toml"\n[library\n', "laitro_x")
-
-
 def test_corner_with_curve_replaces_every_dtc_line():
     old = ["reference_period_ps 10000", "band 0 700 750 800"] + [f"dtc {code} 1.000" for code in range(256)]
     text = check.corner_with_curve("\n".join(old) + "\n", CURVE)
