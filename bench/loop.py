@@ -227,6 +227,35 @@ def step_correction(errors, step_cycle, step, share=0.9, baseline_cycles=8):
     return index - 1 + (before - (1 - share)) / (before - after)
 
 
+def slew_correction(errors, step_cycle, step, share=0.9, low=0.2, high=0.8, baseline_cycles=8):
+    """Cycles to correct share of the step at the loop's slew, the share of the step corrected a cycle fitted by
+    least squares to the edge errors from low to high of the step corrected.
+
+    A bang-bang loop slews back from a step at a rate set by its proportional step and DCO gain. The time from the
+    step to the share's crossing also holds the phase of the limit cycle at the step, which moves it by a cycle or
+    two either way, so the slew is what two runs are compared on.
+    """
+    errors = np.asarray(errors, float)
+    first = step_cycle - 1
+    if step == 0 or first < baseline_cycles or first + 1 >= errors.size or not np.all(np.isfinite(errors)):
+        raise MeasureError("the edge errors do not hold a measurable step")
+    baseline = float(np.mean(errors[first - baseline_cycles:first]))
+    left = (errors[first:] - baseline) / -step
+    if left[0] < 0.5:
+        raise MeasureError(f"the step is not seen: the error moved {left[0] * 100:.0f}% of the step at its first edge")
+    begun = np.nonzero(left <= 1 - low)[0]
+    done = np.nonzero(left <= 1 - high)[0]
+    if done.size == 0:
+        raise MeasureError(f"{high:.0%} of the step was never corrected")
+    cycles = np.arange(begun[0], done[0] + 1)
+    if cycles.size < 3:
+        raise MeasureError(f"the loop went from {low:.0%} to {high:.0%} of the step in {cycles.size - 1} cycles, too few to fit")
+    rate = -np.polyfit(cycles, left[cycles], 1)[0]
+    if not rate > 0:
+        raise MeasureError("the fitted slew does not correct the step")
+    return share / rate
+
+
 def step_error_pct(model_cycles, transistor_cycles):
     """Relative difference of the model's step correction from the transistors', in percent."""
     if not transistor_cycles > 0 or not model_cycles > 0:
@@ -437,8 +466,10 @@ def measure(session):
     inputs = model_inputs(session, "loop_model_inputs", table, *dtc_line)
     model_errors, _presets = model.settling_edges(session, inputs, (band, fine, k), divider_latency)
     settling_step = step_correction(errors, STEP_CYCLE, STEP)
+    settling_slew = slew_correction(errors, STEP_CYCLE, STEP)
     # The model counts its cycles from 0, so its step comes on the 61st reference edge
     model_step = step_correction(model_errors, STEP_CYCLE + 1, STEP)
+    model_slew = slew_correction(model_errors, STEP_CYCLE + 1, STEP)
 
     # transistors alone for ten cycles, started in lock
     first = trip - TRANSISTOR_AIM - buffer_delay
@@ -480,7 +511,9 @@ def measure(session):
         "loop_transistor_trim_error_ppm": (trimmed_frequency / target - 1) * 1e6,
         "loop_transistor_final_error_ps": transistor_errors[-1] * 1e12,
         "analog_power_mw": power * 1e3,
-        "model_step_error_pct": step_error_pct(model_step, settling_step),
+        "model_step_error_pct": step_error_pct(model_slew, settling_slew),
+        "loop_settling_slew_cycles": settling_slew,
+        "loop_model_slew_cycles": model_slew,
         "loop_settling_step_cycles": settling_step,
         "loop_model_step_cycles": model_step,
         "loop_fout_mhz": waves.frequency(time[time > reference[0]], wave["clk_out"][time > reference[0]], level) / 1e6,

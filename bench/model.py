@@ -499,7 +499,8 @@ def settling_edges(session, folder=None, presets=None, latency=None):
     k = int(round(k_in_use(delays, float(keys["channel"]))))
     if presets is not None:
         band, fine, k = presets
-    keys.update(preset_band=band, preset_fine=fine, preset_k=k, seed=SEED)
+    # LMS is off in the settling run, so that k stays at the preset through the step
+    keys.update(preset_band=band, preset_fine=fine, preset_k=k, seed=SEED, lms=0)
     figures = run_model(out / "corner.txt", run_text(**keys), out, "settling")
     data = np.genfromtxt(out / "settling.csv", delimiter=",", names=True)
     if data.size != int(keys["cycles"]) or figures["cycles"] != data.size:

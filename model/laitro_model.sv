@@ -90,7 +90,7 @@ module laitro_model;
 
   // The sequencer reads the presets in its settling count, so they go in right after the channel
   task automatic load_presets();
-    apb_queue.push_back('{CONTROL_ADDRESS, {30'd0, parameters.presets != 0, 1'b1}});
+    apb_queue.push_back('{CONTROL_ADDRESS, {30'd0, parameters.presets != 0, parameters.lms != 0}});
     apb_queue.push_back('{PRESET_ADDRESS, {4'd0, 12'(parameters.preset_k), 8'(parameters.preset_fine), 3'd0,
                                            5'(parameters.preset_band)}});
   endtask

@@ -44,6 +44,35 @@ def test_garbled_errors_fail():
         loop.step_correction(stepped()[:60], 60, 150e-12)
 
 
+def test_slew_correction_of_a_known_slew():
+    # 10 ps a cycle is 1/15 of the step, so 90% takes 13.5 cycles
+    assert loop.slew_correction(stepped(), 60, 150e-12) == pytest.approx(13.5, abs=0.01)
+    assert loop.slew_correction(stepped(rate=5e-12), 60, 150e-12) == pytest.approx(27.0, abs=0.01)
+
+
+def test_slew_correction_ignores_the_limit_cycle_phase():
+    # The step lands at the top of the limit cycle in one run and at its bottom in the other
+    top = loop.slew_correction(stepped(limit=8e-12, step_cycle=60), 60, 150e-12)
+    bottom = loop.slew_correction(stepped(limit=8e-12, step_cycle=61), 61, 150e-12)
+    assert top == pytest.approx(13.5, abs=0.3)
+    assert bottom == pytest.approx(13.5, abs=0.3)
+
+
+def test_slew_correction_refuses_a_bad_step():
+    with pytest.raises(MeasureError):
+        loop.slew_correction(-stepped(), 60, 150e-12)
+    with pytest.raises(MeasureError):
+        loop.slew_correction(stepped(rate=1e-12, cycles=80), 60, 150e-12)
+    with pytest.raises(MeasureError):
+        loop.slew_correction(stepped(rate=100e-12), 60, 150e-12)
+    errors = stepped()
+    errors[65] = np.nan
+    with pytest.raises(MeasureError):
+        loop.slew_correction(errors, 60, 150e-12)
+    with pytest.raises(MeasureError):
+        loop.slew_correction(stepped()[:60], 60, 150e-12)
+
+
 def test_step_error_in_both_orders():
     assert loop.step_error_pct(12.0, 10.0) == pytest.approx(20.0)
     assert loop.step_error_pct(10.0, 12.0) == pytest.approx(100 * 2 / 12)

@@ -35,7 +35,8 @@ module laitro_cosim_settling (
     .preset_k      (in[30:19]),
     .preset_step   (8'd48),
     .channel       (20'h9F333),
-    .lms_enable    (1'b1),
+    // LMS is off, so that its start-up gear does not move k while the loop slews back from the step
+    .lms_enable    (1'b0),
     .preset_start  (1'b1),
     .alpha_track   (6'd2),
     .beta_track    (4'd2),

@@ -159,7 +159,10 @@ names the run that made it:
   same history, and the ten cycles start 10 ps late, in lock. The bench counts the DCO edges in each divided period
   against the modulus, checks the sign of every decision and fine step, and takes `analog_power_mw` from this run.
 - The model runs the settling run's sequence with the same band table, presets and divider latency, and
-  `model_step_error_pct` compares the time to correct 90% of the reference step.
+  `model_step_error_pct` compares the time to correct 90% of the reference step at the slew that each run shows
+  while it corrects the step (fitted from 20% to 80% of the step corrected). LMS is off in both runs, so k stays at
+  the preset. The time from the step to the 90% crossing is printed too, but it depends on the phase of the
+  bang-bang limit cycle at the step by a cycle or two either way (doc/notes/loop-model-agreement-ff.md).
 
 Every run starts from the bias cell's nodes and the DCO's input filter as a 0.6 us run of the DTC fit deck at a
 1 ns step leaves them, itself started from the DCO bench's settled bias, because the switched-capacitor references
