@@ -13,7 +13,7 @@ from bench.spectrum import JITTER_BAND, integrated_jitter
 CHANNEL = 9.95
 REFERENCE = 100e6
 CARRIER = CHANNEL * REFERENCE
-ESTIMATE_CORNERS = ("tt",)
+ESTIMATE_CORNERS = ("tt", "ss", "ff")
 
 # kicks of the impulse-sensitivity run
 KICK_CHARGE = 2e-15

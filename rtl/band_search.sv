@@ -2,11 +2,13 @@
 
 // Successive approximation of the DCO band at mid-scale fine code, then of the top five fine
 // bits on that band and on its neighbour, whose difference is the band step in fine LSB. Each
-// trial holds the divider, releases it on a reference edge and reads the arbiter 16 reference
-// cycles later: a divided edge first means the DCO is fast and the trial bit is cleared. Because the tri-state PFD keeps its sign once the phase has slipped,
+// trial holds the divider, releases it on a reference edge and reads the arbiter 8 (band bits)
+// or 16 (fine bits) reference cycles later: a divided edge first means the DCO is fast and the
+// trial bit is cleared. Because the tri-state PFD keeps its sign once the phase has slipped,
 // large errors read right as well.
 module band_search #(
   parameter int unsigned HOLD_CYCLES    = 2,
+  parameter int unsigned BAND_CYCLES    = 8,
   parameter int unsigned MEASURE_CYCLES = 16
 ) (
   input  logic       clk,
@@ -29,6 +31,7 @@ module band_search #(
 
   localparam logic [4:0] HOLD_LAST = 5'(HOLD_CYCLES - 1);
   localparam logic [4:0] MEASURED  = 5'(MEASURE_CYCLES);
+  localparam logic [4:0] BAND_MEASURED = 5'(BAND_CYCLES);
   localparam logic [7:0] FINE_LOW_BITS = 8'b0000_0100;
   localparam logic [7:0] STEP_MAX      = 8'd224;
 
@@ -52,6 +55,7 @@ module band_search #(
   logic [7:0]  fine_decided;
   logic [4:0]  neighbour;
   logic [7:0]  step_difference, step_found, step_kept;
+  logic        measured;
 
   assign fast     = first;
   assign last_bit = (phase == BAND) ? (bit_index == 3'd0) : (bit_index == 3'd3);
@@ -73,9 +77,13 @@ module band_search #(
   assign step_found      = (step_difference > STEP_MAX) ? STEP_MAX : step_difference;
   assign step_kept       = (step_learnt > STEP_MAX) ? STEP_MAX : step_learnt;
 
+  // A band step is worth several fine trial steps, so the band bits are read after half the
+  // cycles. The fine bits keep the full count, because the measured band step carries their error.
+  assign measured = count == ((phase == BAND) ? BAND_MEASURED : MEASURED);
+
   // Trial sequencing
   // hold falls HOLD_CYCLES edges into a trial, the divider restarts on the next reference
-  // edge, and the arbiter is read MEASURE_CYCLES edges after that.
+  // edge, and the arbiter is read BAND_CYCLES or MEASURE_CYCLES edges after that.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= IDLE;
@@ -128,7 +136,7 @@ module band_search #(
         if (phase == HOME) begin
           phase <= IDLE;
           done  <= 1'b1;
-        end else if (count == MEASURED) begin
+        end else if (measured) begin
           hold     <= 1'b1;
           counting <= 1'b0;
           count    <= '0;

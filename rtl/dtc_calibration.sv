@@ -3,7 +3,7 @@
 // Scales the modulator residue into the DTC code, code = k*(1 - r)/N.frac, and adapts
 // k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). LMS starts in a fast gear and halves
 // its step each time k reverses its direction over blocks of updates while the loop holds in its
-// tracking gear. It counts as settled once k has turned back at 1/16 code, and keeps that until
+// tracking gear. It counts as settled once k has turned back at 1/8 code, and keeps that until
 // reset or a calibration failure, while the ladder carries on to the slow gear. Before the first
 // reversal, k running one way doubles the step. The code is rounded with a pseudo-random dither,
 // because plain rounding correlates with the residue on slowly ramping channels and biases LMS
@@ -170,6 +170,7 @@ module dtc_calibration #(
   localparam logic [5:0] BLOCK_LAST = 6'(BLOCK_UPDATES - 1);
   localparam logic [6:0] FAIL_LAST  = 7'(FAIL_UPDATES - 1);
   localparam logic [2:0] GEAR_SLOW  = 3'd6;
+  localparam logic [2:0] GEAR_SETTLED = 3'd3;
   localparam logic [13:0] GAIN_CLIPPED = 14'd4080;
 
   logic [2:0]  gear;
@@ -181,7 +182,7 @@ module dtc_calibration #(
   logic [17:0] block_start;
   logic        rising, last_rising, block_seen;
   logic        reversal;
-  logic        first_seen;
+  logic        first_seen, turned;
   logic [4:0]  raise_count, raises;
   logic        one_way, last_one_way;
 
@@ -216,6 +217,7 @@ module dtc_calibration #(
       k            <= K_MIN;
       gear         <= 3'd1;
       first_seen   <= 1'b0;
+      turned       <= 1'b0;
       last_one_way <= 1'b0;
       raise_count  <= '0;
       settled      <= 1'b0;
@@ -234,6 +236,7 @@ module dtc_calibration #(
         k <= {preset_k, 6'd0};
       gear         <= 3'd1;
       first_seen   <= 1'b0;
+      turned       <= 1'b0;
       last_one_way <= 1'b0;
       raise_count  <= '0;
       settled      <= 1'b0;
@@ -246,7 +249,7 @@ module dtc_calibration #(
       // s*sign(r - 1/2) > 0 raises k
       k <= (early == residue_high) ? k_raised : k_lowered;
 
-      // One gear down for each reversal, settled on leaving the 1/16-code gear
+      // One gear down for each reversal, settled on leaving the 1/8-code gear
       block_count <= block_count + 6'd1;
       raise_count <= raises;
       if (!holding)
@@ -261,12 +264,18 @@ module dtc_calibration #(
 
         // Until the first reversal, two blocks that ran one way in the same direction take the
         // 1-code gear, so that a k far off, or the limit of a DTC that is too short, is reached
-        // sooner. The first reversal only ends that, and the 1/2-code gear waits for the second,
-        // because its swing of k is the widest.
+        // sooner. The 1/2-code gear then needs two reversals of its own, because its swing of k
+        // is the widest, and the turn that ends the 1-code gear is not one of them. Coming down
+        // from the 1-code gear, k is still a few percent off, and a block's direction is then
+        // close to a coin toss, so a single turn would anneal the ladder too early.
         if (reversal && gear != GEAR_SLOW) begin
           first_seen <= 1'b1;
-          gear       <= first_seen ? gear + 3'd1 : 3'd1;
-          if (first_seen && gear == GEAR_SLOW - 3'd2)
+          turned     <= gear == 3'd1;
+          if (gear == 3'd0 || (gear == 3'd1 && !turned))
+            gear <= 3'd1;
+          else
+            gear <= gear + 3'd1;
+          if (gear == GEAR_SETTLED)
             settled <= 1'b1;
         end else if (!first_seen && one_way && last_one_way && rising == last_rising) begin
           gear <= 3'd0;
@@ -282,6 +291,7 @@ module dtc_calibration #(
         settled     <= 1'b0;
         gear        <= 3'd1;
         first_seen  <= 1'b0;
+        turned      <= 1'b0;
         block_seen  <= 1'b0;
       end else begin
         limit_count <= limit_count + 7'd1;

@@ -46,7 +46,7 @@ module laitro_control (
 
   reset_synchroniser reset_synchroniser (.clk, .rst_n, .reset_n);
 
-  logic       load, search_start, acquire, track, gear_acquire, mask;
+  logic       load, search_start, acquire, acquire_start, track, gear_acquire, mask;
 
   // Working channel
   // Until LMS has settled, a channel within 0.05 of an integer is replaced by one 0.05 away,
@@ -109,6 +109,7 @@ module laitro_control (
     .load          (load),
     .search_start  (search_start),
     .acquire       (acquire),
+    .acquire_start (acquire_start),
     .track         (track),
     .gear_acquire  (gear_acquire),
     .mask          (mask)
@@ -189,6 +190,7 @@ module laitro_control (
     .acquire       (gear_acquire),
     .far           (acquire && (up || down)),
     .step_enable   (acquire || (track && !mask)),
+    .wide          (acquire_start),
     .band          (band),
     .band_step     (status_band_step),
     .alpha_track   (alpha_track),

@@ -16,6 +16,7 @@ module loop_filter (
   input  logic        acquire,
   input  logic        far,
   input  logic        step_enable,
+  input  logic        wide,
   input  logic [4:0]  band,
   input  logic [7:0]  band_step,
   input  logic [5:0]  alpha_track,
@@ -53,12 +54,16 @@ module loop_filter (
   // Band step window
   // The middle two thirds (85 to 170) serve a band step of up to 80 LSB. A larger step is
   // given a window STEP_GAP wider than itself, centred on 127.5, so that the jump lands inside
-  // the window and can't step the band straight back.
+  // the window and can't step the band straight back. Until the PFD's sign first reverses the
+  // widest window (8 to 247) applies, because acquisition starts with the divided edge late by
+  // the search's release offset, and a fine code near the window's edge would otherwise step
+  // the band the wrong way in the first few cycles.
   logic [8:0] half_step;
   logic [7:0] half_window, middle_low, middle_high;
 
   assign half_step   = ({1'b0, band_step} + STEP_GAP) >> 1;
-  assign half_window = (band_step <= STEP_NORMAL) ? HALF_MIDDLE
+  assign half_window = wide ? HALF_WIDEST[7:0]
+                     : (band_step <= STEP_NORMAL) ? HALF_MIDDLE
                      : (half_step >= HALF_WIDEST) ? HALF_WIDEST[7:0] : half_step[7:0];
   assign middle_low  = 8'd128 - half_window;
   assign middle_high = 8'd127 + half_window;

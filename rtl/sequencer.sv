@@ -32,6 +32,7 @@ module sequencer #(
   output logic       load,
   output logic       search_start,
   output logic       acquire,
+  output logic       acquire_start,
   output logic       track,
   output logic       gear_acquire,
   output logic       mask
@@ -149,10 +150,11 @@ module sequencer #(
     end
   end
 
-  assign load         = (state == SETTLE);
-  assign acquire      = (state == ACQUIRE);
-  assign track        = (state == TRACK);
-  assign gear_acquire = acquire || (track && window != '0 && window_gear);
-  assign mask         = track && window != '0;
+  assign load          = (state == SETTLE);
+  assign acquire       = (state == ACQUIRE);
+  assign acquire_start = acquire && flips == '0;
+  assign track         = (state == TRACK);
+  assign gear_acquire  = acquire || (track && window != '0 && window_gear);
+  assign mask          = track && window != '0;
 
 endmodule

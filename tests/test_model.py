@@ -89,9 +89,6 @@ def test_lms_settles_with_matching_residue(model, tmp_path, channel):
 
 # The logic's behaviour in the model
 
-# Listed miss: with the tracking gains at 2 and 2/64 the LMS ladder settles later on the first-cut corner, and lock
-# comes at cycle 423 (signoff/pending, model_first_lock)
-@pytest.mark.xfail(strict=True, reason="listed miss: first lock at cycle 423 with the tracking gains at 2 and 2/64")
 def test_first_lock_is_declared(model, tmp_path):
     done, figures = run_loop(model, tmp_path, CASES / "model_run_9p5.txt")
     assert done.returncode == 0, done.stdout + done.stderr

@@ -74,10 +74,7 @@ def test_near_integer_channel_calibrates_away_from_it(loop, channel):
     assert abs(figures["k"] - K_IDEAL) < 0.02 * K_IDEAL
 
 
-# Listed miss: at the reset gains (2 and 2/64) the noiseless loop leaves k 2.1% off from 40% low
-# (signoff/pending, rtl_loop_default_gains)
-@pytest.mark.parametrize("k", [pytest.param(857, marks=pytest.mark.xfail(strict=True, reason="listed miss: k 2.1% off")),
-                               2000])
+@pytest.mark.parametrize("k", [857, 2000])
 def test_k_forty_percent_off(loop, k):
     figures = run(loop, "+channel=9.95", f"+preset_k={k}", "+cycles=2000")
     assert_locked(figures)
@@ -92,8 +89,6 @@ def test_short_dtc_fails_calibration_without_lock(loop):
 
 # Preset start, as the loop bench runs it
 
-# Listed miss: at the reset gains lock comes at cycle 409 (signoff/pending, rtl_loop_default_gains)
-@pytest.mark.xfail(strict=True, reason="listed miss: lock at cycle 409 at the reset gains")
 def test_preset_start_tracks_from_the_presets(loop):
     figures = run(loop, "+preset=1", "+preset_band=22", "+preset_fine=127", "+cycles=600")
     assert_locked(figures, 400)

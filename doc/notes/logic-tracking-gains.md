@@ -27,8 +27,12 @@ The tracking gear now resets to β = 2 LSB and α = 2/64 LSB. A larger β follow
 
 The limit cycle of a noiseless loop grows with β, but with this DCO the random part dominates: the rms edge error at the detector in the long run at 9.95 fell from 12.4 ps to 11.1 ps. The noise budget's loop simulation still assumes β = 1 and α = 1/64, so its jitter figures describe the old gains until it follows. The co-simulation wrappers also tie the gains to the old reset values.
 
-The Icarus testbench (`tests/rtl/loop_tb.sv`) keeps β = 1 and α = 1/64. Its loop has no noise, and at β = 2 its limit cycle correlates with the residue. There the run from k 40% low ended with k 2.1% low, and the preset start locked at cycle 409 against the test's 400. That is the noiseless bias of logic-lms-bias.md, which the model's seeded noise removes.
+The Icarus testbench (`tests/rtl/loop_tb.sv`) runs at the reset gains too. Its loop has no noise, and at β = 2 its limit cycle hides a gain error of a few percent from LMS, so the ladder's coin-toss reversals matter more there than in the model.
 
-## Still open
+## First lock with these gains
 
-`tests/test_model.py::test_first_lock_is_declared` fails with the new gains. Its run starts from presets at 9.5 with k 9% low on the first-cut corner file, and lock came at cycle 423 against the test's 400 (311 with the old gains). With β = 2 LMS took its first reversal at cycle 218 rather than 154, and its 1/16-code rung took 112 cycles rather than 48, so LMS settled at cycle 378. We tried letting blocks with 11 of 16 updates one way take the 1-code gear. That brought the 1-code gear back at cycle 58 but left lock at cycle 423, so it was not kept. We also tried running the tracking gear at half the register's gains until lock. The test then locked at cycle 311 again, but `start_9p001` of the logic bench ended with k 2.14% high and `fine_short` did not lock, so that was not kept either. The test's bound was left as it is.
+With the new gains `tests/test_model.py::test_first_lock_is_declared` at first failed. Its run starts from presets at 9.5 with k 9% low on the first-cut corner file, and lock came at cycle 423 against the test's 400 (311 with the old gains). With β = 2 LMS took its first reversal at cycle 218 rather than 154, and its 1/16-code rung took 112 cycles rather than 48, so LMS settled at cycle 378. In the Icarus testbench the preset start locked at cycle 409 and the run from k 40% low ended with k 2.1% low.
+
+Two attempts were not kept. Letting blocks with 11 of 16 updates one way take the 1-code gear brought that gear back at cycle 58 but left lock at cycle 423. Running the tracking gear at half the register's gains until lock gave cycle 311 again, but `start_9p001` of the logic bench ended with k 2.14% high and `fine_short` did not lock.
+
+LMS now counts as settled when k turns back in the 1/8-code gear rather than the 1/16-code gear, and the 1/2-code gear needs two reversals of its own after the 1-code gear (logic-control.md). The test now locks at cycle 311, the Icarus preset start at cycle 329, and the Icarus run from k 40% low ends with k 1.1% low (2026-12-21, model built from 79536b0 with the changes of model-lock-time.md). Both tests have lost their expected-failure marks. The k error at the first lock stays within the logic bench's 2% in `k_high` and `k_low` (1.6% and −0.7%).

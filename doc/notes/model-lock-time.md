@@ -23,7 +23,7 @@ LMS then counted as settled after three reversals of k over blocks of 16 updates
 
 LMS now anneals its step on reversals, and a reversal is judged on the loop holding in its tracking gear rather than on the lock criterion:
 
-- The step runs down a ladder: 1/2 code (two reversals), then 1/4, 1/8, 1/16 and 1/32 code, then the slow gear of 1/64 code. Each rung needs a reversal of k over two blocks of 16 updates. LMS counts as settled when k turns back in the 1/16-code gear, and the ladder carries on from there. That is stricter than the old rule, which settled k anywhere within the fast gear's swing of about ±3%.
+- The step runs down a ladder: 1/2 code (two reversals), then 1/4, 1/8, 1/16 and 1/32 code, then the slow gear of 1/64 code. Each rung needs a reversal of k over two blocks of 16 updates. LMS counted as settled when k turned back in the 1/16-code gear (the 1/8-code gear since the changes below), and the ladder carries on from there. That is stricter than the old rule, which settled k anywhere within the fast gear's swing of about ±3%.
 - `holding` comes from `lock_detect`. It is the steady rules (tracking gear, loss rules live, integrator within 4 LSB over a 64-cycle window) with runs of equal signs allowed up to 32, so that the residue pattern's runs, which LMS is there to remove, do not stop it learning. A phase offset right after the hand-over still blocks it.
 - Before the first reversal, two blocks in which at least three quarters of the updates went the same way take a 1-code gear. That brings a k far off in, and lets a DTC that is too short reach its limit sooner (logic-cal-fail-time.md).
 
@@ -44,6 +44,48 @@ Before the fix the LMS rows at tt had a settling time of 22.9 us (9.95 from k 40
 With the tracking gains of logic-tracking-gains.md (β = 2 LSB, α = 2/64 LSB) and the band-step window of logic-control.md, the same runs give a lock from reset of 7.6 us at tt, 8.4 us at ss and 7.3 us at ff, a worst `lms_gain_error_pct` of 0.38%, −0.53% and 0.56%, and a longest `lms_settle_us` of 2.6, 2.8 and 3.5 us (our own build of the model from this tree, run the way `bench/model.py` runs it, 2026-12-20). In those LMS runs at ff, the one at 8.0625 from k 40% high never declares lock, with the old gains as well. It sits on band 0 with its integrator at 74, below the band-step window, and was not traced further.
 
 The lock time still depends on when `steady` comes back after LMS settles, and at 9.95 on the tt curve it drops out every 100 to 200 cycles. The channel sweep (model-channel-sweep.md) now gives a mean lock time of 8.2 us at tt, 8.8 us at ss and 7.8 us at ff. Nine of its 282 channels lock between 10.0 and 11.4 us, eight at ss and one at tt (10.04 us at 8.036), and seven of them are within 0.05 of an integer, where the loop acquires twice. With the old gains the same sweep had six late channels, all at ss, up to 11.9 us. The band search (2.9 us against 1.0 us in the architecture's lock-time budget) is the largest fixed part left. We tried 8-cycle fine trials, which saved 0.8 us of search but put 45 sweep channels over 10 us, and kept the 16-cycle trials.
+
+## Shorter search, acquisition and ladder
+
+After the tracking gains were doubled, nine channels of `make channel-sweep` locked after 10 us, the model from presets at 9.5 on the first-cut corner locked at cycle 423 against the 400 of `tests/test_model.py`, and the Icarus loop test raised `cal_fail` at cycle 614 and missed its own bounds (logic-cal-fail-time.md, logic-tracking-gains.md). Traces of the late channels showed PFD acquisitions of about 200 cycles, against about 80 on a typical channel. The search leaves the fine code biased towards a fast DCO, and in several of them a start near the edge of the band-step window stepped the band the wrong way, after which the integrator slewed back at 1/2 LSB a cycle. Four changes were kept:
+
+| Change | Module | What it saves |
+|---|---|---|
+| band bits read after 8 cycles rather than 16 | `band_search` | 40 cycles on every start from reset (logic-band-search.md) |
+| widest band-step window until the PFD's sign first reverses | `loop_filter`, `sequencer` | a wrong band step at the start of acquisition |
+| LMS settled when k turns back in the 1/8-code gear | `dtc_calibration` | one rung, about 2 to 5 blocks of 16 updates |
+| the 1/2-code gear needs two reversals of its own after the 1-code gear | `dtc_calibration` | nothing, it costs a block or two; it keeps the noiseless Icarus loop from settling 5% off |
+
+The cold start at 9.95 on the tt block results below now runs as follows, against the tree before:
+
+| Phase | Cycles after `rst_n`, before | after |
+|---|---|---|
+| band search | 33 to 323 | 33 to 283 |
+| PFD acquisition | 323 to 409 | 283 to 372 |
+| acquisition gear after the hand-over | 409 to 475 | 372 to 438 |
+| tracking gear until LMS settled | 475 to 745 | 438 to 596 |
+| lock | 809 | 660 |
+
+Figures of `bench.model.measure` run by a scratch driver on copies of the block results of the clean-clone CI run of 2db92ca (tt, ss and ff at their own supply and temperature), with the model built from 79536b0 as it was and with these changes, 2026-12-21:
+
+| Corner | `lock_time_us` before / after | `lms_gain_error_pct` before / after | `lms_settle_us` before / after | `spur_worst_dbc` before / after |
+|---|---|---|---|---|
+| tt | 8.10 / 6.61 | 0.53 / 0.36 | 11.8 / 5.64 | −40.1 / −39.2 |
+| ss | 8.45 / 7.55 | 0.51 / 0.47 | 2.59 / 7.04 | −41.6 / −41.2 |
+| ff | 8.10 / 7.09 | 0.55 / 0.57 | 11.7 / 2.64 | −33.5 / −34.0 |
+
+The "before" column matches the CI run's own figures. The LMS rows start from presets, so they change only through the ladder, and `lms_settle_us` is the model's own measure (the first block of the last run within 2% of the curve's k), which moves by whole blocks when a single block strays.
+
+The same driver ran the channel sweep's cold starts (the channels and runs of `bench.model.channel_sweep`, 282 in all) on those three block results rather than on `build/model/sweep_blocks`, which is not in this worktree:
+
+| Logic | Channels after 10 us | Mean at tt / ss / ff (us) | Latest |
+|---|---|---|---|
+| 79536b0 | 6 | 8.03 / 8.70 / 7.83 | 10.61 us at 8.0, ss |
+| with these changes | 1 | 7.46 / 7.95 / 7.13 | 10.13 us at 8.882, ss |
+
+Every channel locked and held lock to the end in both. The channel left over is not near an integer. At ss the search chose a band one too high there and its fine code was 29 LSB fast, the measured band step was 64 LSB against about 75, and acquisition took 281 cycles with one band step. `make channel-sweep` itself, on fresh block runs, was not run.
+
+Two further changes were tried and dropped. Ending the search on whichever of the two measured bands has its fine code nearer mid-scale gave 8 late channels out of 282 on its own, and with the four changes above it gave one late channel but moved `cal_fail` in the Icarus test to cycle 668, because with a short DTC the search's bias put it on the wrong band. A four-times integrator step in PFD acquisition after 8 equal signs (only for the sign that continues the run), tried together with the nearer-mid-scale search alone, overshot across band steps and gave 15 late channels, up to 18.7 us.
 
 ## Attempts that were not kept
 

@@ -120,7 +120,11 @@ seeded noise sources, `phase_noise.csv` for the plot, and `edge_stages.csv` with
 | dco | flicker_rate_slope | slope of the flicker frequency noise PSD near 100 kHz (about -1) |
 | reference, dtc, detector | white_jitter | rms jitter of each edge (ps) |
 
-The budget runs at tt alone, so the file exists only there. At ss and ff it would cost the same CPU again.
+The budget runs at tt, ss and ff, so that the model at each corner carries that corner's noise. The jitter row is
+judged at tt only. Runs of the budget alone at ss and ff on commit 9743216 with the noise budget turned on there
+(2026-12-21, `LAITRO_BLOCKS=noise_budget`, which also sweeps the DCO's bands for itself) gave 9.97 and 10.41 ps. The
+DTC's edge jitter was 5.53 ps at ss and 1.58 ps at ff against 3.31 ps at tt, and the DCO's flicker period jitter
+0.34 and 0.46 ps against 0.41 ps.
 
 ## At the tracking gains of 2 and 2/64
 
