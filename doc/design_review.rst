@@ -84,7 +84,7 @@ test is not built yet says so and stands in ``signoff/pending``.
      - The clock buffer, DTC quantization and extracted ring speed were budgeted too low.
      - minor
      - Budgets corrected.
-     - ``loop`` prints ``analog_power_mw``; the noise budget in ``blocks`` at tt prints each source
+     - ``loop`` prints ``analog_power_mw``; the noise budget in ``blocks`` at tt, ss and ff prints each source
        (``noise_share_*_ps``).
    * - S1
      - dtc_out is cleared only once a reference cycle, so the PFD and arbiter see at most one divided edge a cycle.
@@ -207,9 +207,9 @@ use. Each row below was shown by such a run.
        raised cal_fail only after 69 us.
      - serious
      - LMS walks down a ladder of steps from half a code, one rung for each reversal of k with the loop holding,
-       and counts as settled when it leaves the 1/16-code rung. Lock waits for LMS, and cal_fail is set after 16
-       updates at a limit or with the code clipped (at 6.14 us in the Icarus test, over the 6 us of the lock-time
-       budget, ``cal_fail_time`` in ``signoff/pending``).
+       and counts as settled when it turns back at the 1/8-code rung. Lock waits for LMS, and cal_fail is set
+       after 16 updates at a limit or with the code clipped (at 5.83 us in the Icarus test, inside the 6 us of
+       the lock-time budget).
      - ``tests/test_rtl_loop.py`` (k preset 40% off, short DTC); logic bench cases ``k_high``, ``k_low`` and
        ``short_dtc``; model rows ``lock_time`` and ``lms_*`` at every corner.
    * - C10

@@ -173,7 +173,7 @@ would otherwise need 0.5 us of settling in every run. All loop runs use the rese
 The real-number model (`model/`) wraps the real logic with the DCO, divider, DTC and detector fitted at each corner
 to the block benches of the same `blocks` run: the band table, the DTC's code-to-delay curve, the divider's
 latency, the detector's offset and the DCO's response to a fine-code step. It carries seeded noise sources from the
-noise budget, so LMS, lock and spur figures are not judged on a noiseless limit cycle. The noise budget
+noise budget of the same corner, so LMS, lock and spur figures are not judged on a noiseless limit cycle. The noise budget
 (`bench/noise_budget.py`) takes the DCO's impulse sensitivity from charge kicks in one transient and its device
 noise from `.noise` at 16 points of a cycle, adds the DTC, detector and reference, and integrates the output phase
 noise from 10 kHz to 50 MHz. Its figures are estimates, because ngspice has no periodic noise analysis and its
