@@ -90,7 +90,7 @@ The slip rule is only used if the PFD was quiet through the lock window (logic-p
 
 ## Co-simulation
 
-`rtl/cosim/laitro_cosim.sv` wraps the logic for `d_cosim` with one input and one output vector, because vlnggen does not keep the port order. The channel is tied to 9.95 (20'h9F333), the start to the presets (`preset_start` 1), LMS on, the band step to 48, the acquisition gains to their reset values and the tracking gains to β = 1 and α = 1/64, the reset values before logic-tracking-gains.md. The vectors are unchanged from the first cut.
+`rtl/cosim/laitro_cosim.sv` wraps the logic for `d_cosim` with one input and one output vector, because vlnggen does not keep the port order. The channel is tied to 9.95 (20'h9F333), the start to the presets (`preset_start` 1), LMS on, the band step to 48, and every gain to its reset value (tracking gains β = 2 and α = 2/64). The settling run's wrapper (`model/settling/laitro_cosim_settling.sv`) is the same with LMS off, so that k stays at the preset through the reference step (loop-model-agreement-ff.md). The vectors are unchanged from the first cut.
 
 | Vector | Bits, most significant first |
 |---|---|
