@@ -36,27 +36,29 @@ The drift rates are held well below what the tracking integrator can follow (1/6
 
 The committed corner file was first written from a run with no block results, so the bench ran on the first-cut estimates. It now comes from the tt blocks of the clean-clone run of commit 279fc98: the DCO's own band table (band steps of 32 to 71 fine LSB), its fine-step response (6% overshoot settling in 33 ns), a drift range of −9.5 to +9.7%, a detector offset of −1.8 ps and the noise budget's sources, among them 0.41 ps of DCO flicker, which is about one fine LSB rms of frequency.
 
-`python3 -m bench.logic MODEL` on 2026-12-20 (24 s of CPU), where MODEL was built from this tree as `make model` builds it, with the tracking gains of logic-tracking-gains.md and the band-step window and gain doubling for large band steps (logic-control.md):
+`python3 -m bench.logic MODEL` on 2026-12-21 (22 s of CPU), where MODEL was built from commit 91081f7 as `make model`
+builds it, with the tracking gains of logic-tracking-gains.md, the band-step window and gain doubling for large band
+steps (logic-control.md), and the band search, filter window and LMS ladder of model-lock-time.md:
 
 | Case | Verdict | Figures |
 |---|---|---|
 | `short_dtc` | pass | `cal_fail` set, no lock |
-| `reference_step` | pass | lock at 3.9 us, no loss |
-| `band_sweep` | pass | all 21 targets lock within 7.0 to 8.9 us |
-| `fine_short` | pass | lock at 8.3 us, 979 cycles in the window at the end |
-| `k_high` | pass | k 1.0% off at the first lock, −0.31% at the end |
-| `k_low` | pass | k 0.7% off at the first lock, −0.20% at the end |
+| `reference_step` | pass | lock at 3.6 us, no loss |
+| `band_sweep` | pass | all 21 targets lock within 6.4 to 8.3 us |
+| `fine_short` | pass | lock at 8.2 us, 1006 cycles in the window at the end |
+| `k_high` | pass | k 1.62% off at the first lock, −0.30% at the end |
+| `k_low` | pass | k −0.73% off at the first lock, −0.62% at the end |
 | `integer_drift` | pass | no loss, code span 1 |
 | `channel_down` | pass | lock back 5.1 us after the write |
 | `write_10` | pass | lock back 2.0 us after the write |
-| `write_9p0039` | pass | lock back 4.9 us after the write |
-| `start_9p001` | pass | lock at 8.5 us, k 1.56% high at the end |
+| `write_9p0039` | pass | lock back 5.0 us after the write |
+| `start_9p001` | pass | lock at 8.7 us, k 1.02% high at the end |
 | `band_step_low` | pass | two band steps after lock, worst edge error 172 ps |
 | `band_step_high` | pass | two band steps after lock, worst edge error 130 ps |
-| `drift_ramp` | pass | no loss, 16 band steps after lock, worst edge error 218 ps |
+| `drift_ramp` | pass | no loss, 16 band steps after lock, worst edge error 195 ps |
 | `register_clamp` | pass | flagged, output ratio 10.000 |
 
-The bench printed `failures = 0`, `short_dtc_cal_fail = 1` and `reset_unknown_outputs = 0`. On the same corner file the logic before these changes missed four cases:
+The bench printed `failures = 0`, `short_dtc_cal_fail = 1` and `reset_unknown_outputs = 0`. On the same corner file the logic before the tracking gains of logic-tracking-gains.md missed four cases:
 
 | Case | Figures before | Cause |
 |---|---|---|
@@ -65,7 +67,7 @@ The bench printed `failures = 0`, `short_dtc_cal_fail = 1` and `reset_unknown_ou
 | `start_9p001` | k 2.14% high | the LMS ladder left the calibration channel at a turn of k that the noisier loop had pushed 2% out, and k stays frozen at 9.001 |
 | `fine_short` | no lock, 35 cycles in the window | the cause below |
 
-The larger tracking gains closed the first three. `start_9p001` is now within the rule but still the case closest to it, since k is frozen wherever the ladder happens to leave the calibration channel. With the old gains the ladder left gear 1 at cycle 582 and then took one rung a block, settling at cycle 630 with k at 1472 on the calibration channel 9.05, where LMS from reset ends within 0.1% of the k in use (1441). With β = 2 it settled at cycle 662 with k at 1464. Below the 1/2-code gear a block's direction is close to a coin toss, so a reversal comes about every other block whether or not k is near its value, and the frozen k keeps the offset of the 1/2-code gear's swing. Tracking gains of β = 1 and α = 4/64, which also passed `integer_drift`, `drift_ramp` and `fine_short`, left `start_9p001` at 2.14%, so the pass at β = 2 rests on this one noise sequence. A stricter rung for the calibration channel (for example two reversals below gear 1 before the move) is the fix we would try next, at some cost in lock time on channels near an integer.
+The larger tracking gains closed the first three. `start_9p001` is now within the rule but still the case closest to it, since k is frozen wherever the ladder happens to leave the calibration channel. With the old gains the ladder left gear 1 at cycle 582 and then took one rung a block, settling at cycle 630 with k at 1472 on the calibration channel 9.05, where LMS from reset ends within 0.1% of the k in use (1441). With β = 2 it settled at cycle 662 with k at 1464. Below the 1/2-code gear a block's direction is close to a coin toss, so a reversal comes about every other block whether or not k is near its value, and the frozen k keeps the offset of the 1/2-code gear's swing. Tracking gains of β = 1 and α = 4/64, which also passed `integer_drift`, `drift_ramp` and `fine_short`, left `start_9p001` at 2.14%, so the pass at β = 2 rests on this one noise sequence. The 1/2-code gear now needs two reversals of its own after the 1-code gear (model-lock-time.md), and in the run above `start_9p001` ends 1.02% high.
 
 ## `fine_short`
 
