@@ -25,6 +25,11 @@ BIAS_DRIFT = 1e-3
 
 # sweep: code 0 to settle at the fine step, 0 after 255 for memory, then every code rising
 LEAD = 3
+# The sweep starts from the bias nodes alone, and code 0 then moves by a few picoseconds over its first 30 periods.
+# Every sequence therefore runs after WARM_UP periods of code 0 that are dropped, and the memory figure is refused
+# while code 0 still moves by more than LEAD_DRIFT over the lead-in.
+WARM_UP = 29
+LEAD_DRIFT = 0.2e-12
 SEQUENCE = [0] * LEAD + [255, 0] + list(range(1, CODES)) + [0]
 QUIET_STEP = "200p"
 MAX_STEP = 5e-12
@@ -137,28 +142,43 @@ def settled_bias(session, name):
     return {node: float(np.interp(BIAS_INSTANT, time, volts)) for node, volts in zip(BIAS_NODES, nodes)}
 
 
+def memory_figure(delays):
+    """Code 0 right after code 255 less code 0 two periods earlier, and the drift of code 0 over the lead-in, from
+    the delays (s) of a sequence that begins with the lead-in, 255 and 0."""
+    delays = np.asarray(delays, float)
+    if len(delays) < LEAD + 2 or not np.all(np.isfinite(delays[:LEAD + 2])):
+        raise MeasureError("the memory figure needs a delay for each period of the lead-in and the two after it")
+    drift = float(delays[LEAD - 1] - delays[0])
+    if abs(drift) > LEAD_DRIFT:
+        raise MeasureError(f"code 0 still moves by {drift * 1e12:.3g} ps over the lead-in, more than "
+                           f"{LEAD_DRIFT * 1e12:g} ps, so the memory figure would read the bench's own drift")
+    return float(delays[LEAD + 1] - delays[LEAD - 1]), drift
+
+
 def run_sequence(session, name, sequence):
-    """Run one code sequence after the bias has settled; return each period's delay and the figures of memory,
-    ramp, kick, drift, power and the largest solver step, for a sequence that begins with LEAD periods of code 0,
-    code 255 and code 0 again."""
+    """Run one code sequence after the bias has settled and WARM_UP periods of code 0; return each period's delay
+    and the figures of memory, ramp, kick, drift, power and the largest solver step, for a sequence that begins with
+    LEAD periods of code 0, code 255 and code 0 again. The warm-up's delays are not returned."""
     if sequence[:LEAD + 2] != [0] * LEAD + [255, 0]:
         raise MeasureError("a DTC sequence begins with code 0, then 255 and 0 again")
     bias = settled_bias(session, f"{name}_settle")
-    windows = guard_windows(len(sequence))
-    stop = len(sequence) * PERIOD + 2e-9
-    folder = run(session, name, sequence, stop, QUIET_STEP, windows, bias)
+    ran = [0] * WARM_UP + list(sequence)
+    windows = guard_windows(len(ran))
+    stop = len(ran) * PERIOD + 2e-9
+    folder = run(session, name, ran, stop, QUIET_STEP, windows, bias)
     time, start, out, vbias, idle, sensed, dtc_current, _bias_current = read_wrdata(folder / "dtc.txt", 7)
     level = session.vdd / 2
 
-    delays = edge_delays(time, start, out, level, len(sequence))
+    delays = edge_delays(time, start, out, level, len(ran))
     starts = crossings(time, start, level, "rise")
     for index, (edge, delay) in enumerate(zip(starts, delays)):
         if edge + delay + GUARD_MARGIN > windows[index][1]:
-            raise MeasureError(f"code {sequence[index]}: out rose {delay * 1e12:.0f} ps after start, "
+            raise MeasureError(f"code {ran[index]}: out rose {delay * 1e12:.0f} ps after start, "
                                "past the end of its fine-step window")
     step = largest_time_step(time, [(edge, edge + delay) for edge, delay in zip(starts, delays)])
     if step > MAX_STEP * 1.001:
         raise MeasureError(f"the solver took a step of {step * 1e12:.3g} ps inside a ramp, above {MAX_STEP * 1e12:g} ps")
+    delays, starts = delays[WARM_UP:], starts[WARM_UP:]
 
     # ramp of code 0 after code 0: from the reset's release to the sense
     edge = starts[LEAD - 1]
@@ -175,9 +195,11 @@ def run_sequence(session, name, sequence):
         inside = (time >= edge) & (time <= edge + delay)
         kick = max(kick, float(np.max(np.abs(vbias[inside] - np.interp(edge, time, vbias)))))
 
+    memory, lead_drift = memory_figure(delays)
     begin = starts[LEAD] - START
     found = {
-        "memory": delays[LEAD + 1] - delays[LEAD - 1],
+        "memory": memory,
+        "lead_drift": lead_drift,
         "ramp": sense[0] - release[0],
         "kick": kick,
         "drift": float(np.interp(starts[-1], time, vbias) - np.interp(starts[LEAD - 1], time, vbias)),
@@ -232,6 +254,7 @@ def measure(session):
     top = figures["dtc_top_code"]
     figures.update({
         "dtc_memory_ps": found["memory"] * 1e12,
+        "dtc_lead_drift_ps": found["lead_drift"] * 1e12,
         "dtc_ramp_ps": found["ramp"] * 1e12,
         "dtc_top_start": (delays[0] - delays[top]) / found["ramp"],
         "dtc_kick_mv": found["kick"] * 1e3,

@@ -163,3 +163,49 @@ def test_sweep_starts_the_ramps_in_its_first_period(tmp_path, monkeypatch):
 def test_sequence_must_begin_with_the_memory_lead_in():
     with pytest.raises(MeasureError, match="begins with code 0"):
         dtc.run_sequence(None, "dtc", [0, 0, 255, 0, 1])
+
+
+def lead_in(memory, step):
+    """Delays (s) of the lead-in, 255 and five more codes 0, where code 0 drifts by step a period and code 0 right
+    after 255 is off by memory."""
+    delays = 1.9e-9 + step * np.arange(dtc.LEAD + 7)
+    delays[dtc.LEAD] = 0.4e-9
+    delays[dtc.LEAD + 1] += memory
+    return delays
+
+
+@pytest.mark.parametrize("memory, step", [(0.4e-12, 0.05e-12), (-0.7e-12, 0.05e-12), (0.4e-12, -0.09e-12)])
+def test_memory_figure_known_with_a_small_drift(memory, step):
+    found, drift = dtc.memory_figure(lead_in(memory, step))
+    # the figure holds two periods of drift, which the lead-in shows
+    assert drift == pytest.approx(2 * step, abs=1e-18)
+    assert found == pytest.approx(memory + 2 * step, abs=0.005e-12)
+
+
+@pytest.mark.parametrize("step", [0.11e-12, -0.11e-12, -0.75e-12])
+def test_memory_figure_refuses_a_lead_in_that_still_drifts(step):
+    # -0.75 ps a period is what code 0 did in the first periods of the sweep without the warm-up
+    with pytest.raises(MeasureError, match="still moves"):
+        dtc.memory_figure(lead_in(0.0, step))
+
+
+def test_memory_figure_refuses_garbled_input():
+    delays = lead_in(0.3e-12, 0.0)
+    delays[dtc.LEAD + 1] = np.nan
+    with pytest.raises(MeasureError):
+        dtc.memory_figure(delays)
+    with pytest.raises(MeasureError):
+        dtc.memory_figure(lead_in(0.3e-12, 0.0)[:dtc.LEAD + 1])
+
+
+def test_sweep_runs_the_warm_up_before_its_sequence(tmp_path, monkeypatch):
+    monkeypatch.setattr(dtc, "settled_bias", lambda session, name: {"vbp_dtc": 0.5})
+    session = Recorder(tmp_path)
+    with pytest.raises(MeasureError, match="recorded"):
+        dtc.run_sequence(session, "dtc", dtc.SEQUENCE)
+    periods = dtc.WARM_UP + len(dtc.SEQUENCE)
+    assert session.params["stop"] == pytest.approx(periods * dtc.PERIOD + 2e-9)
+    # code 255 comes after the warm-up and the lead-in, 6 ns into its period
+    bit7 = [float(word) for word in (tmp_path / "codes.spice").read_text().splitlines()[7].split("pwl(")[1]
+            .rstrip(")").split()]
+    assert bit7[2:4] == pytest.approx([(dtc.WARM_UP + dtc.LEAD) * dtc.PERIOD + dtc.CODE_AT, 0])

@@ -26,16 +26,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=start}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {own first inverter} -40 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=start_b}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=start}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {3 um, a quick start_b shortens the delay at code 0} 360 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=start_i}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=start_b}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {8 um, start_i follows start_b closely} 760 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=start_i}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=start_b}
@@ -57,12 +59,13 @@ C {lab_pin.sym} 20 290 0 0 {name=l25 sig_type=std_logic lab=idle}
 C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=run}
 C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=aoi_mid}
 C {lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=M8 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=M8 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l29 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 380 260 0 0 {name=l30 sig_type=std_logic lab=start_i}
 C {lab_pin.sym} 420 290 0 0 {name=l31 sig_type=std_logic lab=aoi_low}
 C {lab_pin.sym} 420 260 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {12 um stack with M9 releases the ramp soon after start_i rises} 360 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=M9 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l33 sig_type=std_logic lab=aoi_low}
 C {lab_pin.sym} 780 260 0 0 {name=l34 sig_type=std_logic lab=armed}
 C {lab_pin.sym} 820 290 0 0 {name=l35 sig_type=std_logic lab=vss}
@@ -87,17 +90,18 @@ C {lab_pin.sym} -60 500 0 0 {name=l47 sig_type=std_logic lab=start_b}
 C {lab_pin.sym} -60 540 0 0 {name=l48 sig_type=std_logic lab=armed}
 C {lab_pin.sym} 60 520 0 0 {name=l49 sig_type=std_logic lab=armed_bar}
 T {rearms while start is low} -40 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=M11 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=M11 W=30 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 550 0 0 {name=l50 sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 380 520 0 0 {name=l51 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 420 490 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 520 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {drives the eight plate gates} 360 580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=M12 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the eight plate NANDs, 30 um for their wide pull-downs} 360 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=M12 W=15 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 490 0 0 {name=l54 sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 780 520 0 0 {name=l55 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 820 550 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 520 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {15 um, half of M11} 760 580 0 0 0.15 0.15 {}
 T {bit 0, 1 unit} -40 750 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 820 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 820 0 0 {name=l58 sig_type=std_logic lab=code0}
@@ -198,17 +202,17 @@ C {lab_pin.sym} 1220 1970 0 0 {name=l126 sig_type=std_logic lab=plate_b2}
 C {lab_pin.sym} 1180 1940 0 0 {name=l127 sig_type=std_logic lab=code_i2}
 C {lab_pin.sym} 1220 1910 0 0 {name=l128 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1940 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1940 0 0 {name=M30 W=0.53 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1940 0 0 {name=M30 W=1.06 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1910 0 0 {name=l130 sig_type=std_logic lab=plate_b2}
 C {lab_pin.sym} 1580 1940 0 0 {name=l131 sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 1620 1970 0 0 {name=l132 sig_type=std_logic lab=stack2}
 C {lab_pin.sym} 1620 1940 0 0 {name=l133 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1940 0 0 {name=M31 W=0.53 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1940 0 0 {name=M31 W=1.06 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1910 0 0 {name=l134 sig_type=std_logic lab=stack2}
 C {lab_pin.sym} 1980 1940 0 0 {name=l135 sig_type=std_logic lab=code_i2}
 C {lab_pin.sym} 2020 1970 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1940 0 0 {name=l137 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M64 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M64 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 0 {name=l138 sig_type=std_logic lab=plate2}
 C {lab_pin.sym} -20 2200 0 0 {name=l139 sig_type=std_logic lab=plate_b2}
 C {lab_pin.sym} 20 2170 0 0 {name=l140 sig_type=std_logic lab=vdd}
@@ -239,17 +243,17 @@ C {lab_pin.sym} 1220 2530 0 0 {name=l156 sig_type=std_logic lab=plate_b3}
 C {lab_pin.sym} 1180 2500 0 0 {name=l157 sig_type=std_logic lab=code_i3}
 C {lab_pin.sym} 1220 2470 0 0 {name=l158 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 2500 0 0 {name=l159 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2500 0 0 {name=M34 W=1.07 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2500 0 0 {name=M34 W=2.14 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2470 0 0 {name=l160 sig_type=std_logic lab=plate_b3}
 C {lab_pin.sym} 1580 2500 0 0 {name=l161 sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 1620 2530 0 0 {name=l162 sig_type=std_logic lab=stack3}
 C {lab_pin.sym} 1620 2500 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2500 0 0 {name=M35 W=1.07 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2500 0 0 {name=M35 W=2.14 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 2470 0 0 {name=l164 sig_type=std_logic lab=stack3}
 C {lab_pin.sym} 1980 2500 0 0 {name=l165 sig_type=std_logic lab=code_i3}
 C {lab_pin.sym} 2020 2530 0 0 {name=l166 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 2500 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2760 0 0 {name=M66 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2760 0 0 {name=M66 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2790 0 0 {name=l168 sig_type=std_logic lab=plate3}
 C {lab_pin.sym} -20 2760 0 0 {name=l169 sig_type=std_logic lab=plate_b3}
 C {lab_pin.sym} 20 2730 0 0 {name=l170 sig_type=std_logic lab=vdd}
@@ -280,17 +284,17 @@ C {lab_pin.sym} 1220 3090 0 0 {name=l186 sig_type=std_logic lab=plate_b4}
 C {lab_pin.sym} 1180 3060 0 0 {name=l187 sig_type=std_logic lab=code_i4}
 C {lab_pin.sym} 1220 3030 0 0 {name=l188 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 3060 0 0 {name=l189 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3060 0 0 {name=M38 W=2.13 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3060 0 0 {name=M38 W=4.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 3030 0 0 {name=l190 sig_type=std_logic lab=plate_b4}
 C {lab_pin.sym} 1580 3060 0 0 {name=l191 sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 1620 3090 0 0 {name=l192 sig_type=std_logic lab=stack4}
 C {lab_pin.sym} 1620 3060 0 0 {name=l193 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3060 0 0 {name=M39 W=2.13 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3060 0 0 {name=M39 W=4.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 3030 0 0 {name=l194 sig_type=std_logic lab=stack4}
 C {lab_pin.sym} 1980 3060 0 0 {name=l195 sig_type=std_logic lab=code_i4}
 C {lab_pin.sym} 2020 3090 0 0 {name=l196 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 3060 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3320 0 0 {name=M68 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3320 0 0 {name=M68 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 0 {name=l198 sig_type=std_logic lab=plate4}
 C {lab_pin.sym} -20 3320 0 0 {name=l199 sig_type=std_logic lab=plate_b4}
 C {lab_pin.sym} 20 3290 0 0 {name=l200 sig_type=std_logic lab=vdd}
@@ -321,17 +325,17 @@ C {lab_pin.sym} 1220 3650 0 0 {name=l216 sig_type=std_logic lab=plate_b5}
 C {lab_pin.sym} 1180 3620 0 0 {name=l217 sig_type=std_logic lab=code_i5}
 C {lab_pin.sym} 1220 3590 0 0 {name=l218 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 3620 0 0 {name=l219 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3620 0 0 {name=M42 W=4.27 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3620 0 0 {name=M42 W=8.54 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 3590 0 0 {name=l220 sig_type=std_logic lab=plate_b5}
 C {lab_pin.sym} 1580 3620 0 0 {name=l221 sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 1620 3650 0 0 {name=l222 sig_type=std_logic lab=stack5}
 C {lab_pin.sym} 1620 3620 0 0 {name=l223 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3620 0 0 {name=M43 W=4.27 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3620 0 0 {name=M43 W=8.54 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 3590 0 0 {name=l224 sig_type=std_logic lab=stack5}
 C {lab_pin.sym} 1980 3620 0 0 {name=l225 sig_type=std_logic lab=code_i5}
 C {lab_pin.sym} 2020 3650 0 0 {name=l226 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 3620 0 0 {name=l227 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3880 0 0 {name=M70 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3880 0 0 {name=M70 W=32 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3910 0 0 {name=l228 sig_type=std_logic lab=plate5}
 C {lab_pin.sym} -20 3880 0 0 {name=l229 sig_type=std_logic lab=plate_b5}
 C {lab_pin.sym} 20 3850 0 0 {name=l230 sig_type=std_logic lab=vdd}
@@ -362,17 +366,17 @@ C {lab_pin.sym} 1220 4210 0 0 {name=l246 sig_type=std_logic lab=plate_b6}
 C {lab_pin.sym} 1180 4180 0 0 {name=l247 sig_type=std_logic lab=code_i6}
 C {lab_pin.sym} 1220 4150 0 0 {name=l248 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 4180 0 0 {name=l249 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 4180 0 0 {name=M46 W=8.53 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 4180 0 0 {name=M46 W=17.06 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 4150 0 0 {name=l250 sig_type=std_logic lab=plate_b6}
 C {lab_pin.sym} 1580 4180 0 0 {name=l251 sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 1620 4210 0 0 {name=l252 sig_type=std_logic lab=stack6}
 C {lab_pin.sym} 1620 4180 0 0 {name=l253 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 4180 0 0 {name=M47 W=8.53 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 4180 0 0 {name=M47 W=17.06 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 4150 0 0 {name=l254 sig_type=std_logic lab=stack6}
 C {lab_pin.sym} 1980 4180 0 0 {name=l255 sig_type=std_logic lab=code_i6}
 C {lab_pin.sym} 2020 4210 0 0 {name=l256 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 4180 0 0 {name=l257 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4440 0 0 {name=M72 W=32 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4440 0 0 {name=M72 W=64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 4470 0 0 {name=l258 sig_type=std_logic lab=plate6}
 C {lab_pin.sym} -20 4440 0 0 {name=l259 sig_type=std_logic lab=plate_b6}
 C {lab_pin.sym} 20 4410 0 0 {name=l260 sig_type=std_logic lab=vdd}
@@ -403,22 +407,23 @@ C {lab_pin.sym} 1220 4770 0 0 {name=l276 sig_type=std_logic lab=plate_b7}
 C {lab_pin.sym} 1180 4740 0 0 {name=l277 sig_type=std_logic lab=code_i7}
 C {lab_pin.sym} 1220 4710 0 0 {name=l278 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 4740 0 0 {name=l279 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 4740 0 0 {name=M50 W=17.07 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 4740 0 0 {name=M50 W=34.14 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 4710 0 0 {name=l280 sig_type=std_logic lab=plate_b7}
 C {lab_pin.sym} 1580 4740 0 0 {name=l281 sig_type=std_logic lab=idle_b}
 C {lab_pin.sym} 1620 4770 0 0 {name=l282 sig_type=std_logic lab=stack7}
 C {lab_pin.sym} 1620 4740 0 0 {name=l283 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 4740 0 0 {name=M51 W=17.07 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 4740 0 0 {name=M51 W=34.14 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 4710 0 0 {name=l284 sig_type=std_logic lab=stack7}
 C {lab_pin.sym} 1980 4740 0 0 {name=l285 sig_type=std_logic lab=code_i7}
 C {lab_pin.sym} 2020 4770 0 0 {name=l286 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 4740 0 0 {name=l287 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=M74 W=64 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {NAND pull-downs of 0.27 um a unit from bit 2 up, so plate_b falls early in the ramp} 1560 4800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=M74 W=128 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5030 0 0 {name=l288 sig_type=std_logic lab=plate7}
 C {lab_pin.sym} -20 5000 0 0 {name=l289 sig_type=std_logic lab=plate_b7}
 C {lab_pin.sym} 20 4970 0 0 {name=l290 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 5000 0 0 {name=l291 sig_type=std_logic lab=vdd}
-T {sized with the bit, so every plate settles with the same time constant} -40 5060 0 0 0.15 0.15 {}
+T {1 um a unit from bit 2 up, so every plate settles before the codes in use trip. Bits 0 and 1 keep 0.5 um a unit} -40 5060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 5000 0 0 {name=M75 W=25.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 4970 0 0 {name=l292 sig_type=std_logic lab=plate7}
 C {lab_pin.sym} 380 5000 0 0 {name=l293 sig_type=std_logic lab=plate_b7}
@@ -428,10 +433,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5000 0 0 {name=C7 model=cap_mim_m3_1 W=1.2
 C {lab_pin.sym} 800 4970 0 0 {name=l296 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 800 5030 0 0 {name=l297 sig_type=std_logic lab=plate7}
 T {ramp} -40 5230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5300 0 0 {name=C8 model=cap_mim_m3_1 W=1.2 L=1.2 MF=338 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5300 0 0 {name=C8 model=cap_mim_m3_1 W=11.6 L=11.6 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 5270 0 0 {name=l298 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 0 5330 0 0 {name=l299 sig_type=std_logic lab=vss}
-T {338 fixed units set the code-0 ramp, 1.74 ns at tt} -40 5360 0 0 0.15 0.15 {}
+T {four large plates set the code-0 ramp, 1.63 ns at tt, and move less than a unit at the cap corners} -40 5360 0 0 0.15 0.15 {}
 C {capa.sym} 400 5300 0 0 {name=cwire_ramp m=1 value=40f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 400 5270 0 0 {name=l300 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 400 5330 0 0 {name=l301 sig_type=std_logic lab=vss}
@@ -468,17 +473,18 @@ C {lab_pin.sym} 1200 5570 0 0 {name=l318 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1200 5630 0 0 {name=l319 sig_type=std_logic lab=vdd}
 T {holds vbias, 1 pF} 1160 5660 0 0 0.15 0.15 {}
 T {sense and output latch} -40 5830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5900 0 0 {name=M83 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5900 0 0 {name=M83 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5930 0 0 {name=l320 sig_type=std_logic lab=sensed_b}
 C {lab_pin.sym} -20 5900 0 0 {name=l321 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 20 5870 0 0 {name=l322 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 5900 0 0 {name=l323 sig_type=std_logic lab=vdd}
-T {weak pull-up puts the threshold near 0.8 V, set by the nfet} -40 5960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 5900 0 0 {name=M84 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {a 6 um pull-up recovers quickly from the plate step's kick, threshold near 0.73 V at tt} -40 5960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 5900 0 0 {name=M84 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 5870 0 0 {name=l324 sig_type=std_logic lab=sensed_b}
 C {lab_pin.sym} 380 5900 0 0 {name=l325 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 420 5930 0 0 {name=l326 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 5900 0 0 {name=l327 sig_type=std_logic lab=vss}
+T {20 um, sets the threshold against the 6 um pull-up} 360 5960 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 800 5900 0 0 {name=x30 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 760 5900 0 0 {name=l328 sig_type=std_logic lab=sensed_b}
 C {lab_pin.sym} 840 5900 0 0 {name=l329 sig_type=std_logic lab=stop}

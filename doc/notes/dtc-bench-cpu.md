@@ -2,7 +2,7 @@
 
 Testbench bench/dtc.py with bench/decks/dtc.sp.
 
-The DTC bench makes two ngspice runs. The settling run takes the bias cell from its operating point through 1.5 us at a maximum step of 200 ps, with the DTC ramping at code 0 over the last 0.5 us. The sweep starts from the settled bias nodes and runs 262 periods of 10 ns, the reference period that the bias cell's switched-capacitor reference needs, with the step guard of dtc-bench-step.md through each ramp and steps of up to 200 ps elsewhere. Each deck.log ends with ngspice's own count of accepted and rejected time points, Newton iterations and analysis time, and the bench prints its CPU as dtc_cpu_s.
+The DTC bench makes two ngspice runs. The settling run takes the bias cell from its operating point through 1.5 us at a maximum step of 200 ps, with the DTC ramping at code 0 over the last 0.5 us. The sweep starts from the settled bias nodes and runs 29 periods of warm-up and 261 of the sequence, each of 10 ns, the reference period that the bias cell's switched-capacitor reference needs, with the step guard of dtc-bench-step.md through each ramp and steps of up to 200 ps elsewhere. Each deck.log ends with ngspice's own count of accepted and rejected time points, Newton iterations and analysis time, and the bench prints its CPU as dtc_cpu_s.
 
 ## Where the time went
 

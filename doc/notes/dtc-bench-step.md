@@ -10,4 +10,4 @@ The bench reads every accepted time point back and fails if any step between a s
 
 The first guard was a single sine. With a 30 ps period it let a 6.1 ps step through at tt. With 22 ps it held the step near 3.1 ps inside the ramps (the clean-clone CI run of commit 279fc98 at tt), far below the 5 ps needed, because the truncation error of one sine passes through zero twice a period and the period had to be short enough for those moments. With three phases one of the sines is always near its steepest, so the step stays even and the period can be longer.
 
-The sweep order is code 0 three times, then 255 and 0 again for the memory figure, then every code rising from 1. The settling run before it is described in dtc-bench-cpu.md.
+The sweep order is 29 periods of code 0 that are dropped (see the note "DTC bench: warm-up before the memory figure"), code 0 three times, then 255 and 0 again for the memory figure, then every code rising from 1. The settling run before it is described in dtc-bench-cpu.md.

@@ -20,7 +20,7 @@ The reference current follows Cref, so against it a large plate is 9% smaller at
 
 ## What closes it at tt, ss and ff
 
-The change proposed in runs/attempts/dtc_t0.md (attempt 1) replaces the 338 fixed units by four plates of 11.6 um (1.10 pF at tt). The code bank keeps its 1.2 um units, so the unit charge stays at 6.6 fC and the LSB is unchanged. The ramp spread from ss to ff falls to 3%, and the ramp can sit near 1.63 ns everywhere. It also makes the start path faster (wider start_b pull-down, start_i pull-up and idle pull-down stack), and the delay outside the ramp falls by 35 ps at tt and 64 ps at ss.
+The change of runs/attempts/dtc_t0.md (attempt 1), now on the schematic, replaces the 338 fixed units by four plates of 11.6 um (1.10 pF at tt). The code bank keeps its 1.2 um units, so the unit charge stays at 6.6 fC and the LSB is unchanged. The ramp spread from ss to ff falls to 3%, and the ramp can sit near 1.63 ns everywhere. It also makes the start path faster (wider start_b pull-down, start_i pull-up and idle pull-down stack), and the delay outside the ramp falls by 35 ps at tt and 64 ps at ss.
 
 The scratch bench (every 8th code, see the attempt records) gives, for that copy:
 
@@ -31,10 +31,9 @@ The scratch bench (every 8th code, see the attempt records) gives, for that copy
 | start of the top code in use, share of the ramp | 0.76 | 0.75 | 0.77 | at most 0.8 |
 | LSB over the codes in use (ps) | 6.91 | 7.59 | 6.42 | 5.5 to 8 |
 | INL over the codes in use (LSB) | 0.32 | 0.16 | 0.59 | within 1 |
-| code 0 after 255 less code 0 after 0, mostly bench drift (ps) | −1.78 | −1.95 | −1.50 | within 2 |
 | power of the DTC (mW) | 2.06 | 2.12 | 1.94 | at most 3 |
 
-The whole DTC bench at ss on that copy agrees (delay at code 0 1948 ps, INL over the codes in use 0.34 LSB, largest step 9.9 ps, range 1521 ps), except that its memory figure reads −2.01 ps (see Memory).
+The whole DTC bench with its warm-up (see the note "DTC bench: warm-up before the memory figure") gives, on the schematic with this change, a delay at code 0 of 1881, 1947 and 1838 ps, a ramp of 1633, 1663 and 1624 ps and an INL over the codes in use of 0.16, 0.15 and 0.21 LSB at tt, ss and ff (the Results of the note "DTC" list every figure).
 
 Note that the ramp now moves with the cap corner on its own. At tt with passives high it is 1596 ps and with passives low 1684 ps (both within the window), where the unit-built ramp moved by about 1%. The compensation relies on the corners pairing caps high with slow silicon.
 
@@ -42,7 +41,7 @@ Note that the ramp now moves with the cap corner on its own. At tt with passives
 
 The top codes tripped late because of the sense node, not the plates. The plate step lifts the ramp by up to 0.55 V in about 100 ps, and through the sense nfet's gate-drain capacitance it kicks sensed_b above vdd. With a 0.42 um pull-up the node then takes a few hundred picoseconds to come back to where a slowly rising ramp would have left it. At ss, code 176 found sensed_b at 1.32 V when the ramp passed 0.74 V, where code 0 had 1.05 V, so it tripped 18 mV higher on the ramp. The less time between the plate step and the trip, the larger the error, which is why it grows with the code. At the same time the plates themselves need to be settled to about 0.1% by the trip, because 1% of the MSB plate's swing is 1.5 LSB.
 
-In the proposed copy the sense is a 6 um pfet against a 20 um nfet (threshold near 0.76 V), which pulls the node back quickly. The NAND pull-downs and plate pfets of bits 2 to 7 are doubled and the idle_b inverter is 30/15 um, so at ss the MSB plate is at 99.9% of vdd 280 ps after the release instead of 444 ps. The curve then holds to within 0.6 LSB of its line up to a start share of 0.8, and bends only above code 200 at ss and 216 at ff.
+On the schematic the sense is a 6 um pfet against a 20 um nfet (DC threshold 0.73 V at tt), which pulls the node back quickly. The NAND pull-downs and plate pfets of bits 2 to 7 are doubled and the idle_b inverter is 30/15 um, so at ss the MSB plate is at 99.9% of vdd 280 ps after the release instead of 444 ps. The curve then holds to within 0.6 LSB of its line up to a start share of 0.8, and bends only above code 200 at ss and 216 at ff.
 
 A cascode on the sense nfet made things worse (2.4 to 3.0 LSB). It keeps the kick off sensed_b, but the node between the two nfets then integrates the nfet's small current as the ramp approaches the threshold, so the trip depends even more on the ramp's history.
 
@@ -61,6 +60,4 @@ At ss and −40 °C the source units lose their headroom. vbias sits at 0.315 V,
 
 ## Memory
 
-The bench's memory figure (code 0 after 255 less code 0 after 0) reads −2.01 ps at ss on the whole DTC bench and −2.14 ps at ff and 125 °C on the scratch bench for the proposed copy, against 2 ps. Most of it is the bench's own settling. The sweep starts from the settled bias nodes, and code 0 still drifts by 1 to 4 ps a period in the first periods, on the schematic as much as on the copy. With that drift extrapolated and taken out, the memory is +0.1 to +1.0 ps at tt, ss, ff and ff at 125 °C, on both. The bench should take its reference for code 0 after the drift has died out, or from code 0 on both sides of the 255 period, before the figure is judged against 2 ps.
-
-A larger vbias hold cap (C9 at 2 pF) halves the kick on vbias, and moved the figure to −1.63 ps at ss but to −2.01 ps at ff, because it changes the start drift and not the memory.
+The bench's memory figure (code 0 after 255 less code 0 after 0) read −1.81, −1.96 and −1.48 ps at tt, ss and ff on the schematic with this change, close to its 2 ps limit. Most of that was the bench's own drift at the start of the sweep, and the memory itself is −0.2 to −0.4 ps. The bench now runs a warm-up before the lead-in and reads −0.16, −0.35 and −0.19 ps (see the note "DTC bench: warm-up before the memory figure"). The crossings have not been run on the bench with the warm-up.

@@ -97,3 +97,21 @@ Not run: the full DTC bench on this copy (every code), the crossings, the loop b
 The copies of dtc_t0.md's attempts 1 and 2 carry this change with the fixed ramp cap in four large plates, which shortens the ramp to about 1.63 ns and moves the top code's start to 0.75 to 0.77 of it. Their INL over the codes in use stays within 0.6 LSB at tt, ss and ff and within 0.5 LSB at the four crossings (figures in dtc_t0.md), where the schematic read up to 13.4 LSB at ff and 125 °C.
 
 The schematic change of the passing attempt is kept as `runs/attempts/dtc_attempt1.diff` (for `patch -p1`), not yet on the schematic.
+
+## On the schematic
+
+The change of attempt 1 in the record "dtc_t0: attempts on the DTC schematic" is now on xschem/dtc.sch (worktree at 79536b0 with the diff), and the whole DTC bench has run at tt, ss and ff. The runs, commands and every figure are in that record, section On the schematic: attempt 1 with the whole DTC bench. The figures of this item:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| INL over the codes in use, bench as at 79536b0 (LSB) | 0.662 | 0.337 | 1.004 | within 1 |
+| its worst code, and its distance from the line (LSB) | 1, −0.66 | 3, −0.34 | 1, −1.00 | |
+| INL over the codes in use, bench with the warm-up (LSB) | 0.163 | 0.155 | 0.213 | within 1 |
+| the same from the end points (LSB) | 0.206 | 0.157 | 0.358 | |
+| top code in use | 180 | 164 | 193 | |
+| start of the top code, share of the ramp | 0.764 | 0.748 | 0.767 | at most 0.8 |
+| largest step against the slope (ps) | 0 | 0 | 0 | 0 |
+
+With the bench as it was, the low codes (1 to 10 in periods 5 to 14 of the sweep) all sat below the line, by up to 1.00 LSB at ff. Code 0 itself, run alone from the same bias nodes, still moved by up to 0.35 ps a period at tt, 0.40 ps at ss and 0.66 ps at ff in those periods (same record, section Memory against the bench's drift), so they were swept while the bench was still settling. The bench now runs 29 periods of code 0 first, and the same circuit reads 0.16 to 0.21 LSB. Without the warm-up the codes from 8 up alone gave 0.41, 0.28 and 0.49 LSB at tt, ss and ff (least-squares line over codes 8 to the top code, from the curves of the first runs), so the drift reached past the first codes as well.
+
+Not run on the schematic: the loop bench, the mismatch bench and the crossings. The curve fault was rewritten for the new M74 (same record, section The curve fault on this schematic).
