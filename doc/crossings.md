@@ -38,28 +38,29 @@ Run on commit b5cfd26.
 
 ## dtc
 
-Run on commit 06cf454.
+Run on commit 99ceb37.
 
 | Figure | ss_cold | ff_hot | tt_passives_high | tt_passives_low |
 |---|---|---|---|---|
-| dtc_range_ps | 2192 | 1256 | 1567 | 1440 |
-| dtc_step_max_ps | 9.717 | 8 | 9.195 | 7.969 |
-| dtc_inl_lsb | 13.96 | 39.19 | 34.25 | 25.99 |
+| dtc_range_ps | 2049 | 1412 | 1501 | 1550 |
+| dtc_step_max_ps | 9.364 | 6.307 | 7.541 | 6.631 |
+| dtc_inl_lsb | 26.09 | 22.28 | 44.85 | 14.28 |
 | dtc_slope_sign | -1 | -1 | -1 | -1 |
 | dtc_reversal_ps | 0 | 0 | 0 | 0 |
-| dtc_t0_ps | 2943 | 1751 | 2094 | 1956 |
-| dtc_top_code | 135 | 212 | 168 | 192 |
-| dtc_lsb_ps | 9.23 | 5.873 | 7.405 | 6.481 |
-| dtc_inl_used_lsb | 0.2659 | 12.6 | 0.6831 | 1.783 |
-| dtc_inl_used_endpoint_lsb | 0.2799 | 14.4 | 0.7385 | 1.818 |
-| dtc_memory_ps | -0.2126 | -1.683 | -1.528 | -1.542 |
-| dtc_ramp_ps | 2566 | 1481 | 1806 | 1676 |
-| dtc_top_start | 0.4866 | 0.8017 | 0.6856 | 0.7343 |
-| dtc_kick_mv | 0.341 | 0.7268 | 0.3959 | 0.4182 |
-| dtc_bias_drift_mv | -0.06225 | 0.3534 | 0.3031 | 0.4502 |
-| dtc_power_mw | 1.735 | 1.603 | 2.336 | 1.654 |
-| dtc_time_step_ps | 4.826 | 4.818 | 4.818 | 4.818 |
-| dtc_cpu_s | 790.5 | 582.7 | 641.3 | 651.7 |
+| dtc_t0_ps | 2526 | 1781 | 1845 | 1938 |
+| dtc_top_code | 136 | 202 | 168 | 192 |
+| dtc_lsb_ps | 9.181 | 6.16 | 7.406 | 6.505 |
+| dtc_inl_used_lsb | 0.1596 | 0.2799 | 0.1681 | 0.1548 |
+| dtc_inl_used_endpoint_lsb | 0.1897 | 0.3771 | 0.1576 | 0.2542 |
+| dtc_memory_ps | -0.2033 | -0.1882 | -0.2327 | -0.137 |
+| dtc_lead_drift_ps | -0.0811 | 0.02798 | 0.04827 | 0.01832 |
+| dtc_ramp_ps | 2194 | 1536 | 1597 | 1688 |
+| dtc_top_start | 0.5688 | 0.8086 | 0.7778 | 0.7397 |
+| dtc_kick_mv | 0.3527 | 0.5945 | 0.4317 | 0.3658 |
+| dtc_bias_drift_mv | -0.1551 | -0.0715 | -0.02569 | -0.01777 |
+| dtc_power_mw | 1.794 | 1.752 | 2.413 | 1.751 |
+| dtc_time_step_ps | 4.818 | 4.818 | 4.818 | 4.818 |
+| dtc_cpu_s | 688 | 593.3 | 669.2 | 690.6 |
 
 ## divider
 
