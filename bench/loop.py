@@ -205,8 +205,8 @@ def edge_errors(reference, divided, period=REFERENCE_PERIOD):
     return np.array(errors)
 
 
-def step_correction(errors, step_cycle, step, share=0.9, baseline_cycles=8):
-    """Cycles, interpolated, from the first stepped reference edge until share of the step is corrected.
+def step_left(errors, step_cycle, step, baseline_cycles):
+    """Share of the step still to correct at each cycle from the first stepped reference edge.
 
     errors holds one edge error a cycle from cycle 1; the reference moves later by step from cycle step_cycle on,
     so the error first jumps by -step from its mean over the cycles before.
@@ -219,6 +219,12 @@ def step_correction(errors, step_cycle, step, share=0.9, baseline_cycles=8):
     left = (errors[first:] - baseline) / -step
     if left[0] < 0.5:
         raise MeasureError(f"the step is not seen: the error moved {left[0] * 100:.0f}% of the step at its first edge")
+    return left
+
+
+def step_correction(errors, step_cycle, step, share=0.9, baseline_cycles=8):
+    """Cycles, interpolated, from the first stepped reference edge until share of the step is corrected."""
+    left = step_left(errors, step_cycle, step, baseline_cycles)
     done = np.nonzero(left <= 1 - share)[0]
     if done.size == 0:
         raise MeasureError(f"{share:.0%} of the step was never corrected")
@@ -235,14 +241,7 @@ def slew_correction(errors, step_cycle, step, share=0.9, low=0.2, high=0.8, base
     step to the share's crossing also holds the phase of the limit cycle at the step, which moves it by a cycle or
     two either way, so the slew is what two runs are compared on.
     """
-    errors = np.asarray(errors, float)
-    first = step_cycle - 1
-    if step == 0 or first < baseline_cycles or first + 1 >= errors.size or not np.all(np.isfinite(errors)):
-        raise MeasureError("the edge errors do not hold a measurable step")
-    baseline = float(np.mean(errors[first - baseline_cycles:first]))
-    left = (errors[first:] - baseline) / -step
-    if left[0] < 0.5:
-        raise MeasureError(f"the step is not seen: the error moved {left[0] * 100:.0f}% of the step at its first edge")
+    left = step_left(errors, step_cycle, step, baseline_cycles)
     begun = np.nonzero(left <= 1 - low)[0]
     done = np.nonzero(left <= 1 - high)[0]
     if done.size == 0:
