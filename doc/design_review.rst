@@ -161,9 +161,9 @@ use. Each row below was shown by such a run.
      - The DTC's delay at code 0 was 2.6 to 3.4 ns, which put the modulus register's clock inside the window in
        which the logic's outputs settle. The transistor run's count error sat there.
      - serious
-     - A 1.2 um MIM unit with 338 fixed units sets the ramp from code 0 to at least 1.56 ns. The delay at code 0 is
-       2.02 ns at tt and 2.23 ns at ss, still over 2.0 ns, and stands in ``signoff/pending`` (``dtc_t0``), with a
-       DTC change that meets it in scratch runs (``runs/attempts/dtc_t0.md``).
+     - Four large MIM plates as the fixed ramp cap, whose corner spread partly cancels the reference's, with a
+       stronger sense and a faster start path, set the ramp from code 0 to at least 1.56 ns. The delay at code 0 is
+       1881, 1947 and 1838 ps at tt, ss and ff in the clean-clone run of 951e287 (``runs/attempts/dtc_t0.md``).
      - Divider bench: a modulus change one DCO cycle before the divided edge, at 1 GHz and at the corner's fastest
        band. DTC bench prints ``dtc_t0_ps``. The loop's transistor run counts DCO edges in every divided period.
    * - C5
@@ -269,8 +269,8 @@ The plan as revised after C1 to C14 was worked through again by arithmetic and a
      - The 0.8 limit applies at the loop's top code, 1250 ps/LSB. The curve is held linear over the codes in use and
        monotonic above.
      - DTC bench: ``dtc_ramp_ps``, ``dtc_top_start``, ``dtc_inl_used_lsb`` and ``dtc_reversal_ps`` at every
-       corner. The INL over the codes in use (1.19 to 1.51 LSB) stands in ``signoff/pending``, with a DTC change
-       that meets it in scratch runs (``runs/attempts/dtc_inl_used.md``).
+       corner. The INL over the codes in use is 0.16, 0.15 and 0.21 LSB at tt, ss and ff in the clean-clone run of
+       951e287, with the DTC of ``runs/attempts/dtc_inl_used.md`` (attempt 1) and the bench's warm-up.
    * - P2
      - A steered source with a 10 fC unit draws 2.7 mW, over the DTC's budget.
      - serious

@@ -32,12 +32,11 @@ every other open item, with its reason.
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` on commit 2db92ca (`signoff run signoff/laitro.toml`). Its
-`make test` passed (323 tests, 3 listed misses as expected failures), both faults were caught, and every row of the
-specification that is built held at every corner but one. At ff the model corrected the reference step in 16.2
-cycles where the settling run took 13.3, so `model_step_error_pct` read 21.3% against 20%. That row had held at
-every corner in the run before, with the tracking gains at 1 and 1/64, and this run is the first with the reset
-gains of 2 and 2/64 (doc/notes/loop-model-agreement-ff.md). The run therefore ended SIGNOFF FAIL. "Model" figures come from the real-number model fitted to the block benches of the same run,
+The figures come from one clean-clone run of `.ci/run` on commit 951e287 (`signoff run signoff/laitro.toml`). Its
+`make test` passed (335 tests, no listed misses), both faults were caught, and every row of the specification that
+is built held at every corner (the stretch row for the DTC's INL over all codes, which gates nothing, was missed).
+The run ended SIGNOFF OPEN, because the rows of the logic's OpenROAD flow are not
+built yet and stand in `signoff/pending`. "Model" figures come from the real-number model fitted to the block benches of the same run,
 "schematic" ones from the transistor benches. Rows whose limit says "plan" are the plan's budgets, printed by the
 benches but not rows of the specification. The DTC is not drawn yet, so its rows come from the schematic.
 
@@ -51,28 +50,28 @@ benches but not rows of the specification. The DTC is not drawn yet, so its rows
 | DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 0.90 | 0.004 | 0.43 | schematic, DCO bench |
 | DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.427 | 0.349 | 0.493 | schematic, DCO bench |
 | DCO power near 1 GHz (mW) | plan: 4.0 | 4.66 | 4.34 | 4.89 | schematic, DCO bench |
-| DTC range (ps) | at least 1300 | 1500 | 1575 | 1413 | schematic, DTC bench (not yet drawn) |
-| Largest DTC step (ps) | at most 15 | 8.64 | 9.61 | 7.28 | schematic, DTC bench (not yet drawn) |
-| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 9.92 | | | schematic, mismatch bench |
-| DTC INL over all codes (LSB) | stretch: 1 | 30.2 | 36.2 | 29.0 | schematic, DTC bench |
-| DTC INL over the codes in use (LSB) | plan: 1 | 1.17 | 1.34 | 1.51 | schematic, DTC bench |
-| DTC LSB (ps) | plan: 5.5 to 8 | 6.92 | 7.58 | 6.44 | schematic, DTC bench |
-| DTC delay at code 0 (ps) | plan: 2000 | 2020 | 2229 | 1810 | schematic, DTC bench |
-| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -1.62 | -1.61 | -1.14 | schematic, DTC bench |
-| DTC power (mW) | plan: 3 | 1.98 | 2.06 | 1.84 | schematic, DTC bench |
+| DTC range (ps) | at least 1300 | 1525 | 1519 | 1543 | schematic, DTC bench (not yet drawn) |
+| Largest DTC step (ps) | at most 15 | 7.06 | 8.00 | 6.57 | schematic, DTC bench (not yet drawn) |
+| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 10.1 | | | schematic, mismatch bench |
+| DTC INL over all codes (LSB) | stretch: 1 | 30.0 | 46.8 | 14.0 | schematic, DTC bench |
+| DTC INL over the codes in use (LSB) | plan: 1 | 0.16 | 0.15 | 0.21 | schematic, DTC bench |
+| DTC LSB (ps) | plan: 5.5 to 8 | 6.93 | 7.60 | 6.45 | schematic, DTC bench |
+| DTC delay at code 0 (ps) | plan: 2000 | 1881 | 1947 | 1838 | schematic, DTC bench |
+| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -0.16 | -0.35 | -0.19 | schematic, DTC bench |
+| DTC power (mW) | plan: 3 | 2.07 | 2.14 | 1.95 | schematic, DTC bench |
 | Divider count errors, moduli 8 to 15 | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Wrong decisions in the DTC-plus-BBPD sweep | 0 | 0 | 0 | 0 | schematic, phase sweep |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15) | 10.0 | | | model estimate, noise budget |
-| Worst fractional spur after LMS (dBc) | at most -30 | -40.1 | -41.6 | -33.5 | model |
-| Residual DTC gain error after LMS (%) | at most 2 | 0.53 | 0.51 | 0.55 | model |
-| LMS settling (us) | at most 40 | 11.8 | 2.59 | 11.7 | model |
-| DTC gain error before calibration (%) | printed | -0.95 | 8.68 | -7.90 | model |
-| Lock declared after reset (us) | at most 10 | 8.10 | 8.45 | 8.10 | model |
-| Cycles in lock at the end of 200 | at least 100 | 131 | 124 | 132 | schematic, settling run |
-| Model against transistors, 90% step correction (%) | at most 20 | 7.73 | 8.46 | 21.3 (missed) | model and schematic, settling run |
-| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.82 | 9.57 | 9.90 | transistor run, schematic |
-| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.5 | -20.6 | -20.7 | schematic, transistor run |
-| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1536 | 1001 | 1835 | schematic, transistor run |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15), tt | 9.58 | 8.71 | 10.4 | model estimate, noise budget |
+| Worst fractional spur after LMS (dBc) | at most -30 | -42.3 | -42.6 | -39.8 | model |
+| Residual DTC gain error after LMS (%) | at most 2 | 0.44 | 0.40 | 0.51 | model |
+| LMS settling (us) | at most 40 | 6.34 | 5.64 | 9.04 | model |
+| DTC gain error before calibration (%) | printed | -1.70 | 7.71 | -8.58 | model |
+| Lock declared after reset (us) | at most 10 | 7.28 | 8.06 | 8.07 | model |
+| Cycles in lock at the end of 200 | at least 100 | 130 | 127 | 132 | schematic, settling run |
+| Model against transistors, 90% step correction at the slew (%) | at most 20 | 0.11 | 6.58 | 4.03 | model and schematic, settling run |
+| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.91 | 9.64 | 10.0 | transistor run, schematic |
+| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.9 | -20.8 | -20.8 | schematic, transistor run |
+| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1511 | 962 | 1851 | schematic, transistor run |
 | Transistor run, divider count errors | 0 | 0 | 0 | 0 | schematic, transistor run |
 | Logic bench failures | 0 | 0 | | | model with the real logic |
 | Logic bench, short DTC raises cal_fail | 1 | 1 | | | model with the real logic |
@@ -82,7 +81,10 @@ At ss the phase sweep's 4.4 ns lead asks the DTC to trip 0.43 ns after its latch
 high through the clear and reads as a lead (doc/notes/dtc-clear-to-set.md). The transistor run's DCO slows by about
 2.5% after the divider's release, because the bench's reference has one 17.3 ns cycle before the ten cycles, which
 starves the bias cell's switched-capacitor references (doc/notes/loop-transistor-start.md). All ten decisions then
-read late and the edge walks away. This and the other open items stand in `signoff/pending`.
+read late and the edge walks away. A regular reference with a late release fall (runs/attempts/loop_transistor_start.md)
+kept the worst error to 65 ps at tt and 120 ps at ff in its own runs, but it is not on main yet. In one of the five
+mismatch samples the DTC's delay at code 0 is 2049 ps, over the plan's 2.0 ns. These and the other open items stand
+in `signoff/pending`.
 
 ![Edge error of the settling run at tt, ss and ff](doc/lock_transient.png)
 
@@ -210,11 +212,12 @@ means that everything that failed is on the pending list.
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
 
-In the clean-clone run of commit 2db92ca the blocks bench took 2,301 s of CPU at tt, 2,043 s at ss and 2,183 s at ff
-(the DCO bench about 890 s a corner, the DTC bench about 720 s at its 5 ps step, the noise budget 265 s at tt), the
-loop bench 3,510 s, 3,078 s and 3,953 s (the three transistor runs 1,921 s, 1,543 s and 2,193 s of that), the five
-mismatch samples 2,523 s together and the logic bench 33 s. The whole run took 95 minutes on 8 cores and 350 minutes of CPU, far over
-the 200 minutes that a 2-core machine allows, which stands in `signoff/pending` (`ci_cpu`).
+In the clean-clone run of commit 951e287 the blocks bench took 2,176 s of CPU at tt, 2,000 s at ss and 2,469 s at ff
+(the DCO bench 750 to 830 s a corner, the DTC bench 530 to 620 s, the noise budget 280 to 430 s, now at every
+corner), the loop bench 3,255 s, 2,855 s and 3,650 s (the three transistor runs 1,842 s, 1,488 s and 2,188 s of that),
+the five mismatch samples 2,970 s together, the logic bench 24 s and the two faults 954 s. The whole run took
+89 minutes on 8 cores and 344 minutes of CPU, far over the 200 minutes that a 2-core machine allows, which stands in
+`signoff/pending` (`ci_cpu`).
 
 ## Faults
 
@@ -224,7 +227,7 @@ failing one.
 | Fault | Patch | Caught by |
 |---|---|---|
 | `logic_lock_before_lms` | lock detection is told that LMS is ready whenever calibration has not failed, so lock comes before LMS has settled | `tests/test_rtl_loop.py -k short_dtc`: a short DTC must raise cal_fail and never lock |
-| `dtc_top_plate_pullup` | the top bit's plate pull-up (M74) drawn at 10 um instead of 64 um, which bends the upper half of the DTC curve | `make dtc-curve-check`: the DTC bench at tt and the model's worst fractional spur on the measured curve, against the specification's -30 dBc |
+| `dtc_top_plate_pullup` | the top bit's plate pull-up (M74) drawn at 10 um instead of 128 um, which bends the upper half of the DTC curve | `make dtc-curve-check`: the DTC bench at tt and the model's worst fractional spur on the measured curve, against the specification's -30 dBc |
 
 ## Layout of the project
 

@@ -88,7 +88,7 @@ took about 3.5 minutes.
 ![Phase noise at tt by source, estimate](../phase_noise.png)
 
 doc/phase_noise.png is drawn by `python3 doc/plots/phase_noise.py doc/phase_noise.png .../noise_budget/phase_noise.csv`
-from the clean-clone run of commit 2db92ca (the last section), not from the run of the table above.
+from the clean-clone run of commit 951e287 (the last section), not from the run of the table above.
 
 The row holds at tt with about 2.5 ps to spare, and the stretch row does not. Most of what is left is the
 DCO's flicker, and it does not come from the ring. The flicker of the NMOS mirror in the gate-line driver
@@ -133,6 +133,6 @@ could not follow the DCO's flicker and lost lock in the drift cases. The budget'
 LSB, 9 ps a reference period, and its impulse-sensitivity run now steps at 5 ps. In the clean-clone run of commit
 2db92ca (blocks bench at tt) the seeded loop gives 10.0 ps, the linearised total 9.9 ps with the DCO at 6.7 ps
 (gate-line driver 6.6, bias cell 1.4), bang-bang quantization 6.5 ps, DTC 2.6 ps and DTC quantization 1.6 ps, and the
-loop bandwidth is 22 MHz. Both the row (20 ps) and the stretch row (15 ps) hold at tt. The DCO's free-running
+loop bandwidth is 22 MHz. Both the row (20 ps) and the stretch row (15 ps) hold at tt. With the changed DTC (dtc-design.md) the clean-clone run of commit 951e287 gives 9.58 ps at tt, the linearised total 9.36 ps with the DCO at 6.46 ps (gate-line driver 6.30, bias cell 1.30), bang-bang quantization 6.44 ps, DTC 1.10 ps and DTC quantization 1.73 ps, and 8.71 and 10.4 ps at ss and ff, where the budget now runs too. The DCO's free-running
 noise is unchanged at -78.8 dBc/Hz at 1 MHz, so the mirror areas above are still the lever for the DCO's share.
 
