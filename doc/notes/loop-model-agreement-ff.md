@@ -60,4 +60,9 @@ The settling decks of the 2db92ca run, rerun on this machine with only the wrapp
 | ss | 21.90 | 23.00 | 5.0% | 23.47 | 22.43 | 4.4% |
 | ff | 15.73 | 15.52 | 1.4% | 15.34 | 13.68 | 10.8% |
 
-Those runs kept 129, 127 and 132 locked cycles of 200. The figures of record come from the next clean-clone CI run.
+Those runs kept 129, 127 and 132 locked cycles of 200.
+
+In the clean-clone CI run of commit 951e287, which also has the changed DTC and logic, the slew times were 16.77,
+21.02 and 15.68 cycles in the settling runs against 16.75, 22.41 and 15.05 in the model, so `model_step_error_pct`
+read 0.11%, 6.58% and 4.03% at tt, ss and ff. The crossing times were 19.54, 23.51 and 15.43 against 18.17, 23.39
+and 15.87 cycles.
