@@ -140,17 +140,18 @@ logic-corner: build/model/Vlaitro_model
 
 # Cold starts over 8.0 to 10.0 in eighth-band steps at each corner, outside CI. Each corner's
 # block run has its own folder, because a run empties the folder it is given. SWEEP_BLOCKS=no
-# takes the block runs already in place.
+# takes the block runs already in place, and SWEEP_FOLDERS names other tt, ss and ff block
+# folders, for example those of a CI run.
 SWEEP_BLOCKS ?= yes
 SWEEP_RUNS := build/model/sweep_blocks
+SWEEP_FOLDERS ?= $(foreach corner,tt ss ff,$(SWEEP_RUNS)/$(corner)/spec/blocks/$(corner))
 
 channel-sweep: build/model/Vlaitro_model
 	test "$(SWEEP_BLOCKS)" = no || for corner in tt ss ff; do \
 	  LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner \
 	    --out $(SWEEP_RUNS)/$$corner || exit 1; \
 	done
-	$(PYTHON) -m bench.model channel-sweep doc/notes/model-channel-sweep.md \
-	  $(foreach corner,tt ss ff,$(SWEEP_RUNS)/$(corner)/spec/blocks/$(corner))
+	$(PYTHON) -m bench.model channel-sweep doc/notes/model-channel-sweep.md $(SWEEP_FOLDERS)
 
 # settling run
 SETTLING := model/settling/divider_fit.sv model/settling/laitro_cosim_settling.sv

@@ -543,6 +543,24 @@ def sweep_verdicts(rows):
     return held, late, [row for row in rows if row not in held] + late
 
 
+def sweep_summary(rows):
+    """{corner: (channels, mean lock time, latest lock time)} over the channels that declared lock, in us."""
+    summary = {}
+    for corner in dict.fromkeys(row[0] for row in rows):
+        times = [row[2] for row in rows if row[0] == corner and row[2] >= 0]
+        count = sum(row[0] == corner for row in rows)
+        summary[corner] = (count, float(np.mean(times)) if times else math.nan, max(times) if times else math.nan)
+    return summary
+
+
+def shown_path(path):
+    """A run folder as the sweep's note names it: relative to the project when it is inside it."""
+    path = Path(path)
+    if path.is_absolute() and path.is_relative_to(ROOT):
+        return path.relative_to(ROOT)
+    return path
+
+
 def channel_sweep(runs, target, work):
     """Cold starts over the channels at each corner, from the block runs in runs; returns the misses."""
     rows, corners = [], []
@@ -566,12 +584,15 @@ def channel_sweep(runs, target, work):
              "at each channel from 8.0 to 10.0 in eighth-band steps, with corner files written from these block runs:",
              ""]
     for name, path, notes in corners:
-        lines.append(f"- {name}: `{Path(path).relative_to(ROOT) if Path(path).is_absolute() else path}`"
+        lines.append(f"- {name}: `{shown_path(path)}`"
                      + (f", where {'; '.join(notes)}" if notes else ""))
     lines += ["", f"{len(held)} of {len(rows)} channels locked and held lock to the end of "
               f"{LOCK_CYCLES} cycles, with at least 100 cycles in the ±100 ps window before the end, and "
               f"{len(late)} of those declared lock later than the specification's {LOCK_LIMIT_US:g} us. A lock time of "
               "−1 means that lock was never declared.", "",
+              "| Corner | Channels | Mean lock time (us) | Latest lock (us) |", "|---|---|---|---|"]
+    lines += [f"| {name} | {count} | {mean:.3g} | {latest:.3g} |" for name, (count, mean, latest) in sweep_summary(rows).items()]
+    lines += ["",
               "| Corner | Channel | Lock time (us) | Lock at end | Cycles in the window at the end |", "|---|---|---|---|---|"]
     lines += [f"| {name} | {channel:.5f} | {time:.3g} | {int(end)} | {int(locked)} |"
               for name, channel, time, end, locked in rows]

@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
 // Successive approximation of the DCO band at mid-scale fine code, then of the top five fine
-// bits on that band and on its neighbour, whose difference is the band step in fine LSB. Each
-// trial holds the divider, releases it on a reference edge and reads the arbiter 8 (band bits)
-// or 16 (fine bits) reference cycles later: a divided edge first means the DCO is fast and the
-// trial bit is cleared. Because the tri-state PFD keeps its sign once the phase has slipped,
-// large errors read right as well.
+// bits on that band and on its neighbour, whose difference is the band step in fine LSB. The
+// search ends on whichever of the two bands has its fine code nearer mid-scale. Each trial holds
+// the divider, releases it and reads the arbiter 8 (band bits) or 16 (fine bits) reference
+// cycles later: a divided edge first means the DCO is fast and the trial bit is cleared.
 module band_search #(
   parameter int unsigned HOLD_CYCLES    = 2,
   parameter int unsigned BAND_CYCLES    = 8,
@@ -19,11 +18,15 @@ module band_search #(
   input  logic [7:0] preset_step,
   input  logic       learn,
   input  logic [7:0] step_learnt,
+  input  logic       early,
   input  logic       first,
+  input  logic       up,
   output logic       busy,
   output logic       done,
   output logic       hold,
   output logic       long_ramp,
+  output logic       band_trial,
+  output logic [1:0] release_cycles,
   output logic [4:0] band,
   output logic [7:0] fine,
   output logic [7:0] band_step
@@ -56,9 +59,21 @@ module band_search #(
   logic [4:0]  neighbour;
   logic [7:0]  step_difference, step_found, step_kept;
   logic        measured;
+  logic        fine_trial;
+  logic        paired_late, passed_late;
 
-  assign fast     = first;
-  assign last_bit = (phase == BAND) ? (bit_index == 3'd0) : (bit_index == 3'd3);
+  assign fine_trial = (phase == FINE_HOME || phase == FINE_NEIGHBOUR);
+  assign last_bit   = (phase == BAND) ? (bit_index == 3'd0) : (bit_index == 3'd3);
+
+  // A fine trial's first divided edge can come before its reference edge, because the trial
+  // is released with little offset. It then clears the up that the reference edges set during
+  // the hold, and every later edge is paired with the reference edge before its own. The up of
+  // the first logic edge shows this. While the divided edge stays ahead of its reference edge,
+  // up is still set at each logic edge and the detector reads early. Once it is more than half
+  // a period ahead, the next divided edge comes before the logic edge and clears up, and that
+  // edge alone sees early without up. Either means a fast DCO. A band trial keeps the arbiter
+  // alone, since its DCO can be slow enough to leave up set at the first logic edge.
+  assign fast = first || (fine_trial && paired_late && (up || early || passed_late));
 
   // Trial bit kept or cleared
   assign band_decided = fast ? band & ~(5'd1 << bit_index) : band;
@@ -77,27 +92,37 @@ module band_search #(
   assign step_found      = (step_difference > STEP_MAX) ? STEP_MAX : step_difference;
   assign step_kept       = (step_learnt > STEP_MAX) ? STEP_MAX : step_learnt;
 
+  // The search ends on whichever of the two bands has its fine code nearer mid-scale
+  logic [7:0] home_offset, neighbour_offset;
+  logic       neighbour_nearer;
+
+  assign home_offset      = fine_home[7] ? fine_home - 8'd128 : 8'd127 - fine_home;
+  assign neighbour_offset = fine_decided[7] ? fine_decided - 8'd128 : 8'd127 - fine_decided;
+  assign neighbour_nearer = neighbour_offset < home_offset;
+
   // A band step is worth several fine trial steps, so the band bits are read after half the
   // cycles. The fine bits keep the full count, because the measured band step carries their error.
   assign measured = count == ((phase == BAND) ? BAND_MEASURED : MEASURED);
 
   // Trial sequencing
-  // hold falls HOLD_CYCLES edges into a trial, the divider restarts on the next reference
-  // edge, and the arbiter is read BAND_CYCLES or MEASURE_CYCLES edges after that.
+  // hold falls HOLD_CYCLES edges into a trial, and the arbiter is read BAND_CYCLES or
+  // MEASURE_CYCLES edges after the reference edge that follows.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase     <= IDLE;
-      counting  <= 1'b0;
-      count     <= '0;
-      bit_index <= 3'd0;
-      band      <= 5'd16;
-      fine      <= 8'd128;
-      band_home <= 5'd16;
-      fine_home <= 8'd128;
-      band_step <= 8'd0;
-      hold      <= 1'b1;
-      long_ramp <= 1'b1;
-      done      <= 1'b0;
+      phase       <= IDLE;
+      counting    <= 1'b0;
+      count       <= '0;
+      bit_index   <= 3'd0;
+      band        <= 5'd16;
+      fine        <= 8'd128;
+      band_home   <= 5'd16;
+      fine_home   <= 8'd128;
+      band_step   <= 8'd0;
+      hold        <= 1'b1;
+      long_ramp   <= 1'b1;
+      done        <= 1'b0;
+      paired_late <= 1'b0;
+      passed_late <= 1'b0;
     end else begin
       done <= 1'b0;
 
@@ -122,8 +147,10 @@ module band_search #(
           count     <= '0;
         end
       end else if (!counting) begin
-        long_ramp <= 1'b1;
-        count     <= count + 5'd1;
+        long_ramp   <= 1'b1;
+        paired_late <= 1'b0;
+        passed_late <= 1'b0;
+        count       <= count + 5'd1;
         if (count == HOLD_LAST) begin
           hold     <= 1'b0;
           counting <= 1'b1;
@@ -132,6 +159,10 @@ module band_search #(
       end else begin
         long_ramp <= 1'b0;
         count     <= count + 5'd1;
+        if (count == 5'd1)
+          paired_late <= up;
+        else if (paired_late && early && !up)
+          passed_late <= 1'b1;
 
         if (phase == HOME) begin
           phase <= IDLE;
@@ -171,8 +202,8 @@ module band_search #(
             FINE_NEIGHBOUR: begin
               if (last_bit) begin
                 band_step <= step_found;
-                band      <= band_home;
-                fine      <= fine_home;
+                band      <= neighbour_nearer ? band : band_home;
+                fine      <= neighbour_nearer ? fine_decided : fine_home;
                 phase     <= HOME;
               end else begin
                 fine      <= fine_decided | (8'd1 << (bit_index - 3'd1));
@@ -188,5 +219,11 @@ module band_search #(
   end
 
   assign busy = (phase != IDLE);
+
+  // DCO cycles added to the first period of a fine trial and of the final release, which are
+  // released on a logic edge. The final release takes one more, so that acquisition starts
+  // with the divided edge after its reference edge.
+  assign band_trial     = (phase == BAND);
+  assign release_cycles = (phase == HOME) ? 2'd3 : 2'd2;
 
 endmodule

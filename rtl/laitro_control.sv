@@ -78,6 +78,8 @@ module laitro_control (
 
   // Sequencing
   logic       search_busy, search_done, search_hold, long_ramp;
+  logic       band_trial;
+  logic [1:0] release_cycles;
   logic [4:0] search_band;
   logic [7:0] search_fine;
   logic       sequencer_hold;
@@ -147,19 +149,24 @@ module laitro_control (
     .preset_step  (preset_step),
     .learn        (learn),
     .step_learnt  (step_learnt),
+    .early        (early),
     .first        (first),
+    .up           (up),
     .busy         (search_busy),
     .done         (search_done),
     .hold         (search_hold),
     .long_ramp    (long_ramp),
+    .band_trial   (band_trial),
+    .release_cycles (release_cycles),
     .band         (search_band),
     .fine         (search_fine),
     .band_step    (status_band_step)
   );
 
-  // Divider hold of the band search, released on the reference edge
-  // This one flop runs on the falling logic edge, so that every trial starts in phase with
-  // the reference. The preset path keeps its release on the logic edge.
+  // Divider hold of the band search
+  // A band trial is released on the reference edge by the one flop of the logic that runs on
+  // the falling logic edge. A fine trial and the final release are released on the logic edge,
+  // half a reference period earlier, with a first period a few DCO cycles long.
   logic hold_on_reference;
 
   always_ff @(negedge clk or negedge reset_n) begin
@@ -169,7 +176,7 @@ module laitro_control (
       hold_on_reference <= search_hold;
   end
 
-  assign divider_reset = sequencer_hold || hold_on_reference;
+  assign divider_reset = sequencer_hold || (band_trial ? hold_on_reference : search_hold);
 
   // Loop filter and fine DAC
   logic [7:0]  filter_fine, fine;
@@ -228,14 +235,19 @@ module laitro_control (
 
   // The code takes two stages from the residue, so the modulus waits one stage
   // to keep each code one update behind the modulus that leaves with it.
-  // While a search trial holds the divider, its first period is made one DCO cycle short. That
-  // cancels most of the release delay and of the wait for the first DCO edge, which would
-  // otherwise read as a slow DCO.
+  // While a search trial holds the divider, the modulus sets the trial's first period. A band
+  // trial's is one DCO cycle short (except at modulus 0), which cancels part of the release
+  // delay and of the wait for the first DCO edge. A fine trial's and the final release's are
+  // longer by the search's release cycles, to make up for their earlier release.
+  logic [3:0] modulus_held;
+
+  assign modulus_held = band_trial ? {1'b0, modulus_update} - 4'd1 : {1'b0, modulus_update} + {2'b0, release_cycles};
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
       modulus <= 3'd0;
-    else if (search_busy && search_hold && modulus_update != 3'd0)
-      modulus <= modulus_update - 3'd1;
+    else if (search_busy && search_hold && !(band_trial && modulus_update == 3'd0))
+      modulus <= modulus_held[3] ? 3'd7 : modulus_held[2:0];
     else
       modulus <= modulus_update;
   end

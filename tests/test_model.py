@@ -436,6 +436,22 @@ def test_sweep_verdicts(order):
     assert sorted(row[1] for row in misses) == [9.1, 9.2, 9.3, 9.4]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_summary(order):
+    rows = [("tt", 9.0, 6.0, 1, 2500), ("tt", 9.1, 8.0, 1, 2400), ("ss", 9.2, -1, 0, 0),
+            ("ss", 9.3, 9.5, 1, 2500), ("ss", 9.4, 7.5, 1, 2500)][::order]
+    summary = bench_model.sweep_summary(rows)
+    assert summary["tt"] == (2, pytest.approx(7.0), 8.0)
+    assert summary["ss"] == (3, pytest.approx(8.5), 9.5)
+
+
+def test_sweep_note_names_outside_runs_in_full(tmp_path):
+    inside = bench_model.ROOT / "build" / "model" / "sweep_blocks" / "tt"
+    assert bench_model.shown_path(inside) == Path("build/model/sweep_blocks/tt")
+    assert bench_model.shown_path(tmp_path / "tt") == tmp_path / "tt"
+    assert bench_model.shown_path("runs/tt") == Path("runs/tt")
+
+
 def test_sweep_targets_step_an_eighth_band():
     bands = {band: (700 + 10 * band, 705 + 10 * band, 710 + 10 * band) for band in range(32)}
     targets = bench_model.sweep_targets(bands)

@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic (`laitro_control`) runs on the inverted reference, so its rising edge comes 5 ns after each reference edge. At that edge it samples the detector's `early`, the arbiter's `first` and the PFD's `up` and `down`, updates the loop filter, the modulator and the DTC calibration, and presents new band, fine, DTC code and modulus to the analog blocks. `rst_n` is released through a two-flop synchroniser. Every output is a flop output with an asynchronous reset, except `divider_reset`, which is the OR of two flops (below). The top for the register block and the flow is `laitro_logic`, whose ports and registers are in logic-registers.md.
+The loop logic (`laitro_control`) runs on the inverted reference, so its rising edge comes 5 ns after each reference edge. At that edge it samples the detector's `early`, the arbiter's `first` and the PFD's `up` and `down`, updates the loop filter, the modulator and the DTC calibration, and presents new band, fine, DTC code and modulus to the analog blocks. `rst_n` is released through a two-flop synchroniser. Every output is a flop output with an asynchronous reset, except `divider_reset`, which is formed from three flops (below). The top for the register block and the flow is `laitro_logic`, whose ports and registers are in logic-registers.md.
 
 | Module | Function |
 |---|---|
@@ -19,9 +19,9 @@ The loop logic (`laitro_control`) runs on the inverted reference, so its rising 
 
 During reset the outputs are band 16, fine 128, DTC code 0, modulus 0, `divider_reset` high, `dco_enable` high, `lock` and `cal_fail` low. The DCO runs from reset, and the logic never drives `dco_enable` low.
 
-After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it on a reference edge and reads the arbiter 8 cycles later for a band bit and 16 for a fine bit. A divided edge first means the DCO is fast, so the trial bit is cleared. The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 224 LSB at most, is the band step in fine LSB, which is kept for band steps later. The whole search takes 248 cycles, and it ends with one more release on the chosen band and fine code, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
+After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it and reads the arbiter 8 cycles later for a band bit and 16 for a fine bit. A divided edge first means the DCO is fast, so the trial bit is cleared. A band trial is released on the reference edge by the one flop on the falling logic edge. A fine trial is released on the logic edge with a first period two DCO cycles longer, and when `up` was still set at its first logic edge it reads fast on `up` at the end or on `early` without `up` at any of its logic edges (logic-search-offset.md). The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 224 LSB at most, is the band step in fine LSB, which is kept for band steps later. The search ends on whichever of the two bands has its fine code nearer mid-scale. It takes 248 cycles, and it ends with one more release on the chosen band and fine code, on the logic edge with a first period three DCO cycles longer, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
 
-Acquisition runs the filter in its acquisition gear on the PFD: while `up` or `down` is still high at the logic edge it decides the sign, and otherwise the arbiter does. With a PFD output pending the integrator step is four times the acquisition α. Until the sign first reverses, the band-step window is the widest one (8 to 247), because the search leaves the divided edge late and its fine code biased towards a fast DCO, and a code near the edge of the normal window would step the band the wrong way in the first cycles (logic-band-search.md). After four reversals of the sign the sequencer hands over to `early`. The filter keeps its acquisition gear until the loop is steady in it (at most 255 cycles) and then drops to the tracking gear.
+Acquisition runs the filter in its acquisition gear on the PFD: while `up` or `down` is still high at the logic edge it decides the sign, and otherwise the arbiter does. With a PFD output pending the integrator step is four times the acquisition α. Until the sign first reverses, the band-step window is the widest one (8 to 247), because acquisition starts with the divided edge late, and a fine code near the edge of the normal window would step the band the wrong way in the first cycles (logic-band-search.md). After four reversals of the sign the sequencer hands over to `early`. The filter keeps its acquisition gear until the loop is steady in it (at most 255 cycles) and then drops to the tracking gear.
 
 ## Start from presets
 
@@ -110,20 +110,20 @@ Here `din0` is the logic clock and `dout0` is `band[0]`. The library name must s
 
 ## Tests
 
-`tests/rtl/loop_tb.sv` closes the logic around a behavioural loop in Icarus: a linear band table of 10.8 MHz steps and 0.45 MHz per fine LSB (a band step is 24 LSB), a counting divider, a linear DTC of 7 ps LSB, the PFD with its arbiter and the latched detector. It ties the tracking gains to their reset values, β = 2 and α = 2/64. `make logic-loop` runs the cases of `tests/rtl/loop_cases.txt`, and `tests/test_rtl_loop.py` asserts on the same kind of runs. Cycles count logic edges from the release of `rst_n`, so 1000 cycles are 10 us. The figures below are from `make logic-loop` on 2026-12-21 (79536b0 with the changes of model-lock-time.md).
+`tests/rtl/loop_tb.sv` closes the logic around a behavioural loop in Icarus: a linear band table of 10.8 MHz steps and 0.45 MHz per fine LSB (a band step is 24 LSB), a counting divider, a linear DTC of 7 ps LSB, the PFD with its arbiter and the latched detector. It ties the tracking gains to their reset values, β = 2 and α = 2/64. `make logic-loop` runs the cases of `tests/rtl/loop_cases.txt`, and `tests/test_rtl_loop.py` asserts on the same kind of runs. Cycles count logic edges from the release of `rst_n`, so 1000 cycles are 10 us. The figures below are from `make logic-loop` on 2026-12-21, with the changes of logic-search-offset.md.
 
 | Case | Result |
 |---|---|
-| cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 611 to 758, k within 0.3% of 1428.6 |
-| cold start at 8.0, 10.0, 9.001 | lock at cycle 816 to 881, k within 1.2% |
-| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 647 and 842 |
-| k preset 40% low and 40% high | lock at cycle 689 and 768, k 1.1% low and 0.5% high at the end |
-| DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 583, no lock |
+| cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 631 to 847, k within 1.0% of 1428.6 |
+| cold start at 8.0, 10.0, 9.001 | lock at cycle 861 to 937, k within 0.9% |
+| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 762 and 739 |
+| k preset 40% low and 40% high | lock at cycle 620 and 721, k 0.8% low and 0.7% high at the end |
+| DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 506, no lock |
 | preset start | lock at cycle 329, band unchanged |
 | +150 ps reference step | lock kept, the edge error falls by 155 ps in one cycle |
-| writes of 9.5, 10.0 and 9.0039 after lock | lock drops and returns 164 to 440 cycles after the write |
+| writes of 9.5, 10.0 and 9.0039 after lock | lock drops and returns 202 to 425 cycles after the write |
 | band step in tracking, stored step 16 and 32 against 24 | lock kept, phase error after lock at most 157 ps |
 
-The loop in this testbench has no noise, so k wanders little and the LMS ladder takes longer to see its reversals than in the model. The channels near an integer take longest, because the loop acquires twice, first on the calibration channel and then on the written one. At 10.0 lock comes at 8.2 us.
+The loop in this testbench has no noise, so k wanders little and the LMS ladder takes longer to see its reversals than in the model. The channels near an integer take longest, because the loop acquires twice, first on the calibration channel and then on the written one. At 10.0 lock comes at 8.8 us.
 
 `tests/test_rtl_registers.py` checks the register block and `tests/test_logic_reset.py` the reset test (`bench/logic_reset.py`).

@@ -85,7 +85,9 @@ The same driver ran the channel sweep's cold starts (the channels and runs of `b
 
 Every channel locked and held lock to the end in both. The channel left over is not near an integer. At ss the search chose a band one too high there and its fine code was 29 LSB fast, the measured band step was 64 LSB against about 75, and acquisition took 281 cycles with one band step. `make channel-sweep` itself, on fresh block runs, was not run.
 
-Two further changes were tried and dropped. Ending the search on whichever of the two measured bands has its fine code nearer mid-scale gave 8 late channels out of 282 on its own, and with the four changes above it gave one late channel but moved `cal_fail` in the Icarus test to cycle 668, because with a short DTC the search's bias put it on the wrong band. A four-times integrator step in PFD acquisition after 8 equal signs (only for the sign that continues the run), tried together with the nearer-mid-scale search alone, overshot across band steps and gave 15 late channels, up to 18.7 us.
+Two further changes were tried and dropped. Ending the search on whichever of the two measured bands has its fine code nearer mid-scale gave 8 late channels out of 282 on its own, and with the four changes above it gave one late channel but moved `cal_fail` in the Icarus test to cycle 668, because with a short DTC the search's bias put it on the wrong band. That end rule is now in, together with fine trials whose codes are no longer biased (logic-search-offset.md). A four-times integrator step in PFD acquisition after 8 equal signs (only for the sign that continues the run), tried together with the nearer-mid-scale search alone, overshot across band steps and gave 15 late channels, up to 18.7 us.
+
+The channel left over came from the search's release offset, which biased the band bits by up to 3.6% and the fine bits by up to 1.8% towards a fast DCO (logic-search-offset.md). With the fine trials released on the logic edge and the search ending on the band nearer mid-scale, `python3 -m bench.model channel-sweep` on the block results of the clean-clone CI run of 951e287 gives means of 6.89, 6.96 and 6.97 us at tt, ss and ff and a latest lock of 8.79 us (tt), against 7.25, 7.82 and 7.15 us and 9.92 us (ss) with the logic before, 2026-12-21. The model's `lock_time_us` on that run's corners falls from 7.28, 8.06 and 8.07 us to 6.55, 6.98 and 6.85 us.
 
 ## Attempts that were not kept
 

@@ -25,7 +25,7 @@ The logic is released from reset after two reference cycles. Once the register b
 - From presets (`presets 1`, the default), the logic loads the preset band, fine code and k and starts in tracking. The first divider edge after the divider is released is placed so that its trip lands `phase_error_ps` after a reference edge, because the loop bench starts the same way, and that reference edge is cycle 0. The DCO starts settled at its preset codes.
 - From reset (`presets 0`), the presets keep the register block's reset values (the run file gives them) and the sequencer runs its band search and acquisition. Cycle 0 is the reference edge that releases `rst_n`.
 
-Every later release of the divider restarts it at the next DCO edge once the controls have settled, with the DCO's phase left as it was. The band search releases its trials through the one flop of the logic that runs on the falling logic edge, so `clk` must fall at the reference edge for the trial to start there (logic-band-search.md). The first version of the model pulsed `clk` high and low at the logic edge and restarted the divider at the reference edge after the change had settled, which started every trial one cycle late. Its first period was then not shortened and its first ramp had code 255 instead of 0, and a DCO a few percent fast could be paired one cycle off by the PFD and read as slow. In the logic bench's band sweep that put the search up to five bands high.
+Every later release of the divider restarts it at the next DCO edge once the controls have settled, with the DCO's phase left as it was. The band search releases its band trials through the one flop of the logic that runs on the falling logic edge, so `clk` must fall at the reference edge for such a trial to start there (logic-band-search.md). The first version of the model pulsed `clk` high and low at the logic edge and restarted the divider at the reference edge after the change had settled, which started every trial one cycle late. Its first period was then not shortened and its first ramp had code 255 instead of 0, and a DCO a few percent fast could be paired one cycle off by the PFD and read as slow. In the logic bench's band sweep that put the search up to five bands high.
 
 ## Noise
 
