@@ -46,6 +46,32 @@ GAP_CODE = (20, 146)
 # The settling run's fastest analog clock is the reference, so 100 steps a cycle is 100 ps
 SETTLING_STEP = "100p"
 
+# The transistor runs keep a regular reference, and their ten cycles start at this reference edge
+TEN_FIRST = 6
+# Logic edges from the reset's release to the divider's release: two for the reset synchroniser, then the preset count
+PRESET_EDGES = 18
+RESET_RELEASE = RESET_CYCLES * REFERENCE_PERIOD + 2e-9 + EDGE / 2
+# Logic edge to the first trip, and the logic's enable of the DCO from the start (tt, clean-clone run of 951e287).
+# Only the first aim run and the trim lean on them.
+TRIP_AFTER_LOGIC = 12.75e-9
+LOGIC_ENABLE = 6.15e-9
+LOGIC_DELAY = 0.49e-9
+# The logic clock follows the reference inverted, this much later
+CLOCK_LAG = 0.17e-9
+# The bench's extra logic edges come while the reference is high after the reset's release
+BURST_START = 12.3e-9
+BURST_SPACING = 0.14e-9
+BURST_WIDTH = 50e-12
+# A bench edge keeps this far from the logic clock's own edges
+CLOCK_CLEARANCE = 0.4e-9
+# The divider must take the planned DCO edge, so its release keeps this far from the DCO's edges
+RELEASE_MARGIN = 0.2e-9
+# The DCO starts this long after the logic's enable in the first aim run, so the later runs can move it either way
+AIM_DCO_DELAY = 0.5e-9
+LEAST_DCO_DELAY = 10e-12
+# Settling cycles whose mean edge error gives the detector's lock point
+LOCK_POINT_CYCLES = 100
+
 
 def bits(name, value, width, vdd):
     if not 0 <= value < 1 << width:
@@ -115,13 +141,25 @@ def fitted_oscillator(table):
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)\n")
 
 
-def run_transistors(session, name, points, presets, stop, bias):
+def burst_source(pulses, vdd):
+    points = [(0.0, 0)]
+    for start, end in pulses:
+        points += [(start, 0), (start + 10e-12, 1), (end, 1), (end + 10e-12, 0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points[1:-1], points[2:])):
+        raise BenchError("the bench's logic edges overlap")
+    return "vburst burst 0 pwl(" + " ".join(f"{time:.6e} {level * vdd:g}" for time, level in points) + ")"
+
+
+def run_transistors(session, name, points, presets, stop, bias, pulses, dco_delay):
     folder = session.run_folder(name)
     link(folder, "laitro_cosim.so", ROOT / "build" / "cosim" / "laitro_cosim.so")
-    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, bias, "xana."))
-    folder = session.simulate(name, "loop", {"tstop": f"{stop:.6e}", "tmax": "20p"}, minutes=90, expect=["loop.txt"])
+    text = stimulus(points, presets, session.vdd, bias, "xana.") + burst_source(pulses, session.vdd) + "\n"
+    (folder / "stimulus.spice").write_text(text)
+    params = {"tstop": f"{stop:.6e}", "tmax": "20p", "dco_delay": f"{dco_delay:.4e}"}
+    folder = session.simulate(name, "loop", params, minutes=90, expect=["loop.txt"])
     names = ["ref_in", "ref", "dtc_out", "dco_out", "divider_reset", "lock", "supply", "clk_out", "div_out", "early",
              "modulus0", "modulus1", "modulus2", "fb0", "fb1", "fb2"] + [f"ft{line}" for line in range(31)]
+    names += ["clk_logic", "hold"]
     return dict(zip(["time"] + names, waves.read_wrdata(folder / "loop.txt", len(names))))
 
 
@@ -138,26 +176,102 @@ def model_inputs(session, name, table, lsb, start):
     return folder
 
 
-def dco_in_place(session, name, band, fine, bias, rising, stop):
+def dco_in_place(session, name, band, fine, bias, rising, stop, enable=1e-12):
     """The DCO's output and gate line in place at one band and fine code, with the divider held, under the given
-    reference."""
+    reference, and enabled at enable."""
     if rising[-1] < stop:
         raise BenchError("the reference must run to the end of the run")
     folder = session.run_folder(name)
     text = reference_source(reference_edges(rising), session.vdd) + "\n" + initial_conditions(bias) + "\n"
     (folder / "stimulus.spice").write_text(text)
-    folder = session.simulate(name, "loop_trim", {"tstop": f"{stop:.6e}", "tmax": "20p", "band": band, "fine": fine},
-                              expect=["loop_trim.txt"])
+    params = {"tstop": f"{stop:.6e}", "tmax": "20p", "band": band, "fine": fine, "enable": f"{enable:.4e}"}
+    folder = session.simulate(name, "loop_trim", params, expect=["loop_trim.txt"])
     return waves.read_wrdata(folder / "loop_trim.txt", 2)
 
 
-def run_trim(session, name, band, fine, bias, stop, window):
-    """Frequency of the DCO in place at one band and fine code, over the last window of a run that ends with the
-    transistor run's ten cycles."""
-    rising = [cycle * REFERENCE_PERIOD for cycle in range(1, int(stop / REFERENCE_PERIOD) + 2)]
-    time, out, _ = dco_in_place(session, name, band, fine, bias, rising, stop)
-    late = time > stop - window
-    return waves.frequency(time[late], out[late], session.vdd / 2)
+def run_trim(session, name, band, fine, bias, begin, end, enable):
+    """Frequency of the DCO in place at one band and fine code from begin to end, under a regular reference."""
+    rising = [cycle * REFERENCE_PERIOD for cycle in range(1, int(end / REFERENCE_PERIOD) + 2)]
+    time, out, _ = dco_in_place(session, name, band, fine, bias, rising, end, enable)
+    window = time > begin
+    return waves.frequency(time[window], out[window], session.vdd / 2)
+
+
+def clock_edges(rising, lag=CLOCK_LAG):
+    """Rising and falling edges of the logic clock, which follows the reference inverted, for a reference with the
+    given rising edges that starts high and falls half a period before the first."""
+    rising = np.asarray(rising, float)
+    return np.concatenate([[rising[0]], rising + REFERENCE_PERIOD]) - REFERENCE_PERIOD / 2 + lag, rising + lag
+
+
+def logic_burst(release, clock_rises, clock_falls, reset=RESET_RELEASE):
+    """Bench pulses on the logic clock, as (start, end): enough after the reset's release for the logic to count its
+    preset cycles together with the clock's own rising edges, then one that releases the divider with a rising edge
+    at release.
+
+    A pulse while the clock is low gives a rising edge at its start and one while it is high at its end.
+    """
+    clock_rises, clock_falls = np.asarray(clock_rises, float), np.asarray(clock_falls, float)
+    own = np.count_nonzero((clock_rises > reset) & (clock_rises < release))
+    count = PRESET_EDGES - 1 - own
+    if count < 0:
+        raise BenchError(f"the logic clock alone releases the divider before {release * 1e9:.3f} ns")
+    pulses = [(start, start + BURST_WIDTH) for start in BURST_START + BURST_SPACING * np.arange(count)]
+    last_rise = clock_rises[clock_rises < release]
+    last_fall = clock_falls[clock_falls < release]
+    high = last_rise.size > 0 and (last_fall.size == 0 or last_rise[-1] > last_fall[-1])
+    pulses.append((release - BURST_WIDTH, release) if high else (release, release + BURST_WIDTH))
+    edges = np.concatenate([clock_rises, clock_falls])
+    for start, end in pulses:
+        if start <= reset or np.any((edges > start - CLOCK_CLEARANCE) & (edges < end + CLOCK_CLEARANCE)):
+            raise BenchError(f"a bench logic edge at {start * 1e9:.3f} ns comes too near the logic clock's own")
+    return pulses
+
+
+def release_instant(counted, dco_period, logic_delay, clock_edges, margin=RELEASE_MARGIN, clearance=CLOCK_CLEARANCE):
+    """The bench edge that releases the divider so that it takes the DCO edge counted: the release falls inside the
+    DCO cycle before it, at least margin from both ends, as near its middle as the logic clock's own edges allow."""
+    middle = counted - dco_period / 2 - logic_delay
+    half = dco_period / 2 - margin
+    if half <= 0:
+        raise BenchError("the DCO cycle is too short for the release margin")
+    candidates = middle + np.linspace(-half, half, 201)
+    edges = np.asarray(clock_edges, float)
+    for instant in candidates[np.argsort(np.abs(candidates - middle), kind="stable")]:
+        if np.min(np.abs(edges - instant)) >= clearance + BURST_WIDTH:
+            return float(instant)
+    raise BenchError(f"no release instant before the DCO edge at {counted * 1e9:.3f} ns keeps clear of the logic clock")
+
+
+def first_counted_edge(time, dco_out, hold, level, release):
+    """The DCO edge on which the divider took its release: hold falls half a DCO cycle after it."""
+    held_until = first_fall(time[time > release], hold[time > release], level, "the divider's hold")
+    edges = waves.crossings(time, dco_out, level, "rise")
+    edges = edges[edges < held_until]
+    if edges.size < 2 or held_until - edges[-1] > 0.9 * (edges[-1] - edges[-2]):
+        raise MeasureError("no DCO edge just before the fall of the divider's hold")
+    return float(edges[-1])
+
+
+def ten_cycle_plan(dco_edges, counted, trip, target, period, aim_delay, least=LEAST_DCO_DELAY):
+    """Where the divider must take its first DCO edge for the first trip to meet target, as the aim run's counted edge
+    and trip show, and the DCO start delay that moves the aim run's nearest DCO edge there."""
+    wanted = target - (trip - counted)
+    edges = np.asarray(dco_edges, float)
+    usable = edges[aim_delay + wanted - edges >= least]
+    if usable.size == 0 or np.min(np.abs(usable - wanted)) > 0.75 * period:
+        raise MeasureError(f"the aim run has no DCO edge near {wanted * 1e9:.3f} ns")
+    nearest = usable[np.argmin(np.abs(usable - wanted))]
+    return float(wanted), float(aim_delay + wanted - nearest)
+
+
+def detector_lock_point(errors, cycles=LOCK_POINT_CYCLES):
+    """The edge error at which the in-loop detector turns: the mean over the last cycles of a locked run, around which
+    its limit cycle runs."""
+    errors = np.asarray(errors, float)
+    if errors.size < cycles or not np.all(np.isfinite(errors[-cycles:])):
+        raise MeasureError(f"the lock point needs {cycles} measured edge errors at the end of the run")
+    return float(np.mean(errors[-cycles:]))
 
 
 def run_settling(session, name, points, presets, stop, table, divider_latency, bias):
@@ -171,13 +285,6 @@ def run_settling(session, name, points, presets, stop, table, divider_latency, b
     folder = session.simulate(name, "loop_settling", params, minutes=90, expect=["settling.txt"])
     names = ["ref_in", "ref", "dtc_out", "div_out", "lock", "supply", "divider_reset"] + [f"fine{bit}" for bit in range(8)]
     return dict(zip(["time"] + names, waves.read_wrdata(folder / "settling.txt", len(names))))
-
-
-def frequency_before(wave, released, level, window=40e-9):
-    """The DCO's frequency over the window before the divider is released."""
-    time = wave["time"]
-    before = (time < released) & (time > released - window)
-    return waves.frequency(time[before], wave["dco_out"][before], level)
 
 
 def first_fall(time, value, level, what):
@@ -298,16 +405,20 @@ def count_errors(dco_edges, divided_edges, moduli):
     return sum(count != 8 + modulus for count, modulus in zip(counts, moduli))
 
 
-def wrong_corrections(errors, early, fine_before, fine_after):
-    """Cycles whose decision or fine step goes against the edge error.
+def wrong_corrections(errors, early, fine_before, fine_after, lock_point=0.0):
+    """Cycles whose decision or fine step goes against the edge error, judged from the detector's lock point.
 
-    A late edge (error > 0) must read early = 0 and must not lower the fine code; an early edge the reverse.
+    An edge later than the lock point must read early = 0 and must not lower the fine code; an earlier edge the
+    reverse.
     """
     if not len(errors) == len(early) == len(fine_before) == len(fine_after) or len(errors) == 0:
         raise MeasureError("corrections need an error, a decision and a code before and after for each cycle")
+    if not np.isfinite(lock_point):
+        raise MeasureError("the detector's lock point is not measured")
     wrong = 0
     for error, decision, before, after in zip(errors, early, fine_before, fine_after):
-        if not np.isfinite(error) or bool(decision) != (error < 0) or (after - before) * error < 0:
+        offset = error - lock_point
+        if not np.isfinite(error) or bool(decision) != (offset < 0) or (after - before) * offset < 0:
             wrong += 1
     return wrong
 
@@ -424,21 +535,61 @@ def measure(session):
     # the first trip comes about 12 ns after the release, and the run ends before the next logic edge
     quiet = held + [held[-1] + 2.5 * REFERENCE_PERIOD]
 
-    # The transistor run starts from the DCO's own frequency in place; the fitted DCO needs no such trim
+    # The transistor runs keep the reference regular and start the ten cycles at its TEN_FIRST-th rising edge. The
+    # logic gets its preset count from bench edges, and the divider's release is placed so that the first trip meets
+    # that edge. The DCO in place, with the divider held, gives its frequency over the ten cycles for the fine trim.
+    ten_first = TEN_FIRST * REFERENCE_PERIOD
     window = TRANSISTOR_CYCLES * REFERENCE_PERIOD
+    period = 1 / target
     mark = child_cpu_seconds()
-    in_place = run_trim(session, "transistor_trim", band, fine, bias, released + window, window)
+    in_place = run_trim(session, "transistor_trim", band, fine, bias, ten_first, ten_first + window,
+                        LOGIC_ENABLE + AIM_DCO_DELAY)
     trimmed = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
+    presets = (band, trimmed, k)
 
-    # transistors up to the first trip with the trimmed code, and no logic edge before it
-    wave = run_transistors(session, "transistor_aim", reference_edges(quiet), (band, trimmed, k), quiet[-1], bias)
+    # first aim: a release where the typical corner's first trip would meet the aim
+    points = reference_edges([cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST + 2)])
+    rises, falls = clock_edges([cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST + 2)])
+    guess = ten_first + CLOCK_LAG + TRANSISTOR_AIM - TRIP_AFTER_LOGIC + LOGIC_DELAY + period / 2
+    instant = release_instant(guess, period, LOGIC_DELAY, np.concatenate([rises, falls]))
+    aim_stop = ten_first + 3e-9
+    wave = run_transistors(session, "transistor_aim", points, presets, aim_stop, bias, logic_burst(instant, rises, falls),
+                           AIM_DCO_DELAY)
     time = wave["time"]
-    released = first_fall(time, wave["divider_reset"], level, "divider_reset")
-    trimmed_frequency = frequency_before(wave, released, level)
+    aim_release = first_fall(time, wave["divider_reset"], level, "divider_reset")
+    logic_delay = aim_release - instant
+    rises = waves.crossings(time, wave["clk_logic"], level, "rise")
+    falls = waves.crossings(time, wave["clk_logic"], level, "fall")
+    # the trimmed code holds from 10 ns before the release until the next logic edge
+    held_code = (time > aim_release - 10e-9) & (time < rises[rises > aim_release][0] + logic_delay)
+    trimmed_frequency = waves.frequency(time[held_code], wave["dco_out"][held_code], level)
+    dco_edges = waves.crossings(time, wave["dco_out"], level, "rise")
+    dco_period = float(np.mean(np.diff(dco_edges[(dco_edges > aim_release - 20e-9) & (dco_edges < aim_release)])))
     divided = waves.crossings(time, wave["div_out"], level, "rise")
-    divider_latency = latency(waves.crossings(time, wave["dco_out"], level, "rise"), divided[divided > released])
-    trip = first_rise_after(time, wave["dtc_out"], level, released, "dtc_out")
+    divider_latency = latency(dco_edges, divided[divided > aim_release])
+    trip = first_rise_after(time, wave["dtc_out"], level, aim_release, "dtc_out")
     buffer_delay = waves.crossings(time, wave["ref"], level, "rise")[-1] - waves.crossings(time, wave["ref_in"], level, "rise")[-1]
+    counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, aim_release)
+    # the aim is taken from the buffered edge, which crosses half way after the source's
+    aim = first_rise_after(time, wave["ref"], level, ten_first - REFERENCE_PERIOD / 2, "the first reference edge") + TRANSISTOR_AIM
+    wanted, delay = ten_cycle_plan(dco_edges[dco_edges < trip], counted, trip, aim, dco_period, AIM_DCO_DELAY)
+    instant = release_instant(wanted, dco_period, logic_delay, np.concatenate([rises, falls]))
+
+    # A check run to the first trip with the moved DCO and release. A move of the DCO's start does not move its edges
+    # 40 ns later by exactly as much, so the ten-cycle run takes the check's miss off the delay as well.
+    wave = run_transistors(session, "transistor_check", points, presets, aim + 1e-9, bias,
+                           logic_burst(instant, rises, falls), delay)
+    time = wave["time"]
+    check_release = first_fall(time, wave["divider_reset"], level, "divider_reset")
+    check_counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, check_release)
+    if abs(check_counted - wanted) > dco_period / 4:
+        raise MeasureError(f"the check run's divider took the DCO edge at {check_counted * 1e9:.3f} ns, planned "
+                           f"{wanted * 1e9:.3f} ns")
+    check_miss = first_rise_after(time, wave["dtc_out"], level, check_release, "dtc_out") - aim
+    delay -= check_miss
+    if delay < LEAST_DCO_DELAY:
+        raise MeasureError(f"the check run missed by {check_miss * 1e12:.1f} ps, more than the DCO's start can take")
+    instant = release_instant(check_counted - check_miss, dco_period, logic_delay, np.concatenate([rises, falls]))
     transistor_cpu = child_cpu_seconds() - mark
 
     # the fitted blocks up to their first trip
@@ -458,6 +609,7 @@ def measure(session):
     np.savetxt(session.folder / "settling_errors.csv", np.column_stack([np.arange(1, CYCLES + 1), reference, errors]),
                delimiter=",", header="cycle,reference_s,error_s", comments="")
     lock = wave["lock"][np.clip(np.searchsorted(wave["time"], reference), 0, len(wave["time"]) - 1)] > level
+    lock_point = detector_lock_point(errors)
     settling_run_cpu = child_cpu_seconds() - mark
     settling_cpu = child_cpu_seconds() - spent
 
@@ -470,19 +622,23 @@ def measure(session):
     model_step = step_correction(model_errors, STEP_CYCLE + 1, STEP)
     model_slew = slew_correction(model_errors, STEP_CYCLE + 1, STEP)
 
-    # transistors alone for ten cycles, started in lock
-    first = trip - TRANSISTOR_AIM - buffer_delay
-    rising = [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES)]
+    # transistors alone for ten cycles, started in lock, with the check run's history up to its first trip
+    rising = [cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST + TRANSISTOR_CYCLES + 1)]
     # the run ends after the last logic edge, so that the tenth fine step is seen
-    stop = rising[-1] + REFERENCE_PERIOD / 2 + 2.5e-9
+    stop = ten_first + (TRANSISTOR_CYCLES - 0.5) * REFERENCE_PERIOD + 2.5e-9
     mark = child_cpu_seconds()
-    wave = run_transistors(session, "transistor", reference_edges(held + rising), (band, trimmed, k), stop, bias)
+    wave = run_transistors(session, "transistor", reference_edges(rising), presets, stop, bias,
+                           logic_burst(instant, rises, falls), delay)
     transistor_cpu += child_cpu_seconds() - mark
     time = wave["time"]
+    ten_release = first_fall(time, wave["divider_reset"], level, "divider_reset")
+    ten_counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, ten_release)
     reference = waves.crossings(time, wave["ref"], level, "rise")
-    reference = reference[reference > released]
+    reference = reference[reference > ten_first - REFERENCE_PERIOD / 2]
+    if reference.size != TRANSISTOR_CYCLES:
+        raise MeasureError(f"found {reference.size} reference edges in the ten-cycle run, expected {TRANSISTOR_CYCLES}")
     divided = waves.crossings(time, wave["div_out"], level, "rise")
-    divided = divided[divided > released]
+    divided = divided[divided > ten_release]
     transistor_errors = edge_errors(reference, waves.crossings(time, wave["dtc_out"], level, "rise"))
     moduli = sampled_code(time, [wave[f"modulus{bit}"] for bit in range(3)], divided[:-1] - 0.1e-9, vdd, [1, 2, 4])
     lines = [wave[f"ft{line}"] for line in range(31)] + [wave[f"fb{bit}"] for bit in range(3)]
@@ -500,7 +656,10 @@ def measure(session):
         "loop_settling_cpu_s": settling_cpu,
         "loop_transistor_cycles": float(reference.size),
         "loop_transistor_count_errors": float(count_errors(waves.crossings(time, wave["dco_out"], level, "rise"), divided, moduli)),
-        "loop_transistor_wrong_corrections": float(wrong_corrections(transistor_errors, decisions, fine_codes[:-1], fine_codes[1:])),
+        "loop_transistor_wrong_corrections": float(wrong_corrections(transistor_errors, decisions, fine_codes[:-1],
+                                                                     fine_codes[1:], lock_point)),
+        "loop_transistor_wrong_signs": float(wrong_corrections(transistor_errors, decisions, fine_codes[:-1], fine_codes[1:])),
+        "loop_detector_lock_point_ps": lock_point * 1e12,
         "loop_transistor_start_error_ps": transistor_errors[0] * 1e12,
         "loop_transistor_start_miss_ps": (transistor_errors[0] - TRANSISTOR_AIM) * 1e12,
         "loop_transistor_worst_error_ps": float(np.max(np.abs(transistor_errors))) * 1e12,
@@ -524,5 +683,8 @@ def measure(session):
         "loop_fit_cpu_s": fit_cpu,
         "loop_settling_run_cpu_s": settling_run_cpu,
         "loop_transistor_runs_cpu_s": transistor_cpu,
+        "loop_transistor_check_miss_ps": check_miss * 1e12,
+        "loop_transistor_dco_delay_ps": delay * 1e12,
+        "loop_transistor_release_lead_ps": (ten_counted - ten_release) * 1e12,
         "loop_cpu_s": child_cpu_seconds() - spent,
     }

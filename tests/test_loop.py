@@ -3,6 +3,7 @@ import pytest
 
 from bench import loop
 from bench.measure import MeasureError
+from bench.session import BenchError
 
 
 def stepped(step=150e-12, rate=10e-12, step_cycle=60, cycles=120, limit=0.0):
@@ -106,3 +107,120 @@ def test_window_frequencies_follow_a_slowing_clock():
     assert found == pytest.approx([1.0e9, 0.8e9], rel=1e-3)
     with pytest.raises(MeasureError):
         loop.window_frequencies(time, out, 0.9, 15e-9, 20e-9)
+
+
+def square(time, edges, period, vdd=1.8):
+    """A clock with rising edges at edges, high for half of period, sampled at time."""
+    out = np.zeros_like(time)
+    for edge in edges:
+        out[(time >= edge) & (time < edge + period / 2)] = vdd
+    return out
+
+
+def test_clock_edges_follow_the_reference_inverted():
+    rises, falls = loop.clock_edges([10e-9, 20e-9], lag=0.2e-9)
+    assert rises == pytest.approx([5.2e-9, 15.2e-9, 25.2e-9], abs=1e-15)
+    assert falls == pytest.approx([10.2e-9, 20.2e-9], abs=1e-15)
+
+
+def test_logic_burst_counts_the_clock_own_edges():
+    rises, falls = loop.clock_edges([cycle * 10e-9 for cycle in range(1, 8)])
+    # own rising edges at 15.17, 25.17, 35.17 and 45.17 ns come between the reset's release and 47.4 ns
+    pulses = loop.logic_burst(47.4e-9, rises, falls)
+    assert len(pulses) == loop.PRESET_EDGES - 4
+    assert pulses[0][0] == pytest.approx(loop.BURST_START)
+    # the clock is high at 47.4 ns, so the release pulse ends there
+    assert pulses[-1] == pytest.approx((47.4e-9 - loop.BURST_WIDTH, 47.4e-9))
+    # one cycle later the clock has one more edge of its own, and at 52 ns it is low
+    assert len(loop.logic_burst(57.4e-9, rises, falls)) == loop.PRESET_EDGES - 5
+    assert loop.logic_burst(52.0e-9, rises, falls)[-1] == pytest.approx((52.0e-9, 52.0e-9 + loop.BURST_WIDTH))
+
+
+def test_logic_burst_refuses_a_release_on_the_clock_edges():
+    rises, falls = loop.clock_edges([cycle * 10e-9 for cycle in range(1, 8)])
+    with pytest.raises(BenchError):
+        loop.logic_burst(45.3e-9, rises, falls)
+    with pytest.raises(BenchError):
+        loop.logic_burst(49.9e-9, rises, falls)
+    # the clock alone would release the divider before 200 ns
+    rises, falls = loop.clock_edges([cycle * 10e-9 for cycle in range(1, 21)])
+    with pytest.raises(BenchError):
+        loop.logic_burst(197.4e-9, rises, falls)
+
+
+def test_burst_source_refuses_overlapping_pulses():
+    assert loop.burst_source([(1e-9, 1.05e-9), (2e-9, 2.05e-9)], 1.8).startswith("vburst burst 0 pwl(")
+    with pytest.raises(BenchError):
+        loop.burst_source([(1e-9, 1.05e-9), (1.05e-9, 1.1e-9)], 1.8)
+
+
+def test_release_instant_sits_mid_cycle_unless_the_clock_is_near():
+    # counted edge at 60 ns, a 1 ns DCO cycle and 0.5 ns from the logic edge to the release
+    assert loop.release_instant(60e-9, 1e-9, 0.5e-9, [50e-9, 55e-9]) == pytest.approx(59e-9, abs=1e-15)
+    # a clock edge at 59.1 ns pushes it 0.15 ns early, one at 58.9 ns as far late
+    assert loop.release_instant(60e-9, 1e-9, 0.5e-9, [59.1e-9], clearance=0.1e-9) == pytest.approx(58.95e-9, abs=3e-12)
+    assert loop.release_instant(60e-9, 1e-9, 0.5e-9, [58.9e-9], clearance=0.1e-9) == pytest.approx(59.05e-9, abs=3e-12)
+    with pytest.raises(BenchError):
+        loop.release_instant(60e-9, 1e-9, 0.5e-9, [58.8e-9, 59.1e-9, 59.4e-9], clearance=0.12e-9)
+    with pytest.raises(BenchError):
+        loop.release_instant(60e-9, 1e-9, 0.5e-9, [59.0e-9])
+
+
+def test_first_counted_edge_is_the_one_before_hold_falls():
+    time = np.arange(0, 20e-9, 1e-12)
+    edges = 0.3e-9 + np.arange(20) * 1e-9
+    dco_out = square(time, edges, 1e-9)
+    hold = np.where(time < 10.8e-9, 1.8, 0.0)
+    assert loop.first_counted_edge(time, dco_out, hold, 0.9, 10.05e-9) == pytest.approx(10.3e-9, abs=2e-12)
+    hold = np.where(time < 11.8e-9, 1.8, 0.0)
+    assert loop.first_counted_edge(time, dco_out, hold, 0.9, 10.05e-9) == pytest.approx(11.3e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        loop.first_counted_edge(time, dco_out, np.full_like(time, 1.8), 0.9, 10.05e-9)
+    # a DCO that stopped long before hold fell
+    stopped = square(time, edges[:6], 1e-9)
+    with pytest.raises(MeasureError):
+        loop.first_counted_edge(time, stopped, hold, 0.9, 10.05e-9)
+
+
+def test_ten_cycle_plan_moves_the_nearest_edge():
+    edges = 0.3e-9 + np.arange(60) * 1e-9
+    # counted at 47.3 ns and trip at 59.5 ns: a trip at 60.16 ns needs the counted edge at 47.96 ns, and the
+    # nearest edge, 48.3 ns, comes 0.34 ns early with the DCO started 0.5 ns late
+    wanted, delay = loop.ten_cycle_plan(edges, 47.3e-9, 59.5e-9, 60.16e-9, 1e-9, 0.5e-9)
+    assert wanted == pytest.approx(47.96e-9, abs=1e-15)
+    assert delay == pytest.approx(0.16e-9, abs=1e-15)
+    # an aim 0.3 ns earlier moves the edge at 47.3 ns 0.36 ns later
+    wanted, delay = loop.ten_cycle_plan(edges, 47.3e-9, 59.5e-9, 59.86e-9, 1e-9, 0.5e-9)
+    assert wanted == pytest.approx(47.66e-9, abs=1e-15)
+    assert delay == pytest.approx(0.86e-9, abs=1e-15)
+    with pytest.raises(MeasureError):
+        loop.ten_cycle_plan(edges[:10], 47.3e-9, 59.5e-9, 60.16e-9, 1e-9, 0.5e-9)
+
+
+def test_lock_point_is_the_median_of_the_locked_end():
+    # a limit cycle between -24 and -8 ps after a late start
+    errors = np.concatenate([np.linspace(100e-12, 0, 50), -16e-12 + 8e-12 * np.array([1, -1] * 60)])
+    errors[-1] = -10e-12
+    assert loop.detector_lock_point(errors) == pytest.approx(-16e-12, abs=2e-12)
+    assert loop.detector_lock_point(-errors) == pytest.approx(16e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        loop.detector_lock_point(errors[:99])
+    errors[-3] = np.inf
+    with pytest.raises(MeasureError):
+        loop.detector_lock_point(errors)
+
+
+def test_wrong_corrections_judged_from_the_lock_point():
+    errors = np.array([-12e-12, -20e-12, 30e-12])
+    # -12 ps reads late and raises the fine code, -20 ps reads early and lowers it, +30 ps reads late
+    early, before, after = [0, 1, 0], [100, 101, 99], [101, 99, 100]
+    assert loop.wrong_corrections(errors, early, before, after, -16e-12) == 0
+    assert loop.wrong_corrections(errors, early, before, after) == 1
+    # swapped decisions are all wrong, from either point
+    assert loop.wrong_corrections(errors, [1, 0, 1], before, after, -16e-12) == 3
+    # a fine step against the error counts even with the right decision
+    assert loop.wrong_corrections(errors, early, [100, 101, 99], [99, 99, 100], -16e-12) == 1
+    with pytest.raises(MeasureError):
+        loop.wrong_corrections(errors, early, before, after, np.nan)
+    with pytest.raises(MeasureError):
+        loop.wrong_corrections(errors[:2], early, before, after, -16e-12)

@@ -1,7 +1,7 @@
 Laitro DCO in place for the loop's fine-code trim
 * The DCO at the preset band and fine code, fed by the bias cell and loaded by the clock buffer and the divider held
 * in reset, as in the closed loop before the divider is released. The bench writes params.spice (tstop, tmax, band,
-* fine) and stimulus.spice (the reference and the start state).
+* fine, enable) and stimulus.spice (the reference and the start state).
 
 .include header.spice
 .include cells.spice
@@ -23,7 +23,8 @@ xdtc_source dtc_drain vbp_dtc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.5
 vdtc_drain dtc_drain 0 0.5
 
 * preset codes
-venable dco_enable 0 {vdd}
+* the DCO starts when it would in the loop deck
+venable dco_enable 0 pwl(0 0 {enable} 0 {enable+40p} {vdd})
 vreset divider_reset 0 {vdd}
 vband0 band0 0 {vdd*(floor(band/1)-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}

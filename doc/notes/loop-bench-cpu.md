@@ -1,10 +1,10 @@
 # Loop bench CPU time
 
-Files: `bench/loop.py`, `bench/decks/loop_dtc.sp`, `bench/decks/loop_trim.sp`; bench `loop`.
+Files: `bench/loop.py`, `bench/decks/loop.sp`, `bench/decks/loop_dtc.sp`, `bench/decks/loop_trim.sp`; bench `loop`.
 
 The loop bench prints its whole CPU time (`loop_cpu_s`) and, since this change, the CPU of the fit
 (`loop_fit_cpu_s`), of the settling run alone (`loop_settling_run_cpu_s`) and of the three transistor runs
-together (`loop_transistor_runs_cpu_s`: trim, aim and the ten cycles). `loop_settling_cpu_s` is kept as it was. It
+together (`loop_transistor_runs_cpu_s`: trim, aim, check and the ten cycles). `loop_settling_cpu_s` is kept as it was. It
 counts from the start of the bench to the end of the settling run, so it holds the fit, the trim and the aim as well.
 At tt in the clean-clone run of commit 279fc98 it read 2,795 s, of which the settling run itself was about 845 s.
 
@@ -68,17 +68,55 @@ So the bench is 7 to 8% cheaper, far from the 1,500 s a corner that the CI budge
 correction at tt came with the new start state. The first two of the ten cycles now come 10.5 ps and 3.1 ps early
 (the second was 6.5 ps late in the run of 279fc98), and the detector reads both as late. ss was not run.
 
+## Transistor runs without the preset wait
+
+The transistor runs used to spend about 185 ns each before the divider's release while the logic counted its 16
+preset cycles on the reference. The logic now counts them on bench pulses merged into its own clock in `loop.sp`,
+and the divider is released on one more pulse (loop-transistor-start.md). Only the logic sees these pulses, the
+reference is regular from t = 0, and nothing in `rtl/` changed. The ten cycles
+start at the sixth reference edge, 60 ns into the run. The DCO is then still settling from its start by 0.1 to 0.2%,
+which the ten cycles show as an early walk of their edge (loop-transistor-start.md).
+
+| Run | Before (ns) | Now (ns) |
+|---|---|---|
+| `transistor_trim` | 285 | 160 |
+| `transistor_aim` | 205 | 63 |
+| `transistor_check` | | about 61 |
+| `transistor` | 292 | 157.5 |
+| full-deck runs together | 497 | about 282 |
+
+The new check run (loop-transistor-start.md) costs as much as the aim run, and it is what brings the start within a
+few picoseconds of its aim.
+
+Wall seconds of each run in the loop bench runs of 21 December 2026 (`signoff sim build/work/loopstart.toml loop
+--corner C --out build/signoff/loopstart_C`, the three corners in parallel on a loaded machine), against the
+clean-clone run of 951e287. Each run uses one core, so its wall time is close to its CPU time.
+
+| Run | tt, 951e287 | tt, now | ss, 951e287 | ss, now | ff, 951e287 | ff, now |
+|---|---|---|---|---|---|---|
+| `transistor_trim` | 327 | 287 | 299 | 267 | 449 | 310 |
+| `transistor_aim` | 684 | 268 | 537 | 222 | 772 | 320 |
+| `transistor_check` | | 230 | | 187 | | 320 |
+| `transistor` | 834 | 548 | 654 | 433 | 968 | 643 |
+| `settling`, unchanged | 704 | 1,069 | 721 | 1,018 | 755 | 1,042 |
+
+| Figure | tt, 951e287 | tt, now | ss, 951e287 | ss, now | ff, 951e287 | ff, now |
+|---|---|---|---|---|---|---|
+| `loop_transistor_runs_cpu_s` | 1,842 | 1,283 | 1,489 | 1,053 | 2,188 | 1,537 |
+| `loop_cpu_s` | 3,255 | 3,272 | 2,855 | 2,936 | 3,650 | 3,559 |
+
+The settling run, whose deck did not change, took 1.4 to 1.5 times as long as in the clean-clone run, and so did the
+fit, so the whole bench barely moved in these runs. Scaled by the settling run's ratio, the transistor runs come to
+about 850, 750 and 1,110 s, a cut of about 1,000, 740 and 1,080 s a corner, or roughly 47 minutes of CPU over the
+three corners of a CI run. That is an estimate, and the next clean-clone run will give the figure.
+
 ## What it would take to reach 1,500 s a corner
 
-The three transistor runs alone took 1,900 s at tt. Nothing above touches them, so 1,500 s a corner cannot be
-reached by trimming the settling run and the fits. The levers that remain are these, none of them built:
+The levers that remain are these, none of them built:
 
-- A shorter preset count in the closed-loop runs. About 120 of the 185 ns before the release would go from each of
-  the trim, aim and ten-cycle runs, about 900 s at tt. The count is the sequencer's `PRESET_CYCLES` (16), which
-  the cosim wrapper does not set, so this needs a change to the logic's wrapper for the benches and a reason why
-  the transistor run may start from a shorter count.
-- One transistor run fewer. The aim needs the first trip of a run with the trimmed code and the same history, and
-  the trim needs the DCO in place, so both stay as long as the ten cycles are aimed that way. The fix proposed in
-  loop-transistor-start.md keeps the reference regular and aims by the DCO's start, and it still needs an aim run.
+- One transistor run fewer. The check run could be skipped when the aim run's DCO delay moves by less than about
+  100 ps, where the check's correction is a few picoseconds, which saves about 230 s in those cases.
 - The band sweep at fine 0 and 255 alone, about 125 s at tt, if the fitted DCO may be a line between the band
   ends. It is now a line through three codes.
+- The settling run's 16 preset cycles could be counted the same way, but its deck (`loop_settling.sp`) and its
+  cosim library are outside this change.

@@ -12,8 +12,9 @@ We now do it in this order:
 1. A short run of the DCO in place (`loop_trim.sp`: reference buffer, bias cell, DCO with the clock buffer, its
    0.5 pF load and the divider held in reset) gives the DCO's frequency at the preset code over exactly the window
    in which the ten cycles will run, and the fine code is trimmed from it.
-2. A transistor run with the trimmed code, the same reference edges and the same start state gives the first trip,
-   and the ten cycles are aimed from it, 10 ps late, so they start in lock and show decisions of both signs.
+2. Transistor runs with the trimmed code, the same regular reference and the same start state place the divider's
+   release so that the first trip comes 10 ps after the sixth reference edge, and the ten cycles start there, in
+   lock, with decisions of both signs (see the release on a bench edge, below).
 3. Every run starts from the bias cell's nodes and the DCO's input filter and gate line taken 0.5 ns after a
    reference edge in the DTC fit run, and the reference in every run starts high and falls half a period before
    its first rising edge, so the run starts where that state was taken.
@@ -60,20 +61,76 @@ The slowest window is 2.47% below the regular run's (`loop_gap_slowing_pct`). Th
 went from 995.2 MHz to 971.3 MHz over the same stretch. With the new start state (loop-bias-start.md) the loop bench of 20 December still
 starts 20.5 ps (tt) and 20.7 ps (ff) before the aim, and the edge walks to +1.57 ns (tt) and +1.88 ns (ff).
 
-## A regular reference into the ten cycles
+## The release on a bench edge
 
-The fix belongs in the bench, and it was not built. On a regular reference the first trip comes a fixed time after
-the release, set by the divider's first count and the DTC's delay (about 11.7 ns at tt), and that puts it about
-2.6 ns before a reference edge, give or take one DCO period for the DCO's phase at the release. We propose:
+The ten cycles now run under a reference that stays regular from t = 0, so the bias cell never sees a long or short
+cycle. To put the first trip where we want it, the bench moves the divider's release instead of the reference.
 
-1. Keep the reference regular through the release and the ten cycles, and hold the release cycle high for about
-   2.6 ns longer, so that the logic edge that releases the divider moves later without a long cycle. The
-   switched-capacitor references take one charge per cycle whatever the duty cycle, as long as the charge moves
-   in the shorter low phase, which needs checking. The reference edge between the release and the first trip
-   then clocks the logic once more, as it does in lock.
-2. Set the DCO's phase with a bench delay on its enable. The DCO's edges then move with the delay, and the first
-   trip with them, while the release stays between the same two DCO edges.
-3. Aim as now, from a run with the same reference up to the first trip.
+The logic releases the divider on its 18th rising clock edge after the reset (two for the reset synchroniser and
+16 preset cycles). In `loop.sp` the logic's clock is the reference buffer's `clk_logic` merged through an XOR with a
+bench node (`burst`). Each bench pulse adds exactly one rising edge, whatever the clock's level. A burst of pulses
+at 0.14 ns spacing, 0.3 ns after the reset's release, counts the preset cycles together with the clock's own edges,
+and one more pulse releases the divider at the instant the bench chooses. Only the logic sees these edges. The DTC
+keeps its own `clk_logic`, and the reference, bias cell and DCO are not touched by them. Every bench edge
+keeps 0.4 ns from the clock's own edges, and the release falls at least 0.2 ns inside the DCO cycle before the
+edge that the divider must take (`loop_transistor_release_lead_ps`).
 
-The 20 ps early start above was not examined. The aim run has no reference edge near its first trip and the
-ten-cycle run has one 10 ps before it, so the detectors' load on `dtc_out` is one place to look.
+The DCO's phase is set with a digital delay between the logic's `dco_enable` and the DCO (`dco_delay`). The runs are:
+
+| Run | Purpose | Length |
+|---|---|---|
+| `transistor_trim` | DCO in place at the preset code, its frequency from the sixth reference edge over ten cycles | 160 ns |
+| `transistor_aim` | trimmed code, DCO delay 0.5 ns, release placed from the tt figures of the clean-clone run | 63 ns |
+| `transistor_check` | DCO delay and release moved so that the aim run's nearest DCO edge starts the first period | about 61 ns |
+| `transistor` | the check run's history with its miss taken off the DCO delay, then the ten cycles | 157.5 ns |
+
+The check run is needed because a change of the DCO delay does not always move the DCO's edges 40 ns later by the
+same amount. In the loop bench runs of 21 December 2026 (below, read from the aim and check runs' `loop.txt`) a
+75 ps earlier start moved the counted edge 68 ps earlier at tt, a 24 ps later start moved it 14 ps later at ss,
+and a 328 ps earlier start moved it 325 ps at ff. We have not examined why. The time from the counted edge to the first trip moved by 1 to 3 ps. The check runs
+missed the aim by +8.9, -11.0 and +6.5 ps, and the ten-cycle run takes that miss off the DCO delay.
+
+Note that the first logic edge after the release comes before the first trip, as it does on the chip, because the
+first divided period with the DTC's delay (about 12.5 ns) is longer than a reference cycle. The detector has no
+divided edge to compare then, and the logic takes a decision anyway. In the ten-cycle runs below it read late and
+raised the fine code by the proportional step, from 150 to 152 at tt, 158 to 160 at ss and 137 to 139 at ff. The
+check and ten-cycle runs take that step alike, so the aim holds.
+
+## Corrections judged from the detector's lock point
+
+The wrong-correction count used to judge each decision by the sign of the edge error. In the loop the detector
+turns well below zero, although its block bench puts its threshold at -1.8 ps at tt (bbpd-sampling-offset.md). We
+did not trace where the difference comes from. The edge error is read between the buffered reference and
+`dtc_out` at half swing, not at the detector's sampling instant, which is one candidate. An edge between the lock
+point and zero then reads as late, which is right for this detector, and the old rule counted it as wrong.
+
+The bench now measures the lock point in its own settling run, as the mean edge error over the last 100 of its
+200 cycles (`loop_detector_lock_point_ps`), and judges each of the ten decisions and fine steps against the error
+minus that point. The old count stays in the output as `loop_transistor_wrong_signs`. The settling run has the same
+detectors, DTC and reference buffer on transistors, and its last 100 cycles are in lock at every corner.
+
+## Results
+
+Loop bench on 2a75d0b with this change, `signoff sim build/work/loopstart.toml loop --corner C --out
+build/signoff/loopstart_C` at tt, ss and ff in parallel on 21 December 2026:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `loop_transistor_start_miss_ps` | 1.4 | -4.0 | 0.5 |
+| `loop_transistor_worst_error_ps` | 37.6 | 68.9 | 68.3 |
+| early and late decisions | 7 and 3 | 9 and 1 | 8 and 2 |
+| `loop_transistor_count_errors` | 0 | 0 | 0 |
+| `loop_transistor_wrong_corrections` | 0 | 0 | 0 |
+| `loop_detector_lock_point_ps` | -17.4 | -13.0 | -18.6 |
+| `loop_transistor_wrong_signs` | 2 | 0 | 1 |
+| `loop_transistor_check_miss_ps` | 8.9 | -11.0 | 6.5 |
+
+The edges that the old rule counted were -1.0 and -10.3 ps at tt and -9.5 ps at ff, all read as late. Every run
+walks early through the ten cycles and ends at its worst error, because the DCO is still settling 60 ns into the run
+and the integral path moves the fine code by only 1/32 LSB a cycle in tracking.
+
+`loop_transistor_trim_error_ppm` now reads the aim run's DCO from 10 ns before the release to the next logic edge,
+38 to 56 ns into the run, where the DCO still settles from its start. It reads 4457, 7005 and 3943 ppm at tt, ss
+and ff, while the output over the ten cycles (`loop_fout_mhz`) ran at 995.5, 995.7 and 995.9 MHz against
+995 MHz. `analog_power_mw` is also read over the ten cycles and rose by 0.15 to 0.28 mW with the earlier
+window (loop_transistor_start.md in runs/attempts).
