@@ -31,13 +31,13 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=steer_on}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=steer_off}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {source, one fine LSB, about 0.9 uA at tt} -40 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M3 W=0.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {source, one fine LSB, about 1.0 uA at tt} -40 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M3 W=0.5 L=2.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=vgate}
 C {lab_pin.sym} 20 290 0 0 {name=l19 lab=source}
 C {lab_pin.sym} 20 260 0 0 {name=l20 lab=vdd}
-T {W/L a 24th of the header device} 40 300 0 0 0.2 0.2 {}
+T {W/L a 32nd of the header device} 40 300 0 0 0.2 0.2 {}
 T {steering pair} -40 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M4 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l21 lab=source}

@@ -56,13 +56,13 @@ C {lab_pin.sym} 1220 230 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 1220 290 0 0 {name=l31 lab=foot}
 C {lab_pin.sym} 1220 260 0 0 {name=l32 lab=vss}
-T {header, a third of the fixed current, about 0.65 mA at tt} -40 440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M5 W=6 L=1 nf=1 mult=31 model=pfet_01v8 spiceprefix=X}
+T {header, a third of the fixed current, about 0.52 mA at tt} -40 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M5 W=6 L=1 nf=1 mult=25 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=vgate}
 C {lab_pin.sym} 20 550 0 0 {name=l35 lab=vtop}
 C {lab_pin.sym} 20 520 0 0 {name=l36 lab=vdd}
-T {31 copies of the gate-line diode at about 21 uA each, W = 6 for headroom at slow and cold} 40 560 0 0 0.2 0.2 {}
+T {25 copies of the gate-line diode at about 21 uA each, W = 6 for headroom at slow and cold} 40 560 0 0 0.2 0.2 {}
 T {wire load} -40 700 0 0 0.25 0.25 {}
 C {capa.sym} 0 780 0 0 {name=cwire_outp m=1 value=12f}
 C {lab_pin.sym} 0 750 0 0 {name=l37 lab=outp}

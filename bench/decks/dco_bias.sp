@@ -18,10 +18,10 @@ xbias clk vbias vbp_dtc vdd 0 bias
 xdtc_source dtc_drain vbp_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=140
 vdtc_drain dtc_drain 0 0.5
 
-* the DCO's gate-line driver with the whole line: 93 header devices and 255 fine sources, drains near vtop
+* the DCO's gate-line driver with the whole line: 75 header devices and 255 fine sources, drains near vtop
 xoutput vdd vbias ring_a ring_b vgate vdump foot out vdd 0 dco_output
-xheaders vtop vgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=93
-xsources vtop vgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=255
+xheaders vtop vgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=75
+xsources vtop vgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2.7 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=255
 vtop vtop 0 {vtop}
 vring_a ring_a 0 0
 vring_b ring_b 0 {supply}

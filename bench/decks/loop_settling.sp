@@ -24,8 +24,8 @@ xpfd ref trip up down first vdda 0 pfd
 
 * the DCO's input: its gate-line driver with the whole line, drains near vtop, as in the DCO's bias run
 xoutput vdda vbp_dco ring_a ring_b vgate vdump foot dco_stopped vdda 0 dco_output
-xheaders vtop vgate vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=93
-xsources vtop vgate vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=255
+xheaders vtop vgate vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=75
+xsources vtop vgate vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2.7 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=255
 vtop vtop 0 1.1
 vring_a ring_a 0 0
 vring_b ring_b 0 {vdd}

@@ -5,28 +5,32 @@ block's bench at each crossing, outside CI. Every figure is from the schematic. 
 
 ## dco
 
-Run on commit b5cfd26.
+Run on commit 2a75d0b with uncommitted changes.
 
 | Figure | ss_cold | ff_hot | tt_passives_high | tt_passives_low |
 |---|---|---|---|---|
-| dco_fmin_mhz | 505.7 | 646.2 | 614.7 | 671.4 |
-| dco_fmax_mhz | 1296 | 1188 | 1459 | 1298 |
-| dco_band_overlap | 0.6482 | 0.8081 | 0.6412 | 0.7828 |
-| dco_fine_to_step_min | 2.756 | 5.109 | 2.698 | 4.516 |
-| dco_fine_to_step_min_inband | 3.086 | 5.331 | 3.583 | 5.17 |
-| dco_kdco_mhz_per_lsb | 0.4616 | 0.4425 | 0.4153 | 0.441 |
-| dco_power_mw | 3.808 | 4.093 | 5.074 | 4.253 |
-| dco_power_at_mhz | 990.8 | 999.7 | 991.1 | 996.6 |
-| dco_duty_pct | 48.07 | 52.16 | 49.79 | 50.88 |
-| dco_start_error_pct | 0.0947 | 0.1684 | 0.071 | 0.1214 |
-| dco_fine_step_error_pct | 0.3229 | 0.285 | 0.6481 | 0.6461 |
-| dco_drift_span_pct | 20.61 | 24.44 | 20 | 19.17 |
-| dco_drift_code | 6560 | 6524 | 5270 | 5512 |
+| dco_fmin_mhz | 490 | 615.5 | 597.4 | 643.6 |
+| dco_fmax_mhz | 1194 | 1069 | 1337 | 1182 |
+| dco_band_overlap | 0.6676 | 0.8191 | 0.669 | 0.7974 |
+| dco_fine_to_step_min | 2.923 | 5.442 | 2.95 | 4.848 |
+| dco_fine_to_step_min_inband | 3.032 | 5.442 | 3.565 | 5.153 |
+| dco_kdco_mhz_per_lsb | 0.4444 | 0.4054 | 0.4038 | 0.4188 |
+| dco_power_mw | 3.155 | 3.379 | 4.187 | 3.522 |
+| dco_power_at_mhz | 992.6 | 999.1 | 1010 | 1001 |
+| dco_duty_pct | 49.23 | 52.72 | 50.32 | 51.9 |
+| dco_start_error_pct | 0.08721 | 0.1508 | 0.05873 | 0.1057 |
+| dco_fine_step_error_pct | 0.3455 | 0.5874 | 1.549 | 1.093 |
+| dco_drift_span_pct | 21.88 | 27.05 | 21.22 | 20.89 |
+| dco_drift_code | 7074 | 7810 | 5987 | 6531 |
 | dco_stopped_current_ua | 209.3 | 308.3 | 298 | 271.9 |
+| dco_sweep_cpu_s | 541.6 | 512.4 | 530.3 | 541.2 |
+| dco_dynamics_cpu_s | 213.9 | 192.7 | 218.4 | 213.7 |
+| dco_drift_cpu_s | 195.3 | 198.4 | 196.4 | 199.6 |
+| dco_cpu_s | 956.5 | 908.8 | 950.2 | 960.8 |
 
 ## bias
 
-Run on commit b5cfd26.
+Run on commit 2a75d0b with uncommitted changes.
 
 | Figure | ss_cold | ff_hot | tt_passives_high | tt_passives_low |
 |---|---|---|---|---|
@@ -35,32 +39,33 @@ Run on commit b5cfd26.
 | bias_idco_ua | 19.22 | 19.22 | 23.96 | 19.45 |
 | bias_idtc_ua | 2312 | 1996 | 2977 | 2023 |
 | bias_power_mw | 0.14 | 0.1273 | 0.179 | 0.1361 |
+| bias_cpu_s | 48.63 | 48.19 | 49.2 | 47.27 |
 
 ## dtc
 
-Run on commit 99ceb37.
+Run on commit 2a75d0b with uncommitted changes.
 
 | Figure | ss_cold | ff_hot | tt_passives_high | tt_passives_low |
 |---|---|---|---|---|
-| dtc_range_ps | 2049 | 1412 | 1501 | 1550 |
-| dtc_step_max_ps | 9.364 | 6.307 | 7.541 | 6.631 |
-| dtc_inl_lsb | 26.09 | 22.28 | 44.85 | 14.28 |
+| dtc_range_ps | 1527 | 1566 | 1421 | 1551 |
+| dtc_step_max_ps | 8.853 | 6.485 | 7.97 | 6.71 |
+| dtc_inl_lsb | 44.19 | 5.577 | 48.02 | 15.86 |
 | dtc_slope_sign | -1 | -1 | -1 | -1 |
 | dtc_reversal_ps | 0 | 0 | 0 | 0 |
-| dtc_t0_ps | 2526 | 1781 | 1845 | 1938 |
-| dtc_top_code | 136 | 202 | 168 | 192 |
-| dtc_lsb_ps | 9.181 | 6.16 | 7.406 | 6.505 |
-| dtc_inl_used_lsb | 0.1596 | 0.2799 | 0.1681 | 0.1548 |
-| dtc_inl_used_endpoint_lsb | 0.1897 | 0.3771 | 0.1576 | 0.2542 |
-| dtc_memory_ps | -0.2033 | -0.1882 | -0.2327 | -0.137 |
-| dtc_lead_drift_ps | -0.0811 | 0.02798 | 0.04827 | 0.01832 |
-| dtc_ramp_ps | 2194 | 1536 | 1597 | 1688 |
-| dtc_top_start | 0.5688 | 0.8086 | 0.7778 | 0.7397 |
-| dtc_kick_mv | 0.3527 | 0.5945 | 0.4317 | 0.3658 |
-| dtc_bias_drift_mv | -0.1551 | -0.0715 | -0.02569 | -0.01777 |
-| dtc_power_mw | 1.794 | 1.752 | 2.413 | 1.751 |
+| dtc_t0_ps | 1969 | 1970 | 1757 | 1916 |
+| dtc_top_code | 164 | 199 | 176 | 191 |
+| dtc_lsb_ps | 7.599 | 6.278 | 7.081 | 6.536 |
+| dtc_inl_used_lsb | 0.6533 | 0.2636 | 0.2948 | 0.218 |
+| dtc_inl_used_endpoint_lsb | 0.7315 | 0.4308 | 0.2524 | 0.3439 |
+| dtc_memory_ps | -1.504 | -0.2769 | -1.079 | -0.2948 |
+| dtc_lead_drift_ps | 0.1714 | 0.1223 | 0.09244 | 0.09966 |
+| dtc_ramp_ps | 1670 | 1716 | 1514 | 1667 |
+| dtc_top_start | 0.7427 | 0.7279 | 0.8218 | 0.7486 |
+| dtc_kick_mv | 0.7953 | 1.306 | 0.8762 | 0.6806 |
+| dtc_bias_drift_mv | -0.556 | -0.1289 | -0.455 | -0.08295 |
+| dtc_power_mw | 2.085 | 1.851 | 2.529 | 1.788 |
 | dtc_time_step_ps | 4.818 | 4.818 | 4.818 | 4.818 |
-| dtc_cpu_s | 688 | 593.3 | 669.2 | 690.6 |
+| dtc_cpu_s | 853.3 | 863.8 | 780.7 | 848.2 |
 
 ## divider
 

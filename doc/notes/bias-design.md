@@ -50,15 +50,17 @@ the same direction.
 ## Bench
 
 The bias bench (bench/bias.py) ramps the supply from 0 in 1 us and runs to 2.5 us. vbp_dco drives the DCO's own
-input (a dco_output leaf) with the DCO's whole gate line behind it (93 header devices and 255 fine sources,
-drains at 1.1 V), and a 2/1 copy at vdd/2 that gives the reference current. vbp_dtc drives 140 DTC source units
-at 0.5 V. The settling time is the time after the ramp until vbp_dco, vbp_dtc and the DCO's gate line all stay
-within 1% of their final values.
+input (a dco_output leaf) with the DCO's whole gate line behind it (75 header devices and 255 fine sources at
+L = 2.7 um, drains at 1.1 V), and a 2/1 copy at vdd/2 that gives the reference current. vbp_dtc drives 140 DTC
+source units at 0.5 V. The settling time is the time after the ramp until vbp_dco, vbp_dtc and the DCO's gate line
+all stay within 1% of their final values.
 
 ## Results
 
-Bias bench (`LAITRO_BLOCKS=bias`), one run per corner and crossing. The DCO current is the 2/1 copy's; the DTC
-current is that of all 140 units.
+Bias bench on the DCO's present gate line, one run per corner and crossing on 2026-12-21
+(`LAITRO_BLOCKS=dco,bias signoff sim build/work/dco.toml blocks --corner CORNER` for tt, ss and ff, and `python3 -m
+bench.crossings --blocks dco,bias` for the crossings). The DCO current is the 2/1 copy's, and the DTC current is that
+of all 140 units.
 
 | Corner | settling (us) | started | DCO reference (uA) | DTC sources (mA) | power (mW) |
 |---|---|---|---|---|---|
@@ -70,5 +72,8 @@ current is that of all 140 units.
 | tt, passives high | 0.32 | yes | 24.0 | 2.98 | 0.179 |
 | tt, passives low | 0.22 | yes | 19.4 | 2.02 | 0.136 |
 
-The settling at slow and cold, 0.45 us, leaves little of the 0.5 us in the start-up budget. The DTC's current at
-tt, 2.48 mA, is the same as the first cut's, as it should be, since its reference did not change.
+The table reads as it did with the first gate line (93 headers, sources at L = 2 um). The gate line is the last
+node to settle at tt (0.243 us) and ff, vbp_dco at the fast and hot crossing and with passives low, and vbp_dtc at
+ss, at slow and cold and with passives high. The settling at slow and cold, 0.45 us, leaves little of the 0.5 us in
+the start-up budget. The DTC's current at tt, 2.48 mA, is the same as the first cut's, as it should be, since its
+reference did not change.

@@ -20,7 +20,7 @@ overlap capacitance.
 
 We now drive the line locally and keep it biased while the DCO is stopped:
 - dco_output copies vbp_dco into an NMOS mirror (40 uA) that feeds a diode of four header devices (80 uA). The
-  line (93 header devices and 255 fine sources) sees about 2 kohm, a time constant near 15 ns.
+  line (75 header devices and 255 fine sources) sees about 2 kohm, a time constant near 15 ns.
 - A 50 kohm and 1 pF filter in front of the copy takes out the bias cell's 100 MHz ripple (see the reference
   ripple note).
 - Enable no longer touches the line. It opens a footer (W = 60 um) under the ring's NMOS, so vtop rises to vdd
@@ -40,17 +40,22 @@ after enable, against the mean over the 20 ns before the step. `dco_fine_step_er
 window that starts 50 ns after the step, as a share of the step, against the mean over the last 20 ns. The
 limits are 0.2% and 2%.
 
-DCO bench (`LAITRO_BLOCKS=dco`), one run per corner and crossing.
+DCO bench on the scaled ring of the DCO note (Range margin and power), one run per corner and crossing on
+2026-12-21 (`LAITRO_BLOCKS=dco,bias signoff sim build/work/dco.toml blocks --corner CORNER` for tt, ss and ff, and
+`python3 -m bench.crossings --blocks dco,bias` for the crossings).
 
 | Corner | dco_start_error_pct | dco_fine_step_error_pct |
 |---|---|---|
-| tt | 0.089 | 0.90 |
-| ss | 0.142 | 0.17 |
-| ff | 0.079 | 0.43 |
-| ss, -40 C, 1.71 V, passives high | 0.095 | 0.32 |
-| ff, 125 C, 1.71 V, passives low | 0.168 | 0.29 |
-| tt, passives high | 0.071 | 0.65 |
-| tt, passives low | 0.121 | 0.65 |
+| tt | 0.085 | 0.72 |
+| ss | 0.102 | 0.75 |
+| ff | 0.079 | 1.33 |
+| ss, -40 C, 1.71 V, passives high | 0.087 | 0.35 |
+| ff, 125 C, 1.71 V, passives low | 0.151 | 0.59 |
+| tt, passives high | 0.059 | 1.55 |
+| tt, passives low | 0.106 | 1.09 |
+
+The fine-step error is larger than with the first ring (31 headers a stage, at most 0.90%), but it stays within 2%
+everywhere.
 
 We did not run the first-cut DCO through these decks. Its figures in the symptom above are the design review's.
 

@@ -32,7 +32,9 @@ its start-up are gone. The DTC's reference is untouched.
 
 The ring's pull-ups are now pfet_01v8_lvt at its least length (0.35 um). The low threshold takes most of the
 cold slowdown away, so the ring's speed moves much less with temperature. To get the range back we raised the
-fixed current by 1.4 times (31 header devices a stage instead of 22) and made the band unit 1.8 um square.
+fixed current by 1.4 times (31 header devices a stage instead of 22) and made the band unit 1.8 um square. That
+left the bottom at ff short of its margin and the power over budget, and the ring was later scaled down to 25
+headers a stage with a 1.6 um unit (see the DCO note, Range margin and power). The results below are for that ring.
 
 We compared the options in scratch runs before building one. At constant current the low-Vt ring's band centres
 spread much less over the corners and crossings than the regular one's, and the switched-capacitor law kept
@@ -41,32 +43,27 @@ more ports on the DCO and a step in the band search, so we kept the ports.
 
 ## Results
 
-DCO bench, `LAITRO_BLOCKS=dco signoff sim build/work/dco.toml blocks --corner CORNER` (the crossings come from
-bench/crossings.toml through `make work-config`), one run each. The limits with 5% to spare are 760 MHz at the
-bottom and 1050 MHz at the top.
+DCO bench, `LAITRO_BLOCKS=dco,bias signoff sim build/work/dco.toml blocks --corner CORNER` for tt, ss and ff, and
+`python3 -m bench.crossings --blocks dco,bias` for the crossings (doc/crossings.md), one run each on 2026-12-21
+between 06:55 and 07:36 UTC. The limits with 5% to spare are 760 MHz at the bottom and 1050 MHz at the top.
 
 | Corner | Lowest (MHz) | Highest (MHz) | Least overlap (band) | Least fine to step, in band | Gain near 1 GHz (MHz per LSB) |
 |---|---|---|---|---|---|
-| tt | 646.6 | 1381 | 0.718 | 4.33 | 0.426 |
-| ss | 537.9 | 1204 | 0.619 | 2.84 | 0.350 |
-| ff | 774.8 | 1559 | 0.788 | 6.32 | 0.491 |
-| ss, -40 C, 1.71 V, passives high | 505.7 | 1296 | 0.648 | 3.09 | 0.462 |
-| ff, 125 C, 1.71 V, passives low | 646.2 | 1189 | 0.808 | 5.33 | 0.443 |
-| tt, passives high | 614.7 | 1459 | 0.641 | 3.58 | 0.415 |
-| tt, passives low | 671.4 | 1298 | 0.783 | 5.17 | 0.441 |
+| tt | 624.5 | 1262 | 0.737 | 4.25 | 0.405 |
+| ss | 524.6 | 1108 | 0.645 | 2.75 | 0.331 |
+| ff | 740.5 | 1417 | 0.811 | 6.56 | 0.489 |
+| ss, -40 C, 1.71 V, passives high | 490.0 | 1194 | 0.668 | 3.03 | 0.444 |
+| ff, 125 C, 1.71 V, passives low | 615.5 | 1069 | 0.819 | 5.44 | 0.405 |
+| tt, passives high | 597.4 | 1337 | 0.669 | 3.57 | 0.404 |
+| tt, passives low | 643.6 | 1182 | 0.797 | 5.15 | 0.419 |
 
-Every corner and crossing covers 0.8 to 1.0 GHz with more than a third of a band of overlap. All but ff also
-keep 5% to spare at both ends. At ff (-40 C, 1.89 V, passives low) the lowest frequency is 775 MHz, which is
-inside 800 MHz but 15 MHz short of the 760 MHz target. A larger band unit would lower it, but it would also
-shrink the in-band fine range at ss (2.84 band steps against the plan's 2.6), so we left it for the next pass.
-
-The ff corner is itself the crossing of fast, cold, high supply and low passives, so no crossing run is needed
-for this figure. In scratch runs (runs/attempts/dco_range_margin.md) a 1.86 um unit took the bottom at ff to 751
-MHz and the in-band fine range at ss to 2.59 steps, which confirms the trade. Cutting the fixed current, the fine
-current and the unit together, with half-width band switches, gave 740 MHz at ff and kept every other DCO figure
-except the gain at ss (see the DCO note, Range margin and power).
+Every corner and crossing covers 0.8 to 1.0 GHz with 5% to spare at both ends and more than a third of a band of
+overlap. The bottom at ff, which is itself the crossing of fast, cold, high supply and low passives, is 740.5 MHz.
+The top at the fast and hot crossing, 1069 MHz, is now the end with the least to spare. The start error stays
+within 0.151% and the fine-step error within 1.55% at every crossing.
 
 ![DCO band tables at every corner and crossing](../plots/dco_tuning.png)
 
-The plot shows each band's span from fine 0 to 255, with fine 128 as a line, from the dco_table.csv of each run
-above, drawn by `doc/plots/dco_tuning.py OUT.png CORNER=CSV ...`.
+The plot shows each band's span from fine 0 to 255, with fine 128 as a line, drawn by `doc/plots/dco_tuning.py
+OUT.png CORNER=CSV ...` from the dco_table.csv of each run. It has not been redrawn since the ring was scaled, so it
+still shows the design with 31 headers a stage and 1.8 um units.

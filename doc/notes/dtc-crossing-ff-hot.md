@@ -13,3 +13,5 @@ crossing gives a DTC current of 1996 uA, close to the 2023 uA at tt with passive
 explain the short ramp, and the threshold and the unit's corner at 125 C have not been examined yet. The DTC change kept in `runs/attempts/dtc_attempt1.diff` (a fixed ramp capacitor of large plates, which tracks the
 reference's corner) brought the ramp at ff, 125 C to 1532 ps in a scratch run, still 28 ps short. The item stands
 in `signoff/pending` under `crossings`.
+
+The change of the note "DTC: slow at ss, −40 °C and short at ff, 125 °C" (a reference that holds its current at −40 °C and a sense that trips near vdd less a pfet threshold) brings the ramp at this crossing to 1716 ps, with the top code in use starting at 0.73 of it and the delay at code 0 at 1970 ps (`python3 -m bench.crossings --blocks dtc` on 2a75d0b with that change, 21 December 2026).

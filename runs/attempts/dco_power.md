@@ -137,4 +137,40 @@ Costs and what was not run:
 - The kept bench decks that model the gate line as a load (bench/decks/bias.sp, dco_bias.sp, loop_dtc.sp and
   loop_settling.sp) carry 93 header devices and sources at L = 2 um, and must follow the change.
 
-The schematic change of attempt 3 is kept as `runs/attempts/dco_attempt3.diff` (for `patch -p1`). It is not on the schematics yet, because the bias, noise, mismatch and loop benches have not run on it, and the four bench decks that copy the gate-line load (m = 93 headers, sources at L = 2) would change with it.
+The schematic change of attempt 3 is kept as `runs/attempts/dco_attempt3.diff` (for `patch -p1`). It was applied to
+the leaves together with the four bench decks that copy the gate-line load, which now carry 75 header devices and
+255 sources at L = 2.7 um.
+
+## Sign-off runs of P3
+
+The kept DCO and bias benches ran on the changed tree through signoff on 2026-12-21 (commands and CPU in
+runs/attempts/dco_range_margin.md, Sign-off runs of P3). The power is read at the sweep point nearest 1 GHz.
+
+| Corner | Power (mW) | At (MHz) | Stopped current (uA) | Drift span (%) |
+|---|---|---|---|---|
+| tt | 3.85 | 1000.5 | 285 | 20.8 |
+| ss | 3.58 | 1005.7 | 255 | 22.5 |
+| ff | 4.06 | 998.0 | 328 | 22.7 |
+| ss, -40 C, 1.71 V, passives high | 3.15 | 992.6 | 209 | 21.9 |
+| ff, 125 C, 1.71 V, passives low | 3.38 | 999.1 | 308 | 27.1 |
+| tt, passives high | 4.19 | 1010 | 298 | 21.2 |
+| tt, passives low | 3.52 | 1001 | 272 | 20.9 |
+
+The item is met. The DCO draws 3.85 mW near 1 GHz at tt against its 4.0 mW budget, as in the scratch runs, with
+every range figure held (runs/attempts/dco_range_margin.md). The bias bench on the new gate-line load gives the
+same settling, currents and power as before at every corner and crossing (doc/notes/bias-design.md).
+
+The benches that had not run on P3 ran on 2026-12-21 as well:
+- Noise budget at tt (`LAITRO_BLOCKS=dco,noise_budget signoff sim build/work/dco.toml blocks --corner tt --out
+  build/runs/noise_tt`, 07:36 to 07:57 UTC, 1189 s of CPU): 9.77 ps of jitter against 9.58 ps in the clean-clone
+  run of 951e287. The DCO's share is 6.69 ps (6.46 before), of which the gate-line driver is 6.52, the bias cell
+  1.36, the headers 0.44 and the ring 0.44 ps. The free-running DCO reads -78.6 dBc/Hz at 1 MHz (-78.8 before).
+- Mismatch bench at tt (`signoff sim build/work/dco.toml mismatch --corner tt -j 2 --out build/runs/mismatch_tt`,
+  five samples, 07:36 to 08:07 UTC, 3024 s of CPU): least band overlap 0.733 to 0.740 (0.711 before), lowest
+  frequency 608 to 650 MHz, highest 1231 to 1316 MHz. The DTC's figures in the same samples are those of the
+  clean-clone run (carry step 6.13 to 10.12 ps, delay at code 0 1752 to 2049 ps), as they should be.
+- Loop bench at tt (`signoff sim build/work/dco.toml loop --corner tt --out build/runs/loop_tt`, 07:58 to 08:57
+  UTC, 3506 s of CPU): 126 cycles in lock at the end of 200 (130 in the clean-clone run of 951e287), analog power
+  9.13 mW (9.91), model against transistors 6.96% (0.11%), and in the ten-cycle transistor run a start 20.9 ps
+  before its aim (20.9), a worst edge error of 1471 ps (1511), no count error and one wrong correction. Every loop
+  row holds at tt, and the transistor run's start stays as open as before.

@@ -85,8 +85,31 @@ that was run. The exception is the gain at ss, which falls from 0.350 to 0.331 M
 
 ## Result
 
-P3 resolves this item in the scratch runs. It is one change for both pending DCO items. It must be confirmed by the
-DCO bench through signoff at tt, ss and ff and at the crossings once it is committed, together with the bias bench
-on the new gate-line load. A band unit alone cannot do it with useful margin.
+P3 resolves this item. It is one change for both pending DCO items. The schematic change is kept as
+`runs/attempts/dco_attempt3.diff` (for `patch -p1`), and it was applied to the leaves together with the four bench
+decks that copy the gate-line load (bench/decks/bias.sp, dco_bias.sp, loop_dtc.sp and loop_settling.sp, now 75
+header devices and 255 sources at L = 2.7 um). A band unit alone cannot do it with useful margin.
 
-The schematic change of attempt 3 is kept as `runs/attempts/dco_attempt3.diff` (for `patch -p1`). It is not on the schematics yet, because the bias, noise, mismatch and loop benches have not run on it, and the four bench decks that copy the gate-line load (m = 93 headers, sources at L = 2) would change with it.
+## Sign-off runs of P3
+
+The kept DCO and bias benches ran on the changed tree through signoff on 2026-12-21: `LAITRO_BLOCKS=dco,bias
+signoff sim build/work/dco.toml blocks --corner CORNER --out build/runs/blocks_CORNER` at tt, ss and ff (three at
+a time, 06:55 to 07:14 UTC, 935, 905 and 956 s of CPU), and `python3 -m bench.crossings --blocks dco,bias` at the
+four crossings (four at a time, 07:14 to 07:36 UTC, 4017 s of CPU in all, doc/crossings.md).
+
+| Corner | Lowest (MHz) | Highest (MHz) | Overlap | Fine to step, least | Fine to step, in band | Gain (MHz/LSB) | Start error (%) | Fine-step error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 624.5 | 1262 | 0.737 | 3.72 | 4.25 | 0.405 | 0.085 | 0.72 |
+| ss | 524.6 | 1108 | 0.645 | 2.75 | 2.75 | 0.331 | 0.102 | 0.75 |
+| ff | 740.5 | 1417 | 0.811 | 5.19 | 6.56 | 0.489 | 0.079 | 1.33 |
+| ss, -40 C, 1.71 V, passives high | 490.0 | 1194 | 0.668 | 2.92 | 3.03 | 0.444 | 0.087 | 0.35 |
+| ff, 125 C, 1.71 V, passives low | 615.5 | 1069 | 0.819 | 5.44 | 5.44 | 0.405 | 0.151 | 0.59 |
+| tt, passives high | 597.4 | 1337 | 0.669 | 2.95 | 3.57 | 0.404 | 0.059 | 1.55 |
+| tt, passives low | 643.6 | 1182 | 0.797 | 4.85 | 5.15 | 0.419 | 0.106 | 1.09 |
+
+The range figures agree with the scratch runs within 0.1 MHz at the bottom, 1 MHz at the top, 0.002 band of
+overlap, 0.07 band steps of fine range and 0.002 MHz per LSB of gain. The item is met at every corner and crossing,
+with the lowest frequency at ff at 740.5 MHz and the highest at the fast and hot crossing at 1069 MHz. The gain at
+ss is 0.331 MHz per LSB, below 0.4 as before the change (0.350). The fine-step error at ff is 1.33% against the
+scratch run's 0.77%, still within 2%. The two runs picked codes one fine step apart (band 16, fine 121 against 122),
+and this error moves with the code, but we have not checked that the code is the whole difference.
