@@ -8,7 +8,7 @@ from bench.measure import MeasureError, mean_power, read_wrdata
 RAMP = 1e-6
 STOP = 2.5e-6
 FINAL = 0.2e-6
-DTC_UNITS = 140
+DTC_UNITS = 57
 TOLERANCE = 0.01
 
 # Nodes of a bias instance xbias whose settled voltages let a later run start without 0.5 us of settling

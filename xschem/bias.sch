@@ -39,37 +39,38 @@ C {lab_pin.sym} 440 260 0 0 {name=l16 lab=phase2_b}
 C {sky130_stdcells/inv_1.sym} 800 260 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 760 260 0 0 {name=l17 lab=phase2_b}
 C {lab_pin.sym} 840 260 0 0 {name=l18 lab=phase2_late}
-T {DTC reference: 32 DTC units, about 15 uA at tt} -40 440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=32 spiceprefix=X}
+T {DTC reference: 36 of the DTC's own 1.2 um units, about 18 uA at tt} -40 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 520 0 0 {name=C2 model=cap_mim_m3_1 W=1.2 L=1.2 MF=36 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l19 lab=plate}
 C {lab_pin.sym} 0 550 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=M8 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 490 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 380 520 0 0 {name=l22 lab=phase1_b}
 C {lab_pin.sym} 420 550 0 0 {name=l23 lab=plate}
 C {lab_pin.sym} 420 520 0 0 {name=l24 lab=vdd}
-T {charges Cref to vdd} 440 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 520 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {3 um, charges Cref fully to vdd at ss and -40 C} 440 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 520 0 0 {name=M9 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 490 0 0 {name=l25 lab=plate}
 C {lab_pin.sym} 780 520 0 0 {name=l26 lab=phase2}
 C {lab_pin.sym} 820 550 0 0 {name=l27 lab=sc_node}
 C {lab_pin.sym} 820 520 0 0 {name=l28 lab=vss}
-T {low Vt, so the dump completes near 0.75 V} 840 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {6 um low Vt: the 2 um switch left 90 mV undumped at ss and -40 C} 840 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=M13 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l29 lab=sc_node}
 C {lab_pin.sym} 1180 520 0 0 {name=l30 lab=phase2_b}
 C {lab_pin.sym} 1220 550 0 0 {name=l31 lab=plate}
 C {lab_pin.sym} 1220 520 0 0 {name=l32 lab=vdd}
 T {speeds the start of the dump} 1240 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=M10 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 520 0 0 {name=M10 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l33 lab=sc_node}
 C {lab_pin.sym} 1580 520 0 0 {name=l34 lab=sc_node}
 C {lab_pin.sym} 1620 550 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1620 520 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=8 spiceprefix=X}
+T {low Vt diode, 16/4 for matching with M11} 1640 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=16 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l37 lab=sc_node}
 C {lab_pin.sym} 0 810 0 0 {name=l38 lab=vss}
-T {smooths the packets, 1.6 pF} 40 820 0 0 0.2 0.2 {}
+T {smooths the packets, 3.2 pF} 40 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 780 0 0 {name=R2 model=res_xhigh_po_0p35 L=9 mult=1 spiceprefix=X}
 C {lab_pin.sym} 400 750 0 0 {name=l39 lab=sc_node}
 C {lab_pin.sym} 400 810 0 0 {name=l40 lab=sc_filtered}
@@ -79,18 +80,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 780 0 0 {name=C4 model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 800 750 0 0 {name=l42 lab=sc_filtered}
 C {lab_pin.sym} 800 810 0 0 {name=l43 lab=vss}
 T {filter cap, 1 pF} 840 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M11 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 780 0 0 {name=M11 W=16 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 0 {name=l44 lab=vbp_dtc}
 C {lab_pin.sym} 1180 780 0 0 {name=l45 lab=sc_filtered}
 C {lab_pin.sym} 1220 810 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1220 780 0 0 {name=l47 lab=vss}
-T {copies the reference current 1:1} 1240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M12 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {copies M10 1:1, 4 um long to hold its current against a drain near 0.35 V at ss and -40 C} 1240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M12 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 750 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 1580 780 0 0 {name=l49 lab=vbp_dtc}
-C {lab_pin.sym} 1620 810 0 0 {name=l50 lab=vbp_dtc}
+C {lab_pin.sym} 1620 810 0 0 {name=l50 lab=mirror_drain}
 C {lab_pin.sym} 1620 780 0 0 {name=l51 lab=vdd}
 T {one DTC source unit} 1640 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 780 0 0 {name=M27 W=0.7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 750 0 0 {name=l86 lab=mirror_drain}
+C {lab_pin.sym} 1980 780 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 2020 810 0 0 {name=l88 lab=vbp_dtc}
+C {lab_pin.sym} 2020 780 0 0 {name=l89 lab=vdd}
+T {a 57th of the DTC's cascode, so M12 sees the drain voltage of the DTC's units} 2040 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=5 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l52 lab=vbp_dtc}
 C {lab_pin.sym} 0 1070 0 0 {name=l53 lab=vdd}

@@ -433,10 +433,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5000 0 0 {name=C7 model=cap_mim_m3_1 W=1.2
 C {lab_pin.sym} 800 4970 0 0 {name=l296 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 800 5030 0 0 {name=l297 sig_type=std_logic lab=plate7}
 T {ramp} -40 5230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5300 0 0 {name=C8 model=cap_mim_m3_1 W=11.6 L=11.6 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5300 0 0 {name=C8 model=cap_mim_m3_1 W=9.55 L=9.55 MF=4 spiceprefix=X}
 C {lab_pin.sym} 0 5270 0 0 {name=l298 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 0 5330 0 0 {name=l299 sig_type=std_logic lab=vss}
-T {four large plates set the code-0 ramp, 1.63 ns at tt, and move less than a unit at the cap corners} -40 5360 0 0 0.15 0.15 {}
+T {four large plates set the code-0 ramp, 1.58 ns at tt, and move less than a unit at the cap corners} -40 5360 0 0 0.15 0.15 {}
 C {capa.sym} 400 5300 0 0 {name=cwire_ramp m=1 value=40f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 400 5270 0 0 {name=l300 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 400 5330 0 0 {name=l301 sig_type=std_logic lab=vss}
@@ -450,12 +450,12 @@ C {lab_pin.sym} 1200 5270 0 0 {name=l304 sig_type=std_logic lab=plate6}
 C {lab_pin.sym} 1200 5330 0 0 {name=l305 sig_type=std_logic lab=vss}
 T {plate 6 wire, 8 fF} 1160 5360 0 0 0.15 0.15 {}
 T {current source, always on, about 1 mA at tt} -40 5530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5600 0 0 {name=M80 W=2 L=0.5 nf=1 mult=57 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5600 0 0 {name=M80 W=8 L=1 nf=1 mult=57 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5630 0 0 {name=l306 sig_type=std_logic lab=source_drain}
 C {lab_pin.sym} -20 5600 0 0 {name=l307 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 20 5570 0 0 {name=l308 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 5600 0 0 {name=l309 sig_type=std_logic lab=vdd}
-T {57 units of the bias cell's mirror device, LSB = vdd Cu / I} -40 5660 0 0 0.15 0.15 {}
+T {57 units of the bias cell's mirror device, LSB = vdd Cu / I. 8/1 for matching against the one unit in the bias cell} -40 5660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 5600 0 0 {name=M81 W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 5630 0 0 {name=l310 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 380 5600 0 0 {name=l311 sig_type=std_logic lab=vss}
@@ -468,23 +468,23 @@ C {lab_pin.sym} 780 5600 0 0 {name=l315 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 820 5630 0 0 {name=l316 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 5600 0 0 {name=l317 sig_type=std_logic lab=vss}
 T {takes the whole current between ramps, ramp near 40 mV} 760 5660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 5600 0 0 {name=C9 model=cap_mim_m3_1 W=10 L=10 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 5600 0 0 {name=C9 model=cap_mim_m3_1 W=10 L=10 MF=15 spiceprefix=X}
 C {lab_pin.sym} 1200 5570 0 0 {name=l318 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1200 5630 0 0 {name=l319 sig_type=std_logic lab=vdd}
-T {holds vbias, 1 pF} 1160 5660 0 0 0.15 0.15 {}
+T {holds vbias, 3 pF: the cascode leaves saturation near the 0.85 V threshold and kicks vbias through the units' drain overlap} 1160 5660 0 0 0.15 0.15 {}
 T {sense and output latch} -40 5830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5900 0 0 {name=M83 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5900 0 0 {name=M83 W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5930 0 0 {name=l320 sig_type=std_logic lab=sensed_b}
 C {lab_pin.sym} -20 5900 0 0 {name=l321 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 20 5870 0 0 {name=l322 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 5900 0 0 {name=l323 sig_type=std_logic lab=vdd}
-T {a 6 um pull-up recovers quickly from the plate step's kick, threshold near 0.73 V at tt} -40 5960 0 0 0.15 0.15 {}
+T {40 um pull-up puts the threshold near vdd less a pfet threshold (0.85 V at tt), which tracks the reference's current at -40 C and 1.71 V} -40 5960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 5900 0 0 {name=M84 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 5870 0 0 {name=l324 sig_type=std_logic lab=sensed_b}
 C {lab_pin.sym} 380 5900 0 0 {name=l325 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 420 5930 0 0 {name=l326 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 5900 0 0 {name=l327 sig_type=std_logic lab=vss}
-T {20 um, sets the threshold against the 6 um pull-up} 360 5960 0 0 0.15 0.15 {}
+T {20 um, sets the threshold against the 40 um pull-up} 360 5960 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 800 5900 0 0 {name=x30 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 760 5900 0 0 {name=l328 sig_type=std_logic lab=sensed_b}
 C {lab_pin.sym} 840 5900 0 0 {name=l329 sig_type=std_logic lab=stop}

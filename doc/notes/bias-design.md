@@ -4,7 +4,7 @@ xschem/bias.sch; testbench bench/bias.py (deck bias)
 
 The bias cell makes two PMOS gate voltages, each from a switched-capacitor reference clocked by the 100 MHz
 reference. vbp_dco sets the DCO's fixed current and comes from one large MIM plate. vbp_dtc sets the DTC's slope
-current and comes from 32 of the DTC's own MIM units, so that the DTC's LSB is set by capacitor ratios and the
+current and comes from 36 of the DTC's own MIM units, so that the DTC's LSB is set by capacitor ratios and the
 reference frequency. Both references share one non-overlapping phase generator. The cell has no start-up circuit,
 because both references start from the clock, and without a clock neither output carries current.
 
@@ -14,7 +14,7 @@ because both references start from the clock, and without a clock neither output
 |---|---|---|
 | clk | input | buffered reference, 100 MHz |
 | vbp_dco | output | gate of a pfet_01v8 of W = 2 um and L = 1 um carrying the DCO's reference current, 21.5 uA at tt |
-| vbp_dtc | output | gate of the DTC's source units (pfet_01v8, W = 2 um, L = 0.5 um) |
+| vbp_dtc | output | gate of the DTC's source units (pfet_01v8, W = 8 um, L = 1 um) |
 | vdd, vss | supply | 1.8 V |
 
 ## DCO reference
@@ -33,10 +33,14 @@ replaced the constant-gm core.
 
 ## DTC reference
 
-Cref is 32 DTC units (cap_mim_m3_1, 1.5 um by 1.5 um). In the first phase it is charged to vdd. In the second it
-is dumped into an nfet diode that sits near 0.75 V, so the mean current is Cref·fref·(vdd − Vdiode). The diode
-voltage is filtered (50 kohm of res_xhigh_po and 1 pF) and copied 1:1 into a pfet diode of one DTC source unit,
-whose gate is vbp_dtc. The DTC has m = 140 of these units, so its slope current is 140 times the reference.
+Cref is 36 of the DTC's own units (cap_mim_m3_1, 1.2 um by 1.2 um). In the first phase it is charged to vdd through
+a 3 um pfet. In the second it is dumped through a 6 um low-Vt nfet into a low-Vt nfet diode (W = 16, L = 4) that
+sits near 0.75 V, so the mean current is Cref·fref·(vdd − Vdiode), about 18 uA at tt. The diode's node is smoothed
+by 3.2 pF and copied 1:1 by a second low-Vt nfet of the same size into a pfet diode of one DTC source unit (W = 8,
+L = 1), whose gate is vbp_dtc. That diode sits behind a cascode with its gate at vss, a 57th of the DTC's own, so it
+sees the drain voltage of the DTC's units. The DTC has m = 57 of these units, so its slope current is 57 times the
+reference. The switches, the long copy device and the cascode came from the DTC's miss at ss, −40 C and 1.71 V
+(note "DTC: slow at ss, −40 °C and short at ff, 125 °C").
 
 The DTC charges its ramp with I and steps its plates by vdd, so its LSB is vdd·Cu/I. With the reference current
 above this becomes
@@ -51,16 +55,18 @@ the same direction.
 
 The bias bench (bench/bias.py) ramps the supply from 0 in 1 us and runs to 2.5 us. vbp_dco drives the DCO's own
 input (a dco_output leaf) with the DCO's whole gate line behind it (75 header devices and 255 fine sources at
-L = 2.7 um, drains at 1.1 V), and a 2/1 copy at vdd/2 that gives the reference current. vbp_dtc drives 140 DTC
-source units at 0.5 V. The settling time is the time after the ramp until vbp_dco, vbp_dtc and the DCO's gate line
-all stay within 1% of their final values.
+L = 2.7 um, drains at 1.1 V), and a 2/1 copy at vdd/2 that gives the reference current. vbp_dtc drives the DTC's source as the DTC
+has it: 57 units behind their 40 um cascode, with the ramp held at 0.5 V, and the DTC's 3 pF hold capacitor. The
+settling time is the time after the ramp until vbp_dco, vbp_dtc and the DCO's gate line all stay within 1% of their
+final values.
 
 ## Results
 
 Bias bench on the DCO's present gate line, one run per corner and crossing on 2026-12-21
 (`LAITRO_BLOCKS=dco,bias signoff sim build/work/dco.toml blocks --corner CORNER` for tt, ss and ff, and `python3 -m
-bench.crossings --blocks dco,bias` for the crossings). The DCO current is the 2/1 copy's, and the DTC current is that
-of all 140 units.
+bench.crossings --blocks dco,bias` for the crossings). These runs had the DTC reference and the bench's vbp_dtc load
+of before the DTC change (140 units of W = 2 um, L = 0.5 um at 0.5 V, no hold capacitor), so their DTC column is
+that of the old load. The DCO current is the 2/1 copy's.
 
 | Corner | settling (us) | started | DCO reference (uA) | DTC sources (mA) | power (mW) |
 |---|---|---|---|---|---|
@@ -77,3 +83,12 @@ node to settle at tt (0.243 us) and ff, vbp_dco at the fast and hot crossing and
 ss, at slow and cold and with passives high. The settling at slow and cold, 0.45 us, leaves little of the 0.5 us in
 the start-up budget. The DTC's current at tt, 2.48 mA, is the same as the first cut's, as it should be, since its
 reference did not change.
+
+## The DTC's own load
+
+With the DTC reference of the DTC change and the bench's vbp_dtc load made like the DTC's source, the bias bench at
+tt (`LAITRO_BLOCKS=bias signoff sim build/work/lead.toml blocks --corner tt`, 2026-12-21) settles in 0.558 us,
+over the 0.5 us of the start-up budget, with the 57 units carrying 1.39 mA. The 3 pF hold capacitor on vbp_dtc,
+which the DTC needs against the cascode's kick near the threshold, is what the old load left out. The logic waits
+33 reference cycles before its band search, so the loop's start is not held up, but the cell's own budget is missed
+and `signoff/pending` lists it as `bias_settle_dtc_load`.
