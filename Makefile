@@ -134,8 +134,10 @@ MODEL_BLOCKS := dco,dtc,divider,detectors
 
 .PHONY: logic-corner channel-sweep
 
-logic-corner: build/model/Vlaitro_model
-	LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner tt
+# signoff sim exits 1 on a part of the blocks, because the rows of the blocks left out go unmeasured.
+# The corner file's writer then fails on any block result that is missing.
+logic-corner: netlists build/model/Vlaitro_model
+	-LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner tt
 	$(PYTHON) -m bench.model logic-corner $(BLOCKS_RUN)/tt $(MODEL_CASES)/logic_corner_tt.txt
 
 # Cold starts over 8.0 to 10.0 in eighth-band steps at each corner, outside CI. Each corner's
@@ -146,10 +148,10 @@ SWEEP_BLOCKS ?= yes
 SWEEP_RUNS := build/model/sweep_blocks
 SWEEP_FOLDERS ?= $(foreach corner,tt ss ff,$(SWEEP_RUNS)/$(corner)/spec/blocks/$(corner))
 
-channel-sweep: build/model/Vlaitro_model
+channel-sweep: netlists build/model/Vlaitro_model
 	test "$(SWEEP_BLOCKS)" = no || for corner in tt ss ff; do \
 	  LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner \
-	    --out $(SWEEP_RUNS)/$$corner || exit 1; \
+	    --out $(SWEEP_RUNS)/$$corner; \
 	done
 	$(PYTHON) -m bench.model channel-sweep doc/notes/model-channel-sweep.md $(SWEEP_FOLDERS)
 

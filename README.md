@@ -156,10 +156,15 @@ names the run that made it:
   divider's latency. It starts from the preset band, fine code and k with a +100 ps phase error, steps the
   reference by +150 ps at cycle 60 and runs 200 reference cycles. `locked_cycles` counts back from the end the
   cycles whose edge error at the detector stays within 100 ps, measured on the analog nodes.
-- The transistor run has every block on transistors for ten reference cycles. The fine code is first trimmed from a
-  short run of the DCO in place over the same window, the start is aimed from a run with the trimmed code and the
-  same history, and the ten cycles start 10 ps late, in lock. The bench counts the DCO edges in each divided period
-  against the modulus, checks the sign of every decision and fine step, and takes `analog_power_mw` from this run.
+- The transistor run has every block on transistors for ten reference cycles, on a reference that is regular from
+  t = 0. The logic counts its reset and preset cycles on a short burst of bench edges added to its own clock, and one
+  more edge releases the divider when the bench chooses, so the runs skip the 16 preset cycles and the bias cell's
+  references never see a long cycle. A delay on the DCO's enable sets the DCO's phase. The fine code is first trimmed
+  from a short run of the DCO in place, the start is aimed from a run with the trimmed code, a check run to the first
+  trip takes its miss off the delay, and the ten cycles start 10 ps late, in lock. The bench counts the DCO edges in
+  each divided period against the modulus and judges every decision and fine step against the detector's lock point,
+  the mean edge error over the last 100 cycles of the settling run (doc/notes/loop-transistor-start.md). It also
+  prints the count by sign alone. `analog_power_mw` comes from this run.
 - The model runs the settling run's sequence with the same band table, presets and divider latency, and
   `model_step_error_pct` compares the time to correct 90% of the reference step at the slew that each run shows
   while it corrects the step (fitted from 20% to 80% of the step corrected). LMS is off in both runs, so k stays at

@@ -87,8 +87,8 @@ reference did not change.
 ## The DTC's own load
 
 With the DTC reference of the DTC change and the bench's vbp_dtc load made like the DTC's source, the bias bench at
-tt (`LAITRO_BLOCKS=bias signoff sim build/work/lead.toml blocks --corner tt`, 2026-12-21) settles in 0.558 us,
-over the 0.5 us of the start-up budget, with the 57 units carrying 1.39 mA. The 3 pF hold capacitor on vbp_dtc,
+tt (`LAITRO_BLOCKS=bias signoff sim build/work/lead.toml blocks --corner tt`, 2026-12-21, on commit b78f76e) settles
+in 0.508 us, just over the 0.5 us of the start-up budget, with the 57 units carrying 0.97 mA. The 3 pF hold capacitor on vbp_dtc,
 which the DTC needs against the cascode's kick near the threshold, is what the old load left out. The logic waits
 33 reference cycles before its band search, so the loop's start is not held up, but the cell's own budget is missed
 and `signoff/pending` lists it as `bias_settle_dtc_load`.
