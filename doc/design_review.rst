@@ -183,19 +183,19 @@ use. Each row below was shown by such a run.
        trimmed code and the same history, the bias starts from the values just before a start edge with the DCO's
        real input as its load, and the run is aimed 10 ps late so that it starts in lock.
      - ``loop`` prints the start miss, the worst edge error, the counts of early and late decisions, the count
-       errors and the wrong corrections of the ten cycles at every corner. The start is now 20.5 to 20.8 ps before
-       its aim with no count error, but the bench's reference has one 17.3 ns cycle before the ten cycles, which
-       starves the bias cell's switched-capacitor references and slows the DCO by about 2.5%, so the ten cycles
-       still walk out of lock; the fix in the bench is not built and stands in ``signoff/pending``
-       (``loop_transistor_start``).
+       errors and the wrong corrections of the ten cycles at every corner. The transistor runs now have a regular
+       reference from t = 0, the logic counts its preset cycles on bench edges, and a delay on the DCO's enable
+       sets its phase, so the bias cell's references never see the long cycle that slowed the DCO. Decisions are
+       judged against the detector's lock point measured in the settling run, and the count by sign alone is
+       printed too (``doc/notes/loop-transistor-start.md``, CI_FIGURES_C6).
    * - C7
      - Figures quoted in notes came from scratch runs, and the bias bench loaded vbp_dco with one device.
      - serious
      - Crossing figures come from ``make crossings`` (``doc/crossings.md``). The bias bench loads vbp_dco with the
        DCO's input and the whole gate line.
-     - ``make crossings`` (``doc/crossings.md``, with its commits); bias bench (``blocks``). The crossings show
-       the DTC short of range at ff, 125 C and slow at ss, -40 C, listed in ``signoff/pending`` (``crossings``,
-       ``dtc_bias_cold``).
+     - ``make crossings`` (``doc/crossings.md``, with its commits); bias bench (``blocks``). With the DTC change of
+       21 December the DTC holds its delay at code 0, LSB, range and INL at every crossing, but its ramp from code 0
+       is 1514 ps at tt with passives high against 1560 ps, listed in ``signoff/pending`` (``crossings``).
    * - C8
      - After a downward channel change lock stayed high while the edge error was 1 to 4 ns.
      - serious
