@@ -187,7 +187,10 @@ use. Each row below was shown by such a run.
        reference from t = 0, the logic counts its preset cycles on bench edges, and a delay on the DCO's enable
        sets its phase, so the bias cell's references never see the long cycle that slowed the DCO. Decisions are
        judged against the detector's lock point measured in the settling run, and the count by sign alone is
-       printed too (``doc/notes/loop-transistor-start.md``, CI_FIGURES_C6).
+       printed too (``doc/notes/loop-transistor-start.md``). In the clean-clone CI run of 8db0176 the
+       ten cycles start -15.3, 11.1 and 0.2 ps from their aim at tt, ss and ff, with a worst edge error of 60.3,
+       63.9 and 34.2 ps, decisions of both signs, no count error and no wrong correction judged from the lock point (two a corner by sign
+       alone).
    * - C7
      - Figures quoted in notes came from scratch runs, and the bias bench loaded vbp_dco with one device.
      - serious

@@ -91,4 +91,5 @@ tt (`LAITRO_BLOCKS=bias signoff sim build/work/lead.toml blocks --corner tt`, 20
 in 0.508 us, just over the 0.5 us of the start-up budget, with the 57 units carrying 0.97 mA. The 3 pF hold capacitor on vbp_dtc,
 which the DTC needs against the cascode's kick near the threshold, is what the old load left out. The logic waits
 33 reference cycles before its band search, so the loop's start is not held up, but the cell's own budget is missed
-and `signoff/pending` lists it as `bias_settle_dtc_load`.
+and `signoff/pending` lists it as `bias_settle_dtc_load`. In the clean-clone CI run of 8db0176 the bias bench
+settles in 0.508, 0.553 and 0.476 us at tt, ss and ff.

@@ -28,3 +28,5 @@ The sense pull-up is now 40 um, so the threshold sits near vdd less a pfet thres
 On the schematic with the fix, before the hold cap was raised to 3 pF, the DTC bench through signoff read a delay at code 0 of 1831 ps at tt and 1861 ps at ss, with the memory figure at −1.23 and −2.69 ps and the largest vbias move in a ramp at 1.09 and 1.62 mV (`LAITRO_BLOCKS=dtc,bias signoff sim build/work/dtc.toml blocks --corner C`, 21 December 2026). The memory at ss was over its 2 ps, which is why the hold cap went to 3 pF. With the 3 pF hold cap the memory figure is −0.60 and −1.36 ps and the kick 0.75 and 1.08 mV at tt and ss (the note "DTC" lists every figure).
 
 At the crossings (`python3 -m bench.crossings --blocks dtc`, same day, doc/crossings.md) the delay at code 0 is 1969 ps at ss_cold with an LSB of 7.60 ps, and the ramp at ff_hot is 1716 ps with the top code in use starting at 0.73 of it. Both items are met. tt with passives high now misses instead: its ramp is 1514 ps, so the top code in use starts at 0.82 of it against 0.8. The caps-high corners lose ramp to the large fixed plates and to the reference's 1.2 um units, which move more at the cap corners than the plates, and the ramp window across all seven corners and crossings is only about ±1.3% wide, so lengthening tt with passives high by 3% would push ss_cold and ff_hot past 2.0 ns. A reference whose current follows the sense threshold more closely, such as a switched capacitor charged to an nfet's gate voltage, would widen the window. It needs a loop with its own start-up, and in a first try (runs/attempts/dtc_bias_cold.md, v5) the pfet diode and the two nfets of the loop did not fit in 1.8 V, so the loop railed at tt and at ss_cold.
+
+In the clean-clone CI run of 8db0176 the DTC bench reads a delay at code 0 of 1830, 1861 and 1820 ps at tt, ss and ff, a ramp of 1585 to 1589 ps, and an INL over the codes in use of 0.25, 0.33 and 0.22 LSB. The five mismatch samples at tt give a delay at code 0 of 1792 to 1833 ps, against 1752 to 2049 ps before the fix, but their largest carry step rose to 14.6 ps (10.1 ps before), close to the specification's 15 ps. The mismatch bench does not print the ramp.

@@ -134,3 +134,20 @@ and the integral path moves the fine code by only 1/32 LSB a cycle in tracking.
 and ff, while the output over the ten cycles (`loop_fout_mhz`) ran at 995.5, 995.7 and 995.9 MHz against
 995 MHz. `analog_power_mw` is also read over the ten cycles and rose by 0.15 to 0.28 mW with the earlier
 window (loop_transistor_start.md in runs/attempts).
+
+## Clean-clone CI run of 8db0176
+
+With the scaled DCO ring, the changed DTC and the new band search on main as well, the whole loop bench in CI gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| start miss against the +10 ps aim (ps) | -15.3 | 11.1 | 0.2 |
+| worst edge error (ps) | 60.3 | 63.9 | 34.2 |
+| early and late decisions | 8 and 2 | 6 and 4 | 6 and 4 |
+| count errors | 0 | 0 | 0 |
+| wrong corrections, judged from the lock point | 0 | 0 | 0 |
+| wrong corrections by sign alone | 2 | 2 | 2 |
+| detector lock point (ps) | -18.8 | -15.6 | -19.6 |
+| CPU of the transistor runs (s) | 1314 | 1048 | 1600 |
+
+The item is met at every corner.
