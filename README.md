@@ -32,59 +32,66 @@ every other open item, with its reason.
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` on commit 951e287 (`signoff run signoff/laitro.toml`). Its
-`make test` passed (335 tests, no listed misses), both faults were caught, and every row of the specification that
-is built held at every corner (the stretch row for the DTC's INL over all codes, which gates nothing, was missed).
-The run ended SIGNOFF OPEN, because the rows of the logic's OpenROAD flow are not
-built yet and stand in `signoff/pending`. "Model" figures come from the real-number model fitted to the block benches of the same run,
-"schematic" ones from the transistor benches. Rows whose limit says "plan" are the plan's budgets, printed by the
-benches but not rows of the specification. The DTC is not drawn yet, so its rows come from the schematic.
+The figures come from one clean-clone run of `.ci/run` on commit 8db0176 (`signoff run signoff/laitro.toml`). Its
+`make test` passed (347 tests, no listed misses), the logic fault was caught, and every row of the specification that is built held at
+every corner except the logic bench, whose case `k_high` is a listed miss (the stretch row for the DTC's INL over all
+codes, which gates nothing, was missed too). The logic bench and the rows of the logic's OpenROAD flow stand in `signoff/pending`.
+The DTC curve fault's faulted run and the run's last line had not come out when this was written, so they are not
+reported here. "Model" figures come from the real-number model fitted to the block benches of
+the same run, "schematic" ones from the transistor benches. Rows whose limit says "plan" are the plan's budgets,
+printed by the benches but not rows of the specification. The DTC is not drawn yet, so its rows come from the
+schematic.
 
 | Row or figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| Lowest DCO frequency (MHz) | at most 800 | 646.6 | 538.0 | 774.8 | schematic, DCO bench |
-| Highest DCO frequency (MHz) | at least 1000 | 1382 | 1204 | 1559 | schematic, DCO bench |
-| Least band overlap (band) | at least 1/3 | 0.717 | 0.620 | 0.786 | schematic, DCO bench |
-| Least band overlap in five mismatch samples (band) | at least 1/3 | 0.711 | | | schematic, mismatch bench |
-| DCO start error from 50 ns on (%) | plan: 0.2 | 0.089 | 0.136 | 0.079 | schematic, DCO bench |
-| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 0.90 | 0.004 | 0.43 | schematic, DCO bench |
-| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.427 | 0.349 | 0.493 | schematic, DCO bench |
-| DCO power near 1 GHz (mW) | plan: 4.0 | 4.66 | 4.34 | 4.89 | schematic, DCO bench |
-| DTC range (ps) | at least 1300 | 1525 | 1519 | 1543 | schematic, DTC bench (not yet drawn) |
-| Largest DTC step (ps) | at most 15 | 7.06 | 8.00 | 6.57 | schematic, DTC bench (not yet drawn) |
-| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 10.1 | | | schematic, mismatch bench |
-| DTC INL over all codes (LSB) | stretch: 1 | 30.0 | 46.8 | 14.0 | schematic, DTC bench |
-| DTC INL over the codes in use (LSB) | plan: 1 | 0.16 | 0.15 | 0.21 | schematic, DTC bench |
-| DTC LSB (ps) | plan: 5.5 to 8 | 6.93 | 7.60 | 6.45 | schematic, DTC bench |
-| DTC delay at code 0 (ps) | plan: 2000 | 1881 | 1947 | 1838 | schematic, DTC bench |
-| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -0.16 | -0.35 | -0.19 | schematic, DTC bench |
-| DTC power (mW) | plan: 3 | 2.07 | 2.14 | 1.95 | schematic, DTC bench |
+| Lowest DCO frequency (MHz) | at most 800 | 624.0 | 524.2 | 740.1 | schematic, DCO bench |
+| Highest DCO frequency (MHz) | at least 1000 | 1261 | 1107 | 1416 | schematic, DCO bench |
+| Least band overlap (band) | at least 1/3 | 0.738 | 0.645 | 0.812 | schematic, DCO bench |
+| Least band overlap in five mismatch samples (band) | at least 1/3 | 0.735 | | | schematic, mismatch bench |
+| DCO start error from 50 ns on (%) | plan: 0.2 | 0.088 | 0.105 | 0.077 | schematic, DCO bench |
+| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 1.11 | 0.50 | 0.66 | schematic, DCO bench |
+| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.405 | 0.331 | 0.489 | schematic, DCO bench |
+| DCO power near 1 GHz (mW) | plan: 4.0 | 3.85 | 3.57 | 4.06 | schematic, DCO bench |
+| Bias settling with its loads (us) | plan: 0.5 | 0.508 | 0.553 | 0.476 | schematic, bias bench |
+| DTC range (ps) | at least 1300 | 1486 | 1440 | 1543 | schematic, DTC bench (not yet drawn) |
+| Largest DTC step (ps) | at most 15 | 7.22 | 8.22 | 6.72 | schematic, DTC bench (not yet drawn) |
+| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 14.6 | | | schematic, mismatch bench |
+| DTC INL over all codes (LSB) | stretch: 1 | 32.8 | 46.8 | 16.5 | schematic, DTC bench |
+| DTC INL over the codes in use (LSB) | plan: 1 | 0.25 | 0.33 | 0.22 | schematic, DTC bench |
+| DTC LSB (ps) | plan: 5.5 to 8 | 6.82 | 7.13 | 6.51 | schematic, DTC bench |
+| DTC delay at code 0 (ps) | plan: 2000 | 1830 | 1861 | 1820 | schematic, DTC bench |
+| Largest DTC delay at code 0 in five mismatch samples (ps) | plan: 2000 | 1833 | | | schematic, mismatch bench |
+| DTC ramp from code 0 (ps) | plan: at least 1560 | 1585 | 1585 | 1589 | schematic, DTC bench |
+| DTC start of the top code in use (share of the ramp) | plan: 0.8 | 0.787 | 0.786 | 0.783 | schematic, DTC bench |
+| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -0.60 | -1.36 | -0.37 | schematic, DTC bench |
+| DTC power (mW) | plan: 3 | 2.13 | 2.28 | 2.01 | schematic, DTC bench |
 | Divider count errors, moduli 8 to 15 | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Wrong decisions in the DTC-plus-BBPD sweep | 0 | 0 | 0 | 0 | schematic, phase sweep |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15), tt | 9.58 | 8.71 | 10.4 | model estimate, noise budget |
-| Worst fractional spur after LMS (dBc) | at most -30 | -42.3 | -42.6 | -39.8 | model |
-| Residual DTC gain error after LMS (%) | at most 2 | 0.44 | 0.40 | 0.51 | model |
-| LMS settling (us) | at most 40 | 6.34 | 5.64 | 9.04 | model |
-| DTC gain error before calibration (%) | printed | -1.70 | 7.71 | -8.58 | model |
-| Lock declared after reset (us) | at most 10 | 7.28 | 8.06 | 8.07 | model |
-| Cycles in lock at the end of 200 | at least 100 | 130 | 127 | 132 | schematic, settling run |
-| Model against transistors, 90% step correction at the slew (%) | at most 20 | 0.11 | 6.58 | 4.03 | model and schematic, settling run |
-| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.91 | 9.64 | 10.0 | transistor run, schematic |
-| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -20.9 | -20.8 | -20.8 | schematic, transistor run |
-| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 1511 | 962 | 1851 | schematic, transistor run |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15), tt | 9.78 | 8.99 | 10.65 | model estimate, noise budget |
+| Worst fractional spur after LMS (dBc) | at most -30 | -40.9 | -42.8 | -39.9 | model |
+| Residual DTC gain error after LMS (%) | at most 2 | 0.27 | 0.34 | 0.47 | model |
+| LMS settling (us) | at most 40 | 5.15 | 3.87 | 2.84 | model |
+| DTC gain error before calibration (%) | printed | -3.35 | 1.10 | -7.71 | model |
+| Lock declared after reset (us) | at most 10 | 6.68 | 6.66 | 6.20 | model |
+| Cycles in lock at the end of 200 | at least 100 | 130 | 126 | 131 | schematic, settling run |
+| Model against transistors, 90% step correction at the slew (%) | at most 20 | 1.89 | 1.86 | 10.93 | model and schematic, settling run |
+| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.39 | 9.20 | 9.54 | transistor run, schematic |
+| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -15.3 | 11.1 | 0.2 | schematic, transistor run |
+| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 60.3 | 63.9 | 34.2 | schematic, transistor run |
+| Transistor run, early and late decisions | both signs | 8 and 2 | 6 and 4 | 6 and 4 | schematic, transistor run |
 | Transistor run, divider count errors | 0 | 0 | 0 | 0 | schematic, transistor run |
-| Logic bench failures | 0 | 0 | | | model with the real logic |
+| Transistor run, wrong corrections from the lock point | 0 | 0 | 0 | 0 | schematic, transistor run |
+| Transistor run, wrong corrections by sign alone | printed | 2 | 2 | 2 | schematic, transistor run |
+| Detector lock point in the settling run (ps) | printed | -18.8 | -15.6 | -19.6 | schematic, settling run |
+| Logic bench failures | 0 | 1 | | | model with the real logic |
 | Logic bench, short DTC raises cal_fail | 1 | 1 | | | model with the real logic |
 | Logic outputs unknown after reset | 0 | 0 | | | logic, Icarus reset test |
 
 At ss the phase sweep's 4.4 ns lead asks the DTC to trip 0.43 ns after its latch is cleared, where dtc_out stays
-high through the clear and reads as a lead (doc/notes/dtc-clear-to-set.md). The transistor run's DCO slows by about
-2.5% after the divider's release, because the bench's reference has one 17.3 ns cycle before the ten cycles, which
-starves the bias cell's switched-capacitor references (doc/notes/loop-transistor-start.md). All ten decisions then
-read late and the edge walks away. A regular reference with a late release fall (runs/attempts/loop_transistor_start.md)
-kept the worst error to 65 ps at tt and 120 ps at ff in its own runs, but it is not on main yet. In one of the five
-mismatch samples the DTC's delay at code 0 is 2049 ps, over the plan's 2.0 ns. These and the other open items stand
-in `signoff/pending`.
+high through the clear and reads as a lead (doc/notes/dtc-clear-to-set.md). The logic bench's case `k_high`
+declares its first lock with k 2.51% off against the case's 2% on the corner file of the present schematics
+(doc/notes/logic-k-high-first-lock.md), and at tt with passives high the DTC's ramp from code 0 is 1514 ps against
+1560 ps (doc/crossings.md). These and the other open items stand in `signoff/pending`.
 
 ![Edge error of the settling run at tt, ss and ff](doc/lock_transient.png)
 
@@ -188,12 +195,17 @@ devices are silent in a transient.
 
 ![Phase noise by source at tt, an estimate](doc/phase_noise.png)
 
+The plot is drawn by `doc/plots/phase_noise.py` from the tt noise budget of the clean-clone run of 8db0176.
+
 The logic bench (`bench/logic.py`) closes the real logic around the model at tt with the committed corner file
 `tests/cases/logic_corner_tt.txt` and runs 15 cases, among them a DTC whose range is too short, channel writes after
 lock, a start at 9.001, band steps in tracking and a drift over the temperature and supply range. It also runs the
 Icarus reset test of `laitro_logic`. A case that fails stays in as a listed miss.
 
 ![DCO tuning curves](doc/plots/dco_tuning.png)
+
+The tuning curves are drawn by `doc/plots/dco_tuning.py` from the DCO bench's band tables at tt, ss and ff in the
+clean-clone run of 8db0176.
 
 ## Using it
 
@@ -217,11 +229,12 @@ means that everything that failed is on the pending list.
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
 
-In the clean-clone run of commit 951e287 the blocks bench took 2,176 s of CPU at tt, 2,000 s at ss and 2,469 s at ff
-(the DCO bench 750 to 830 s a corner, the DTC bench 530 to 620 s, the noise budget 280 to 430 s, now at every
-corner), the loop bench 3,255 s, 2,855 s and 3,650 s (the three transistor runs 1,842 s, 1,488 s and 2,188 s of that),
-the five mismatch samples 2,970 s together, the logic bench 24 s and the two faults 954 s. The whole run took
-89 minutes on 8 cores and 344 minutes of CPU, far over the 200 minutes that a 2-core machine allows, which stands in
+In the clean-clone run of commit 8db0176 the DCO bench took 1,040 to 1,122 s of CPU a corner, the DTC bench 894 to
+1,020 s, the noise budget 314 to 552 s and the phase sweep 245 to 413 s, the loop bench 3,525 s, 3,130 s and 3,953 s
+at tt, ss and ff (the three transistor runs 1,314 s, 1,048 s and 1,600 s of that, against 1,842 s, 1,488 s and
+2,188 s before they skipped the preset cycles), the five mismatch samples about 4,070 s together and the logic bench
+35 s. These figures are the CPU of each bench's ngspice runs on a machine that all of CI shared. The benches' own CPU
+figures add up to about 397 minutes before the faults, far over the 200 minutes that a 2-core machine allows, which stands in
 `signoff/pending` (`ci_cpu`).
 
 ## Faults
