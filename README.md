@@ -33,11 +33,9 @@ every other open item, with its reason.
 ## Results
 
 The figures come from one clean-clone run of `.ci/run` on commit 8db0176 (`signoff run signoff/laitro.toml`). Its
-`make test` passed (347 tests, no listed misses), the logic fault was caught, and every row of the specification that is built held at
+`make test` passed (347 tests, no listed misses), both faults were caught, and every row of the specification that is built held at
 every corner except the logic bench, whose case `k_high` is a listed miss (the stretch row for the DTC's INL over all
-codes, which gates nothing, was missed too). The logic bench and the rows of the logic's OpenROAD flow stand in `signoff/pending`.
-The DTC curve fault's faulted run and the run's last line had not come out when this was written, so they are not
-reported here. "Model" figures come from the real-number model fitted to the block benches of
+codes, which gates nothing, was missed too). The run ended SIGNOFF OPEN, with the logic bench and the rows of the logic's OpenROAD flow in `signoff/pending`. "Model" figures come from the real-number model fitted to the block benches of
 the same run, "schematic" ones from the transistor benches. Rows whose limit says "plan" are the plan's budgets,
 printed by the benches but not rows of the specification. The DTC is not drawn yet, so its rows come from the
 schematic.
@@ -233,8 +231,8 @@ In the clean-clone run of commit 8db0176 the DCO bench took 1,040 to 1,122 s of 
 1,020 s, the noise budget 314 to 552 s and the phase sweep 245 to 413 s, the loop bench 3,525 s, 3,130 s and 3,953 s
 at tt, ss and ff (the three transistor runs 1,314 s, 1,048 s and 1,600 s of that, against 1,842 s, 1,488 s and
 2,188 s before they skipped the preset cycles), the five mismatch samples about 4,070 s together and the logic bench
-35 s. These figures are the CPU of each bench's ngspice runs on a machine that all of CI shared. The benches' own CPU
-figures add up to about 397 minutes before the faults, far over the 200 minutes that a 2-core machine allows, which stands in
+35 s. These figures are the CPU of each bench's ngspice runs on a machine that all of CI shared. The whole run took
+109 minutes on 8 cores and 426 minutes of CPU (the faults 1,394 s), far over the 200 minutes that a 2-core machine allows, which stands in
 `signoff/pending` (`ci_cpu`).
 
 ## Faults
