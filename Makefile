@@ -191,3 +191,9 @@ crossings: all
 
 dtc-curve-check: netlists build/model/Vlaitro_model
 	$(PYTHON) -m bench.dtc_curve_check
+
+# The DCO's fastest band alone at ss against the highest-frequency row (the DCO keeper fault's check)
+.PHONY: dco-fastest-check
+
+dco-fastest-check: netlists
+	$(PYTHON) -m bench.dco_fastest_check
