@@ -221,6 +221,7 @@ means that everything that failed is on the pending list.
 | `make channel-sweep` | cold starts on the model from 8.0 to 10.0 in eighth-band steps at every corner, into `doc/notes/model-channel-sweep.md` (outside CI) |
 | `make crossings` | each block's bench once at the four crossings, into `doc/crossings.csv` and `doc/crossings.md` (outside CI); `--blocks` in `bench/crossings.py` reruns some blocks and keeps the others |
 | `make dtc-curve-check` | the DTC bench at tt and the model's worst spur on the curve it measured, the check of the DTC curve fault |
+| `make dco-fastest-check` | the DCO's fastest band alone at ss against the specification's 1 GHz, the check of the DCO keeper fault |
 | `make work-config WORKER=name` | a private copy of the configuration with the crossings as corners, for one designer's runs |
 | `signoff run signoff/laitro.toml` | the whole sign-off at tt, ss and ff, as CI runs it |
 
@@ -244,6 +245,7 @@ failing one.
 |---|---|---|
 | `logic_lock_before_lms` | lock detection is told that LMS is ready whenever calibration has not failed, so lock comes before LMS has settled | `tests/test_rtl_loop.py -k short_dtc`: a short DTC must raise cal_fail and never lock |
 | `dtc_top_plate_pullup` | the top bit's plate pull-up (M74) drawn at 10 um instead of 128 um, which bends the upper half of the DTC curve | `make dtc-curve-check`: the DTC bench at tt and the model's worst fractional spur on the measured curve, against the specification's -30 dBc |
+| `dco_keeper_half` | the DCO stage's cross-coupled keepers drawn at half the width of the inverters instead of a quarter, which slows the ring | `make dco-fastest-check`: the fastest band at full fine code alone at ss, against the specification's 1000 MHz |
 
 ## Layout of the project
 
