@@ -197,3 +197,13 @@ dtc-curve-check: netlists build/model/Vlaitro_model
 
 dco-fastest-check: netlists
 	$(PYTHON) -m bench.dco_fastest_check
+
+# The model's cold start from reset on the logic bench's tt corner file, drawn into doc/plots/lock_from_reset.png.
+# LOCK_RUNS names other runs' cold_start.csv files instead, for example those of a CI run's blocks bench.
+.PHONY: lock-plot
+
+LOCK_RUNS ?= tt=build/lock_plot/cold_start.csv
+
+lock-plot: build/model/Vlaitro_model
+	$(PYTHON) -c 'from bench import model; model.cold_start("$(MODEL_CASES)/logic_corner_tt.txt", "build/lock_plot")' >/dev/null
+	$(PYTHON) doc/plots/lock_from_reset.py doc/plots/lock_from_reset.png $(LOCK_RUNS)
