@@ -207,3 +207,12 @@ LOCK_RUNS ?= tt=build/lock_plot/cold_start.csv
 lock-plot: build/model/Vlaitro_model
 	$(PYTHON) -c 'from bench import model; model.cold_start("$(MODEL_CASES)/logic_corner_tt.txt", "build/lock_plot")' >/dev/null
 	$(PYTHON) doc/plots/lock_from_reset.py doc/plots/lock_from_reset.png $(LOCK_RUNS)
+
+# The datasheet and the README's results table from a whole sign-off run, named by LABEL (the run's commit)
+.PHONY: datasheet
+
+DATASHEET_RUN ?= build/signoff/laitro
+
+datasheet: netlists
+	@test -n "$(LABEL)" || { echo "usage: make datasheet LABEL=commit [DATASHEET_RUN=folder]"; exit 1; }
+	$(PYTHON) doc/datasheet.py $(LABEL) --run $(DATASHEET_RUN) --readme README.md

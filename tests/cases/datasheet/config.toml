@@ -1,0 +1,5 @@
+include = "limits.toml"
+
+[[cell]]
+name = "dtc"
+layout = "dtc.mag"

@@ -222,6 +222,8 @@ means that everything that failed is on the pending list.
 | `make crossings` | each block's bench once at the four crossings, into `doc/crossings.csv` and `doc/crossings.md` (outside CI); `--blocks` in `bench/crossings.py` reruns some blocks and keeps the others |
 | `make dtc-curve-check` | the DTC bench at tt and the model's worst spur on the curve it measured, the check of the DTC curve fault |
 | `make dco-fastest-check` | the DCO's fastest band alone at ss against the specification's 1 GHz, the check of the DCO keeper fault |
+| `make lock-plot` | the model's cold start from reset on the logic bench's tt corner file, drawn into `doc/plots/lock_from_reset.png`; `LOCK_RUNS="tt=CSV ss=CSV ff=CSV"` draws the `model/cold_start.csv` files of a run's blocks bench instead |
+| `make datasheet LABEL=commit` | `doc/datasheet.md` and the results table of this README from the run folder `build/signoff/laitro` of a whole `signoff run` (another with `DATASHEET_RUN=folder`) |
 | `make work-config WORKER=name` | a private copy of the configuration with the crossings as corners, for one designer's runs |
 | `signoff run signoff/laitro.toml` | the whole sign-off at tt, ss and ff, as CI runs it |
 
