@@ -26,8 +26,8 @@ STDCELL_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STATUS = re.compile(r"^(met|missed|not measured)( \((stretch|pending|out of reach)\))?$")
-SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
+STATUS = re.compile(r"^(met|missed|not measured)( on the [a-z ]+?)?( \((stretch|pending|out of reach)\))?$")
+SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>\d+)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # The specification's operating range
@@ -233,7 +233,7 @@ def read_values(path, rows, corners):
             raise DatasheetError(f"{path}: line {number_} is at {where!r}, no corner of the configuration")
         if unit != row.get("unit", ""):
             raise DatasheetError(f"{path}: line {number_} is in {unit!r}, not {row.get('unit', '')!r}")
-        if netlist not in ("configured", "schematic", "extracted"):
+        if netlist not in ("configured", "schematic", "extracted", "layout"):
             raise DatasheetError(f"{path}: line {number_} has the netlist {netlist!r}")
         found.setdefault((name, corner), []).append((number(value, f"{path}: line {number_}"), netlist))
     return found
@@ -499,7 +499,7 @@ def source(row, netlists, drawn):
         kind = None
     figure = row["figure"].split(".")[1]
     cell = "dtc" if figure.startswith("dtc_") else "dco_stage" if figure.startswith("dco_") else None
-    if "extracted" in netlists:
+    if netlists & {"extracted", "layout"}:
         circuit = "extracted"
     elif "schematic" in netlists or not drawn:
         circuit = "schematic"

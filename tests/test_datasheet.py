@@ -47,17 +47,18 @@ def test_rows_keep_their_corners_in_order(case):
     _text, results = build(case)
     assert results[0] == "| Row or figure | Limit | tt | ss | ff | Status | From |"
     assert line_of(results, "Highest DCO frequency") == [
-        "Highest DCO frequency (MHz)", "at least 1000", "1261", "1107", "1416", "met", "schematic, DCO bench"]
+        "Highest DCO frequency (MHz)", "at least 1000", "1261", "1107", "1416", "met on the schematic", "schematic, DCO bench"]
     assert line_of(results, "Integrated jitter") == [
-        "Integrated jitter (ps)", "at most 20 (tt)", "9.78", "", "", "met", "model estimate, noise budget"]
-    assert line_of(results, "Lock declared")[2:6] == ["6.68", "6.66", "6.2", "met"]
+        "Integrated jitter (ps)", "at most 20 (tt)", "9.78", "", "", "met on the schematic", "model estimate, noise budget"]
+    assert line_of(results, "Lock declared")[2:6] == ["6.68", "6.66", "6.2", "met on the schematic"]
 
 
 def test_a_drawn_cell_is_extracted_and_a_stretch_row_says_so(case):
     _text, results = build(case)
     assert line_of(results, "Largest DTC step")[-1] == "extracted, DTC bench"
     assert line_of(results, "DTC INL over all codes")[1:] == [
-        "stretch: at most 1", "32.8", "46.8", "16.5", "missed (stretch)", "extracted, DTC bench"]
+        "stretch: at most 1", "32.8", "46.8", "16.5", "missed on the extracted layout (stretch)",
+        "extracted, DTC bench"]
     assert line_of(results, "Analog supply power")[-1] == "schematic with the extracted dtc, closed-loop run"
     assert line_of(results, "Failures of the self-checking")[-1] == "model with the real logic"
 
@@ -65,8 +66,8 @@ def test_a_drawn_cell_is_extracted_and_a_stretch_row_says_so(case):
 @pytest.mark.parametrize("first, second", [("0.75", "0.72"), ("0.72", "0.75")])
 def test_mismatch_samples_give_their_worst(case, first, second):
     path = case / "run" / "spec" / "values.csv"
-    text = path.read_text().replace("tt_sample_1,0.75", f"tt_sample_1,{first}").replace("tt_sample_2,0.72",
-                                                                                         f"tt_sample_2,{second}")
+    text = path.read_text().replace("tt sample 1,0.75", f"tt sample 1,{first}").replace("tt sample 2,0.72",
+                                                                                         f"tt sample 2,{second}")
     path.write_text(text)
     _text, results = build(case)
     assert line_of(results, "Least band overlap")[:3] == [
@@ -157,15 +158,15 @@ def test_a_missing_input_fails(case, path):
 
 @pytest.mark.parametrize("path, old, new", [
     ("run/spec/table.md", "| 8.22 | ps | ss |", "| 8.22 | ps |"),
-    ("run/spec/table.md", "| met |\n| Largest", "| passed |\n| Largest"),
+    ("run/spec/table.md", "| met on the schematic |\n| Largest", "| passed |\n| Largest"),
     ("run/spec/table.md", "| Lock declared after reset release (model) |", "| Lock declared (model) |"),
     ("run/spec/table.md", "| 1107.4 | MHz | ss |", "| 1107.4 MHz | MHz | ss |"),
     ("run/spec/values.csv", "dtc_step,ss,8.22,ps", "dtc_step,ss,8.22 ps,ps"),
     ("run/spec/values.csv", "dtc_step,ss,8.22,ps", "dtc_step,hot,8.22,ps"),
     ("run/spec/values.csv", "dtc_step,ss,8.22,ps", "dtc_steps,ss,8.22,ps"),
-    ("run/spec/values.csv", "jitter,tt,9.78,ps,configured", "jitter,tt,9.78,ns,configured"),
-    ("run/spec/values.csv", "jitter,tt,9.78,ps,configured", "jitter,tt,9.78,ps"),
-    ("run/spec/values.csv", "jitter,tt,9.78,ps,configured", "jitter,tt,nan,ps,configured"),
+    ("run/spec/values.csv", "jitter,tt,9.78,ps,schematic", "jitter,tt,9.78,ns,schematic"),
+    ("run/spec/values.csv", "jitter,tt,9.78,ps,schematic", "jitter,tt,9.78,ps"),
+    ("run/spec/values.csv", "jitter,tt,9.78,ps,schematic", "jitter,tt,nan,ps,schematic"),
     ("run/spec/blocks/ff/command.log", "dtc_lsb_ps = 6.51", "dtc_lsb_ps = 6.51.2"),
     ("run/spec/blocks/ff/command.log", "dtc_lsb_ps = 6.51", "dtc_lsb = 6.51"),
     ("run/spec/blocks/tt/command.log", "dco_power_mw = 3.85\n", ""),
