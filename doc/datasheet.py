@@ -99,7 +99,8 @@ BLOCKS = {
     "xbbpd": "BBPD", "xpfd": "PFD", "xref": "Reference buffer",
 }
 ANALOG_TOP = "laitro_analog"
-# Drawn analog blocks take about three times their device area once wells, guard rings, spacing and wiring are in
+# An assumed ratio of a drawn block's area to its device area, for wells, guard rings, spacing and wiring. The
+# area table prints the drawn DTC's estimate beside its measured area, so the ratio can be checked there.
 AREA_FACTOR = 3.0
 # Diffusion beside each gate (um), and the spacing that a MIM plate needs to its neighbour (um)
 DIFFUSION = 0.29
