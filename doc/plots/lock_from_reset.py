@@ -20,9 +20,11 @@ SHOWN_US = 15.0
 def read_run(path):
     """(time in us, edge error in ps, band, fine code, lock) from a model run's CSV file."""
     with open(path) as handle:
-        header = handle.readline().strip().split(",")
-    if header != COLUMNS:
+        lines = handle.read().splitlines()
+    if not lines or lines[0].split(",") != COLUMNS:
         raise ValueError(f"{path}: expected the columns {','.join(COLUMNS)}")
+    if len(lines) < 3:
+        raise ValueError(f"{path}: fewer than two cycles")
     data = np.genfromtxt(path, delimiter=",", skip_header=1, missing_values="nan", ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
         raise ValueError(f"{path}: no rows of {len(COLUMNS)} columns")
