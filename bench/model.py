@@ -216,6 +216,104 @@ def read_noise(path):
     return {key: math.sqrt(value) for key, value in found.items()}
 
 
+# DCO noise as the model makes it
+
+# Flicker poles from 300 Hz to 100 MHz, four a decade, fitted to the budget's free-running spectrum
+FLICKER_POLE_HZ = np.logspace(np.log10(300.0), 8.0, 23)
+FLICKER_FIT_HZ = np.logspace(3.0, np.log10(50e6), 160)
+NOISE_BAND = (10e3, 50e6)
+
+
+def white_rate_psd(white_ps, carrier_period_ps):
+    """One-sided rate PSD (1/Hz) of white period jitter white_ps on each DCO cycle of carrier_period_ps."""
+    return 2 * white_ps ** 2 / carrier_period_ps * 1e-12
+
+
+def pole_rate_psd(offsets, tau_ps, carrier_period_ps, reference_ps=REFERENCE_PERIOD_PS):
+    """One-sided rate PSD (1/Hz) on the DCO's edges of a flicker pole of 1 ps rms period deviation.
+
+    The model steps the pole once a reference cycle and holds it in between, so its spectrum is that
+    of a first-order sequence times the hold's sinc squared.
+    """
+    keep = np.exp(-reference_ps / np.asarray(tau_ps, float))
+    turn = np.exp(-2j * np.pi * np.asarray(offsets, float)[:, None] * reference_ps * 1e-12)
+    sequence = (1 - keep ** 2) / np.abs(1 - keep * turn) ** 2
+    hold = np.sinc(np.asarray(offsets, float) * reference_ps * 1e-12)[:, None] ** 2
+    return 2 * reference_ps * 1e-12 * sequence * hold / carrier_period_ps ** 2
+
+
+def model_rate_psd(offsets, carrier_period_ps, white_ps, poles):
+    """One-sided rate PSD (1/Hz) of the model's DCO on its output edges, from its white period jitter and
+    its flicker poles [(tau_ns, rms_ps)]."""
+    total = np.full(len(offsets), white_rate_psd(white_ps, carrier_period_ps))
+    if poles:
+        tau_ns, rms_ps = np.array(poles, float).T
+        total += pole_rate_psd(offsets, tau_ns * 1e3, carrier_period_ps) @ rms_ps ** 2
+    return total
+
+
+def nonnegative_fit(matrix, target, iterations=200):
+    """Least squares solution of matrix @ x = target with x >= 0 (Lawson and Hanson's active set)."""
+    scale = np.linalg.norm(matrix, axis=0)
+    scale[scale == 0] = 1.0
+    scaled = matrix / scale
+    solution = np.zeros(matrix.shape[1])
+    passive = np.zeros(matrix.shape[1], bool)
+    for _ in range(iterations):
+        gradient = scaled.T @ (target - scaled @ solution)
+        free = np.where(passive, -np.inf, gradient)
+        if passive.all() or free.max() <= 1e-10 * np.linalg.norm(target):
+            break
+        passive[int(np.argmax(free))] = True
+        while True:
+            trial = np.zeros_like(solution)
+            trial[passive] = np.linalg.lstsq(scaled[:, passive], target, rcond=None)[0]
+            if np.all(trial[passive] > 0):
+                solution = trial
+                break
+            falling = passive & (trial <= 0)
+            step = np.min(solution[falling] / (solution[falling] - trial[falling]))
+            solution = solution + step * (trial - solution)
+            passive &= solution > 0
+    return solution / scale
+
+
+def budget_rate_psd(path, carrier):
+    """Offsets (Hz) and the free-running DCO's rate PSD (1/Hz) from the noise budget's phase_noise.csv."""
+    try:
+        rows = read_rows(path, ["offset_hz", "dco_free_dbc"])
+    except ModelError:
+        raise ModelError(f"{path}: expected the columns offset_hz and dco_free_dbc") from None
+    offsets, level = np.array(rows, float).T if rows else (np.array([]), np.array([]))
+    if offsets.size < 8 or np.any(np.diff(offsets) <= 0) or offsets[0] <= 0 or not np.all(np.isfinite(level)):
+        raise ModelError(f"{path}: expected rising offsets with a level each")
+    if offsets[0] > NOISE_BAND[0] * 1.001 or offsets[-1] < NOISE_BAND[1] * 0.999:
+        raise ModelError(f"{path}: the spectrum spans {offsets[0]:g} to {offsets[-1]:g} Hz, not the jitter band")
+    return offsets, 2 * 10 ** (level / 10) * (offsets / carrier) ** 2
+
+
+def flicker_poles(offsets, rate, white_ps, carrier_period_ps):
+    """Flicker poles [(tau_ns, rms_ps)] that give, with the white period jitter, the rate PSD at offsets.
+
+    The fit weighs the relative error, and carries the spectrum's lowest decade down to 1 kHz at its slope.
+    """
+    logs, levels = np.log10(offsets), np.log10(rate)
+    slope = (levels[10] - levels[0]) / (logs[10] - logs[0])
+    grid = np.log10(FLICKER_FIT_HZ)
+    target = 10 ** np.where(grid < logs[0], levels[0] + slope * (grid - logs[0]), np.interp(grid, logs, levels))
+    tau_ps = 1e12 / (2 * np.pi * FLICKER_POLE_HZ)
+    matrix = pole_rate_psd(FLICKER_FIT_HZ, tau_ps, carrier_period_ps) / target[:, None]
+    variance = nonnegative_fit(matrix, 1 - white_rate_psd(white_ps, carrier_period_ps) / target)
+    return [(tau * 1e-3, float(np.sqrt(value))) for tau, value in zip(tau_ps, variance) if value > 0]
+
+
+def spectrum_error_db(offsets, rate, white_ps, poles, carrier_period_ps, band=NOISE_BAND):
+    """Largest difference (dB) between the model's DCO rate PSD and rate over band."""
+    inside = (offsets >= band[0] * 0.999) & (offsets <= band[1] * 1.001)
+    model = model_rate_psd(offsets[inside], carrier_period_ps, white_ps, poles)
+    return float(np.max(np.abs(10 * np.log10(model / rate[inside]))))
+
+
 def first_cut_lines(prefix):
     return [line for line in FIRST_CUT.read_text().splitlines() if line.startswith(prefix + " ")]
 
@@ -278,11 +376,28 @@ def corner_text(folder, vdd, temp, notes):
     noise = read_noise(path) if path else {}
     if not path:
         notes.append("no noise_sources.csv in this run, so the model's fixed noise figures are used")
+    spectrum = find(folder, ["noise_budget/phase_noise.csv", "phase_noise.csv"])
+    if path and not spectrum:
+        notes.append("no phase_noise.csv beside noise_sources.csv, so the DCO's flicker takes a 1/f shape")
     for key, value in NOISE_FALLBACK.items():
         if path and key not in noise:
             notes.append(f"noise_sources.csv has no figure for {key}, so {value:g} ps is used")
-        lines.append(f"{key} {noise.get(key, value):.4f}")
+        if key == "dco_flicker_ps" and path and spectrum:
+            lines += dco_noise_lines(spectrum, noise.get("dco_white_ps", NOISE_FALLBACK["dco_white_ps"]))
+        else:
+            lines.append(f"{key} {noise.get(key, value):.4f}")
     return "\n".join(lines) + "\n"
+
+
+def dco_noise_lines(path, white_ps):
+    """Flicker pole lines of the corner file, fitted to the budget's free-running DCO spectrum."""
+    from bench.noise_budget import CARRIER
+    carrier_period_ps = 1e12 / CARRIER
+    offsets, rate = budget_rate_psd(path, CARRIER)
+    poles = flicker_poles(offsets, rate, white_ps, carrier_period_ps)
+    error = spectrum_error_db(offsets, rate, white_ps, poles, carrier_period_ps)
+    lines = [f"# DCO flicker fitted to {Path(path).name}, within {error:.2f} dB of it from 10 kHz to 50 MHz"]
+    return lines + [f"dco_flicker_pole {tau:.6g} {rms:.6g}" for tau, rms in poles]
 
 
 # Model runs

@@ -158,6 +158,8 @@ module laitro_model;
   real first_edge_time;
   longint divider_edges = 0;
   real white_mhz = 0.0;
+  real bridge_ps[$];
+  real bridge_first = 0.0;
 
   // DTC and detectors
   bit  trip_due = 0;
@@ -290,6 +292,12 @@ module laitro_model;
     return phase + scale * 1.0e-6 * (target_mhz * span - settled) + white_mhz * 1.0e-6 * span;
   endfunction
 
+  function automatic real bridge_at(real crossing);
+    int index;
+    index = int'(crossing - bridge_first);
+    return (index >= 0 && index < bridge_ps.size()) ? bridge_ps[index] : 0.0;
+  endfunction
+
   // Output edges between the last advance and this one are placed by linear interpolation,
   // which is exact to well under a femtosecond over the few nanoseconds between events
   function automatic void advance(real time_ps);
@@ -300,7 +308,8 @@ module laitro_model;
       crossing = $floor(phase) + 1.0;
       crossing = (crossing <= emitted) ? emitted + 1.0 : crossing;
       while (crossing <= next) begin
-        $fdisplay(edge_file, "%.4f", phase_time + (time_ps - phase_time) * (crossing - phase) / (next - phase));
+        $fdisplay(edge_file, "%.4f", phase_time + (time_ps - phase_time) * (crossing - phase) / (next - phase) +
+                                     bridge_at(crossing));
         emitted = crossing;
         crossing += 1.0;
       end
@@ -332,8 +341,8 @@ module laitro_model;
   function automatic void rescale();
     advance(now);
     drift_pct = drift_at(current_cycle());
-    if (parameters.dco_flicker_ps > 0.0)
-      flicker_ps = flicker.step(reference_period);
+    if (parameters.dco_flicker_ps > 0.0 || parameters.flicker_tau_ns.size() > 0)
+      flicker_ps = flicker.step();
     scale = (1.0 + drift_pct / 100.0) / (1.0 + flicker_ps * target_mhz * 1.0e-6);
   endfunction
 
@@ -460,6 +469,26 @@ module laitro_model;
     if (parameters.dco_white_ps > 0.0)
       white_mhz = -parameters.dco_white_ps * target_mhz * target_mhz * 1.0e-6 / $sqrt(8.0 + modulus_register) *
                   gaussian(parameters.seed, STREAM_WHITE, divider_edges);
+
+    // The output edges inside the period carry the rest of that jitter as a Brownian bridge
+    // between the divider edges, which the loop never sees. The divider edge may fall between
+    // DCO edges, so the first DCO edge of the period is a share of a cycle after it.
+    bridge_ps.delete();
+    if (parameters.dco_white_ps > 0.0 && edge_file != 0) begin
+      real walk, share, span;
+      span = 8.0 + modulus_register;
+      bridge_first = $floor(edge_phase) + 1.0;
+      share = bridge_first - edge_phase;
+      walk = 0.0;
+      for (int cycle = 0; cycle < 8 + modulus_register; cycle++) begin
+        walk += parameters.dco_white_ps * ((cycle == 0) ? $sqrt(share) : 1.0) *
+                gaussian(parameters.seed, STREAM_BRIDGE, divider_edges * 16 + longint'(cycle));
+        bridge_ps.push_back(walk);
+      end
+      walk += parameters.dco_white_ps * $sqrt(1.0 - share) * gaussian(parameters.seed, STREAM_BRIDGE, divider_edges * 16 + 15);
+      foreach (bridge_ps[cycle])
+        bridge_ps[cycle] -= walk * (share + cycle) / span;
+    end
 
     code = applied.code;
     delay = dtc.delay(code);
@@ -697,6 +726,10 @@ module laitro_model;
     real instant_mhz;
 
     arriving = pending.pop_front();
+
+    // A held DCO keeps the codes it had when the divider started, so its own noise shows on its edges
+    if (parameters.dco_hold != 0 && divider_started)
+      return;
     advance(now);
     releasing = applied.divider_reset && !arriving.divider_reset;
     if (first_lock_cycle >= 0 && arriving.band != applied.band)
@@ -782,7 +815,8 @@ module laitro_model;
 
     dco = new(parameters);
     dtc = new(parameters);
-    flicker = new(parameters.seed, parameters.dco_flicker_ps);
+    flicker = new(parameters.seed, parameters.dco_flicker_ps, parameters.flicker_tau_ns, parameters.flicker_rms_ps,
+                  parameters.reference_period_ps);
     reference_period = parameters.reference_period_ps;
     lag_tau_ps = parameters.fine_step_tau_ns * 1.0e3;
     write_channel(parameters.channel);

@@ -110,6 +110,9 @@ package laitro_model_pkg;
     real fine_step_tau_ns = 0.0;
     real dco_white_ps = 0.0;
     real dco_flicker_ps = 0.0;
+    real flicker_tau_ns[$];
+    real flicker_rms_ps[$];
+    int  dco_hold = 0;
     real reference_jitter_ps = 0.0;
     real dtc_noise_ps = 0.0;
     real bbpd_noise_ps = 0.0;
@@ -223,6 +226,15 @@ package laitro_model_pkg;
           continue;
         end
 
+        // Flicker as first-order processes, each with its time constant and rms period deviation
+        if (tokens[0] == "dco_flicker_pole") begin
+          if (tokens.size() != 3)
+            fail("expected: dco_flicker_pole TAU_NS RMS_PS");
+          flicker_tau_ns.push_back(number(tokens[1], 1.0e-3, 1.0e9));
+          flicker_rms_ps.push_back(number(tokens[2], 0.0, 100.0));
+          continue;
+        end
+
         if (tokens[0] == "drift_range_pct") begin
           if (tokens.size() != 3)
             fail("expected: drift_range_pct LOW HIGH");
@@ -265,6 +277,7 @@ package laitro_model_pkg;
           "edges_from":          edges_from = whole(tokens[1], 0, 100000000);
           "drift_unit":          drift_unit = whole(tokens[1], 0, 2);
           "residue_checks":      residue_checks = whole(tokens[1], 0, 1);
+          "dco_hold":            dco_hold = whole(tokens[1], 0, 1);
           default:               fail($sformatf("unknown key '%s'", tokens[0]));
         endcase
       end
@@ -289,6 +302,8 @@ package laitro_model_pkg;
           fail($sformatf("DTC code %0d is missing", code));
       if (seen.exists("write_cycle") != seen.exists("write_channel"))
         fail("write_cycle and write_channel go together");
+      if (seen.exists("dco_flicker_ps") && flicker_tau_ns.size() > 0)
+        fail("give the DCO's flicker either as dco_flicker_ps or as dco_flicker_pole lines");
       if (measure_from >= cycles)
         fail("measure_from must lie inside the run");
       if (measure_from < 0)
@@ -345,34 +360,43 @@ package laitro_model_pkg;
   localparam int STREAM_BBPD = 3;
   localparam int STREAM_WHITE = 4;
   localparam int STREAM_FLICKER = 5;
+  localparam int STREAM_BRIDGE = 6;
 
-  // Flicker as a sum of first-order processes a decade apart, of equal variance, which
-  // gives a 1/f spectrum from about 1 kHz to 20 MHz. It is stepped once a reference cycle.
+  // Flicker as a sum of first-order processes, stepped once a reference cycle. Without poles of
+  // its own it takes five of equal variance a decade apart, a 1/f spectrum from about 1 kHz to 20 MHz.
   class Flicker;
-    localparam int POLES = 5;
-    real state[POLES];
-    real share;
+    real state[$];
+    real keep[$];
+    real drive[$];
     int  seed;
     longint steps;
 
-    function new(int seed_value, real rms);
+    function new(int seed_value, real rms, real tau_ns[$], real rms_ps[$], real period_ps);
+      real tau_ps;
       seed = seed_value;
       steps = 0;
-      share = rms / $sqrt(POLES);
-      for (int pole = 0; pole < POLES; pole++)
-        state[pole] = share * gaussian(seed, STREAM_FLICKER, longint'(pole));
+      if (tau_ns.size() == 0) begin
+        tau_ps = 8.0e3;
+        for (int pole = 0; pole < 5; pole++) begin
+          tau_ns.push_back(tau_ps * 1.0e-3);
+          rms_ps.push_back(rms / $sqrt(5.0));
+          tau_ps *= 10.0;
+        end
+      end
+      foreach (tau_ns[pole]) begin
+        keep.push_back($exp(-period_ps / (tau_ns[pole] * 1.0e3)));
+        drive.push_back(rms_ps[pole] * $sqrt(1.0 - keep[pole] * keep[pole]));
+        state.push_back(rms_ps[pole] * gaussian(seed, STREAM_FLICKER, longint'(pole)));
+      end
     endfunction
 
-    function real step(real period_ps);
-      real tau_ps, keep, value;
+    function real step();
+      real value;
       value = 0.0;
       steps++;
-      tau_ps = 8.0e3;
-      for (int pole = 0; pole < POLES; pole++) begin
-        keep = $exp(-period_ps / tau_ps);
-        state[pole] = keep * state[pole] + share * $sqrt(1.0 - keep * keep) * gaussian(seed, STREAM_FLICKER, steps * POLES + longint'(pole));
+      foreach (state[pole]) begin
+        state[pole] = keep[pole] * state[pole] + drive[pole] * gaussian(seed, STREAM_FLICKER, steps * state.size() + longint'(pole));
         value += state[pole];
-        tau_ps *= 10.0;
       end
       return value;
     endfunction
