@@ -551,6 +551,71 @@ def spur_figures(corner, bands, delays, folder):
     return worst
 
 
+JITTER_CHANNEL = 9.95
+JITTER_SEEDS = (1, 2, 3, 4)
+JITTER_SETTLE_CYCLES = 2048
+JITTER_CYCLES = 65536
+NOISE_KEYS = tuple(NOISE_FALLBACK) + ("dco_flicker_pole",)
+
+
+def seed_jitter(values):
+    """Rms jitter over seeds, each an rms over its own run, in the same unit."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ModelError(f"the jitter of a seed is missing or not a number: {values.tolist()}")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def corner_noise(path):
+    """White period jitter (ps) and flicker poles [(tau_ns, rms_ps)] of a corner file."""
+    white, poles = None, []
+    for line in Path(path).read_text().splitlines():
+        tokens = line.split("#")[0].split()
+        if tokens[:1] == ["dco_white_ps"]:
+            white = float(tokens[1])
+        elif tokens[:1] == ["dco_flicker_pole"]:
+            poles.append((float(tokens[1]), float(tokens[2])))
+    return white, poles
+
+
+def jitter_figures(corner, bands, delays, folder):
+    """Jitter from 10 kHz to 50 MHz on the model's own output edges at JITTER_CHANNEL: the rms over seeded runs
+    (an estimate), and the noiseless model's, which is the deterministic part."""
+    from bench import spectrum
+    from bench.noise_budget import CARRIER
+    folder = Path(folder)
+
+    def run(corner_path, seed, name):
+        keys = loop_keys(bands, delays, JITTER_CHANNEL, cycles=JITTER_SETTLE_CYCLES + JITTER_CYCLES, seed=seed,
+                         edges_from=JITTER_SETTLE_CYCLES, measure_from=JITTER_SETTLE_CYCLES)
+        figures = run_model(corner_path, run_text(**keys), folder, name, edges=True)
+        edges = folder / f"{name}.edges"
+        value = spectrum.edge_jitter(read_edges(edges)) * 1e12
+        edges.unlink()
+        print(f"* model {name}: {value:.3g} ps from 10 kHz to 50 MHz over {JITTER_CYCLES} cycles, "
+              f"lock losses {figures['lock_losses']:g}, lock at end {figures['lock_at_end']:g}")
+        return value
+
+    random = [run(corner, seed, f"jitter_seed{seed}") for seed in JITTER_SEEDS]
+    quiet = folder / "corner_noiseless.txt"
+    quiet.write_text("".join(line + "\n" for line in Path(corner).read_text().splitlines()
+                             if not line.startswith(NOISE_KEYS)))
+    figures = {"jitter_rms_ps": seed_jitter(random), "jitter_seed_spread_ps": max(random) - min(random),
+               "jitter_deterministic_ps": run(quiet, SEED, "jitter_noiseless")}
+    print(f"* model: jitter_rms_ps is an estimate, the rms over seeds {', '.join(map(str, JITTER_SEEDS))} of the "
+          f"model's output edges at N.frac = {JITTER_CHANNEL} with its seeded noise; jitter_deterministic_ps is the "
+          "same run without noise, the limit cycle, and is not random jitter")
+
+    spectrum_path = find(folder.parent, ["noise_budget/phase_noise.csv"])
+    white, poles = corner_noise(corner)
+    if spectrum_path and poles:
+        offsets, rate = budget_rate_psd(spectrum_path, CARRIER)
+        figures["model_dco_spectrum_error_db"] = spectrum_error_db(offsets, rate, white, poles, 1e12 / CARRIER)
+    else:
+        print("* model: no budget spectrum or no flicker poles, so the DCO spectrum is not compared with the budget's")
+    return figures
+
+
 def cpu_seconds():
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
@@ -577,6 +642,7 @@ def measure(session):
                                              LOCK_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "lock from reset")
     sys.stdout.flush()
     figures["spur_worst_dbc"] = max(spur_figures(corner, bands, delays, folder))
+    figures.update(jitter_figures(corner, bands, delays, folder))
     figures["model_cpu_s"] = cpu_seconds() - spent
     return figures
 

@@ -79,3 +79,26 @@ def integrated_jitter(offsets, dbc_per_hz, carrier, band=JITTER_BAND):
         else:
             total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
     return float(np.sqrt(2 * total) / (2 * np.pi * carrier))
+
+
+def edge_jitter(edge_times, band=JITTER_BAND):
+    """Rms timing error (s) of a clock's rising edges (s) over band (Hz), from a Hann-windowed periodogram of
+    each edge's error against the straight line through them all.
+
+    The record must span four cycles of the band's lowest offset, and the clock must run at more than twice
+    its highest.
+    """
+    phase, period = phase_error(edge_times)
+    low, high = band
+    if not 0 < low < high:
+        raise MeasureError(f"bad band {band!r}")
+    if phase.size * period < 4 / low:
+        raise MeasureError(f"{phase.size} edges span {phase.size * period:.3g} s, too short for {low:g} Hz")
+    if 1 / period < 2 * high:
+        raise MeasureError(f"a clock of {1 / period:.4g} Hz can't show offsets up to {high:g} Hz")
+    timing = phase / (2 * np.pi) * period
+    window = np.hanning(timing.size)
+    spectrum = np.abs(np.fft.rfft((timing - np.mean(timing)) * window)) ** 2
+    offsets = np.fft.rfftfreq(timing.size, period)
+    inside = (offsets >= low) & (offsets <= high)
+    return float(np.sqrt(2 * np.sum(spectrum[inside]) / np.sum(window ** 2) / timing.size))

@@ -168,3 +168,16 @@ def test_fitted_noise_on_the_edges(model, tmp_path):
 def test_flicker_given_twice_fails(model, tmp_path):
     with pytest.raises(AssertionError):
         held_edges(model, tmp_path, "dco_flicker_ps 0.2", "dco_flicker_pole 100 0.3", cycles=100)
+
+
+# Jitter over seeds
+
+@pytest.mark.parametrize("values, expected", [([3.0, 4.0], np.sqrt(12.5)), ([4.0, 3.0], np.sqrt(12.5)), ([5.0], 5.0)])
+def test_seed_jitter_is_the_rms(values, expected):
+    assert bench_model.seed_jitter(values) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [[], [3.0, float("nan")], [3.0, -1.0]])
+def test_seed_jitter_of_a_missing_or_garbled_seed_fails(values):
+    with pytest.raises(ModelError):
+        bench_model.seed_jitter(values)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasureError
-from bench.spectrum import integrated_jitter, spur_dbc
+from bench.spectrum import edge_jitter, integrated_jitter, spur_dbc
 
 PERIOD = 1e-9
 
@@ -99,3 +99,50 @@ def test_band_edges_are_interpolated():
 def test_garbled_profiles_fail(offsets, levels):
     with pytest.raises(MeasureError):
         integrated_jitter(offsets, levels, 1e9)
+
+
+# Integrated jitter of edges
+
+def test_edge_jitter_of_a_tone_in_the_band():
+    # 10 ps of sine at 1 MHz is 7.07 ps rms; tones at 2 kHz and 120 MHz lie outside 10 kHz to 50 MHz
+    count = 1 << 19
+    phase = tone(count, 1.0e6, 10e-12) + tone(count, 2e3, 10e-12) + tone(count, 120e6, 10e-12)
+    assert edge_jitter(edges_with(phase)) == pytest.approx(10e-12 / np.sqrt(2), rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(8e-12, 2e-12), (2e-12, 8e-12)])
+def test_edge_jitter_adds_tones_in_power(first, second):
+    count = 1 << 19
+    phase = tone(count, 0.3e6, first) + tone(count, 17e6, second)
+    assert edge_jitter(edges_with(phase)) == pytest.approx(np.hypot(first, second) / np.sqrt(2), rel=0.02)
+
+
+def test_edge_jitter_of_a_known_profile():
+    # Timing noise of -100 dBc/Hz up to 1 MHz, falling 20 dB a decade above, on a 1 GHz clock: every line
+    # has its exact power and a random phase
+    count = 1 << 20
+    offsets = np.fft.rfftfreq(count, PERIOD)[1:]
+    level = -100 - 20 * np.log10(np.maximum(offsets / 1e6, 1.0))
+    timing_psd = 2 * 10 ** (level / 10) / (2 * np.pi * 1e9) ** 2
+    angle = 2 * np.pi * np.random.default_rng(5).random(offsets.size)
+    spectrum = np.sqrt(count / PERIOD * timing_psd / 2) * np.exp(1j * angle)
+    timing = np.fft.irfft(np.r_[0, spectrum], count)
+    expected = integrated_jitter([1e3, 1e6, 5e8], [-100, -100, -100 - 20 * np.log10(500)], 1e9)
+    assert edge_jitter(edges_with(timing)) == pytest.approx(expected, rel=0.01)
+
+
+def test_edge_jitter_of_twice_the_noise_shows():
+    count = 1 << 19
+    small = edge_jitter(edges_with(tone(count, 1.0e6, 5e-12)))
+    assert edge_jitter(edges_with(tone(count, 1.0e6, 10e-12))) == pytest.approx(2 * small, rel=0.01)
+
+
+@pytest.mark.parametrize("edges", [
+    np.arange(1 << 16) * PERIOD,
+    np.arange(1 << 19) * 20e-9,
+    np.r_[np.arange(1 << 19) * PERIOD, np.nan],
+    np.arange(1 << 19)[::-1] * PERIOD,
+])
+def test_edge_jitter_of_garbled_or_short_edges_fails(edges):
+    with pytest.raises(MeasureError):
+        edge_jitter(edges)
