@@ -432,23 +432,42 @@ def synthesised(offsets, timing, cycles, generator, reference=REFERENCE):
     return np.fft.irfft(np.r_[0, spectrum], cycles)
 
 
-def bang_bang(dco_timing_sequence, input_sequence, step=PROPORTIONAL_STEP, integral=INTEGRAL_SHARE):
-    """Output timing error and detector input of the loop, cycle by cycle: sign detector, PI filter, the DCO's
-    phase integration with the logic's latency."""
+# The logic's tracking gains, beta in fine LSB and alpha in 1/64 LSB as its integrator holds them. The DCO's
+# exact frequency is put midway between two fine codes, which gives the largest limit cycle.
+TRACK_BETA = 2
+FINE_FRACTION = 64
+FINE_CENTRE = 0.5
+
+
+def bang_bang(dco_timing_sequence, input_sequence, step=PROPORTIONAL_STEP, integral=INTEGRAL_SHARE, centre=FINE_CENTRE):
+    """Output timing error and detector input of the loop, cycle by cycle: sign detector, the logic's PI filter
+    with its integrator in 1/64 LSB and its fine code rounded, the DCO's phase integration with the logic's
+    latency. step is the proportional step's edge movement a reference period, integral the share of it that
+    the integrator takes."""
+    lsb = step / TRACK_BETA
+    alpha = int(round(integral * TRACK_BETA * FINE_FRACTION))
+    beta = TRACK_BETA * FINE_FRACTION
     cycles = len(dco_timing_sequence)
     output, error = np.empty(cycles), np.empty(cycles)
     correction_sum = 0.0
-    integrator = 0.0
+    integrator = int(np.floor(centre * FINE_FRACTION))
     previous = 0.0
     for index in range(cycles):
         output[index] = dco_timing_sequence[index] + correction_sum
         error[index] = input_sequence[index] - output[index]
-        decision = 1.0 if error[index] > 0 else -1.0
-        integrator += integral * decision
-        fine = decision + integrator
-        correction_sum += step * (LATE_SHARE * fine + (1 - LATE_SHARE) * previous)
+        decision = 1 if error[index] > 0 else -1
+        integrator += alpha * decision
+        fine = (integrator + beta * decision + FINE_FRACTION // 2) // FINE_FRACTION - centre
+        correction_sum += lsb * (LATE_SHARE * fine + (1 - LATE_SHARE) * previous)
         previous = fine
     return output, error
+
+
+def dtc_rounding(cycles, lsb, generator):
+    """Delay errors (s) of the DTC code as the logic rounds it, with a dither of up to one code: a code whose
+    exact value lies a share f above a whole code rounds up with probability f, a variance of LSB^2/6."""
+    fraction = generator.random(cycles)
+    return ((generator.random(cycles) < fraction) - fraction) * lsb
 
 
 def band_jitter(sequence, reference=REFERENCE, band=JITTER_BAND):
@@ -700,7 +719,7 @@ def measure(session):
     generator = np.random.default_rng(LOOP_SEED)
     drift = synthesised(OFFSETS, dco_timing, LOOP_CYCLES, generator)
     edge_noise = sum(generator.standard_normal(LOOP_CYCLES) * jitter for jitter in inputs.values())
-    edge_noise += (generator.random(LOOP_CYCLES) - 0.5) * edges["lsb"]
+    edge_noise += dtc_rounding(LOOP_CYCLES, edges["lsb"], generator)
     output, error = bang_bang(drift, edge_noise)
     quiet, _error = bang_bang(np.zeros(LOOP_CYCLES), np.zeros(LOOP_CYCLES))
 
@@ -716,7 +735,7 @@ def measure(session):
     def jitter(psd):
         return integrated_jitter(OFFSETS, dbc(psd, CARRIER), CARRIER) * 1e12
 
-    figures = {"jitter_rms_ps": band_jitter(output) * 1e12, "noise_linear_jitter_ps": jitter(total)}
+    figures = {"noise_loop_jitter_ps": band_jitter(output) * 1e12, "noise_linear_jitter_ps": jitter(total)}
     for source, psd in shaped.items():
         figures["noise_share_" + re.sub(r"\W+", "_", source) + "_ps"] = jitter(psd)
     for group, psd in free.items():

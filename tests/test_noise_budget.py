@@ -210,3 +210,25 @@ def test_channel_table_is_read_and_refused_when_garbled(tmp_path):
         budget.read_table(bad)
     with pytest.raises(MeasureError):
         budget.read_table(tmp_path / "missing.csv")
+
+
+def test_noiseless_loop_idles_in_whole_fine_codes():
+    # Midway between two codes the rounded fine code idles in a six-cycle pattern of about +-14 ps, as the logic does
+    output, error = budget.bang_bang(np.zeros(4000), np.zeros(4000), centre=0.5)
+    pattern = error[-600:].reshape(-1, 6)
+    assert np.allclose(pattern, pattern[0], atol=1e-15)
+    assert 20e-12 < np.ptp(error[-600:]) < 32e-12
+
+
+def test_rounding_sets_the_limit_cycle():
+    # On a code the loop idles in four cycles, between codes in six
+    on_code = budget.bang_bang(np.zeros(4000), np.zeros(4000), centre=0.0)[1][-600:]
+    assert np.allclose(on_code.reshape(-1, 4), on_code[:4], atol=1e-15)
+    assert np.ptp(on_code) < 0.6 * np.ptp(budget.bang_bang(np.zeros(4000), np.zeros(4000), centre=0.5)[1][-600:])
+
+
+def test_dithered_dtc_rounding_has_a_sixth_of_an_lsb_squared():
+    errors = budget.dtc_rounding(1 << 18, 7e-12, np.random.default_rng(3))
+    assert np.var(errors) == pytest.approx(7e-12 ** 2 / 6, rel=0.02)
+    assert abs(np.mean(errors)) < 0.01 * 7e-12
+    assert np.all(np.abs(errors) < 7e-12)
