@@ -37,10 +37,17 @@ LMS_PRESET_ERROR = 0.4
 LMS_CYCLES = 6000
 LOCK_CYCLES = 3000
 SPUR_CHANNELS = (8.00390625, 8.015625, 8.99609375, 9.00390625, 9.015625, 9.99609375)
+# and these offsets from each integer, on either side that lies within the channel range
+SPUR_INTEGERS = (8, 9, 10)
+SPUR_OFFSETS = (1 / 1024, 1 / 512, 3 / 256)
+SPUR_RANGE = (8.0, 10.0)
+SPUR_SEEDS = (1, 2, 3)
 SPUR_APPROACH = 0.0625
 SPUR_WRITE_CYCLE = 3000
 SPUR_SETTLE_CYCLES = 1000
 SPUR_CYCLES = 4096
+# A tone needs 8 lines above the carrier to clear the window's lobe, so 1/1024 is read over 16k cycles
+SPUR_LONG_CYCLES = 16384
 # Fractional spurs are sought from half the channel's offset from its integer up to just below the reference
 SPUR_HIGHEST = 45e6
 DEFAULT_CHANNEL = 9.95
@@ -530,25 +537,63 @@ def read_edges(path):
     return edges
 
 
-def spur_figures(corner, bands, delays, folder):
-    """Worst fractional spur over near-integer channels, each entered by a channel change from SPUR_APPROACH away
-    with LMS running."""
+def spur_channels():
+    """[(channel, cycles of edges)] of the spur sweep, in rising order."""
+    found = {channel: SPUR_CYCLES for channel in SPUR_CHANNELS}
+    for integer in SPUR_INTEGERS:
+        for offset in SPUR_OFFSETS:
+            for channel in (integer - offset, integer + offset):
+                if SPUR_RANGE[0] <= channel <= SPUR_RANGE[1]:
+                    found[channel] = SPUR_CYCLES if offset * SPUR_CYCLES >= 8 else SPUR_LONG_CYCLES
+    return sorted(found.items())
+
+
+def worst_spur(rows):
+    """The row (channel, seed, tone dBc, other dBc) with the worst line, and that line in dBc."""
+    if not rows:
+        raise ModelError("the spur sweep has no runs")
+    for row in rows:
+        if len(row) != 4 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in row):
+            raise ModelError(f"a spur run gave no figures: {row}")
+    worst = max(rows, key=lambda row: max(row[2], row[3]))
+    return worst, max(worst[2], worst[3])
+
+
+def spur_runs(corner, bands, delays, folder, seeds=SPUR_SEEDS):
+    """(channel, seed, fractional tone dBc, worst other line dBc) of every channel of the sweep and seed, each
+    channel entered by a channel change from SPUR_APPROACH further from its integer with LMS running."""
     from bench import spectrum
-    worst = []
-    for channel in SPUR_CHANNELS:
+    rows = []
+    for channel, cycles in spur_channels():
         near = round(channel)
         start = channel + SPUR_APPROACH if channel > near else channel - SPUR_APPROACH
-        name = f"spur_{channel:.6g}".replace(".", "p")
-        keys = loop_keys(bands, delays, start, cycles=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES + SPUR_CYCLES,
-                         write_cycle=SPUR_WRITE_CYCLE, write_channel=channel,
-                         edges_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES,
-                         measure_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES)
-        figures = run_model(corner, run_text(**keys), folder, name, edges=True)
         offset = abs(channel - near) / (REFERENCE_PERIOD_PS * 1e-12)
-        spur = float(spectrum.spur_dbc(read_edges(Path(folder) / f"{name}.edges"), lowest=offset / 2, highest=SPUR_HIGHEST))
-        print(f"* model {name}: spur {spur:.3g} dBc, lock at end {figures['lock_at_end']:g}")
-        worst.append(spur)
-    return worst
+        for seed in seeds:
+            name = f"spur_{channel:.8g}_seed{seed}".replace(".", "p")
+            keys = loop_keys(bands, delays, start, cycles=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES + cycles,
+                             write_cycle=SPUR_WRITE_CYCLE, write_channel=channel, seed=seed,
+                             edges_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES,
+                             measure_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES)
+            figures = run_model(corner, run_text(**keys), folder, name, edges=True)
+            edges = Path(folder) / f"{name}.edges"
+            tone, other = spectrum.spur_lines(read_edges(edges), offset, lowest=offset / 2, highest=SPUR_HIGHEST)
+            edges.unlink()
+            print(f"* model {name}: fractional tone {tone:.3g} dBc, other lines up to {other:.3g} dBc, "
+                  f"lock at end {figures['lock_at_end']:g}")
+            rows.append((channel, seed, tone, other))
+    return rows
+
+
+def spur_figures(corner, bands, delays, folder, seeds=SPUR_SEEDS):
+    """Worst line of each run of the spur sweep (dBc), with the worst fractional tone and the worst other line
+    printed apart."""
+    rows = spur_runs(corner, bands, delays, folder, seeds)
+    for index, what in ((2, "fractional tone"), (3, "other line")):
+        channel, seed, *levels = max(rows, key=lambda row: row[index])
+        print(f"* model: worst {what} {levels[index - 2]:.3g} dBc at N.frac = {channel:.8g}, seed {seed}")
+    (channel, seed, _tone, _other), worst = worst_spur(rows)
+    print(f"* model: spur_worst_dbc {worst:.3g} dBc at N.frac = {channel:.8g}, seed {seed}, over {len(rows)} runs")
+    return [max(tone, other) for _channel, _seed, tone, other in rows]
 
 
 JITTER_CHANNEL = 9.95

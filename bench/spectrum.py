@@ -28,24 +28,51 @@ def phase_error(edge_times):
     return 2 * np.pi * (edges - (offset + slope * index)) / slope, float(slope)
 
 
-def spur_dbc(edge_times, lowest=0.0, highest=None):
-    """Worst spur (dBc) of a clock given its rising edge times (s), between offsets lowest and highest (Hz)."""
+# Half the flat-top window's main lobe, in bins
+LOBE = 5
+
+
+def sidebands(edge_times):
+    """Offsets (Hz) of the phase error's spectral lines and each line's sideband against the carrier (linear),
+    with the lines inside the window's lobe about the carrier marked False in the third array."""
     phase, period = phase_error(edge_times)
     window = flat_top(phase.size)
     spectrum = np.abs(np.fft.rfft((phase - np.mean(phase)) * window))
     offsets = np.fft.rfftfreq(phase.size, period)
 
     # one sideband of a tone of phase amplitude A rad sits at A/2 against the carrier
-    sideband = spectrum / np.sum(window)
-    lobe = 5
+    return offsets, spectrum / np.sum(window), np.arange(offsets.size) > LOBE
+
+
+def spur_dbc(edge_times, lowest=0.0, highest=None):
+    """Worst spur (dBc) of a clock given its rising edge times (s), between offsets lowest and highest (Hz)."""
+    offsets, sideband, clear = sidebands(edge_times)
     highest = offsets[-1] if highest is None else highest
-    inside = (np.arange(offsets.size) > lobe) & (offsets >= lowest) & (offsets <= highest)
+    inside = clear & (offsets >= lowest) & (offsets <= highest)
     if not np.any(inside):
-        raise MeasureError(f"no spectral line between {lowest:g} and {highest:g} Hz in {phase.size} edges")
+        raise MeasureError(f"no spectral line between {lowest:g} and {highest:g} Hz in {offsets.size} lines")
     worst = float(np.max(sideband[inside]))
     if worst <= 0:
         raise MeasureError("the phase error has no spectral line at all")
     return 20 * np.log10(worst)
+
+
+def spur_lines(edge_times, tone, lowest=0.0, highest=None):
+    """(tone, other) in dBc: the largest line within the window's lobe about offset tone (Hz), and the largest
+    line elsewhere between lowest and highest."""
+    offsets, sideband, clear = sidebands(edge_times)
+    highest = offsets[-1] if highest is None else highest
+    step = offsets[1]
+    near = np.abs(offsets - tone) <= LOBE * step
+    if not (lowest <= tone <= highest) or not np.any(near & clear):
+        raise MeasureError(f"the tone at {tone:g} Hz is not clear of the carrier between {lowest:g} and {highest:g} Hz")
+    inside = clear & (offsets >= lowest) & (offsets <= highest) & ~near
+    if not np.any(inside):
+        raise MeasureError(f"no spectral line besides the tone between {lowest:g} and {highest:g} Hz")
+    levels = [float(np.max(sideband[near & clear])), float(np.max(sideband[inside]))]
+    if min(levels) <= 0:
+        raise MeasureError("the phase error has no spectral line at all")
+    return tuple(20 * np.log10(level) for level in levels)
 
 
 def integrated_jitter(offsets, dbc_per_hz, carrier, band=JITTER_BAND):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bench.measure import MeasureError
-from bench.spectrum import edge_jitter, integrated_jitter, spur_dbc
+from bench.spectrum import edge_jitter, integrated_jitter, spur_dbc, spur_lines
 
 PERIOD = 1e-9
 
@@ -146,3 +146,30 @@ def test_edge_jitter_of_twice_the_noise_shows():
 def test_edge_jitter_of_garbled_or_short_edges_fails(edges):
     with pytest.raises(MeasureError):
         edge_jitter(edges)
+
+
+# Fractional tone and the other lines apart
+
+@pytest.mark.parametrize("tone_s, other_s", [(4e-12, 1e-12), (1e-12, 4e-12)])
+def test_tone_and_other_line_apart(tone_s, other_s):
+    phase = tone(16384, 97.65625e3 * 10, tone_s) + tone(16384, 14.3e6, other_s)
+    fractional, other = spur_lines(edges_with(phase), 976.5625e3, lowest=400e3, highest=45e6)
+    assert fractional == pytest.approx(20 * np.log10(np.pi * 1e9 * tone_s), abs=0.2)
+    assert other == pytest.approx(20 * np.log10(np.pi * 1e9 * other_s), abs=0.2)
+    assert max(fractional, other) == pytest.approx(spur_dbc(edges_with(phase), lowest=400e3, highest=45e6), abs=1e-9)
+
+
+def test_a_missing_tone_reads_low():
+    fractional, other = spur_lines(edges_with(tone(16384, 14.3e6, 1e-12)), 976.5625e3, lowest=400e3, highest=45e6)
+    assert fractional < other - 60
+
+
+@pytest.mark.parametrize("offset, lowest", [(976.5625e3, 2e6), (50e6, 400e3), (0.0, 0.0)])
+def test_a_tone_outside_the_range_fails(offset, lowest):
+    with pytest.raises(MeasureError):
+        spur_lines(edges_with(tone(16384, 14.3e6, 1e-12)), offset, lowest=lowest, highest=45e6)
+
+
+def test_tone_of_garbled_edges_fails():
+    with pytest.raises(MeasureError):
+        spur_lines(np.r_[np.arange(4096) * PERIOD, np.nan], 976.5625e3)
