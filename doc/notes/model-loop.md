@@ -34,12 +34,17 @@ Every noise source is seeded (`seed`, default 1) and counter based, so a sample 
 | Key | Meaning | Fixed figure (ps rms) | Where the fixed figure comes from |
 |---|---|---|---|
 | `dco_white_ps` | white period jitter of one DCO period | 1.0 | −90 dBc/Hz at 1 MHz from 1 GHz |
-| `dco_flicker_ps` | period deviation of the 1/f part, 1 kHz to 20 MHz | 0.15 | the same with a 1 MHz flicker corner |
+| `dco_flicker_pole` | one line a pole: its time constant (ns) and rms period deviation (ps) | none | |
+| `dco_flicker_ps` | period deviation of a 1/f flicker, 1 kHz to 20 MHz, in place of the poles | 0.15 | the same with a 1 MHz flicker corner |
 | `reference_jitter_ps` | jitter of each reference edge | 0.5 | the −150 dBc/Hz floor over 50 MHz |
 | `dtc_noise_ps` | delay noise of each DTC trip | 1.0 | the DTC's share of the jitter budget |
 | `bbpd_noise_ps` | input-referred noise of each decision | 0.5 | the detector's share of the jitter budget |
 
-White period jitter is given to each divided period as a frequency offset over that period, so the DCO phase stays continuous and the output edges stay in order. The flicker part is a sum of five first-order processes a decade apart, stepped once a reference cycle. The detector's offset (`bbpd_offset_ps`) is not noise. It is the detector bench's decision threshold.
+White period jitter is given to each divided period as a frequency offset over that period, so the DCO phase stays continuous and the output edges stay in order. The loop sees only the divider's edges, so that is all it needs. The output edges inside the period get the rest as a Brownian bridge between the divider edges, drawn from a stream of its own, which makes each output cycle's jitter independent and its spectrum white up to the DCO's own rate. Without it the white noise would fall by 3.9 dB at 50 MHz, because it would be held for a whole reference period.
+
+The flicker part is a sum of first-order processes, one a `dco_flicker_pole` line, stepped once a reference cycle and held in between. `bench/model.py` fits their variances, with a non-negative least-squares fit on the relative error, to the noise budget's free-running DCO spectrum (`phase_noise.csv`, less the white part), with 23 poles from 300 Hz to 100 MHz of which the fit keeps 15 to 20. The fit includes the hold's sinc squared and carries the budget's lowest decade down to 1 kHz at its slope. The fitted spectrum must agree with the budget's within 1 dB from 10 kHz to 50 MHz, and the blocks bench prints the worst difference as `model_dco_spectrum_error_db`. Where the budget's spectrum is missing, `dco_flicker_ps` gives the old shape, five poles of equal variance a decade apart. The detector's offset (`bbpd_offset_ps`) is not noise. It is the detector bench's decision threshold.
+
+With `dco_hold 1` in the run file, the DCO, DTC and divider keep the codes they had when the divider started, and the logic's later outputs are ignored. Its output edges then show the DCO's own noise, free-running. `tests/test_model_noise.py` runs the model that way with known white jitter and known poles, and checks the variance of a cycle and the spectrum over one band within 5% of the formulas, so that a factor of 2 in noise power fails.
 
 ## Parameter files
 
@@ -77,6 +82,7 @@ Optional keys, with their defaults:
 | `measure_from` | last quarter | first cycle of the LMS and output figures |
 | `edges_from` | none | first cycle of the edge file |
 | `residue_checks` | 1 | 0 turns the residue and sequence checks off, for a channel the logic clamps |
+| `dco_hold` | 0 | 1 holds the DCO, DTC and divider at the codes they had when the divider started |
 
 The default files in `tests/cases` are first-cut estimates, not fits. `model_corner_first_cut.txt` has 32 bands from 0.70 to 1.15 GHz at 0.45 MHz per fine LSB and a DTC of 7 ps LSB whose delay at code 255 is 0.3 ns, with no noise. `bench/model.py` writes each corner's own file from the block benches of the same blocks run (see below).
 
@@ -125,9 +131,11 @@ We take k against the curve's fit over the codes in use rather than its end-poin
 |---|---|
 | `lms_gain_error_pct`, `lms_settle_us` | N.frac = 9.95, 8.0625, 9.3, 9.5 and 9.7, each from k preset 40% high and 40% low, 6,000 cycles; the worst magnitude and the longest settling |
 | `lms_precal_error_pct`, `lock_time_us` | a start from reset at the reset channel, 3,000 cycles |
-| `spur_worst_dbc` | channels 8.0039, 8.0156, 8.9961, 9.0039, 9.0156 and 9.9961, each entered at cycle 3,000 by a write from 0.0625 further from the integer, with LMS running; the spur is taken by `bench/spectrum.py` on the DCO edges of 4,096 cycles from cycle 4,000, from half the channel's offset from its integer up to 45 MHz |
+| `spur_worst_dbc` | channels 8.0039, 8.0156, 8.9961, 9.0039, 9.0156 and 9.9961, and offsets of 1/1024, 1/512 and 3/256 on either side of 8, 9 and 10 within 8.0 to 10.0 (18 channels), each with seeds 1, 2 and 3 and entered at cycle 3,000 by a write from 0.0625 further from the integer, with LMS running; the spur is taken by `bench/spectrum.py` on the DCO edges of 4,096 cycles from cycle 4,000 (16,384 cycles at 1/1024, whose tone would otherwise sit in the window's lobe), from half the channel's offset from its integer up to 45 MHz; the worst fractional tone and the worst other line are printed apart, each with its channel and seed |
+| `jitter_rms_ps` | N.frac = 9.95 from presets with seeds 1 to 4, each 65,536 cycles after 2,048 to settle; the rms over seeds of the jitter of the DCO's own output edges from 10 kHz to 50 MHz (`spectrum.edge_jitter`), an estimate |
+| `jitter_deterministic_ps` | the same run with every noise source off, which is the limit cycle and not random jitter |
 
-A figure that a run never reached (LMS not settled, no lock) is printed as the run's length, with a note. The whole model part takes a few seconds of CPU a corner.
+A figure that a run never reached (LMS not settled, no lock) is printed as the run's length, with a note.
 
 `bench.model.settling_edges(session, folder)` runs the loop bench's settling sequence (`model_run_loop.txt`) on a corner file written from the block runs in `folder`, with the loop bench's presets if given, and returns the per-cycle edge errors in seconds. It leaves the noise out and makes fine steps arrive at once, because the settling run it is compared with is a noiseless transient with a behavioural DCO.
 

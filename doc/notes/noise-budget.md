@@ -47,11 +47,15 @@ over the square root of 12.
 
 ## Loop
 
-The loop is the plan's: a proportional step of 1 LSB moves the edge 4.5 ps a reference cycle, the integrator adds
-1/64 LSB a cycle, and a code set at +6.5 ns moves the next edge by 0.35 of a full cycle's worth and every later edge
-fully. We run it cycle by cycle in Python for 131,072 reference cycles with seeded noise: the DCO's timing
-sequence drawn from its phase-noise profile, and every edge noise as white jitter. `jitter_rms_ps` is the rms of
-that run's output timing over 10 kHz to 50 MHz. The same run without noise gives the limit cycle, which is
+The loop is the logic's tracking gear: a proportional step of 2 LSB moves the edge 9 ps a reference cycle, the
+integrator adds 2/64 LSB a cycle in its six fraction bits, the fine code is the integrator plus the step rounded
+to a whole code, and a code set at +6.5 ns moves the next edge by 0.35 of a full cycle's worth and every later
+edge fully. The DCO's exact frequency is put midway between two codes, where the rounding gives the largest limit
+cycle (about ±14 ps in six cycles, as the logic idles). We run it cycle by cycle in Python for 131,072 reference
+cycles with seeded noise: the DCO's timing sequence drawn from its phase-noise profile, every edge noise as white
+jitter, and the DTC code's dithered rounding, which has a variance of LSB²/6. The rms of that run's output timing
+over 10 kHz to 50 MHz is printed as `noise_loop_jitter_ps`, a cross-check. `jitter_rms_ps` itself comes from the
+model's own output edges (model-loop.md). The same Python run without noise gives `noise_limit_cycle_ps`, which is
 deterministic and is printed apart.
 
 For the shares, the detector is linearised with the gain sqrt(2/pi) over the rms jitter at its input in the
