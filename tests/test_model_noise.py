@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "build" / "model" / "Vlaitro_model"
 CORNER = CASES / "model_corner_first_cut.txt"
+BUDGET_RUN = CASES / "noise_budget_tt"
 CARRIER_PERIOD_PS = 1e12 / CARRIER
 HELD_CYCLES = 65536
 
@@ -54,6 +55,13 @@ def test_model_spectrum_follows_the_budget(tmp_path, white_ps, corner_hz, slope,
     white, poles = corner_noise(bench_model.corner_text(tmp_path, 1.8, 27.0, notes))
     assert white == [pytest.approx(white_ps, abs=1e-4)] and len(poles) >= 5
     assert not any("flicker" in note for note in notes)
+    model = bench_model.model_rate_psd(offsets, CARRIER_PERIOD_PS, white[0], poles)
+    assert np.max(np.abs(10 * np.log10(model / rate))) < 1.0
+
+
+def test_model_spectrum_follows_the_budget_of_a_blocks_run():
+    offsets, rate = bench_model.budget_rate_psd(BUDGET_RUN / "phase_noise.csv", CARRIER)
+    white, poles = corner_noise(bench_model.corner_text(BUDGET_RUN, 1.8, 27.0, []))
     model = bench_model.model_rate_psd(offsets, CARRIER_PERIOD_PS, white[0], poles)
     assert np.max(np.abs(10 * np.log10(model / rate))) < 1.0
 
