@@ -298,3 +298,55 @@ The plan as revised after C1 to C14 was worked through again by arithmetic and a
        for a window afterwards with the loss rules masked.
      - ``tests/test_rtl_loop.py`` (band step in tracking with the stored step 8 LSB off); logic bench cases
        ``band_step_low`` and ``band_step_high``; logic bench case ``drift_ramp``.
+
+Review of the jitter and spur
+-----------------------------
+
+A second reading of the noise budget, the model's noise and its spur measurement replayed the budget, ran the model
+with its noise varied, and swept the spur over more channels than its bench used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T16
+     - The jitter figure was mostly deterministic: with every noise source off the model gave 8.14 ps at 9.95 at
+       tt against the budget's 9.78 ps, and the budget's Python loop idled in a ±6 ps four-cycle pattern where the
+       logic idles at ±14 ps in six, without the logic's dithered DTC rounding.
+     - serious
+     - ``jitter_rms_ps`` comes from the model's own output edges at 9.95 over four seeds of 65,536 cycles, from
+       10 kHz to 50 MHz, and is labelled an estimate. The noiseless run is printed apart as
+       ``jitter_deterministic_ps``. The Python loop rounds the fine code and dithers the DTC code as the logic does,
+       and its figure is the cross-check ``noise_loop_jitter_ps``.
+     - Blocks bench at every corner; ``tests/test_spectrum.py`` (edge jitter of tones and of a phase-noise profile of
+       known integral); ``tests/test_noise_budget.py`` (the loop's six-cycle idle, LSB²/6 of the dithered rounding).
+   * - T17
+     - The model's DCO noise lay 2.6 to 5.7 dB below the budget's from 1 to 20 MHz, because its flicker was five
+       equal poles (1/f) where the budget's rate noise falls as f^-0.77, and its white noise was held over a whole
+       divided period.
+     - minor
+     - The model's flicker poles are fitted to the budget's free-running spectrum, and the output edges inside a
+       divided period carry the rest of the white jitter as a Brownian bridge.
+     - ``tests/test_model_noise.py``: the fitted spectrum within 1 dB of made-up budgets and of the tt budget of a
+       blocks run, from 10 kHz to 50 MHz; the blocks bench prints ``model_dco_spectrum_error_db``.
+   * - T18
+     - No test saw a fourfold error in the model's noise.
+     - minor
+     - The model runs with its DCO held at its codes (``dco_hold``), so its output edges show the DCO's own noise.
+     - ``tests/test_model_noise.py``: white jitter of a cycle and its spectrum in three bands, and the variance and
+       spectrum of two known flicker poles, each within 5% on the model's own edges.
+   * - T19
+     - The spur sweep of six channels missed channels up to 5 dB worse than its figure, and the figure was often a
+       loop idle tone rather than the fractional tone.
+     - minor
+     - The sweep adds offsets of 1/1024 (read over 16,384 cycles), 1/512 and 3/256 on either side of 8, 9 and 10
+       within the range, 18 channels with three seeds each, every one entered by a channel change with LMS running.
+       The worst fractional tone and the worst other line are printed apart.
+     - ``spur_worst_dbc`` over the sweep at every corner; ``tests/test_spectrum.py`` (tone and other line apart, in
+       both orders); ``tests/test_model_spur.py`` (the sweep's channels, the worst pick in both orders, missing or
+       garbled runs).

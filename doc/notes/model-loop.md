@@ -42,7 +42,7 @@ Every noise source is seeded (`seed`, default 1) and counter based, so a sample 
 
 White period jitter is given to each divided period as a frequency offset over that period, so the DCO phase stays continuous and the output edges stay in order. The loop sees only the divider's edges, so that is all it needs. The output edges inside the period get the rest as a Brownian bridge between the divider edges, drawn from a stream of its own, which makes each output cycle's jitter independent and its spectrum white up to the DCO's own rate. Without it the white noise would fall by 3.9 dB at 50 MHz, because it would be held for a whole reference period.
 
-The flicker part is a sum of first-order processes, one a `dco_flicker_pole` line, stepped once a reference cycle and held in between. `bench/model.py` fits their variances, with a non-negative least-squares fit on the relative error, to the noise budget's free-running DCO spectrum (`phase_noise.csv`, less the white part), with 23 poles from 300 Hz to 100 MHz of which the fit keeps 15 to 20. The fit includes the hold's sinc squared and carries the budget's lowest decade down to 1 kHz at its slope. The fitted spectrum must agree with the budget's within 1 dB from 10 kHz to 50 MHz, and the blocks bench prints the worst difference as `model_dco_spectrum_error_db`. Where the budget's spectrum is missing, `dco_flicker_ps` gives the old shape, five poles of equal variance a decade apart. The detector's offset (`bbpd_offset_ps`) is not noise. It is the detector bench's decision threshold.
+The flicker part is a sum of first-order processes, one a `dco_flicker_pole` line, stepped once a reference cycle and held in between. `bench/model.py` fits their variances, with a non-negative least-squares fit on the relative error, to the noise budget's free-running DCO spectrum (`phase_noise.csv`, less the white part), with 23 candidate poles from 300 Hz to 100 MHz, four a decade, of which the fit drops those it does not need. The fit includes the hold's sinc squared and carries the budget's lowest decade down to 1 kHz at its slope. The fitted spectrum must agree with the budget's within 1 dB from 10 kHz to 50 MHz, and the blocks bench prints the worst difference as `model_dco_spectrum_error_db`. Where the budget's spectrum is missing, `dco_flicker_ps` gives the old shape, five poles of equal variance a decade apart. The detector's offset (`bbpd_offset_ps`) is not noise. It is the detector bench's decision threshold.
 
 With `dco_hold 1` in the run file, the DCO, DTC and divider keep the codes they had when the divider started, and the logic's later outputs are ignored. Its output edges then show the DCO's own noise, free-running. `tests/test_model_noise.py` runs the model that way with known white jitter and known poles, and checks the variance of a cycle and the spectrum over one band within 5% of the formulas, so that a factor of 2 in noise power fails.
 
