@@ -124,6 +124,9 @@ seeded noise sources, `phase_noise.csv` for the plot, and `edge_stages.csv` with
 | dco | flicker_rate_slope | slope of the flicker frequency noise PSD near 100 kHz (about -1) |
 | reference, dtc, detector | white_jitter | rms jitter of each edge (ps) |
 
+The model fits its DCO flicker to the `dco_free_dbc` column of `phase_noise.csv` less the white part (model-loop.md),
+so the flicker rows above serve it only where that file is missing.
+
 The budget runs at tt, ss and ff, so that the model at each corner carries that corner's noise. The jitter row is
 judged at tt only. Runs of the budget alone at ss and ff on commit 9743216 with the noise budget turned on there
 (2026-12-21, `LAITRO_BLOCKS=noise_budget`, which also sweeps the DCO's bands for itself) gave 9.97 and 10.41 ps. The
