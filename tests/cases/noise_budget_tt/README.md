@@ -1,3 +1,4 @@
-These two files were written by `bench/noise_budget.py` in the tt `blocks` bench of commit 7821c1d
-(`LAITRO_BLOCKS=dco,divider,dtc,detectors,noise_budget,model signoff sim signoff/laitro.toml blocks --corner tt`,
-21 December 2026) and copied here unchanged. `tests/test_model_noise.py` fits the model's DCO noise to them.
+These two files were written by `bench/noise_budget.py` in the tt `blocks` bench with
+`LAITRO_BLOCKS=dco,divider,dtc,detectors,noise_budget` on 21 December 2026 and copied here unchanged. The same
+bench of commit 7821c1d, with the model added, wrote the same two files again. `tests/test_model_noise.py` fits the
+model's DCO noise to them.
