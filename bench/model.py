@@ -305,7 +305,8 @@ def flicker_poles(offsets, rate, white_ps, carrier_period_ps):
     The fit weighs the relative error, and carries the spectrum's lowest decade down to 1 kHz at its slope.
     """
     logs, levels = np.log10(offsets), np.log10(rate)
-    slope = (levels[10] - levels[0]) / (logs[10] - logs[0])
+    decade = max(int(np.argmin(np.abs(logs - logs[0] - 1))), 1)
+    slope = (levels[decade] - levels[0]) / (logs[decade] - logs[0])
     grid = np.log10(FLICKER_FIT_HZ)
     target = 10 ** np.where(grid < logs[0], levels[0] + slope * (grid - logs[0]), np.interp(grid, logs, levels))
     tau_ps = 1e12 / (2 * np.pi * FLICKER_POLE_HZ)
