@@ -137,6 +137,23 @@ We take k against the curve's fit over the codes in use rather than its end-poin
 
 A figure that a run never reached (LMS not settled, no lock) is printed as the run's length, with a note.
 
+## Jitter and spur
+
+The figures below come from the `blocks` bench with `LAITRO_BLOCKS=dco,divider,dtc,detectors,noise_budget,model`, at
+tt on commit 7821c1d and at ss and ff on commit eabbf48 (21 December 2026), with the logic of that tree. The jitter
+figures are estimates. The noiseless part alone is most of the jitter, and at ff nearly all of it.
+
+| Corner | `jitter_rms_ps` | `jitter_deterministic_ps` | `spur_worst_dbc` | worst fractional tone | worst other line | `model_dco_spectrum_error_db` |
+|---|---|---|---|---|---|---|
+| tt | 11.5 | 8.14 | −38.2 (9.99805, seed 1) | −39.2 (9.99805) | −38.2 (9.99805) | 0.53 |
+| ss | 10.4 | 8.27 | −37.3 (9.99805, seed 1) | −37.3 (9.99805) | −40.3 (9.98828) | 0.63 |
+| ff | 13.0 | 12.2 | −35.7 (9.99902, seed 1) | −35.7 (9.99902) | −37.7 (9.99609) | 0.45 |
+
+The budget's Python loop gives 10.1, 9.7 and 11.0 ps as its cross-check (`noise_loop_jitter_ps`). The worst spurs
+sit at 1/512 and 1/1024 below 10, channels that the old six-channel sweep did not visit. The model part took 21.6,
+28.4 and 25.4 s of CPU at tt, ss and ff (`model_cpu_s`) on a shared machine, most of it in the 54 spur runs and the
+five jitter runs.
+
 `bench.model.settling_edges(session, folder)` runs the loop bench's settling sequence (`model_run_loop.txt`) on a corner file written from the block runs in `folder`, with the loop bench's presets if given, and returns the per-cycle edge errors in seconds. It leaves the noise out and makes fine steps arrive at once, because the settling run it is compared with is a noiseless transient with a behavioural DCO.
 
 ## What the model leaves out
