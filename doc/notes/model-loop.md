@@ -141,7 +141,7 @@ A figure that a run never reached (LMS not settled, no lock) is printed as the r
 
 The figures below come from the `blocks` bench with `LAITRO_BLOCKS=dco,divider,dtc,detectors,noise_budget,model`, at
 tt on commit 7821c1d and at ss and ff on commit eabbf48 (21 December 2026), with the logic of that tree. The jitter
-figures are estimates. The noiseless part alone is most of the jitter, and at ff nearly all of it.
+figures are estimates. The noiseless run holds half of the jitter's power at tt, 63% at ss and 88% at ff.
 
 | Corner | `jitter_rms_ps` | `jitter_deterministic_ps` | `spur_worst_dbc` | worst fractional tone | worst other line | `model_dco_spectrum_error_db` |
 |---|---|---|---|---|---|---|
