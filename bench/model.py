@@ -37,10 +37,17 @@ LMS_PRESET_ERROR = 0.4
 LMS_CYCLES = 6000
 LOCK_CYCLES = 3000
 SPUR_CHANNELS = (8.00390625, 8.015625, 8.99609375, 9.00390625, 9.015625, 9.99609375)
+# and these offsets from each integer, on either side that lies within the channel range
+SPUR_INTEGERS = (8, 9, 10)
+SPUR_OFFSETS = (1 / 1024, 1 / 512, 3 / 256)
+SPUR_RANGE = (8.0, 10.0)
+SPUR_SEEDS = (1, 2, 3)
 SPUR_APPROACH = 0.0625
 SPUR_WRITE_CYCLE = 3000
 SPUR_SETTLE_CYCLES = 1000
 SPUR_CYCLES = 4096
+# A tone needs 8 lines above the carrier to clear the window's lobe, so 1/1024 is read over 16k cycles
+SPUR_LONG_CYCLES = 16384
 # Fractional spurs are sought from half the channel's offset from its integer up to just below the reference
 SPUR_HIGHEST = 45e6
 DEFAULT_CHANNEL = 9.95
@@ -216,6 +223,105 @@ def read_noise(path):
     return {key: math.sqrt(value) for key, value in found.items()}
 
 
+# DCO noise as the model makes it
+
+# Flicker poles from 300 Hz to 100 MHz, four a decade, fitted to the budget's free-running spectrum
+FLICKER_POLE_HZ = np.logspace(np.log10(300.0), 8.0, 23)
+FLICKER_FIT_HZ = np.logspace(3.0, np.log10(50e6), 160)
+NOISE_BAND = (10e3, 50e6)
+
+
+def white_rate_psd(white_ps, carrier_period_ps):
+    """One-sided rate PSD (1/Hz) of white period jitter white_ps on each DCO cycle of carrier_period_ps."""
+    return 2 * white_ps ** 2 / carrier_period_ps * 1e-12
+
+
+def pole_rate_psd(offsets, tau_ps, carrier_period_ps, reference_ps=REFERENCE_PERIOD_PS):
+    """One-sided rate PSD (1/Hz) on the DCO's edges of a flicker pole of 1 ps rms period deviation.
+
+    The model steps the pole once a reference cycle and holds it in between, so its spectrum is that
+    of a first-order sequence times the hold's sinc squared.
+    """
+    keep = np.exp(-reference_ps / np.asarray(tau_ps, float))
+    turn = np.exp(-2j * np.pi * np.asarray(offsets, float)[:, None] * reference_ps * 1e-12)
+    sequence = (1 - keep ** 2) / np.abs(1 - keep * turn) ** 2
+    hold = np.sinc(np.asarray(offsets, float) * reference_ps * 1e-12)[:, None] ** 2
+    return 2 * reference_ps * 1e-12 * sequence * hold / carrier_period_ps ** 2
+
+
+def model_rate_psd(offsets, carrier_period_ps, white_ps, poles):
+    """One-sided rate PSD (1/Hz) of the model's DCO on its output edges, from its white period jitter and
+    its flicker poles [(tau_ns, rms_ps)]."""
+    total = np.full(len(offsets), white_rate_psd(white_ps, carrier_period_ps))
+    if poles:
+        tau_ns, rms_ps = np.array(poles, float).T
+        total += pole_rate_psd(offsets, tau_ns * 1e3, carrier_period_ps) @ rms_ps ** 2
+    return total
+
+
+def nonnegative_fit(matrix, target, iterations=200):
+    """Least squares solution of matrix @ x = target with x >= 0 (Lawson and Hanson's active set)."""
+    scale = np.linalg.norm(matrix, axis=0)
+    scale[scale == 0] = 1.0
+    scaled = matrix / scale
+    solution = np.zeros(matrix.shape[1])
+    passive = np.zeros(matrix.shape[1], bool)
+    for _ in range(iterations):
+        gradient = scaled.T @ (target - scaled @ solution)
+        free = np.where(passive, -np.inf, gradient)
+        if passive.all() or free.max() <= 1e-10 * np.linalg.norm(target):
+            break
+        passive[int(np.argmax(free))] = True
+        while True:
+            trial = np.zeros_like(solution)
+            trial[passive] = np.linalg.lstsq(scaled[:, passive], target, rcond=None)[0]
+            if np.all(trial[passive] > 0):
+                solution = trial
+                break
+            falling = passive & (trial <= 0)
+            step = np.min(solution[falling] / (solution[falling] - trial[falling]))
+            solution = solution + step * (trial - solution)
+            passive &= solution > 0
+    return solution / scale
+
+
+def budget_rate_psd(path, carrier):
+    """Offsets (Hz) and the free-running DCO's rate PSD (1/Hz) from the noise budget's phase_noise.csv."""
+    try:
+        rows = read_rows(path, ["offset_hz", "dco_free_dbc"])
+    except ModelError:
+        raise ModelError(f"{path}: expected the columns offset_hz and dco_free_dbc") from None
+    offsets, level = np.array(rows, float).T if rows else (np.array([]), np.array([]))
+    if offsets.size < 8 or np.any(np.diff(offsets) <= 0) or offsets[0] <= 0 or not np.all(np.isfinite(level)):
+        raise ModelError(f"{path}: expected rising offsets with a level each")
+    if offsets[0] > NOISE_BAND[0] * 1.001 or offsets[-1] < NOISE_BAND[1] * 0.999:
+        raise ModelError(f"{path}: the spectrum spans {offsets[0]:g} to {offsets[-1]:g} Hz, not the jitter band")
+    return offsets, 2 * 10 ** (level / 10) * (offsets / carrier) ** 2
+
+
+def flicker_poles(offsets, rate, white_ps, carrier_period_ps):
+    """Flicker poles [(tau_ns, rms_ps)] that give, with the white period jitter, the rate PSD at offsets.
+
+    The fit weighs the relative error, and carries the spectrum's lowest decade down to 1 kHz at its slope.
+    """
+    logs, levels = np.log10(offsets), np.log10(rate)
+    decade = max(int(np.argmin(np.abs(logs - logs[0] - 1))), 1)
+    slope = (levels[decade] - levels[0]) / (logs[decade] - logs[0])
+    grid = np.log10(FLICKER_FIT_HZ)
+    target = 10 ** np.where(grid < logs[0], levels[0] + slope * (grid - logs[0]), np.interp(grid, logs, levels))
+    tau_ps = 1e12 / (2 * np.pi * FLICKER_POLE_HZ)
+    matrix = pole_rate_psd(FLICKER_FIT_HZ, tau_ps, carrier_period_ps) / target[:, None]
+    variance = nonnegative_fit(matrix, 1 - white_rate_psd(white_ps, carrier_period_ps) / target)
+    return [(tau * 1e-3, float(np.sqrt(value))) for tau, value in zip(tau_ps, variance) if value > 0]
+
+
+def spectrum_error_db(offsets, rate, white_ps, poles, carrier_period_ps, band=NOISE_BAND):
+    """Largest difference (dB) between the model's DCO rate PSD and rate over band."""
+    inside = (offsets >= band[0] * 0.999) & (offsets <= band[1] * 1.001)
+    model = model_rate_psd(offsets[inside], carrier_period_ps, white_ps, poles)
+    return float(np.max(np.abs(10 * np.log10(model / rate[inside]))))
+
+
 def first_cut_lines(prefix):
     return [line for line in FIRST_CUT.read_text().splitlines() if line.startswith(prefix + " ")]
 
@@ -278,11 +384,28 @@ def corner_text(folder, vdd, temp, notes):
     noise = read_noise(path) if path else {}
     if not path:
         notes.append("no noise_sources.csv in this run, so the model's fixed noise figures are used")
+    spectrum = find(folder, ["noise_budget/phase_noise.csv", "phase_noise.csv"])
+    if path and not spectrum:
+        notes.append("no phase_noise.csv beside noise_sources.csv, so the DCO's flicker takes a 1/f shape")
     for key, value in NOISE_FALLBACK.items():
         if path and key not in noise:
             notes.append(f"noise_sources.csv has no figure for {key}, so {value:g} ps is used")
-        lines.append(f"{key} {noise.get(key, value):.4f}")
+        if key == "dco_flicker_ps" and path and spectrum:
+            lines += dco_noise_lines(spectrum, noise.get("dco_white_ps", NOISE_FALLBACK["dco_white_ps"]))
+        else:
+            lines.append(f"{key} {noise.get(key, value):.4f}")
     return "\n".join(lines) + "\n"
+
+
+def dco_noise_lines(path, white_ps):
+    """Flicker pole lines of the corner file, fitted to the budget's free-running DCO spectrum."""
+    from bench.noise_budget import CARRIER
+    carrier_period_ps = 1e12 / CARRIER
+    offsets, rate = budget_rate_psd(path, CARRIER)
+    poles = flicker_poles(offsets, rate, white_ps, carrier_period_ps)
+    error = spectrum_error_db(offsets, rate, white_ps, poles, carrier_period_ps)
+    lines = [f"# DCO flicker fitted to {Path(path).name}, within {error:.2f} dB of it from 10 kHz to 50 MHz"]
+    return lines + [f"dco_flicker_pole {tau:.6g} {rms:.6g}" for tau, rms in poles]
 
 
 # Model runs
@@ -415,25 +538,128 @@ def read_edges(path):
     return edges
 
 
-def spur_figures(corner, bands, delays, folder):
-    """Worst fractional spur over near-integer channels, each entered by a channel change from SPUR_APPROACH away
-    with LMS running."""
+def spur_channels():
+    """[(channel, cycles of edges)] of the spur sweep, in rising order."""
+    found = {channel: SPUR_CYCLES for channel in SPUR_CHANNELS}
+    for integer in SPUR_INTEGERS:
+        for offset in SPUR_OFFSETS:
+            for channel in (integer - offset, integer + offset):
+                if SPUR_RANGE[0] <= channel <= SPUR_RANGE[1]:
+                    found[channel] = SPUR_CYCLES if offset * SPUR_CYCLES >= 8 else SPUR_LONG_CYCLES
+    return sorted(found.items())
+
+
+def worst_spur(rows):
+    """The row (channel, seed, tone dBc, other dBc) with the worst line, and that line in dBc."""
+    if not rows:
+        raise ModelError("the spur sweep has no runs")
+    for row in rows:
+        if len(row) != 4 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in row):
+            raise ModelError(f"a spur run gave no figures: {row}")
+    worst = max(rows, key=lambda row: max(row[2], row[3]))
+    return worst, max(worst[2], worst[3])
+
+
+def spur_runs(corner, bands, delays, folder, seeds=SPUR_SEEDS):
+    """(channel, seed, fractional tone dBc, worst other line dBc) of every channel of the sweep and seed, each
+    channel entered by a channel change from SPUR_APPROACH further from its integer with LMS running."""
     from bench import spectrum
-    worst = []
-    for channel in SPUR_CHANNELS:
+    rows = []
+    for channel, cycles in spur_channels():
         near = round(channel)
         start = channel + SPUR_APPROACH if channel > near else channel - SPUR_APPROACH
-        name = f"spur_{channel:.6g}".replace(".", "p")
-        keys = loop_keys(bands, delays, start, cycles=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES + SPUR_CYCLES,
-                         write_cycle=SPUR_WRITE_CYCLE, write_channel=channel,
-                         edges_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES,
-                         measure_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES)
-        figures = run_model(corner, run_text(**keys), folder, name, edges=True)
         offset = abs(channel - near) / (REFERENCE_PERIOD_PS * 1e-12)
-        spur = float(spectrum.spur_dbc(read_edges(Path(folder) / f"{name}.edges"), lowest=offset / 2, highest=SPUR_HIGHEST))
-        print(f"* model {name}: spur {spur:.3g} dBc, lock at end {figures['lock_at_end']:g}")
-        worst.append(spur)
-    return worst
+        for seed in seeds:
+            name = f"spur_{channel:.8g}_seed{seed}".replace(".", "p")
+            keys = loop_keys(bands, delays, start, cycles=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES + cycles,
+                             write_cycle=SPUR_WRITE_CYCLE, write_channel=channel, seed=seed,
+                             edges_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES,
+                             measure_from=SPUR_WRITE_CYCLE + SPUR_SETTLE_CYCLES)
+            figures = run_model(corner, run_text(**keys), folder, name, edges=True)
+            edges = Path(folder) / f"{name}.edges"
+            tone, other = spectrum.spur_lines(read_edges(edges), offset, lowest=offset / 2, highest=SPUR_HIGHEST)
+            edges.unlink()
+            print(f"* model {name}: fractional tone {tone:.3g} dBc, other lines up to {other:.3g} dBc, "
+                  f"lock at end {figures['lock_at_end']:g}")
+            rows.append((channel, seed, tone, other))
+    return rows
+
+
+def spur_figures(corner, bands, delays, folder, seeds=SPUR_SEEDS):
+    """Worst line of each run of the spur sweep (dBc), with the worst fractional tone and the worst other line
+    printed apart."""
+    rows = spur_runs(corner, bands, delays, folder, seeds)
+    for index, what in ((2, "fractional tone"), (3, "other line")):
+        channel, seed, *levels = max(rows, key=lambda row: row[index])
+        print(f"* model: worst {what} {levels[index - 2]:.3g} dBc at N.frac = {channel:.8g}, seed {seed}")
+    (channel, seed, _tone, _other), worst = worst_spur(rows)
+    print(f"* model: spur_worst_dbc {worst:.3g} dBc at N.frac = {channel:.8g}, seed {seed}, over {len(rows)} runs")
+    return [max(tone, other) for _channel, _seed, tone, other in rows]
+
+
+JITTER_CHANNEL = 9.95
+JITTER_SEEDS = (1, 2, 3, 4)
+JITTER_SETTLE_CYCLES = 2048
+JITTER_CYCLES = 65536
+NOISE_KEYS = tuple(NOISE_FALLBACK) + ("dco_flicker_pole",)
+
+
+def seed_jitter(values):
+    """Rms jitter over seeds, each an rms over its own run, in the same unit."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ModelError(f"the jitter of a seed is missing or not a number: {values.tolist()}")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def corner_noise(path):
+    """White period jitter (ps) and flicker poles [(tau_ns, rms_ps)] of a corner file."""
+    white, poles = None, []
+    for line in Path(path).read_text().splitlines():
+        tokens = line.split("#")[0].split()
+        if tokens[:1] == ["dco_white_ps"]:
+            white = float(tokens[1])
+        elif tokens[:1] == ["dco_flicker_pole"]:
+            poles.append((float(tokens[1]), float(tokens[2])))
+    return white, poles
+
+
+def jitter_figures(corner, bands, delays, folder):
+    """Jitter from 10 kHz to 50 MHz on the model's own output edges at JITTER_CHANNEL: the rms over seeded runs
+    (an estimate), and the noiseless model's, which is the deterministic part."""
+    from bench import spectrum
+    from bench.noise_budget import CARRIER
+    folder = Path(folder)
+
+    def run(corner_path, seed, name):
+        keys = loop_keys(bands, delays, JITTER_CHANNEL, cycles=JITTER_SETTLE_CYCLES + JITTER_CYCLES, seed=seed,
+                         edges_from=JITTER_SETTLE_CYCLES, measure_from=JITTER_SETTLE_CYCLES)
+        figures = run_model(corner_path, run_text(**keys), folder, name, edges=True)
+        edges = folder / f"{name}.edges"
+        value = spectrum.edge_jitter(read_edges(edges)) * 1e12
+        edges.unlink()
+        print(f"* model {name}: {value:.3g} ps from 10 kHz to 50 MHz over {JITTER_CYCLES} cycles, "
+              f"lock losses {figures['lock_losses']:g}, lock at end {figures['lock_at_end']:g}")
+        return value
+
+    random = [run(corner, seed, f"jitter_seed{seed}") for seed in JITTER_SEEDS]
+    quiet = folder / "corner_noiseless.txt"
+    quiet.write_text("".join(line + "\n" for line in Path(corner).read_text().splitlines()
+                             if not line.startswith(NOISE_KEYS)))
+    figures = {"jitter_rms_ps": seed_jitter(random), "jitter_seed_spread_ps": max(random) - min(random),
+               "jitter_deterministic_ps": run(quiet, SEED, "jitter_noiseless")}
+    print(f"* model: jitter_rms_ps is an estimate, the rms over seeds {', '.join(map(str, JITTER_SEEDS))} of the "
+          f"model's output edges at N.frac = {JITTER_CHANNEL} with its seeded noise; jitter_deterministic_ps is the "
+          "same run without noise, the limit cycle, and is not random jitter")
+
+    spectrum_path = find(folder.parent, ["noise_budget/phase_noise.csv"])
+    white, poles = corner_noise(corner)
+    if spectrum_path and poles:
+        offsets, rate = budget_rate_psd(spectrum_path, CARRIER)
+        figures["model_dco_spectrum_error_db"] = spectrum_error_db(offsets, rate, white, poles, 1e12 / CARRIER)
+    else:
+        print("* model: no budget spectrum or no flicker poles, so the DCO spectrum is not compared with the budget's")
+    return figures
 
 
 def cpu_seconds():
@@ -462,6 +688,7 @@ def measure(session):
                                              LOCK_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "lock from reset")
     sys.stdout.flush()
     figures["spur_worst_dbc"] = max(spur_figures(corner, bands, delays, folder))
+    figures.update(jitter_figures(corner, bands, delays, folder))
     figures["model_cpu_s"] = cpu_seconds() - spent
     return figures
 
