@@ -17,6 +17,8 @@ module laitro_model;
   localparam int  LMS_BLOCK = 64;
   localparam real LMS_SETTLED_PCT = 2.0;
   localparam real NEVER = 1.0e30;
+  localparam real FALSE_LOCK_PS = 100.0;
+  localparam int  FALSE_LOCK_CYCLES = 64;
 
   // Logic
 
@@ -191,6 +193,9 @@ module laitro_model;
   int  write_lock_drop = 0;
   int  final_lock_cycle = -1;
   int  band_changes_after_lock = 0;
+  int  cycles_locked_outside = 0;
+  int  reacquisitions = 0;
+  bit  tracking_seen = 0;
   real worst_error_after_lock = 0.0;
   int  code_low = CODES;
   int  code_high = -1;
@@ -384,6 +389,7 @@ module laitro_model;
              (final_lock_cycle > parameters.write_cycle ? final_lock_cycle - parameters.write_cycle : 0) * reference_period * 1.0e-6);
     $display("worst_error_after_lock_ps = %.6g", worst_error_after_lock);
     $display("band_changes_after_lock = %0d", band_changes_after_lock);
+    $display("reacquisitions = %0d", reacquisitions);
     $display("dtc_code_span = %0d", (code_high < 0) ? -1 : code_high - code_low);
     $display("output_ratio = %.8g", (measure_time > 0.0 && now > measure_time) ?
              (phase - measure_phase) / (now - measure_time) * reference_period : -1.0);
@@ -683,10 +689,20 @@ module laitro_model;
         write_lock_drop = 1;
     end
     lock_seen = lock;
-    if (first_lock_cycle >= 0) begin
-      magnitude = is_nan(error) ? NEVER : (error < 0.0) ? -error : error;
+    magnitude = is_nan(error) ? NEVER : (error < 0.0) ? -error : error;
+    if (first_lock_cycle >= 0)
       worst_error_after_lock = (magnitude > worst_error_after_lock) ? magnitude : worst_error_after_lock;
-    end
+
+    // Lock must not stay high on a loop whose edges are out of the lock window
+    cycles_locked_outside = (lock && magnitude > FALSE_LOCK_PS) ? cycles_locked_outside + 1 : 0;
+    if (cycles_locked_outside == FALSE_LOCK_CYCLES)
+      assertion_failed($sformatf("lock has been high for %0d cycles with every edge error outside +-%.0f ps",
+                                 FALSE_LOCK_CYCLES, FALSE_LOCK_PS));
+
+    // Returns from tracking to acquisition or to the band search
+    if (tracking_seen && !logic_top.control.track)
+      reacquisitions++;
+    tracking_seen = logic_top.control.track;
   endtask
 
   // New controls reach the DCO, DTC and divider

@@ -33,8 +33,9 @@ module band_search #(
 );
 
   localparam logic [4:0] HOLD_LAST = 5'(HOLD_CYCLES - 1);
-  localparam logic [4:0] MEASURED  = 5'(MEASURE_CYCLES);
-  localparam logic [4:0] BAND_MEASURED = 5'(BAND_CYCLES);
+  localparam logic [4:0] MEASURED  = 5'(MEASURE_CYCLES + 1);
+  localparam logic [4:0] BAND_MEASURED = 5'(BAND_CYCLES + 1);
+  localparam logic [7:0] STEP_MIN      = 8'd8;
   localparam logic [7:0] FINE_LOW_BITS = 8'b0000_0100;
   localparam logic [7:0] STEP_MAX      = 8'd224;
 
@@ -61,6 +62,7 @@ module band_search #(
   logic        measured;
   logic        fine_trial;
   logic        paired_late, passed_late;
+  logic        early_seen;
 
   assign fine_trial = (phase == FINE_HOME || phase == FINE_NEIGHBOUR);
   assign last_bit   = (phase == BAND) ? (bit_index == 3'd0) : (bit_index == 3'd3);
@@ -73,7 +75,7 @@ module band_search #(
   // a period ahead, the next divided edge comes before the logic edge and clears up, and that
   // edge alone sees early without up. Either means a fast DCO. A band trial keeps the arbiter
   // alone, since its DCO can be slow enough to leave up set at the first logic edge.
-  assign fast = first || (fine_trial && paired_late && (up || early || passed_late));
+  assign fast = first || (fine_trial && paired_late && (up || early_seen || passed_late));
 
   // Trial bit kept or cleared
   assign band_decided = fast ? band & ~(5'd1 << bit_index) : band;
@@ -87,8 +89,17 @@ module band_search #(
       neighbour = (band_home == 5'd0) ? 5'd1 : band_home - 5'd1;
   end
 
-  // The filter's widest band-step window (8 to 247) takes a step of up to 224 LSB
+  // The filter's widest band-step window (8 to 247) takes a step of up to 224 LSB. A fine trial
+  // that ended at a rail did not find its code, and a step under 8 LSB is below the trials'
+  // resolution, so either keeps the stored step.
+  logic step_valid;
+
+  function automatic logic at_rail(input logic [4:0] top_bits);
+    return top_bits == 5'd0 || top_bits == 5'd31;
+  endfunction
+
   assign step_difference = (fine_home > fine_decided) ? fine_home - fine_decided : fine_decided - fine_home;
+  assign step_valid      = !at_rail(fine_home[7:3]) && !at_rail(fine_decided[7:3]) && step_difference >= STEP_MIN;
   assign step_found      = (step_difference > STEP_MAX) ? STEP_MAX : step_difference;
   assign step_kept       = (step_learnt > STEP_MAX) ? STEP_MAX : step_learnt;
 
@@ -104,9 +115,18 @@ module band_search #(
   // cycles. The fine bits keep the full count, because the measured band step carries their error.
   assign measured = count == ((phase == BAND) ? BAND_MEASURED : MEASURED);
 
+  // The arbiter and PFD come registered from the control top, so early is registered here to
+  // match them, and every reading belongs to the logic edge before the one that acts on it
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      early_seen <= 1'b0;
+    else
+      early_seen <= early;
+  end
+
   // Trial sequencing
   // hold falls HOLD_CYCLES edges into a trial, and the arbiter is read BAND_CYCLES or
-  // MEASURE_CYCLES edges after the reference edge that follows.
+  // MEASURE_CYCLES edges after the reference edge that follows, one edge later for its register.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase       <= IDLE;
@@ -131,21 +151,21 @@ module band_search #(
       else if (phase == IDLE && learn)
         band_step <= step_kept;
 
-      if (phase == IDLE) begin
+      // A start also aborts a search under way
+      if (start) begin
+        phase     <= BAND;
+        bit_index <= 3'd4;
+        band      <= 5'd16;
+        fine      <= 8'd128;
+        counting  <= 1'b0;
+        count     <= '0;
+        hold      <= 1'b1;
+        long_ramp <= 1'b1;
+      end else if (phase == IDLE) begin
         // The hold stays up from reset until a search runs, unless the loop starts from presets
-        if (start)
-          hold <= 1'b1;
-        else if (release_idle)
+        if (release_idle)
           hold <= 1'b0;
         long_ramp <= 1'b1;
-        if (start) begin
-          phase     <= BAND;
-          bit_index <= 3'd4;
-          band      <= 5'd16;
-          fine      <= 8'd128;
-          counting  <= 1'b0;
-          count     <= '0;
-        end
       end else if (!counting) begin
         long_ramp   <= 1'b1;
         paired_late <= 1'b0;
@@ -159,9 +179,9 @@ module band_search #(
       end else begin
         long_ramp <= 1'b0;
         count     <= count + 5'd1;
-        if (count == 5'd1)
+        if (count == 5'd2)
           paired_late <= up;
-        else if (paired_late && early && !up)
+        else if (paired_late && early_seen && !up)
           passed_late <= 1'b1;
 
         if (phase == HOME) begin
@@ -201,7 +221,7 @@ module band_search #(
 
             FINE_NEIGHBOUR: begin
               if (last_bit) begin
-                band_step <= step_found;
+                band_step <= step_valid ? step_found : band_step;
                 band      <= neighbour_nearer ? band : band_home;
                 fine      <= neighbour_nearer ? fine_decided : fine_home;
                 phase     <= HOME;

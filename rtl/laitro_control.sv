@@ -46,6 +46,23 @@ module laitro_control (
 
   reset_synchroniser reset_synchroniser (.clk, .rst_n, .reset_n);
 
+  // Arbiter and PFD inputs
+  // They have no fixed phase to the logic clock during the search and acquisition, so they are
+  // registered once here and nothing else in the logic sees them raw.
+  logic first_seen, up_seen, down_seen;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      first_seen <= 1'b0;
+      up_seen    <= 1'b0;
+      down_seen  <= 1'b0;
+    end else begin
+      first_seen <= first;
+      up_seen    <= up;
+      down_seen  <= down;
+    end
+  end
+
   logic       load, search_start, acquire, acquire_start, track, gear_acquire, mask;
 
   // Working channel
@@ -54,26 +71,30 @@ module laitro_control (
   // presets keeps the written channel, since its codes and k were set for it.
   logic        lms_settled, near_integer;
   logic        near_written, calibrating;
-  logic [19:0] calibration_channel, working_channel, previous_channel;
+  logic [19:0] calibration_channel, working_channel, channel_in_use;
   logic [19:0] channel_change;
-  logic        changed, retune, research;
+  logic        changed, searching, stranded, retune, research;
 
   assign near_written        = (channel[15:0] < NEAR_LOW) || (channel[15:0] > NEAR_HIGH);
   assign calibrating         = lms_enable && !lms_settled && near_written && !preset_start;
   assign calibration_channel = {channel[19:16], channel[15] ? NEAR_HIGH : NEAR_LOW};
   assign working_channel     = calibrating ? calibration_channel : channel;
 
-  assign channel_change = (working_channel > previous_channel) ? working_channel - previous_channel
-                                                               : previous_channel - working_channel;
-  assign changed  = (acquire || track) && working_channel != previous_channel;
-  assign retune   = changed && channel_change >= TRACK_RANGE && channel_change < SEARCH_RANGE;
-  assign research = changed && channel_change >= SEARCH_RANGE;
+  // The channel in use is the one that the search, acquisition or tracking runs for. A write
+  // during the search or acquisition restarts the search at once, and one in tracking is tracked,
+  // re-acquired or searched again by its size. A write equal to the channel in use changes nothing.
+  assign channel_change = (working_channel > channel_in_use) ? working_channel - channel_in_use
+                                                             : channel_in_use - working_channel;
+  assign searching = !(load || acquire || track);
+  assign changed   = working_channel != channel_in_use;
+  assign retune    = changed && track && channel_change >= TRACK_RANGE && channel_change < SEARCH_RANGE;
+  assign research  = (changed && (searching || acquire || (track && channel_change >= SEARCH_RANGE))) || stranded;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
-      previous_channel <= 20'd0;
-    else
-      previous_channel <= working_channel;
+      channel_in_use <= 20'd0;
+    else if (load || changed)
+      channel_in_use <= working_channel;
   end
 
   // Sequencing
@@ -88,8 +109,11 @@ module laitro_control (
   logic       lost, steady, holding;
   logic [13:0] integrator;
 
+  // An integrator at a rail with no band left to step can't be helped by tracking or acquisition
+  assign stranded = track && ((integrator == {8'd255, 6'd0} && band == 5'd31) || (integrator == 14'd0 && band == 5'd0));
+
   // The PFD decides while one of its outputs is still high, and the arbiter otherwise
-  assign acquire_sign = (up != down) ? down : first;
+  assign acquire_sign = (up_seen != down_seen) ? down_seen : first_seen;
 
   sequencer sequencer (
     .clk           (clk),
@@ -143,15 +167,15 @@ module laitro_control (
   band_search band_search (
     .clk          (clk),
     .rst_n        (reset_n),
-    .start        (search_start),
+    .start        (search_start || (searching && research)),
     .release_idle (preset_start),
     .load         (load),
     .preset_step  (preset_step),
     .learn        (learn),
     .step_learnt  (step_learnt),
     .early        (early),
-    .first        (first),
-    .up           (up),
+    .first        (first_seen),
+    .up           (up_seen),
     .busy         (search_busy),
     .done         (search_done),
     .hold         (search_hold),
@@ -195,7 +219,7 @@ module laitro_control (
     .load_fine     (load_fine),
     .run           (acquire || track),
     .acquire       (gear_acquire),
-    .far           (acquire && (up || down)),
+    .far           (acquire && (up_seen || down_seen)),
     .step_enable   (acquire || (track && !mask)),
     .wide          (acquire_start),
     .band          (band),
@@ -279,9 +303,8 @@ module laitro_control (
     .mask       (mask),
     .gear       (gear_acquire),
     .early      (early),
-    .first      (first),
-    .up         (up),
-    .down       (down),
+    .up_seen    (up_seen),
+    .down_seen  (down_seen),
     .lms_ready  (((lms_settled && !cal_fail) || near_integer || !lms_enable) && !calibrating),
     .retune     (retune || research),
     .integrator (integrator),

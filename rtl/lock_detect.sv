@@ -3,23 +3,25 @@
 // The loop counts as steady after 64 tracking cycles in which the integrator stays within
 // 4 LSB of its value at the start of the window and no run of equal signs is longer than 12,
 // with the signs about even in the acquisition gear. Lock is declared while the loop is steady
-// in the tracking gear and LMS has been ready (settled, or frozen at an integer) for 64 cycles.
-// Once locked, a run of 64 equal signs, a slip or a channel write outside the tracking range
-// drops lock and asks for re-acquisition. A slip is the arbiter, or a PFD output still high at
-// the logic edge, contradicting the detector for 16 cycles in a row. It is only trusted if the
-// PFD was quiet through the lock window, because a PFD that pairs each divided edge with the
-// wrong reference edge, as after a preset start with a leading edge, stays so while the loop
-// is locked. While mask is high the loss rules and the lock flag are held, and steady is
-// still judged. LMS learns on a looser holding flag, the same window in the tracking gear with
-// runs of up to 32 equal signs.
+// in the tracking gear, LMS has been ready (settled, or frozen at an integer) for 64 cycles and
+// a PFD output was still high at the logic edge in at most 4 cycles of the window. A PFD output
+// is only still high there when the edges are more than half a period apart, which a locked
+// loop never is and a slipping one is about half the time. Once locked, a run of 64 equal
+// signs, 16 such PFD cycles in the present and the last window, or a channel write outside the
+// tracking range drops lock. Before the first lock, two windows in a row with 16 such cycles each, or tracking for
+// the backstop count without lock, ask for re-acquisition. While mask is high the loss rules
+// and the lock flag are held, and steady is still judged. LMS learns on a looser holding flag,
+// the same window in the tracking gear with runs of up to 32 equal signs.
 module lock_detect #(
-  parameter int unsigned WINDOW_CYCLES = 64,
-  parameter int unsigned RUN_LIMIT     = 12,
-  parameter int unsigned HOLD_RUN      = 32,
-  parameter int unsigned LOSS_RUN      = 64,
-  parameter int unsigned DISAGREE_RUN  = 16,
-  parameter int unsigned IMBALANCE     = 4,
-  parameter logic [13:0] SPAN          = {8'd4, 6'd0}
+  parameter int unsigned WINDOW_CYCLES   = 64,
+  parameter int unsigned RUN_LIMIT       = 12,
+  parameter int unsigned HOLD_RUN        = 32,
+  parameter int unsigned LOSS_RUN        = 64,
+  parameter int unsigned PENDING_LOCK    = 4,
+  parameter int unsigned PENDING_LOSS    = 16,
+  parameter int unsigned BACKSTOP_CYCLES = 920,
+  parameter int unsigned IMBALANCE       = 4,
+  parameter logic [13:0] SPAN            = {8'd4, 6'd0}
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -27,9 +29,8 @@ module lock_detect #(
   input  logic        mask,
   input  logic        gear,
   input  logic        early,
-  input  logic        first,
-  input  logic        up,
-  input  logic        down,
+  input  logic        up_seen,
+  input  logic        down_seen,
   input  logic        lms_ready,
   input  logic        retune,
   input  logic [13:0] integrator,
@@ -43,23 +44,23 @@ module lock_detect #(
   localparam logic [6:0] RUN_MAX       = 7'(RUN_LIMIT);
   localparam logic [6:0] HOLD_MAX      = 7'(HOLD_RUN);
   localparam logic [5:0] WINDOW_LAST   = 6'(WINDOW_CYCLES - 1);
-  localparam logic [3:0] DISAGREE_LAST = 4'(DISAGREE_RUN - 1);
+  localparam logic [6:0] PENDING_MAX   = 7'(PENDING_LOCK);
+  localparam logic [4:0] LOSS_LAST     = 5'(PENDING_LOSS - 1);
+  localparam logic [4:0] LOSS_TOP      = 5'(PENDING_LOSS);
+  localparam logic [9:0] BACKSTOP_LAST = 10'(BACKSTOP_CYCLES - 1);
 
   logic        sign, last_sign;
-  logic        arbiter, up_pending, down_pending;
-  logic        disagree;
+  logic        pending;
   logic [6:0]  run_length;
   logic [6:0]  run_next;
-  logic [3:0]  disagree_count;
   logic [5:0]  window_count;
   logic [13:0] anchor;
   logic [13:0] drift;
   logic        restart;
-  logic        slip;
   logic        mask_last;
   logic [6:0]  early_count;
+  logic [6:0]  pending_count;
   logic        balanced;
-  logic        pfd_clean, pfd_trusted;
   logic [5:0]  ready_count;
   logic [5:0]  hold_count;
   logic [13:0] hold_anchor, hold_drift;
@@ -95,20 +96,63 @@ module lock_detect #(
     end
   end
 
-  // The detector inputs are registered first, because early arrives late in the cycle
+  // The detector's sign is registered first, because early arrives late in the cycle. The PFD
+  // outputs come registered from the control top, so both belong to the same logic edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      sign <= 1'b0;
+    else
+      sign <= early;
+  end
+
+  assign pending = up_seen || down_seen;
+
+  // Frequency check
+  // A free-running window of 64 tracking cycles counts the cycles with a PFD output still high,
+  // saturating at the loss limit, which is all that the rules ask of it. After lock the count
+  // of the window before is added, so that a slip is seen as soon as it has shown 16 such
+  // cycles, wherever the window boundary falls.
+  logic [5:0] check_count;
+  logic [4:0] check_pending, check_last;
+  logic [5:0] recent_pending;
+  logic       window_slipped, slipped_last, recent_slipped;
+  logic [9:0] backstop_count;
+  logic       backstop;
+
+  assign window_slipped = (check_pending == LOSS_TOP) || (check_pending == LOSS_LAST && pending);
+  assign recent_pending = {1'b0, check_pending} + {1'b0, check_last} + {5'd0, pending};
+  assign recent_slipped = recent_pending >= {1'b0, LOSS_TOP};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sign        <= 1'b0;
-      arbiter      <= 1'b0;
-      up_pending   <= 1'b0;
-      down_pending <= 1'b0;
+      check_count    <= '0;
+      check_pending  <= '0;
+      check_last     <= '0;
+      slipped_last   <= 1'b0;
+      backstop_count <= '0;
+    end else if (!run || retune || lost) begin
+      check_count    <= '0;
+      check_pending  <= '0;
+      check_last     <= '0;
+      slipped_last   <= 1'b0;
+      backstop_count <= '0;
     end else begin
-      sign        <= early;
-      arbiter      <= first;
-      up_pending   <= up;
-      down_pending <= down;
+      check_count <= check_count + 6'd1;
+      if (check_count == WINDOW_LAST) begin
+        check_pending <= '0;
+        check_last    <= window_slipped ? LOSS_TOP : check_pending + {4'd0, pending};
+        slipped_last  <= window_slipped;
+      end else if (pending && check_pending != LOSS_TOP) begin
+        check_pending <= check_pending + 5'd1;
+      end
+      if (lock)
+        backstop_count <= '0;
+      else if (backstop_count != BACKSTOP_LAST)
+        backstop_count <= backstop_count + 10'd1;
     end
   end
+
+  assign backstop = (backstop_count == BACKSTOP_LAST);
 
   assign run_next = (sign != last_sign || run_length == 7'd0) ? 7'd1
                   : (run_length == RUN_TOP) ? RUN_TOP
@@ -119,40 +163,36 @@ module lock_detect #(
   // still off, so a window in that gear also needs about as many early signs as late ones
   assign balanced = early_count >= 7'(WINDOW_CYCLES / 2 - IMBALANCE)
                  && early_count <= 7'(WINDOW_CYCLES / 2 + IMBALANCE);
-  assign disagree = (arbiter != sign) || (up_pending && sign) || (down_pending && !sign);
-  assign slip     = disagree && disagree_count == DISAGREE_LAST;
-  assign lost     = run && !mask && lock && ((pfd_trusted && slip) || run_next == RUN_TOP);
+  // Before the first lock a slipping loop shows the PFD count over its limit in two windows
+  // in a row, and a loop stuck for any other reason meets the backstop
+  assign lost     = run && ((lock && !mask && (recent_slipped || run_next == RUN_TOP))
+                         || (!lock && !mask && check_count == WINDOW_LAST && window_slipped && slipped_last)
+                         || (!lock && backstop));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock           <= 1'b0;
-      steady         <= 1'b0;
-      mask_last      <= 1'b0;
-      last_sign      <= 1'b0;
-      run_length     <= 7'd0;
-      disagree_count <= '0;
-      window_count   <= 6'd0;
-      early_count    <= '0;
-      pfd_clean      <= 1'b1;
-      pfd_trusted    <= 1'b0;
-      anchor         <= 14'd0;
+      lock          <= 1'b0;
+      steady        <= 1'b0;
+      mask_last     <= 1'b0;
+      last_sign     <= 1'b0;
+      run_length    <= 7'd0;
+      window_count  <= 6'd0;
+      early_count   <= '0;
+      pending_count <= '0;
+      anchor        <= 14'd0;
     end else if (!run || retune || lost) begin
-      lock           <= 1'b0;
-      steady         <= 1'b0;
-      mask_last      <= mask;
-      run_length     <= 7'd0;
-      disagree_count <= '0;
-      window_count   <= 6'd0;
-      early_count    <= '0;
-      pfd_clean      <= 1'b1;
-      pfd_trusted    <= 1'b0;
-      anchor         <= integrator;
+      lock          <= 1'b0;
+      steady        <= 1'b0;
+      mask_last     <= mask;
+      run_length    <= 7'd0;
+      window_count  <= 6'd0;
+      early_count   <= '0;
+      pending_count <= '0;
+      anchor        <= integrator;
     end else begin
-      mask_last      <= mask;
-      last_sign      <= sign;
-      run_length     <= run_next;
-      disagree_count <= !disagree ? 4'd0
-                      : (disagree_count == DISAGREE_LAST) ? DISAGREE_LAST : disagree_count + 4'd1;
+      mask_last  <= mask;
+      last_sign  <= sign;
+      run_length <= run_next;
 
       // A calibration failure takes LMS out of its settled state, and lock with it
       if (!lms_ready)
@@ -160,21 +200,19 @@ module lock_detect #(
 
       // Each gear change starts a new window, and lock is only decided outside the mask
       if (restart || mask != mask_last || (window_count == WINDOW_LAST && !steady && gear && !balanced)) begin
-        steady       <= 1'b0;
-        window_count <= 6'd0;
-        early_count  <= '0;
-        pfd_clean    <= 1'b1;
-        anchor       <= integrator;
+        steady        <= 1'b0;
+        window_count  <= 6'd0;
+        early_count   <= '0;
+        pending_count <= '0;
+        anchor        <= integrator;
       end else if (window_count == WINDOW_LAST) begin
         steady <= 1'b1;
-        if (!mask && !lock) begin
-          lock        <= lms_ready && ready_count == WINDOW_LAST;
-          pfd_trusted <= pfd_clean;
-        end
+        if (!mask && !lock)
+          lock <= lms_ready && ready_count == WINDOW_LAST && pending_count <= PENDING_MAX;
       end else begin
-        window_count <= window_count + 6'd1;
-        early_count  <= early_count + {6'd0, sign};
-        pfd_clean    <= pfd_clean && !up_pending && !down_pending;
+        window_count  <= window_count + 6'd1;
+        early_count   <= early_count + {6'd0, sign};
+        pending_count <= pending_count + {6'd0, pending};
       end
     end
   end

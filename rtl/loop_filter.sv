@@ -72,8 +72,22 @@ module loop_filter (
   logic [14:0] jumped_down, jumped_up;
   logic [13:0] base;
 
-  assign band_up   = run && step_enable && integrator[13:6] > middle_high && band != 5'd31;
-  assign band_down = run && step_enable && integrator[13:6] < middle_low && band != 5'd0;
+  // After a band step the next one waits until the integrator is back inside its window, so
+  // that a stored step far too small can't walk the band across the bank
+  logic stepped, in_window;
+
+  assign in_window = integrator[13:6] >= middle_low && integrator[13:6] <= middle_high;
+  assign band_up   = run && step_enable && !stepped && integrator[13:6] > middle_high && band != 5'd31;
+  assign band_down = run && step_enable && !stepped && integrator[13:6] < middle_low && band != 5'd0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      stepped <= 1'b0;
+    else if (load || in_window)
+      stepped <= 1'b0;
+    else if (band_up || band_down)
+      stepped <= 1'b1;
+  end
 
   assign jumped_down = {1'b0, integrator} - {1'b0, band_step, 6'd0};
   assign jumped_up   = {1'b0, integrator} + {1'b0, band_step, 6'd0};

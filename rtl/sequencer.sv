@@ -4,8 +4,9 @@
 // preset band, fine code and k, or runs the band search, acquires on the PFD and arbiter, and
 // hands over to the bang-bang detector once the acquisition sign has reversed four times. The
 // filter keeps its acquisition gear after the hand-over and after a band step in tracking,
-// until the loop is steady in it. A loss of lock or a channel change goes back to acquisition,
-// and a channel change of 1/16 or more back to the band search.
+// until the loop is steady in it. A loss of lock, a slip seen before the first lock or a channel
+// change goes back to acquisition, and a channel change of 1/16 or more, any change during the
+// search or acquisition, or an integrator stranded at a rail back to the band search.
 module sequencer #(
   parameter int unsigned PRESET_CYCLES    = 16,
   parameter int unsigned START_CYCLES     = 32,
@@ -99,10 +100,10 @@ module sequencer #(
           end
         end
 
-        // The band search holds and releases the divider itself
+        // The band search holds and releases the divider itself, and a channel write restarts it
         SEARCH: begin
           band <= search_band;
-          if (search_done) begin
+          if (search_done && !research) begin
             state     <= ACQUIRE;
             flips     <= '0;
             last_sign <= acquire_sign;

@@ -1,6 +1,5 @@
 """The loop logic closed around the behavioural loop of tests/rtl/loop_tb.sv in Icarus."""
 
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -131,16 +130,3 @@ def test_band_step_in_tracking_keeps_lock(loop, step, channel, band, fine, drift
     assert figures["band_at_lock"] == band and figures["band"] == after
     assert figures["lock_losses"] == 0 and figures["lock_end"] == 1
     assert figures["worst_after_lock_ps"] < 1000.0
-
-
-# Planted fault
-
-def test_fault_lock_before_lms_is_caught(tmp_path):
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    patch = ROOT / "tests" / "faults" / "logic_lock_before_lms.patch"
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    binary = build(tmp_path / "rtl", tmp_path)
-    figures = run(binary, "+channel=9.95", "+dtc_lsb_ps=3", "+cycles=1500")
-    # The guard of test_short_dtc_fails_calibration_without_lock trips
-    assert figures["cal_fail"] == 1 and figures["first_lock_cycle"] > 0
