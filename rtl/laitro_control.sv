@@ -222,6 +222,7 @@ module laitro_control (
     .far           (acquire && (up_seen || down_seen)),
     .step_enable   (acquire || (track && !mask)),
     .wide          (acquire_start),
+    .settling      (acquire),
     .band          (band),
     .band_step     (status_band_step),
     .alpha_track   (alpha_track),

@@ -17,6 +17,7 @@ module loop_filter (
   input  logic        far,
   input  logic        step_enable,
   input  logic        wide,
+  input  logic        settling,
   input  logic [4:0]  band,
   input  logic [7:0]  band_step,
   input  logic [5:0]  alpha_track,
@@ -72,18 +73,19 @@ module loop_filter (
   logic [14:0] jumped_down, jumped_up;
   logic [13:0] base;
 
-  // After a band step the next one waits until the integrator is back inside its window, so
-  // that a stored step far too small can't walk the band across the bank
+  // In acquisition a band step waits until the integrator is back inside its window after the
+  // last one, so that a stored step far too small can't walk the band across the bank. Tracking
+  // steps freely, because its band steps open a window of their own.
   logic stepped, in_window;
 
   assign in_window = integrator[13:6] >= middle_low && integrator[13:6] <= middle_high;
-  assign band_up   = run && step_enable && !stepped && integrator[13:6] > middle_high && band != 5'd31;
-  assign band_down = run && step_enable && !stepped && integrator[13:6] < middle_low && band != 5'd0;
+  assign band_up   = run && step_enable && !(settling && stepped) && integrator[13:6] > middle_high && band != 5'd31;
+  assign band_down = run && step_enable && !(settling && stepped) && integrator[13:6] < middle_low && band != 5'd0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       stepped <= 1'b0;
-    else if (load || in_window)
+    else if (load || !settling || in_window)
       stepped <= 1'b0;
     else if (band_up || band_down)
       stepped <= 1'b1;

@@ -52,11 +52,17 @@ def test_cold_start_locks_and_calibrates(loop, channel):
     assert abs(figures["k"] - K_IDEAL) < 0.02 * K_IDEAL
 
 
-def test_band_search_lands_next_to_the_target_and_measures_the_step(loop):
-    figures = run(loop, "+channel=9.95", "+cycles=1000")
-    # 995 MHz sits at mid-scale fine between bands 21 and 22, and a band step is 24 fine LSB
+def test_band_search_lands_next_to_the_target(loop):
+    figures = run(loop, "+channel=9.95", "+cycles=400")
+    # 995 MHz sits at mid-scale fine between bands 21 and 22
     assert figures["search_band"] in (21, 22)
-    assert 12 <= figures["band_step"] <= 44
+
+
+@pytest.mark.parametrize("channel", ["9.3", "9.95"])
+def test_band_search_measures_the_step(loop, channel):
+    # A table of 21.7 MHz bands and 0.47 MHz per LSB steps by 46.2 LSB, and each fine code is found to 8 LSB
+    figures = run(loop, f"+channel={channel}", "+cycles=400", "+band0_mhz=630", "+band_mhz=21.7", "+kdco_mhz=0.47")
+    assert 34 <= figures["band_step"] <= 62
 
 
 @pytest.mark.parametrize("band0, band_mhz, kdco", [(630.0, 21.7, 0.47), (567.0, 25.0, 0.364), (705.0, 22.0, 0.568)])
@@ -77,6 +83,7 @@ def test_near_integer_channel_calibrates_away_from_it(loop, channel):
 def test_k_forty_percent_off(loop, k):
     figures = run(loop, "+channel=9.95", f"+preset_k={k}", "+cycles=2000")
     assert_locked(figures)
+    assert abs(figures["k_at_lock"] - K_IDEAL) < 0.02 * K_IDEAL
     assert abs(figures["k"] - K_IDEAL) < 0.02 * K_IDEAL
 
 
@@ -86,12 +93,28 @@ def test_short_dtc_fails_calibration_without_lock(loop):
     assert figures["first_lock_cycle"] == -1
 
 
+def test_short_dtc_that_spans_a_period_locks_once_calibrated(loop):
+    # 4.5 ps LSB gives 1.15 ns of range against 1.0 ns at 9.95, and k must rise by 56% from its reset value
+    figures = run(loop, "+channel=9.95", "+dtc_lsb_ps=4.5", "+cycles=1500")
+    assert_locked(figures)
+    assert abs(figures["k_at_lock"] - 10000.0 / 4.5) < 0.02 * 10000.0 / 4.5
+
+
 # Preset start, as the loop bench runs it
 
 def test_preset_start_tracks_from_the_presets(loop):
     figures = run(loop, "+preset=1", "+preset_band=22", "+preset_fine=127", "+cycles=600")
     assert_locked(figures, 400)
     assert figures["band"] == 22 and figures["search_band"] == -1
+
+
+@pytest.mark.parametrize("band", [12, 16, 18, 19, 21, 24])
+def test_preset_start_on_a_wrong_band_is_acquired_again(loop, band):
+    # Band 22 at fine 127 gives 995 MHz, so the other bands slip cycles until they are re-acquired.
+    # Band 12 starts 30% slow and steps ten bands, which takes longer than a start from reset.
+    figures = run(loop, "+preset=1", f"+preset_band={band}", "+preset_fine=127", "+cycles=1600")
+    assert_locked(figures, 1200)
+    assert figures["band"] in (20, 21, 22, 23)
 
 
 def test_reference_step_keeps_lock(loop):
@@ -110,6 +133,15 @@ def test_channel_write_drops_and_regains_lock(loop, channel):
     assert figures["lock_losses"] == 1 and figures["lock_drop_cycles"] <= 2
     assert 1000 < figures["relock_cycle"] <= 1000 + LOCK_LIMIT
     assert figures["lock_end"] == 1
+    assert figures["worst_while_locked_ps"] < 80.0
+
+
+@pytest.mark.parametrize("cycle", [40, 150, 340])
+@pytest.mark.parametrize("channel, written", [("9.95", "8.5"), ("8.5", "9.95")])
+def test_channel_write_during_start_up_restarts_the_search(loop, cycle, channel, written):
+    figures = run(loop, f"+channel={channel}", "+cycles=1600", f"+write_cycle={cycle}", f"+write={written}")
+    assert cycle < figures["first_lock_cycle"] <= cycle + LOCK_LIMIT
+    assert figures["lock_end"] == 1 and figures["lock_losses"] == 0
     assert figures["worst_while_locked_ps"] < 80.0
 
 

@@ -185,6 +185,7 @@ module loop_tb;
   integer lock_drop = -1;
   integer relock = -1;
   integer first_band = -1;
+  integer k_at_lock = -1;
   real    worst_early = 0.0;
   logic   last_lock = 1'b0;
 
@@ -201,8 +202,10 @@ module loop_tb;
         relock = cycle;
       if (first_lock >= 0 && (edge_error > worst_locked || -edge_error > worst_locked))
         worst_locked = (edge_error > 0.0) ? edge_error : -edge_error;
-      if (first_lock == cycle)
+      if (first_lock == cycle) begin
         first_band = band;
+        k_at_lock = status_k;
+      end
       if (lock && cycle > first_lock + 2 && (edge_error > worst_while_locked || -edge_error > worst_while_locked))
         worst_while_locked = (edge_error > 0.0) ? edge_error : -edge_error;
       if (write_cycle >= 0 && cycle > write_cycle && !lock && lock_drop < 0)
@@ -282,6 +285,7 @@ module loop_tb;
     $display("worst_while_locked_ps = %.1f", worst_while_locked);
     $display("lock_drop_cycles = %0d", lock_drop);
     $display("band_at_lock = %0d", first_band);
+    $display("k_at_lock = %0d", k_at_lock);
     $display("worst_early_ps = %.1f", worst_early);
     $finish;
   end
