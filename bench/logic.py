@@ -1,5 +1,6 @@
 """Logic bench: the real logic closed around the loop model, on the committed tt corner file."""
 
+import csv
 import math
 import os
 import re
@@ -20,7 +21,8 @@ LOCKED_CYCLES = 100
 SWEEP_SHARES = [round(0.05 * step, 2) for step in range(21)]
 SWEEP_CHANNEL = 9.5
 FINE_SHORT_OFFSET = 0.9
-BENCH_KEYS = {"k_error"}
+BENCH_KEYS = {"k_error", "band_offset", "seeds", "write_cycles", "step_at"}
+REFERENCE_PERIOD_US = 0.01
 
 
 def read_case(path):
@@ -40,14 +42,18 @@ def read_case(path):
     return pairs
 
 
-def fill(pairs, bands, delays, channel=None):
-    """The run text of a case, with the bench's own keys taken out and every auto value filled in."""
+def fill(pairs, bands, delays, channel=None, seed=model.SEED, changes=None):
+    """The run text of a case, with the bench's own keys taken out, every auto value filled in and changes applied."""
     keys = dict(pair for pair in pairs if pair[0] in BENCH_KEYS)
     values = dict(pairs)
     nfrac = channel if channel is not None else float(values["channel"])
     band, fine = model.preset_for(bands, nfrac)
+    band += int(keys.get("band_offset", 0))
+    if not 0 <= band < model.BANDS:
+        raise ModelError(f"band_offset takes the preset band to {band}")
     k = model.k_in_use(delays, nfrac) * (1 + float(keys.get("k_error", 0)))
     auto = {"channel": f"{nfrac:.8f}", "preset_band": band, "preset_fine": fine, "preset_k": int(round(k))}
+    changes = dict(changes or {})
     lines = []
     for key, value in pairs:
         if key in BENCH_KEYS:
@@ -56,8 +62,9 @@ def fill(pairs, bands, delays, channel=None):
             if key not in auto:
                 raise ModelError(f"{key} can't be auto")
             value = auto[key]
-        lines.append(f"{key} {value}")
-    lines.append(f"seed {model.SEED}")
+        lines.append(f"{key} {changes.pop(key, value)}")
+    lines += [f"{key} {value}" for key, value in changes.items()]
+    lines.append(f"seed {seed}")
     return "\n".join(lines) + "\n"
 
 
@@ -68,6 +75,28 @@ def band_step_mhz(bands, frequency):
     if not above or not below:
         raise ModelError(f"no band on both sides of {frequency:.1f} MHz")
     return above[0] - below[-1], below[-1]
+
+
+def lock_after(path, cycle):
+    """(dropped, relock_us) after a cycle, from a run's edge-error file: whether lock fell after it, and the
+    time from it to the last rise of lock if lock is high at the end (nan otherwise)."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [(int(row["cycle"]), int(row["lock"])) for row in csv.DictReader(handle)]
+    except (OSError, KeyError, ValueError, TypeError) as error:
+        raise ModelError(f"can't read the lock flag from {path}: {error}") from None
+    if not rows or rows[-1][0] <= cycle:
+        raise ModelError(f"{path} ends before cycle {cycle}")
+    dropped, rise = 0, None
+    for (_, before), (number, now) in zip(rows, rows[1:]):
+        if number <= cycle:
+            continue
+        dropped |= before and not now
+        if now and not before:
+            rise = number
+    if not rows[-1][1]:
+        return dropped, math.nan
+    return dropped, max(0, (rise if rise is not None else cycle) - cycle) * REFERENCE_PERIOD_US
 
 
 # Pass rules: each takes the figures of a run and gives the reasons it failed
@@ -97,7 +126,7 @@ def rule_reference_step(figures):
 
 
 def rule_k_preset(figures):
-    return (locks_in_time(figures) +
+    return (locks_in_time(figures) + need(figures, "reacquisitions", lambda v: v == 0, "0") +
             need(figures, "gain_error_at_lock_pct", lambda v: abs(v) <= GAIN_LIMIT_PCT, f"within {GAIN_LIMIT_PCT:g}% at the first lock") +
             need(figures, "lms_gain_error_pct", lambda v: abs(v) <= GAIN_LIMIT_PCT, f"within {GAIN_LIMIT_PCT:g}%"))
 
@@ -132,6 +161,16 @@ def rule_drift(figures):
             need(figures, "worst_error_after_lock_ps", lambda v: v < 1000, "under one DCO period") + held(figures))
 
 
+def rule_dco_step(figures):
+    return (need(figures, "first_lock_cycle", lambda v: 0 <= v < figures.get("step_at", -1), "lock before the step") +
+            need(figures, "step_lock_drop", lambda v: v == 1, "1") +
+            need(figures, "step_lock_us", lambda v: 0 <= v <= LOCK_LIMIT_US, f"0 to {LOCK_LIMIT_US:g}") + held(figures))
+
+
+def rule_write_start(figures):
+    return need(figures, "write_lock_us", lambda v: 0 <= v <= LOCK_LIMIT_US, f"0 to {LOCK_LIMIT_US:g}") + held(figures)
+
+
 def rule_clamp(figures):
     return need(figures, "register_flag", lambda v: v == 1, "1") + need(figures, "output_ratio", lambda v: abs(v - 10.0) < 0.01,
                                                                          "10.0 within 0.01")
@@ -153,11 +192,24 @@ CASES = [
     ("band_step_high", rule_band_step),
     ("drift_ramp", rule_drift),
     ("register_clamp", rule_clamp),
+    ("preset_bands_low", locks_in_time),
+    ("preset_bands_high", locks_in_time),
+    ("dco_step_down", rule_dco_step),
+    ("dco_step_up", rule_dco_step),
+    ("write_down_start", rule_write_start),
+    ("write_up_start", rule_write_start),
 ]
 
 
 def case_runs(name, pairs, bands, delays):
-    """(run name, run text) of each run of a case: the band sweep has one a step, fine_short one."""
+    """(run name, run text) of each run of a case: the band sweep has one a step, fine_short one, a case with
+    seeds one a seed, and one with write_cycles one a write instant."""
+    keys = dict(pairs)
+    if "seeds" in keys:
+        return [(f"{name}_seed{seed}", fill(pairs, bands, delays, seed=seed)) for seed in range(1, int(keys["seeds"]) + 1)]
+    if "write_cycles" in keys:
+        return [(f"{name}_{cycle}", fill(pairs, bands, delays, changes={"write_cycle": cycle}))
+                for cycle in keys["write_cycles"].split()]
     if name == "band_sweep":
         step, middle = band_step_mhz(bands, SWEEP_CHANNEL * 100)
         return [(f"{name}_{share:.2f}".replace(".", "p"), fill(pairs, bands, delays, (middle + share * step) / 100))
@@ -171,11 +223,15 @@ def case_runs(name, pairs, bands, delays):
 def run_case(name, rule, corner, bands, delays, folder, binary):
     pairs = read_case(model.CASES / f"logic_{name}.txt")
     reasons, figures = [], {}
+    step_at = dict(pairs).get("step_at")
     for run, text in case_runs(name, pairs, bands, delays):
         figures = model.run_model(corner, text, folder, run, model=binary, check=False)
         if figures["returncode"] != 0:
             reasons.append(f"{run}: the model stopped with {figures['returncode']:g} (see {folder / run}.log)")
             continue
+        if step_at is not None:
+            figures["step_at"] = int(step_at)
+            figures["step_lock_drop"], figures["step_lock_us"] = lock_after(folder / f"{run}.csv", int(step_at))
         reasons += [f"{run}: {reason}" for reason in rule(figures)]
     return reasons, figures
 

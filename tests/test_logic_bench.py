@@ -1,5 +1,6 @@
 """Logic bench: its case files, pass rules and reset-test call, and one case on the real logic."""
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -27,7 +28,8 @@ def good(**changes):
     figures = {"lock_time_us": 5.0, "lock_at_end": 1, "locked_cycles": 500, "first_lock_cycle": 300, "lock_losses": 0,
                "cal_fail": 0, "gain_error_at_lock_pct": 1.5, "lms_gain_error_pct": -1.5, "dtc_code_span": 1,
                "write_lock_drop": 1, "write_lock_us": 6.0, "band_changes_after_lock": 1,
-               "worst_error_after_lock_ps": 600.0, "register_flag": 1, "output_ratio": 10.004}
+               "worst_error_after_lock_ps": 600.0, "register_flag": 1, "output_ratio": 10.004, "reacquisitions": 0,
+               "step_at": 1500, "step_lock_drop": 1, "step_lock_us": 6.0}
     figures.update(changes)
     return figures
 
@@ -36,7 +38,7 @@ def good(**changes):
 
 @pytest.mark.parametrize("rule", [logic.locks_in_time, logic.rule_k_preset, logic.rule_integer_drift,
                                   logic.rule_channel_down, logic.rule_write, logic.rule_start_near_integer,
-                                  logic.rule_band_step, logic.rule_clamp])
+                                  logic.rule_band_step, logic.rule_clamp, logic.rule_dco_step, logic.rule_write_start])
 def test_rules_pass_a_good_run(rule):
     assert rule(good()) == []
 
@@ -50,6 +52,13 @@ def test_rules_pass_a_good_run(rule):
     (logic.rule_k_preset, "gain_error_at_lock_pct", -2.5),
     (logic.rule_k_preset, "lms_gain_error_pct", 2.5),
     (logic.rule_k_preset, "lms_gain_error_pct", float("nan")),
+    (logic.rule_k_preset, "reacquisitions", 1),
+    (logic.rule_dco_step, "first_lock_cycle", 1600),
+    (logic.rule_dco_step, "step_lock_drop", 0),
+    (logic.rule_dco_step, "step_lock_us", 10.5),
+    (logic.rule_dco_step, "step_lock_us", float("nan")),
+    (logic.rule_write_start, "write_lock_us", 10.5),
+    (logic.rule_write_start, "locked_cycles", 99),
     (logic.rule_integer_drift, "dtc_code_span", 2),
     (logic.rule_integer_drift, "cal_fail", 1),
     (logic.rule_channel_down, "write_lock_drop", 0),
@@ -95,6 +104,54 @@ def test_fill_puts_in_presets(corner):
     assert int(keys["preset_k"]) == round(1.4 * model.k_in_use(delays, 9.95))
     band, fine = model.preset_for(bands, 9.95)
     assert (int(keys["preset_band"]), int(keys["preset_fine"])) == (band, fine)
+
+
+def test_fill_moves_the_preset_band_and_sets_seed_and_changes(corner):
+    bands, delays = corner
+    pairs = [("channel", "9.95"), ("preset_band", "auto"), ("band_offset", "-2"), ("write_cycle", "5")]
+    keys = dict(line.split(" ", 1) for line in logic.fill(pairs, bands, delays, seed=7,
+                                                             changes={"write_cycle": 40, "cycles": 9}).splitlines())
+    assert int(keys["preset_band"]) == model.preset_for(bands, 9.95)[0] - 2
+    assert (keys["seed"], keys["write_cycle"], keys["cycles"]) == ("7", "40", "9")
+    with pytest.raises(ModelError, match="band_offset"):
+        logic.fill([("channel", "9.95"), ("preset_band", "auto"), ("band_offset", "40")], bands, delays)
+
+
+def test_case_runs_cover_seeds_and_write_instants(corner):
+    bands, delays = corner
+    seeded = logic.case_runs("k_high", logic.read_case(model.CASES / "logic_k_high.txt"), bands, delays)
+    assert [name for name, _ in seeded] == [f"k_high_seed{seed}" for seed in range(1, 9)]
+    assert [text.splitlines()[-1] for _, text in seeded] == [f"seed {seed}" for seed in range(1, 9)]
+    writes = logic.case_runs("write_down_start", logic.read_case(model.CASES / "logic_write_down_start.txt"), bands, delays)
+    cycles = [int(dict(line.split(" ", 1) for line in text.splitlines())["write_cycle"]) for _, text in writes]
+    assert min(cycles) == 40 and max(cycles) == 340 and len(cycles) >= 6
+
+
+def write_lock_file(path, flags):
+    path.write_text("cycle,edge_error_ps,early,dtc_code,modulus,band,fine,lock\n" +
+                    "".join(f"{cycle},0.0,0,0,0,0,0,{flag}\n" for cycle, flag in enumerate(flags)))
+    return path
+
+
+def test_lock_after_a_step(tmp_path):
+    # Locked before cycle 10, dropped at 14, locked again at 23 and held: 13 cycles after the step
+    flags = [0] * 5 + [1] * 9 + [0] * 9 + [1] * 7
+    assert logic.lock_after(write_lock_file(tmp_path / "a.csv", flags), 10) == (1, pytest.approx(0.13))
+    # Never dropped, so the relock time is zero; dropped and never back, so it is nan
+    dropped, relock = logic.lock_after(write_lock_file(tmp_path / "b.csv", [0] * 5 + [1] * 25), 10)
+    assert (dropped, relock) == (0, 0.0)
+    dropped, relock = logic.lock_after(write_lock_file(tmp_path / "c.csv", [1] * 15 + [0] * 15), 10)
+    assert dropped == 1 and math.isnan(relock)
+
+
+def test_lock_after_refuses_a_short_or_garbled_file(tmp_path):
+    with pytest.raises(ModelError, match="ends before"):
+        logic.lock_after(write_lock_file(tmp_path / "a.csv", [1] * 5), 10)
+    (tmp_path / "b.csv").write_text("cycle,edge_error_ps\n1,2.0\n")
+    with pytest.raises(ModelError, match="can't read"):
+        logic.lock_after(tmp_path / "b.csv", 0)
+    with pytest.raises(ModelError, match="can't read"):
+        logic.lock_after(tmp_path / "absent.csv", 0)
 
 
 def test_fill_refuses_an_unknown_auto(corner):
