@@ -2,9 +2,9 @@
 
 // Scales the modulator residue into the DTC code, code = k*(1 - r)/N.frac, and adapts
 // k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). LMS starts in a fast gear and halves
-// its step each time k reverses its direction over blocks of updates while the loop holds in its
-// tracking gear. It counts as settled once k has turned back at 1/8 code, and keeps that until
-// reset or a calibration failure, while the ladder carries on to the slow gear. Before the first
+// its step as k reverses its direction over blocks of updates while the loop holds in its
+// tracking gear. It counts as settled once k has turned back twice at 1/8 code, and keeps that
+// until reset or a calibration failure, while the ladder carries on to the slow gear. Before the first
 // reversal, k running one way doubles the step. The code is rounded with a pseudo-random dither,
 // because plain rounding correlates with the residue on slowly ramping channels and biases LMS
 // there.
@@ -264,19 +264,23 @@ module dtc_calibration #(
 
         // Until the first reversal, two blocks that ran one way in the same direction take the
         // 1-code gear, so that a k far off, or the limit of a DTC that is too short, is reached
-        // sooner. The 1/2-code gear then needs two reversals of its own, because its swing of k
-        // is the widest, and the turn that ends the 1-code gear is not one of them. Coming down
-        // from the 1-code gear, k is still a few percent off, and a block's direction is then
-        // close to a coin toss, so a single turn would anneal the ladder too early.
+        // sooner. The gears from 1/2 to 1/8 code then need two reversals each, and the turn that
+        // ends the 1-code gear is not one of them. With k a few percent off, a block's direction
+        // is close to a coin toss, so a single turn a rung anneals the ladder too early and
+        // leaves k up to 3% off when it counts as settled.
         if (reversal && gear != GEAR_SLOW) begin
           first_seen <= 1'b1;
-          turned     <= gear == 3'd1;
-          if (gear == 3'd0 || (gear == 3'd1 && !turned))
-            gear <= 3'd1;
-          else
-            gear <= gear + 3'd1;
-          if (gear == GEAR_SETTLED)
-            settled <= 1'b1;
+          if (gear == 3'd0) begin
+            gear   <= 3'd1;
+            turned <= 1'b0;
+          end else if (gear <= GEAR_SETTLED && !turned) begin
+            turned <= 1'b1;
+          end else begin
+            gear   <= gear + 3'd1;
+            turned <= 1'b0;
+            if (gear == GEAR_SETTLED)
+              settled <= 1'b1;
+          end
         end else if (!first_seen && one_way && last_one_way && rising == last_rising) begin
           gear <= 3'd0;
         end

@@ -63,7 +63,7 @@ module laitro_control (
     end
   end
 
-  logic       load, search_start, acquire, acquire_start, track, gear_acquire, mask;
+  logic       load, search_start, acquire, acquire_start, track, gear_acquire, mask, released;
 
   // Working channel
   // Until LMS has settled, a channel within 0.05 of an integer is replaced by one 0.05 away,
@@ -138,7 +138,8 @@ module laitro_control (
     .acquire_start (acquire_start),
     .track         (track),
     .gear_acquire  (gear_acquire),
-    .mask          (mask)
+    .mask          (mask),
+    .released      (released)
   );
 
   // Band step learnt from each band step in tracking
@@ -203,6 +204,12 @@ module laitro_control (
   assign divider_reset = sequencer_hold || (band_trial ? hold_on_reference : search_hold);
 
   // Loop filter and fine DAC
+  // Until LMS has settled the tracking gear runs at half its proportional step, because the
+  // smaller limit cycle lets the detector's sign follow the DTC's gain error more often.
+  logic [3:0] beta_calibrating;
+
+  assign beta_calibrating = (lms_settled || beta_track < 4'd2) ? beta_track : beta_track >> 1;
+
   logic [7:0]  filter_fine, fine;
   logic        filter_sign, filter_load;
   logic [7:0]  load_fine;
@@ -217,7 +224,7 @@ module laitro_control (
     .sign          (filter_sign),
     .load          (filter_load),
     .load_fine     (load_fine),
-    .run           (acquire || track),
+    .run           (acquire || (track && !released)),
     .acquire       (gear_acquire),
     .far           (acquire && (up_seen || down_seen)),
     .step_enable   (acquire || (track && !mask)),
@@ -226,7 +233,7 @@ module laitro_control (
     .band          (band),
     .band_step     (status_band_step),
     .alpha_track   (alpha_track),
-    .beta_track    (beta_track),
+    .beta_track    (beta_calibrating),
     .alpha_acquire (alpha_acquire),
     .beta_acquire  (beta_acquire),
     .fine          (filter_fine),

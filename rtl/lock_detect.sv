@@ -3,8 +3,8 @@
 // The loop counts as steady after 64 tracking cycles in which the integrator stays within
 // 4 LSB of its value at the start of the window and no run of equal signs is longer than 12,
 // with the signs about even in the acquisition gear. Lock is declared while the loop is steady
-// in the tracking gear, LMS has been ready (settled, or frozen at an integer) for 64 cycles and
-// a PFD output was still high at the logic edge in at most 4 cycles of the window. A PFD output
+// in the tracking gear and LMS has been ready (settled, or frozen at an integer) for 64 cycles.
+// A fifth cycle with a PFD output still high at the logic edge restarts the window. A PFD output
 // is only still high there when the edges are more than half a period apart, which a locked
 // loop never is and a slipping one is about half the time. Once locked, a run of 64 equal
 // signs, 16 such PFD cycles in the present and the last window, or a channel write outside the
@@ -44,7 +44,7 @@ module lock_detect #(
   localparam logic [6:0] RUN_MAX       = 7'(RUN_LIMIT);
   localparam logic [6:0] HOLD_MAX      = 7'(HOLD_RUN);
   localparam logic [5:0] WINDOW_LAST   = 6'(WINDOW_CYCLES - 1);
-  localparam logic [6:0] PENDING_MAX   = 7'(PENDING_LOCK);
+  localparam logic [2:0] PENDING_MAX   = 3'(PENDING_LOCK);
   localparam logic [4:0] LOSS_LAST     = 5'(PENDING_LOSS - 1);
   localparam logic [4:0] LOSS_TOP      = 5'(PENDING_LOSS);
   localparam logic [9:0] BACKSTOP_LAST = 10'(BACKSTOP_CYCLES - 1);
@@ -59,7 +59,7 @@ module lock_detect #(
   logic        restart;
   logic        mask_last;
   logic [6:0]  early_count;
-  logic [6:0]  pending_count;
+  logic [2:0]  pending_count;
   logic        balanced;
   logic [5:0]  ready_count;
   logic [5:0]  hold_count;
@@ -158,7 +158,7 @@ module lock_detect #(
                   : (run_length == RUN_TOP) ? RUN_TOP
                   : run_length + 7'd1;
   assign drift    = (integrator > anchor) ? integrator - anchor : anchor - integrator;
-  assign restart  = (drift > SPAN) || (run_next > RUN_MAX);
+  assign restart  = (drift > SPAN) || (run_next > RUN_MAX) || (pending && pending_count == PENDING_MAX);
   // The acquisition gear holds the phase with an uneven duty of signs while its integrator is
   // still off, so a window in that gear also needs about as many early signs as late ones
   assign balanced = early_count >= 7'(WINDOW_CYCLES / 2 - IMBALANCE)
@@ -206,13 +206,14 @@ module lock_detect #(
         pending_count <= '0;
         anchor        <= integrator;
       end else if (window_count == WINDOW_LAST) begin
-        steady <= 1'b1;
+        steady        <= 1'b1;
+        pending_count <= pending_count + {2'd0, pending};
         if (!mask && !lock)
-          lock <= lms_ready && ready_count == WINDOW_LAST && pending_count <= PENDING_MAX;
+          lock <= lms_ready && ready_count == WINDOW_LAST;
       end else begin
         window_count  <= window_count + 6'd1;
         early_count   <= early_count + {6'd0, sign};
-        pending_count <= pending_count + {6'd0, pending};
+        pending_count <= pending_count + {2'd0, pending};
       end
     end
   end

@@ -36,7 +36,8 @@ module sequencer #(
   output logic       acquire_start,
   output logic       track,
   output logic       gear_acquire,
-  output logic       mask
+  output logic       mask,
+  output logic       released
 );
 
   localparam logic [5:0] PRESET_LAST = 6'(PRESET_CYCLES - 1);
@@ -71,8 +72,10 @@ module sequencer #(
       last_sign     <= 1'b0;
       window        <= '0;
       window_gear   <= 1'b0;
+      released      <= 1'b0;
     end else begin
       search_start <= 1'b0;
+      released     <= 1'b0;
       // The acquisition gear ends once the loop is steady in it, or at the end of its window
       // steady from before the window takes two edges to clear
       if (window_gear && steady && window < GEAR_LAST - 8'd2)
@@ -81,7 +84,8 @@ module sequencer #(
         window <= window - 8'd1;
 
       case (state)
-        // Presets load for a fixed count and the divider is released on a logic edge
+        // Presets load for a fixed count and the divider is released on a logic edge. The next
+        // edge comes before the first trip, so its detector sign is not a decision.
         SETTLE: begin
           dco_enable <= 1'b1;
           count      <= count + 1'b1;
@@ -89,6 +93,7 @@ module sequencer #(
             band <= preset_band;
             if (count == PRESET_LAST) begin
               state         <= TRACK;
+              released      <= 1'b1;
               divider_reset <= 1'b0;
               window        <= MASK_LAST;
               window_gear   <= 1'b0;
