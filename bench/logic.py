@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from bench import model
 from bench.model import ModelError
 from bench.session import ROOT, child_cpu_seconds
@@ -248,7 +250,109 @@ def reset_test(folder):
     return float(found[0])
 
 
+# Sweep outside CI: channels, seeds, preset bands, DCO steps and write instants that no case lists
+
+SWEEP_CHANNELS = (8.0, 8.001, 8.03, 8.0625, 8.2, 8.37, 8.5, 8.77, 8.97, 8.999, 9.0, 9.001, 9.03, 9.3, 9.5, 9.55,
+                  9.7, 9.95, 9.97, 9.99, 9.999, 10.0)
+SWEEP_SEEDS = 8
+SWEEP_WORKERS = 2
+
+
+def sweep_runs(bands, delays, seeds=SWEEP_SEEDS):
+    """(group, run name, run text) of every sweep run, with channels and instants drawn from a fixed seed."""
+    draw = np.random.default_rng(13)
+    channels = list(SWEEP_CHANNELS) + [round(value, 5) for value in draw.uniform(8.0, 10.0, 6)]
+    base = {"phase_error_ps": 0, "step_ps": 0, "step_cycle": 1}
+    cold = {**base, "presets": 0, "preset_band": 16, "preset_fine": 128, "preset_k": 1429}
+
+    def preset(channel, band_offset=0, k_error=0.0):
+        band, fine = model.preset_for(bands, channel)
+        return {**base, "preset_band": band + band_offset, "preset_fine": fine,
+                "preset_k": int(round(model.k_in_use(delays, channel) * (1 + k_error)))}
+
+    runs = []
+    for channel in channels:
+        for seed in range(1, seeds + 1):
+            runs.append(("cold", f"cold_{channel:g}_{seed}", {**cold, "channel": channel, "cycles": 3000, "seed": seed}))
+    for channel in (9.95, 9.3, 8.0625, 8.55, 9.7):
+        for k_error in (0.4, -0.4, 0.2, -0.2):
+            for seed in range(1, seeds + 1):
+                runs.append(("k_preset", f"k_{channel:g}_{k_error:+g}_{seed}",
+                             {**preset(channel, 0, k_error), "channel": channel, "cycles": 5000, "seed": seed}))
+    for channel in (9.95, 8.3, 9.1):
+        for band_offset in (-3, -2, -1, 1, 2, 3):
+            for seed in (1, 2):
+                runs.append(("preset_band", f"band_{channel:g}_{band_offset:+d}_{seed}",
+                             {**preset(channel, band_offset), "channel": channel, "cycles": 3000, "seed": seed}))
+    for channel in (9.95, 8.3, 9.1):
+        for percent in (-6, -4, -2, 2, 4, 6):
+            runs.append(("dco_step", f"step_{channel:g}_{percent:+d}",
+                         {**preset(channel), "channel": channel, "cycles": 3500, "seed": 3, "drift_unit": 0,
+                          "drift": [(0, 0), (1500, 0), (1501, percent)]}))
+    instants = sorted(int(value) for value in draw.integers(40, 341, 10))
+    for start, written in ((9.95, 8.5), (8.5, 9.95), (8.2, 9.7), (9.7, 8.2), (9.0, 9.45), (9.45, 9.001), (8.9, 9.1)):
+        for cycle in instants:
+            runs.append(("write", f"write_{start:g}_{written:g}_{cycle}",
+                         {**cold, "channel": start, "cycles": 2600, "seed": 1 + cycle % 8, "write_cycle": cycle,
+                          "write_channel": written}))
+    return runs
+
+
+def sweep_verdict(group, figures):
+    """Reasons a sweep run failed, on the bench's own rules plus the lock time from reset or from the write."""
+    if figures["returncode"] != 0:
+        return ["the model stopped (a model assertion, such as lock held outside the window)"]
+    if group == "write":
+        return rule_write_start(figures)
+    if group == "dco_step":
+        return rule_dco_step(figures)
+    reasons = locks_in_time(figures) if group != "preset_band" else held(figures)
+    if group == "k_preset":
+        reasons += rule_k_preset(figures)
+    return reasons
+
+
+def sweep(folder, binary=model.MODEL, seeds=SWEEP_SEEDS):
+    """Run the sweep on the logic bench's corner file and print the worst figures of each group."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    bands, delays = model.read_corner(CORNER)
+    runs = sweep_runs(bands, delays, seeds)
+
+    def one(run):
+        group, name, keys = run
+        figures = model.run_model(CORNER, model.run_text(**keys), folder, name, model=binary, check=False)
+        if group == "dco_step" and figures["returncode"] == 0:
+            figures["step_at"] = 1500
+            figures["step_lock_drop"], figures["step_lock_us"] = lock_after(folder / f"{name}.csv", 1500)
+        return group, name, figures
+
+    with ThreadPoolExecutor(SWEEP_WORKERS) as pool:
+        results = list(pool.map(one, runs))
+    print(f"* logic sweep on {CORNER.relative_to(ROOT)}, {len(results)} runs in {folder}")
+    misses = 0
+    for group in dict.fromkeys(group for group, _, _ in results):
+        rows = [(name, figures) for kind, name, figures in results if kind == group]
+        worst = {}
+        for key in ("lock_time_us", "write_lock_us", "step_lock_us", "gain_error_at_lock_pct", "lms_gain_error_pct"):
+            values = [(abs(figures.get(key, math.nan)), name) for name, figures in rows
+                      if math.isfinite(figures.get(key, math.nan)) and figures.get(key) != -1]
+            if values:
+                worst[key] = max(values)
+        failed = [(name, reasons) for name, figures in rows for reasons in [sweep_verdict(group, figures)] if reasons]
+        misses += len(failed)
+        shown = ", ".join(f"{key} {value:.3g} ({name})" for key, (value, name) in worst.items())
+        print(f"* {group}: {len(rows)} runs, {len(failed)} missed; worst {shown}")
+        for name, reasons in failed:
+            print(f"*   {name}: {'; '.join(reasons)}")
+    print(f"sweep_misses = {misses}")
+    return 0 if misses == 0 else 1
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "sweep":
+        folder = ROOT / "build" / "logic-sweep"
+        return sweep(folder, Path(argv[2]) if len(argv) > 2 else model.MODEL)
     start = time.process_time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "logic")) / "logic"
     binary = Path(argv[1]) if len(argv) > 1 else model.MODEL

@@ -29,7 +29,7 @@ def good(**changes):
                "cal_fail": 0, "gain_error_at_lock_pct": 1.5, "lms_gain_error_pct": -1.5, "dtc_code_span": 1,
                "write_lock_drop": 1, "write_lock_us": 6.0, "band_changes_after_lock": 1,
                "worst_error_after_lock_ps": 600.0, "register_flag": 1, "output_ratio": 10.004, "reacquisitions": 0,
-               "step_at": 1500, "step_lock_drop": 1, "step_lock_us": 6.0}
+               "step_at": 1500, "step_lock_drop": 1, "step_lock_us": 6.0, "returncode": 0}
     figures.update(changes)
     return figures
 
@@ -207,3 +207,24 @@ def test_short_dtc_case_raises_cal_fail(binary, corner, tmp_path):
     reasons, figures = logic.run_case("short_dtc", logic.rule_short_dtc, logic.CORNER, *corner, tmp_path, binary)
     assert reasons == []
     assert figures["cal_fail"] == 1
+
+
+# Sweep outside CI
+
+def test_sweep_runs_cover_the_groups(corner):
+    runs = logic.sweep_runs(*corner, seeds=2)
+    groups = {group for group, _, _ in runs}
+    assert groups == {"cold", "k_preset", "preset_band", "dco_step", "write"}
+    writes = [keys["write_cycle"] for group, _, keys in runs if group == "write"]
+    assert 40 <= min(writes) and max(writes) <= 340
+    assert len({name for _, name, _ in runs}) == len(runs)
+
+
+def test_sweep_verdict_of_each_group():
+    assert logic.sweep_verdict("cold", good()) == []
+    assert logic.sweep_verdict("cold", good(returncode=1))[0].startswith("the model stopped")
+    assert logic.sweep_verdict("cold", good(lock_time_us=10.2, returncode=0))[0].startswith("lock_time_us")
+    assert logic.sweep_verdict("preset_band", good(lock_time_us=10.2, returncode=0)) == []
+    assert logic.sweep_verdict("k_preset", good(reacquisitions=2, returncode=0))[0].startswith("reacquisitions")
+    assert logic.sweep_verdict("write", good(write_lock_us=11.0, returncode=0))[0].startswith("write_lock_us")
+    assert logic.sweep_verdict("dco_step", good(step_lock_drop=0, returncode=0))[0].startswith("step_lock_drop")
