@@ -289,6 +289,9 @@ def sweep_runs(bands, delays, seeds=SWEEP_SEEDS):
             runs.append(("dco_step", f"step_{channel:g}_{percent:+d}",
                          {**preset(channel), "channel": channel, "cycles": 3500, "seed": 3, "drift_unit": 0,
                           "drift": [(0, 0), (1500, 0), (1501, percent)]}))
+    for phase_error in (-300, -100, -30):
+        runs.append(("lead", f"lead_{phase_error:+d}", {**preset(9.95), "channel": 9.95, "cycles": 2000, "seed": 1,
+                                                        "phase_error_ps": phase_error}))
     instants = sorted(int(value) for value in draw.integers(40, 341, 10))
     for start, written in ((9.95, 8.5), (8.5, 9.95), (8.2, 9.7), (9.7, 8.2), (9.0, 9.45), (9.45, 9.001), (8.9, 9.1)):
         for cycle in instants:
@@ -309,7 +312,24 @@ def sweep_verdict(group, figures):
     reasons = locks_in_time(figures) if group != "preset_band" else held(figures)
     if group == "k_preset":
         reasons += rule_k_preset(figures)
+    if group == "lead":
+        reasons += need(figures, "reacquisitions", lambda v: v == 0, "0")
     return reasons
+
+
+# The detector's lock point in the transistor loop, from the loop bench's settling runs at tt, ss and ff
+LOCK_POINT_PS = -18.0
+
+
+def lock_point_corner(text):
+    """The corner text with the detector offset moved to the loop's own lock point, where a start with a leading
+    edge can leave the PFD paired one edge off."""
+    lines = text.splitlines()
+    found = [number for number, line in enumerate(lines) if line.split()[:1] == ["bbpd_offset_ps"]]
+    if len(found) != 1:
+        raise ModelError(f"the corner file has {len(found)} bbpd_offset_ps lines")
+    lines[found[0]] = f"bbpd_offset_ps {LOCK_POINT_PS:g}"
+    return "\n".join(lines) + "\n"
 
 
 def sweep(folder, binary=model.MODEL, seeds=SWEEP_SEEDS):
@@ -318,10 +338,14 @@ def sweep(folder, binary=model.MODEL, seeds=SWEEP_SEEDS):
 
     bands, delays = model.read_corner(CORNER)
     runs = sweep_runs(bands, delays, seeds)
+    folder.mkdir(parents=True, exist_ok=True)
+    lagging = folder / "corner_lock_point.txt"
+    lagging.write_text(lock_point_corner(CORNER.read_text()))
 
     def one(run):
         group, name, keys = run
-        figures = model.run_model(CORNER, model.run_text(**keys), folder, name, model=binary, check=False)
+        corner = lagging if group == "lead" else CORNER
+        figures = model.run_model(corner, model.run_text(**keys), folder, name, model=binary, check=False)
         if group == "dco_step" and figures["returncode"] == 0:
             figures["step_at"] = 1500
             figures["step_lock_drop"], figures["step_lock_us"] = lock_after(folder / f"{name}.csv", 1500)

@@ -214,7 +214,7 @@ def test_short_dtc_case_raises_cal_fail(binary, corner, tmp_path):
 def test_sweep_runs_cover_the_groups(corner):
     runs = logic.sweep_runs(*corner, seeds=2)
     groups = {group for group, _, _ in runs}
-    assert groups == {"cold", "k_preset", "preset_band", "dco_step", "write"}
+    assert groups == {"cold", "k_preset", "preset_band", "dco_step", "write", "lead"}
     writes = [keys["write_cycle"] for group, _, keys in runs if group == "write"]
     assert 40 <= min(writes) and max(writes) <= 340
     assert len({name for _, name, _ in runs}) == len(runs)
@@ -228,3 +228,10 @@ def test_sweep_verdict_of_each_group():
     assert logic.sweep_verdict("k_preset", good(reacquisitions=2, returncode=0))[0].startswith("reacquisitions")
     assert logic.sweep_verdict("write", good(write_lock_us=11.0, returncode=0))[0].startswith("write_lock_us")
     assert logic.sweep_verdict("dco_step", good(step_lock_drop=0, returncode=0))[0].startswith("step_lock_drop")
+
+
+def test_lock_point_corner_moves_the_offset():
+    text = "band 0 1 2 3\nbbpd_offset_ps -1.83\ndivider_latency_ps 200\n"
+    assert logic.lock_point_corner(text).splitlines()[1] == "bbpd_offset_ps -18"
+    with pytest.raises(ModelError, match="0 bbpd_offset_ps"):
+        logic.lock_point_corner("band 0 1 2 3\n")
