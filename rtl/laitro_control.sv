@@ -204,11 +204,14 @@ module laitro_control (
   assign divider_reset = sequencer_hold || (band_trial ? hold_on_reference : search_hold);
 
   // Loop filter and fine DAC
-  // Until LMS has settled the tracking gear runs at half its proportional step, because the
-  // smaller limit cycle lets the detector's sign follow the DTC's gain error more often.
+  // While LMS is learning towards its settled state the tracking gear runs at half its
+  // proportional step, because the smaller limit cycle lets the detector's sign follow the DTC's
+  // gain error more often. A frozen or disabled LMS learns nothing, so it keeps the full step.
   logic [3:0] beta_calibrating;
+  logic       learning_gain;
 
-  assign beta_calibrating = (lms_settled || beta_track < 4'd2) ? beta_track : beta_track >> 1;
+  assign learning_gain    = lms_enable && !lms_settled && !near_integer;
+  assign beta_calibrating = (learning_gain && beta_track >= 4'd2) ? beta_track >> 1 : beta_track;
 
   logic [7:0]  filter_fine, fine;
   logic        filter_sign, filter_load;

@@ -26,10 +26,12 @@ Before the fine trials were moved to the logic edge, the search also biased the 
 | Part | Cycles |
 |---|---|
 | settling count after the synchroniser | 32 |
-| 5 band trials of 11 cycles | 55 |
-| 5 fine trials on the band found | 95 |
-| 5 fine trials on the neighbouring band | 95 |
+| 5 band trials of 12 cycles | 60 |
+| 5 fine trials on the band found | 100 |
+| 5 fine trials on the neighbouring band | 100 |
 | final release on the band and fine code found | 3 |
+
+Each trial is one cycle longer than before, because the arbiter and PFD are now registered once before the search sees them, and the trial reads its last edge at the next one (logic-control.md). A band step measured with a fine trial at a rail or below 8 LSB is rejected and the stored step kept (logic-channel-write-start-up.md). In `make logic-loop` on this logic the search ends at cycle 299.
 
 In `make logic-loop` (2026-12-21, with the changes of logic-search-offset.md) the search ends 284 cycles after reset and lands on band 21 at 9.95, where bands 21 and 22 both hold the target near mid-scale, with a measured band step of 40 LSB against the testbench's 24. Lock follows at cycle 725. Over the cold starts of `make logic-loop` the measured band step runs from 8 to 88 LSB, because each of its two fine codes is uncertain by several LSB and the testbench's band step is small, and it was 16 to 64 LSB before the change.
 

@@ -6,26 +6,32 @@ The loop logic (`laitro_control`) runs on the inverted reference, so its rising 
 |---|---|
 | `laitro_logic` | top: register block and loop control |
 | `registers` | APB registers, channel clamping |
-| `laitro_control` | reset synchroniser, working channel, divider hold on the reference edge |
+| `laitro_control` | reset synchroniser, input registers of the arbiter and PFD, working channel and channel in use, divider hold on the reference edge |
 | `sequencer` | settling count, preset start, search, acquisition, hand-over, tracking, re-acquisition |
 | `band_search` | successive approximation of band and fine code, band step measurement |
 | `loop_filter` | PI filter with two gears, band steps with a fine-code jump |
 | `thermometer_decoder` | registers `fine[7:3]` as 31 thermometer lines and `fine[2:0]` as `fine_bin` |
 | `modulator` | first-order accumulator, modulus and residue |
 | `dtc_calibration` | reciprocal of N.frac, dithered code k(1 − r)/N.frac, sign-sign LMS with gears, calibration failure |
-| `lock_detect` | steady loop, lock, loss of lock, slips |
+| `lock_detect` | steady loop, frequency check, lock, loss of lock, re-acquisition before lock |
 
 ## Start-up from reset
 
 During reset the outputs are band 16, fine 128, DTC code 0, modulus 0, `divider_reset` high, `dco_enable` high, `lock` and `cal_fail` low. The DCO runs from reset, and the logic never drives `dco_enable` low.
 
-After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it and reads the arbiter 8 cycles later for a band bit and 16 for a fine bit. A divided edge first means the DCO is fast, so the trial bit is cleared. A band trial is released on the reference edge by the one flop on the falling logic edge. A fine trial is released on the logic edge with a first period two DCO cycles longer, and when `up` was still set at its first logic edge it reads fast on `up` at the end or on `early` without `up` at any of its logic edges (logic-search-offset.md). The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 224 LSB at most, is the band step in fine LSB, which is kept for band steps later. The search ends on whichever of the two bands has its fine code nearer mid-scale. It takes 248 cycles, and it ends with one more release on the chosen band and fine code, on the logic edge with a first period three DCO cycles longer, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
+After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it and reads the arbiter 8 cycles later for a band bit and 16 for a fine bit. A divided edge first means the DCO is fast, so the trial bit is cleared. A band trial is released on the reference edge by the one flop on the falling logic edge. A fine trial is released on the logic edge with a first period two DCO cycles longer, and when `up` was still set at its first logic edge it reads fast on `up` at the end or on `early` without `up` at any of its logic edges (logic-search-offset.md). The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 224 LSB at most, is the band step in fine LSB, which is kept for band steps later. A step measured with a fine trial at a rail (top five bits all 0 or all 1) or below 8 LSB is rejected, and the stored step stays (48 LSB from `STEP` after reset). The search ends on whichever of the two bands has its fine code nearer mid-scale. It takes 263 cycles, and it ends with one more release on the chosen band and fine code, on the logic edge with a first period three DCO cycles longer, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
 
-Acquisition runs the filter in its acquisition gear on the PFD: while `up` or `down` is still high at the logic edge it decides the sign, and otherwise the arbiter does. With a PFD output pending the integrator step is four times the acquisition α. Until the sign first reverses, the band-step window is the widest one (8 to 247), because acquisition starts with the divided edge late, and a fine code near the edge of the normal window would step the band the wrong way in the first cycles (logic-band-search.md). After four reversals of the sign the sequencer hands over to `early`. The filter keeps its acquisition gear until the loop is steady in it (at most 255 cycles) and then drops to the tracking gear.
+Acquisition runs the filter in its acquisition gear on the PFD: while `up` or `down` is still high at the logic edge it decides the sign, and otherwise the arbiter does. With a PFD output pending the integrator step is four times the acquisition α. Until the sign first reverses, the band-step window is the widest one (8 to 247), because acquisition starts with the divided edge late, and a fine code near the edge of the normal window would step the band the wrong way in the first cycles (logic-band-search.md). After a band step in acquisition the next one waits until the integrator is back inside its window, so that a stored step far too small can't walk the band across the bank. After four reversals of the sign the sequencer hands over to `early`. The filter keeps its acquisition gear until the loop is steady in it (at most 255 cycles) and then drops to the tracking gear.
+
+The arbiter's `first` and the PFD's `up` and `down` have no fixed phase to the logic clock during the search and acquisition, so they are registered once in `laitro_control`, and the search, the acquisition sign and the lock detector all see the registered copies. Each search trial therefore reads its last edge one cycle later than before, which adds one cycle a trial.
+
+## Channel writes
+
+The logic keeps the channel in use, the one that the search, acquisition or tracking runs for. A write that differs from it during the search or acquisition restarts the search at once, and a write equal to it changes nothing. In tracking a change of less than 2^-10 is tracked, one below 1/16 goes to acquisition, and a larger one restarts the search (logic-channel-write-start-up.md).
 
 ## Start from presets
 
-With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step`.
+With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The edge after the release comes before the first trip, so the filter takes no decision there. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step`.
 
 ## Loop filter
 
@@ -36,7 +42,7 @@ The integrator I is held as 8.6 fixed point between 0 and 255.0. With s = +1 whe
 | tracking | 2 | 2/64 | `beta_track` 2, `alpha_track` 2 |
 | acquisition | 15 | 1/2 (2 with a PFD output pending) | `beta_acquire` 15, `alpha_acquire` 32 |
 
-The tracking gains are twice the architecture's β = 1 LSB and α = 1/64 LSB, because the DCO's flicker noise moves its frequency by about one fine LSB rms, which the smaller gains could not follow without runs of 64 equal signs (logic-tracking-gains.md).
+The tracking gains are twice the architecture's β = 1 LSB and α = 1/64 LSB, because the DCO's flicker noise moves its frequency by about one fine LSB rms, which the smaller gains could not follow without runs of 64 equal signs (logic-tracking-gains.md). Until LMS has settled the tracking gear uses half of `beta_track` (1 LSB at the reset value), because the smaller limit cycle lets the detector's sign follow the DTC's gain error more often (logic-k-high-first-lock.md).
 
 When the integrator leaves the middle two thirds of its range (below 85 or above 170), in acquisition or in tracking, the band steps by one and I jumps by the stored band step in the opposite direction. That window serves a band step of up to 80 LSB. A larger step would land the jump outside it and step the band straight back, so for a step S above 80 LSB the window runs from 128 − (S + 16)/2 to 127 + (S + 16)/2, at most 8 to 247. A step above 96 LSB also doubles α and β in both gears, because a fine LSB then moves the frequency by less than half the usual 0.4 to 0.5 MHz and the loop would lose its bandwidth against the DCO's noise. In the DCO tables of the channel sweep's block runs every band step is under 80 LSB at tt and ff, while at ss the bands from 25 up step by 81 to 97 LSB. The logic bench's `fine_short`, with band steps of about 170 LSB, is the case that needs both rules (model-logic-bench.md). After a band step in tracking the filter runs its acquisition gear until the loop is steady again, with the loss rules held. If the window ends with the loop steady, the difference between the integrator before the jump and after the window replaces the stored step, because both hold the same frequency. In `make logic-loop` a stored step 8 LSB off the true one of 24 LSB keeps the phase error after lock under 190 ps.
 
@@ -63,8 +69,8 @@ The step comes down a ladder of gears. Each rung ends when k reverses its direct
 |---|---|---|
 | 0 | 1 | the first reversal, to gear 1 |
 | 1 | 1/2 | two reversals in this gear |
-| 2 | 1/4 | one reversal |
-| 3 | 1/8 | one reversal, after which LMS counts as settled |
+| 2 | 1/4 | two reversals |
+| 3 | 1/8 | two reversals, after which LMS counts as settled |
 | 4, 5 | 1/16, 1/32 | one reversal each |
 | 6 | 1/64 | never |
 
@@ -78,15 +84,17 @@ If the written channel is within 0.05 of an integer, LMS first calibrates on a w
 
 ## Lock
 
-The loop is steady after 64 cycles in which the integrator stays within ±4 LSB of its value at the start of the window and no run of equal signs is longer than 12. In the acquisition gear 28 to 36 of the 64 signs must also be early, because that gear can hold the phase with an uneven duty of signs while its integrator is still a few LSB off, and the tracking gear then loses the phase (logic-gear-shift.md). Every gear change starts a new window. Lock is declared while the loop is steady in the tracking gear and LMS has been ready for 64 cycles, where ready means settled without a failure, or frozen at an integer channel, or switched off, and never while the start-up calibration channel is in use.
+The loop is steady after 64 cycles in which the integrator stays within ±4 LSB of its value at the start of the window, no run of equal signs is longer than 12 and a PFD output is still high at the logic edge in at most 4 cycles. In the acquisition gear 28 to 36 of the 64 signs must also be early, because that gear can hold the phase with an uneven duty of signs while its integrator is still a few LSB off, and the tracking gear then loses the phase (logic-gear-shift.md). Every gear change starts a new window. Lock is declared while the loop is steady in the tracking gear and LMS has been ready for 64 cycles, where ready means settled without a failure, or frozen at an integer channel, or switched off, and never while the start-up calibration channel is in use.
+
+The PFD count is the frequency check. A PFD output is still high at the logic edge only when the edges are more than half a period apart, which never happens in lock and happens in about half the cycles of a slipping loop, whose signs alone look like a lock (logic-false-lock.md). The arbiter is not compared with the detector, because the detector's lock point sits 15 to 20 ps from the arbiter's.
 
 After lock, each of these drops lock and sends the sequencer back to acquisition:
 
 - a run of 64 equal signs;
-- a slip: the arbiter, or a PFD output still high at the logic edge, contradicting `early` for 16 cycles in a row;
+- 16 cycles with a PFD output still high, counted over the present and the last 64-cycle window;
 - a channel write outside the tracking range.
 
-The slip rule is only used if the PFD was quiet through the lock window (logic-pfd-pairing.md). A channel change of less than 2^-10 is tracked, one below 1/16 goes to acquisition, and a larger one restarts the band search.
+Before the first lock the loop is re-acquired when two 64-cycle windows in a row each have 16 such cycles, or when it has tracked for 920 cycles (twice the tracking budget) without lock. An integrator at a rail with no band left to step restarts the search. LMS keeps its block and gear through all of these. A PFD paired one edge off after a preset start with a leading edge sorts itself out once a divided edge comes after its reference edge (logic-pending-window.md), and if it did not, the two-window rule would re-acquire the loop.
 
 ## Co-simulation
 
@@ -110,20 +118,22 @@ Here `din0` is the logic clock and `dout0` is `band[0]`. The library name must s
 
 ## Tests
 
-`tests/rtl/loop_tb.sv` closes the logic around a behavioural loop in Icarus: a linear band table of 10.8 MHz steps and 0.45 MHz per fine LSB (a band step is 24 LSB), a counting divider, a linear DTC of 7 ps LSB, the PFD with its arbiter and the latched detector. It ties the tracking gains to their reset values, β = 2 and α = 2/64. `make logic-loop` runs the cases of `tests/rtl/loop_cases.txt`, and `tests/test_rtl_loop.py` asserts on the same kind of runs. Cycles count logic edges from the release of `rst_n`, so 1000 cycles are 10 us. The figures below are from `make logic-loop` on 2026-12-21, with the changes of logic-search-offset.md.
+`tests/rtl/loop_tb.sv` closes the logic around a behavioural loop in Icarus: a linear band table of 10.8 MHz steps and 0.45 MHz per fine LSB (a band step is 24 LSB), a counting divider, a linear DTC of 7 ps LSB, the PFD with its arbiter and the latched detector. It ties the tracking gains to their reset values, β = 2 and α = 2/64. `make logic-loop` runs the cases of `tests/rtl/loop_cases.txt`, and `tests/test_rtl_loop.py` asserts on the same kind of runs, k at the first lock among them. Cycles count logic edges from the release of `rst_n`, so 1000 cycles are 10 us. The figures below are from `make logic-loop` on this logic (21 December, after the changes of logic-false-lock.md and logic-k-high-first-lock.md).
 
 | Case | Result |
 |---|---|
-| cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 631 to 847, k within 1.0% of 1428.6 |
-| cold start at 8.0, 10.0, 9.001 | lock at cycle 861 to 937, k within 0.9% |
-| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 762 and 739 |
-| k preset 40% low and 40% high | lock at cycle 620 and 721, k 0.8% low and 0.7% high at the end |
-| DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 506, no lock |
-| preset start | lock at cycle 329, band unchanged |
-| +150 ps reference step | lock kept, the edge error falls by 155 ps in one cycle |
-| writes of 9.5, 10.0 and 9.0039 after lock | lock drops and returns 202 to 425 cycles after the write |
-| band step in tracking, stored step 16 and 32 against 24 | lock kept, phase error after lock at most 157 ps |
+| cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 702 to 807, k within 1.2% of 1428.6 |
+| cold start at 8.0, 10.0, 9.001 | lock at cycle 835 to 949, k within 1.8% |
+| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 750 and 811 |
+| k preset 40% low and 40% high | lock at cycle 831 and 845, k within 0.3% at the end |
+| DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 677, no lock |
+| preset start | lock at cycle 297, band unchanged |
+| +150 ps reference step | lock kept |
+| writes of 9.5, 10.0 and 9.0039 after lock | lock drops and returns 182 to 446 cycles after the write |
+| band step in tracking, stored step 16 and 32 against 24 | lock kept, phase error after lock at most 153 ps |
 
-The loop in this testbench has no noise, so k wanders little and the LMS ladder takes longer to see its reversals than in the model. The channels near an integer take longest, because the loop acquires twice, first on the calibration channel and then on the written one. At 10.0 lock comes at 8.8 us.
+The search now ends at cycle 299, 15 cycles later than before, because each trial reads its registered arbiter one edge later. The loop in this testbench has no noise, so k wanders little and the LMS ladder takes longer to see its reversals than in the model. The channels near an integer take longest, because the loop acquires twice, first on the calibration channel and then on the written one.
+
+`tests/test_rtl_loop.py` also starts from presets on bands 12 to 24 against the target's 22 (each is re-acquired and locks with its edges within 80 ps), writes 8.5 into a start at 9.95 and 9.95 into one at 8.5 at cycles 40, 150 and 340, and runs a DTC of 4.5 ps LSB that still calibrates, whose k at the first lock catches the planted lock-before-LMS fault (logic-fault-short-dtc.md).
 
 `tests/test_rtl_registers.py` checks the register block and `tests/test_logic_reset.py` the reset test (`bench/logic_reset.py`).
