@@ -373,7 +373,58 @@ def sweep(folder, binary=model.MODEL, seeds=SWEEP_SEEDS):
     return 0 if misses == 0 else 1
 
 
+# Right-way rate of a sign-sign LMS update against the DTC's gain error, outside CI
+
+RIGHT_WAY_ERRORS_PCT = (-4.0, -2.0, -1.0, 1.0, 2.0, 4.0)
+RIGHT_WAY_CHANNELS = (9.95, 9.3, 9.05)
+RIGHT_WAY_FROM = 500
+
+
+def right_way_share(path, gain, error_pct, start=RIGHT_WAY_FROM):
+    """Share of logic edges whose update k += mu*s*sign(r - 1/2) would move k towards the DTC's gain, from a run
+    with LMS off. A code below gain/2 means r above 1/2, and s is +1 when early; k too high (error_pct > 0) must fall."""
+    try:
+        with open(path, newline="") as handle:
+            rows = [(int(row["cycle"]), int(row["early"]), int(row["dtc_code"])) for row in csv.DictReader(handle)]
+    except (OSError, KeyError, ValueError, TypeError) as error:
+        raise ModelError(f"can't read early and the DTC code from {path}: {error}") from None
+    used = [(early, code) for cycle, early, code in rows if cycle >= start and 0 < code < 255]
+    if len(used) < 100:
+        raise ModelError(f"{path} has {len(used)} usable cycles from cycle {start}")
+    raises = sum(early == (code < gain / 2) for early, code in used)
+    share = raises / len(used)
+    return share if error_pct < 0 else 1.0 - share
+
+
+def right_way(folder, binary=model.MODEL, seeds=4):
+    """Right-way share per percent of gain error at each channel, fitted over the preset errors and seeds."""
+    bands, delays = model.read_corner(CORNER)
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"* right-way rate on {CORNER.relative_to(ROOT)}, LMS off, tracking gains at their reset values")
+    for channel in RIGHT_WAY_CHANNELS:
+        band, fine = model.preset_for(bands, channel)
+        k_use = model.k_in_use(delays, channel)
+        points = []
+        for error in RIGHT_WAY_ERRORS_PCT:
+            k = int(round(k_use * (1 + error / 100)))
+            for seed in range(1, seeds + 1):
+                name = f"right_{channel:g}_{error:+g}_{seed}"
+                keys = {"channel": channel, "preset_band": band, "preset_fine": fine, "preset_k": k, "lms": 0,
+                        "phase_error_ps": 0, "step_ps": 0, "step_cycle": 1, "cycles": 3000, "seed": seed}
+                model.run_model(CORNER, model.run_text(**keys), folder, name, model=binary)
+                points.append((abs(error), right_way_share(folder / f"{name}.csv", k / channel, error) - 0.5))
+        slope = sum(x * y for x, y in points) / sum(x * x for x, _ in points)
+        # The share of n updates has a standard deviation of 0.5/sqrt(n), so a gain error e shows at one sigma
+        # when slope*e = 0.5/sqrt(n)
+        updates = (1 / (2 * slope * 0.5)) ** 2 if slope > 0 else math.inf
+        print(f"* channel {channel:g}: right way 0.5 + {slope:.4f} per percent of gain error, so n updates resolve "
+              f"the gain to {1 / (2 * slope):.1f}%/sqrt(n), and 0.5% needs {updates:.0f} updates")
+    return 0
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "right-way":
+        return right_way(ROOT / "build" / "logic-right-way", Path(argv[2]) if len(argv) > 2 else model.MODEL)
     if len(argv) > 1 and argv[1] == "sweep":
         folder = ROOT / "build" / "logic-sweep"
         return sweep(folder, Path(argv[2]) if len(argv) > 2 else model.MODEL)

@@ -235,3 +235,28 @@ def test_lock_point_corner_moves_the_offset():
     assert logic.lock_point_corner(text).splitlines()[1] == "bbpd_offset_ps -18"
     with pytest.raises(ModelError, match="0 bbpd_offset_ps"):
         logic.lock_point_corner("band 0 1 2 3\n")
+
+
+def write_sign_file(path, rows):
+    path.write_text("cycle,edge_error_ps,early,dtc_code,modulus,band,fine,lock\n" +
+                    "".join(f"{cycle},0.0,{early},{code},0,0,0,1\n" for cycle, (early, code) in enumerate(rows)))
+    return path
+
+
+def test_right_way_share_of_a_known_run(tmp_path):
+    # gain 100: codes under 50 mean r above 1/2; 150 updates raise k (early with r high, or late with r low), 50 lower it
+    rows = [(1, 20)] * 100 + [(0, 80)] * 50 + [(1, 80)] * 30 + [(0, 20)] * 20
+    path = write_sign_file(tmp_path / "a.csv", rows)
+    assert logic.right_way_share(path, 100.0, -2.0, start=0) == pytest.approx(0.75)
+    assert logic.right_way_share(path, 100.0, 2.0, start=0) == pytest.approx(0.25)
+    # codes at either end carry no residue and are left out
+    path = write_sign_file(tmp_path / "b.csv", rows + [(0, 0)] * 40 + [(0, 255)] * 40)
+    assert logic.right_way_share(path, 100.0, -2.0, start=0) == pytest.approx(0.75)
+
+
+def test_right_way_share_refuses_a_short_or_garbled_file(tmp_path):
+    with pytest.raises(ModelError, match="usable cycles"):
+        logic.right_way_share(write_sign_file(tmp_path / "a.csv", [(1, 20)] * 50), 100.0, 1.0, start=0)
+    (tmp_path / "b.csv").write_text("cycle,early\n1,0\n")
+    with pytest.raises(ModelError, match="can't read"):
+        logic.right_way_share(tmp_path / "b.csv", 100.0, 1.0)

@@ -1,0 +1,29 @@
+# Calibration accuracy on integer and near-integer channels
+
+Files: rtl/dtc_calibration.sv, rtl/laitro_control.sv; `python3 -m bench.logic right-way` (build/logic-right-way) and `python3 -m bench.logic sweep` (build/logic-sweep), both on the logic bench's tt corner file.
+
+On a channel within 0.05 of an integer, LMS calibrates on a channel 0.05 from the integer, the loop moves to the written channel once LMS counts as settled, and near an integer LMS then freezes. Whatever error k has at the move therefore stays. The specification allows 2%, and the plan aims at 0.5%.
+
+## Information per update
+
+A sign-sign update points k the right way with a probability of 0.5 + a·e, where e is the gain error in percent. Over n updates the share of right-way updates has a standard deviation of 0.5/√n, so n updates resolve the gain to 1/(2a√n) percent, and 0.5% needs n = 1/a² updates. `python3 -m bench.logic right-way` measures a on the model with LMS off, k preset 1 to 4% off either way, four seeds and the tracking gains at their reset values:
+
+| Channel | a (per percent) | Resolution | Updates for 0.5% |
+|---|---|---|---|
+| 9.95 | 0.0230 | 21.7%/√n | 1892 |
+| 9.3 | 0.0825 | 6.1%/√n | 147 |
+| 9.05 (a calibration channel) | 0.0258 | 19.4%/√n | 1506 |
+
+These are tt figures. No ss or ff corner file for the logic bench was written, so the rate at the other corners has not been measured. On the calibration channels, whose residue moves by only 0.05 a cycle, 0.5% needs about 15 us of updates and the 2% row about 1 us at one sigma, so the plan's 4 us dwell gives about 1% at one sigma. A residue that sweeps quickly (9.3) carries about 3.6 times the information per update. A calibration channel like that lies more than 1/16 from the written one, though, and the move would then need a second band search, which the start-up can't afford while the search takes 2.6 us.
+
+## Where the logic stands
+
+LMS now needs two reversals on each rung down to 1/8 code and runs the tracking gear at half its proportional step while it learns (logic-k-high-first-lock.md). The sweep's cold starts, eight seeds each:
+
+| Channels | Runs | Residual at 30 us, worst | Over 2% | Over 1% | Lock, worst and mean |
+|---|---|---|---|---|---|
+| 8.001, 8.03, 8.97, 8.999, 9.001, 9.03, 9.97, 9.99, 9.999 | 72 | 2.58% (8.999, seed 1) | 10 | 32 | 10.16 us, 8.71 us |
+| 8.0, 9.0, 10.0 (LMS frozen, residual not measured) | 24 | | | | included above |
+| 14 fractional channels | 128 | 1.13% | 0 | 1 | 8.88 us, 7.56 us |
+
+So the near-integer starts still miss the 2% residual in about one in seven runs, and two starts (8.0 and 8.001, seed 6) lock at 10.17 and 10.14 us. Closing this needs the accuracy test of the plan (leave the calibration channel only once the up/down balance over a block resolves the gain), which costs dwell time that only a shorter band search and a move to the written channel inside tracking can pay for. Two parts of that were tried and not kept (logic-window-phase-end.md).
