@@ -14,7 +14,7 @@ A sign-sign update points k the right way with a probability of 0.5 + a·e, wher
 | 9.3 | 0.0825 | 6.1%/√n | 147 |
 | 9.05 (a calibration channel) | 0.0258 | 19.4%/√n | 1506 |
 
-These are tt figures. No ss or ff corner file for the logic bench was written, so the rate at the other corners has not been measured. On the calibration channels, whose residue moves by only 0.05 a cycle, 0.5% needs about 15 us of updates and the 2% row about 1 us at one sigma, so the plan's 4 us dwell gives about 1% at one sigma. A residue that sweeps quickly (9.3) carries about 3.6 times the information per update. A calibration channel like that lies more than 1/16 from the written one, though, and the move would then need a second band search, which the start-up can't afford while the search takes 2.6 us.
+These are tt figures. No ss or ff corner file for the logic bench was written, so the rate at the other corners has not been measured. On the calibration channels, whose residue moves by only 0.05 a cycle, 0.5% needs about 15 us of updates and the 2% row about 1 us at one sigma, so the plan's 4 us dwell gives about 1% at one sigma. A residue that sweeps quickly (9.3) has a rate 3.2 times higher, about ten times the information per update. A calibration channel like that lies more than 1/16 from the written one, though, and the move would then need a second band search, which the start-up can't afford while the search takes 2.6 us.
 
 ## Where the logic stands
 
@@ -22,8 +22,9 @@ LMS now needs two reversals on each rung down to 1/8 code and runs the tracking 
 
 | Channels | Runs | Residual at 30 us, worst | Over 2% | Over 1% | Lock, worst and mean |
 |---|---|---|---|---|---|
-| 8.001, 8.03, 8.97, 8.999, 9.001, 9.03, 9.97, 9.99, 9.999 | 72 | 2.58% (8.999, seed 1) | 10 | 32 | 10.16 us, 8.71 us |
-| 8.0, 9.0, 10.0 (LMS frozen, residual not measured) | 24 | | | | included above |
+| 8.0, 8.001, 8.03, 8.97, 8.999, 9.0, 9.001, 9.03, 9.97, 9.99, 9.999, 10.0 | 96 | 2.58% (8.999, seed 1) | 10 of 72 | 32 of 72 | 10.16 us, 8.71 us |
 | 14 fractional channels | 128 | 1.13% | 0 | 1 | 8.88 us, 7.56 us |
+
+The residual columns leave out the 24 starts on exact integers, where LMS is frozen and the model measures no residual.
 
 So the near-integer starts still miss the 2% residual in about one in seven runs, and two starts (8.0 and 8.001, seed 6) lock at 10.17 and 10.14 us. Closing this needs the accuracy test of the plan (leave the calibration channel only once the up/down balance over a block resolves the gain), which costs dwell time that only a shorter band search and a move to the written channel inside tracking can pay for. Two parts of that were tried and not kept (logic-window-phase-end.md).
