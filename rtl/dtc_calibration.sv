@@ -26,6 +26,7 @@ module dtc_calibration #(
   input  logic        load,
   input  logic        adapt,
   input  logic        holding,
+  input  logic        weighted,
   input  logic        override,
   input  logic        override_long,
   input  logic [11:0] preset_k,
@@ -129,6 +130,7 @@ module dtc_calibration #(
   logic [27:0] product;
   logic [10:0] code_wide;
   logic        residue_high_product, residue_high;
+  logic        residue_far_product, residue_far;
   logic [15:0] dither;
 
   assign complement   = {~residue[15:4], 1'b1};
@@ -149,17 +151,21 @@ module dtc_calibration #(
       product_high         <= 20'd0;
       product_low          <= 21'd0;
       residue_high_product <= 1'b0;
+      residue_far_product  <= 1'b0;
       code                 <= 8'd0;
       residue_high         <= 1'b0;
+      residue_far          <= 1'b0;
     end else begin
       product_high         <= 20'({6'd0, gain} * {14'd0, complement[12:7]});
       product_low          <= 21'({7'd0, gain} * {14'd0, complement[6:0]});
       residue_high_product <= residue[15];
+      residue_far_product  <= residue[15] == residue[14];
       if (override)
         code <= override_long ? 8'd0 : 8'd255;
       else
         code <= (code_wide > 11'd255) ? 8'd255 : code_wide[7:0];
       residue_high         <= residue_high_product;
+      residue_far          <= residue_far_product;
     end
   end
 
@@ -246,8 +252,12 @@ module dtc_calibration #(
       block_seen   <= 1'b0;
       cal_fail     <= 1'b0;
     end else if (!freeze) begin
-      // s*sign(r - 1/2) > 0 raises k
-      k <= (early == residue_high) ? k_raised : k_lowered;
+      // s*sign(r - 1/2) > 0 raises k. On a calibration channel 0.05 from an integer, below the
+      // 1/2-code gear, only residues more than 1/4 from 1/2 move k, while the blocks still count
+      // every cycle. There the residue ramps slowly, and the updates nearer 1/2 point the right
+      // way no more often than by chance and only add wander.
+      if (!weighted || gear <= 3'd1 || residue_far)
+        k <= (early == residue_high) ? k_raised : k_lowered;
 
       // One gear down for each reversal, settled on leaving the 1/8-code gear
       block_count <= block_count + 6'd1;

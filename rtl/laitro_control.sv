@@ -296,6 +296,7 @@ module laitro_control (
     .load          (load),
     .adapt         (track && (!mask || gear_acquire) && lms_enable),
     .holding       (holding),
+    .weighted      (calibrating),
     .override      (search_busy),
     .override_long (long_ramp),
     .preset_k      (preset_k),
