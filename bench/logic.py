@@ -380,15 +380,19 @@ RIGHT_WAY_CHANNELS = (9.95, 9.3, 9.05)
 RIGHT_WAY_FROM = 500
 
 
-def right_way_share(path, gain, error_pct, start=RIGHT_WAY_FROM):
+def right_way_share(path, gain, error_pct, start=RIGHT_WAY_FROM, part="all"):
     """Share of logic edges whose update k += mu*s*sign(r - 1/2) would move k towards the DTC's gain, from a run
-    with LMS off. A code below gain/2 means r above 1/2, and s is +1 when early; k too high (error_pct > 0) must fall."""
+    with LMS off. A code below gain/2 means r above 1/2, and s is +1 when early; k too high (error_pct > 0) must fall.
+    part "far" keeps the edges with r more than 1/4 from 1/2, and "near" the others."""
     try:
         with open(path, newline="") as handle:
             rows = [(int(row["cycle"]), int(row["early"]), int(row["dtc_code"])) for row in csv.DictReader(handle)]
     except (OSError, KeyError, ValueError, TypeError) as error:
         raise ModelError(f"can't read early and the DTC code from {path}: {error}") from None
-    used = [(early, code) for cycle, early, code in rows if cycle >= start and 0 < code < 255]
+    if part not in ("all", "far", "near"):
+        raise ModelError(f"unknown part {part}")
+    used = [(early, code) for cycle, early, code in rows if cycle >= start and 0 < code < 255
+            and (part == "all" or (abs(code / gain - 0.5) > 0.25) == (part == "far"))]
     if len(used) < 100:
         raise ModelError(f"{path} has {len(used)} usable cycles from cycle {start}")
     raises = sum(early == (code < gain / 2) for early, code in used)
@@ -404,7 +408,7 @@ def right_way(folder, binary=model.MODEL, seeds=4):
     for channel in RIGHT_WAY_CHANNELS:
         band, fine = model.preset_for(bands, channel)
         k_use = model.k_in_use(delays, channel)
-        points = []
+        points = {"all": [], "far": [], "near": []}
         for error in RIGHT_WAY_ERRORS_PCT:
             k = int(round(k_use * (1 + error / 100)))
             for seed in range(1, seeds + 1):
@@ -412,13 +416,16 @@ def right_way(folder, binary=model.MODEL, seeds=4):
                 keys = {"channel": channel, "preset_band": band, "preset_fine": fine, "preset_k": k, "lms": 0,
                         "phase_error_ps": 0, "step_ps": 0, "step_cycle": 1, "cycles": 3000, "seed": seed}
                 model.run_model(CORNER, model.run_text(**keys), folder, name, model=binary)
-                points.append((abs(error), right_way_share(folder / f"{name}.csv", k / channel, error) - 0.5))
-        slope = sum(x * y for x, y in points) / sum(x * x for x, _ in points)
+                for part, found in points.items():
+                    found.append((abs(error), right_way_share(folder / f"{name}.csv", k / channel, error, part=part) - 0.5))
+        slopes = {part: sum(x * y for x, y in found) / sum(x * x for x, _ in found) for part, found in points.items()}
+        slope = slopes["all"]
         # The share of n updates has a standard deviation of 0.5/sqrt(n), so a gain error e shows at one sigma
         # when slope*e = 0.5/sqrt(n)
         updates = (1 / (2 * slope * 0.5)) ** 2 if slope > 0 else math.inf
         print(f"* channel {channel:g}: right way 0.5 + {slope:.4f} per percent of gain error, so n updates resolve "
-              f"the gain to {1 / (2 * slope):.1f}%/sqrt(n), and 0.5% needs {updates:.0f} updates")
+              f"the gain to {1 / (2 * slope):.1f}%/sqrt(n), and 0.5% needs {updates:.0f} updates; "
+              f"{slopes['far']:.4f} with r more than 1/4 from 1/2 and {slopes['near']:.4f} nearer")
     return 0
 
 

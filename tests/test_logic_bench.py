@@ -252,6 +252,13 @@ def test_right_way_share_of_a_known_run(tmp_path):
     # codes at either end carry no residue and are left out
     path = write_sign_file(tmp_path / "b.csv", rows + [(0, 0)] * 40 + [(0, 255)] * 40)
     assert logic.right_way_share(path, 100.0, -2.0, start=0) == pytest.approx(0.75)
+    # codes 20 and 80 are both more than 1/4 from r = 1/2; codes 40 and 60 are not
+    near = [(1, 40)] * 30 + [(1, 60)] * 70
+    path = write_sign_file(tmp_path / "c.csv", rows + near)
+    assert logic.right_way_share(path, 100.0, -2.0, start=0, part="far") == pytest.approx(0.75)
+    assert logic.right_way_share(path, 100.0, -2.0, start=0, part="near") == pytest.approx(0.3)
+    with pytest.raises(ModelError, match="unknown part"):
+        logic.right_way_share(path, 100.0, -2.0, start=0, part="middle")
 
 
 def test_right_way_share_refuses_a_short_or_garbled_file(tmp_path):
