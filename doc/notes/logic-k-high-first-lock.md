@@ -19,4 +19,4 @@ Neither change alone was enough. In model runs of the kind of the sweep's `k_pre
 
 Logic bench (`signoff sim signoff/laitro.toml logic --corner tt`): `k_high` and `k_low` pass on all eight seeds, with k at the first lock within 1.69% (worst `k_low` seed 1), lock at 3.1 to 6.2 us and a residual of at most 0.73% at the end of the 5000 cycles. The sweep (`python3 -m bench.logic sweep`, build/logic-sweep) ran k presets of ±20 and ±40% at five channels over eight seeds: the worst k at the first lock was 1.97% and the worst residual 0.73%, with lock at 6.17 us at the latest.
 
-The slower ladder costs lock time on the channels that calibrate away from an integer. In the sweep's 224 cold starts the latest lock is 10.17 us (8.0 and 8.001, seed 6), two starts over the specification's 10 us (logic-lms-near-integer.md).
+The slower ladder costs lock time on the channels that calibrate away from an integer. In the sweep's 224 cold starts six near-integer starts lock at 10.06 to 10.19 us, over the specification's 10 us (logic-lms-near-integer.md).

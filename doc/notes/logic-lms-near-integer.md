@@ -8,23 +8,27 @@ On a channel within 0.05 of an integer, LMS calibrates on a channel 0.05 from th
 
 A sign-sign update points k the right way with a probability of 0.5 + a·e, where e is the gain error in percent. Over n updates the share of right-way updates has a standard deviation of 0.5/√n, so n updates resolve the gain to 1/(2a√n) percent, and 0.5% needs n = 1/a² updates. `python3 -m bench.logic right-way` measures a on the model with LMS off, k preset 1 to 4% off either way, four seeds and the tracking gains at their reset values:
 
-| Channel | a (per percent) | Resolution | Updates for 0.5% |
-|---|---|---|---|
-| 9.95 | 0.0230 | 21.7%/√n | 1892 |
-| 9.3 | 0.0825 | 6.1%/√n | 147 |
-| 9.05 (a calibration channel) | 0.0258 | 19.4%/√n | 1506 |
+| Channel | a, every update | a, r more than 1/4 from 1/2 | a, r nearer 1/2 | Resolution, every update | Updates for 0.5% |
+|---|---|---|---|---|---|
+| 9.95 | 0.0230 | 0.0544 | −0.0071 | 21.7%/√n | 1892 |
+| 9.3 | 0.0825 | 0.1095 | 0.0556 | 6.1%/√n | 147 |
+| 9.05 (a calibration channel) | 0.0258 | 0.0573 | −0.0058 | 19.4%/√n | 1506 |
 
-These are tt figures. No ss or ff corner file for the logic bench was written, so the rate at the other corners has not been measured. On the calibration channels, whose residue moves by only 0.05 a cycle, 0.5% needs about 15 us of updates and the 2% row about 1 us at one sigma, so the plan's 4 us dwell gives about 1% at one sigma. A residue that sweeps quickly (9.3) has a rate 3.2 times higher, about ten times the information per update. A calibration channel like that lies more than 1/16 from the written one, though, and the move would then need a second band search, which the start-up can't afford while the search takes 2.6 us.
+These are tt figures. No ss or ff corner file for the logic bench was written, so the rate at the other corners has not been measured. On the calibration channels, whose residue moves by only 0.05 a cycle, 0.5% needs about 15 us of updates and the 2% row about 1 us at one sigma, so the plan's 4 us dwell gives about 1% at one sigma. A residue that sweeps quickly (9.3) has a rate 3.2 times higher. A calibration channel like that lies more than 1/16 from the written one, though, and the move would then need a second band search, which the start-up can't afford while the search takes 2.6 us.
+
+The split by the residue shows where the information is. On a slowly ramping residue the updates with r within 1/4 of 1/2 point the right way no more often than by chance, and the other half carry a rate of 0.057. Moving k only on those halves the updates but gives 0.5 × 0.0573² against 0.0258² of information a cycle, 2.5 times as much.
 
 ## Where the logic stands
 
-LMS now needs two reversals on each rung down to 1/8 code and runs the tracking gear at half its proportional step while it learns (logic-k-high-first-lock.md). The sweep's cold starts, eight seeds each:
+LMS now needs two reversals on each rung down to 1/8 code and runs the tracking gear at half its proportional step while it learns (logic-k-high-first-lock.md). On the calibration channel, below the 1/2-code gear, only residues more than 1/4 from 1/2 move k, while the blocks of the reversal test still count every cycle, so the ladder keeps its pace. We also tried that rule on every channel. The near-integer starts were then as good, but lock came later on the fractional ones, and the noiseless Icarus loop at 9.5, whose residue is only 0 and 1/2, locked at cycle 1090 against 1000, so the rule is kept to the calibration channel. Counting blocks in updates rather than cycles put the latest cold start at 13 us.
+
+The sweep's cold starts (`python3 -m bench.logic sweep`, build/logic-sweep), eight seeds each:
 
 | Channels | Runs | Residual at 30 us, worst | Over 2% | Over 1% | Lock, worst and mean |
 |---|---|---|---|---|---|
-| 8.0, 8.001, 8.03, 8.97, 8.999, 9.0, 9.001, 9.03, 9.97, 9.99, 9.999, 10.0 | 96 | 2.58% (8.999, seed 1) | 10 of 72 | 32 of 72 | 10.16 us, 8.71 us |
+| 8.0, 8.001, 8.03, 8.97, 8.999, 9.0, 9.001, 9.03, 9.97, 9.99, 9.999, 10.0 | 96 | 2.78% (8.999, seed 1) | 2 of 72 | 16 of 72 | 10.19 us, 8.86 us |
 | 14 fractional channels | 128 | 1.13% | 0 | 1 | 8.88 us, 7.56 us |
 
-The residual columns leave out the 24 starts on exact integers, where LMS is frozen and the model measures no residual.
+The residual columns leave out the 24 starts on exact integers, where LMS is frozen and the model measures no residual. Before the residue rule the near-integer starts had 10 of 72 over 2% (worst 2.58%) and 32 over 1%, with the latest lock at 10.16 us.
 
-So the near-integer starts still miss the 2% residual in about one in seven runs, and two starts (8.0 and 8.001, seed 6) lock at 10.17 and 10.14 us. Closing this needs the accuracy test of the plan (leave the calibration channel only once the up/down balance over a block resolves the gain), which costs dwell time that only a shorter band search and a move to the written channel inside tracking can pay for. Two parts of that were tried and not kept (logic-window-phase-end.md).
+So the near-integer starts still miss the 2% residual in 2 of 72 runs, and six of them (8.0, 8.001, 8.97 and 8.999 on seed 6, 9.0 and 9.001 on seed 7) lock at 10.06 to 10.19 us against the specification's 10 us. Closing both needs the accuracy test of the plan (leave the calibration channel only once the up/down balance over a block resolves the gain), which costs dwell time that only a shorter band search and a move to the written channel inside tracking can pay for. Two parts of that were tried and not kept (logic-window-phase-end.md).
