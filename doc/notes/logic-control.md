@@ -80,7 +80,7 @@ LMS starts in gear 1. Before the first reversal, two blocks in which at least 12
 
 `cal_fail` is set when, for 16 updates in a row, k sits within 32 of either limit (256 and 2560) or the code at r = 0 reaches 255, and it stays set until reset. A failure also restarts the ladder and drops lock.
 
-If the written channel is within 0.05 of an integer, LMS first calibrates on a working channel 0.05 from the integer (N + 0.05 or N + 0.95), and the loop moves to the written channel once LMS has settled. That move is a channel change like any other.
+If the written channel is within 0.05 of an integer, LMS first calibrates on a working channel 0.05 from the integer (N + 0.05 or N + 0.95), and the loop moves to the written channel once LMS has settled. That move is a channel change like any other. On that calibration channel, below the 1/2-code gear, only residues more than 1/4 from 1/2 move k, because the residue ramps slowly there and the updates nearer 1/2 carry no information (logic-lms-near-integer.md). While LMS learns, the tracking gear runs at half its proportional step.
 
 ## Lock
 
@@ -123,8 +123,8 @@ Here `din0` is the logic clock and `dout0` is `band[0]`. The library name must s
 | Case | Result |
 |---|---|
 | cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 702 to 807, k within 1.2% of 1428.6 |
-| cold start at 8.0, 10.0, 9.001 | lock at cycle 835 to 949, k within 1.8% |
-| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 750 and 811 |
+| cold start at 8.0, 10.0, 9.001 | lock at cycle 847 to 937, k within 0.5% |
+| DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 750 and 862 |
 | k preset 40% low and 40% high | lock at cycle 831 and 845, k within 0.3% at the end |
 | DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 677, no lock |
 | preset start | lock at cycle 297, band unchanged |
