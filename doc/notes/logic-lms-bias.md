@@ -14,4 +14,4 @@ With the dither, `make logic-lms` on the first-cut corner gives a residual gain 
 
 These runs are noiseless. The model's seeded noise decorrelates the detector from the residue as well, and its LMS rows at every corner are the figures that count.
 
-With the LMS ladder of logic-k-high-first-lock.md (two reversals a rung to 1/8 code, half the proportional step until settled), the same target gives 0.53, 0.24, 0.77, 0.92 and −0.04% at 9.95, 8.0625, 9.3, 9.5 and 9.7. The noiseless loop settles sooner into its slow gear there, where its limit-cycle pattern still pulls k, and the model's noisy LMS rows (the logic bench's k cases and the sweep's k presets, within 0.73% at the end) are the figures that count.
+With the LMS ladder of logic-k-high-first-lock.md (two reversals a rung to 1/8 code, half the proportional step until settled), the same target gives 0.53, 0.24, 0.77, 0.92 and −0.04% at 9.95, 8.0625, 9.3, 9.5 and 9.7. We have not traced why the noiseless loop ends further off than before. The model's noisy LMS figures (the logic bench's k cases and the sweep's k presets, within 0.73% at the end) are the figures that count.
