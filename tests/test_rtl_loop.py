@@ -145,6 +145,26 @@ def test_channel_write_during_start_up_restarts_the_search(loop, cycle, channel,
     assert figures["worst_while_locked_ps"] < 80.0
 
 
+@pytest.mark.parametrize("first, second, channels, band", [(100, 101, ("8.5", "9.3"), (14, 15, 16)),
+                                                          (100, 180, ("8.5", "9.7"), (18, 19, 20)),
+                                                          (300, 330, ("8.5", "9.001"), (12, 13, 14))])
+def test_second_write_during_start_up_counts(loop, first, second, channels, band):
+    # The second write lands in the next cycle, during the restarted search, or during acquisition
+    figures = run(loop, "+channel=9.95", "+cycles=1800", f"+write_cycle={first}", f"+write={channels[0]}",
+                  f"+second_cycle={second}", f"+second={channels[1]}")
+    assert second < figures["first_lock_cycle"] <= second + LOCK_LIMIT
+    assert figures["lock_end"] == 1 and figures["lock_losses"] == 0 and figures["band"] in band
+    assert figures["worst_while_locked_ps"] < 80.0
+
+
+def test_write_of_the_channel_in_use_changes_nothing(loop):
+    plain = run(loop, "+channel=9.95", "+cycles=1000")
+    rewritten = run(loop, "+channel=9.95", "+cycles=1000", "+write_cycle=100", "+write=9.95", "+second_cycle=200",
+                    "+second=9.95")
+    for name in ("first_lock_cycle", "search_end_cycle", "band", "fine", "k"):
+        assert rewritten[name] == plain[name], name
+
+
 def test_small_channel_write_is_tracked(loop):
     figures = run(loop, "+channel=9.95", "+cycles=1600", "+write_cycle=1000", "+write=9.9502")
     assert figures["lock_losses"] == 0 and figures["lock_end"] == 1

@@ -14,10 +14,12 @@ module loop_tb;
   real    dtc_lsb_ps = 7.0;
   real    channel_value = 9.95;
   real    write_value = 9.95;
+  real    second_value = 9.95;
   real    step_ps = 0.0;
   real    drift_mhz = 0.0;
   integer cycles = 2000;
   integer write_cycle = -1;
+  integer second_cycle = -1;
   integer step_cycle = -1;
   integer preset = 0;
   integer band_preset = 16;
@@ -234,6 +236,8 @@ module loop_tb;
                  lock, control.lms_settled, status_k);
       if (cycle == write_cycle)
         channel = 20'($rtoi(write_value * 65536.0 + 0.5));
+      if (cycle == second_cycle)
+        channel = 20'($rtoi(second_value * 65536.0 + 0.5));
       if (cycle == step_cycle)
         reference_shift = reference_shift + step_ps;
     end
@@ -243,6 +247,8 @@ module loop_tb;
     void'($value$plusargs("channel=%f", channel_value));
     void'($value$plusargs("write=%f", write_value));
     void'($value$plusargs("write_cycle=%d", write_cycle));
+    void'($value$plusargs("second=%f", second_value));
+    void'($value$plusargs("second_cycle=%d", second_cycle));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("trace=%d", trace));
     void'($value$plusargs("preset=%d", preset));

@@ -14,4 +14,4 @@ A channel written during the band search used to be forgotten. The previous chan
 
 Logic bench (`signoff sim signoff/laitro.toml logic --corner tt`): writes of 8.5 into a cold start at 9.95, and of 9.95 into one at 8.5, at cycles 40 to 340 (0.4 to 3.4 us after reset release) lock 6.6 to 8.8 us after the write, with the edge within 40 ps after lock.
 
-Sweep (`python3 -m bench.logic sweep`, build/logic-sweep): 70 writes over seven channel pairs (integer and near-integer targets among them) at ten instants from 40 to 340 cycles locked within 9.48 us of the write, with no model assertion. Icarus (`tests/test_rtl_loop.py`): writes at cycles 40, 150 and 340 in both directions lock within 1000 cycles of the write with no false lock.
+Sweep (`python3 -m bench.logic sweep`, build/logic-sweep): 70 writes over seven channel pairs (integer and near-integer targets among them) at ten instants from 40 to 340 cycles locked within 9.48 us of the write, with no model assertion. Icarus (`tests/test_rtl_loop.py`): writes at cycles 40, 150 and 340 in both directions lock within 1000 cycles of the write with no false lock. So do two writes in a row (8.5 at cycle 100 and 9.3 at 101, lock at cycle 733), a write during the restarted search (8.5 at 100 and 9.7 at 180, lock at 997) and one during acquisition (8.5 at 300 and 9.001 at 330, lock at 1210), and writes of the channel in use leave the start exactly as it was.
