@@ -2,9 +2,9 @@
 
 // Scales the modulator residue into the DTC code, code = k*(1 - r)/N.frac, and adapts
 // k = Tref/LSB by sign-sign LMS, k += mu*s*sign(r - 1/2). LMS starts in a fast gear and halves
-// its step each time k reverses its direction over blocks of updates while the loop holds in its
-// tracking gear. It counts as settled once k has turned back at 1/8 code, and keeps that until
-// reset or a calibration failure, while the ladder carries on to the slow gear. Before the first
+// its step as k reverses its direction over blocks of updates while the loop holds in its
+// tracking gear. It counts as settled once k has turned back twice at 1/8 code, and keeps that
+// until reset or a calibration failure, while the ladder carries on to the slow gear. Before the first
 // reversal, k running one way doubles the step. The code is rounded with a pseudo-random dither,
 // because plain rounding correlates with the residue on slowly ramping channels and biases LMS
 // there.
@@ -26,6 +26,7 @@ module dtc_calibration #(
   input  logic        load,
   input  logic        adapt,
   input  logic        holding,
+  input  logic        weighted,
   input  logic        override,
   input  logic        override_long,
   input  logic [11:0] preset_k,
@@ -129,6 +130,7 @@ module dtc_calibration #(
   logic [27:0] product;
   logic [10:0] code_wide;
   logic        residue_high_product, residue_high;
+  logic        residue_far_product, residue_far;
   logic [15:0] dither;
 
   assign complement   = {~residue[15:4], 1'b1};
@@ -149,17 +151,21 @@ module dtc_calibration #(
       product_high         <= 20'd0;
       product_low          <= 21'd0;
       residue_high_product <= 1'b0;
+      residue_far_product  <= 1'b0;
       code                 <= 8'd0;
       residue_high         <= 1'b0;
+      residue_far          <= 1'b0;
     end else begin
       product_high         <= 20'({6'd0, gain} * {14'd0, complement[12:7]});
       product_low          <= 21'({7'd0, gain} * {14'd0, complement[6:0]});
       residue_high_product <= residue[15];
+      residue_far_product  <= residue[15] == residue[14];
       if (override)
         code <= override_long ? 8'd0 : 8'd255;
       else
         code <= (code_wide > 11'd255) ? 8'd255 : code_wide[7:0];
       residue_high         <= residue_high_product;
+      residue_far          <= residue_far_product;
     end
   end
 
@@ -246,8 +252,12 @@ module dtc_calibration #(
       block_seen   <= 1'b0;
       cal_fail     <= 1'b0;
     end else if (!freeze) begin
-      // s*sign(r - 1/2) > 0 raises k
-      k <= (early == residue_high) ? k_raised : k_lowered;
+      // s*sign(r - 1/2) > 0 raises k. On a calibration channel 0.05 from an integer, below the
+      // 1/2-code gear, only residues more than 1/4 from 1/2 move k, while the blocks still count
+      // every cycle. There the residue ramps slowly, and the updates nearer 1/2 point the right
+      // way no more often than by chance and only add wander.
+      if (!weighted || gear <= 3'd1 || residue_far)
+        k <= (early == residue_high) ? k_raised : k_lowered;
 
       // One gear down for each reversal, settled on leaving the 1/8-code gear
       block_count <= block_count + 6'd1;
@@ -264,19 +274,23 @@ module dtc_calibration #(
 
         // Until the first reversal, two blocks that ran one way in the same direction take the
         // 1-code gear, so that a k far off, or the limit of a DTC that is too short, is reached
-        // sooner. The 1/2-code gear then needs two reversals of its own, because its swing of k
-        // is the widest, and the turn that ends the 1-code gear is not one of them. Coming down
-        // from the 1-code gear, k is still a few percent off, and a block's direction is then
-        // close to a coin toss, so a single turn would anneal the ladder too early.
+        // sooner. The gears from 1/2 to 1/8 code then need two reversals each, and the turn that
+        // ends the 1-code gear is not one of them. With k a few percent off, a block's direction
+        // is close to a coin toss, so a single turn a rung anneals the ladder too early and
+        // leaves k up to 3% off when it counts as settled.
         if (reversal && gear != GEAR_SLOW) begin
           first_seen <= 1'b1;
-          turned     <= gear == 3'd1;
-          if (gear == 3'd0 || (gear == 3'd1 && !turned))
-            gear <= 3'd1;
-          else
-            gear <= gear + 3'd1;
-          if (gear == GEAR_SETTLED)
-            settled <= 1'b1;
+          if (gear == 3'd0) begin
+            gear   <= 3'd1;
+            turned <= 1'b0;
+          end else if (gear <= GEAR_SETTLED && !turned) begin
+            turned <= 1'b1;
+          end else begin
+            gear   <= gear + 3'd1;
+            turned <= 1'b0;
+            if (gear == GEAR_SETTLED)
+              settled <= 1'b1;
+          end
         end else if (!first_seen && one_way && last_one_way && rising == last_rising) begin
           gear <= 3'd0;
         end

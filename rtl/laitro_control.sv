@@ -46,7 +46,24 @@ module laitro_control (
 
   reset_synchroniser reset_synchroniser (.clk, .rst_n, .reset_n);
 
-  logic       load, search_start, acquire, acquire_start, track, gear_acquire, mask;
+  // Arbiter and PFD inputs
+  // They have no fixed phase to the logic clock during the search and acquisition, so they are
+  // registered once here and nothing else in the logic sees them raw.
+  logic first_seen, up_seen, down_seen;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      first_seen <= 1'b0;
+      up_seen    <= 1'b0;
+      down_seen  <= 1'b0;
+    end else begin
+      first_seen <= first;
+      up_seen    <= up;
+      down_seen  <= down;
+    end
+  end
+
+  logic       load, search_start, acquire, acquire_start, track, gear_acquire, mask, released;
 
   // Working channel
   // Until LMS has settled, a channel within 0.05 of an integer is replaced by one 0.05 away,
@@ -54,26 +71,30 @@ module laitro_control (
   // presets keeps the written channel, since its codes and k were set for it.
   logic        lms_settled, near_integer;
   logic        near_written, calibrating;
-  logic [19:0] calibration_channel, working_channel, previous_channel;
+  logic [19:0] calibration_channel, working_channel, channel_in_use;
   logic [19:0] channel_change;
-  logic        changed, retune, research;
+  logic        changed, searching, stranded, retune, research;
 
   assign near_written        = (channel[15:0] < NEAR_LOW) || (channel[15:0] > NEAR_HIGH);
   assign calibrating         = lms_enable && !lms_settled && near_written && !preset_start;
   assign calibration_channel = {channel[19:16], channel[15] ? NEAR_HIGH : NEAR_LOW};
   assign working_channel     = calibrating ? calibration_channel : channel;
 
-  assign channel_change = (working_channel > previous_channel) ? working_channel - previous_channel
-                                                               : previous_channel - working_channel;
-  assign changed  = (acquire || track) && working_channel != previous_channel;
-  assign retune   = changed && channel_change >= TRACK_RANGE && channel_change < SEARCH_RANGE;
-  assign research = changed && channel_change >= SEARCH_RANGE;
+  // The channel in use is the one that the search, acquisition or tracking runs for. A write
+  // during the search or acquisition restarts the search at once, and one in tracking is tracked,
+  // re-acquired or searched again by its size. A write equal to the channel in use changes nothing.
+  assign channel_change = (working_channel > channel_in_use) ? working_channel - channel_in_use
+                                                             : channel_in_use - working_channel;
+  assign searching = !(load || acquire || track);
+  assign changed   = working_channel != channel_in_use;
+  assign retune    = changed && track && channel_change >= TRACK_RANGE && channel_change < SEARCH_RANGE;
+  assign research  = (changed && (searching || acquire || (track && channel_change >= SEARCH_RANGE))) || stranded;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n)
-      previous_channel <= 20'd0;
-    else
-      previous_channel <= working_channel;
+      channel_in_use <= 20'd0;
+    else if (load || changed)
+      channel_in_use <= working_channel;
   end
 
   // Sequencing
@@ -88,8 +109,11 @@ module laitro_control (
   logic       lost, steady, holding;
   logic [13:0] integrator;
 
+  // An integrator at a rail with no band left to step can't be helped by tracking or acquisition
+  assign stranded = track && ((integrator == {8'd255, 6'd0} && band == 5'd31) || (integrator == 14'd0 && band == 5'd0));
+
   // The PFD decides while one of its outputs is still high, and the arbiter otherwise
-  assign acquire_sign = (up != down) ? down : first;
+  assign acquire_sign = (up_seen != down_seen) ? down_seen : first_seen;
 
   sequencer sequencer (
     .clk           (clk),
@@ -114,7 +138,8 @@ module laitro_control (
     .acquire_start (acquire_start),
     .track         (track),
     .gear_acquire  (gear_acquire),
-    .mask          (mask)
+    .mask          (mask),
+    .released      (released)
   );
 
   // Band step learnt from each band step in tracking
@@ -143,15 +168,15 @@ module laitro_control (
   band_search band_search (
     .clk          (clk),
     .rst_n        (reset_n),
-    .start        (search_start),
+    .start        (search_start || (searching && research)),
     .release_idle (preset_start),
     .load         (load),
     .preset_step  (preset_step),
     .learn        (learn),
     .step_learnt  (step_learnt),
     .early        (early),
-    .first        (first),
-    .up           (up),
+    .first        (first_seen),
+    .up           (up_seen),
     .busy         (search_busy),
     .done         (search_done),
     .hold         (search_hold),
@@ -179,6 +204,15 @@ module laitro_control (
   assign divider_reset = sequencer_hold || (band_trial ? hold_on_reference : search_hold);
 
   // Loop filter and fine DAC
+  // While LMS is learning towards its settled state the tracking gear runs at half its
+  // proportional step, because the smaller limit cycle lets the detector's sign follow the DTC's
+  // gain error more often. A frozen or disabled LMS learns nothing, so it keeps the full step.
+  logic [3:0] beta_calibrating;
+  logic       learning_gain;
+
+  assign learning_gain    = lms_enable && !lms_settled && !near_integer;
+  assign beta_calibrating = (learning_gain && beta_track >= 4'd2) ? beta_track >> 1 : beta_track;
+
   logic [7:0]  filter_fine, fine;
   logic        filter_sign, filter_load;
   logic [7:0]  load_fine;
@@ -193,15 +227,16 @@ module laitro_control (
     .sign          (filter_sign),
     .load          (filter_load),
     .load_fine     (load_fine),
-    .run           (acquire || track),
+    .run           (acquire || (track && !released)),
     .acquire       (gear_acquire),
-    .far           (acquire && (up || down)),
+    .far           (acquire && (up_seen || down_seen)),
     .step_enable   (acquire || (track && !mask)),
     .wide          (acquire_start),
+    .settling      (acquire),
     .band          (band),
     .band_step     (status_band_step),
     .alpha_track   (alpha_track),
-    .beta_track    (beta_track),
+    .beta_track    (beta_calibrating),
     .alpha_acquire (alpha_acquire),
     .beta_acquire  (beta_acquire),
     .fine          (filter_fine),
@@ -261,6 +296,7 @@ module laitro_control (
     .load          (load),
     .adapt         (track && (!mask || gear_acquire) && lms_enable),
     .holding       (holding),
+    .weighted      (calibrating),
     .override      (search_busy),
     .override_long (long_ramp),
     .preset_k      (preset_k),
@@ -279,9 +315,8 @@ module laitro_control (
     .mask       (mask),
     .gear       (gear_acquire),
     .early      (early),
-    .first      (first),
-    .up         (up),
-    .down       (down),
+    .up_seen    (up_seen),
+    .down_seen  (down_seen),
     .lms_ready  (((lms_settled && !cal_fail) || near_integer || !lms_enable) && !calibrating),
     .retune     (retune || research),
     .integrator (integrator),

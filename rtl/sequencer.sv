@@ -4,8 +4,9 @@
 // preset band, fine code and k, or runs the band search, acquires on the PFD and arbiter, and
 // hands over to the bang-bang detector once the acquisition sign has reversed four times. The
 // filter keeps its acquisition gear after the hand-over and after a band step in tracking,
-// until the loop is steady in it. A loss of lock or a channel change goes back to acquisition,
-// and a channel change of 1/16 or more back to the band search.
+// until the loop is steady in it. A loss of lock, a slip seen before the first lock or a channel
+// change goes back to acquisition, and a channel change of 1/16 or more, any change during the
+// search or acquisition, or an integrator stranded at a rail back to the band search.
 module sequencer #(
   parameter int unsigned PRESET_CYCLES    = 16,
   parameter int unsigned START_CYCLES     = 32,
@@ -35,7 +36,8 @@ module sequencer #(
   output logic       acquire_start,
   output logic       track,
   output logic       gear_acquire,
-  output logic       mask
+  output logic       mask,
+  output logic       released
 );
 
   localparam logic [5:0] PRESET_LAST = 6'(PRESET_CYCLES - 1);
@@ -70,8 +72,10 @@ module sequencer #(
       last_sign     <= 1'b0;
       window        <= '0;
       window_gear   <= 1'b0;
+      released      <= 1'b0;
     end else begin
       search_start <= 1'b0;
+      released     <= 1'b0;
       // The acquisition gear ends once the loop is steady in it, or at the end of its window
       // steady from before the window takes two edges to clear
       if (window_gear && steady && window < GEAR_LAST - 8'd2)
@@ -80,7 +84,8 @@ module sequencer #(
         window <= window - 8'd1;
 
       case (state)
-        // Presets load for a fixed count and the divider is released on a logic edge
+        // Presets load for a fixed count and the divider is released on a logic edge. The next
+        // edge comes before the first trip, so its detector sign is not a decision.
         SETTLE: begin
           dco_enable <= 1'b1;
           count      <= count + 1'b1;
@@ -88,6 +93,7 @@ module sequencer #(
             band <= preset_band;
             if (count == PRESET_LAST) begin
               state         <= TRACK;
+              released      <= 1'b1;
               divider_reset <= 1'b0;
               window        <= MASK_LAST;
               window_gear   <= 1'b0;
@@ -99,10 +105,10 @@ module sequencer #(
           end
         end
 
-        // The band search holds and releases the divider itself
+        // The band search holds and releases the divider itself, and a channel write restarts it
         SEARCH: begin
           band <= search_band;
-          if (search_done) begin
+          if (search_done && !research) begin
             state     <= ACQUIRE;
             flips     <= '0;
             last_sign <= acquire_sign;

@@ -14,10 +14,12 @@ module loop_tb;
   real    dtc_lsb_ps = 7.0;
   real    channel_value = 9.95;
   real    write_value = 9.95;
+  real    second_value = 9.95;
   real    step_ps = 0.0;
   real    drift_mhz = 0.0;
   integer cycles = 2000;
   integer write_cycle = -1;
+  integer second_cycle = -1;
   integer step_cycle = -1;
   integer preset = 0;
   integer band_preset = 16;
@@ -185,6 +187,7 @@ module loop_tb;
   integer lock_drop = -1;
   integer relock = -1;
   integer first_band = -1;
+  integer k_at_lock = -1;
   real    worst_early = 0.0;
   logic   last_lock = 1'b0;
 
@@ -201,8 +204,10 @@ module loop_tb;
         relock = cycle;
       if (first_lock >= 0 && (edge_error > worst_locked || -edge_error > worst_locked))
         worst_locked = (edge_error > 0.0) ? edge_error : -edge_error;
-      if (first_lock == cycle)
+      if (first_lock == cycle) begin
         first_band = band;
+        k_at_lock = status_k;
+      end
       if (lock && cycle > first_lock + 2 && (edge_error > worst_while_locked || -edge_error > worst_while_locked))
         worst_while_locked = (edge_error > 0.0) ? edge_error : -edge_error;
       if (write_cycle >= 0 && cycle > write_cycle && !lock && lock_drop < 0)
@@ -231,6 +236,8 @@ module loop_tb;
                  lock, control.lms_settled, status_k);
       if (cycle == write_cycle)
         channel = 20'($rtoi(write_value * 65536.0 + 0.5));
+      if (cycle == second_cycle)
+        channel = 20'($rtoi(second_value * 65536.0 + 0.5));
       if (cycle == step_cycle)
         reference_shift = reference_shift + step_ps;
     end
@@ -240,6 +247,8 @@ module loop_tb;
     void'($value$plusargs("channel=%f", channel_value));
     void'($value$plusargs("write=%f", write_value));
     void'($value$plusargs("write_cycle=%d", write_cycle));
+    void'($value$plusargs("second=%f", second_value));
+    void'($value$plusargs("second_cycle=%d", second_cycle));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("trace=%d", trace));
     void'($value$plusargs("preset=%d", preset));
@@ -282,6 +291,7 @@ module loop_tb;
     $display("worst_while_locked_ps = %.1f", worst_while_locked);
     $display("lock_drop_cycles = %0d", lock_drop);
     $display("band_at_lock = %0d", first_band);
+    $display("k_at_lock = %0d", k_at_lock);
     $display("worst_early_ps = %.1f", worst_early);
     $finish;
   end
