@@ -100,10 +100,11 @@ module laitro_model;
     apb_queue.push_back('{CHANNEL_ADDRESS, 32'($rtoi(value * 65536.0 + 0.5))});
   endtask
 
-  // The channel that the logic runs on, from the register block
+  // The register channel, and the working channel that the logic runs on, which differs from it
+  // while the logic calibrates on a channel away from an integer
   task automatic follow_channel();
     channel = logic_top.channel;
-    nfrac = channel / 65536.0;
+    nfrac = logic_top.control.working_channel / 65536.0;
   endtask
 
   function automatic int register_flag();
@@ -196,7 +197,7 @@ module laitro_model;
   int  code_high = -1;
   real measure_phase = 0.0;
   real measure_time = 0.0;
-  real k_first = 0.0;
+  real k_first = NOT_A_NUMBER;
   LineFit residue_fit = new();
   real residue_slope = 0.0;
   LineFit gain_fit = new();
@@ -549,7 +550,7 @@ module laitro_model;
     // k in use before LMS has moved it far, over the last quarter, and in blocks for the settling time
     if (first_fit.weight < 8.0)
       first_fit.add(lead, code * nfrac);
-    if (first_fit.weight == 8.0 && first_fit.spread() > 1.0e-3 && k_first == 0.0)
+    if (first_fit.weight == 8.0 && first_fit.spread() > 1.0e-3 && is_nan(k_first))
       k_first = -first_fit.slope();
     if (current_cycle() >= parameters.measure_from) begin
       gain_fit.add(lead, code * nfrac);

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "build" / "model" / "Vlaitro_model"
 CORNER = CASES / "model_corner_first_cut.txt"
+TT_CORNER = CASES / "logic_corner_tt.txt"
 SOURCES = [ROOT / "model" / "laitro_model_pkg.sv", ROOT / "model" / "laitro_model.sv"]
 
 
@@ -143,6 +144,28 @@ def test_lms_freezes_at_integer_channel(model, tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     assert figures["cal_fail"] == 0
     assert 0 <= figures["dtc_code_span"] <= 1
+
+
+def cold_start_run(path, channel, cycles=3000, seed=1):
+    return write_run(path, channel=channel, presets=0, preset_band=16, preset_fine=128, preset_k=1429, cycles=cycles,
+                     seed=seed)
+
+
+@pytest.mark.parametrize("channel", [9.001, 8.999, 9.95])
+def test_k_before_calibration_is_the_reset_k(model, tmp_path, channel):
+    # The first ramps of a start from reset run with the reset k, 1429, on the working channel. Near an integer
+    # that is the calibration channel, and a lead taken from the written channel reads k about 20% off.
+    done, figures = run_loop(model, tmp_path, cold_start_run(tmp_path / "run.txt", channel), TT_CORNER)
+    assert done.returncode == 0, done.stdout + done.stderr
+    expected = 100 * (1429 - figures["dtc_k_in_use"]) / figures["dtc_k_in_use"]
+    assert figures["lms_precal_error_pct"] == pytest.approx(expected, abs=1.5)
+
+
+def test_k_never_measured_is_nan(model, tmp_path):
+    # 100 cycles from reset end inside the band search, before any ramp is checked
+    done, figures = run_loop(model, tmp_path, cold_start_run(tmp_path / "run.txt", 9.001, cycles=100), TT_CORNER)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert math.isnan(figures["lms_precal_error_pct"])
 
 
 # Model parts with known answers
