@@ -135,9 +135,11 @@ MODEL_BLOCKS := dco,dtc,divider,detectors
 .PHONY: logic-corner channel-sweep
 
 # signoff sim exits 1 on a part of the blocks, because the rows of the blocks left out go unmeasured.
-# The corner file's writer then fails on any block result that is missing.
+# The corner file's writer then fails on any block result that is missing, the noise budget's included.
+LOGIC_CORNER_BLOCKS := $(MODEL_BLOCKS),noise_budget
+
 logic-corner: netlists build/model/Vlaitro_model
-	-LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner tt
+	-LAITRO_BLOCKS=$(LOGIC_CORNER_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner tt
 	$(PYTHON) -m bench.model logic-corner $(BLOCKS_RUN)/tt $(MODEL_CASES)/logic_corner_tt.txt
 
 # Cold starts over 8.0 to 10.0 in eighth-band steps at each corner, outside CI. Each corner's

@@ -231,8 +231,8 @@ def test_noise_is_seeded(model, tmp_path):
     assert not np.array_equal(runs["a"], runs["quiet"])
 
 
-@pytest.mark.skipif(shutil.which("patch") is None, reason="needs patch")
 def test_residue_check_catches_a_late_modulus(model, tmp_path):
+    assert shutil.which("patch"), "the residue fault needs patch"
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
     patched = subprocess.run(["patch", "-p1", "-i", str(CASES / "model_residue_fault.patch")], cwd=copy,
@@ -441,12 +441,59 @@ def test_worst_or_limit(values, worst):
     assert bench_model.worst_or_limit(values, 60.0, "test") == worst
 
 
-def test_corner_from_missing_runs_says_so(tmp_path):
+def partial_block_run(folder, parts=("dco", "dtc")):
+    if "dco" in parts:
+        (folder / "dco").mkdir(parents=True, exist_ok=True)
+        (folder / "dco" / "dco_table.csv").write_text("\n".join(band_rows()) + "\n")
+    if "dtc" in parts:
+        (folder / "dtc").mkdir(parents=True, exist_ok=True)
+        (folder / "dtc" / "dtc_curve.csv").write_text("code,delay_ps\n" + "".join(f"{code},{2000 - 7 * code}\n"
+                                                                               for code in range(256)))
+    return folder
+
+
+@pytest.mark.parametrize("parts, missing", [((), "band table"), (("dco",), "DTC curve"), (("dtc",), "band table")])
+def test_corner_without_bands_or_curve_fails(tmp_path, parts, missing):
+    with pytest.raises(ModelError, match=missing):
+        bench_model.corner_text(partial_block_run(tmp_path, parts), 1.8, 27.0, [])
+
+
+def test_corner_from_a_partial_run_lists_what_is_missing(tmp_path):
     notes = []
-    text = bench_model.corner_text(tmp_path, 1.8, 27.0, notes)
+    text = bench_model.corner_text(partial_block_run(tmp_path), 1.8, 27.0, notes)
     assert len([line for line in text.splitlines() if line.startswith("band ")]) == 32
-    assert len([line for line in text.splitlines() if line.startswith("dtc ")]) == 256
-    assert any("band table" in note for note in notes) and any("noise" in note for note in notes)
+    assert "dtc 255 215.000" in text.splitlines()
+    assert any("divider" in note for note in notes) and any("noise" in note for note in notes)
+    with pytest.raises(ModelError, match="divider.*bbpd.*noise"):
+        bench_model.measured_corner_text(tmp_path, 1.8, 27.0)
+
+
+def test_missing_noise_source_is_named(tmp_path):
+    # Every result but the noise is stubbed, so the only note left is the missing reference row
+    folder = partial_block_run(tmp_path)
+    (folder / "noise_budget").mkdir()
+    (folder / "noise_budget" / "noise_sources.csv").write_text(
+        "source,kind,value,unit\ndco,white_period_jitter,0.3,ps\ndco,flicker_period_jitter,0.4,ps\n"
+        "dtc,white_jitter,1.0,ps\ndetector,white_jitter,0.5,ps\n")
+    notes = []
+    bench_model.corner_text(folder, 1.8, 27.0, notes)
+    assert [note for note in notes if "noise" in note] == ["noise_sources.csv has no figure for reference_jitter_ps, "
+                                                           "so 0.5 ps is used"]
+
+
+def test_blocks_bench_model_part_fails_without_block_results(tmp_path):
+    session = FakeSession(partial_block_run(tmp_path))
+    with pytest.raises(ModelError, match="block results missing"):
+        bench_model.measure(session)
+
+
+def test_logic_corner_fails_without_the_noise_budget(tmp_path):
+    target = tmp_path / "corner.txt"
+    done = subprocess.run(["/usr/bin/python3", "-m", "bench.model", "logic-corner", str(partial_block_run(tmp_path)),
+                           str(target)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "noise_sources.csv" in done.stderr
+    assert not target.exists()
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -491,8 +538,20 @@ class FakeSession:
         return self.folder / name
 
 
+def first_cut_block_run(folder):
+    """The loop bench's model inputs, a band table and a DTC curve, from the first-cut corner."""
+    bands, delays = bench_model.read_corner(CORNER)
+    (folder / "dco").mkdir(parents=True, exist_ok=True)
+    (folder / "dtc").mkdir(parents=True, exist_ok=True)
+    (folder / "dco" / "dco_table.csv").write_text("band,fine0_mhz,fine128_mhz,fine255_mhz\n" + "".join(
+        f"{band},{f0},{f128},{f255}\n" for band, (f0, f128, f255) in sorted(bands.items())))
+    (folder / "dtc" / "dtc_curve.csv").write_text("code,delay_ps\n" + "".join(
+        f"{code},{delay}\n" for code, delay in enumerate(delays)))
+    return folder
+
+
 def test_settling_edges_of_the_loop_sequence(model, tmp_path):
-    errors, presets = bench_model.settling_edges(FakeSession(tmp_path))
+    errors, presets = bench_model.settling_edges(FakeSession(first_cut_block_run(tmp_path)))
     assert errors.size == 220
     assert errors[0] == pytest.approx(100e-12, abs=1e-12)
     assert np.all(np.abs(errors[-50:]) < 100e-12)
@@ -502,8 +561,9 @@ def test_settling_edges_of_the_loop_sequence(model, tmp_path):
 
 
 def test_settling_edges_take_the_loop_latency(model, tmp_path):
-    early, _ = bench_model.settling_edges(FakeSession(tmp_path), presets=(22, 127, 1429))
-    late, presets = bench_model.settling_edges(FakeSession(tmp_path), presets=(22, 127, 1429), latency=200e-12)
+    session = FakeSession(first_cut_block_run(tmp_path))
+    early, _ = bench_model.settling_edges(session, presets=(22, 127, 1429))
+    late, presets = bench_model.settling_edges(session, presets=(22, 127, 1429), latency=200e-12)
     assert presets == (22, 127, 1429)
     assert "divider_latency_ps 200.00" in (tmp_path / "model_settling" / "corner.txt").read_text()
     assert early[0] == pytest.approx(late[0], abs=1e-12)

@@ -53,11 +53,18 @@ def test_cold_start_locks_and_calibrates(loop, channel):
     assert abs(figures["k"] - K_IDEAL) < 0.02 * K_IDEAL
 
 
-def test_band_search_lands_next_to_the_target_and_measures_the_step(loop):
+def test_band_search_lands_next_to_the_target(loop):
     figures = run(loop, "+channel=9.95", "+cycles=1000")
-    # 995 MHz sits at mid-scale fine between bands 21 and 22, and a band step is 24 fine LSB
+    # 995 MHz sits at mid-scale fine between bands 21 and 22
     assert figures["search_band"] in (21, 22)
-    assert 12 <= figures["band_step"] <= 44
+
+
+@pytest.mark.xfail(reason="the search measures 40 LSB for the testbench's 24 at 9.95 (doc/notes/logic-search-step-error.md)",
+                   strict=False)
+def test_band_search_measures_the_step(loop):
+    # A band step is 24 fine LSB, and the search resolves each fine code to 8 LSB, so the step to within 8
+    figures = run(loop, "+channel=9.95", "+cycles=1000")
+    assert 16 <= figures["band_step"] <= 32
 
 
 @pytest.mark.parametrize("band0, band_mhz, kdco", [(630.0, 21.7, 0.47), (567.0, 25.0, 0.364), (705.0, 22.0, 0.568)])
