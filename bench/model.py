@@ -32,6 +32,11 @@ NOISE_FALLBACK = {
 DRIFT_FALLBACK_PCT = (-10.0, 10.0)
 
 LMS_CHANNELS = (9.95, 8.0625, 9.3, 9.5, 9.7)
+# Cold starts from reset at the reset channel, and at integer and near-integer channels, which calibrate away from
+# the integer before they move to it
+COLD_START_CHANNELS = (9.95, 8.001, 9.0, 9.001, 9.97, 9.999)
+COLD_START_CYCLES = 4000
+SEEDS = tuple(range(1, 9))
 LMS_PRESET_ERROR = 0.4
 LMS_CYCLES = 6000
 LOCK_CYCLES = 3000
@@ -375,36 +380,97 @@ def run_model(corner, run, folder, name, edges=False, model=MODEL, check=True):
     return figures
 
 
-def lms_figures(corner, bands, delays, folder):
-    """Worst LMS gain error and settling time over the channels, each from k preset 40% high and low."""
-    errors, settles = [], []
+def lms_figures(corner, bands, delays, folder, seeds=SEEDS):
+    """One row a run over the LMS channels, k preset 40% high and low, and the seeds: the gain error, settling time
+    and lock time."""
+    rows = []
     for channel in LMS_CHANNELS:
         for sign in (1, -1):
-            name = f"lms_{channel:g}_{'high' if sign > 0 else 'low'}".replace(".", "p")
-            figures = run_model(corner, run_text(**loop_keys(bands, delays, channel, sign * LMS_PRESET_ERROR)), folder, name)
-            settled = f"settled at {figures['lms_settle_us']:.3g} us" if figures["lms_settle_us"] >= 0 else "not settled"
-            print(f"* model {name}: gain error {figures['lms_gain_error_pct']:.3g}%, {settled}, "
-                  f"first lock at {figures['lock_time_us']:.3g} us")
-            error = figures["lms_gain_error_pct"]
-            errors.append(abs(error) if math.isfinite(error) else math.inf)
-            settles.append(figures["lms_settle_us"] if figures["lms_settle_us"] >= 0 else math.inf)
-    return errors, settles
+            for seed in seeds:
+                name = f"lms_{channel:g}_{'high' if sign > 0 else 'low'}_seed{seed}".replace(".", "p")
+                keys = loop_keys(bands, delays, channel, sign * LMS_PRESET_ERROR, seed=seed)
+                figures = run_model(corner, run_text(**keys), folder, name)
+                length = LMS_CYCLES * REFERENCE_PERIOD_PS * 1e-6
+                row = {"run": name, "channel": channel, "seed": seed,
+                       "gain_error_pct": figure(figures, "lms_gain_error_pct", name),
+                       "settle_us": reached(figures, "lms_settle_us", name, length, "LMS settling"),
+                       "lock_time_us": reached(figures, "lock_time_us", name, length, "lock")}
+                print(f"* model {name}: N.frac {channel:g}, seed {seed}, gain error {row['gain_error_pct']:.3g}%, "
+                      f"settled at {row['settle_us']:.3g} us, first lock at {row['lock_time_us']:.3g} us")
+                rows.append(row)
+    return rows
 
 
-def worst_or_limit(values, ceiling, what):
-    """The largest value, or ceiling with a note when one is infinite (never measured within its run)."""
-    worst = max(values)
-    if not math.isfinite(worst):
-        print(f"* model: {what} was not reached within a run, so the run length {ceiling:g} is printed")
-        return ceiling
-    return worst
-
-
-def cold_start(corner, folder, channel=DEFAULT_CHANNEL, cycles=LOCK_CYCLES, name="cold_start"):
+def cold_start(corner, folder, channel=DEFAULT_CHANNEL, cycles=LOCK_CYCLES, name="cold_start", seed=SEED):
     band, fine, k = RESET_PRESETS
     keys = {"channel": channel, "presets": 0, "preset_band": band, "preset_fine": fine, "preset_k": k,
-            "phase_error_ps": 0, "step_ps": 0, "step_cycle": 1, "cycles": cycles, "seed": SEED}
+            "phase_error_ps": 0, "step_ps": 0, "step_cycle": 1, "cycles": cycles, "seed": seed}
     return run_model(corner, run_text(**keys), folder, name)
+
+
+def cold_start_figures(corner, delays, folder, channels=COLD_START_CHANNELS, seeds=SEEDS):
+    """One row a start from reset over the channels and seeds: the logic's k at the end against the curve's k over
+    the codes that the channel uses, the lock time and the error before calibration.
+
+    k is read from the logic rather than from the ramps, because on an integer channel the residue stands still
+    and the ramps tell nothing of k.
+    """
+    rows = []
+    for channel in channels:
+        k_curve = k_in_use(delays, channel)
+        for seed in seeds:
+            name = f"cold_{channel:g}_seed{seed}".replace(".", "p")
+            figures = cold_start(corner, folder, channel, COLD_START_CYCLES, name, seed)
+            k_end = figure(figures, "k_register_end", name)
+            row = {"run": name, "channel": channel, "seed": seed,
+                   "gain_error_pct": 100 * (k_end - k_curve) / k_curve,
+                   "lock_time_us": reached(figures, "lock_time_us", name,
+                                           COLD_START_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "lock"),
+                   "precal_error_pct": figures.get("lms_precal_error_pct", math.nan)}
+            print(f"* model {name}: N.frac {channel:g}, seed {seed}, k {k_end:.0f} at the end against {k_curve:.1f} "
+                  f"({row['gain_error_pct']:.3g}%), first lock at {row['lock_time_us']:.3g} us")
+            rows.append(row)
+    return rows
+
+
+def figure(figures, key, name):
+    """A figure of a model run, which must be there and be a number."""
+    value = figures.get(key)
+    if value is None:
+        raise ModelError(f"{name}: the model printed no {key}")
+    if not isinstance(value, float) or math.isnan(value):
+        raise ModelError(f"{name}: {key} is {value}, not a figure")
+    return value
+
+
+def reached(figures, key, name, length, what):
+    """A time figure of a run, or the run's length with a note where the model prints -1 (never reached)."""
+    value = figure(figures, key, name)
+    if value == -1:
+        print(f"* model {name}: {what} was not reached within the run, so its length {length:g} us stands in")
+        return length
+    if value < 0:
+        raise ModelError(f"{name}: {key} is {value}, not a time")
+    return value
+
+
+def pick_worst(rows, key, what, unit, magnitude=False):
+    """The largest figure (or magnitude) under key over the rows, printed with its run; returns it and its row.
+    Ties go to the first row."""
+    worst = None
+    for row in rows:
+        value = row.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+            raise ModelError(f"{what}: run {row.get('run', '?')} has {value!r} for {key}, not a figure")
+        size = abs(value) if magnitude else float(value)
+        if worst is None or size > worst[0]:
+            worst = (size, row)
+    if worst is None:
+        raise ModelError(f"{what}: no runs")
+    size, row = worst
+    print(f"* model worst {what}: {row[key]:.4g} {unit} in {row['run']} (N.frac {row['channel']:g}, seed {row['seed']}), "
+          f"over {len(rows)} runs")
+    return size, row
 
 
 def read_edges(path):
@@ -451,14 +517,13 @@ def measure(session):
     bands, delays = read_corner(corner)
     figures = {}
 
-    errors, settles = lms_figures(corner, bands, delays, folder)
-    figures["lms_gain_error_pct"] = worst_or_limit(errors, 100.0, "a measured LMS gain")
-    figures["lms_settle_us"] = worst_or_limit(settles, LMS_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "LMS settling")
-
-    start = cold_start(corner, folder)
-    figures["lms_precal_error_pct"] = start["lms_precal_error_pct"]
-    figures["lock_time_us"] = worst_or_limit([start["lock_time_us"] if start["lock_time_us"] >= 0 else math.inf],
-                                             LOCK_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "lock from reset")
+    lms = lms_figures(corner, bands, delays, folder)
+    starts = cold_start_figures(corner, delays, folder)
+    figures["lms_gain_error_pct"] = pick_worst(lms + starts, "gain_error_pct", "LMS gain error", "%", magnitude=True)[0]
+    figures["lms_settle_us"] = pick_worst(lms, "settle_us", "LMS settling", "us")[0]
+    figures["lock_time_us"] = pick_worst(lms + starts, "lock_time_us", "lock time", "us")[0]
+    figures["lms_precal_error_pct"] = next(row["precal_error_pct"] for row in starts
+                                           if row["channel"] == DEFAULT_CHANNEL and row["seed"] == SEED)
     sys.stdout.flush()
     figures["spur_worst_dbc"] = max(spur_figures(corner, bands, delays, folder))
     figures["model_cpu_s"] = cpu_seconds() - spent

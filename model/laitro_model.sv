@@ -198,6 +198,7 @@ module laitro_model;
   real measure_phase = 0.0;
   real measure_time = 0.0;
   real k_first = NOT_A_NUMBER;
+  int  k_register_at_lock = -1;
   LineFit residue_fit = new();
   real residue_slope = 0.0;
   LineFit gain_fit = new();
@@ -392,6 +393,8 @@ module laitro_model;
     $display("cal_fail = %0d", cal_fail);
     $display("lms_precal_error_pct = %.6g", 100.0 * ((parameters.presets != 0 ? parameters.preset_k : k_first) - k_use) / k_use);
     $display("lms_k_end = %.6g", k_end);
+    $display("k_register_end = %0d", logic_top.status_k);
+    $display("k_register_at_lock = %0d", k_register_at_lock);
     $display("lms_gain_error_pct = %.6g", 100.0 * (k_end - k_use) / k_use);
     report_settling(k_use);
     $display("residue_assertions = %0d", residue_assertions);
@@ -674,8 +677,10 @@ module laitro_model;
 
   task automatic track_lock(int cycle, real error);
     real magnitude;
-    if (lock && first_lock_cycle < 0)
+    if (lock && first_lock_cycle < 0) begin
       first_lock_cycle = cycle;
+      k_register_at_lock = int'(logic_top.status_k);
+    end
     if (lock && !lock_seen)
       final_lock_cycle = cycle;
     if (!lock && lock_seen) begin

@@ -436,9 +436,76 @@ def test_k_in_use_follows_the_codes_in_use():
         bench_model.k_in_use(delays[::-1], 9.95)
 
 
-@pytest.mark.parametrize("values, worst", [([1.0, 3.0, 2.0], 3.0), ([3.0, 1.0, 2.0], 3.0), ([1.0, math.inf], 60.0)])
-def test_worst_or_limit(values, worst):
-    assert bench_model.worst_or_limit(values, 60.0, "test") == worst
+
+
+def rows_of(*values, key="lock_time_us"):
+    return [{"run": f"run{index}", "channel": 9.0 + index / 10, "seed": index + 1, key: value}
+            for index, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_largest_in_either_order(order, capsys):
+    rows = rows_of(6.5, 9.25, 7.0)[::order]
+    worst, row = bench_model.pick_worst(rows, "lock_time_us", "lock time", "us")
+    assert worst == 9.25 and row["run"] == "run1"
+    assert "9.25 us in run1 (N.frac 9.1, seed 2)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_gain_error_is_the_largest_magnitude(order):
+    rows = rows_of(1.5, -2.75, 2.5, key="gain_error_pct")[::order]
+    worst, row = bench_model.pick_worst(rows, "gain_error_pct", "gain error", "%", magnitude=True)
+    assert worst == 2.75 and row["run"] == "run1"
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, "7.1", True])
+def test_worst_of_a_bad_figure_fails(bad):
+    rows = rows_of(6.5, 7.0) + [{"run": "bad", "channel": 9.0, "seed": 1, "lock_time_us": bad}]
+    for order in (1, -1):
+        with pytest.raises(ModelError, match="bad"):
+            bench_model.pick_worst(rows[::order], "lock_time_us", "lock time", "us")
+
+
+def test_worst_of_a_missing_figure_or_no_runs_fails():
+    rows = rows_of(6.5) + [{"run": "short", "channel": 9.0, "seed": 1}]
+    with pytest.raises(ModelError, match="short"):
+        bench_model.pick_worst(rows, "lock_time_us", "lock time", "us")
+    with pytest.raises(ModelError, match="no runs"):
+        bench_model.pick_worst([], "lock_time_us", "lock time", "us")
+
+
+def test_time_not_reached_is_the_run_length():
+    assert bench_model.reached({"lock_time_us": 8.5}, "lock_time_us", "run", 40.0, "lock") == 8.5
+    assert bench_model.reached({"lock_time_us": -1.0}, "lock_time_us", "run", 40.0, "lock") == 40.0
+    for figures in ({"lock_time_us": -2.0}, {"lock_time_us": math.nan}, {}):
+        with pytest.raises(ModelError):
+            bench_model.reached(figures, "lock_time_us", "run", 40.0, "lock")
+
+
+@pytest.mark.parametrize("lsb, k", [(5.0, 2000.0), (7.0, 1428.57)])
+def test_cold_start_k_error_on_an_integer_channel(model, tmp_path, lsb, k):
+    # On a straight curve the codes in use give k = Tref/LSB. A start at 9.0 calibrates at 9.05 from the reset k of
+    # 1429, which reads 28.6% low on the 5 ps curve, and the error is judged from the logic's own k at the end.
+    # Within 2% is the row's limit, not this test's.
+    corner = corner_with(tmp_path / "corner.txt", *NOISE, dtc=(400.0, lsb))
+    rows = bench_model.cold_start_figures(corner, bench_model.read_corner(corner)[1], tmp_path, channels=(9.0,),
+                                          seeds=(1,))
+    assert [(row["run"], row["channel"], row["seed"]) for row in rows] == [("cold_9_seed1", 9.0, 1)]
+    log = (tmp_path / "cold_9_seed1.log").read_text()
+    k_end = float(log.split("k_register_end = ")[1].split()[0])
+    assert rows[0]["gain_error_pct"] == pytest.approx(100 * (k_end - k) / k, abs=0.01)
+    assert abs(rows[0]["gain_error_pct"]) < 10.0
+    assert 0 < rows[0]["lock_time_us"] < 40
+
+
+def test_lms_rows_cover_channels_presets_and_seeds(model, tmp_path):
+    bands, delays = bench_model.read_corner(TT_CORNER)
+    rows = bench_model.lms_figures(TT_CORNER, bands, delays, tmp_path, seeds=(3, 4))
+    assert len(rows) == len(bench_model.LMS_CHANNELS) * 2 * 2
+    assert {(row["channel"], row["seed"]) for row in rows} == {(channel, seed) for channel in bench_model.LMS_CHANNELS
+                                                               for seed in (3, 4)}
+    assert "seed 4\n" in (tmp_path / "lms_9p3_low_seed4.run").read_text()
+    assert all(math.isfinite(row["gain_error_pct"]) and 0 < row["lock_time_us"] < 60 for row in rows)
 
 
 def partial_block_run(folder, parts=("dco", "dtc")):
