@@ -105,13 +105,16 @@ Each run prints `name = value` lines.
 | `dtc_code_span`, `output_ratio` | DTC code range, and DCO frequency over the reference frequency, from `measure_from` on |
 | `cal_fail` | `cal_fail` at the end |
 | `dtc_k_ideal`, `dtc_k_in_use` | Tref/LSB of the curve's end-point line, and of its fit over the codes the run used from `measure_from` on |
-| `lms_precal_error_pct` | the preset k, or from reset the k of the first 8 checked ramps, against `dtc_k_in_use` |
+| `lms_precal_error_pct` | the preset k, or from reset the k of the first 8 checked ramps, against `dtc_k_in_use` (nan if the run never checked 8 ramps) |
 | `lms_k_end`, `lms_gain_error_pct` | k of the logic from `measure_from` on, found as the slope of code·N.frac against the lead that the moduli left, and its error against `dtc_k_in_use` |
+| `k_register_end`, `k_register_at_lock` | the logic's k as the STATUS register shows it, at the end and at the first lock (−1 if never) |
 | `lms_settle_cycles`, `lms_settle_us` | end of the first 64-ramp block after which no block's k is off by more than 2% |
 | `gain_error_at_lock_pct` | error of k in the last block that ended by the first lock |
 | `lms_block_wander_pct` | rms change of k from block to block from `measure_from` on, which is about 0.1% in the slow gear and 0.2 to 0.5% in the fast one |
 | `register_flag` | the register block's clamped flag (STATUS bit 2) at the end |
 | check counts | `residue_assertions`, `residue_failures`, `delay_assertions`, `delay_failures`, `sequence_failures`, `residue_resyncs` |
+
+N.frac in the lead and in code·N.frac is the working channel, which the model reads from the logic's control block. Near an integer that is the calibration channel until LMS has settled, and a lead taken from the written channel would read k about 20% off there. On an integer channel the residue stands still, so the ramps say nothing of k and `lms_gain_error_pct` is nan. The logic's own k is printed for that case.
 
 We take k against the curve's fit over the codes in use rather than its end-point line, because the DTC's INL makes the two differ by up to 20% at tt, and LMS converges to the slope over the codes the loop uses.
 
@@ -119,15 +122,27 @@ We take k against the curve's fit over the codes in use rather than its end-poin
 
 ## Use in the benches
 
-`bench/model.py` is the last block of the `blocks` bench. It writes `model/corner.txt` in the corner's run folder from the block benches of the same run: the band table (`dco/dco_table.csv`), the DTC curve (`dtc/dtc_curve.csv`), the divider latency (from `divider_1000`), the detector's offset (from `bbpd`), the fine-step response (`dco/dco_fine_step.csv`), the drift range (`dco/dco_drift.csv`) and the noise (`noise_sources.csv`). It prints a note for each that it had to take from elsewhere. Then it runs:
+`bench/model.py` is the last block of the `blocks` bench. It writes `model/corner.txt` in the corner's run folder from the block benches of the same run: the band table (`dco/dco_table.csv`), the DTC curve (`dtc/dtc_curve.csv`), the divider latency (from `divider_1000`), the detector's offset (from `bbpd`), the fine-step response (`dco/dco_fine_step.csv`), the drift range (`dco/dco_drift.csv`) and the noise (`noise_sources.csv`). A result missing from the run stops the model part with an error that names it, since a corner judged on estimates would pass for a fitted one. Then it runs these, each with noise seeds 1 to 8:
 
-| Row | Runs |
+| Runs | Length | Figures of each run |
+|---|---|---|
+| LMS from presets at N.frac = 9.95, 8.0625, 9.3, 9.5 and 9.7, k preset 40% high and 40% low | 6,000 cycles | `lms_gain_error_pct`, `lms_settle_us`, `lock_time_us` |
+| starts from reset at N.frac = 9.95 (the reset channel), 8.001, 9.0, 9.001, 9.97 and 9.999 | 4,000 cycles | the logic's k at the end against the curve's k over the codes the channel uses (`bench.model.k_in_use`), `lock_time_us` |
+
+The rows take the worst over all runs:
+
+| Row | Worst of |
 |---|---|
-| `lms_gain_error_pct`, `lms_settle_us` | N.frac = 9.95, 8.0625, 9.3, 9.5 and 9.7, each from k preset 40% high and 40% low, 6,000 cycles; the worst magnitude and the longest settling |
-| `lms_precal_error_pct`, `lock_time_us` | a start from reset at the reset channel, 3,000 cycles |
-| `spur_worst_dbc` | channels 8.0039, 8.0156, 8.9961, 9.0039, 9.0156 and 9.9961, each entered at cycle 3,000 by a write from 0.0625 further from the integer, with LMS running; the spur is taken by `bench/spectrum.py` on the DCO edges of 4,096 cycles from cycle 4,000, from half the channel's offset from its integer up to 45 MHz |
+| `lms_gain_error_pct` | the magnitude of the gain error, over the LMS runs and the starts from reset |
+| `lms_settle_us` | the settling time, over the LMS runs |
+| `lock_time_us` | the lock time, over the LMS runs and the starts from reset |
+| `lms_precal_error_pct` | no worst: the start from reset at 9.95 with seed 1 |
 
-A figure that a run never reached (LMS not settled, no lock) is printed as the run's length, with a note. The whole model part takes a few seconds of CPU a corner.
+On a start from reset the gain error comes from the logic's k, because on an integer channel the ramps give none. On the fractional and near-integer starts it agrees with the model's own `lms_gain_error_pct` to within 0.1%. The bench prints every run's figures and, for each row, the worst with its run, N.frac and seed. A figure that is missing, nan or not a number stops the model part with an error.
+
+`spur_worst_dbc` comes from channels 8.0039, 8.0156, 8.9961, 9.0039, 9.0156 and 9.9961 with seed 1, each entered at cycle 3,000 by a write from 0.0625 further from the integer, with LMS running. The spur is taken by `bench/spectrum.py` on the DCO edges of 4,096 cycles from cycle 4,000, from half the channel's offset from its integer up to 45 MHz.
+
+A figure that a run never reached (LMS not settled, no lock) counts as the run's length, with a note. The 128 LMS runs and starts from reset take about 12 s of CPU a corner (measured with the machine shared, so it may read up to 4 times high), against about 1 s for the eleven runs before.
 
 `bench.model.settling_edges(session, folder)` runs the loop bench's settling sequence (`model_run_loop.txt`) on a corner file written from the block runs in `folder`, with the loop bench's presets if given, and returns the per-cycle edge errors in seconds. It leaves the noise out and makes fine steps arrive at once, because the settling run it is compared with is a noiseless transient with a behavioural DCO.
 
