@@ -498,6 +498,22 @@ def test_cold_start_k_error_on_an_integer_channel(model, tmp_path, lsb, k):
     assert 0 < rows[0]["lock_time_us"] < 40
 
 
+@pytest.mark.parametrize("printed, message", [
+    ("lock_time_us = 7.5\n", "printed no k_register_end"),
+    ("lock_time_us = nan\nk_register_end = 1460\n", "lock_time_us is nan"),
+    ("lock_time_us = 7.5\nk_register_end = 14x0\n", "can't read 'k_register_end = 14x0'"),
+])
+def test_cold_start_of_a_bad_model_output_fails(tmp_path, monkeypatch, printed, message):
+    fake = tmp_path / "fake_model"
+    fake.write_text(f"#!/bin/sh\nprintf '{printed}'\n")
+    fake.chmod(0o755)
+    real = bench_model.run_model
+    monkeypatch.setattr(bench_model, "run_model", lambda *args, **keys: real(*args, model=fake, **keys))
+    delays = bench_model.read_corner(TT_CORNER)[1]
+    with pytest.raises(ModelError, match=message):
+        bench_model.cold_start_figures(TT_CORNER, delays, tmp_path, channels=(9.001,), seeds=(1,))
+
+
 def test_lms_rows_cover_channels_presets_and_seeds(model, tmp_path):
     bands, delays = bench_model.read_corner(TT_CORNER)
     rows = bench_model.lms_figures(TT_CORNER, bands, delays, tmp_path, seeds=(3, 4))
