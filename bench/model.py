@@ -384,13 +384,13 @@ def lms_figures(corner, bands, delays, folder, seeds=SEEDS):
     """One row a run over the LMS channels, k preset 40% high and low, and the seeds: the gain error, settling time
     and lock time."""
     rows = []
+    length = LMS_CYCLES * REFERENCE_PERIOD_PS * 1e-6
     for channel in LMS_CHANNELS:
         for sign in (1, -1):
             for seed in seeds:
                 name = f"lms_{channel:g}_{'high' if sign > 0 else 'low'}_seed{seed}".replace(".", "p")
                 keys = loop_keys(bands, delays, channel, sign * LMS_PRESET_ERROR, seed=seed)
                 figures = run_model(corner, run_text(**keys), folder, name)
-                length = LMS_CYCLES * REFERENCE_PERIOD_PS * 1e-6
                 row = {"run": name, "channel": channel, "seed": seed,
                        "gain_error_pct": figure(figures, "lms_gain_error_pct", name),
                        "settle_us": reached(figures, "lms_settle_us", name, length, "LMS settling"),
@@ -416,17 +416,20 @@ def cold_start_figures(corner, delays, folder, channels=COLD_START_CHANNELS, see
     and the ramps tell nothing of k.
     """
     rows = []
+    length = COLD_START_CYCLES * REFERENCE_PERIOD_PS * 1e-6
     for channel in channels:
         k_curve = k_in_use(delays, channel)
         for seed in seeds:
             name = f"cold_{channel:g}_seed{seed}".replace(".", "p")
             figures = cold_start(corner, folder, channel, COLD_START_CYCLES, name, seed)
             k_end = figure(figures, "k_register_end", name)
+            # nan before calibration means that the run never checked a ramp, which a short run can show
+            if "lms_precal_error_pct" not in figures:
+                raise ModelError(f"{name}: the model printed no lms_precal_error_pct")
             row = {"run": name, "channel": channel, "seed": seed,
                    "gain_error_pct": 100 * (k_end - k_curve) / k_curve,
-                   "lock_time_us": reached(figures, "lock_time_us", name,
-                                           COLD_START_CYCLES * REFERENCE_PERIOD_PS * 1e-6, "lock"),
-                   "precal_error_pct": figures.get("lms_precal_error_pct", math.nan)}
+                   "lock_time_us": reached(figures, "lock_time_us", name, length, "lock"),
+                   "precal_error_pct": figures["lms_precal_error_pct"]}
             print(f"* model {name}: N.frac {channel:g}, seed {seed}, k {k_end:.0f} at the end against {k_curve:.1f} "
                   f"({row['gain_error_pct']:.3g}%), first lock at {row['lock_time_us']:.3g} us")
             rows.append(row)

@@ -500,7 +500,8 @@ def test_cold_start_k_error_on_an_integer_channel(model, tmp_path, lsb, k):
 
 @pytest.mark.parametrize("printed, message", [
     ("lock_time_us = 7.5\n", "printed no k_register_end"),
-    ("lock_time_us = nan\nk_register_end = 1460\n", "lock_time_us is nan"),
+    ("lock_time_us = nan\nk_register_end = 1460\nlms_precal_error_pct = -2.5\n", "lock_time_us is nan"),
+    ("lock_time_us = 7.5\nk_register_end = 1460\n", "printed no lms_precal_error_pct"),
     ("lock_time_us = 7.5\nk_register_end = 14x0\n", "can't read 'k_register_end = 14x0'"),
 ])
 def test_cold_start_of_a_bad_model_output_fails(tmp_path, monkeypatch, printed, message):
