@@ -43,25 +43,37 @@ def period_mean(time, value, period=10e-9, step=0.1e-9):
     return grid[samples - 1:], smooth
 
 
+def latest_settling(time, waves, start=RAMP, final_window=FINAL):
+    """The latest settling time after start over waves, each averaged over a reference period first."""
+    return max(settle_time(*period_mean(time, wave), start, final_window) for wave in waves)
+
+
 def measure(session):
     begin = child_cpu_seconds()
     folder = session.simulate("bias", "bias", params={"ramp": RAMP, "stop": STOP, "dtc_units": DTC_UNITS},
                               expect=["bias.txt"])
-    time, _supply, vbp_dco, vbp_dtc, bias_current, dco_current, dtc_current, vgate = read_wrdata(folder / "bias.txt",
-                                                                                                 columns=7)
+    time, _supply, vbp_dco, vbp_dtc, bias_current, dco_current, dtc_current, vgate, ring_current = read_wrdata(
+        folder / "bias.txt", columns=8)
     tail = time >= STOP - FINAL
     idco = float(np.mean(dco_current[tail]))
     idtc = float(np.mean(dtc_current[tail]))
     power = mean_power(time, -bias_current, session.vdd, STOP - FINAL, STOP)
 
-    # a cell stuck off ends with flat gates, so it must also show its currents
+    # Settling is judged on the currents that the DCO and DTC draw, because 1% of vbp_dtc is about 5% of the
+    # DTC's current. A cell stuck off ends with flat gates, so it must also show its currents.
     try:
-        settle = max(settle_time(*period_mean(time, node), RAMP, FINAL) for node in (vbp_dco, vbp_dtc, vgate))
+        settle_dco = latest_settling(time, [ring_current, dco_current])
+        settle_dtc = latest_settling(time, [dtc_current])
+        settle_nodes = latest_settling(time, [vbp_dco, vbp_dtc, vgate])
         started = idco > 10e-6 and idtc > DTC_UNITS * 5e-6
     except MeasureError:
-        settle, started = STOP - RAMP, False
+        settle_dco = settle_dtc = settle_nodes = STOP - RAMP
+        started = False
     return {
-        "bias_settle_us": settle * 1e6,
+        "bias_settle_us": max(settle_dco, settle_dtc) * 1e6,
+        "bias_settle_dco_us": settle_dco * 1e6,
+        "bias_settle_dtc_us": settle_dtc * 1e6,
+        "bias_settle_nodes_us": settle_nodes * 1e6,
         "bias_start_ok": 1.0 if started else 0.0,
         "bias_idco_ua": idco * 1e6,
         "bias_idtc_ua": idtc * 1e6,

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bench.bias import period_mean, settle_time
+from bench.bias import latest_settling, period_mean, settle_time
 from bench.measure import MeasureError
 
 TIME = np.linspace(0, 3e-6, 30001)
@@ -56,3 +56,31 @@ def test_ripple_of_the_reference_averages_out():
 def test_period_mean_of_a_short_wave_fails():
     with pytest.raises(MeasureError, match="shorter"):
         period_mean(TIME[:100], TIME[:100])
+
+
+def rippled_current(tau, final=1e-3):
+    # a current rising to its final value from a tenth of it, with 5% of reference ripple
+    settling = np.where(TIME < 1e-6, 0.1 * final, final * (1 - 0.9 * np.exp(-(TIME - 1e-6) / tau)))
+    return settling * (1 + 0.05 * np.sin(2 * np.pi * 1e8 * TIME))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_latest_settling_is_the_slower_current(order):
+    waves = [rippled_current(40e-9), rippled_current(120e-9)][::order]
+    assert latest_settling(TIME, waves, 1e-6, 0.2e-6) == pytest.approx(120e-9 * np.log(90), abs=8e-9)
+
+
+def test_current_settles_later_than_its_gate():
+    # A square-law source with 0.25 V of overdrive: its gate within 1% of 0.55 V (5.5 mV) leaves the current
+    # 4.4% off, and the current is within 1% only once the gate is within 0.625 mV
+    gate = np.where(TIME < 1e-6, 1.8, 0.55 + 0.3 * np.exp(-(TIME - 1e-6) / 100e-9))
+    current = 1e-3 * ((1.8 - 1.0 - gate) / 0.25) ** 2
+    gate_time = latest_settling(TIME, [gate], 1e-6, 0.2e-6)
+    current_time = latest_settling(TIME, [current], 1e-6, 0.2e-6)
+    assert gate_time == pytest.approx(100e-9 * np.log(0.3 / 0.0055), abs=8e-9)
+    assert current_time == pytest.approx(100e-9 * np.log(0.3 / (0.25 * (1 - np.sqrt(0.99)))), abs=8e-9)
+
+
+def test_latest_settling_of_a_wave_still_moving_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        latest_settling(TIME, [rippled_current(40e-9), rippled_current(2e-6)], 1e-6, 0.2e-6)

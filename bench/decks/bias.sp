@@ -41,6 +41,6 @@ vdtc_drain dtc_drain 0 0.5
 .control
 set num_threads=1
 run
-wrdata bias.txt v(vdd_bias) v(vbp_dco) v(vbp_dtc) i(vbias_supply) i(vdco_drain) i(vdtc_drain) v(vgate)
+wrdata bias.txt v(vdd_bias) v(vbp_dco) v(vbp_dtc) i(vbias_supply) i(vdco_drain) i(vdtc_drain) v(vgate) i(vtop)
 .endc
 .end
