@@ -57,8 +57,21 @@ The bias bench (bench/bias.py) ramps the supply from 0 in 1 us and runs to 2.5 u
 input (a dco_output leaf) with the DCO's whole gate line behind it (75 header devices and 255 fine sources at
 L = 2.7 um, drains at 1.1 V), and a 2/1 copy at vdd/2 that gives the reference current. vbp_dtc drives the DTC's source as the DTC
 has it: 57 units behind their 40 um cascode, with the ramp held at 0.5 V, and the DTC's 3 pF hold capacitor. The
-settling time is the time after the ramp until vbp_dco, vbp_dtc and the DCO's gate line all stay within 1% of their
-final values.
+settling time is judged on the currents that the blocks draw, each averaged over a reference period so that the
+references' ripple drops out:
+
+| Figure | Current that stays within 1% of its final value |
+|---|---|
+| `bias_settle_dco_us` | the gate line's 75 headers and 255 fine sources (the ring's current), and the 2/1 copy on vbp_dco |
+| `bias_settle_dtc_us` | the DTC's 57 source units |
+| `bias_settle_us` | the later of the two |
+| `bias_settle_nodes_us` | vbp_dco, vbp_dtc and the gate line's voltage, for comparison |
+
+We judge currents rather than node voltages because near the end of settling a move of vbp_dtc by 1% (5.5 mV at
+tt) moves the DTC's current by 3 to 5.5% over the corners, where 1% of the current is at most about 18 ps of the DTC's
+delay at code 0. Each
+time is counted from the end of the supply ramp and reads up to 5 ns late, because the period average is dated at
+the end of its window.
 
 ## Results
 
@@ -87,9 +100,37 @@ reference did not change.
 ## The DTC's own load
 
 With the DTC reference of the DTC change and the bench's vbp_dtc load made like the DTC's source, the bias bench at
-tt (`LAITRO_BLOCKS=bias signoff sim build/work/lead.toml blocks --corner tt`, 2026-12-21, on commit b78f76e) settles
-in 0.508 us, just over the 0.5 us of the start-up budget, with the 57 units carrying 0.97 mA. The 3 pF hold capacitor on vbp_dtc,
-which the DTC needs against the cascode's kick near the threshold, is what the old load left out. The logic waits
-33 reference cycles before its band search, so the loop's start is not held up, but the cell's own budget is missed
-and `signoff/pending` lists it as `bias_settle_dtc_load`. In the clean-clone CI run of 8db0176 the bias bench
-settles in 0.508, 0.553 and 0.476 us at tt, ss and ff.
+tt (`LAITRO_BLOCKS=bias signoff sim build/work/lead.toml blocks --corner tt`, 2026-12-21, on commit b78f76e) settled
+in 0.508 us by its node voltages, with the 57 units carrying 0.97 mA. The 3 pF hold capacitor on vbp_dtc,
+which the DTC needs against the cascode's kick near the threshold, is what the old load left out. In the clean-clone
+CI run of 8db0176 the node voltages settled in 0.508, 0.553 and 0.476 us at tt, ss and ff.
+
+## Settling of the currents
+
+Bias bench on commit 5bf3cd2, one run per corner (`LAITRO_BLOCKS=bias signoff sim signoff/laitro.toml blocks
+--corner CORNER --out build/runs/bias_CORNER`), about 20 s of CPU each with the machine shared:
+
+| Corner | DCO current (us) | DTC current (us) | node voltages (us) | DCO reference (uA) | DTC sources (mA) | power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 0.331 | 0.597 | 0.508 | 21.7 | 0.965 | 0.156 |
+| ss | 0.374 | 0.655 | 0.553 | 21.8 | 1.118 | 0.158 |
+| ff | 0.276 | 0.563 | 0.476 | 20.9 | 0.818 | 0.151 |
+
+The DTC's current is the last to settle at every corner, about 0.1 us after the node voltages. Every corner is within the 0.7 us that the
+start-up budget gives the bias and the DCO's start. The crossings were not run with this measure.
+
+The band search must not start before the DTC's current is within 1%, because the search's first decisions see
+the DTC's delay through the divided edge. The logic starts the search at cycle START_CYCLES + 1 after reset release
+(cycle 33 with today's 32), which is 0.33 us, while the DTC's current is still 65%, 51% and 73% low at tt, ss
+and ff. Taking reset release
+at the end of the supply ramp, the count must satisfy 10 ns × (START_CYCLES + 1) ≥ the DTC's settling time:
+
+| Corner | DTC current settled (us) | first cycle allowed | START_CYCLES at least |
+|---|---|---|---|
+| tt | 0.597 | 60 | 59 |
+| ss | 0.655 | 66 | 65 |
+| ff | 0.563 | 57 | 56 |
+
+A count of 69 starts the search at 0.70 us, the budget's figure, with 45 ns of margin at ss. It needs a 7-bit
+counter in the sequencer, because the 6-bit one holds a count of 64 at most, and it adds 0.37 us to every start
+from reset.
