@@ -102,3 +102,17 @@ The channel left over came from the search's release offset, which biased the ba
 | settled only in the slow gear | 7.6 / 8.9 / 7.7 | 16 sweep channels over 10 us against 6 |
 
 The last row is from runs after the model changes of model-loop.md, the others from runs before them.
+
+## Worst over channels and seeds
+
+The blocks bench now takes `lms_gain_error_pct` and `lock_time_us` as the worst over 128 runs a corner: the five LMS channels from k preset 40% high and low, and starts from reset at 9.95, 8.001, 9.0, 9.001, 9.97 and 9.999, each with noise seeds 1 to 8 (model-loop.md). The starts from reset are judged by the logic's k at the end of 40 us against the curve's k over the codes the channel uses. Starts at 9.0 and 9.001 calibrate on the same channel, 9.05, and so end with the same k for the same seed, as do 9.97 and 9.999 on 9.95.
+
+Blocks bench on d5ba2d1 with the logic of 3f3edfe, one run a corner (`LAITRO_BLOCKS=dco,dtc,divider,detectors,noise_budget,model signoff sim signoff/laitro.toml blocks --corner CORNER --out build/runs/blocks_CORNER`):
+
+| Corner | `lms_gain_error_pct` (run) | starts from reset over 2% | `lock_time_us` (run) | latest start from reset (us) | `lms_settle_us` | `lms_precal_error_pct` | `model_cpu_s` |
+|---|---|---|---|---|---|---|---|
+| tt | 2.86 (8.001, seed 2) | 5 of 48 | 9.39 (9.97, seed 4) | 9.39 | 8.38 | −3.34 | 10.2 |
+| ss | 2.39 (9.0, seed 6) | 6 of 48 | 9.89 (8.001, seed 1) | 9.89 | 7.02 | 1.10 | 12.0 |
+| ff | 3.35 (8.001, seed 1) | 5 of 48 | 60, never reached (8.0625 from k 40% high, every seed) | 10.10 (8.001, seed 8) | 17.4 | −7.71 | 12.6 |
+
+The LMS runs from presets stay within 0.66% at every corner, so every miss of the 2% limit is a start from reset that left the calibration channel with k 2 to 3.4% off and froze it near the integer. These are the misses of the calibration exit that the accuracy test of "Lock time, calibration and jitter budgets" in the architecture is meant to remove. At ff the LMS run at 8.0625 from k 40% high raises a false `cal_fail` and never locks (logic-clipped-gain-cal-fail.md), and one start from reset locks at 10.10 us. The CPU figures were taken with the machine shared and can read up to 4 times high. They cover the spur runs too, and the model part took about 1 s more before the rows were widened.
