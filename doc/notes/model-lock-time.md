@@ -115,4 +115,4 @@ Blocks bench on d5ba2d1 with the logic of 3f3edfe, one run a corner (`LAITRO_BLO
 | ss | 2.39 (9.0, seed 6) | 6 of 48 | 9.89 (8.001, seed 1) | 9.89 | 7.02 | 1.10 | 12.0 |
 | ff | 3.35 (8.001, seed 1) | 5 of 48 | 60, never reached (8.0625 from k 40% high, every seed) | 10.10 (8.001, seed 8) | 17.4 | −7.71 | 12.6 |
 
-The LMS runs from presets stay within 0.66% at every corner, so every miss of the 2% limit is a start from reset that left the calibration channel with k 2 to 3.4% off and froze it near the integer. These are the misses of the calibration exit that the accuracy test of "Lock time, calibration and jitter budgets" in the architecture is meant to remove. At ff the LMS run at 8.0625 from k 40% high raises a false `cal_fail` and never locks (logic-clipped-gain-cal-fail.md), and one start from reset locks at 10.10 us. The CPU figures were taken with the machine shared and can read up to 4 times high. They cover the spur runs too, and the model part took about 1 s more before the rows were widened.
+The LMS runs from presets stay within 0.66% at every corner, so every miss of the 2% limit is a start from reset that left the calibration channel with k 2 to 3.4% off and froze it near the integer. These are the misses of the calibration exit that the accuracy test of "Lock time, calibration and jitter budgets" in the architecture is meant to remove. At ff the LMS run at 8.0625 from k 40% high raises a false `cal_fail` and never locks (logic-clipped-gain-cal-fail.md), and one start from reset locks at 10.10 us. The CPU figures were taken with the machine shared and can read up to 4 times high. They cover the spur runs too.

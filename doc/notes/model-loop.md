@@ -142,7 +142,7 @@ On a start from reset the gain error comes from the logic's k, because on an int
 
 `spur_worst_dbc` comes from channels 8.0039, 8.0156, 8.9961, 9.0039, 9.0156 and 9.9961 with seed 1, each entered at cycle 3,000 by a write from 0.0625 further from the integer, with LMS running. The spur is taken by `bench/spectrum.py` on the DCO edges of 4,096 cycles from cycle 4,000, from half the channel's offset from its integer up to 45 MHz.
 
-A figure that a run never reached (LMS not settled, no lock) counts as the run's length, with a note. The 128 LMS runs and starts from reset take about 12 s of CPU a corner (measured with the machine shared, so it may read up to 4 times high), against about 1 s for the eleven runs before.
+A figure that a run never reached (LMS not settled, no lock) counts as the run's length, with a note. The whole model part, spur runs included, took 10.2, 12.0 and 12.6 s of CPU (`model_cpu_s`) at tt, ss and ff in the runs of model-lock-time.md, which shared the machine and can read up to 4 times high.
 
 `bench.model.settling_edges(session, folder)` runs the loop bench's settling sequence (`model_run_loop.txt`) on a corner file written from the block runs in `folder`, with the loop bench's presets if given, and returns the per-cycle edge errors in seconds. It leaves the noise out and makes fine steps arrive at once, because the settling run it is compared with is a noiseless transient with a behavioural DCO.
 
