@@ -1,5 +1,7 @@
 """Bias bench: start-up from a supply ramp under the DCO's gate line, settling and currents."""
 
+import math
+
 import numpy as np
 
 from bench.session import child_cpu_seconds
@@ -48,6 +50,12 @@ def latest_settling(time, waves, start=RAMP, final_window=FINAL):
     return max(settle_time(*period_mean(time, wave), start, final_window) for wave in waves)
 
 
+def start_count_needed(settle, period=10e-9):
+    """The least settling count of the sequencer whose band search, at cycle count + 1 after reset release, starts
+    no earlier than settle."""
+    return max(math.ceil(round(settle / period, 6)) - 1, 0)
+
+
 def measure(session):
     begin = child_cpu_seconds()
     folder = session.simulate("bias", "bias", params={"ramp": RAMP, "stop": STOP, "dtc_units": DTC_UNITS},
@@ -74,6 +82,7 @@ def measure(session):
         "bias_settle_dco_us": settle_dco * 1e6,
         "bias_settle_dtc_us": settle_dtc * 1e6,
         "bias_settle_nodes_us": settle_nodes * 1e6,
+        "bias_start_count_needed": float(start_count_needed(max(settle_dco, settle_dtc))),
         "bias_start_ok": 1.0 if started else 0.0,
         "bias_idco_ua": idco * 1e6,
         "bias_idtc_ua": idtc * 1e6,

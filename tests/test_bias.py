@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bench.bias import latest_settling, period_mean, settle_time
+from bench.bias import latest_settling, period_mean, settle_time, start_count_needed
 from bench.measure import MeasureError
 
 TIME = np.linspace(0, 3e-6, 30001)
@@ -84,3 +84,9 @@ def test_current_settles_later_than_its_gate():
 def test_latest_settling_of_a_wave_still_moving_fails():
     with pytest.raises(MeasureError, match="not settled"):
         latest_settling(TIME, [rippled_current(40e-9), rippled_current(2e-6)], 1e-6, 0.2e-6)
+
+
+@pytest.mark.parametrize("settle, count", [(0.6551e-6, 65), (0.5974e-6, 59), (0.33e-6, 32), (0.331e-6, 33), (0.0, 0)])
+def test_start_count_covers_the_settling(settle, count):
+    # The search starts at cycle count + 1, so 0.33 us is covered by today's 32 and 0.331 us is not
+    assert start_count_needed(settle) == count

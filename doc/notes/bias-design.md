@@ -66,6 +66,7 @@ references' ripple drops out:
 | `bias_settle_dtc_us` | the DTC's 57 source units |
 | `bias_settle_us` | the later of the two |
 | `bias_settle_nodes_us` | vbp_dco, vbp_dtc and the gate line's voltage, for comparison |
+| `bias_start_count_needed` | the least settling count of the sequencer whose band search starts after `bias_settle_us` |
 
 We judge currents rather than node voltages because near the end of settling a move of vbp_dtc by 1% (5.5 mV at
 tt) moves the DTC's current by 3 to 5.5% over the corners, where 1% of the current is at most about 18 ps of the DTC's
