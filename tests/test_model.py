@@ -436,8 +436,6 @@ def test_k_in_use_follows_the_codes_in_use():
         bench_model.k_in_use(delays[::-1], 9.95)
 
 
-
-
 def rows_of(*values, key="lock_time_us"):
     return [{"run": f"run{index}", "channel": 9.0 + index / 10, "seed": index + 1, key: value}
             for index, value in enumerate(values)]
