@@ -36,7 +36,7 @@ The drift rates are held well below what the tracking integrator can follow (1/6
 
 The committed corner file was first written from a run with no block results, so the bench ran on the first-cut estimates. The version written from the tt blocks of commit b78f76e had the DCO's own band table (band steps of 32 to 71 fine LSB), its fine-step response, a drift range of −10.3 to +10.4% and a detector offset of −1.8 ps, but no noise budget in its run, so it carried the model's fixed noise figures (0.15 ps of DCO flicker against the budget's 0.41 ps). `make logic-corner` now runs the noise budget with the block benches, and its writer fails on any block result that is missing.
 
-The present file was written by that writer (`python3 -m bench.model logic-corner`) from a tt run of the blocks bench on commit d5ba2d1 (`LAITRO_BLOCKS=dco,dtc,divider,detectors,noise_budget,model signoff sim signoff/laitro.toml blocks --corner tt --out build/runs/blocks_tt`). Its bands, DTC curve, latency, offset and drift are those of the file before, and its noise figures are the budget's: DCO white and flicker period jitter 0.33 and 0.42 ps, reference 0.50 ps, DTC 0.71 ps and detector 0.035 ps. On it `python3 -m bench.logic` with the model of that commit passes every case but `fine_short`, which never declares lock (164 cycles in the window at the end), and `k_high` passes with k 0.03% off at the first lock (2.51% on the file before).
+The present file was written by `make logic-corner` on commit 68889d5, and the same writer on the tt run of the blocks bench of model-lock-time.md (commit d5ba2d1) wrote the same figures. Its bands, DTC curve, latency, offset and drift are those of the file before, and its noise figures are the budget's: DCO white and flicker period jitter 0.33 and 0.42 ps, reference 0.50 ps, DTC 0.71 ps and detector 0.035 ps. On it `python3 -m bench.logic` with the model of d5ba2d1 passes every case but `fine_short`, which never declares lock (164 cycles in the window at the end), and `k_high` passes with k 0.03% off at the first lock (2.51% on the file before).
 
 `python3 -m bench.logic MODEL` on 2026-12-21 (22 s of CPU), where MODEL was built from commit 91081f7 as `make model`
 builds it, with the tracking gains of logic-tracking-gains.md, the band-step window and gain doubling for large band
