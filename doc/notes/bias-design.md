@@ -117,8 +117,18 @@ Bias bench on commit 5bf3cd2, one run per corner (`LAITRO_BLOCKS=bias signoff si
 | ss | 0.374 | 0.655 | 0.553 | 21.8 | 1.118 | 0.158 |
 | ff | 0.276 | 0.563 | 0.476 | 20.9 | 0.818 | 0.151 |
 
-The DTC's current is the last to settle at every corner, about 0.1 us after the node voltages. Every corner is within the 0.7 us that the
-start-up budget gives the bias and the DCO's start. The crossings were not run with this measure.
+At the crossings of `bench/crossings.toml`, one bias run each on commit 68889d5 (`make work-config WORKER=modelrows`,
+then `LAITRO_BLOCKS=bias signoff sim build/work/modelrows.toml blocks --corner CROSSING`):
+
+| Crossing | DCO current (us) | DTC current (us) | node voltages (us) | DTC sources (mA) |
+|---|---|---|---|---|
+| ss, −40 °C, 1.71 V, passives high | 0.439 | 0.815 | 0.737 | 1.052 |
+| ff, 125 °C, 1.71 V, passives low | 0.290 | 0.518 | 0.417 | 0.766 |
+| tt, passives high | 0.358 | 0.640 | 0.539 | 1.188 |
+| tt, passives low | 0.308 | 0.598 | 0.507 | 0.774 |
+
+The DTC's current is the last to settle everywhere, about 0.1 us after the node voltages. The corners are within
+the 0.7 us that the start-up budget gives the bias and the DCO's start, but slow and cold is not (0.815 us).
 
 The band search must not start before the DTC's current is within 1%, because the search's first decisions see
 the DTC's delay through the divided edge. The logic starts the search at cycle START_CYCLES + 1 after reset release
@@ -131,7 +141,10 @@ at the end of the supply ramp, the count must satisfy 10 ns × (START_CYCLES + 1
 | tt | 0.597 | 60 | 59 |
 | ss | 0.655 | 66 | 65 |
 | ff | 0.563 | 57 | 56 |
+| ss, −40 °C, 1.71 V, passives high | 0.815 | 82 | 81 |
 
-A count of 69 starts the search at 0.70 us, the budget's figure, with 45 ns of margin at ss. It needs a 7-bit
-counter in the sequencer, because the 6-bit one holds a count of 64 at most, and it adds 0.37 us to every start
-from reset.
+The bench prints the last column as `bias_start_count_needed`. A count of 69 starts the search at 0.70 us, the
+budget's figure, and covers the three corners with 45 ns of margin at ss, but not slow and cold. A count of 85
+(0.86 us) covers every crossing too. Either needs a 7-bit counter in the sequencer, because the 6-bit one holds a
+count of 64 at most, and they add 0.37 and 0.53 us to every start from reset, where the worst start from reset at
+ss already locks at 9.89 us (model-lock-time.md). A faster vbp_dtc path would avoid that cost.
