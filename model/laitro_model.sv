@@ -102,10 +102,11 @@ module laitro_model;
     apb_queue.push_back('{CHANNEL_ADDRESS, 32'($rtoi(value * 65536.0 + 0.5))});
   endtask
 
-  // The channel that the logic runs on, from the register block
+  // The register channel, and the working channel that the logic runs on, which differs from it
+  // while the logic calibrates on a channel away from an integer
   task automatic follow_channel();
     channel = logic_top.channel;
-    nfrac = channel / 65536.0;
+    nfrac = logic_top.control.working_channel / 65536.0;
   endtask
 
   function automatic int register_flag();
@@ -203,7 +204,8 @@ module laitro_model;
   int  code_high = -1;
   real measure_phase = 0.0;
   real measure_time = 0.0;
-  real k_first = 0.0;
+  real k_first = NOT_A_NUMBER;
+  int  k_register_at_lock = -1;
   LineFit residue_fit = new();
   real residue_slope = 0.0;
   LineFit gain_fit = new();
@@ -406,6 +408,8 @@ module laitro_model;
     $display("cal_fail = %0d", cal_fail);
     $display("lms_precal_error_pct = %.6g", 100.0 * ((parameters.presets != 0 ? parameters.preset_k : k_first) - k_use) / k_use);
     $display("lms_k_end = %.6g", k_end);
+    $display("k_register_end = %0d", logic_top.status_k);
+    $display("k_register_at_lock = %0d", k_register_at_lock);
     $display("lms_gain_error_pct = %.6g", 100.0 * (k_end - k_use) / k_use);
     report_settling(k_use);
     $display("residue_assertions = %0d", residue_assertions);
@@ -584,7 +588,7 @@ module laitro_model;
     // k in use before LMS has moved it far, over the last quarter, and in blocks for the settling time
     if (first_fit.weight < 8.0)
       first_fit.add(lead, code * nfrac);
-    if (first_fit.weight == 8.0 && first_fit.spread() > 1.0e-3 && k_first == 0.0)
+    if (first_fit.weight == 8.0 && first_fit.spread() > 1.0e-3 && is_nan(k_first))
       k_first = -first_fit.slope();
     if (current_cycle() >= parameters.measure_from) begin
       gain_fit.add(lead, code * nfrac);
@@ -708,8 +712,10 @@ module laitro_model;
 
   task automatic track_lock(int cycle, real error);
     real magnitude;
-    if (lock && first_lock_cycle < 0)
+    if (lock && first_lock_cycle < 0) begin
       first_lock_cycle = cycle;
+      k_register_at_lock = int'(logic_top.status_k);
+    end
     if (lock && !lock_seen)
       final_lock_cycle = cycle;
     if (!lock && lock_seen) begin

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "build" / "model" / "Vlaitro_model"
 CORNER = CASES / "model_corner_first_cut.txt"
+TT_CORNER = CASES / "logic_corner_tt.txt"
 SOURCES = [ROOT / "model" / "laitro_model_pkg.sv", ROOT / "model" / "laitro_model.sv"]
 
 
@@ -145,6 +146,28 @@ def test_lms_freezes_at_integer_channel(model, tmp_path):
     assert 0 <= figures["dtc_code_span"] <= 1
 
 
+def cold_start_run(path, channel, cycles=3000, seed=1):
+    return write_run(path, channel=channel, presets=0, preset_band=16, preset_fine=128, preset_k=1429, cycles=cycles,
+                     seed=seed)
+
+
+@pytest.mark.parametrize("channel", [9.001, 8.999, 9.95])
+def test_k_before_calibration_is_the_reset_k(model, tmp_path, channel):
+    # The first ramps of a start from reset run with the reset k, 1429, on the working channel. Near an integer
+    # that is the calibration channel, and a lead taken from the written channel reads k about 20% off.
+    done, figures = run_loop(model, tmp_path, cold_start_run(tmp_path / "run.txt", channel), TT_CORNER)
+    assert done.returncode == 0, done.stdout + done.stderr
+    expected = 100 * (1429 - figures["dtc_k_in_use"]) / figures["dtc_k_in_use"]
+    assert figures["lms_precal_error_pct"] == pytest.approx(expected, abs=1.5)
+
+
+def test_k_never_measured_is_nan(model, tmp_path):
+    # 100 cycles from reset end inside the band search, before any ramp is checked
+    done, figures = run_loop(model, tmp_path, cold_start_run(tmp_path / "run.txt", 9.001, cycles=100), TT_CORNER)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert math.isnan(figures["lms_precal_error_pct"])
+
+
 # Model parts with known answers
 
 def test_dtc_curve_gives_its_k(model, tmp_path):
@@ -208,8 +231,8 @@ def test_noise_is_seeded(model, tmp_path):
     assert not np.array_equal(runs["a"], runs["quiet"])
 
 
-@pytest.mark.skipif(shutil.which("patch") is None, reason="needs patch")
 def test_residue_check_catches_a_late_modulus(model, tmp_path):
+    assert shutil.which("patch"), "the residue fault needs patch"
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
     patched = subprocess.run(["patch", "-p1", "-i", str(CASES / "model_residue_fault.patch")], cwd=copy,
@@ -413,17 +436,146 @@ def test_k_in_use_follows_the_codes_in_use():
         bench_model.k_in_use(delays[::-1], 9.95)
 
 
-@pytest.mark.parametrize("values, worst", [([1.0, 3.0, 2.0], 3.0), ([3.0, 1.0, 2.0], 3.0), ([1.0, math.inf], 60.0)])
-def test_worst_or_limit(values, worst):
-    assert bench_model.worst_or_limit(values, 60.0, "test") == worst
+def rows_of(*values, key="lock_time_us"):
+    return [{"run": f"run{index}", "channel": 9.0 + index / 10, "seed": index + 1, key: value}
+            for index, value in enumerate(values)]
 
 
-def test_corner_from_missing_runs_says_so(tmp_path):
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_largest_in_either_order(order, capsys):
+    rows = rows_of(6.5, 9.25, 7.0)[::order]
+    worst, row = bench_model.pick_worst(rows, "lock_time_us", "lock time", "us")
+    assert worst == 9.25 and row["run"] == "run1"
+    assert "9.25 us in run1 (N.frac 9.1, seed 2)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_gain_error_is_the_largest_magnitude(order):
+    rows = rows_of(1.5, -2.75, 2.5, key="gain_error_pct")[::order]
+    worst, row = bench_model.pick_worst(rows, "gain_error_pct", "gain error", "%", magnitude=True)
+    assert worst == 2.75 and row["run"] == "run1"
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, "7.1", True])
+def test_worst_of_a_bad_figure_fails(bad):
+    rows = rows_of(6.5, 7.0) + [{"run": "bad", "channel": 9.0, "seed": 1, "lock_time_us": bad}]
+    for order in (1, -1):
+        with pytest.raises(ModelError, match="bad"):
+            bench_model.pick_worst(rows[::order], "lock_time_us", "lock time", "us")
+
+
+def test_worst_of_a_missing_figure_or_no_runs_fails():
+    rows = rows_of(6.5) + [{"run": "short", "channel": 9.0, "seed": 1}]
+    with pytest.raises(ModelError, match="short"):
+        bench_model.pick_worst(rows, "lock_time_us", "lock time", "us")
+    with pytest.raises(ModelError, match="no runs"):
+        bench_model.pick_worst([], "lock_time_us", "lock time", "us")
+
+
+def test_time_not_reached_is_the_run_length():
+    assert bench_model.reached({"lock_time_us": 8.5}, "lock_time_us", "run", 40.0, "lock") == 8.5
+    assert bench_model.reached({"lock_time_us": -1.0}, "lock_time_us", "run", 40.0, "lock") == 40.0
+    for figures in ({"lock_time_us": -2.0}, {"lock_time_us": math.nan}, {}):
+        with pytest.raises(ModelError):
+            bench_model.reached(figures, "lock_time_us", "run", 40.0, "lock")
+
+
+@pytest.mark.parametrize("lsb, k", [(5.0, 2000.0), (7.0, 1428.57)])
+def test_cold_start_k_error_on_an_integer_channel(model, tmp_path, lsb, k):
+    # On a straight curve the codes in use give k = Tref/LSB. A start at 9.0 calibrates at 9.05 from the reset k of
+    # 1429, which reads 28.6% low on the 5 ps curve, and the error is judged from the logic's own k at the end.
+    # Within 2% is the row's limit, not this test's.
+    corner = corner_with(tmp_path / "corner.txt", *NOISE, dtc=(400.0, lsb))
+    rows = bench_model.cold_start_figures(corner, bench_model.read_corner(corner)[1], tmp_path, channels=(9.0,),
+                                          seeds=(1,))
+    assert [(row["run"], row["channel"], row["seed"]) for row in rows] == [("cold_9_seed1", 9.0, 1)]
+    log = (tmp_path / "cold_9_seed1.log").read_text()
+    k_end = float(log.split("k_register_end = ")[1].split()[0])
+    assert rows[0]["gain_error_pct"] == pytest.approx(100 * (k_end - k) / k, abs=0.01)
+    assert abs(rows[0]["gain_error_pct"]) < 10.0
+    assert 0 < rows[0]["lock_time_us"] < 40
+
+
+@pytest.mark.parametrize("printed, message", [
+    ("lock_time_us = 7.5\n", "printed no k_register_end"),
+    ("lock_time_us = nan\nk_register_end = 1460\nlms_precal_error_pct = -2.5\n", "lock_time_us is nan"),
+    ("lock_time_us = 7.5\nk_register_end = 1460\n", "printed no lms_precal_error_pct"),
+    ("lock_time_us = 7.5\nk_register_end = 14x0\n", "can't read 'k_register_end = 14x0'"),
+])
+def test_cold_start_of_a_bad_model_output_fails(tmp_path, monkeypatch, printed, message):
+    fake = tmp_path / "fake_model"
+    fake.write_text(f"#!/bin/sh\nprintf '{printed}'\n")
+    fake.chmod(0o755)
+    real = bench_model.run_model
+    monkeypatch.setattr(bench_model, "run_model", lambda *args, **keys: real(*args, model=fake, **keys))
+    delays = bench_model.read_corner(TT_CORNER)[1]
+    with pytest.raises(ModelError, match=message):
+        bench_model.cold_start_figures(TT_CORNER, delays, tmp_path, channels=(9.001,), seeds=(1,))
+
+
+def test_lms_rows_cover_channels_presets_and_seeds(model, tmp_path):
+    bands, delays = bench_model.read_corner(TT_CORNER)
+    rows = bench_model.lms_figures(TT_CORNER, bands, delays, tmp_path, seeds=(3, 4))
+    assert len(rows) == len(bench_model.LMS_CHANNELS) * 2 * 2
+    assert {(row["channel"], row["seed"]) for row in rows} == {(channel, seed) for channel in bench_model.LMS_CHANNELS
+                                                               for seed in (3, 4)}
+    assert "seed 4\n" in (tmp_path / "lms_9p3_low_seed4.run").read_text()
+    assert all(math.isfinite(row["gain_error_pct"]) and 0 < row["lock_time_us"] < 60 for row in rows)
+
+
+def partial_block_run(folder, parts=("dco", "dtc")):
+    if "dco" in parts:
+        (folder / "dco").mkdir(parents=True, exist_ok=True)
+        (folder / "dco" / "dco_table.csv").write_text("\n".join(band_rows()) + "\n")
+    if "dtc" in parts:
+        (folder / "dtc").mkdir(parents=True, exist_ok=True)
+        (folder / "dtc" / "dtc_curve.csv").write_text("code,delay_ps\n" + "".join(f"{code},{2000 - 7 * code}\n"
+                                                                               for code in range(256)))
+    return folder
+
+
+@pytest.mark.parametrize("parts, missing", [((), "band table"), (("dco",), "DTC curve"), (("dtc",), "band table")])
+def test_corner_without_bands_or_curve_fails(tmp_path, parts, missing):
+    with pytest.raises(ModelError, match=missing):
+        bench_model.corner_text(partial_block_run(tmp_path, parts), 1.8, 27.0, [])
+
+
+def test_corner_from_a_partial_run_lists_what_is_missing(tmp_path):
     notes = []
-    text = bench_model.corner_text(tmp_path, 1.8, 27.0, notes)
+    text = bench_model.corner_text(partial_block_run(tmp_path), 1.8, 27.0, notes)
     assert len([line for line in text.splitlines() if line.startswith("band ")]) == 32
-    assert len([line for line in text.splitlines() if line.startswith("dtc ")]) == 256
-    assert any("band table" in note for note in notes) and any("noise" in note for note in notes)
+    assert "dtc 255 215.000" in text.splitlines()
+    assert any("divider" in note for note in notes) and any("noise" in note for note in notes)
+    with pytest.raises(ModelError, match="divider.*bbpd.*noise"):
+        bench_model.measured_corner_text(tmp_path, 1.8, 27.0)
+
+
+def test_missing_noise_source_is_named(tmp_path):
+    # Every result but the noise is stubbed, so the only note left is the missing reference row
+    folder = partial_block_run(tmp_path)
+    (folder / "noise_budget").mkdir()
+    (folder / "noise_budget" / "noise_sources.csv").write_text(
+        "source,kind,value,unit\ndco,white_period_jitter,0.3,ps\ndco,flicker_period_jitter,0.4,ps\n"
+        "dtc,white_jitter,1.0,ps\ndetector,white_jitter,0.5,ps\n")
+    notes = []
+    bench_model.corner_text(folder, 1.8, 27.0, notes)
+    assert [note for note in notes if "noise" in note] == ["noise_sources.csv has no figure for reference_jitter_ps, "
+                                                           "so 0.5 ps is used"]
+
+
+def test_blocks_bench_model_part_fails_without_block_results(tmp_path):
+    session = FakeSession(partial_block_run(tmp_path))
+    with pytest.raises(ModelError, match="block results missing"):
+        bench_model.measure(session)
+
+
+def test_logic_corner_fails_without_the_noise_budget(tmp_path):
+    target = tmp_path / "corner.txt"
+    done = subprocess.run(["/usr/bin/python3", "-m", "bench.model", "logic-corner", str(partial_block_run(tmp_path)),
+                           str(target)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "noise_sources.csv" in done.stderr
+    assert not target.exists()
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -468,8 +620,20 @@ class FakeSession:
         return self.folder / name
 
 
+def first_cut_block_run(folder):
+    """The loop bench's model inputs, a band table and a DTC curve, from the first-cut corner."""
+    bands, delays = bench_model.read_corner(CORNER)
+    (folder / "dco").mkdir(parents=True, exist_ok=True)
+    (folder / "dtc").mkdir(parents=True, exist_ok=True)
+    (folder / "dco" / "dco_table.csv").write_text("band,fine0_mhz,fine128_mhz,fine255_mhz\n" + "".join(
+        f"{band},{f0},{f128},{f255}\n" for band, (f0, f128, f255) in sorted(bands.items())))
+    (folder / "dtc" / "dtc_curve.csv").write_text("code,delay_ps\n" + "".join(
+        f"{code},{delay}\n" for code, delay in enumerate(delays)))
+    return folder
+
+
 def test_settling_edges_of_the_loop_sequence(model, tmp_path):
-    errors, presets = bench_model.settling_edges(FakeSession(tmp_path))
+    errors, presets = bench_model.settling_edges(FakeSession(first_cut_block_run(tmp_path)))
     assert errors.size == 220
     assert errors[0] == pytest.approx(100e-12, abs=1e-12)
     assert np.all(np.abs(errors[-50:]) < 100e-12)
@@ -479,8 +643,9 @@ def test_settling_edges_of_the_loop_sequence(model, tmp_path):
 
 
 def test_settling_edges_take_the_loop_latency(model, tmp_path):
-    early, _ = bench_model.settling_edges(FakeSession(tmp_path), presets=(22, 127, 1429))
-    late, presets = bench_model.settling_edges(FakeSession(tmp_path), presets=(22, 127, 1429), latency=200e-12)
+    session = FakeSession(first_cut_block_run(tmp_path))
+    early, _ = bench_model.settling_edges(session, presets=(22, 127, 1429))
+    late, presets = bench_model.settling_edges(session, presets=(22, 127, 1429), latency=200e-12)
     assert presets == (22, 127, 1429)
     assert "divider_latency_ps 200.00" in (tmp_path / "model_settling" / "corner.txt").read_text()
     assert early[0] == pytest.approx(late[0], abs=1e-12)
