@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from bench import dco
-from bench.measure import MeasureError, crossings, read_wrdata
+from bench.measure import MeasureError, crossings, mean_power, read_wrdata
 from bench.session import child_cpu_seconds
 from bench.spectrum import JITTER_BAND, integrated_jitter
 
@@ -144,7 +144,8 @@ def hold_script(points, frequencies=NOISE_FREQUENCIES):
     """The control block that holds the ring at each bias point and writes one noise spectrum a held node."""
     low, high = frequencies[0], frequencies[-1]
     decades = round(np.log10(high / low))
-    lines = [".control", "set num_threads=1", "set filetype=ascii"]
+    lines = [".control", "set num_threads=1", "set filetype=ascii", "op", "let rfilter = v(r1_probe) * 1e6",
+             "alter rr1_body = rfilter", "print rfilter", "destroy all"]
     for index, volts in enumerate(points):
         lines += [f"alter vhold_{node} = {volts[node]:.6f}" for node in HELD]
         for node in HELD:
@@ -229,12 +230,13 @@ def run_kicks(session, band, fine, period, bias):
     (folder / "bias_start.spice").write_text(bias_start(bias))
     folder = session.simulate(name, "noise_dco_kicks", {"band": band, "fine": fine, "tstop": f"{stop:.6e}",
                                                          "tmax": KICK_STEP}, expect=["noise_kicks.txt"])
-    return read_kicks(folder / "noise_kicks.txt", kicks, period)
+    return read_kicks(folder / "noise_kicks.txt", kicks, period, session.vdd)
 
 
-def read_kicks(path, kicks, period):
-    """Delays and phases of the kicks, the supply node's mean sensitivity and the bias points of one kick run."""
-    time, _out, *ring = read_wrdata(path, 8)
+def read_kicks(path, kicks, period, vdd):
+    """Delays and phases of the kicks, the supply node's mean sensitivity, the bias points and the DCO's power
+    (W, over whole cycles before the supply step) of one kick run."""
+    time, _out, *ring, supply = read_wrdata(path, 9)
     voltages = dict(zip(HELD, ring))
 
     # edges of the ring node at the middle of its swing, once it has started
@@ -264,8 +266,25 @@ def read_kicks(path, kicks, period):
         if found.size == 0:
             raise MeasureError(f"ring node {node} never rises after the bias points begin")
         node_rises[node] = float((found[0] - start) % measured)
+    power = mean_power(time, -supply, vdd, before[0], before[-1])
     return {"period": measured, "nodes": [node for node, _time in kicks], "shifts": shifts, "phases": phases,
-            "top_mean": top_mean, "points": points, "node_rises": node_rises}
+            "top_mean": top_mean, "points": points, "node_rises": node_rises, "power": power}
+
+
+FILTER_RESISTOR = re.compile(r"^xr1 \S+ \S+ \S+ sky130_fd_pr__res_xhigh_po_0p35 .*\bl=([0-9.e+-]+)", re.I | re.M)
+
+
+def filter_resistor_length(netlist):
+    """Length (um) of the gate-line driver's filter resistor xr1 in the dco_output cell of netlist."""
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise MeasureError(f"can't read {netlist}: {error}") from None
+    cell = re.search(r"^\.subckt dco_output .*?^\.ends", text, re.I | re.M | re.S)
+    found = FILTER_RESISTOR.search(cell.group(0)) if cell else None
+    if not found:
+        raise MeasureError(f"{netlist} has no xhigh_po_0p35 resistor xr1 in dco_output for the noise deck to copy")
+    return float(found.group(1))
 
 
 def run_points(session, band, fine, points, bias):
@@ -274,16 +293,24 @@ def run_points(session, band, fine, points, bias):
     dco.link_stdcells(session, name)
     (folder / "points.spice").write_text(hold_script(points))
     folder = session.simulate(name, "noise_dco_points", {"band": band, "fine": fine, "vbn_level": bias["xbias.vbn"],
-                                                          "filter_level": bias["xbias.sc_filtered"]},
+                                                          "filter_level": bias["xbias.sc_filtered"],
+                                                          "r1_length": filter_resistor_length(session.netlist)},
                               expect=[f"noise_{node}_{len(points) - 1}.raw" for node in HELD])
-    return device_spectra(folder, len(points))
+    found = re.search(r"^rfilter\s*=\s*(\S+)", (folder / "deck.log").read_text(errors="replace"), re.M)
+    try:
+        resistance = float(found.group(1)) if found else 0.0
+    except ValueError:
+        resistance = 0.0
+    if not resistance > 0:
+        raise MeasureError("the noise deck printed no value for its copy of the filter resistor")
+    return (*device_spectra(folder, len(points)), resistance)
 
 
 # DCO phase noise
 
 GROUPS = (("ring", re.compile(r"xstage\d\.xm[1-4]")), ("header", re.compile(r"xstage\d\.xm5")),
           ("fine DAC", re.compile(r"xfine_")), ("band bank", re.compile(r"xband\d")),
-          ("gate-line driver", re.compile(r"xoutput\.")), ("bias cell", re.compile(r"xbias\.")))
+          ("gate-line driver", re.compile(r"xoutput\.|^rr1_body$")), ("bias cell", re.compile(r"xbias\.")))
 
 
 def group_of(device):
@@ -310,11 +337,11 @@ def sensitivities(kicks, grid):
 
 
 def dco_noise(kicks, frequencies, devices, grid_points=240, share=0.1):
-    """Rate-of-timing PSDs (1/Hz, one-sided) of the free-running DCO by device, {device: (high, low)}.
+    """Rate-of-timing PSDs (1/Hz, one-sided) of the free-running DCO by device, {device: (high, low, flicker)}.
 
-    low holds the noise near each of frequencies that the mean sensitivity turns into rate noise there, flicker
-    and thermal apart, and high the thermal noise that reaches the rate from around the harmonics, taken from the
-    highest frequency so that a filtered source gets none of it.
+    low holds the noise near each of frequencies that the mean sensitivity turns into rate noise there, and flicker
+    the part of low that comes from the flicker generators. high is the thermal noise that reaches the rate from
+    around the harmonics, taken from the highest frequency so that a filtered source gets none of it.
     """
     period = kicks["period"]
     grid = np.arange(grid_points) * period / grid_points
@@ -337,14 +364,18 @@ def dco_noise(kicks, frequencies, devices, grid_points=240, share=0.1):
             parts = [(nodes[node], sensitivity[node]) for node in connected]
         high = 0.0
         low = np.zeros(len(frequencies))
+        flicker = np.zeros(len(frequencies))
         for entry, curve in parts:
             top = periodic(instants, entry["thermal"][:, -1], grid, period).clip(0)
             high += float(np.mean(curve ** 2 * top) - np.mean(curve * np.sqrt(top)) ** 2)
             for index in range(len(frequencies)):
                 for kind in ("flicker", "thermal"):
                     amplitude = np.sqrt(periodic(instants, entry[kind][:, index], grid, period).clip(0))
-                    low[index] += float(np.mean(curve * amplitude)) ** 2
-        found[device] = (high, low)
+                    rate = float(np.mean(curve * amplitude)) ** 2
+                    low[index] += rate
+                    if kind == "flicker":
+                        flicker[index] += rate
+        found[device] = (high, low, flicker)
     if not found:
         raise MeasureError("no device of the DCO has noise")
     return found
@@ -635,6 +666,9 @@ def run_edge_noise(session, edges):
 # budget
 
 OFFSETS = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 121)
+CONTRIBUTORS = 8
+# the DCO's noise raised by these steps shows the jitter row's margin
+DCO_MARGINS_DB = (3, 6)
 LOOP_CYCLES = 1 << 17
 LOOP_SEED = 1
 
@@ -644,20 +678,72 @@ def reference_jitter(floor_dbc=REFERENCE_FLOOR_DBC, reference=REFERENCE, band=JI
     return float(np.sqrt(2 * 10 ** (floor_dbc / 10) * (band[1] - band[0])) / (2 * np.pi * reference))
 
 
-def dco_sources(noise, frequencies, period):
-    """DCO rows of noise_sources.csv: white and flicker period jitter, flicker corner and slope."""
+def dco_excess(noise, frequencies, offsets=OFFSETS):
+    """White rate PSD (1/Hz) of the free-running DCO and its excess over white at offsets.
+
+    The white part is the noise from around the harmonics plus the thermal part of the low-offset noise at the
+    highest frequency. The excess is the flicker part, carried along its own power law, and whatever thermal noise
+    a filter lifts above that level at lower offsets.
+    """
     high = sum(value[0] for value in noise.values())
     low = sum(value[1] for value in noise.values())
-    white = high + low[-1]
-    flicker = power_law(frequencies, np.maximum(low - low[-1], low * 1e-6), OFFSETS)
-    above = np.nonzero(flicker < white)[0]
-    corner = float(OFFSETS[above[0]]) if above.size else float(OFFSETS[-1])
-    index = int(np.argmin(np.abs(np.log10(frequencies) - 5)))
-    slope = float(np.log10(low[index + 1] / low[index - 1]) / np.log10(frequencies[index + 1] / frequencies[index - 1]))
+    flicker = sum(value[2] for value in noise.values())
+    thermal = np.maximum(low - flicker, 0.0)
+    white = high + thermal[-1]
+    lifted = np.clip(power_law(frequencies, thermal, offsets) - thermal[-1], 0.0, None)
+    return white, power_law(frequencies, flicker, offsets) + lifted
+
+
+def dco_sources(noise, frequencies, period, offsets=OFFSETS):
+    """DCO rows of noise_sources.csv: white and flicker period jitter, flicker corner and slope."""
+    white, excess = dco_excess(noise, frequencies, offsets)
+    above = np.nonzero(excess < white)[0]
+    corner = float(offsets[above[0]]) if above.size else float(offsets[-1])
+    # slope over the decade either side of 100 kHz
+    ends = np.interp([4.0, 6.0], np.log10(offsets), np.log10(np.maximum(excess, 1e-300)))
+    slope = float((ends[1] - ends[0]) / 2)
     return [("dco", "white_period_jitter", np.sqrt(white * period / 2) * 1e12, "ps"),
-            ("dco", "flicker_period_jitter", period * np.sqrt(np.trapezoid(flicker, OFFSETS)) * 1e12, "ps"),
+            ("dco", "flicker_period_jitter", period * np.sqrt(np.trapezoid(excess, offsets)) * 1e12, "ps"),
             ("dco", "flicker_corner", corner, "Hz"),
             ("dco", "flicker_rate_slope", slope, "")]
+
+
+def figure_of_merit(phase_noise, offset, carrier, power):
+    """Oscillator figure of merit (dBc/Hz) of phase noise (dBc/Hz) at offset (Hz) on carrier (Hz) at power (W)."""
+    if not (offset > 0 and carrier > 0 and power > 0):
+        raise MeasureError(f"a figure of merit needs a positive offset, carrier and power, not {offset!r}, "
+                           f"{carrier!r}, {power!r}")
+    return float(phase_noise - 20 * np.log10(carrier / offset) + 10 * np.log10(power / 1e-3))
+
+
+def contributors(noise, frequencies, rejection, carrier=CARRIER, offsets=OFFSETS, count=CONTRIBUTORS):
+    """The DCO's largest noise sources, largest first: (device, group, free-running dBc/Hz at 1 MHz, flicker share
+    there, in-loop jitter in ps)."""
+    rows = []
+    for device, (high, low, flicker) in noise.items():
+        timing = timing_psd(high, low, frequencies, offsets)
+        rate = high + power_law(frequencies, low, np.array([1e6]))[0]
+        share = power_law(frequencies, flicker, np.array([1e6]))[0] / rate if rate > 0 else 0.0
+        in_loop = integrated_jitter(offsets, dbc(np.maximum(rejection * timing, 1e-300), carrier), carrier)
+        level = float(dbc(np.interp(1e6, offsets, timing), carrier))
+        rows.append((device_name(device), group_of(device), level, float(share), in_loop * 1e12))
+    return sorted(rows, key=lambda row: row[4], reverse=True)[:count]
+
+
+def device_name(device):
+    """A device's instance path, without the kit model's own level."""
+    if device == "rr1_body":
+        return "xdco.xoutput.xr1 (body)"
+    return re.sub(r"^[mr]\.|\.msky130_fd_pr__\w+$", "", device)
+
+
+def contributor_table(rows):
+    """The contributor rows as comment lines of the bench's output."""
+    lines = ["* DCO noise by device, largest first (estimate)",
+             f"* {'device':<28} {'group':<17} {'dBc/Hz at 1 MHz':>15} {'flicker':>8} {'in loop (ps)':>12}"]
+    lines += [f"* {device:<28} {group:<17} {level:15.1f} {share:8.0%} {jitter:12.3f}"
+              for device, group, level, share, jitter in rows]
+    return "\n".join(lines)
 
 
 def write_rows(path, header, rows):
@@ -681,10 +767,10 @@ def measure(session):
     period = 1 / float(np.interp(fine, sorted(codes), [codes[code] for code in sorted(codes)]))
     bias = settled_bias(session)
     kicks = run_kicks(session, band, fine, period, bias)
-    frequencies, devices = run_points(session, band, fine, kicks["points"], bias)
+    frequencies, devices, filter_resistance = run_points(session, band, fine, kicks["points"], bias)
     noise = dco_noise(kicks, frequencies, devices)
     groups = {}
-    for device, (high, low) in noise.items():
+    for device, (high, low, _flicker) in noise.items():
         high_sum, low_sum = groups.get(group_of(device), (0.0, 0.0))
         groups[group_of(device)] = (high_sum + high, low_sum + low)
     free = {group: timing_psd(high, low, frequencies, OFFSETS) for group, (high, low) in groups.items()}
@@ -726,7 +812,24 @@ def measure(session):
     figures["noise_gain_capped"] = float(gain < np.sqrt(2 / np.pi) / error_in_band)
     figures["noise_loop_bandwidth_mhz"] = bandwidth(gain) / 1e6
     figures["noise_dco_free_1mhz_dbc"] = float(dbc(np.interp(1e6, OFFSETS, dco_timing), CARRIER))
+    figures["noise_dco_power_mw"] = kicks["power"] * 1e3
+    figures["noise_filter_resistor_kohm"] = filter_resistance / 1e3
+    figures["noise_dco_fom_dbc"] = figure_of_merit(figures["noise_dco_free_1mhz_dbc"], 1e6, CARRIER, kicks["power"])
     figures["noise_dco_free_jitter_ps"] = jitter(dco_timing)
+
+    # the same loops with more DCO noise
+    for step in DCO_MARGINS_DB:
+        louder, louder_error = bang_bang(drift * 10 ** (step / 20), edge_noise)
+        louder_gain = stable_gain(np.sqrt(2 / np.pi) / band_jitter(louder_error))
+        louder_shaped = loop_noise(OFFSETS, dco_timing * 10 ** (step / 10), inputs, louder_gain)
+        figures[f"noise_jitter_dco_plus{step}db_ps"] = band_jitter(louder) * 1e12
+        figures[f"noise_linear_jitter_dco_plus{step}db_ps"] = jitter(sum(louder_shaped.values()))
+
+    # largest sources of the DCO's own noise
+    largest = contributors(noise, frequencies, rejection)
+    print(contributor_table(largest))
+    write_rows(folder / "dco_contributors.csv", ["device", "group", "free_1mhz_dbc", "flicker_share", "in_loop_ps"],
+               largest)
 
     # files for the model and the phase-noise plot
     rows = dco_sources(noise, frequencies, kicks["period"])

@@ -103,8 +103,9 @@ def device(node_values, frequencies=2, points=budget.BIAS_POINTS):
 def test_a_steady_source_on_one_node_gives_its_mean_squared():
     frequencies = np.array([1e4, 1e8])
     noise = budget.dco_noise(flat_kicks(), frequencies, {"m.x1": device({"a1": (4e-22, 1e-22)})})
-    high, low = noise["m.x1"]
+    high, low, flicker = noise["m.x1"]
     assert high == pytest.approx(0, abs=1e-30)
+    assert flicker == pytest.approx([500 ** 2 * 4e-22] * 2, rel=1e-9)
     assert low == pytest.approx([500 ** 2 * 5e-22, 500 ** 2 * 5e-22], rel=1e-9)
 
 
@@ -113,6 +114,102 @@ def test_a_channel_from_the_supply_node_feels_the_difference():
     both = device({"a1": (0.0, 1e-22), "top": (0.0, 1e-22)})
     noise = budget.dco_noise(flat_kicks(ring=-500, top=-600), frequencies, {"m.xstage1.xm1p": both})
     assert noise["m.xstage1.xm1p"][1] == pytest.approx([100 ** 2 * 1e-22] * 2, rel=1e-9)
+
+
+# white plus 1/f current noise on ring node a1, at a flat sensitivity of 500 s/C
+WHITE_CURRENT = 2e-23
+FLICKER_CURRENT_1MHZ = 8e-22
+SENSITIVITY = 500.0
+
+
+def white_plus_flicker(frequencies):
+    """A device whose noise into a1 is WHITE_CURRENT plus FLICKER_CURRENT_1MHZ * 1 MHz / f (A^2/Hz)."""
+    points = budget.BIAS_POINTS
+    flicker = np.tile(FLICKER_CURRENT_1MHZ * 1e6 / frequencies, (points, 1))
+    return {"a1": {"flicker": flicker, "thermal": np.full((points, frequencies.size), WHITE_CURRENT)}}
+
+
+def test_dco_sources_of_white_plus_flicker():
+    frequencies = np.array(budget.NOISE_FREQUENCIES)
+    noise = budget.dco_noise(flat_kicks(ring=-SENSITIVITY), frequencies,
+                             {"m.xstage1.xm1n": white_plus_flicker(frequencies)})
+    rows = {kind: value for _source, kind, value, _unit in budget.dco_sources(noise, frequencies, PERIOD)}
+
+    white = SENSITIVITY ** 2 * WHITE_CURRENT
+    flicker_1mhz = SENSITIVITY ** 2 * FLICKER_CURRENT_1MHZ
+    low, high = budget.JITTER_BAND
+    assert rows["white_period_jitter"] == pytest.approx(np.sqrt(white * PERIOD / 2) * 1e12, rel=1e-3)
+    # the whole band, 10 to 50 MHz included
+    assert rows["flicker_period_jitter"] == pytest.approx(
+        PERIOD * np.sqrt(flicker_1mhz * 1e6 * np.log(high / low)) * 1e12, rel=2e-3)
+    assert rows["flicker_corner"] == pytest.approx(1e6 * flicker_1mhz / white, rel=0.04)
+    assert rows["flicker_rate_slope"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_dco_sources_see_twice_the_noise():
+    frequencies = np.array(budget.NOISE_FREQUENCIES)
+    one = budget.dco_noise(flat_kicks(ring=-SENSITIVITY), frequencies, {"m.a": white_plus_flicker(frequencies)})
+    two = budget.dco_noise(flat_kicks(ring=-SENSITIVITY), frequencies,
+                           {"m.a": white_plus_flicker(frequencies), "m.b": white_plus_flicker(frequencies)})
+    single = {kind: value for _source, kind, value, _unit in budget.dco_sources(one, frequencies, PERIOD)}
+    double = {kind: value for _source, kind, value, _unit in budget.dco_sources(two, frequencies, PERIOD)}
+    for kind in ("white_period_jitter", "flicker_period_jitter"):
+        assert double[kind] == pytest.approx(np.sqrt(2) * single[kind], rel=1e-6)
+    assert double["flicker_corner"] == pytest.approx(single["flicker_corner"], rel=0.04)
+
+
+def test_a_filtered_thermal_source_counts_above_white():
+    # thermal noise that a pole at 1 MHz takes away by 100 MHz is excess, and the white part is what is left there
+    frequencies = np.array(budget.NOISE_FREQUENCIES)
+    thermal = 1e-18 / (1 + (frequencies / 1e6) ** 2) + 1e-21
+    noise = {"m.x": (0.0, thermal, np.zeros(frequencies.size))}
+    white, excess = budget.dco_excess(noise, frequencies, np.array([1e4, 1e8]))
+    assert white == pytest.approx(thermal[-1], rel=1e-9)
+    assert excess[0] == pytest.approx(1e-18, rel=1e-3)
+    assert excess[1] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_phase_noise_and_figure_of_merit_of_white_plus_flicker():
+    # rate PSD W + F at 1 MHz on 1 GHz gives L = 10 log(1e18 (W + F) / 2e12); the FoM takes 60 dB and adds 10 log P
+    frequencies = np.array(budget.NOISE_FREQUENCIES)
+    white, flicker = 4e-18, 1.2e-17
+    low = white + flicker * 1e6 / frequencies
+    timing = budget.timing_psd(0.0, low, frequencies, np.array([1e6]))
+    level = budget.dbc(timing, 1e9)[0]
+    assert level == pytest.approx(10 * np.log10(1e18 * (white + flicker) / 2e12), abs=1e-6)
+    assert budget.figure_of_merit(level, 1e6, 1e9, 4e-3) == pytest.approx(level - 60 + 10 * np.log10(4), abs=1e-9)
+    with pytest.raises(MeasureError):
+        budget.figure_of_merit(level, 1e6, 1e9, 0.0)
+
+
+def test_contributors_come_largest_first_in_either_order():
+    frequencies = np.array(budget.NOISE_FREQUENCIES)
+    quiet = (0.0, np.full(frequencies.size, 1e-18), np.zeros(frequencies.size))
+    loud = (0.0, np.full(frequencies.size, 4e-18), np.full(frequencies.size, 3e-18))
+    rejection = np.ones(budget.OFFSETS.size)
+    names = {"m.xbias.xm18.msky130_fd_pr__nfet_01v8_lvt": "xbias.xm18",
+             "m.xdco.xoutput.xm22.msky130_fd_pr__nfet_01v8": "xdco.xoutput.xm22"}
+    for order in (list(names), list(names)[::-1]):
+        noise = {order[0]: quiet, order[1]: loud}
+        rows = budget.contributors(noise, frequencies, rejection)
+        assert [row[0] for row in rows] == [names[order[1]], names[order[0]]]
+        assert rows[0][3] == pytest.approx(0.75, rel=1e-9)
+        assert rows[0][4] == pytest.approx(2 * rows[1][4], rel=1e-6)
+        assert rows[0][2] - rows[1][2] == pytest.approx(10 * np.log10(4), abs=1e-6)
+    assert [row[1] for row in rows] == ["bias cell", "gate-line driver"]
+
+
+def test_the_filter_resistor_is_found_in_the_dco_output_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias clk vbp_dco vbp_dtc vdd vss\nXR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=3 m=1\n"
+                       ".ends bias\n.subckt dco_output enable vbias inp inn vgate vdump foot out vdd vss\n"
+                       "XR1 vbias_filtered vbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1.8 m=1\n.ends dco_output\n")
+    assert budget.filter_resistor_length(netlist) == pytest.approx(1.8)
+    netlist.write_text(".subckt dco_output a b\nXR1 a b vss sky130_fd_pr__res_high_po_0p35 l=1.8\n.ends dco_output\n")
+    with pytest.raises(MeasureError):
+        budget.filter_resistor_length(netlist)
+    with pytest.raises(MeasureError):
+        budget.filter_resistor_length(tmp_path / "missing.spice")
 
 
 def test_white_rate_gives_the_textbook_phase_noise():

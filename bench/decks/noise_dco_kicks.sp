@@ -79,9 +79,9 @@ cclock clock_in 0 20f
 
 .control
 set num_threads=1
-save out xdco.a1 xdco.b1 xdco.a2 xdco.b2 xdco.a3 xdco.b3 xdco.vtop
+save out xdco.a1 xdco.b1 xdco.a2 xdco.b2 xdco.a3 xdco.b3 xdco.vtop vdco#branch
 tran $&tmax $&tstop 0 $&tmax
-wrdata noise_kicks.txt v(out) v(xdco.a1) v(xdco.b1) v(xdco.a2) v(xdco.b2) v(xdco.a3) v(xdco.b3) v(xdco.vtop)
+wrdata noise_kicks.txt v(out) v(xdco.a1) v(xdco.b1) v(xdco.a2) v(xdco.b2) v(xdco.a3) v(xdco.b3) v(xdco.vtop) i(vdco)
 .endc
 
 .end

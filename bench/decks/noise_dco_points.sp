@@ -68,9 +68,21 @@ cload out 0 30f
 xclock out 0 0 vdd vdd clock_in sky130_fd_sc_hd__inv_4
 cclock clock_in 0 20f
 
-* The bias cell's switched-capacitor nodes are held where they settled, since the clock stands still here
-vhold_vbn xbias.vbn 0 {vbn_level}
+* The bias cell's switched-capacitor nodes are held where they settled, since the clock stands still here.
+* vbn is held through a large inductor, at DC only, because with the clock running the reference is a current
+* source and the flicker of its diode xm17 reaches vbn as that of the copy xm18 does.
+lhold_vbn xbias.vbn vbn_hold 1e9
+vhold_vbn vbn_hold 0 {vbn_level}
 vhold_filter xbias.sc_filtered 0 {filter_level}
+
+* The kit models the body of a poly resistor as a behavioural resistor, which ngspice treats as noiseless. The
+* thermal noise of the gate-line driver's filter resistor xr1 is put back by a resistor of its value, probed on a
+* copy of it, whose noise current is driven across xr1.
+xr1_copy r1_probe 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={r1_length} mult=1 m=1
+ir1_probe 0 r1_probe 1u
+rr1_body r1_body 0 50k
+vr1_body r1_body 0 0
+fr1_body xdco.xoutput.vbias_filtered vbias vr1_body 1
 
 * The ring's nodes are held at one instant of the cycle, so each noise current flows into a holding source
 vhold_a1 xdco.a1 0 0

@@ -12,6 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+TARGET_DBC = -90.0
+
 
 def main(argv):
     if len(argv) != 3:
@@ -30,6 +32,7 @@ def main(argv):
     axes.semilogx(offsets, columns.pop("total_dbc"), color="k", linewidth=2, label="output, total")
     for name, level in columns.items():
         axes.semilogx(offsets, level, linewidth=1, label=name.removesuffix("_dbc").replace("_", " "))
+    axes.plot([1e6], [TARGET_DBC], marker="x", color="r", linestyle="none", label="DCO plan, -90 at 1 MHz")
     axes.set_xlabel("offset from 995 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz), estimate")
     axes.set_ylim(-170, -20)
