@@ -137,12 +137,12 @@ C {lab_pin.sym} 420 1530 0 0 {name=l74 lab=vbp_dco}
 C {lab_pin.sym} 380 1560 0 0 {name=l75 lab=vbn}
 C {lab_pin.sym} 420 1590 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 420 1560 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1560 0 0 {name=M19 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1560 0 0 {name=M19 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 780 1560 0 0 {name=l79 lab=vbp_dco}
 C {lab_pin.sym} 820 1590 0 0 {name=l80 lab=vbp_dco}
 C {lab_pin.sym} 820 1560 0 0 {name=l81 lab=vdd}
-T {same W/L as the DCO input devices} 840 1600 0 0 0.2 0.2 {}
+T {same geometry as the DCO input devices, 4/2 for a quarter of the flicker of 2/1} 840 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1560 0 0 {name=M26 W=20 L=10 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1530 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 1180 1560 0 0 {name=l83 lab=vbp_dco}

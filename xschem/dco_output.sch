@@ -36,30 +36,30 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=enable_b}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
 T {gate-line driver: 40 uA in, 80 uA into the line diode at tt} -40 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 260 0 0 {name=R1 model=res_xhigh_po_0p35 L=9 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 260 0 0 {name=R1 model=res_xhigh_po_0p35 L=4.5 mult=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l17 lab=vbias}
 C {lab_pin.sym} 0 290 0 0 {name=l18 lab=vbias_filtered}
 C {lab_pin.sym} -20 260 0 0 {name=l19 lab=vss}
-T {50 k and 1 pF: a 3 MHz pole on the 100 MHz ripple of the reference} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M26 W=20 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {33 k and 2 pF: a 2 MHz pole on the 100 MHz ripple of the reference. More R adds thermal noise to the ring current, more C slows the start of vbp_dco} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M26 W=40 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 380 260 0 0 {name=l21 lab=vbias_filtered}
 C {lab_pin.sym} 420 290 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 420 260 0 0 {name=l23 lab=vdd}
-T {gate capacitor, about 1 pF} 440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M20 W=2 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {gate capacitor, about 2 pF} 440 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M20 W=4 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 780 260 0 0 {name=l25 lab=vbias_filtered}
 C {lab_pin.sym} 820 290 0 0 {name=l26 lab=mirror}
 C {lab_pin.sym} 820 260 0 0 {name=l27 lab=vdd}
-T {two copies of the bias cell diode} 840 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M21 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {two copies of the bias cell diode, 4/2 like it} 840 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M21 W=32 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l28 lab=mirror}
 C {lab_pin.sym} 1180 260 0 0 {name=l29 lab=mirror}
 C {lab_pin.sym} 1220 290 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1220 260 0 0 {name=l31 lab=vss}
-T {wide so M22 stays saturated at a vgate of 0.3 V} 1240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M22 W=8 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {W/L of 8 so M22 stays saturated at a vgate of 0.3 V. 32/4 has 16 times the gate area of 8/1 and a sixteenth of its flicker} 1240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M22 W=32 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l32 lab=vgate}
 C {lab_pin.sym} 1580 260 0 0 {name=l33 lab=mirror}
 C {lab_pin.sym} 1620 290 0 0 {name=l34 lab=vss}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 490 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l37 lab=vgate}
 C {lab_pin.sym} 20 550 0 0 {name=l38 lab=vgate}
 C {lab_pin.sym} 20 520 0 0 {name=l39 lab=vdd}
-T {four header devices: about 2 kohm on the 7 pF line, tau near 15 ns} 40 560 0 0 0.2 0.2 {}
+T {four header devices: about 2 kohm on the 7 pF line, tau near 15 ns. They keep the headers' 6/1, so the headers copy them exactly} 40 560 0 0 0.2 0.2 {}
 T {ring footer and dump sink} -40 700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M24 W=60 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l40 lab=foot}
