@@ -48,7 +48,7 @@ the binary lines.
 
 ## Gate line, enable and output
 
-dco_output filters vbias (50 kohm, 1 pF) and copies it twice into an NMOS mirror, which feeds a diode of four
+dco_output filters vbias (33 kohm, 2 pF) and copies it twice into an NMOS mirror, which feeds a diode of four
 header devices on the gate line. The line holds 75 headers and 255 fine sources, and its time constant is near
 15 ns. Enable does not touch the line. When enable is low, the footer opens, vtop rises to vdd and the ring and
 the headers stop. The driver and the dumped fine current still flow, about 0.3 mA in all.
@@ -109,38 +109,39 @@ fine code between the measured points. The loop bench uses it with `characterise
 
 ## Results
 
-Schematic with estimated wire loads, bench `blocks` through signoff (`LAITRO_BLOCKS=dco,bias signoff sim
-build/work/dco.toml blocks --corner CORNER`, build/work/dco.toml from `make work-config WORKER=dco`), one run per
-corner on 2026-12-21 between 06:55 and 07:14 UTC, on the scaled ring of the section below.
+Schematic with estimated wire loads, bench `blocks` through signoff (`LAITRO_BLOCKS=dco,bias,noise_budget signoff
+sim signoff/laitro.toml blocks --corner CORNER`), one run per corner on commit 4180b8b, 2026-12-21, with the bias
+path of the last section. The runs before that change are in the section on range margin and power and in the
+README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| dco_fmin_mhz | 624.5 | 524.6 | 740.5 |
-| dco_fmax_mhz | 1262 | 1108 | 1417 |
+| dco_fmin_mhz | 626.3 | 517.5 | 744.3 |
+| dco_fmax_mhz | 1266 | 1095 | 1424 |
 | dco_band_overlap | 0.737 | 0.645 | 0.811 |
 | dco_fine_to_step_min | 3.72 | 2.75 | 5.19 |
-| dco_fine_to_step_min_inband | 4.25 | 2.75 | 6.56 |
-| dco_kdco_mhz_per_lsb | 0.405 | 0.331 | 0.489 |
-| dco_power_mw (at MHz) | 3.85 (1000) | 3.58 (1006) | 4.06 (998) |
-| dco_duty_pct | 50.7 | 50.7 | 51.7 |
-| dco_start_error_pct | 0.085 | 0.102 | 0.079 |
-| dco_fine_step_error_pct | 0.72 | 0.75 | 1.33 |
-| dco_drift_span_pct | 20.8 | 22.5 | 22.7 |
-| dco_stopped_current_ua | 285 | 255 | 328 |
+| dco_fine_to_step_min_inband | 4.23 | 2.75 | 6.55 |
+| dco_kdco_mhz_per_lsb | 0.406 | 0.328 | 0.493 |
+| dco_power_mw (at MHz) | 3.87 (1003) | 3.51 (1006) | 4.09 (1003) |
+| dco_duty_pct | 50.7 | 50.4 | 51.8 |
+| dco_start_error_pct | 0.086 | 0.153 | 0.069 |
+| dco_fine_step_error_pct | 0.37 | 0.55 | 0.81 |
+| dco_drift_span_pct | 22.0 | 24.8 | 23.4 |
+| dco_stopped_current_ua | 285 | 252 | 329 |
 
 The crossings are in the crossings note. Every corner covers 0.8 to 1.0 GHz with 5% to spare at both ends (760 and
-1050 MHz), and the DCO draws 3.85 mW near 1 GHz at tt against its 4.0 mW budget. One figure misses the plan. The
-gain near 1 GHz at ss is 0.331 MHz per LSB against 0.4 to 0.5, while tt and ff sit near the two edges of that
-window. The gain spreads over the corners by 1.5 to 1 (1.4 to 1 before the change below), which no window of 1.25
+1050 MHz), and the DCO draws 3.87 mW near 1 GHz at tt against its 4.0 mW budget (4.09 mW at ff). One figure misses
+the plan. The gain near 1 GHz at ss is 0.328 MHz per LSB against 0.4 to 0.5, while tt and ff sit near the two
+edges of that window. The gain spreads over the corners by 1.5 to 1 (1.4 to 1 before the change below), which no window of 1.25
 to 1 can hold. These are schematic figures. An extracted ring runs at 0.45 to 0.8 of its schematic
 frequency, so the band plan would have to be redone if the DCO were drawn.
 
-The drift at one code is about 21 to 23% over -40 to 125 C and 1.71 to 1.89 V (27% at the fast and hot crossing),
-so the loop must step bands while it tracks.
+The drift at one code is about 22 to 25% over -40 to 125 C and 1.71 to 1.89 V (27% at the fast and hot crossing
+before the bias path's change), so the loop must step bands while it tracks.
 
-One corner's DCO bench took 850 to 900 s of CPU in these runs, three at a time: 490 to 540 s in the three sweep
-transients, about 200 s in the dynamics run, about 150 s in the five drift points and their bias runs, and the
-rest in the bias run and the stopped run.
+One corner's DCO bench took 360 to 420 s of CPU in these runs, two at a time on a machine that other simulations
+shared: 190 to 245 s in the three sweep transients, 75 to 81 s in the dynamics run and 91 to 95 s in the five drift
+points and their bias runs.
 
 ## Range margin and power
 
@@ -190,3 +191,63 @@ frequency at 608 to 650 MHz and the highest at 1231 to 1316 MHz.
 The loop bench at tt on the scaled ring (`signoff sim build/work/dco.toml loop --corner tt`, 2026-12-21, 07:58 to
 08:57 UTC) holds 126 cycles in lock at the end of 200 and draws 9.13 mW of analog power (9.91 mW in the clean-clone
 run of 951e287), with the model within 6.96% of the transistors.
+
+## Noise of the bias path
+
+The DCO's fixed current is copied four times on its way from the bias cell's switched-capacitor reference to the
+ring: by XM18 into the PMOS diode XM19 in the bias cell, by XM20 into the NMOS diode XM21, by XM22 into the line
+diode XM23, and 75:4 from XM23 by the headers. Each copy hands its own relative current noise on to the ring's whole
+current, and the frequency follows that current, so below the gate line's pole (near 10 MHz) the bias path, not
+the ring, sets the DCO's phase noise. The noise budget's device table at tt on the circuit before this change
+(commit 3f3edfe, `LAITRO_BLOCKS=noise_budget`, with the budget that sees XM17 and R1's body) shows it:
+
+| Device | dBc/Hz at 1 MHz | flicker share at 1 MHz | in loop (ps) |
+|---|---|---|---|
+| dco_output XM21 (nfet 8/1, 43 uA) | −81.5 | 80% | 5.11 |
+| dco_output XM22 (nfet 2 × 8/1, 86 uA) | −84.6 | 78% | 3.61 |
+| dco_output XM20 (pfet 2 × 2/1) | −94.1 | 37% | 1.57 |
+| dco_output R1 body (66 kohm) | −87.7 | 0% | 1.50 |
+| dco_output XM23 (pfet 4 × 6/1) | −95.1 | 24% | 1.49 |
+| bias XM18 (nfet_01v8_lvt 8/1, 21.5 uA) | −87.1 | 3% | 1.22 |
+| bias XM17 (its diode) | −87.3 | 3% | 1.14 |
+| bias XM19 (pfet 2/1) | −92.9 | 41% | 0.67 |
+| ring devices, headers | | | 0.45, 0.44 |
+
+We sized each device by its flicker against the thermal noise that its current and gate drive leave it, because
+that thermal noise, not the ring's, is the floor below it:
+- XM21 and XM22 carried 80% flicker. At 32/4, 16 times the gate area at the same W/L, their flicker falls by 12 dB
+  to about a quarter of their thermal noise. The W/L stays at 8, so XM22 stays saturated at a vgate of 0.3 V.
+- XM19 and its copy XM20 go from 2/1 to 4/2, four times the area, which brings their flicker from about 40% to
+  under 20%. vbp_dco sits at 0.22 V instead of 0.25 V at tt (the DCO bench's bias run).
+- XM23 keeps the headers' own 6/1, because the headers copy it. At L = 4 it made every header carry about 30% more
+  (note "DCO: a long gate-line diode does not copy the short headers").
+- XM17 and XM18 are 97% thermal, so more area buys nothing, and XM17's gate voltage sets the reference current.
+- R1's body was the fourth source in the loop. It is now 33 kohm with a 2 pF gate capacitor (M26, 40/6), so the
+  ripple pole stays near 2 MHz. 16 kohm with 4 pF took R1 out of the eight largest sources, but it loaded vbp_dco
+  so much that vbp_dco became the bias cell's last node and settled in 0.536 us at tt instead of 0.508 us (blocks
+  bench at tt on commit 4180b8b with runs/attempts/dco_noise_filter16k.diff).
+
+We did not use degeneration. XM22 has no headroom for a source resistor at a vgate of 0.3 V, and XM19, XM20 and
+XM23 are diodes or copies whose partners (the bias cell's diode and the 75 headers) would need the same resistors.
+Degeneration would also have cut the thermal noise by only as much as the resistor's drop exceeds the overdrive.
+
+The noise budget at tt, ss and ff on commit 4180b8b (`LAITRO_BLOCKS=dco,bias,noise_budget signoff sim
+signoff/laitro.toml blocks --corner CORNER`, 2026-12-21, run folders `spec/blocks/CORNER/noise_budget`) gives:
+
+| Figure | before, tt | tt | ss | ff |
+|---|---|---|---|---|
+| DCO at 1 MHz (dBc/Hz), plan −90 | −77.6 | −81.0 | −82.4 | −80.6 |
+| figure of merit (dBc/Hz) | −131.7 | −135.0 | −136.9 | −134.4 |
+| DCO share in the loop (ps) | 7.09 | 4.85 | 4.42 | 4.98 |
+| `jitter_rms_ps` | 10.1 | 8.37 | 8.11 | 8.36 |
+| jitter with 3 dB more DCO noise (ps) | 16.9 | 10.2 | 9.59 | 10.5 |
+| jitter with 6 dB more DCO noise (ps) | 44.6 | 16.0 | 13.5 | 17.0 |
+
+The jitter row now keeps its limit of 20 ps with 6 dB more DCO noise, where before it kept it with 3 dB and not 6.
+At 1 MHz the change gains 3.4 dB, not 12, because what is left is thermal noise: XM21 and XM22 (thermal at about −88
+and −91 dBc/Hz), XM17 and XM18 (about −88 each), R1 and the PMOS copies. The plan's −90 dBc/Hz asks for about 9 dB
+less of it. At the same overdrive a copy's relative thermal noise falls only with its current, so that would take
+several times the 21.5 uA of the reference and the 129 uA of the driver, and the driver's current counts in the DCO's
+4.0 mW. A filter below 1 MHz between the driver and the headers would work too, but the gate line must settle within
+50 ns of a kick. The DCO's figure of merit therefore stays near −135 dBc/Hz, against the −150 dBc/Hz or so that a
+ring of this power can reach on its own devices.

@@ -4,14 +4,15 @@ bench/noise_budget.py, bench/decks/noise_dco_points.sp; cells xschem/bias.sch, x
 
 ## Symptom
 
-The budget's DCO noise at tt was −78.6 dBc/Hz at 1 MHz. With the two sources below put back, the same circuit gives
-−77.6 dBc/Hz, and the in-loop DCO share at the budget's loop gain rises from 6.77 to 6.96 ps (scratch runs of the
-budget's DCO decks at band 23, fine 133, on the cells of commit 3f3edfe).
+The budget's DCO noise at tt was −78.6 dBc/Hz at 1 MHz, with 6.68 ps of DCO share in the loop. With the two
+sources below put back, the same circuit gives −77.6 dBc/Hz and 7.09 ps (`LAITRO_BLOCKS=noise_budget signoff sim
+signoff/laitro.toml blocks --corner tt` on the circuit of commit 3f3edfe, with the budget of 3f3edfe and then of
+4901b6f, 2026-12-21).
 
 | Source | dBc/Hz at 1 MHz | in loop (ps) |
 |---|---|---|
-| bias cell XM17, the switched-capacitor reference's diode | −87.3 | 1.10 |
-| body of dco_output's filter resistor R1 (66 kohm at tt) | −87.7 | 1.45 |
+| bias cell XM17, the switched-capacitor reference's diode | −87.3 | 1.14 |
+| body of dco_output's filter resistor R1 (66 kohm at tt) | −87.7 | 1.50 |
 
 ## Cause
 

@@ -5,8 +5,57 @@ bench/noise_budget.py, bench/decks/noise_*.sp, bench/spectrum.py; plot doc/plots
 ngspice has no periodic noise analysis, and its devices are silent in a transient. Every random jitter and phase
 noise figure of Laitro is therefore an estimate, built from simulated sensitivities and the kit's device noise
 models (thermal and flicker). The noiseless loop's own limit cycle is deterministic and is never counted as random
-jitter. The budget runs in the `blocks` bench at tt only, on the channel N.frac = 9.95 (995 MHz), and reports
-`jitter_rms_ps`, the row that the specification holds to 20 ps rms from 10 kHz to 50 MHz.
+jitter. The budget runs in the `blocks` bench at tt, ss and ff on the channel N.frac = 9.95 (995 MHz). The jitter
+row is judged at tt only.
+
+## Figures
+
+Blocks bench with the DCO, bias and noise blocks (`LAITRO_BLOCKS=dco,bias,noise_budget signoff sim
+signoff/laitro.toml blocks --corner CORNER`), one run per corner on commit 4180b8b, 2026-12-21. The jitter figures
+are from the budget's own cycle-by-cycle loop.
+
+| Figure | tt | ss | ff | Note |
+|---|---|---|---|---|
+| `jitter_rms_ps` | 8.37 | 8.11 | 8.36 | limit 20 at tt, stretch 15 |
+| `noise_linear_jitter_ps` | 8.37 | 8.22 | 8.42 | root sum of the linearised shares |
+| `noise_share_dco_ps` | 4.85 | 4.42 | 4.98 | DCO noise left in the loop |
+| `noise_share_bang_bang_quantization_ps` | 6.46 | 6.48 | 6.47 | |
+| `noise_jitter_dco_plus3db_ps` | 10.2 | 9.59 | 10.5 | the loop with 3 dB more DCO noise |
+| `noise_jitter_dco_plus6db_ps` | 16.0 | 13.5 | 17.0 | the loop with 6 dB more DCO noise |
+| `noise_limit_cycle_ps` | 4.73 | 4.73 | 4.73 | without noise, deterministic |
+| `noise_loop_bandwidth_mhz` | 25.3 | 25.7 | 25.4 | linearised |
+| `noise_dco_free_1mhz_dbc` | −81.0 | −82.4 | −80.6 | DCO free-running at 1 MHz, plan −90 |
+| `noise_dco_fom_dbc` | −135.0 | −136.9 | −134.4 | figure of merit at 1 MHz |
+| `noise_dco_power_mw` | 3.89 | 3.54 | 4.12 | DCO supply power at the channel |
+
+The bench also prints the DCO's largest sources, device by device. At tt:
+
+| Device | Group | dBc/Hz at 1 MHz | flicker share at 1 MHz | in loop (ps) |
+|---|---|---|---|---|
+| xdco.xoutput.xm21 | gate-line driver | −87.2 | 20% | 3.10 |
+| xdco.xoutput.xm22 | gate-line driver | −90.2 | 19% | 2.53 |
+| xdco.xoutput.xm23 | gate-line driver | −95.2 | 24% | 1.40 |
+| xdco.xoutput.xm20 | gate-line driver | −95.3 | 16% | 1.24 |
+| xbias.xm18 | bias cell | −87.6 | 3% | 0.95 |
+| xbias.xm17 | bias cell | −87.9 | 3% | 0.88 |
+| xdco.xoutput.xr1 (body) | gate-line driver | −91.0 | 0% | 0.84 |
+| xbias.xm19 | bias cell | −94.8 | 18% | 0.43 |
+
+The ring's own devices and its headers leave 0.45 and 0.44 ps in the loop (`noise_share_dco_ring_ps`,
+`noise_share_dco_header_ps`). Every large source is a device of the bias path whose noise is copied onto the ring's
+whole current, and most of what is left is thermal noise below the gate line's pole (near 10 MHz). The DCO note
+explains the sizes and why the plan's −90 dBc/Hz is out of reach with them.
+
+The budget of commit 4901b6f on the circuit of commit 3f3edfe, before the bias path was resized
+(`LAITRO_BLOCKS=noise_budget`, tt), gives −77.6 dBc/Hz at 1 MHz, a figure of merit of −131.7 dBc/Hz, 10.1 ps of jitter with 7.09 ps of DCO share,
+16.9 ps with 3 dB more DCO noise and 44.6 ps with 6 dB more. Those figures are about 1 dB worse than the budget
+printed at the time (−78.6 dBc/Hz), because two sources of the bias path were hidden from it (see the note on the
+hidden sources).
+
+![Phase noise at tt by source, estimate](../phase_noise.png)
+
+doc/phase_noise.png is drawn by `python3 doc/plots/phase_noise.py doc/phase_noise.png .../noise_budget/phase_noise.csv`
+from the tt run of the table above.
 
 ## DCO
 
@@ -20,9 +69,11 @@ We get the DCO's phase noise from its impulse sensitivity and from `.noise` at t
    noise of the fixed current turns into frequency noise.
 2. The cycle before the step is sampled at 16 instants. At each instant a noise deck holds the six ring nodes
    and vtop with voltage sources at their transient values, and the bias cell's switched-capacitor nodes where
-   they settled, since the reference clock stands still in a noise analysis. The noise current of every device
-   then flows into the holding sources, and ngspice reports it device by device and generator by generator
-   (1overf, id and the rest) from 1 kHz to 100 MHz.
+   they settled, since the reference clock stands still in a noise analysis. vbn is held through a large
+   inductor, so that the noise of its diode XM17 still reaches it. The thermal noise of the body of dco_output's
+   filter resistor R1, which the kit's model leaves out, is driven across R1 from an ideal resistor of its value.
+   The noise current of every device then flows into the holding sources, and ngspice reports it device by device
+   and generator by generator (1overf, id and the rest) from 1 kHz to 100 MHz.
 3. For each device we weight its noise by the sensitivity of the node it feeds. A channel between a ring node
    and vtop feeds both with opposite signs, so it sees the difference of the two sensitivities. The other ring
    nodes' sensitivities are a1's, shifted by their own rising edges. The mean of sensitivity times noise amplitude
@@ -47,12 +98,13 @@ over the square root of 12.
 
 ## Loop
 
-The loop is the plan's: a proportional step of 1 LSB moves the edge 4.5 ps a reference cycle, the integrator adds
-1/64 LSB a cycle, and a code set at +6.5 ns moves the next edge by 0.35 of a full cycle's worth and every later edge
-fully. We run it cycle by cycle in Python for 131,072 reference cycles with seeded noise: the DCO's timing
+The loop is the plan's at the tracking gains of 2 and 2/64: a proportional step of two fine LSB moves the edge 9 ps
+a reference cycle, the integrator adds 1/64 of that a cycle, and a code set at +6.5 ns moves the next edge by 0.35
+of a full cycle's worth and every later edge fully. We run it cycle by cycle in Python for 131,072 reference cycles with seeded noise: the DCO's timing
 sequence drawn from its phase-noise profile, and every edge noise as white jitter. `jitter_rms_ps` is the rms of
 that run's output timing over 10 kHz to 50 MHz. The same run without noise gives the limit cycle, which is
-deterministic and is printed apart.
+deterministic and is printed apart. The margin figures run the same loop, with the same edge noise and seed, on
+the DCO's timing sequence raised by 3 and 6 dB.
 
 For the shares, the detector is linearised with the gain sqrt(2/pi) over the rms jitter at its input in the
 seeded run, taken over the same band. That linear loop shapes each source: the DCO's noise by 1/(1 + L), the
@@ -60,79 +112,29 @@ reference, DTC and detector by L/(1 + L), and the bang-bang quantization (varian
 path from the detector to the edge. We do not use the usual self-consistent linearisation because with this
 DCO it has no solution: the DCO's wander grows faster than the loop's gain falls.
 
-## Results at tt (estimates)
-
-The figures below come from the `blocks` bench at tt with the noise budget alone
-(`LAITRO_BLOCKS=noise_budget`), run on the tree that has the DCO's gate-line driver, its switched-capacitor
-current reference and the steered DTC. Its run folder is `spec/blocks/tt/noise_budget` of that sign-off run. Every
-CI run repeats the budget, and its figures replace these. Run alone, the bench sweeps the DCO's bands itself, which
-took about 6.5 minutes. Inside the whole `blocks` bench it reuses the DCO bench's table, and the budget's own decks
-took about 3.5 minutes.
-
-| Figure | tt | Note |
-|---|---|---|
-| `jitter_rms_ps` | 17.5 ps | seeded cycle-by-cycle loop, 10 kHz to 50 MHz; limit 20, stretch 15 |
-| linearised total | 15.6 ps | root sum of the shares below |
-| DCO, in the loop | 14.8 ps | gate-line driver 14.0, bias cell 4.5, ring 0.72, headers 0.57, fine DAC 0.15 |
-| bang-bang quantization | 4.8 ps | |
-| DTC device noise | 1.2 ps | 3.3 ps on each edge: sense inverter 3.0, ramp 1.3 |
-| DTC quantization | 0.72 ps | LSB 7.0 ps at codes 0 to 128 |
-| reference | 0.18 ps | 0.50 ps on each edge, nearly all the assumed crystal |
-| detector | 0.013 ps | 0.035 ps on each edge |
-| limit cycle without noise | 2.4 ps | deterministic, not part of the random jitter |
-| jitter at the detector input, in the band | 17.9 ps | sets the linearised gain |
-| loop bandwidth, linearised | 4.6 MHz | |
-| DCO free-running at 1 MHz | -78.8 dBc/Hz | plan: -90 |
-| DCO free-running jitter, 10 kHz to 50 MHz | 1.13 ns | |
-
-![Phase noise at tt by source, estimate](../phase_noise.png)
-
-doc/phase_noise.png is drawn by `python3 doc/plots/phase_noise.py doc/phase_noise.png .../noise_budget/phase_noise.csv`
-from the clean-clone run of commit 951e287 (the last section), not from the run of the table above.
-
-The row holds at tt with about 2.5 ps to spare, and the stretch row does not. Most of what is left is the
-DCO's flicker, and it does not come from the ring. The flicker of the NMOS mirror in the gate-line driver
-(xoutput XM21 and XM22) and of the bias cell's DCO mirror (XM18 and XM19) reaches vtop as flicker of the whole fixed
-current, so it moves the frequency by the same share. The ring's own devices give 0.7 ps, so a longer ring device
-buys nothing that the budget can see, and the ring can keep its drawn lengths (lvt pull-ups at 0.35 um, pull-downs
-at 0.15 um). The lever is the gate area of those mirrors, because a device's flicker current falls with its area.
-Four times the area of XM21, XM22, XM18 and XM19 should cut the DCO's share by up to a half. This has not been
-run.
-
-The free-running DCO misses the plan's -90 dBc/Hz at 1 MHz by 11 dB for the same reason, and its flicker frequency
-noise stays above its white noise up to about 16 MHz. The loop holds the output because it pushes that noise down
-by 78 dB at 10 kHz, 39 dB at 100 kHz and 10 dB at 1 MHz.
-
-The DTC's 3.3 ps on each edge is mostly its sense inverter, a pair of minimum-length devices that a ramp of only
-0.41 mV/ps takes slowly through its threshold. It is above the plan's 2.2 ps for DTC noise and quantization together, but
-the loop's low-pass leaves 1.2 ps of it at the output.
-
 ## Files for the model
 
 The run folder `noise_budget` holds `noise_sources.csv` (source, kind, value, unit), which the model reads for its
-seeded noise sources, `phase_noise.csv` for the plot, and `edge_stages.csv` with each edge stage's jitter.
+seeded noise sources, `phase_noise.csv` for the plot (the column `dco_free_dbc` is the free-running DCO),
+`dco_contributors.csv` with the table above, and `edge_stages.csv` with each edge stage's jitter.
 
 | source | kind | meaning |
 |---|---|---|
 | dco | white_period_jitter | rms period jitter of the white frequency noise (ps) |
-| dco | flicker_period_jitter | rms period deviation of the flicker frequency noise over 10 kHz to 50 MHz (ps) |
-| dco | flicker_corner | offset where flicker and white frequency noise are equal (Hz) |
-| dco | flicker_rate_slope | slope of the flicker frequency noise PSD near 100 kHz (about -1) |
+| dco | flicker_period_jitter | rms period deviation of the frequency noise above white, over 10 kHz to 50 MHz (ps) |
+| dco | flicker_corner | lowest offset where the noise above white falls below white (Hz), the band's top if it never does |
+| dco | flicker_rate_slope | slope of the frequency noise above white from 10 kHz to 1 MHz |
 | reference, dtc, detector | white_jitter | rms jitter of each edge (ps) |
 
-The budget runs at tt, ss and ff, so that the model at each corner carries that corner's noise. The jitter row is
-judged at tt only. Runs of the budget alone at ss and ff on commit 9743216 with the noise budget turned on there
-(2026-12-21, `LAITRO_BLOCKS=noise_budget`, which also sweeps the DCO's bands for itself) gave 9.97 and 10.41 ps. The
-DTC's edge jitter was 5.53 ps at ss and 1.58 ps at ff against 3.31 ps at tt, and the DCO's flicker period jitter
-0.34 and 0.46 ps against 0.41 ps.
+White is the noise from around the harmonics plus the thermal part of the low-offset noise at 100 MHz. The noise
+above white is the flicker part, carried along its own power law, plus the thermal noise that the gate line's pole
+lifts above the 100 MHz level at lower offsets. The flicker figure therefore keeps its 10 to 50 MHz part, which the
+first budget lost by subtracting the whole 100 MHz point. At tt the DCO gives 0.237 ps white and 0.353 ps above
+white, which stays above white through the band, and a slope of −0.55, because thermal noise of the bias path fills
+the upper part of the band.
 
-## At the tracking gains of 2 and 2/64
+## CPU
 
-The logic now resets its tracking gains to 2 and 2/64 (logic-tracking-gains.md), because at 1 and 1/64 the loop
-could not follow the DCO's flicker and lost lock in the drift cases. The budget's proportional step is two fine
-LSB, 9 ps a reference period, and its impulse-sensitivity run now steps at 5 ps. In the clean-clone run of commit
-2db92ca (blocks bench at tt) the seeded loop gives 10.0 ps, the linearised total 9.9 ps with the DCO at 6.7 ps
-(gate-line driver 6.6, bias cell 1.4), bang-bang quantization 6.5 ps, DTC 2.6 ps and DTC quantization 1.6 ps, and the
-loop bandwidth is 22 MHz. Both the row (20 ps) and the stretch row (15 ps) hold at tt. With the changed DTC (dtc-design.md) the clean-clone run of commit 951e287 gives 9.58 ps at tt, the linearised total 9.36 ps with the DCO at 6.46 ps (gate-line driver 6.30, bias cell 1.30), bang-bang quantization 6.44 ps, DTC 1.10 ps and DTC quantization 1.73 ps, and 8.71 and 10.4 ps at ss and ff, where the budget now runs too. The DCO's free-running
-noise is unchanged at -78.8 dBc/Hz at 1 MHz, so the mirror areas above are still the lever for the DCO's share.
-
+The budget's own decks took 119 s of CPU at tt, 123 s at ss and 231 s at ff (`noise_budget_cpu_s`, runs above,
+two simulations sharing the machine with the other helpers' runs), against 314 s for the budget alone at tt on
+3f3edfe, which swept the DCO's bands for itself. The four extra runs of the Python loop take about 0.2 s each.
