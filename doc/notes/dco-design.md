@@ -251,3 +251,18 @@ several times the 21.5 uA of the reference and the 129 uA of the driver, and the
 4.0 mW. A filter below 1 MHz between the driver and the headers would work too, but the gate line must settle within
 50 ns of a kick. The DCO's figure of merit therefore stays near −135 dBc/Hz, against the −150 dBc/Hz or so that a
 ring of this power can reach on its own devices.
+
+At the crossings after the change (`LAITRO_BLOCKS=dco,bias signoff sim build/work/noise.toml blocks --corner
+CROSSING`, build/work/noise.toml from `make work-config WORKER=noise`, commit 4180b8b) the range and power move by
+under 1% from the crossings note, and the fast and hot crossing keeps 1.5% over 1050 MHz at its top band.
+
+| Figure | ss, -40 C, 1.71 V, passives high | ff, 125 C, 1.71 V, passives low | tt, passives high | tt, passives low |
+|---|---|---|---|---|
+| dco_fmin_mhz | 488.2 | 613.7 | 597.4 | 646.1 |
+| dco_fmax_mhz | 1190 | 1066 | 1337 | 1186 |
+| dco_band_overlap | 0.669 | 0.820 | 0.668 | 0.797 |
+| dco_kdco_mhz_per_lsb | 0.457 | 0.405 | 0.404 | 0.419 |
+| dco_power_mw | 3.15 | 3.37 | 4.18 | 3.53 |
+
+In the bias bench of the same runs, vbp_dco and the gate line settle within 0.30 to 0.45 us at every corner and
+crossing, and vbp_dtc stays the bias cell's last node (0.508 us at tt, 0.737 us at ss, -40 C and 1.71 V).

@@ -42,20 +42,26 @@ limits are 0.2% and 2%.
 
 DCO bench on the scaled ring of the DCO note (Range margin and power), one run per corner and crossing on
 2026-12-21 (`LAITRO_BLOCKS=dco,bias signoff sim build/work/dco.toml blocks --corner CORNER` for tt, ss and ff, and
-`python3 -m bench.crossings --blocks dco,bias` for the crossings).
+`python3 -m bench.crossings --blocks dco,bias` for the crossings), before and after the bias path's change of the
+DCO note (Noise of the bias path). The runs after it are on commit 4180b8b, the crossings through a configuration
+from `make work-config WORKER=noise` (`LAITRO_BLOCKS=dco,bias signoff sim build/work/noise.toml blocks --corner
+CROSSING`).
 
-| Corner | dco_start_error_pct | dco_fine_step_error_pct |
-|---|---|---|
-| tt | 0.085 | 0.72 |
-| ss | 0.102 | 0.75 |
-| ff | 0.079 | 1.33 |
-| ss, -40 C, 1.71 V, passives high | 0.087 | 0.35 |
-| ff, 125 C, 1.71 V, passives low | 0.151 | 0.59 |
-| tt, passives high | 0.059 | 1.55 |
-| tt, passives low | 0.106 | 1.09 |
+| Corner | dco_start_error_pct, before | after | dco_fine_step_error_pct, before | after |
+|---|---|---|---|---|
+| tt | 0.085 | 0.086 | 0.72 | 0.37 |
+| ss | 0.102 | 0.153 | 0.75 | 0.55 |
+| ff | 0.079 | 0.069 | 1.33 | 0.81 |
+| ss, -40 C, 1.71 V, passives high | 0.087 | 0.086 | 0.35 | 0.53 |
+| ff, 125 C, 1.71 V, passives low | 0.151 | 0.170 | 0.59 | 0.43 |
+| tt, passives high | 0.059 | 0.062 | 1.55 | 0.62 |
+| tt, passives low | 0.106 | 0.112 | 1.09 | 0.20 |
 
 The fine-step error is larger than with the first ring (31 headers a stage, at most 0.90%), but it stays within 2%
-everywhere.
+everywhere. After the bias path's change the start error grew at the two hot corners (to 0.153% at ss and 0.170% at
+the fast and hot crossing) and not elsewhere. XM21 and XM22 now put about 2 pF on the driver's mirror node, and
+XM22's wider overlap couples more of the line's kick into it, so the node most likely recovers more slowly where
+its gm is lowest. We did not simulate that node apart.
 
 We did not run the first-cut DCO through these decks. Its figures in the symptom above are the design review's.
 
