@@ -264,5 +264,5 @@ under 1% from the crossings note, and the fast and hot crossing keeps 1.5% over 
 | dco_kdco_mhz_per_lsb | 0.457 | 0.405 | 0.404 | 0.419 |
 | dco_power_mw | 3.15 | 3.37 | 4.18 | 3.53 |
 
-In the bias bench of the same runs, vbp_dco and the gate line settle within 0.30 to 0.45 us at every corner and
+In the bias bench of the same runs, vbp_dco and the gate line settle within 0.26 to 0.45 us at every corner and
 crossing, and vbp_dtc stays the bias cell's last node (0.508 us at tt, 0.737 us at ss, -40 C and 1.71 V).
