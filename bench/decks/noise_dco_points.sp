@@ -70,7 +70,7 @@ cclock clock_in 0 20f
 
 * The bias cell's switched-capacitor nodes are held where they settled, since the clock stands still here.
 * vbn is held through a large inductor, at DC only, because with the clock running the reference is a current
-* source and the flicker of its diode xm17 reaches vbn as that of the copy xm18 does.
+* source and the noise of its diode xm17 reaches vbn as that of the copy xm18 reaches vbp_dco.
 lhold_vbn xbias.vbn vbn_hold 1e9
 vhold_vbn vbn_hold 0 {vbn_level}
 vhold_filter xbias.sc_filtered 0 {filter_level}
