@@ -266,3 +266,7 @@ under 1% from the crossings note, and the fast and hot crossing keeps 1.5% over 
 
 In the bias bench of the same runs, vbp_dco and the gate line settle within 0.26 to 0.45 us at every corner and
 crossing, and vbp_dtc stays the bias cell's last node (0.508 us at tt, 0.737 us at ss, -40 C and 1.71 V).
+
+The mismatch bench at tt on the same commit (`signoff sim signoff/laitro.toml mismatch --corner tt -j 2`, five
+samples, 2026-12-21) gives a least overlap of 0.735 to 0.739 band (0.735 in the clean-clone run of 8db0176), with
+the lowest frequency at 609 to 632 MHz and the highest at 1238 to 1281 MHz.
