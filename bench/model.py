@@ -405,6 +405,16 @@ def dco_noise_lines(path, white_ps):
     return lines + [f"dco_flicker_pole {tau:.6g} {rms:.6g}" for tau, rms in poles]
 
 
+def measured_corner_text(folder, vdd, temp):
+    """The corner file's text with every block result taken from the runs in folder, or an error naming those
+    missing."""
+    notes = []
+    text = corner_text(folder, vdd, temp, notes)
+    if notes:
+        raise ModelError(f"block results missing in {folder}: " + "; ".join(notes))
+    return text
+
+
 # Model runs
 
 def read_corner(path):

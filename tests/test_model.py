@@ -557,6 +557,8 @@ def test_missing_noise_source_is_named(tmp_path):
     (folder / "noise_budget" / "noise_sources.csv").write_text(
         "source,kind,value,unit\ndco,white_period_jitter,0.3,ps\ndco,flicker_period_jitter,0.4,ps\n"
         "dtc,white_jitter,1.0,ps\ndetector,white_jitter,0.5,ps\n")
+    (folder / "noise_budget" / "phase_noise.csv").write_text(
+        (ROOT / "tests" / "cases" / "noise_budget_tt" / "phase_noise.csv").read_text())
     notes = []
     bench_model.corner_text(folder, 1.8, 27.0, notes)
     assert [note for note in notes if "noise" in note] == ["noise_sources.csv has no figure for reference_jitter_ps, "

@@ -38,7 +38,27 @@ def budget_folder(path, white_ps, corner_hz, slope, roll_off_hz=None):
                                           + "".join(f"{f:.6g},{level:.6g},0\n" for f, level in zip(offsets, dbc)))
     (path / "noise_sources.csv").write_text(f"source,kind,value,unit\ndco,white_period_jitter,{white_ps},ps\n"
                                             "dco,flicker_period_jitter,0.4,ps\ndtc,white_jitter,1.0,ps\n")
+    block_results(path)
     return offsets, rate
+
+
+def block_results(path):
+    """A made-up band table and DTC curve, which every corner file needs beside its noise."""
+    (path / "dco").mkdir(parents=True, exist_ok=True)
+    (path / "dtc").mkdir(parents=True, exist_ok=True)
+    (path / "dco" / "dco_table.csv").write_text("band,fine0_mhz,fine128_mhz,fine255_mhz\n" + "".join(
+        f"{band},{700 + 11 * band},{757 + 11 * band},{814 + 11 * band}\n" for band in range(32)))
+    (path / "dtc" / "dtc_curve.csv").write_text("code,delay_ps\n" + "".join(
+        f"{code},{2000 - 7 * code}\n" for code in range(256)))
+
+
+def budget_run(path):
+    """The committed tt noise budget with the block results beside it."""
+    path.mkdir(parents=True, exist_ok=True)
+    for name in ("phase_noise.csv", "noise_sources.csv"):
+        (path / name).write_text((BUDGET_RUN / name).read_text())
+    block_results(path)
+    return path
 
 
 def corner_noise(text):
@@ -59,9 +79,9 @@ def test_model_spectrum_follows_the_budget(tmp_path, white_ps, corner_hz, slope,
     assert np.max(np.abs(10 * np.log10(model / rate))) < 1.0
 
 
-def test_model_spectrum_follows_the_budget_of_a_blocks_run():
+def test_model_spectrum_follows_the_budget_of_a_blocks_run(tmp_path):
     offsets, rate = bench_model.budget_rate_psd(BUDGET_RUN / "phase_noise.csv", CARRIER)
-    white, poles = corner_noise(bench_model.corner_text(BUDGET_RUN, 1.8, 27.0, []))
+    white, poles = corner_noise(bench_model.corner_text(budget_run(tmp_path), 1.8, 27.0, []))
     model = bench_model.model_rate_psd(offsets, CARRIER_PERIOD_PS, white[0], poles)
     assert np.max(np.abs(10 * np.log10(model / rate))) < 1.0
 
