@@ -112,6 +112,33 @@ module laitro_control (
   // An integrator at a rail with no band left to step can't be helped by tracking or acquisition
   assign stranded = track && ((integrator == {8'd255, 6'd0} && band == 5'd31) || (integrator == 14'd0 && band == 5'd0));
 
+  // Move from the calibration channel
+  // Once LMS has settled the loop moves to the written channel inside tracking, in an
+  // acquisition-gear window like that of a band step. The integrator is moved ahead by the
+  // channel change at the architecture's nominal 0.45 MHz per fine LSB (111/32768 LSB per
+  // channel LSB), and the window takes up the DCO's spread of 0.4 to 0.5 MHz per LSB.
+  localparam logic [6:0] MOVE_GAIN = 7'd111;
+
+  logic        calibrating_before, move, move_up;
+  logic [11:0] move_scaled;
+  logic [7:0]  move_fine, moved_fine;
+  logic [8:0]  moved_sum;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      calibrating_before <= 1'b0;
+    else
+      calibrating_before <= calibrating;
+  end
+
+  assign move         = retune && calibrating_before;
+  assign move_up      = working_channel > channel_in_use;
+  assign move_scaled  = 12'((27'(channel_change) * 27'(MOVE_GAIN)) >> 15);
+  assign move_fine    = (move_scaled > 12'd255) ? 8'd255 : move_scaled[7:0];
+  assign moved_sum    = move_up ? {1'b0, integrator[13:6]} + {1'b0, move_fine}
+                                : {1'b0, integrator[13:6]} - {1'b0, move_fine};
+  assign moved_fine   = !moved_sum[8] ? moved_sum[7:0] : move_up ? 8'd255 : 8'd0;
+
   // The PFD decides while one of its outputs is still high, and the arbiter otherwise
   assign acquire_sign = (up_seen != down_seen) ? down_seen : first_seen;
 
@@ -126,6 +153,7 @@ module laitro_control (
     .lost          (lost),
     .steady        (steady),
     .retune        (retune),
+    .move          (move),
     .research      (research),
     .band_up       (band_up),
     .band_down     (band_down),
@@ -218,8 +246,8 @@ module laitro_control (
   logic [7:0]  load_fine;
 
   assign filter_sign = acquire ? acquire_sign : early;
-  assign filter_load = load || search_done;
-  assign load_fine   = search_done ? search_fine : preset_start ? preset_fine : 8'd128;
+  assign filter_load = load || search_done || move;
+  assign load_fine   = move ? moved_fine : search_done ? search_fine : preset_start ? preset_fine : 8'd128;
 
   loop_filter loop_filter (
     .clk           (clk),

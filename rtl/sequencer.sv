@@ -4,9 +4,10 @@
 // preset band, fine code and k, or runs the band search, acquires on the PFD and arbiter, and
 // hands over to the bang-bang detector once the acquisition sign has reversed four times. The
 // filter keeps its acquisition gear after the hand-over and after a band step in tracking,
-// until the loop is steady in it. A loss of lock, a slip seen before the first lock or a channel
-// change goes back to acquisition, and a channel change of 1/16 or more, any change during the
-// search or acquisition, or an integrator stranded at a rail back to the band search.
+// until the loop is steady in it, and after the move from the calibration channel. A loss of
+// lock, a slip seen before the first lock or any other channel change goes back to acquisition,
+// and a channel change of 1/16 or more, any change during the search or acquisition, or an
+// integrator stranded at a rail back to the band search.
 module sequencer #(
   parameter int unsigned PRESET_CYCLES    = 16,
   parameter int unsigned START_CYCLES     = 32,
@@ -24,6 +25,7 @@ module sequencer #(
   input  logic       lost,
   input  logic       steady,
   input  logic       retune,
+  input  logic       move,
   input  logic       research,
   input  logic       band_up,
   input  logic       band_down,
@@ -135,15 +137,18 @@ module sequencer #(
           end
         end
 
-        // A band step opens a window in the acquisition gear with the lock rules held
+        // A band step or the move opens a window in the acquisition gear with the lock rules held
         TRACK: begin
           if (research) begin
             state        <= SEARCH;
             search_start <= 1'b1;
-          end else if (lost || retune) begin
+          end else if (lost || (retune && !move)) begin
             state     <= ACQUIRE;
             flips     <= '0;
             last_sign <= acquire_sign;
+          end else if (move) begin
+            window      <= GEAR_LAST;
+            window_gear <= 1'b1;
           end else if (band_up || band_down) begin
             band        <= band_up ? band + 5'd1 : band - 5'd1;
             window      <= GEAR_LAST;
