@@ -35,6 +35,22 @@ Each trial is one cycle longer than before, because the arbiter and PFD are now 
 
 In `make logic-loop` (2026-12-21, with the changes of logic-search-offset.md) the search ends 284 cycles after reset and lands on band 21 at 9.95, where bands 21 and 22 both hold the target near mid-scale, with a measured band step of 40 LSB against the testbench's 24. Lock follows at cycle 725. Over the cold starts of `make logic-loop` the measured band step runs from 8 to 88 LSB, because each of its two fine codes is uncertain by several LSB and the testbench's band step is small, and it was 16 to 64 LSB before the change.
 
+## Shorter searches
+
+The search takes 263 cycles after the settling count, and the plan asks for about 120. Four shorter versions were run through `python3 -m bench.logic sweep` (runs/attempts/near_integer_calibration.md), and none was kept.
+
+| Change | Search (cycles) | Cold starts over 10 us | Worst cold lock | Fractional lock, worst and mean |
+|---|---|---|---|---|
+| none (before the move in tracking) | 263 | 6 | 10.19 us | 8.88 us, 7.58 us |
+| fine bits read after 8 cycles | 183 | 3, one never locks | 17.3 us | not recorded |
+| fine bits read after 12 cycles | 223 | 4 | 10.27 us | 8.88 us, 7.19 us |
+| four fine bits a band, read after 16 cycles | 223 | 3 | 10.27 us | 9.02 us, 7.24 us |
+| four fine bits a band, read after 12 cycles | 191 | 3 | 10.74 us | 9.51 us, 7.06 us |
+
+The time saved in the search comes back in part in acquisition, because a coarser fine code leaves the integrator further off, and the worst near-integer start is set by the LMS ladder, which varies by about a microsecond from seed to seed. Mean lock times fell by 0.2 to 0.5 us, but every version made some worst figure of the sweep worse.
+
+Reading the fine bits after 8 cycles fails outright. The wait for the first DCO edge then makes each fine code uncertain by about twice the 7 LSB of a 16-cycle trial, and the measured band step by more. In the sweep's cold start at 10.0 (seed 2) the step came out so far below the true one that the band's window could hold the target on neither band, and the loop stepped between bands 23 and 24 for the whole 18 us run without locking, while LMS drove k 96% low. The fine trials therefore keep their 16 cycles, and the search keeps its length.
+
 ## Model
 
 The loop model drives `clk` low at each reference edge and high at each logic edge, so the hold flop releases the divider at the reference edge there too. Until 2026-12-20 it pulsed `clk` at the logic edge only, and each trial started one cycle late, so its first period was not shortened and its first ramp had code 255 instead of 0. A DCO fast by a few percent then had its first divided edge ahead of the first reference edge, the PFD paired the edges one cycle off, and the trial read slow unless the phase slipped two cycles within it. In the logic bench's band sweep on the first-cut bands that put the search up to five bands high and cost up to 3 us of acquisition. With the clock as in the IP every target of the sweep locks within 8.8 us (model-logic-bench.md).

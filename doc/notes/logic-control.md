@@ -27,7 +27,7 @@ The arbiter's `first` and the PFD's `up` and `down` have no fixed phase to the l
 
 ## Channel writes
 
-The logic keeps the channel in use, the one that the search, acquisition or tracking runs for. A write that differs from it during the search or acquisition restarts the search at once, and a write equal to it changes nothing. In tracking a change of less than 2^-10 is tracked, one below 1/16 goes to acquisition, and a larger one restarts the search (logic-channel-write-start-up.md).
+The logic keeps the channel in use, the one that the search, acquisition or tracking runs for. A write that differs from it during the search or acquisition restarts the search at once, and a write equal to it changes nothing. In tracking a change of less than 2^-10 is tracked, one below 1/16 goes to acquisition, and a larger one restarts the search (logic-channel-write-start-up.md). The move from a calibration channel (below) is the one change below 1/16 that stays in tracking.
 
 ## Start from presets
 
@@ -80,7 +80,7 @@ LMS starts in gear 1. Before the first reversal, two blocks in which at least 12
 
 `cal_fail` is set when, for 16 updates in a row, k sits within 32 of either limit (256 and 2560) or the code at r = 0 reaches 255, and it stays set until reset. A failure also restarts the ladder and drops lock.
 
-If the written channel is within 0.05 of an integer, LMS first calibrates on a working channel 0.05 from the integer (N + 0.05 or N + 0.95), and the loop moves to the written channel once LMS has settled. That move is a channel change like any other. On that calibration channel, below the 1/2-code gear, only residues more than 1/4 from 1/2 move k, because the residue ramps slowly there and the updates nearer 1/2 carry no information (logic-lms-near-integer.md). While LMS learns, the tracking gear runs at half its proportional step.
+If the written channel is within 0.05 of an integer, LMS first calibrates on a working channel 0.05 from the integer (N + 0.05 or N + 0.95), and the loop moves to the written channel once LMS has settled. The move stays in tracking. The integrator is moved ahead by the channel change at the architecture's nominal fine gain of 0.45 MHz per LSB (111/32768 fine LSB per channel LSB of 2^-16, so 11 LSB for a move of 0.05), and the filter then runs an acquisition-gear window as after a band step, with the loss rules held, which takes up the DCO's spread of fine gain. Before, the move went back through PFD acquisition, and the loop locked about 190 cycles after it (model run `cold_9_7` of `python3 -m bench.logic sweep`). It now locks 130 to 162 cycles after it on the sweep's 24 cold starts on exact integers. On that calibration channel, below the 1/2-code gear, only residues more than 1/4 from 1/2 move k, because the residue ramps slowly there and the updates nearer 1/2 carry no information (logic-lms-near-integer.md). While LMS learns, the tracking gear runs at half its proportional step.
 
 ## Lock
 
@@ -123,7 +123,7 @@ Here `din0` is the logic clock and `dout0` is `band[0]`. The library name must s
 | Case | Result |
 |---|---|
 | cold start at 9.95, 8.0625, 9.3, 9.5, 9.7 | lock at cycle 702 to 807, k within 1.2% of 1428.6 |
-| cold start at 8.0, 10.0, 9.001 | lock at cycle 847 to 937, k within 0.5% |
+| cold start at 8.0, 10.0, 9.001 | lock at cycle 781 to 885, k within 0.5% |
 | DCO tables with 0.364 and 0.568 MHz per LSB | lock at cycle 750 and 862 |
 | k preset 40% low and 40% high | lock at cycle 831 and 845, k within 0.3% at the end |
 | DTC LSB 3 ps (range 0.77 ns) | `cal_fail` at cycle 677, no lock |
@@ -132,7 +132,7 @@ Here `din0` is the logic clock and `dout0` is `band[0]`. The library name must s
 | writes of 9.5, 10.0 and 9.0039 after lock | lock drops and returns 182 to 446 cycles after the write |
 | band step in tracking, stored step 16 and 32 against 24 | lock kept, phase error after lock at most 153 ps |
 
-The search now ends at cycle 299, 15 cycles later than before, because each trial reads its registered arbiter one edge later. The loop in this testbench has no noise, so k wanders little and the LMS ladder takes longer to see its reversals than in the model. The channels near an integer take longest, because the loop acquires twice, first on the calibration channel and then on the written one.
+The search now ends at cycle 299, 15 cycles later than before, because each trial reads its registered arbiter one edge later. The loop in this testbench has no noise, so k wanders little and the LMS ladder takes longer to see its reversals than in the model. The channels near an integer take longest, because the loop calibrates on a channel 0.05 away first and then moves to the written one. The figures for 8.0, 10.0 and 9.001 are from `make logic-loop` on the logic with the move in tracking (21 December).
 
 `tests/test_rtl_loop.py` also starts from presets on bands 12 to 24 against the target's 22 (each is re-acquired and locks with its edges within 80 ps), writes 8.5 into a start at 9.95 and 9.95 into one at 8.5 at cycles 40, 150 and 340, and runs a DTC of 4.5 ps LSB that still calibrates, whose k at the first lock catches the planted lock-before-LMS fault (logic-fault-short-dtc.md).
 

@@ -22,13 +22,13 @@ The split by the residue shows where the information is. On a slowly ramping res
 
 LMS now needs two reversals on each rung down to 1/8 code and runs the tracking gear at half its proportional step while it learns (logic-k-high-first-lock.md). On the calibration channel, below the 1/2-code gear, only residues more than 1/4 from 1/2 move k, while the blocks of the reversal test still count every cycle, so the ladder keeps its pace. We also tried that rule on every channel. The near-integer starts were then as good, but lock came later on the fractional ones, and the noiseless Icarus loop at 9.5, whose residue is only 0 and 1/2, locked at cycle 1090 against 1000, so the rule is kept to the calibration channel. Counting blocks in updates rather than cycles put the latest cold start at 13 us.
 
-The sweep's cold starts (`python3 -m bench.logic sweep`, build/logic-sweep), eight seeds each:
+The sweep's cold starts (`python3 -m bench.logic sweep`, build/logic-sweep), eight seeds each, on the logic with the move from the calibration channel in tracking (logic-control.md):
 
 | Channels | Runs | Residual at 30 us, worst | Over 2% | Over 1% | Lock, worst and mean |
 |---|---|---|---|---|---|
-| 8.0, 8.001, 8.03, 8.97, 8.999, 9.0, 9.001, 9.03, 9.97, 9.99, 9.999, 10.0 | 96 | 2.78% (8.999, seed 1) | 2 of 72 | 16 of 72 | 10.19 us, 8.86 us |
-| 14 fractional channels | 128 | 1.13% | 0 | 1 | 8.88 us, 7.56 us |
+| 8.0, 8.001, 8.03, 8.97, 8.999, 9.0, 9.001, 9.03, 9.97, 9.99, 9.999, 10.0 | 96 | 2.78% (8.999, seed 1) | 2 of 72 | 16 of 72 | 9.93 us (8.001, seed 4), 8.37 us |
+| 14 fractional channels | 128 | 1.13% | 0 | 1 | 8.88 us, 7.58 us |
 
-The residual columns leave out the 24 starts on exact integers, where LMS is frozen and the model measures no residual. Before the residue rule the near-integer starts had 10 of 72 over 2% (worst 2.58%) and 32 over 1%, with the latest lock at 10.16 us.
+The residual columns leave out the 24 starts on exact integers, where LMS is frozen and the model measures no residual. Before the move was made in tracking, the near-integer starts locked at 10.19 us at the latest and 8.75 us on average, with six of them over 10 us. The move changes nothing before LMS has settled, so the residuals are the same. Before the residue rule the near-integer starts had 10 of 72 over 2% (worst 2.58%) and 32 over 1%.
 
-So the near-integer starts still miss the 2% residual in 2 of 72 runs, and six of them (8.0, 8.001, 8.97 and 8.999 on seed 6, 9.0 and 9.001 on seed 7) lock at 10.06 to 10.19 us against the specification's 10 us. Closing both needs the accuracy test of the plan (leave the calibration channel only once the up/down balance over a block resolves the gain), which costs dwell time that only a shorter band search and a move to the written channel inside tracking can pay for. Two parts of that were tried and not kept (logic-window-phase-end.md).
+So the near-integer starts still miss the 2% residual in 2 of 72 runs, and they now lock within the specification's 10 us with 0.07 us to spare. An accuracy test before the move costs dwell time that the lock time can't give while the search takes 2.63 us. Three such tests were tried and not kept, and three shorter searches did not hold the sweep's figures either (runs/attempts/near_integer_calibration.md).
