@@ -115,8 +115,8 @@ module laitro_control (
   // Move from the calibration channel
   // Once LMS has settled the loop moves to the written channel inside tracking, in an
   // acquisition-gear window like that of a band step. The integrator is moved ahead by the
-  // channel change at the architecture's nominal 0.45 MHz per fine LSB (111/32768 LSB per
-  // channel LSB), and the window takes up the DCO's spread of 0.4 to 0.5 MHz per LSB.
+  // channel change at a nominal 0.45 MHz per fine LSB (111/32768 LSB per channel LSB at
+  // 100 MHz), and the window takes up the DCO's spread of fine gain.
   localparam logic [6:0] MOVE_GAIN = 7'd111;
 
   logic        calibrating_before, move, move_up;

@@ -80,7 +80,7 @@ LMS starts in gear 1. Before the first reversal, two blocks in which at least 12
 
 `cal_fail` is set when, for 16 updates in a row, k sits within 32 of either limit (256 and 2560) or the code at r = 0 reaches 255, and it stays set until reset. A failure also restarts the ladder and drops lock.
 
-If the written channel is within 0.05 of an integer, LMS first calibrates on a working channel 0.05 from the integer (N + 0.05 or N + 0.95), and the loop moves to the written channel once LMS has settled. The move stays in tracking. The integrator is moved ahead by the channel change at the architecture's nominal fine gain of 0.45 MHz per LSB (111/32768 fine LSB per channel LSB of 2^-16, so 11 LSB for a move of 0.05), and the filter then runs an acquisition-gear window as after a band step, with the loss rules held, which takes up the DCO's spread of fine gain. Before, the move went back through PFD acquisition, and the loop locked about 190 cycles after it (model run `cold_9_7` of `python3 -m bench.logic sweep`). It now locks 130 to 162 cycles after it on the sweep's 24 cold starts on exact integers. On that calibration channel, below the 1/2-code gear, only residues more than 1/4 from 1/2 move k, because the residue ramps slowly there and the updates nearer 1/2 carry no information (logic-lms-near-integer.md). While LMS learns, the tracking gear runs at half its proportional step.
+If the written channel is within 0.05 of an integer, LMS first calibrates on a working channel 0.05 from the integer (N + 0.05 or N + 0.95), and the loop moves to the written channel once LMS has settled. The move stays in tracking. The integrator is moved ahead by the channel change at a nominal fine gain of 0.45 MHz per LSB, the middle of the DCO's 0.4 to 0.5, (111/32768 fine LSB per channel LSB of 2^-16, so 11 LSB for a move of 0.05), and the filter then runs an acquisition-gear window as after a band step, with the loss rules held, which takes up the DCO's spread of fine gain. Before, the move went back through PFD acquisition, and the loop locked about 190 cycles after it (model run `cold_9_7` of `python3 -m bench.logic sweep`). It now locks 130 to 162 cycles after it on the sweep's 24 cold starts on exact integers. On that calibration channel, below the 1/2-code gear, only residues more than 1/4 from 1/2 move k, because the residue ramps slowly there and the updates nearer 1/2 carry no information (logic-lms-near-integer.md). While LMS learns, the tracking gear runs at half its proportional step.
 
 ## Lock
 

@@ -21,7 +21,7 @@ Change: when LMS has settled, the loop moves from the calibration channel to the
 
 Result: every group's worst figures are equal or better. Cold starts lock at 9.93 us at the latest (8.001, seed 4), none over 10 us, near-integer mean 8.37 us. The write group's worst lock from the write fell from 9.50 to 9.00 us. Residuals are unchanged, because nothing changes before LMS has settled. The loop now locks 130 to 162 cycles after the move on the 24 exact-integer cold starts, against about 190 before (`cold_9_7`). The logic bench (`signoff sim signoff/laitro.toml logic --corner tt`), `make test`, `make lint` and `make synth-check` pass.
 
-The feed-forward uses the architecture's nominal fine gain, not a measured one. A fine code found for the written channel by a second fine search would cost 100 cycles and carry the search's 7 LSB uncertainty, more than the nominal gain's error over the DCO's 0.4 to 0.5 MHz per LSB (1 to 2 LSB on a move of 0.05). At ss the DCO's fine gain is 0.33 MHz per LSB, so the feed-forward there falls short by about 4 LSB, which the window takes up. No ss corner file exists for the logic bench, so this was not run.
+The feed-forward uses a nominal fine gain, not a measured one. A fine code found for the written channel by a second fine search would cost 100 cycles and carry the search's 7 LSB uncertainty, more than the nominal gain's error over the DCO's 0.4 to 0.5 MHz per LSB (1 to 2 LSB on a move of 0.05). At ss the DCO's fine gain is 0.33 MHz per LSB, so the feed-forward there falls short by about 4 LSB, which the window takes up. No ss corner file exists for the logic bench, so this was not run.
 
 ## Band search of about 1.2 us (pending after four attempts)
 
