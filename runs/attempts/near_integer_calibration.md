@@ -23,6 +23,10 @@ Result: every group's worst figures are equal or better. Cold starts lock at 9.9
 
 The feed-forward uses a nominal fine gain, not a measured one. A fine code found for the written channel by a second fine search would cost 100 cycles and carry the search's 7 LSB uncertainty, more than the nominal gain's error over the DCO's 0.4 to 0.5 MHz per LSB (1 to 2 LSB on a move of 0.05). At ss the DCO's fine gain is 0.33 MHz per LSB, so the feed-forward there falls short by about 4 LSB, which the window takes up. No ss corner file exists for the logic bench, so this was not run.
 
+### The move's window ended on a phase condition (not kept)
+
+On top of 21f3fe0, the move's acquisition-gear window also ended once the sign had changed twice within 8 cycles, at least 16 cycles into the window. Near-integer cold starts then locked at 8.02 us on average (8.37 us before) and 9.91 us at the latest (9.93 us), and the write group's worst lock from the write fell to 8.65 us. It was not kept, because the model's k at the first lock (`gain_error_at_lock_pct`) then reads 4 to 98% on 35 near-integer cold starts and 4 writes to 9.001, against nan or at most 2.76% before. The model takes that figure from the last of its k estimates that ends before the first lock, and with lock this soon after the move that estimate spans the calibration channel and the written one. The logic may well be right, but the figure can't tell, and a k estimate that excludes the move belongs to the model.
+
 ## Band search of about 1.2 us (pending after four attempts)
 
 | Attempt | Search (cycles) | Cold: worst lock, over 10 us | Fractional lock, worst and mean | Other groups | Verdict |
