@@ -191,3 +191,9 @@ crossings: all
 
 dtc-curve-check: netlists build/model/Vlaitro_model
 	$(PYTHON) -m bench.dtc_curve_check
+
+# The logic through the stock OpenROAD flow into build/flow, and the routed block's figures
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m bench.flow build/flow
