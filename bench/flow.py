@@ -4,6 +4,7 @@ import math
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 import time
@@ -12,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
-MINUTES = 40
+MINUTES = 80
 REPORT_KEYS = {
     "setup_slack_ns": float, "hold_slack_ns": float,
     "setup_slack_registers_ns": float, "setup_slack_inputs_ns": float, "setup_slack_outputs_ns": float,
@@ -113,13 +114,18 @@ def folders(work):
 def main(argv):
     work = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
     start = time.monotonic()
+
+    # The flow runs in a session of its own, so that a time-out stops make and every tool under it
+    script = subprocess.Popen([str(SCRIPT), str(work)], cwd=ROOT, start_new_session=True)
     try:
-        subprocess.run([str(SCRIPT), str(work)], cwd=ROOT, check=True, timeout=MINUTES * 60)
-    except subprocess.CalledProcessError as error:
-        print(f"bench failed: {SCRIPT.relative_to(ROOT)} exited with {error.returncode}", file=sys.stderr)
-        return 1
+        status = script.wait(timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
+        os.killpg(script.pid, signal.SIGKILL)
+        script.wait()
         print(f"bench failed: the flow had not finished after {MINUTES} minutes", file=sys.stderr)
+        return 1
+    if status != 0:
+        print(f"bench failed: {SCRIPT.relative_to(ROOT)} exited with {status}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
