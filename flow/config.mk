@@ -30,3 +30,7 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Left to itself, buffer_ports picks clkdlybuf4s15_1, the smallest buffer, which adds 0.5 ns at
+# the slow corner to every output, and the resizer kept it on the outputs it could not repair.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
