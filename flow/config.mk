@@ -22,8 +22,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # Floorplan and placement
-# At 50% and no padding the detailed router started from 3,800 violations, mostly met1 shorts
-# at pins, and still had 1,771 after three passes.
+# At 50% and no padding the detailed router was left with more than a thousand met1 shorts at
+# pins after three passes.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
