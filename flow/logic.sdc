@@ -46,9 +46,9 @@ set_false_path -hold -from $from_blocks_async
 set_output_delay -clock clk -max [expr {$period - 1.5}] $to_blocks
 set_output_delay -clock clk -min 0.0 $to_blocks
 
-# A band trial releases the divider from the one flop on the falling edge, on the reference
-# edge, and every other hold change leaves from the rising edge. The divider reset therefore
-# gets its 1.5 ns as a bound from whichever edge launched it.
+# A band trial releases the divider from the one falling-edge flop, on the reference edge, and
+# every other change of the reset comes from the rising edge. The reset therefore gets its
+# 1.5 ns as a bound from whichever edge launched it.
 set_max_delay 1.5 -to [get_ports divider_reset]
 
 # Reset
