@@ -218,3 +218,9 @@ DATASHEET_RUN ?= build/signoff/laitro
 datasheet: netlists
 	@test -n "$(LABEL)" || { echo "usage: make datasheet LABEL=commit [DATASHEET_RUN=folder]"; exit 1; }
 	$(PYTHON) doc/datasheet.py $(LABEL) --run $(DATASHEET_RUN) --readme README.md
+
+# The logic through the stock OpenROAD flow into build/flow, and the routed block's figures
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m bench.flow build/flow
