@@ -19,7 +19,7 @@ cwire_in in 0 8f
 xdut in out vdd_dut 0 clock_buffer
 
 * clock-tree load: cap_mim_m3_1 of 15.8 um square, about 0.5 pF
-xload out 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1
+xload out 0 sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1 m=1 mult=1
 
 .option method=trap
 .tran {period/200} {cycles*period} 0 {period/100}

@@ -24,7 +24,7 @@ xana ref_in clk_logic early first up down band0 band1 band2 band3 band4
 + clk_out vdda 0 laitro_analog
 
 * clock tree load, about 0.5 pF
-xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1 m=1
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1 m=1 mult=1
 
 * logic
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)

@@ -74,7 +74,7 @@ xdco vbp_dco dco_enable band0 band1 band2 band3 band4
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30
 + fb0 fb1 fb2 dco_out vdda 0 dco
 xbuf dco_out clk_out vdda 0 clock_buffer
-xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1 m=1
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1 m=1 mult=1
 xdiv dco_out modulus0 modulus1 modulus2 divider_reset div_out vdda 0 divider
 
 .include stimulus.spice
