@@ -17,7 +17,7 @@ START = 8e-9
 DWELL = 5e-9
 SETTLE = 1.2e-9
 MAX_STEP = 14e-12
-# The fastest band at ff runs near 1.56 GHz, so the band sweep needs 12.5 ps for 50 steps a cycle
+# The fastest band at ff runs near 1.56 GHz, so a sweep of the top band at fine 255 needs 12.5 ps
 SWEEP_STEP = 12.5e-12
 STEPS_PER_CYCLE = 50
 SERVED = (800e6, 1000e6)
@@ -30,10 +30,13 @@ DECK_NODES = ["vbias", "vbp_dtc", "xbias.vbn", "xbias.sc_node", "xbias.sc_filter
               "xdco.vgate"]
 RING_VTOP = 1.1
 
-# start and fine step, in one run
+# start and fine step, in one run. The DCO creeps by 0.1 to 0.3% for some 250 ns after it starts, so the start runs to
+# 300 ns and is judged against its frequency at the end; the creep is read from the window CREEP_AFTER after enable.
 ENABLE = 10e-9
 STEP_LSB = 38
-STEP_AT = ENABLE + 90e-9
+STEP_AT = 300e-9
+CREEP_AFTER = 70e-9
+CREEP_LIMIT = 1e-4
 DYNAMICS_STOP = STEP_AT + 80e-9
 SETTLE_LIMIT = 50e-9
 WINDOW = 10e-9
@@ -45,8 +48,9 @@ DRIFT_STOP = 20e-9
 
 
 def sweep_points(bands=BANDS):
-    """(band, start time) of every point of one sweep run, bands rising from 0."""
-    return [(band, START + band * DWELL) for band in range(bands)]
+    """(band, start time) of every point of one sweep run: a count of bands from 0, or the bands given in order."""
+    bands = range(bands) if isinstance(bands, int) else list(bands)
+    return [(band, START + index * DWELL) for index, band in enumerate(bands)]
 
 
 def read_sweep(time, out, current, vdd, fine, bands=BANDS):
@@ -77,6 +81,55 @@ def read_sweep(time, out, current, vdd, fine, bands=BANDS):
             "duty": float(np.mean(highs)) / period,
         })
     return found
+
+
+def sweep_step(fastest, steps=STEPS_PER_CYCLE):
+    """The largest time step, in whole 0.1 ps, that gives a cycle at fastest Hz steps time steps."""
+    if not fastest > 0:
+        raise MeasureError("the sweep step needs the fastest band's frequency")
+    return np.floor(1e13 / (steps * fastest)) / 1e13
+
+
+def check_sweep_step(points, step, steps=STEPS_PER_CYCLE):
+    """Refuse a sweep whose fastest band held fewer than steps time steps a cycle."""
+    fastest = max(point["frequency"] for point in points)
+    if 1 / fastest < steps * step * (1 - 1e-9):
+        raise MeasureError(f"the sweep's fastest band ({fastest / 1e6:.1f} MHz) holds fewer than {steps} steps of "
+                           f"{step * 1e12:.1f} ps a cycle")
+
+
+def band_sources(bands, level="vdd"):
+    """PWL sources of the five band lines that step through the given bands, one a dwell from START, with 100 ps
+    edges centred on each change."""
+    bands = list(bands)
+    lines = ["* band count, one band a dwell"]
+    for bit in range(5):
+        levels = [band >> bit & 1 for band in bands]
+        points = [f"0 {{{level}*{levels[0]}}}"]
+        for index in range(1, len(bands)):
+            if levels[index] != levels[index - 1]:
+                edge = START + index * DWELL
+                points.append(f"{edge - 50e-12:.4e} {{{level}*{levels[index - 1]}}} {edge + 50e-12:.4e} {{{level}*{levels[index]}}}")
+        lines.append(f"vband{bit} band{bit} 0 pwl(" + " ".join(points) + ")")
+    return "\n".join(lines) + "\n"
+
+
+def sweep_run(session, name, bias, fine, bands=range(BANDS), step=SWEEP_STEP):
+    """One band sweep at one fine code over consecutive bands, at a maximum time step that is checked against its
+    fastest band; returns its points."""
+    bands = list(bands)
+    if bands != list(range(bands[0], bands[0] + len(bands))) or not 0 <= bands[0] <= bands[-1] < BANDS:
+        raise MeasureError(f"a sweep runs consecutive bands from 0 to {BANDS - 1}, not {bands}")
+    if not 0 <= fine <= FINE_MAX:
+        raise MeasureError(f"no fine code {fine}")
+    link_stdcells(session, name)
+    write_inputs(session.run_folder(name), session.vdd, bias=bias, codes=band_sources(bands))
+    params = {"start": START, "dwell": DWELL, "tmax": f"{step:.4e}", "fine": fine, "count": len(bands)}
+    folder = session.simulate(name, "dco_bands", params=params, expect=["dco_sweep.txt"])
+    time, out, current = read_wrdata(folder / "dco_sweep.txt", 2)
+    points = read_sweep(time, out, current, session.vdd, fine, bands)
+    check_sweep_step(points, step)
+    return points
 
 
 def band_table(points):
@@ -234,21 +287,20 @@ def settled_bias(session, name, supply=None, temp=None):
 
 
 def run_sweep(session, name, bias=None, fines=FINE_CODES):
-    """Band sweeps at fine codes 0 and 255, and at 128 as well unless fines leaves it out."""
+    """Band sweeps at fine codes 0 and 255, and at 128 as well unless fines leaves it out, one run a code.
+
+    Fine code 255 runs first, at the step that the fastest band of any corner needs, and the others at the step
+    that its own fastest band needs, since no band runs faster at a lower code.
+    """
     if tuple(fines) not in (FINE_CODES, EDGE_CODES):
         raise MeasureError(f"the band sweep runs fine codes {FINE_CODES} or {EDGE_CODES}, not {tuple(fines)}")
     bias = settled_bias(session, f"{name}_bias") if bias is None else bias
-    link_stdcells(session, name)
-    write_inputs(session.run_folder(name), session.vdd, bias=bias)
-    params = {"start": START, "dwell": DWELL, "tmax": SWEEP_STEP, "middle": int(128 in fines)}
-    files = [f"dco_sweep_{fine}.txt" for fine in fines]
-    folder = session.simulate(name, "dco_bands", params=params, expect=files)
-    points = []
-    for fine, file in zip(fines, files):
-        time, out, current = read_wrdata(folder / file, 2)
-        points += read_sweep(time, out, current, session.vdd, fine)
+    points = sweep_run(session, f"{name}_fine{FINE_MAX}", bias, FINE_MAX)
+    step = sweep_step(max(point["frequency"] for point in points))
+    for fine in sorted(set(fines) - {FINE_MAX}):
+        points += sweep_run(session, f"{name}_fine{fine}", bias, fine, step=step)
     table = band_table(points)
-    write_table(table, folder / "dco_table.csv")
+    write_table(table, session.run_folder(name) / "dco_table.csv")
     return table, points
 
 
@@ -276,6 +328,20 @@ def start_error(edges, start, settle, stop, window=WINDOW, final=FINAL):
     if len(begins) == 0:
         raise MeasureError("no window between the settling limit and the end of the start")
     return max(abs(window_frequency(edges, begin, begin + window) / target - 1) for begin in begins)
+
+
+def start_creep(edges, start, after, stop, window=WINDOW, final=FINAL):
+    """The final frequency's share above the window frequency at after seconds past start."""
+    target = window_frequency(edges, stop - final, stop)
+    return target / window_frequency(edges, start + after, start + after + window) - 1
+
+
+def settled_after(edges, start, stop, limit=CREEP_LIMIT, window=WINDOW, final=FINAL):
+    """Time after start from which every window frequency stays within limit of the final frequency."""
+    target = window_frequency(edges, stop - final, stop)
+    begins = np.arange(start, stop - window * 0.999, window)
+    outside = [begin for begin in begins if abs(window_frequency(edges, begin, begin + window) / target - 1) > limit]
+    return (outside[-1] + window - start) if outside else 0.0
 
 
 def step_error(edges, step, after, stop, window=WINDOW, final=FINAL):
@@ -382,6 +448,9 @@ def measure(session):
     _, edges = run_dynamics(session, "dco_dynamics", bias, band, low)
     spent["dynamics"] = child_cpu_seconds() - mark
     figures["dco_start_error_pct"] = start_error(edges, ENABLE, SETTLE_LIMIT, STEP_AT) * 100
+    figures["dco_start_creep_pct"] = start_creep(edges, ENABLE, CREEP_AFTER, STEP_AT) * 100
+    figures["dco_start_settled_ns"] = settled_after(edges, ENABLE, STEP_AT) * 1e9
+    figures["dco_start_final_mhz"] = window_frequency(edges, STEP_AT - FINAL, STEP_AT) / 1e6
     figures["dco_fine_step_error_pct"] = step_error(edges, STEP_AT, SETTLE_LIMIT, DYNAMICS_STOP) * 100
     after = edges[edges >= STEP_AT - FINAL]
     times, frequencies = period_frequencies(after, STEP_AT)

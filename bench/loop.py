@@ -5,6 +5,8 @@ reference buffer, bias, DTC and detectors on transistors. The transistor run has
 block on transistors for ten reference cycles, started near lock.
 """
 
+from concurrent.futures import Future, ThreadPoolExecutor
+
 import numpy as np
 
 from bench import dco, dtc, model
@@ -37,6 +39,8 @@ DTC_SETTLE = 40e-9
 
 # The DCO bench's bias nodes by their names in the loop
 DCO_BENCH_NODES = {"vbias": "vbp_dco"}
+# Bands on either side of the channel's band that the loop's own sweep runs at fine 128
+WINDOW_BANDS = 2
 
 # The reference-gap check: the ten-cycle run's long reference cycle (tt, clean-clone run of 279fc98) and the tt
 # preset band with its trimmed fine code from that run
@@ -71,6 +75,14 @@ AIM_DCO_DELAY = 0.5e-9
 LEAST_DCO_DELAY = 10e-12
 # Settling cycles whose mean edge error gives the detector's lock point
 LOCK_POINT_CYCLES = 100
+
+# The DCO in place creeps by about 0.3% for some 250 ns after it starts (988.8 MHz at 40 ns, 991.7 MHz at 250 ns at
+# tt), while its input filter and gate line find their level under the running ring. The trim run goes on to
+# 300 ns, and the transistor runs start from its DCO input, taken just after a reference edge as every loop run starts.
+TRIM_STOP = 300e-9
+STATE_LAG = 0.5e-9
+CREEP_WINDOW = (60e-9, 160e-9)
+TRIM_STATE_NODES = ["xdco.xoutput.vbias_filtered"]
 
 
 def bits(name, value, width, vdd):
@@ -169,16 +181,31 @@ def model_inputs(session, name, table, lsb, start):
     folder = session.run_folder(name)
     (folder / "dco").mkdir(exist_ok=True)
     (folder / "dtc").mkdir(exist_ok=True)
-    dco.write_table(table, folder / "dco" / "dco_table.csv")
+    dco.write_table(model_table(table), folder / "dco" / "dco_table.csv")
     codes = np.arange(256)
     np.savetxt(folder / "dtc" / "dtc_curve.csv", np.column_stack([codes, (start - codes * lsb) * 1e12]), delimiter=",",
                fmt=["%d", "%.3f"], header="code,delay_ps", comments="")
     return folder
 
 
+def model_table(table):
+    """The band table with fine 128 in every band, as the model's corner file needs.
+
+    Bands outside the sweep's window carry fine 128 on the line between their end codes, which is how the model
+    itself takes a band measured at its end codes alone.
+    """
+    full = {}
+    for band, codes in table.items():
+        if not {0, dco.FINE_MAX} <= set(codes):
+            raise MeasureError(f"band {band} lacks an end code")
+        full[band] = dict(codes)
+        full[band].setdefault(128, codes[0] + (codes[dco.FINE_MAX] - codes[0]) * 128 / dco.FINE_MAX)
+    return full
+
+
 def dco_in_place(session, name, band, fine, bias, rising, stop, enable=1e-12):
     """The DCO's output and gate line in place at one band and fine code, with the divider held, under the given
-    reference, and enabled at enable."""
+    reference, and enabled at enable; and the waves of the start-state nodes."""
     if rising[-1] < stop:
         raise BenchError("the reference must run to the end of the run")
     folder = session.run_folder(name)
@@ -186,15 +213,26 @@ def dco_in_place(session, name, band, fine, bias, rising, stop, enable=1e-12):
     (folder / "stimulus.spice").write_text(text)
     params = {"tstop": f"{stop:.6e}", "tmax": "20p", "band": band, "fine": fine, "enable": f"{enable:.4e}"}
     folder = session.simulate(name, "loop_trim", params, expect=["loop_trim.txt"])
-    return waves.read_wrdata(folder / "loop_trim.txt", 2)
+    time, out, gate, *nodes = waves.read_wrdata(folder / "loop_trim.txt", 2 + len(TRIM_STATE_NODES))
+    return time, out, gate, dict(zip(TRIM_STATE_NODES, nodes))
 
 
-def run_trim(session, name, band, fine, bias, begin, end, enable):
-    """Frequency of the DCO in place at one band and fine code from begin to end, under a regular reference."""
-    rising = [cycle * REFERENCE_PERIOD for cycle in range(1, int(end / REFERENCE_PERIOD) + 2)]
-    time, out, _ = dco_in_place(session, name, band, fine, bias, rising, end, enable)
-    window = time > begin
-    return waves.frequency(time[window], out[window], session.vdd / 2)
+def run_trim(session, name, band, fine, bias, stop, enable):
+    """The DCO in place at one band and fine code until stop, under a regular reference: its frequency over the last
+    ten reference cycles, its frequency over the ten cycles in which the transistor runs used to start, and the DCO
+    input's state STATE_LAG after the last reference edge but one."""
+    rising = [cycle * REFERENCE_PERIOD for cycle in range(1, int(stop / REFERENCE_PERIOD) + 2)]
+    time, out, gate, nodes = dco_in_place(session, name, band, fine, bias, rising, stop, enable)
+    window = TRANSISTOR_CYCLES * REFERENCE_PERIOD
+    if stop - window < CREEP_WINDOW[1]:
+        raise BenchError("the trim run is too short to read the settled DCO")
+    settled = waves.frequency(time[time > stop - window], out[time > stop - window], session.vdd / 2)
+    early = (time > CREEP_WINDOW[0]) & (time < CREEP_WINDOW[1])
+    creeping = waves.frequency(time[early], out[early], session.vdd / 2)
+    instant = max(edge for edge in rising if edge < stop - REFERENCE_PERIOD / 2) + STATE_LAG
+    state = {node: float(np.interp(instant, time, volts)) for node, volts in nodes.items()}
+    state["xdco.vgate"] = float(np.interp(instant, time, gate))
+    return settled, creeping, state
 
 
 def clock_edges(rising, lag=CLOCK_LAG):
@@ -432,13 +470,30 @@ def sampled_code(time, lines, instants, vdd, weights):
     return np.array([sum(weight for line, weight in zip(lines, weights) if line[at] > vdd / 2) for at in index])
 
 
+def band_fit(session, settled, target, window=WINDOW_BANDS):
+    """The loop's band table: fine 0 and 255 over every band, and fine 128 over the channel's band and window bands
+    on either side, where the loop runs, with the preset band and fine code for target."""
+    points = dco.sweep_run(session, "loop_dco_fine255", settled, dco.FINE_MAX)
+    step = dco.sweep_step(max(point["frequency"] for point in points))
+    points += dco.sweep_run(session, "loop_dco_fine0", settled, 0, step=step)
+    band, _ = dco.preset_for(dco.band_table(points), target)
+    bands = range(max(band - window, 0), min(band + window, dco.BANDS - 1) + 1)
+    top = max(point["frequency"] for point in points if point["band"] in bands and point["fine"] == dco.FINE_MAX)
+    points += dco.sweep_run(session, "loop_dco_fine128", settled, 128, bands, dco.sweep_step(top))
+    table = dco.band_table(points)
+    dco.write_table(model_table(table), session.run_folder("loop_dco") / "dco_table.csv")
+    return table, *dco.preset_for(table, target)
+
+
 def fit(session):
-    """Presets and the fitted DCO and DTC at this corner."""
+    """Presets and the fitted DCO and DTC at this corner. The DTC fit starts from the DCO bench's settled bias and
+    runs beside the band sweep."""
     target = CHANNEL / REFERENCE_PERIOD
     settled = dco.settled_bias(session, "loop_dco_bias")
-    table = dco.run_sweep(session, "loop_dco", settled)[0]
-    band, fine = dco.preset_for(table, target)
-    lsb, start, bias = dtc_lsb(session, {DCO_BENCH_NODES.get(node, node): volts for node, volts in settled.items()})
+    with ThreadPoolExecutor(1) as pool:
+        dtc_fit = pool.submit(dtc_lsb, session, {DCO_BENCH_NODES.get(node, node): volts for node, volts in settled.items()})
+        table, band, fine = band_fit(session, settled, target)
+        lsb, start, bias = dtc_fit.result()
     return table, band, fine, round(REFERENCE_PERIOD / lsb), bias, (lsb, start)
 
 
@@ -502,7 +557,7 @@ def reference_gap(session):
             "gap": held + [first + cycle * REFERENCE_PERIOD for cycle in range(TRANSISTOR_CYCLES + 1)]}
     figures = {}
     for name, rising in runs.items():
-        time, out, gate = dco_in_place(session, f"reference_{name}", *GAP_CODE, bias, rising, first + window)
+        time, out, gate, _ = dco_in_place(session, f"reference_{name}", *GAP_CODE, bias, rising, first + window)
         before = window_frequencies(time, out, session.vdd / 2, held[-1] - 2 * REFERENCE_PERIOD, held[-1])
         during = window_frequencies(time, out, session.vdd / 2, first, first + window)
         figures[f"loop_{name}_before_mhz"] = float(np.mean(before)) / 1e6
@@ -522,18 +577,33 @@ def measure(session):
     if "reference_gap" in session.only:
         return reference_gap(session)
     spent = child_cpu_seconds()
-    vdd, level, target = session.vdd, session.vdd / 2, CHANNEL / REFERENCE_PERIOD
     table, band, fine, k, bias, dtc_line = fit(session)
     fit_cpu = child_cpu_seconds() - spent
-    settle = [cycle * REFERENCE_PERIOD for cycle in range(1, SETTLE_CYCLES + 1)]
 
-    # where the logic releases the divider: the same logic and reference in both runs
-    wave = run_settling(session, "settling_release", reference_edges(settle), (band, fine, k), settle[-1] + REFERENCE_PERIOD,
-                        table, 0.2e-9, bias)
-    released = first_fall(wave["time"], wave["divider_reset"], level, "divider_reset")
-    held = [edge for edge in settle if edge + REFERENCE_PERIOD / 2 < released]
-    # the first trip comes about 12 ns after the release, and the run ends before the next logic edge
-    quiet = held + [held[-1] + 2.5 * REFERENCE_PERIOD]
+    # The settling chain needs the divider's latency and the reference buffer's delay from the aim run, and runs
+    # beside the rest of the transistor chain.
+    aim = Future()
+    with ThreadPoolExecutor(2) as pool:
+        transistor = pool.submit(transistor_chain, session, table, (band, fine, k), bias, aim)
+        settling = pool.submit(settling_chain, session, table, (band, fine, k), bias, dtc_line, aim)
+        ten, settled = transistor.result(), settling.result()
+    return figures(ten, settled, (band, fine, k), fit_cpu, child_cpu_seconds() - spent)
+
+
+def transistor_chain(session, table, presets, bias, aim_result):
+    """Trim, aim and check runs on transistors, then the ten cycles; the aim run's divider latency and buffer delay
+    go to aim_result as soon as they are known."""
+    try:
+        return transistor_runs(session, table, presets, bias, aim_result)
+    except BaseException as error:
+        if not aim_result.done():
+            aim_result.set_exception(error)
+        raise
+
+
+def transistor_runs(session, table, presets, bias, aim_result):
+    vdd, level, target = session.vdd, session.vdd / 2, CHANNEL / REFERENCE_PERIOD
+    band, fine, k = presets
 
     # The transistor runs keep the reference regular and start the ten cycles at its TEN_FIRST-th rising edge. The
     # logic gets its preset count from bench edges, and the divider's release is placed so that the first trip meets
@@ -541,11 +611,11 @@ def measure(session):
     ten_first = TEN_FIRST * REFERENCE_PERIOD
     window = TRANSISTOR_CYCLES * REFERENCE_PERIOD
     period = 1 / target
-    mark = child_cpu_seconds()
-    in_place = run_trim(session, "transistor_trim", band, fine, bias, ten_first, ten_first + window,
-                        LOGIC_ENABLE + AIM_DCO_DELAY)
+    in_place, creeping, state = run_trim(session, "transistor_trim", band, fine, bias, TRIM_STOP,
+                                         LOGIC_ENABLE + AIM_DCO_DELAY)
     trimmed = int(np.clip(round(fine + (target - in_place) / local_gain(table[band], fine)), 0, 255))
     presets = (band, trimmed, k)
+    bias = {**bias, **state}
 
     # first aim: a release where the typical corner's first trip would meet the aim
     points = reference_edges([cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST + 2)])
@@ -569,6 +639,7 @@ def measure(session):
     divider_latency = latency(dco_edges, divided[divided > aim_release])
     trip = first_rise_after(time, wave["dtc_out"], level, aim_release, "dtc_out")
     buffer_delay = waves.crossings(time, wave["ref"], level, "rise")[-1] - waves.crossings(time, wave["ref_in"], level, "rise")[-1]
+    aim_result.set_result((divider_latency, buffer_delay))
     counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, aim_release)
     # the aim is taken from the buffered edge, which crosses half way after the source's
     aim = first_rise_after(time, wave["ref"], level, ten_first - REFERENCE_PERIOD / 2, "the first reference edge") + TRANSISTOR_AIM
@@ -590,46 +661,13 @@ def measure(session):
     if delay < LEAST_DCO_DELAY:
         raise MeasureError(f"the check run missed by {check_miss * 1e12:.1f} ps, more than the DCO's start can take")
     instant = release_instant(check_counted - check_miss, dco_period, logic_delay, np.concatenate([rises, falls]))
-    transistor_cpu = child_cpu_seconds() - mark
-
-    # the fitted blocks up to their first trip
-    wave = run_settling(session, "settling_first", reference_edges(quiet), (band, fine, k), quiet[-1], table, divider_latency, bias)
-    settling_trip = first_rise_after(wave["time"], wave["dtc_out"], level, released, "dtc_out")
-
-    # settling run: +100 ps start, +150 ps reference step at cycle 60
-    first = settling_trip - START_ERROR - buffer_delay
-    rising = [first + cycle * REFERENCE_PERIOD + STEP * (cycle + 1 >= STEP_CYCLE) for cycle in range(CYCLES)]
-    mark = child_cpu_seconds()
-    wave = run_settling(session, "settling", reference_edges(held + rising), (band, fine, k), rising[-1] + REFERENCE_PERIOD / 2, table, divider_latency, bias)
-    reference = waves.crossings(wave["time"], wave["ref"], level, "rise")
-    reference = reference[reference > released]
-    if reference.size != CYCLES:
-        raise MeasureError(f"found {reference.size} reference edges in the settling run, expected {CYCLES}")
-    errors = edge_errors(reference, waves.crossings(wave["time"], wave["dtc_out"], level, "rise"))
-    np.savetxt(session.folder / "settling_errors.csv", np.column_stack([np.arange(1, CYCLES + 1), reference, errors]),
-               delimiter=",", header="cycle,reference_s,error_s", comments="")
-    lock = wave["lock"][np.clip(np.searchsorted(wave["time"], reference), 0, len(wave["time"]) - 1)] > level
-    lock_point = detector_lock_point(errors)
-    settling_run_cpu = child_cpu_seconds() - mark
-    settling_cpu = child_cpu_seconds() - spent
-
-    # the model on the same sequence, fitted to this bench's own block runs
-    inputs = model_inputs(session, "loop_model_inputs", table, *dtc_line)
-    model_errors, _presets = model.settling_edges(session, inputs, (band, fine, k), divider_latency)
-    settling_step = step_correction(errors, STEP_CYCLE, STEP)
-    settling_slew = slew_correction(errors, STEP_CYCLE, STEP)
-    # The model counts its cycles from 0, so its step comes on the 61st reference edge
-    model_step = step_correction(model_errors, STEP_CYCLE + 1, STEP)
-    model_slew = slew_correction(model_errors, STEP_CYCLE + 1, STEP)
 
     # transistors alone for ten cycles, started in lock, with the check run's history up to its first trip
     rising = [cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST + TRANSISTOR_CYCLES + 1)]
     # the run ends after the last logic edge, so that the tenth fine step is seen
     stop = ten_first + (TRANSISTOR_CYCLES - 0.5) * REFERENCE_PERIOD + 2.5e-9
-    mark = child_cpu_seconds()
     wave = run_transistors(session, "transistor", reference_edges(rising), presets, stop, bias,
                            logic_burst(instant, rises, falls), delay)
-    transistor_cpu += child_cpu_seconds() - mark
     time = wave["time"]
     ten_release = first_fall(time, wave["divider_reset"], level, "divider_reset")
     ten_counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, ten_release)
@@ -649,13 +687,76 @@ def measure(session):
     power = waves.mean_power(time, -wave["supply"], vdd, reference[0], reference[-1])
 
     return {
+        "count_errors": float(count_errors(waves.crossings(time, wave["dco_out"], level, "rise"), divided, moduli)),
+        "errors": transistor_errors, "decisions": decisions, "fine_codes": fine_codes,
+        "cycles": float(reference.size), "power": power, "in_place": in_place, "creeping": creeping, "trimmed": trimmed,
+        "walk": float(np.polyfit(np.arange(reference.size), transistor_errors, 1)[0]) if np.all(np.isfinite(transistor_errors)) else np.inf,
+        "trimmed_frequency": trimmed_frequency,
+        "fout": waves.frequency(time[time > reference[0]], wave["clk_out"][time > reference[0]], level),
+        "divider_latency": divider_latency, "check_miss": check_miss, "delay": delay,
+        "release_lead": ten_counted - ten_release,
+        "cpu": session.cpu_of("transistor_trim", "transistor_aim", "transistor_check", "transistor"),
+    }
+
+
+def settling_chain(session, table, presets, bias, dtc_line, aim_result):
+    """The settling run with the fitted DCO and divider, and the model on the same sequence."""
+    level = session.vdd / 2
+    band, fine, k = presets
+    settle = [cycle * REFERENCE_PERIOD for cycle in range(1, SETTLE_CYCLES + 1)]
+
+    # where the logic releases the divider: the same logic and reference in both runs
+    wave = run_settling(session, "settling_release", reference_edges(settle), (band, fine, k), settle[-1] + REFERENCE_PERIOD,
+                        table, 0.2e-9, bias)
+    released = first_fall(wave["time"], wave["divider_reset"], level, "divider_reset")
+    held = [edge for edge in settle if edge + REFERENCE_PERIOD / 2 < released]
+    # the first trip comes about 12 ns after the release, and the run ends before the next logic edge
+    quiet = held + [held[-1] + 2.5 * REFERENCE_PERIOD]
+    divider_latency, buffer_delay = aim_result.result()
+
+    # the fitted blocks up to their first trip
+    wave = run_settling(session, "settling_first", reference_edges(quiet), (band, fine, k), quiet[-1], table, divider_latency, bias)
+    settling_trip = first_rise_after(wave["time"], wave["dtc_out"], level, released, "dtc_out")
+
+    # settling run: +100 ps start, +150 ps reference step at cycle 60
+    first = settling_trip - START_ERROR - buffer_delay
+    rising = [first + cycle * REFERENCE_PERIOD + STEP * (cycle + 1 >= STEP_CYCLE) for cycle in range(CYCLES)]
+    wave = run_settling(session, "settling", reference_edges(held + rising), (band, fine, k), rising[-1] + REFERENCE_PERIOD / 2, table, divider_latency, bias)
+    reference = waves.crossings(wave["time"], wave["ref"], level, "rise")
+    reference = reference[reference > released]
+    if reference.size != CYCLES:
+        raise MeasureError(f"found {reference.size} reference edges in the settling run, expected {CYCLES}")
+    errors = edge_errors(reference, waves.crossings(wave["time"], wave["dtc_out"], level, "rise"))
+    np.savetxt(session.folder / "settling_errors.csv", np.column_stack([np.arange(1, CYCLES + 1), reference, errors]),
+               delimiter=",", header="cycle,reference_s,error_s", comments="")
+    lock = wave["lock"][np.clip(np.searchsorted(wave["time"], reference), 0, len(wave["time"]) - 1)] > level
+    lock_point = detector_lock_point(errors)
+
+    # the model on the same sequence, fitted to this bench's own block runs
+    inputs = model_inputs(session, "loop_model_inputs", table, *dtc_line)
+    model_errors, _presets = model.settling_edges(session, inputs, (band, fine, k), divider_latency)
+    return {"errors": errors, "lock": lock, "lock_point": lock_point, "model_errors": model_errors,
+            "cpu": session.cpu_of("settling_release", "settling_first", "settling"), "run_cpu": session.cpu_of("settling")}
+
+
+def figures(ten, settled, presets, fit_cpu, total_cpu):
+    band, fine, k = presets
+    errors, model_errors, lock_point = settled["errors"], settled["model_errors"], settled["lock_point"]
+    transistor_errors, decisions, fine_codes = ten["errors"], ten["decisions"], ten["fine_codes"]
+    settling_step = step_correction(errors, STEP_CYCLE, STEP)
+    settling_slew = slew_correction(errors, STEP_CYCLE, STEP)
+    # The model counts its cycles from 0, so its step comes on the 61st reference edge
+    model_step = step_correction(model_errors, STEP_CYCLE + 1, STEP)
+    model_slew = slew_correction(model_errors, STEP_CYCLE + 1, STEP)
+    target = CHANNEL / REFERENCE_PERIOD
+    return {
         "locked_cycles": waves.locked_cycles(errors, WINDOW),
         "loop_settling_start_error_ps": errors[0] * 1e12,
         "loop_settling_final_error_ps": errors[-1] * 1e12,
-        "lock_flag_cycles": float(np.count_nonzero(lock)),
-        "loop_settling_cpu_s": settling_cpu,
-        "loop_transistor_cycles": float(reference.size),
-        "loop_transistor_count_errors": float(count_errors(waves.crossings(time, wave["dco_out"], level, "rise"), divided, moduli)),
+        "lock_flag_cycles": float(np.count_nonzero(settled["lock"])),
+        "loop_settling_cpu_s": fit_cpu + settled["cpu"],
+        "loop_transistor_cycles": ten["cycles"],
+        "loop_transistor_count_errors": ten["count_errors"],
         "loop_transistor_wrong_corrections": float(wrong_corrections(transistor_errors, decisions, fine_codes[:-1],
                                                                      fine_codes[1:], lock_point)),
         "loop_transistor_wrong_signs": float(wrong_corrections(transistor_errors, decisions, fine_codes[:-1], fine_codes[1:])),
@@ -665,26 +766,28 @@ def measure(session):
         "loop_transistor_worst_error_ps": float(np.max(np.abs(transistor_errors))) * 1e12,
         "loop_transistor_early_decisions": float(np.count_nonzero(decisions)),
         "loop_transistor_late_decisions": float(decisions.size - np.count_nonzero(decisions)),
-        "loop_dco_in_place_mhz": in_place / 1e6,
-        "loop_transistor_trim_error_ppm": (trimmed_frequency / target - 1) * 1e6,
+        "loop_dco_in_place_mhz": ten["in_place"] / 1e6,
+        "loop_dco_in_place_creep_ppm": (ten["in_place"] / ten["creeping"] - 1) * 1e6,
+        "loop_transistor_walk_ps_per_cycle": ten["walk"] * 1e12,
+        "loop_transistor_trim_error_ppm": (ten["trimmed_frequency"] / target - 1) * 1e6,
         "loop_transistor_final_error_ps": transistor_errors[-1] * 1e12,
-        "analog_power_mw": power * 1e3,
+        "analog_power_mw": ten["power"] * 1e3,
         "model_step_error_pct": step_error_pct(model_slew, settling_slew),
         "loop_settling_slew_cycles": settling_slew,
         "loop_model_slew_cycles": model_slew,
         "loop_settling_step_cycles": settling_step,
         "loop_model_step_cycles": model_step,
-        "loop_fout_mhz": waves.frequency(time[time > reference[0]], wave["clk_out"][time > reference[0]], level) / 1e6,
-        "loop_divider_latency_ps": divider_latency * 1e12,
+        "loop_fout_mhz": ten["fout"] / 1e6,
+        "loop_divider_latency_ps": ten["divider_latency"] * 1e12,
         "loop_preset_band": band,
         "loop_preset_fine": fine,
-        "loop_transistor_preset_fine": trimmed,
+        "loop_transistor_preset_fine": ten["trimmed"],
         "loop_preset_k": k,
         "loop_fit_cpu_s": fit_cpu,
-        "loop_settling_run_cpu_s": settling_run_cpu,
-        "loop_transistor_runs_cpu_s": transistor_cpu,
-        "loop_transistor_check_miss_ps": check_miss * 1e12,
-        "loop_transistor_dco_delay_ps": delay * 1e12,
-        "loop_transistor_release_lead_ps": (ten_counted - ten_release) * 1e12,
-        "loop_cpu_s": child_cpu_seconds() - spent,
+        "loop_settling_run_cpu_s": settled["run_cpu"],
+        "loop_transistor_runs_cpu_s": ten["cpu"],
+        "loop_transistor_check_miss_ps": ten["check_miss"] * 1e12,
+        "loop_transistor_dco_delay_ps": ten["delay"] * 1e12,
+        "loop_transistor_release_lead_ps": ten["release_lead"] * 1e12,
+        "loop_cpu_s": total_cpu,
     }

@@ -4,6 +4,9 @@ import os
 import re
 import resource
 import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +25,14 @@ class BenchError(Exception):
     pass
 
 
+def progress(line, environ=os.environ):
+    """A progress line on stderr, and at the end of the file LAITRO_PROGRESS names, which make's long targets show."""
+    print(line, file=sys.stderr, flush=True)
+    if path := environ.get("LAITRO_PROGRESS"):
+        with open(path, "a") as handle:
+            handle.write(line + "\n")
+
+
 class Session:
     """One corner's run: the header and cells that signoff wrote, and a folder for each deck."""
 
@@ -38,6 +49,8 @@ class Session:
             raise BenchError(f"{missing.args[0]} is not set: run the bench through signoff") from None
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.only = set(filter(None, environ.get("LAITRO_BLOCKS", "").split(",")))
+        self.run_cpu = {}
+        self._lock = threading.Lock()
 
     def wanted(self, name):
         return not self.only or name in self.only
@@ -65,14 +78,11 @@ class Session:
             raise BenchError(f"no deck {source}")
         (folder / "deck.sp").write_text(source.read_text())
         log = folder / "deck.log"
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=open(log, "w"),
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+        cpu, code = self.run_ngspice(name, folder, log, minutes)
+        (folder / "cpu.txt").write_text(f"{cpu:.1f}\n")
         text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {log}")
+        if code != 0:
+            raise BenchError(f"{name}: ngspice exited with {code}; see {log}")
         if found := ERROR.search(text):
             raise BenchError(f"{name}: ngspice said '{found.group(0).strip()}'; see {log}")
         for file in expect:
@@ -80,3 +90,39 @@ class Session:
             if not path.exists() or path.stat().st_size == 0:
                 raise BenchError(f"{name}: the run wrote no {file}; see {log}")
         return folder
+
+    def run_ngspice(self, name, folder, log, minutes):
+        """Run ngspice on deck.sp in folder; return the run's own CPU seconds and its exit code.
+
+        The run is reaped with wait4, so that its CPU is its own while other runs of the bench go on in threads.
+        """
+        progress(f"* {self.corner} {name}: started {time.strftime('%H:%M:%S')}")
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _pid, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with self._lock:
+            self.run_cpu[name] = cpu
+        if expired.is_set():
+            raise BenchError(f"{name}: ngspice had not finished after {minutes} minutes")
+        progress(f"* {self.corner} {name}: ended {time.strftime('%H:%M:%S')}, {cpu:.0f} s of CPU")
+        return cpu, process.returncode
+
+    def cpu_of(self, *names):
+        """CPU seconds of the named runs together."""
+        missing = [name for name in names if name not in self.run_cpu]
+        if missing:
+            raise BenchError(f"no CPU recorded for {', '.join(missing)}")
+        return sum(self.run_cpu[name] for name in names)

@@ -260,3 +260,70 @@ def test_drift_reuses_a_bias_settled_at_its_point(tmp_path, monkeypatch):
     assert "v(vbias)=0.25000" in (tmp_path / "drift_1" / "bias_ic.spice").read_text()
     assert "v(vbias)=0.30000" in (tmp_path / "drift_2" / "bias_ic.spice").read_text()
     assert [frequency / 1e6 for _, _, frequency in found] == pytest.approx([855, 900, 945], rel=1e-3)
+
+
+def test_sweep_step_gives_fifty_steps_to_the_fastest_cycle():
+    assert dco.sweep_step(1.6e9) == pytest.approx(12.5e-12)
+    assert dco.sweep_step(1.0e9) == pytest.approx(20e-12)
+    # rounded down to whole 0.1 ps
+    assert dco.sweep_step(1.261e9) == pytest.approx(15.8e-12)
+    with pytest.raises(MeasureError):
+        dco.sweep_step(0.0)
+
+
+def test_sweep_step_check_takes_the_fastest_band():
+    points = [{"frequency": 1.0e9}, {"frequency": 1.25e9}]
+    dco.check_sweep_step(points, 16e-12)
+    dco.check_sweep_step(points[::-1], 16e-12)
+    with pytest.raises(MeasureError, match="1250.0 MHz"):
+        dco.check_sweep_step(points, 16.1e-12)
+    with pytest.raises(MeasureError, match="1250.0 MHz"):
+        dco.check_sweep_step(points[::-1], 16.1e-12)
+
+
+def test_window_of_bands_keeps_its_numbers_and_dwells():
+    assert dco.sweep_points([20, 21, 22]) == [(20, dco.START), (21, dco.START + dco.DWELL), (22, dco.START + 2 * dco.DWELL)]
+    assert dco.sweep_points(2) == [(0, dco.START), (1, dco.START + dco.DWELL)]
+
+
+def test_band_sources_count_through_the_window():
+    text = dco.band_sources([3, 4, 5])
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vband")}
+    # band 3 is 00011, 4 is 00100 and 5 is 00101: bit 0 falls then rises, bit 1 falls once, bit 2 rises once
+    assert lines["vband0"].count("{vdd*") == 5 and lines["vband0"].startswith("vband0 band0 0 pwl(0 {vdd*1}")
+    assert lines["vband1"].count("{vdd*") == 3 and lines["vband1"].endswith("{vdd*0})")
+    assert lines["vband2"].count("{vdd*") == 3 and lines["vband2"].endswith("{vdd*1})")
+    assert lines["vband3"] == "vband3 band3 0 pwl(0 {vdd*0})"
+    change = dco.START + dco.DWELL
+    assert f"{change - 50e-12:.4e} {{vdd*1}} {change + 50e-12:.4e} {{vdd*0}}" in lines["vband0"]
+
+
+@pytest.mark.parametrize("bands", [[3, 5], [31, 32], [-1, 0]])
+def test_sweep_refuses_a_broken_window(bands):
+    with pytest.raises(MeasureError, match="consecutive bands"):
+        dco.sweep_run(None, "sweep", None, 128, bands)
+
+
+def creeping_edges(start=10e-9, stop=300e-9, f_end=1e9, creep=2e-3, tau=60e-9):
+    """Edges of an oscillator that starts creep below f_end and rises to it with time constant tau."""
+    time, edges = start, []
+    while time < stop:
+        frequency = f_end * (1 - creep * np.exp(-(time - start) / tau))
+        time += 1 / frequency
+        edges.append(time)
+    return np.array(edges)
+
+
+def test_start_creep_reads_the_rise_to_the_end():
+    edges = creeping_edges()
+    # at 70 ns after start the frequency sits 2e-3 * exp(-70/60) below the end, averaged over 10 ns
+    expected = 2e-3 * np.exp(-75 / 60)
+    assert dco.start_creep(edges, 10e-9, 70e-9, 300e-9) == pytest.approx(expected, rel=0.05)
+    assert dco.start_creep(creeping_edges(creep=-2e-3), 10e-9, 70e-9, 300e-9) == pytest.approx(-expected, rel=0.05)
+
+
+def test_settled_time_is_where_the_creep_drops_under_the_limit():
+    edges = creeping_edges()
+    # 2e-3 * exp(-t / 60 ns) falls under 1e-4 at 180 ns; windows are 10 ns long
+    assert dco.settled_after(edges, 10e-9, 300e-9) == pytest.approx(180e-9, abs=12e-9)
+    assert dco.settled_after(creeping_edges(creep=0.0), 10e-9, 300e-9) == 0.0

@@ -224,3 +224,13 @@ def test_wrong_corrections_judged_from_the_lock_point():
         loop.wrong_corrections(errors, early, before, after, np.nan)
     with pytest.raises(MeasureError):
         loop.wrong_corrections(errors[:2], early, before, after, -16e-12)
+
+
+def test_model_table_fills_fine_128_on_the_end_point_line_only_where_missing():
+    table = {0: {0: 700e6, 255: 955e6}, 1: {0: 720e6, 128: 800e6, 255: 975e6}}
+    full = loop.model_table(table)
+    assert full[0][128] == pytest.approx(700e6 + 255e6 * 128 / 255)
+    assert full[1][128] == 800e6
+    assert 128 not in table[0]
+    with pytest.raises(MeasureError):
+        loop.model_table({0: {0: 700e6, 128: 800e6}})

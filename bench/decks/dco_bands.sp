@@ -1,18 +1,17 @@
-* Laitro DCO band sweep at fine codes 0, 128 and 255, or 0 and 255 alone
+* Laitro DCO band sweep at one fine code
 
 .include header.spice
 .include cells.spice
 .include stdcells.spice
 .include spice/dco.spice
-.param middle=1
 .include params.spice
 .include bias_ic.spice
+.include codes.spice
 .option method=trap
 
-.param fine=0 therm={floor(fine/8)} rest={fine-8*floor(fine/8)}
-.csparam tstop={start+32*dwell}
+.param therm={floor(fine/8)} rest={fine-8*floor(fine/8)}
+.csparam tstop={start+count*dwell}
 .csparam tmax={tmax}
-.csparam middle={middle}
 
 * supplies, the DCO alone on vdco so that its power can be read
 vdco vdco 0 {vdd}
@@ -26,13 +25,7 @@ xbias clk vbias vbp_dtc vdd 0 bias
 xdtc_source dtc_drain vbp_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=140
 vdtc_drain dtc_drain 0 0.5
 
-* band count, one band a dwell
 venable enable 0 {vdd}
-vband0 band0 0 pulse(0 {vdd} {start+dwell*1-50p} 100p 100p {dwell*1-100p} {dwell*2})
-vband1 band1 0 pulse(0 {vdd} {start+dwell*2-50p} 100p 100p {dwell*2-100p} {dwell*4})
-vband2 band2 0 pulse(0 {vdd} {start+dwell*4-50p} 100p 100p {dwell*4-100p} {dwell*8})
-vband3 band3 0 pulse(0 {vdd} {start+dwell*8-50p} 100p 100p {dwell*8-100p} {dwell*16})
-vband4 band4 0 pulse(0 {vdd} {start+dwell*16-50p} 100p 100p {dwell*16-100p} {dwell*32})
 
 * fine code, held for the whole run
 vft0 ft0 0 {vdd*min(max(therm-0,0),1)}
@@ -82,16 +75,8 @@ cclock clock_in 0 20f
 .control
 set num_threads=1
 save out vdco#branch
-foreach code 0 128 255
-  if $code = 128 & middle = 0
-    echo fine code 128 left out
-  else
-    alterparam fine = $code
-    reset
-    tran $&tmax $&tstop 0 $&tmax
-    wrdata dco_sweep_{$code}.txt v(out) i(vdco)
-  end
-end
+tran $&tmax $&tstop 0 $&tmax
+wrdata dco_sweep.txt v(out) i(vdco)
 .endc
 
 .end

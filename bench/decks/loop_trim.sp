@@ -84,7 +84,7 @@ xdiv dco_out modulus0 modulus1 modulus2 divider_reset div_out vdda 0 divider
 .control
 set num_threads=1
 run
-wrdata loop_trim.txt v(dco_out) v(xdco.vgate)
+wrdata loop_trim.txt v(dco_out) v(xdco.vgate) v(xdco.xoutput.vbias_filtered)
 .endc
 
 .end
