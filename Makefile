@@ -25,8 +25,9 @@ build/netlist/%.spice: xschem/%.sch bench/netlist_mult.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The long targets print a line as each ngspice run starts and ends, with its corner and CPU
 loop: all
-	signoff sim signoff/laitro.toml loop --corner tt
+	$(PYTHON) -m bench.follow signoff sim signoff/laitro.toml loop --corner tt
 
 clean:
 	rm -rf build
@@ -152,7 +153,7 @@ SWEEP_FOLDERS ?= $(foreach corner,tt ss ff,$(SWEEP_RUNS)/$(corner)/spec/blocks/$
 
 channel-sweep: netlists build/model/Vlaitro_model
 	test "$(SWEEP_BLOCKS)" = no || for corner in tt ss ff; do \
-	  LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner \
+	  LAITRO_BLOCKS=$(MODEL_BLOCKS) $(PYTHON) -m bench.follow signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner \
 	    --out $(SWEEP_RUNS)/$$corner; \
 	done
 	$(PYTHON) -m bench.model channel-sweep doc/notes/model-channel-sweep.md $(SWEEP_FOLDERS)
@@ -186,7 +187,7 @@ work-config:
 .PHONY: crossings
 
 crossings: all
-	$(PYTHON) -m bench.crossings
+	$(PYTHON) -m bench.follow $(PYTHON) -m bench.crossings
 
 # The DTC bench alone at tt, then the model's worst spur with the curve it measured (the DTC curve fault's check)
 .PHONY: dtc-curve-check

@@ -6,6 +6,7 @@ block on transistors for ten reference cycles, started near lock.
 """
 
 from concurrent.futures import Future, ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -165,6 +166,7 @@ def burst_source(pulses, vdd):
 def run_transistors(session, name, points, presets, stop, bias, pulses, dco_delay):
     folder = session.run_folder(name)
     link(folder, "laitro_cosim.so", ROOT / "build" / "cosim" / "laitro_cosim.so")
+    dco.link_stdcells(session, name)
     text = stimulus(points, presets, session.vdd, bias, "xana.") + burst_source(pulses, session.vdd) + "\n"
     (folder / "stimulus.spice").write_text(text)
     params = {"tstop": f"{stop:.6e}", "tmax": "20p", "dco_delay": f"{dco_delay:.4e}"}
@@ -201,6 +203,31 @@ def model_table(table):
         full[band] = dict(codes)
         full[band].setdefault(128, codes[0] + (codes[dco.FINE_MAX] - codes[0]) * 128 / dco.FINE_MAX)
     return full
+
+
+def model_ten_cycles(session, inputs, presets, latency, start_error, cycles=TRANSISTOR_CYCLES):
+    """Edge errors of the model over the ten transistor cycles, from their presets and first edge error.
+
+    The model takes this bench's band table, DTC line and divider latency, without noise, so the comparison sees
+    the transistor DCO against the band table. This bench measures no fine-step response, so the model's DCO steps
+    at once. The model's cycle 0 is the start edge, at the given error.
+    """
+    out = session.run_folder("model_ten_cycles")
+    notes = []
+    text = model.corner_text(Path(inputs), session.vdd, session.temp, notes)
+    quiet = tuple(model.NOISE_FALLBACK) + ("fine_step_instant", "fine_step_tau_ns", "divider_latency_ps")
+    lines = [line for line in text.splitlines() if not line.startswith(quiet)]
+    lines.append(f"divider_latency_ps {latency * 1e12:.2f}")
+    (out / "corner.txt").write_text("".join(line + "\n" for line in lines))
+    band, fine, k = presets
+    keys = {"channel": CHANNEL, "preset_band": band, "preset_fine": fine, "preset_k": k,
+            "phase_error_ps": f"{start_error * 1e12:.2f}", "step_ps": 0, "step_cycle": 1, "cycles": cycles,
+            "seed": model.SEED, "lms": 0}
+    model.run_model(out / "corner.txt", model.run_text(**keys), out, "ten_cycles")
+    data = np.genfromtxt(out / "ten_cycles.csv", delimiter=",", names=True)
+    if data.size != cycles:
+        raise MeasureError(f"the model's ten-cycle run wrote {data.size} cycles, expected {cycles}")
+    return np.atleast_1d(data["edge_error_ps"]) * 1e-12
 
 
 def dco_in_place(session, name, band, fine, bias, rising, stop, enable=1e-12):
@@ -315,6 +342,7 @@ def detector_lock_point(errors, cycles=LOCK_POINT_CYCLES):
 def run_settling(session, name, points, presets, stop, table, divider_latency, bias):
     folder = session.run_folder(name)
     link(folder, "laitro_settling.so", ROOT / "build" / "cosim-settling" / "laitro_settling.so")
+    dco.link_stdcells(session, name)
     # the settling run loads vbp_dco with the DCO's input alone, outside any dco instance
     nodes = {node.removeprefix("xdco."): volts for node, volts in bias.items()}
     (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, nodes, ""))
@@ -398,6 +426,16 @@ def slew_correction(errors, step_cycle, step, share=0.9, low=0.2, high=0.8, base
     if not rate > 0:
         raise MeasureError("the fitted slew does not correct the step")
     return share / rate
+
+
+def cycle_difference(model_errors, transistor_errors):
+    """Largest difference, either way, between the model's and the transistors' edge errors, cycle by cycle."""
+    model_errors, transistor_errors = np.asarray(model_errors, float), np.asarray(transistor_errors, float)
+    if model_errors.shape != transistor_errors.shape or model_errors.size == 0:
+        raise MeasureError("the model and the transistors need an edge error for each cycle")
+    if not np.all(np.isfinite(model_errors)) or not np.all(np.isfinite(transistor_errors)):
+        raise MeasureError("a cycle without an edge can't be compared")
+    return float(np.max(np.abs(model_errors - transistor_errors)))
 
 
 def step_error_pct(model_cycles, transistor_cycles):
@@ -587,6 +625,11 @@ def measure(session):
         transistor = pool.submit(transistor_chain, session, table, (band, fine, k), bias, aim)
         settling = pool.submit(settling_chain, session, table, (band, fine, k), bias, dtc_line, aim)
         ten, settled = transistor.result(), settling.result()
+    ten["model_errors"] = model_ten_cycles(session, settled["inputs"], (band, ten["trimmed"], k), ten["divider_latency"],
+                                           ten["errors"][0])
+    np.savetxt(session.folder / "ten_cycle_errors.csv",
+               np.column_stack([np.arange(1, ten["errors"].size + 1), ten["errors"] * 1e12, ten["model_errors"] * 1e12]),
+               delimiter=",", fmt=["%d", "%.2f", "%.2f"], header="cycle,transistor_ps,model_ps", comments="")
     return figures(ten, settled, (band, fine, k), fit_cpu, child_cpu_seconds() - spent)
 
 
@@ -735,7 +778,7 @@ def settling_chain(session, table, presets, bias, dtc_line, aim_result):
     # the model on the same sequence, fitted to this bench's own block runs
     inputs = model_inputs(session, "loop_model_inputs", table, *dtc_line)
     model_errors, _presets = model.settling_edges(session, inputs, (band, fine, k), divider_latency)
-    return {"errors": errors, "lock": lock, "lock_point": lock_point, "model_errors": model_errors,
+    return {"errors": errors, "lock": lock, "lock_point": lock_point, "model_errors": model_errors, "inputs": inputs,
             "cpu": session.cpu_of("settling_release", "settling_first", "settling"), "run_cpu": session.cpu_of("settling")}
 
 
@@ -773,6 +816,8 @@ def figures(ten, settled, presets, fit_cpu, total_cpu):
         "loop_transistor_final_error_ps": transistor_errors[-1] * 1e12,
         "analog_power_mw": ten["power"] * 1e3,
         "model_step_error_pct": step_error_pct(model_slew, settling_slew),
+        "loop_ten_cycle_model_worst_diff_ps": cycle_difference(ten["model_errors"], transistor_errors) * 1e12,
+        "loop_ten_cycle_model_final_diff_ps": (ten["model_errors"][-1] - transistor_errors[-1]) * 1e12,
         "loop_settling_slew_cycles": settling_slew,
         "loop_model_slew_cycles": model_slew,
         "loop_settling_step_cycles": settling_step,

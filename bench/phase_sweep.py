@@ -30,8 +30,13 @@ SETTLE_START = -1.95e-9
 SWEEP_PS = [-50, 50, -10, 10, -2, 2, -200, 200, 500, 1000, 2000, 3000, 4000, 4500, 1500,
             -1500, -4400, -4000, -3000, -2000, -1000, -500]
 
-# The bbpd's own threshold sits up to about 10 ps from zero (at ff), so a decision within 15 ps of zero
-# is not counted wrong whichever way it falls. Such points are counted apart as near_zero.
+# The fine pass places dtc_out around the loop's detector lock point (-15.6 to -19.6 ps over the corners), leads and
+# lags in turn, at the transistor runs' step, and its decisions give the detector's threshold as the loop drives it.
+FINE_PS = [-19, -16, -22, -13, -25, -10, -28, -7, -31, -4, -34, -1]
+FINE_STEP = "20p"
+# A decision within the threshold's distance from zero and this placement margin is not counted wrong whichever way
+# it falls. Such points are counted apart as near_zero.
+GUARD_MARGIN = 3e-12
 GUARD = 15e-12
 
 
@@ -70,6 +75,25 @@ def judge(offsets, picks, guard=GUARD):
         "near_zero": int(np.count_nonzero(near)),
         "span": float(offsets.max() - offsets.min()),
     }
+
+
+def fine_threshold(offsets, picks):
+    """Offset at which the decision turns, from a fine sweep: midway between the latest rise read as early and the
+    earliest read as late, which must not overlap."""
+    offsets, picks = np.asarray(offsets, float), np.asarray(picks)
+    if offsets.size == 0 or offsets.shape != picks.shape or not np.all(np.isfinite(offsets)):
+        raise MeasureError("the fine sweep needs a measured offset for each decision")
+    if not np.all(np.isin(picks, (0, 1))) or np.all(picks == 1) or np.all(picks == 0):
+        raise MeasureError("the decision never turns over the fine sweep")
+    latest_early, earliest_late = offsets[picks == 1].max(), offsets[picks == 0].min()
+    if latest_early >= earliest_late:
+        raise MeasureError(f"a rise at {latest_early * 1e12:.1f} ps reads early while one at {earliest_late * 1e12:.1f} ps "
+                           "reads late")
+    return float((latest_early + earliest_late) / 2)
+
+
+def guard_for(threshold, margin=GUARD_MARGIN):
+    return abs(threshold) + margin
 
 
 def with_missed_trips(offsets, targets):
@@ -136,8 +160,26 @@ def measure(session):
     warm = [SETTLE_START] * WARM_CYCLES
     starts = SETTLE_START + targets - settled
     time, ref, out, _early, *_nodes = waves(run(session, "phase_sweep_first", warm + list(starts), bias))
-    starts -= placement_errors(time, ref, out, level, targets, WARM_CYCLES)
+    errors = placement_errors(time, ref, out, level, targets, WARM_CYCLES)
+    starts -= errors
     folder = run(session, "phase_sweep", warm + list(starts), bias)
+
+    # the fine pass, aimed with the first pass's errors at the near-zero points
+    fine_targets = np.array(FINE_PS) * 1e-12
+    near_zero = np.abs(targets) <= 10e-12
+    correction = float(np.mean(errors[near_zero]))
+    fine_folder = run(session, "phase_sweep_fine", warm + list(SETTLE_START + fine_targets - settled - correction), bias,
+                      max_step=FINE_STEP)
+    time, ref, out, early, *_nodes = waves(fine_folder)
+    after = time >= (WARM_CYCLES + 1) * PERIOD - LOGIC_DELAY
+    fine_offsets, fine_picks = decisions(time[after], ref[after], out[after], early[after], level)
+    if len(fine_offsets) != len(fine_targets):
+        raise MeasureError(f"expected {len(fine_targets)} fine sweep edges, found {len(fine_offsets)}")
+    threshold = fine_threshold(fine_offsets, fine_picks)
+    guard = guard_for(threshold)
+    np.savetxt(fine_folder / "phase_sweep_fine.csv",
+               np.column_stack([fine_targets * 1e12, fine_offsets * 1e12, fine_picks]), delimiter=",",
+               fmt=["%.0f", "%.2f", "%d"], header="target_ps,offset_ps,early", comments="")
 
     time, ref, out, early, *_nodes = waves(folder)
     after = time >= (WARM_CYCLES + 1) * PERIOD - LOGIC_DELAY
@@ -146,10 +188,10 @@ def measure(session):
     if len(offsets) != len(targets):
         raise MeasureError(f"expected {len(targets)} sweep edges, found {len(offsets)}")
     offsets = with_missed_trips(offsets, targets)
-    result = judge(offsets, picks)
+    result = judge(offsets, picks, guard)
 
     right = (picks == 1) == (offsets < 0)
-    near = np.abs(offsets) <= GUARD
+    near = np.abs(offsets) <= guard
     rows = np.column_stack([targets * 1e12, offsets * 1e12, picks, right, near])
     np.savetxt(folder / "phase_sweep.csv", rows, delimiter=",", fmt=["%.0f", "%.2f", "%d", "%d", "%d"],
                header="target_ps,offset_ps,early,right,near_zero", comments="")
@@ -159,5 +201,7 @@ def measure(session):
         "phase_sweep_near_zero": result["near_zero"],
         "phase_sweep_missed_trips": len(missed),
         "phase_sweep_span_ps": result["span"] * 1e12,
+        "phase_sweep_threshold_ps": threshold * 1e12,
+        "phase_sweep_guard_ps": guard * 1e12,
         "phase_sweep_cpu_s": child_cpu_seconds() - spent,
     }

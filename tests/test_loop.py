@@ -234,3 +234,16 @@ def test_model_table_fills_fine_128_on_the_end_point_line_only_where_missing():
     assert 128 not in table[0]
     with pytest.raises(MeasureError):
         loop.model_table({0: {0: 700e6, 128: 800e6}})
+
+
+def test_cycle_difference_takes_the_largest_either_way():
+    transistor = np.array([10e-12, 5e-12, -3e-12])
+    assert loop.cycle_difference(transistor + [0, 8e-12, 0], transistor) == pytest.approx(8e-12)
+    assert loop.cycle_difference(transistor - [0, 8e-12, 0], transistor) == pytest.approx(8e-12)
+    assert loop.cycle_difference(transistor, transistor + [0, 0, 9e-12]) == pytest.approx(9e-12)
+
+
+@pytest.mark.parametrize("model", [np.array([1e-12, 2e-12]), np.array([1e-12, np.nan, 2e-12])])
+def test_cycle_difference_refuses_missing_cycles(model):
+    with pytest.raises(MeasureError):
+        loop.cycle_difference(model, np.array([1e-12, 2e-12, 3e-12]))

@@ -153,3 +153,32 @@ def test_settling_run_takes_the_coarse_step(monkeypatch):
         phase_sweep.measure(type("Session", (), {"vdd": 1.8})())
     assert runs == [("phase_sweep_settle", "200p")]
     assert phase_sweep.MAX_STEP == "50p"
+
+
+def test_fine_threshold_is_midway_between_the_last_early_and_first_late():
+    from bench.phase_sweep import fine_threshold
+    offsets = np.array([-19, -16, -22, -13, -25, -10]) * 1e-12
+    picks = (offsets < -17.5e-12).astype(int)
+    assert fine_threshold(offsets, picks) == pytest.approx(-17.5e-12)
+    assert fine_threshold(offsets[::-1], picks[::-1]) == pytest.approx(-17.5e-12)
+    # a detector that turns at +17.5 ps reads the other way round
+    assert fine_threshold(-offsets, (-offsets < 17.5e-12).astype(int)) == pytest.approx(17.5e-12)
+
+
+@pytest.mark.parametrize("picks", [[1, 1, 1], [0, 0, 0], [0, 1, 1]])
+def test_fine_threshold_refuses_no_turn_or_an_overlap(picks):
+    from bench.phase_sweep import fine_threshold
+    with pytest.raises(MeasureError):
+        fine_threshold(np.array([-25, -18, -10]) * 1e-12, np.array(picks))
+
+
+def test_fine_threshold_refuses_a_missing_offset():
+    from bench.phase_sweep import fine_threshold
+    with pytest.raises(MeasureError):
+        fine_threshold(np.array([-25, np.nan, -10]) * 1e-12, np.array([1, 1, 0]))
+
+
+def test_guard_grows_with_the_threshold_on_either_side():
+    from bench.phase_sweep import guard_for
+    assert guard_for(-18.8e-12) == pytest.approx(21.8e-12)
+    assert guard_for(4.1e-12) == pytest.approx(7.1e-12)
