@@ -53,7 +53,7 @@ schematic.
 | Bias settling with its loads (us) | plan: 0.5 | 0.508 | 0.553 | 0.476 | schematic, bias bench |
 | DTC range (ps) | at least 1300 | 1486 | 1440 | 1543 | schematic, DTC bench (not yet drawn) |
 | Largest DTC step (ps) | at most 15 | 7.22 | 8.22 | 6.72 | schematic, DTC bench (not yet drawn) |
-| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 14.6 | | | schematic, mismatch bench |
+| Largest DTC carry step in mismatch samples 1 and 2, each unit with its own mismatch (ps) | at most 15 | 7.37 | | | schematic, mismatch bench, run of 21 December |
 | DTC INL over all codes (LSB) | stretch: 1 | 32.8 | 46.8 | 16.5 | schematic, DTC bench |
 | DTC INL over the codes in use (LSB) | plan: 1 | 0.25 | 0.33 | 0.22 | schematic, DTC bench |
 | DTC LSB (ps) | plan: 5.5 to 8 | 6.82 | 7.13 | 6.51 | schematic, DTC bench |

@@ -70,3 +70,5 @@ The curve stays within 0.4 LSB of its line over the codes in use and flattens ab
 ## Mismatch
 
 bench/mismatch.py runs the DTC, after the DTC bench's warm-up, over code 0, 255 and 0, then the fifteen carries of the upper bits (15 to 16, 31 to 32 and so on up to 239 to 240), and then the DCO bench's band sweep, in one mismatch sample. The seed reaches the decks through the header that signoff writes for the sample (MC_MM_SWITCH = 1 and `.option seed`), which every deck includes, so the settling run and the sweep see the same devices. On the schematic of 951e287 one sample (seed 1, at tt) was run by hand with the header of a signoff sample, because `signoff sim` takes no single sample: the largest carry step was 7.32 ps, the delay at code 0 2052 ps, and the band overlap 0.719. The DTC part took 277 s and the DCO part 332 s of CPU. The mismatch bench has not been run on the present schematic, whose reference copy (16/4) and source unit (8/1) were made larger to cut the mismatch of the current.
+
+The clean-clone CI run of 8db0176 read a largest carry step of 14.6 ps in sample 1, at the 127 to 128 carry. That figure was not the circuit's. The kit's MIM symbol writes no `mult`, so each bit's array moved as one unit with the spread of a single capacitor (see the note on MIM arrays in mismatch runs). With `mult` equal to `m` on every array, `signoff sim signoff/laitro.toml mismatch --corner tt --samples 2 -j 1` (21 December 2026) gave 7.37 ps in sample 1 and 7.03 ps in sample 2, with the delay at code 0 at 1791 and 1817 ps. Samples 3 to 5 have not been run with it.
