@@ -77,13 +77,14 @@ LEAST_DCO_DELAY = 10e-12
 # Settling cycles whose mean edge error gives the detector's lock point
 LOCK_POINT_CYCLES = 100
 
-# The DCO in place creeps by about 0.3% for some 250 ns after it starts (988.8 MHz at 40 ns, 991.7 MHz at 250 ns at
-# tt), while its input filter and gate line find their level under the running ring. The trim run goes on to
-# 300 ns, and the transistor runs start from its DCO input, taken just after a reference edge as every loop run starts.
+# The DCO in place creeps by about 0.3% for some 250 ns after it starts (988 MHz at 60 ns, 990.5 MHz at 280 ns at
+# tt), because the running ring pulls the bias cell's vbp_dco about 2 mV below where it sits with the ring stopped.
+# The trim run goes on to 300 ns, and the transistor runs start from its vbp_dco and DCO input, taken just after a
+# reference edge as every loop run starts.
 TRIM_STOP = 300e-9
 STATE_LAG = 0.5e-9
 CREEP_WINDOW = (60e-9, 160e-9)
-TRIM_STATE_NODES = ["xdco.xoutput.vbias_filtered"]
+TRIM_STATE_NODES = ["xdco.xoutput.vbias_filtered", "vbp_dco"]
 
 
 def bits(name, value, width, vdd):

@@ -23,4 +23,14 @@ xdtc div_out dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 clk_logic vbp_dtc dtc_out t
 xbbpd ref dtc_out early vdda vssa bbpd
 xpfd ref trip up down first vdda vssa pfd
 
+* Wire estimates between blocks at about 0.15 fF a micrometre of second metal, for lengths of a placement in
+* signal order (reference buffer and bias, DCO, divider, DTC, detectors). A drawn top replaces them.
+cwire_clk_logic clk_logic vssa 30f
+cwire_vbp_dco vbp_dco vssa 38f
+cwire_vbp_dtc vbp_dtc vssa 38f
+cwire_dco_out dco_out vssa 23f
+cwire_div_out div_out vssa 15f
+cwire_dtc_out dtc_out vssa 9f
+cwire_trip trip vssa 9f
+
 .ends

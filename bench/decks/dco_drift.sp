@@ -15,13 +15,12 @@
 vdco vdco 0 {supply}
 vsupply vdd 0 {supply}
 
-* bias cell, clocked by the reference through a kit inverter, with the DTC sources on its other output
+* bias cell, clocked by the reference through a kit inverter, with the DTC, idle, on its other output
 vref_clock ref_source 0 pulse(0 {supply} 0 100p 100p 4.9n 10n)
 rref_clock ref_source ref_in 1k
 xref_drive ref_in 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 xbias clk vbias vbp_dtc vdd 0 bias
-xdtc_source dtc_drain vbp_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=140
-vdtc_drain dtc_drain 0 0.5
+xdtc_load 0 0 0 0 0 0 0 0 0 0 vbp_dtc dtc_idle_out dtc_idle_trip vdd 0 dtc
 
 venable enable 0 {supply}
 

@@ -19,13 +19,10 @@ xdrive src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 
 xdut clk modulus0 modulus1 modulus2 reset out vdd_dut 0 divider
 
-* next stage: the DTC's start input gate and its own loads behind 10 fF of wire. The whole dtc cell
-* doubles the run time and adds nothing that out can see.
-xstart out 0 0 vdd vdd start_b sky130_fd_sc_hd__inv_1
-xstart_delay start_b 0 0 vdd vdd start_d1 sky130_fd_sc_hd__inv_1
-xstart_begin start_b start_late 0 0 vdd vdd begin sky130_fd_sc_hd__nor2_2
-vstart_late start_late 0 0
-cwire_load out 0 10f
+* next stage: the DTC behind the analog top's wire estimate on div_out. Its current source is off, so its ramp
+* stays idle, since out sees only its start stage.
+xdtc_load out 0 0 0 0 0 0 0 0 0 vdd dtc_idle_out dtc_idle_trip vdd 0 dtc
+cwire_load out 0 15f
 
 .option method=trap klu
 * Start from zero node voltages: reset sets every state, and the operating point would cost more than the run.

@@ -7,6 +7,7 @@ Laitro closed loop on transistors with the logic in d_cosim
 .include spice/dco.spice
 .include spice/divider.spice
 .include spice/laitro_analog.spice
+.include stdcells.spice
 .include params.spice
 .include stimulus.spice
 .option method=trap klu
@@ -22,6 +23,11 @@ xana ref_in clk_logic early first up down band0 band1 band2 band3 band4
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30
 + fb0 fb1 fb2 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 modulus0 modulus1 modulus2 divider_reset dco_enable
 + clk_out vdda 0 laitro_analog
+
+* the logic's clock-tree root on clk_logic, with about 1 pF of tree behind it, on the logic's own supply
+vdig vdig 0 {vdd}
+xclock_root clk_logic 0 0 vdig vdig clock_tree sky130_fd_sc_hd__clkbuf_16
+ctree clock_tree 0 1p
 
 * clock tree load, about 0.5 pF
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1 m=1 mult=1

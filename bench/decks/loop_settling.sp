@@ -7,6 +7,7 @@ Laitro settling run: fitted DCO and divider in d_cosim, the detectors, DTC and b
 .include params.spice
 .include stimulus.spice
 .include dco_fit.spice
+.include stdcells.spice
 .option method=trap klu
 
 * supply
@@ -21,6 +22,17 @@ xbias ref vbp_dco vbp_dtc vdda 0 bias
 xdtc div_out dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 clk_logic vbp_dtc dtc_out trip vdda 0 dtc
 xbbpd ref dtc_out early vdda 0 bbpd
 xpfd ref trip up down first vdda 0 pfd
+
+* wire estimates of the analog top, and the logic's clock-tree root on its own supply
+cwire_clk_logic clk_logic 0 30f
+cwire_vbp_dco vbp_dco 0 38f
+cwire_vbp_dtc vbp_dtc 0 38f
+cwire_div_out div_out 0 15f
+cwire_dtc_out dtc_out 0 9f
+cwire_trip trip 0 9f
+vdig vdig 0 {vdd}
+xclock_root clk_logic 0 0 vdig vdig clock_tree sky130_fd_sc_hd__clkbuf_16
+ctree clock_tree 0 1p
 
 * the DCO's input: its gate-line driver with the whole line, drains near vtop, as in the DCO's bias run
 xoutput vdda vbp_dco ring_a ring_b vgate vdump foot dco_stopped vdda 0 dco_output

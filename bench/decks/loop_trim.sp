@@ -19,8 +19,8 @@ vdda vdda 0 {vdd}
 rref ref_source ref_in 50
 xref ref_in ref clk_logic vdda 0 reference_buffer
 xbias ref vbp_dco vbp_dtc vdda 0 bias
-xdtc_source dtc_drain vbp_dtc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vdtc_drain dtc_drain 0 0.5
+* the DTC, idle, on vbp_dtc
+xdtc_load 0 0 0 0 0 0 0 0 0 0 vbp_dtc dtc_idle_out dtc_idle_trip vdda 0 dtc
 
 * preset codes
 * the DCO starts when it would in the loop deck
@@ -84,7 +84,7 @@ xdiv dco_out modulus0 modulus1 modulus2 divider_reset div_out vdda 0 divider
 .control
 set num_threads=1
 run
-wrdata loop_trim.txt v(dco_out) v(xdco.vgate) v(xdco.xoutput.vbias_filtered)
+wrdata loop_trim.txt v(dco_out) v(xdco.vgate) v(xdco.xoutput.vbias_filtered) v(vbp_dco)
 .endc
 
 .end
