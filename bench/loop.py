@@ -206,19 +206,19 @@ def model_table(table):
     return full
 
 
-def model_ten_cycles(session, inputs, presets, latency, start_error, cycles=TRANSISTOR_CYCLES):
+def model_ten_cycles(session, inputs, presets, latency, lock_point, start_error, cycles=TRANSISTOR_CYCLES):
     """Edge errors of the model over the ten transistor cycles, from their presets and first edge error.
 
-    The model takes this bench's band table, DTC line and divider latency, without noise, so the comparison sees
-    the transistor DCO against the band table. This bench measures no fine-step response, so the model's DCO steps
-    at once. The model's cycle 0 is the start edge, at the given error.
+    The model takes this bench's band table, DTC line, divider latency and detector lock point, without noise, so
+    the comparison sees the transistor DCO against the band table. This bench measures no fine-step response, so the
+    model's DCO steps at once. The model's cycle 0 is the start edge, at the given error.
     """
     out = session.run_folder("model_ten_cycles")
     notes = []
     text = model.corner_text(Path(inputs), session.vdd, session.temp, notes)
-    quiet = tuple(model.NOISE_FALLBACK) + ("fine_step_instant", "fine_step_tau_ns", "divider_latency_ps")
+    quiet = tuple(model.NOISE_FALLBACK) + ("fine_step_instant", "fine_step_tau_ns", "divider_latency_ps", "bbpd_offset_ps")
     lines = [line for line in text.splitlines() if not line.startswith(quiet)]
-    lines.append(f"divider_latency_ps {latency * 1e12:.2f}")
+    lines += [f"divider_latency_ps {latency * 1e12:.2f}", f"bbpd_offset_ps {lock_point * 1e12:.2f}"]
     (out / "corner.txt").write_text("".join(line + "\n" for line in lines))
     band, fine, k = presets
     keys = {"channel": CHANNEL, "preset_band": band, "preset_fine": fine, "preset_k": k,
@@ -627,7 +627,7 @@ def measure(session):
         settling = pool.submit(settling_chain, session, table, (band, fine, k), bias, dtc_line, aim)
         ten, settled = transistor.result(), settling.result()
     ten["model_errors"] = model_ten_cycles(session, settled["inputs"], (band, ten["trimmed"], k), ten["divider_latency"],
-                                           ten["errors"][0])
+                                           settled["lock_point"], ten["errors"][0])
     np.savetxt(session.folder / "ten_cycle_errors.csv",
                np.column_stack([np.arange(1, ten["errors"].size + 1), ten["errors"] * 1e12, ten["model_errors"] * 1e12]),
                delimiter=",", fmt=["%d", "%.2f", "%.2f"], header="cycle,transistor_ps,model_ps", comments="")

@@ -65,6 +65,38 @@ figures. Shorter dwells for the faster fine codes would average fewer periods in
 periods already scatter by about 0.05% (fine code 255 at tt in the CI run). Dwells that are not whole half periods
 of the reference would also read each band at another phase of the reference's ripple.
 
+## The sweep one run a code, its step from its fastest band
+
+The band sweep now makes one ngspice run for each fine code (`dco_fine255`, `dco_fine0`, `dco_fine128`, and the
+table in `dco/dco_table.csv` as before), so that a bench can run them side by side and give each its own step.
+Fine code 255 runs first at 12.5 ps, which gives the fastest band of any corner (1559 MHz at ff) 51 steps a cycle.
+The other codes run at the step that gives the fastest band of the 255 run 50 steps a cycle, rounded down to
+0.1 ps, because no band runs faster at a lower code. At tt that is 15.8 ps. After each run the bench refuses a
+sweep whose fastest band held fewer than 50 steps a cycle (`check_sweep_step`). The loop bench sweeps fine 0 and
+255 over every band and fine 128 only over the channel's band and two on either side, which is all that its fitted
+DCO and the trim use. The model's table gets fine 128 of the other bands on the line between their end codes, as
+the model itself takes a band given at its end codes.
+
+The mismatch bench keeps fine 0 and 255 over every band, because the band overlap needs every pair of bands. Its
+bias run for the DTC part is the DTC bench's settling run, which stays.
+
+The DCO decks and the loop's trim deck now load vbp_dtc with the present DTC, idle with its start low, in place of
+140 source devices (or one, in the trim deck). The divider deck's load is now the present DTC with its current source off, in
+place of the first cut's start stage, behind 15 fF of wire.
+
+| Part, tt, 21 December 2026 | CPU s | Run folder |
+|---|---|---|
+| mismatch sample 1, DTC part | 144 | build/signoff/mismatch_mult2 |
+| mismatch sample 1, DCO part (bias, fine 255, fine 0) | 177 | build/signoff/mismatch_mult2 |
+| mismatch sample 2, whole | 318 | build/signoff/mismatch_mult2 |
+| divider, with the DTC as its load | 82 | build/signoff/blocks1_tt |
+| phase sweep, with its fine pass | 137 | build/signoff/blocks1_tt |
+
+The mismatch figures come from `signoff sim signoff/laitro.toml mismatch --corner tt --samples 2 -j 1`, the
+divider and phase sweep from `LAITRO_BLOCKS=phase_sweep,divider signoff sim signoff/laitro.toml blocks --corner tt`.
+The machine was shared with other simulations, so these CPU figures are high by a share that depends on the load.
+A mismatch sample took about 814 s in the clean-clone CI run of 8db0176, under a heavier load.
+
 ## Open points
 
 The sweep ran at 14 ps in every run above, which gave the fastest band at ff 46 steps a cycle, short of the 50

@@ -120,3 +120,41 @@ The levers that remain are these, none of them built:
   ends. It is now a line through three codes.
 - The settling run's 16 preset cycles could be counted the same way, but its deck (`loop_settling.sp`) and its
   cosim library are outside this change.
+
+## Two chains side by side
+
+The bench used to run its ngspice decks one after the other, although only the settling run's start needs anything
+from the transistor runs. It now runs them as two chains in threads, each ngspice run on its own core:
+
+| Chain | Runs | Waits for |
+|---|---|---|
+| fit, DCO side | bias run, band sweep at fine 255, fine 0, fine 128 over five bands | |
+| fit, DTC side | DTC bias run from the DCO bench's bias, DTC fit | the DCO bias run |
+| transistor | trim (300 ns), aim, check, ten cycles | the fit |
+| settling | release run, first-trip run, settling run, model | the fit, and the aim run's divider latency and buffer delay |
+
+The model's replay of the ten cycles comes last. Each run's CPU is its own (`os.wait4` on the run), written to
+`cpu.txt` in its folder and printed with its start and end as a progress line, which `make loop` shows. The figures
+`loop_fit_cpu_s`, `loop_settling_run_cpu_s` and `loop_transistor_runs_cpu_s` are sums of these. `loop_cpu_s` is the
+CPU of every run and the model together.
+
+Loop bench at tt, `signoff sim signoff/laitro.toml loop --corner tt --out build/signoff/loop1_tt`, 21 December
+2026, on commit 92d1978, with other simulations sharing the machine:
+
+| Run | CPU (s) |
+|---|---|
+| `loop_dco_bias` | 10 |
+| `loop_dco_fine255`, `loop_dco_fine0`, `loop_dco_fine128` | 104, 94, 11 |
+| `loop_dtc_bias`, `loop_dtc` | 98, 60 |
+| `transistor_trim` (300 ns) | 268 |
+| `transistor_aim`, `transistor_check`, `transistor` | 149, 148, 328 |
+| `settling_release`, `settling_first`, `settling` | 31, 29, 429 |
+| `loop_cpu_s` | 1,758 |
+
+The run took 26.5 minutes from its first ngspice run to its figures. Its longest path was the fit (about 220 s of
+CPU), the trim and aim runs (417 s), then the check and ten-cycle runs (476 s) beside the settling chain (458 s), so
+about 1,110 s of the 1,758. The band sweep fell from about 386 s to 209 s, because fine 128 runs over five bands
+and fine 0 at the step that its fastest band needs.
+
+The clean-clone run of 8db0176 took 3,525 s at tt under the load of the whole CI; the cut cannot be read from these
+two runs alone, because a run under load takes two to four times the CPU.
