@@ -29,7 +29,6 @@ TRANSISTOR_CYCLES = 10
 WINDOW = 100e-12
 EDGE = 40e-12
 RESET_CYCLES = 1
-SETTLE_CYCLES = 20
 
 # The DCO's input filter and gate line, loaded as in the loop in the DTC fit run, and named as in the loop
 DCO_INPUT_NODES = ["xdco.xoutput.vbias_filtered", "xdco.vgate"]
@@ -142,7 +141,7 @@ def link(folder, name, target):
 
 
 def fitted_oscillator(table):
-    """A d_osc model whose control is band * 256 + fine, through the DCO bench's three codes of every band."""
+    """A d_osc model whose control is band * 256 + fine, through the loop bench's codes of every band."""
     controls, frequencies = [], []
     for band, codes in sorted(table.items()):
         for fine in sorted(codes):
@@ -340,18 +339,30 @@ def detector_lock_point(errors, cycles=LOCK_POINT_CYCLES):
     return float(np.mean(errors[-cycles:]))
 
 
-def run_settling(session, name, points, presets, stop, table, divider_latency, bias):
+def run_settling(session, name, points, presets, stop, table, divider_latency, bias, pulses, shift=LEAST_DCO_DELAY):
     folder = session.run_folder(name)
     link(folder, "laitro_settling.so", ROOT / "build" / "cosim-settling" / "laitro_settling.so")
     dco.link_stdcells(session, name)
     # the settling run loads vbp_dco with the DCO's input alone, outside any dco instance
     nodes = {node.removeprefix("xdco."): volts for node, volts in bias.items()}
-    (folder / "stimulus.spice").write_text(stimulus(points, presets, session.vdd, nodes, ""))
+    text = stimulus(points, presets, session.vdd, nodes, "") + burst_source(pulses, session.vdd) + "\n"
+    (folder / "stimulus.spice").write_text(text)
     (folder / "dco_fit.spice").write_text(fitted_oscillator(table))
-    params = {"tstop": f"{stop:.6e}", "tmax": SETTLING_STEP, "latency": f"{divider_latency:.4e}"}
+    params = {"tstop": f"{stop:.6e}", "tmax": SETTLING_STEP, "latency": f"{divider_latency:.4e}", "dco_shift": f"{shift:.5e}"}
     folder = session.simulate(name, "loop_settling", params, minutes=90, expect=["settling.txt"])
     names = ["ref_in", "ref", "dtc_out", "div_out", "lock", "supply", "divider_reset"] + [f"fine{bit}" for bit in range(8)]
+    names += ["dco_view"]
     return dict(zip(["time"] + names, waves.read_wrdata(folder / "settling.txt", len(names))))
+
+
+def settling_plan(counted, trip, target, period, least=LEAST_DCO_DELAY):
+    """The fitted DCO's edge that the divider must take for the first trip to meet target, as a first run's counted
+    edge and trip show, and the delay on the DCO's output (least to least plus a period) that puts an edge there,
+    for a first run whose DCO was delayed by least."""
+    if not period > 0 or not trip > counted:
+        raise MeasureError("the settling plan needs a counted DCO edge before the trip and the DCO's period")
+    wanted = target - (trip - counted)
+    return float(wanted), float(least + (wanted - counted) % period)
 
 
 def first_fall(time, value, level, what):
@@ -744,30 +755,47 @@ def transistor_runs(session, table, presets, bias, aim_result):
 
 
 def settling_chain(session, table, presets, bias, dtc_line, aim_result):
-    """The settling run with the fitted DCO and divider, and the model on the same sequence."""
+    """The settling run with the fitted DCO and divider, and the model on the same sequence.
+
+    Like the transistor runs, the settling run keeps its reference regular from t = 0, so that the bias cell's
+    references see no long cycle. The logic counts its preset cycles on bench edges and the divider is released on
+    one more. A first run to the first trip shows where the DCO's edge must be, and a delay on the fitted DCO's output
+    puts it there, so that the first trip comes START_ERROR after the TEN_FIRST-th reference edge.
+    """
     level = session.vdd / 2
-    band, fine, k = presets
-    settle = [cycle * REFERENCE_PERIOD for cycle in range(1, SETTLE_CYCLES + 1)]
+    ten_first = TEN_FIRST * REFERENCE_PERIOD
+    divider_latency, _ = aim_result.result()
 
-    # where the logic releases the divider: the same logic and reference in both runs
-    wave = run_settling(session, "settling_release", reference_edges(settle), (band, fine, k), settle[-1] + REFERENCE_PERIOD,
-                        table, 0.2e-9, bias)
-    released = first_fall(wave["time"], wave["divider_reset"], level, "divider_reset")
-    held = [edge for edge in settle if edge + REFERENCE_PERIOD / 2 < released]
-    # the first trip comes about 12 ns after the release, and the run ends before the next logic edge
-    quiet = held + [held[-1] + 2.5 * REFERENCE_PERIOD]
-    divider_latency, buffer_delay = aim_result.result()
-
-    # the fitted blocks up to their first trip
-    wave = run_settling(session, "settling_first", reference_edges(quiet), (band, fine, k), quiet[-1], table, divider_latency, bias)
-    settling_trip = first_rise_after(wave["time"], wave["dtc_out"], level, released, "dtc_out")
+    # the fitted blocks to their first trip, released about where the trip would meet the aim
+    rising = [cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST + 2)]
+    rises, falls = clock_edges(rising)
+    clock = np.concatenate([rises, falls])
+    period = 1 / (CHANNEL / REFERENCE_PERIOD)
+    guess = ten_first + CLOCK_LAG + START_ERROR - TRIP_AFTER_LOGIC + period / 2
+    instant = release_instant(guess, period, 0.0, clock)
+    wave = run_settling(session, "settling_first", reference_edges(rising), presets, ten_first + 3e-9, table,
+                        divider_latency, bias, logic_burst(instant, rises, falls))
+    time = wave["time"]
+    view = waves.crossings(time, wave["dco_view"], level, "rise")
+    # the logic holds the preset code from well before the release
+    dco_period = float(np.mean(np.diff(view[(view > instant - 20e-9) & (view < instant)])))
+    counted = first_after(view, instant + 0.1e-9, "the fitted DCO")
+    trip = first_rise_after(time, wave["dtc_out"], level, instant, "dtc_out")
+    target = first_rise_after(time, wave["ref"], level, ten_first - REFERENCE_PERIOD / 2, "the first reference edge") + START_ERROR
+    wanted, shift = settling_plan(counted, trip, target, dco_period)
+    instant = release_instant(wanted, dco_period, 0.0, clock)
 
     # settling run: +100 ps start, +150 ps reference step at cycle 60
-    first = settling_trip - START_ERROR - buffer_delay
-    rising = [first + cycle * REFERENCE_PERIOD + STEP * (cycle + 1 >= STEP_CYCLE) for cycle in range(CYCLES)]
-    wave = run_settling(session, "settling", reference_edges(held + rising), (band, fine, k), rising[-1] + REFERENCE_PERIOD / 2, table, divider_latency, bias)
+    rising = [cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST)]
+    rising += [ten_first + cycle * REFERENCE_PERIOD + STEP * (cycle + 1 >= STEP_CYCLE) for cycle in range(CYCLES)]
+    wave = run_settling(session, "settling", reference_edges(rising), presets, rising[-1] + REFERENCE_PERIOD / 2, table,
+                        divider_latency, bias, logic_burst(instant, rises, falls), shift)
+    view = waves.crossings(wave["time"], wave["dco_view"], level, "rise")
+    taken = first_after(view, instant + 0.1e-9, "the fitted DCO")
+    if abs(taken - wanted) > dco_period / 4:
+        raise MeasureError(f"the settling run's divider took the DCO edge at {taken * 1e9:.3f} ns, planned {wanted * 1e9:.3f} ns")
     reference = waves.crossings(wave["time"], wave["ref"], level, "rise")
-    reference = reference[reference > released]
+    reference = reference[reference > ten_first - REFERENCE_PERIOD / 2]
     if reference.size != CYCLES:
         raise MeasureError(f"found {reference.size} reference edges in the settling run, expected {CYCLES}")
     errors = edge_errors(reference, waves.crossings(wave["time"], wave["dtc_out"], level, "rise"))
@@ -778,9 +806,18 @@ def settling_chain(session, table, presets, bias, dtc_line, aim_result):
 
     # the model on the same sequence, fitted to this bench's own block runs
     inputs = model_inputs(session, "loop_model_inputs", table, *dtc_line)
-    model_errors, _presets = model.settling_edges(session, inputs, (band, fine, k), divider_latency)
+    model_errors, _presets = model.settling_edges(session, inputs, presets, divider_latency)
     return {"errors": errors, "lock": lock, "lock_point": lock_point, "model_errors": model_errors, "inputs": inputs,
-            "cpu": session.cpu_of("settling_release", "settling_first", "settling"), "run_cpu": session.cpu_of("settling")}
+            "cpu": session.cpu_of("settling_first", "settling"), "run_cpu": session.cpu_of("settling"),
+            "dco_shift": shift, "dco_edge_miss": taken - wanted}
+
+
+def first_after(edges, after, what):
+    later = np.asarray(edges, float)
+    later = later[later > after]
+    if later.size == 0:
+        raise MeasureError(f"{what} has no edge after {after * 1e9:.3f} ns")
+    return float(later[0])
 
 
 def figures(ten, settled, presets, fit_cpu, total_cpu):
@@ -799,6 +836,8 @@ def figures(ten, settled, presets, fit_cpu, total_cpu):
         "loop_settling_final_error_ps": errors[-1] * 1e12,
         "lock_flag_cycles": float(np.count_nonzero(settled["lock"])),
         "loop_settling_cpu_s": fit_cpu + settled["cpu"],
+        "loop_settling_dco_shift_ps": settled["dco_shift"] * 1e12,
+        "loop_settling_dco_edge_miss_ps": settled["dco_edge_miss"] * 1e12,
         "loop_transistor_cycles": ten["cycles"],
         "loop_transistor_count_errors": ten["count_errors"],
         "loop_transistor_wrong_corrections": float(wrong_corrections(transistor_errors, decisions, fine_codes[:-1],

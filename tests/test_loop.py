@@ -247,3 +247,18 @@ def test_cycle_difference_takes_the_largest_either_way():
 def test_cycle_difference_refuses_missing_cycles(model):
     with pytest.raises(MeasureError):
         loop.cycle_difference(model, np.array([1e-12, 2e-12, 3e-12]))
+
+
+def test_settling_plan_delays_the_dco_by_less_than_a_period():
+    period = 1.0e-9
+    least = loop.LEAST_DCO_DELAY
+    # the first run counted the edge at 47 ns and tripped 12.3 ns later; a trip at 59.45 ns needs the DCO 150 ps later
+    wanted, shift = loop.settling_plan(47e-9, 59.3e-9, 59.45e-9, period)
+    assert wanted == pytest.approx(47.15e-9)
+    assert shift == pytest.approx(least + 0.15e-9)
+    # a trip 150 ps earlier needs the next edge, a period less 150 ps later
+    wanted, shift = loop.settling_plan(47e-9, 59.3e-9, 59.15e-9, period)
+    assert wanted == pytest.approx(46.85e-9)
+    assert shift == pytest.approx(least + period - 0.15e-9)
+    with pytest.raises(MeasureError):
+        loop.settling_plan(47e-9, 46e-9, 59.15e-9, period)

@@ -1,6 +1,6 @@
 Laitro settling run: fitted DCO and divider in d_cosim, the detectors, DTC and bias on transistors
-* The bench writes params.spice (tstop, tmax, latency), stimulus.spice (reference, reset and presets)
-* and dco_fit.spice (the DCO's band table at this corner as a d_osc model).
+* The bench writes params.spice (tstop, tmax, latency, dco_shift), stimulus.spice (reference, reset, presets and
+* the logic clock's extra edges) and dco_fit.spice (the DCO's band table at this corner as a d_osc model).
 
 .include header.spice
 .include cells.spice
@@ -53,9 +53,15 @@ cstopped dco_stopped 0 30f
 aread [clk_logic rst_n early first up down preset_band0 preset_band1 preset_band2 preset_band3 preset_band4 preset_fine0
 + preset_fine1 preset_fine2 preset_fine3 preset_fine4 preset_fine5 preset_fine6 preset_fine7 preset_k0 preset_k1 preset_k2 preset_k3 preset_k4
 + preset_k5 preset_k6 preset_k7 preset_k8 preset_k9 preset_k10 preset_k11]
-+ [d_clk_logic d_rst_n d_early d_first d_up d_down d_preset_band0 d_preset_band1 d_preset_band2 d_preset_band3 d_preset_band4 d_preset_fine0
++ [d_clk_reference d_rst_n d_early d_first d_up d_down d_preset_band0 d_preset_band1 d_preset_band2 d_preset_band3 d_preset_band4 d_preset_fine0
 + d_preset_fine1 d_preset_fine2 d_preset_fine3 d_preset_fine4 d_preset_fine5 d_preset_fine6 d_preset_fine7 d_preset_k0 d_preset_k1 d_preset_k2 d_preset_k3 d_preset_k4
 + d_preset_k5 d_preset_k6 d_preset_k7 d_preset_k8 d_preset_k9 d_preset_k10 d_preset_k11] to_logic
+
+* The logic counts its preset cycles on extra clock edges from the bench and takes the divider's release on one more,
+* as in the transistor runs. Only the logic's own clock gets them, never the DTC's.
+aburst [burst] [d_burst] to_logic
+.model clock_merge d_xor(rise_delay=1p fall_delay=1p input_load=1e-15)
+aclock [d_clk_reference d_burst] d_clk_logic clock_merge
 
 * The first node of each vector is its most significant bit
 acontrol [d_dco d_preset_k11 d_preset_k10 d_preset_k9 d_preset_k8 d_preset_k7 d_preset_k6 d_preset_k5 d_preset_k4 d_preset_k3 d_preset_k2 d_preset_k1 d_preset_k0
@@ -75,7 +81,16 @@ adrive [d_div_out d_dtc0 d_dtc1 d_dtc2 d_dtc3 d_dtc4 d_dtc5 d_dtc6 d_dtc7 d_lock
 * fitted DCO: its code band*256 + fine as a voltage sets the frequency
 bcode code 0 v = (256*v(band0) + 512*v(band1) + 1024*v(band2) + 2048*v(band3) + 4096*v(band4)
 + + 1*v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4) + 32*v(fine5) + 64*v(fine6) + 128*v(fine7)) / {vdd}
-adco code d_dco dco_fitted
+adco code d_dco_free dco_fitted
+
+* The bench sets the DCO's phase with a delay on its output, because d_osc's own initial phase does not carry
+* through the logic's change of code at reset
+.model dco_shift d_buffer(rise_delay={dco_shift} fall_delay={dco_shift} input_load=1e-15)
+ashift d_dco_free d_dco dco_shift
+
+* the fitted DCO's edges, for the bench alone
+aview [d_dco] [dco_view] to_analog
+rload_view dco_view 0 1meg
 
 * recorded logic outputs
 rload_lock lock 0 1meg
@@ -104,6 +119,7 @@ rload_divider_reset divider_reset 0 1meg
 set num_threads=1
 run
 wrdata settling.txt v(ref_in) v(ref) v(dtc_out) v(div_out) v(lock) i(vdda) v(divider_reset) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(fine7)
++ v(dco_view)
 .endc
 
 .end

@@ -157,28 +157,40 @@ that the specification allows. The `loop` bench therefore uses the specification
 names the run that made it:
 
 - The settling run keeps the reference buffer, bias, DTC, BBPD and PFD on transistors. The DCO is a d_osc through
-  the DCO bench's band table at that corner, and the divider is a counter in the cosim library with the transistor
-  divider's latency. It starts from the preset band, fine code and k with a +100 ps phase error, steps the
+  the loop bench's own band table at that corner, and the divider is a counter in the cosim library with the
+  transistor divider's latency. It starts from the preset band, fine code and k with a +100 ps phase error, steps the
   reference by +150 ps at cycle 60 and runs 200 reference cycles. `locked_cycles` counts back from the end the
   cycles whose edge error at the detector stays within 100 ps, measured on the analog nodes.
-- The transistor run has every block on transistors for ten reference cycles, on a reference that is regular from
-  t = 0. The logic counts its reset and preset cycles on a short burst of bench edges added to its own clock, and one
-  more edge releases the divider when the bench chooses, so the runs skip the 16 preset cycles and the bias cell's
-  references never see a long cycle. A delay on the DCO's enable sets the DCO's phase. The fine code is first trimmed
-  from a short run of the DCO in place, the start is aimed from a run with the trimmed code, a check run to the first
-  trip takes its miss off the delay, and the ten cycles start 10 ps late, in lock. The bench counts the DCO edges in
-  each divided period against the modulus and judges every decision and fine step against the detector's lock point,
-  the mean edge error over the last 100 cycles of the settling run (doc/notes/loop-transistor-start.md). It also
-  prints the count by sign alone. `analog_power_mw` comes from this run.
+- The transistor run has every block on transistors for ten reference cycles. The fine code is trimmed from a
+  300 ns run of the DCO in place, and every later run starts from that run's vbp_dco, DCO input filter and gate
+  line, because the running ring pulls vbp_dco about 2 mV below where it sits with the ring stopped and the DCO
+  would otherwise creep through the ten cycles. The start is aimed from a run with the trimmed code, a check run to
+  the first trip takes its miss off the DCO's start delay, and the ten cycles start 10 ps late, in lock. The bench
+  counts the DCO edges in each divided period against the modulus, judges every decision and fine step against the
+  detector's lock point (the mean edge error over the last 100 cycles of the settling run), and takes the worst edge
+  error: these are the rows `lock_transistor_count`, `lock_transistor_sign` and `lock_transistor_window`.
+  `analog_power_mw` comes from this run.
+- Both runs keep the reference regular from t = 0. The logic counts its reset and preset cycles on a short burst of
+  bench edges added to its own clock, and one more edge releases the divider when the bench chooses, so the runs
+  skip the 16 preset cycles and the bias cell's references never see a long cycle. The transistor runs set the
+  DCO's phase with a delay on its enable, the settling run with the d_osc's initial phase.
 - The model runs the settling run's sequence with the same band table, presets and divider latency, and
   `model_step_error_pct` compares the time to correct 90% of the reference step at the slew that each run shows
   while it corrects the step (fitted from 20% to 80% of the step corrected). LMS is off in both runs, so k stays at
-  the preset. The time from the step to the 90% crossing is printed too, but it depends on the phase of the
-  bang-bang limit cycle at the step by a cycle or two either way (doc/notes/loop-model-agreement-ff.md).
+  the preset. The model also replays the ten transistor cycles from their presets and first edge error, with the
+  settling run's lock point as its detector offset, and the bench prints the largest difference of the two runs'
+  edge errors, cycle by cycle (`loop_ten_cycle_model_worst_diff_ps`). Both comparisons use the loop bench's band
+  table and a straight DTC line, and the model's DCO steps at once, because the loop bench measures no fine-step
+  response.
 
-Every run starts from the bias cell's nodes and the DCO's input filter as a 0.6 us run of the DTC fit deck at a
-1 ns step leaves them, itself started from the DCO bench's settled bias, because the switched-capacitor references
-would otherwise need 0.5 us of settling in every run. All loop runs use the reset gains of the register block.
+The bench runs its decks as two chains side by side, each ngspice run on its own core: after the fit (band sweep
+beside the DTC fit), the transistor chain runs trim, aim, check and the ten cycles, while the settling chain waits
+only for the aim run's divider latency and buffer delay. Every run starts from the bias cell's nodes as a 0.6 us run
+of the DTC fit deck at a 1 ns step leaves them, itself started from the DCO bench's settled bias. Each run prints a
+progress line with its CPU as it starts and ends, which `make loop` shows. The analog top carries wire estimates on
+the nets between blocks (clk_logic, vbp_dco, vbp_dtc, dco_out, div_out, dtc_out and trip), and the loop decks load
+clk_logic with a clock-tree root buffer and 1 pF of tree on a supply of its own. All loop runs use the reset gains
+of the register block.
 
 ## Model, noise budget and logic bench
 
