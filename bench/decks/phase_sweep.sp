@@ -27,6 +27,11 @@ xbias ref vbp_dco vbp_dtc vdd vss bias
 xdtc start vss vss vss vss vss vss vss code_high clk_logic vbp_dtc dtc_out trip vdd vss dtc
 xbbpd ref dtc_out early vdd vss bbpd
 
+* the analog top's wire estimates on the DTC's outputs and its bias line
+cwire_dtc_out dtc_out vss 9f
+cwire_trip trip vss 9f
+cwire_vbp_dtc vbp_dtc vss 38f
+
 * next stages
 xdco_ref vss vbp_dco vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpfd_fb trip vdd vdd vss vss vdd vdd pfd_down sky130_fd_sc_hd__dfrtp_1

@@ -151,3 +151,45 @@ With the scaled DCO ring, the changed DTC and the new band search on main as wel
 | CPU of the transistor runs (s) | 1314 | 1048 | 1600 |
 
 The item is met at every corner.
+
+## The DCO's creep through the ten cycles
+
+The ten cycles walked by 6 to 9 ps a cycle in the runs above, because the DCO in place still creeps at a fixed
+code: it runs about 0.3% slow when it starts and settles only after some 250 ns. The trim run now goes on to 300 ns
+and shows where the creep comes from. With the ring running, the bias cell's vbp_dco falls by about 2 mV from where
+it settled with the ring stopped, and the DCO's input filter follows it (`transistor_trim` of the loop bench run in
+`build/signoff/loop2_tt`, 20 ns windows):
+
+| Time (ns) | DCO (MHz) | vbp_dco (mV) | input filter (mV) | gate line (mV) |
+|---|---|---|---|---|
+| 0 | 1179 | 249.64 | 247.72 | 450.38 |
+| 40 | 991.43 | 249.19 | 248.74 | 481.40 |
+| 80 | 987.91 | 248.19 | 248.64 | 482.38 |
+| 160 | 989.46 | 247.71 | 248.05 | 482.08 |
+| 280 | 990.55 | 247.61 | 247.68 | 481.86 |
+
+The bench now prints the creep (`loop_dco_in_place_creep_ppm`, the last ten cycles of the trim run against 60 to
+160 ns), trims the fine code from the DCO's frequency over the last ten cycles, and starts the aim, check and
+ten-cycle runs from vbp_dco, the input filter and the gate line as the trim run leaves them 0.5 ns after its last
+reference edge but one. It also prints the walk of the ten cycles, the slope of their edge errors
+(`loop_transistor_walk_ps_per_cycle`).
+
+That did not stop the walk. The start of the ring kicks the same nodes again, and the DCO now runs fast near the
+release and slows through the ten cycles, so the edges walk late:
+
+| Figure, tt | loop1_tt (input filter and gate line) | loop2_tt (and vbp_dco, wire loads) |
+|---|---|---|
+| `loop_dco_in_place_creep_ppm` | 1951 | 1951 |
+| `loop_transistor_trim_error_ppm` | 1710 | 1435 |
+| `loop_fout_mhz` | 994.63 | 994.41 |
+| `loop_transistor_walk_ps_per_cycle` | +4.98 | +7.18 |
+| `loop_transistor_worst_error_ps` | 41.4 | 68.4 |
+| early and late decisions | 0 and 10 | 0 and 10 |
+| `loop_transistor_count_errors` | 0 | 0 |
+| `loop_transistor_wrong_corrections` | 0 | 0 |
+
+Both runs are `signoff sim signoff/laitro.toml loop --corner tt` of 21 December 2026, on commits 92d1978 and 5fe2ac3.
+The three rows hold at tt, but the ten cycles do not yet start on a settled DCO. Starting them 250 ns later would
+cost about 1,500 s of CPU a corner over the aim, check and ten-cycle runs. What remains open is a start state of the
+whole DCO, ring included, or a start of the ring that does not kick its bias, which is a change to the DCO's
+output cell. ss and ff were not run.
