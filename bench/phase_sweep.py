@@ -30,9 +30,10 @@ SETTLE_START = -1.95e-9
 SWEEP_PS = [-50, 50, -10, 10, -2, 2, -200, 200, 500, 1000, 2000, 3000, 4000, 4500, 1500,
             -1500, -4400, -4000, -3000, -2000, -1000, -500]
 
-# The fine pass places dtc_out around the loop's detector lock point (-15.6 to -19.6 ps over the corners), leads and
-# lags in turn, at the transistor runs' step, and its decisions give the detector's threshold as the loop drives it.
-FINE_PS = [-19, -16, -22, -13, -25, -10, -28, -7, -31, -4, -34, -1]
+# The fine pass places dtc_out around the loop's detector lock point (-30.2 ps at tt with the analog top's wire
+# estimates), outward in turn, at the transistor runs' step, and its decisions give the detector's threshold as the
+# loop drives it.
+FINE_PS = [-25, -22, -28, -19, -31, -16, -34, -13, -37, -10, -40, -7, -43, -4]
 FINE_STEP = "20p"
 # A decision within the threshold's distance from zero and this placement margin is not counted wrong whichever way
 # it falls. Such points are counted apart as near_zero.

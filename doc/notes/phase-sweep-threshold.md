@@ -8,21 +8,25 @@ and ff in the clean-clone run of 8db0176) was therefore far from the lock point 
 (−18.8, −15.6 and −19.6 ps), and the model read the BBPD bench's figure.
 
 The phase sweep already drives the BBPD from the DTC, through the reference buffer and bias cell, so it now takes the
-threshold itself. After its two passes it makes a fine pass of twelve points from 34 ps to 1 ps of lead, leads and
-lags in turn, aimed with the first pass's placement errors near zero, at the 20 ps step of the transistor runs. The
+threshold itself. After its two passes it makes a fine pass of points 3 ps apart around the lock point, outward in
+turn, aimed with the first pass's placement errors near zero, at the 20 ps step of the transistor runs. The
 threshold is midway between the latest rise read as early and the earliest read as late, and a sweep in which these
-overlap fails. The sweep's guard, inside which a decision is not counted wrong whichever way it falls, is now the
-threshold's distance from zero plus 3 ps of placement error, in place of a fixed 15 ps. The points go to
-`phase_sweep_fine/phase_sweep_fine.csv`.
+overlap, or whose decisions never turn, fails. The sweep's guard, inside which a decision is not counted wrong
+whichever way it falls, is now the threshold's distance from zero plus 3 ps of placement error, in place of a fixed
+15 ps. The points go to `phase_sweep_fine/phase_sweep_fine.csv`. The phase sweep deck carries the analog top's wire
+estimates on dtc_out, trip and vbp_dtc, because the 9 fF on dtc_out alone moves the lock point by about 12 ps.
 
-| Figure, tt | Value | Run |
+| Figure, tt | Without wire estimates | With them |
 |---|---|---|
-| `phase_sweep_threshold_ps` | −19.17 | build/signoff/blocks1_tt |
-| `phase_sweep_guard_ps` | 22.17 | build/signoff/blocks1_tt |
-| `loop_detector_lock_point_ps` | −18.50 | build/signoff/loop1_tt |
-| fine pass, CPU (s) | 36 | build/signoff/blocks1_tt |
+| `phase_sweep_threshold_ps` | −19.17 (blocks1_tt) | −28.71 (blocks2_tt) |
+| `phase_sweep_guard_ps` | 22.17 | 31.71 |
+| `loop_detector_lock_point_ps` | −18.50 (loop1_tt) | −30.25 (loop2_tt) |
+| phase sweep CPU (s) | 137 | 168 |
 
-The threshold lies 0.7 ps from the loop's lock point at tt (`LAITRO_BLOCKS=phase_sweep,divider signoff sim
-signoff/laitro.toml blocks --corner tt` and `signoff sim signoff/laitro.toml loop --corner tt`, 21 December 2026).
-ss and ff have not been run. The model still reads the BBPD bench's threshold from `bbpd/bbpd.txt`; it should read
-the phase sweep's, which takes a change to the model's corner writer.
+The runs are `LAITRO_BLOCKS=phase_sweep signoff sim signoff/laitro.toml blocks --corner tt --out
+build/signoff/blocksN_tt` and `signoff sim signoff/laitro.toml loop --corner tt --out build/signoff/loopN_tt` of
+21 December 2026, on a shared machine. Both phase sweeps had a fine pass of twelve points from −34 to −1 ps. It now
+has fourteen from −43 to −4 ps, so that a threshold some 10 ps either side of tt's still turns inside it. The
+threshold lies within 0.7 and 1.5 ps of the loop's lock point. ss and ff have not been run. The model still reads
+the BBPD bench's threshold from `bbpd/bbpd.txt`; it should read the phase sweep's, which takes a change to the
+model's corner writer.
