@@ -14,7 +14,8 @@ threshold is midway between the latest rise read as early and the earliest read 
 overlap, or whose decisions never turn, fails. The sweep's guard, inside which a decision is not counted wrong
 whichever way it falls, is now the threshold's distance from zero plus 3 ps of placement error, in place of a fixed
 15 ps. The points go to `phase_sweep_fine/phase_sweep_fine.csv`. The phase sweep deck carries the analog top's wire
-estimates on dtc_out, trip and vbp_dtc, because the 9 fF on dtc_out alone moves the lock point by about 12 ps.
+estimates on dtc_out, trip and vbp_dtc, because with the estimates in the analog top the loop's lock point moved
+by about 12 ps at tt.
 
 | Figure, tt | Without wire estimates | With them |
 |---|---|---|
