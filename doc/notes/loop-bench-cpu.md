@@ -138,23 +138,28 @@ The model's replay of the ten cycles comes last. Each run's CPU is its own (`os.
 `loop_fit_cpu_s`, `loop_settling_run_cpu_s` and `loop_transistor_runs_cpu_s` are sums of these. `loop_cpu_s` is the
 CPU of every run and the model together.
 
-Loop bench at tt, `signoff sim signoff/laitro.toml loop --corner tt --out build/signoff/loop1_tt`, 21 December
-2026, on commit 92d1978, with other simulations sharing the machine:
+Loop bench at tt, `signoff sim signoff/laitro.toml loop --corner tt --out build/signoff/loopN_tt`, 21 December
+2026, with other simulations sharing the machine (a load of 10 to 11 on 8 cores during loop2 and loop3). loop1 ran
+on commit 92d1978, loop2 on 5fe2ac3 (wire estimates, the present DTC as load, the trim run's vbp_dco), loop3 on
+5369eb5 (settling run on a regular reference, so no release run):
 
-| Run | CPU (s) |
-|---|---|
-| `loop_dco_bias` | 10 |
-| `loop_dco_fine255`, `loop_dco_fine0`, `loop_dco_fine128` | 104, 94, 11 |
-| `loop_dtc_bias`, `loop_dtc` | 98, 60 |
-| `transistor_trim` (300 ns) | 268 |
-| `transistor_aim`, `transistor_check`, `transistor` | 149, 148, 328 |
-| `settling_release`, `settling_first`, `settling` | 31, 29, 429 |
-| `loop_cpu_s` | 1,758 |
+| Run | loop1 | loop2 | loop3 |
+|---|---|---|---|
+| `loop_dco_bias` | 10 | 25 | 34 |
+| `loop_dco_fine255`, `loop_dco_fine0`, `loop_dco_fine128` | 104, 94, 11 | 128, 100, 19 | 160, 104, 20 |
+| `loop_dtc_bias`, `loop_dtc` | 98, 60 | 70, 44 | 92, 38 |
+| `transistor_trim` (300 ns) | 268 | 233 | 349 |
+| `transistor_aim`, `transistor_check`, `transistor` | 149, 148, 328 | 115, 143, 385 | 142, 160, 420 |
+| `settling_release`, `settling_first`, `settling` | 31, 29, 429 | 22, 24, 583 | none, 12, 611 |
+| `loop_cpu_s` | 1,758 | 1,891 | 2,142 |
+| wall, first run to figures (min) | 26.5 | 30 | 25.5 |
 
-The run took 26.5 minutes from its first ngspice run to its figures. Its longest path was the fit (about 220 s of
-CPU), the trim and aim runs (417 s), then the check and ten-cycle runs (476 s) beside the settling chain (458 s), so
-about 1,110 s of the 1,758. The band sweep fell from about 386 s to 209 s, because fine 128 runs over five bands
-and fine 0 at the step that its fastest band needs.
+The longest path is the fit (about 220 to 290 s of CPU), the trim and aim runs, then the check and ten-cycle runs
+beside the settling chain, so about 60% of the bench's CPU. The band sweep fell from about 386 s to 210 to 285 s,
+because fine 128 runs over five bands and fine 0 at the step that its fastest band needs. The DCO bias run costs
+more with the DTC as its load (10 s against 25 to 34 s), and so do the transistor runs with the wire estimates and
+the clock-tree root.
 
-The clean-clone run of 8db0176 took 3,525 s at tt under the load of the whole CI; the cut cannot be read from these
-two runs alone, because a run under load takes two to four times the CPU.
+The clean-clone run of 8db0176 took 3,525 s at tt under the load of the whole CI. The same bench takes two to four
+times the CPU under load, so the figure for an idle machine, which the CI budget needs, has to come from the next
+clean-clone run on an idle machine.

@@ -22,3 +22,11 @@ loads its presets, and after that change the edges had moved by about half of wh
 sixth edge to 8.025, 7.895 and 8.525 ns. A delay on the d_osc's output moves every edge by exactly the delay, so the
 bench now uses that. The delay also holds back the DCO's response to a code change by under one DCO period, which
 is under 1 ps of phase for the loop's fine steps.
+
+## Result
+
+Loop bench at tt on 5369eb5 (`signoff sim signoff/laitro.toml loop --corner tt --out build/signoff/loop3_tt`,
+21 December 2026): the settling run started 96.0 ps late against its +100 ps aim, with the DCO delayed by 88.6 ps
+and its edge where planned. It held 129 cycles in lock (130 in loop2_tt with the long reference cycle),
+`model_step_error_pct` read 7.87% (2.62%), and the detector's lock point was −30.33 ps (−30.25 ps). `settling_first`
+took 12 s of CPU and the release run is gone. ss and ff were not run.
