@@ -226,7 +226,7 @@ means that everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make test` | builds the netlists, the cosim libraries and the model, then runs the known-answer tests, the RTL tests in Icarus and the model tests |
-| `make loop` | runs the closed loop at the typical corner (`signoff sim signoff/laitro.toml loop --corner tt`) |
+| `make loop` | runs the closed loop at the typical corner (`signoff sim signoff/laitro.toml loop --corner tt`), printing a line with the corner and CPU as each ngspice run starts and ends, as `make crossings` and `make channel-sweep` do |
 | `make model-runs` | runs the model at N.frac = 9.95 (the loop sequence), 9.3, 9.5 and 9.7 |
 | `make logic-lms`, `make logic-loop` | LMS on the model at five channels, and the logic's loop cases in Icarus |
 | `make logic-corner` | regenerates `tests/cases/logic_corner_tt.txt` from the tt block benches |
@@ -246,6 +246,12 @@ at tt, ss and ff (the three transistor runs 1,314 s, 1,048 s and 1,600 s of that
 35 s. These figures are the CPU of each bench's ngspice runs on a machine that all of CI shared. The whole run took
 109 minutes on 8 cores and 426 minutes of CPU (the faults 1,394 s), far over the 200 minutes that a 2-core machine allows, which stands in
 `signoff/pending` (`ci_cpu`).
+
+Since that run the loop bench runs its settling and transistor chains side by side, its band sweep runs fine 128 over
+five bands only and sizes each code's time step from its fastest band, and the mismatch bench sweeps at the sized
+step as well. On a machine shared with other simulations (21 December 2026), the loop bench at tt took 2,142 s of CPU
+and 25.5 minutes from its first ngspice run to its figures (doc/notes/loop-bench-cpu.md), and a mismatch sample
+318 to 321 s (doc/notes/bench-cpu.md). The CPU of a whole CI run on an idle machine has not been measured since.
 
 ## Faults
 
