@@ -35,6 +35,8 @@ SWEEP_PS = [-50, 50, -10, 10, -2, 2, -200, 200, 500, 1000, 2000, 3000, 4000, 450
 # loop drives it.
 FINE_PS = [-25, -22, -28, -19, -31, -16, -34, -13, -37, -10, -40, -7, -43, -4]
 FINE_STEP = "20p"
+# At ss a rise at -30.6 ps read early and one at -31.2 ps late, so the decision is taken as turning within 2 ps
+THRESHOLD_OVERLAP = 2e-12
 # A decision within the threshold's distance from zero and this placement margin is not counted wrong whichever way
 # it falls. Such points are counted apart as near_zero.
 GUARD_MARGIN = 3e-12
@@ -78,16 +80,17 @@ def judge(offsets, picks, guard=GUARD):
     }
 
 
-def fine_threshold(offsets, picks):
+def fine_threshold(offsets, picks, overlap=THRESHOLD_OVERLAP):
     """Offset at which the decision turns, from a fine sweep: midway between the latest rise read as early and the
-    earliest read as late, which must not overlap."""
+    earliest read as late. Near the threshold the decision can go either way, so these may overlap, by overlap at
+    most."""
     offsets, picks = np.asarray(offsets, float), np.asarray(picks)
     if offsets.size == 0 or offsets.shape != picks.shape or not np.all(np.isfinite(offsets)):
         raise MeasureError("the fine sweep needs a measured offset for each decision")
     if not np.all(np.isin(picks, (0, 1))) or np.all(picks == 1) or np.all(picks == 0):
         raise MeasureError("the decision never turns over the fine sweep")
     latest_early, earliest_late = offsets[picks == 1].max(), offsets[picks == 0].min()
-    if latest_early >= earliest_late:
+    if latest_early - earliest_late > overlap:
         raise MeasureError(f"a rise at {latest_early * 1e12:.1f} ps reads early while one at {earliest_late * 1e12:.1f} ps "
                            "reads late")
     return float((latest_early + earliest_late) / 2)

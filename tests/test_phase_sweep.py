@@ -165,6 +165,14 @@ def test_fine_threshold_is_midway_between_the_last_early_and_first_late():
     assert fine_threshold(-offsets, (-offsets < 17.5e-12).astype(int)) == pytest.approx(17.5e-12)
 
 
+def test_fine_threshold_takes_a_small_overlap_in_both_orders():
+    from bench.phase_sweep import fine_threshold
+    offsets = np.array([-28, -31.2, -30.6, -34]) * 1e-12
+    picks = np.array([0, 0, 1, 1])
+    assert fine_threshold(offsets, picks) == pytest.approx(-30.9e-12)
+    assert fine_threshold(offsets[::-1], picks[::-1]) == pytest.approx(-30.9e-12)
+
+
 @pytest.mark.parametrize("picks", [[1, 1, 1], [0, 0, 0], [0, 1, 1]])
 def test_fine_threshold_refuses_no_turn_or_an_overlap(picks):
     from bench.phase_sweep import fine_threshold
