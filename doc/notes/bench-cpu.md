@@ -89,11 +89,22 @@ place of the first cut's start stage, behind 15 fF of wire.
 | mismatch sample 1, DTC part | 144 | build/signoff/mismatch_mult2 |
 | mismatch sample 1, DCO part (bias, fine 255, fine 0) | 177 | build/signoff/mismatch_mult2 |
 | mismatch sample 2, whole | 318 | build/signoff/mismatch_mult2 |
+| DCO bench, whole | 808 | build/signoff/blocks3_tt |
+| DCO bias run with the DTC as load | 29 | build/signoff/blocks3_tt |
+| DCO sweep at fine 255, 0 and 128 | 159, 116, 94 | build/signoff/blocks3_tt |
+| DCO start (300 ns) and fine step | 223 | build/signoff/blocks3_tt |
+| DCO drift, four bias runs and five points | 182 | build/signoff/blocks3_tt |
 | divider, with the DTC as its load | 82 | build/signoff/blocks1_tt |
 | phase sweep, with its fine pass | 137 | build/signoff/blocks1_tt |
 
 The mismatch figures come from `signoff sim signoff/laitro.toml mismatch --corner tt --samples 2 -j 1`, the
-divider and phase sweep from `LAITRO_BLOCKS=phase_sweep,divider signoff sim signoff/laitro.toml blocks --corner tt`.
+divider and phase sweep from `LAITRO_BLOCKS=phase_sweep,divider signoff sim signoff/laitro.toml blocks --corner tt`,
+the DCO bench from `LAITRO_BLOCKS=dco` in the same way. The DCO bench's figures at tt stayed as in the clean-clone
+run of 8db0176 (624 and 1261 MHz at the band ends, overlap 0.739, 0.406 MHz per LSB), except the start. The DCO's
+start test now runs to 300 ns and judges the start against the frequency at its end (990.7 MHz), so the start
+error from 50 ns on reads 0.235% (0.088% against the mean of 80 to 100 ns before), above the plan's 0.2%. The DCO
+reads 0.155% below that end 70 to 80 ns after its start (`dco_start_creep_pct`) and stays within 0.01% of it
+only from 230 ns on (`dco_start_settled_ns`). The start run costs about 50 s more than before.
 The machine was shared with other simulations, so these CPU figures are high by a share that depends on the load.
 A mismatch sample took about 814 s in the clean-clone CI run of 8db0176, under a heavier load.
 

@@ -28,6 +28,12 @@ The runs are `LAITRO_BLOCKS=phase_sweep signoff sim signoff/laitro.toml blocks -
 build/signoff/blocksN_tt` and `signoff sim signoff/laitro.toml loop --corner tt --out build/signoff/loopN_tt` of
 21 December 2026, on a shared machine. Both phase sweeps had a fine pass of twelve points from −34 to −1 ps. It now
 has fourteen from −43 to −4 ps, so that a threshold some 10 ps either side of tt's still turns inside it. The
-threshold lies within 0.7 and 1.5 ps of the loop's lock point. ss and ff have not been run. The model still reads
+threshold lies within 0.7 and 1.5 ps of the loop's lock point.
+
+With the fourteen-point pass and the wire estimates the threshold read −30.34 ps at ff (blocks4_ff) and −30.88 ps
+at ss (blocks6_ss), with no wrong decision and guards of 33.3 and 33.9 ps. At ss a first run (blocks5_ss) failed
+because a rise at −30.6 ps read early and one at −31.2 ps late, so a threshold may now sit inside an overlap of up to
+2 ps. The loop's lock point with the wire estimates has been measured at tt alone, so the 3 ps agreement at ss and
+ff is not yet shown. The model still reads
 the BBPD bench's threshold from `bbpd/bbpd.txt`; it should read the phase sweep's, which takes a change to the
 model's corner writer.
