@@ -13,18 +13,23 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem keeps its settings under HOME, which CI leaves empty
-build/netlist/%.spice: xschem/%.sch
-	@mkdir -p build/netlist build/xschem-home/.xschem
+# xschem keeps its settings under HOME, which CI leaves empty. The kit's MIM symbol writes no mult, while the
+# kit's models divide the mismatch by its square root, so every device gets mult equal to its m afterwards.
+# xschem's own netlist stays in build/netlist/raw for a layout check that counts m alone.
+build/netlist/%.spice: xschem/%.sch bench/netlist_mult.py
+	@mkdir -p build/netlist/raw build/xschem-home/.xschem
 	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/netlist) $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+	cp $@ build/netlist/raw/$*.spice
+	$(PYTHON) -m bench.netlist_mult $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The long targets print a line as each ngspice run starts and ends, with its corner and CPU
 loop: all
-	signoff sim signoff/laitro.toml loop --corner tt
+	$(PYTHON) -m bench.follow signoff sim signoff/laitro.toml loop --corner tt
 
 clean:
 	rm -rf build
@@ -152,7 +157,7 @@ SWEEP_FOLDERS ?= $(foreach corner,tt ss ff,$(SWEEP_RUNS)/$(corner)/spec/blocks/$
 
 channel-sweep: netlists build/model/Vlaitro_model
 	test "$(SWEEP_BLOCKS)" = no || for corner in tt ss ff; do \
-	  LAITRO_BLOCKS=$(MODEL_BLOCKS) signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner \
+	  LAITRO_BLOCKS=$(MODEL_BLOCKS) $(PYTHON) -m bench.follow signoff sim $(SIGNOFF_CONFIG) blocks --corner $$corner \
 	    --out $(SWEEP_RUNS)/$$corner; \
 	done
 	$(PYTHON) -m bench.model channel-sweep doc/notes/model-channel-sweep.md $(SWEEP_FOLDERS)
@@ -186,7 +191,7 @@ work-config:
 .PHONY: crossings
 
 crossings: all
-	$(PYTHON) -m bench.crossings
+	$(PYTHON) -m bench.follow $(PYTHON) -m bench.crossings
 
 # The DTC bench alone at tt, then the model's worst spur with the curve it measured (the DTC curve fault's check)
 .PHONY: dtc-curve-check

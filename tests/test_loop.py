@@ -224,3 +224,41 @@ def test_wrong_corrections_judged_from_the_lock_point():
         loop.wrong_corrections(errors, early, before, after, np.nan)
     with pytest.raises(MeasureError):
         loop.wrong_corrections(errors[:2], early, before, after, -16e-12)
+
+
+def test_model_table_fills_fine_128_on_the_end_point_line_only_where_missing():
+    table = {0: {0: 700e6, 255: 955e6}, 1: {0: 720e6, 128: 800e6, 255: 975e6}}
+    full = loop.model_table(table)
+    assert full[0][128] == pytest.approx(700e6 + 255e6 * 128 / 255)
+    assert full[1][128] == 800e6
+    assert 128 not in table[0]
+    with pytest.raises(MeasureError):
+        loop.model_table({0: {0: 700e6, 128: 800e6}})
+
+
+def test_cycle_difference_takes_the_largest_either_way():
+    transistor = np.array([10e-12, 5e-12, -3e-12])
+    assert loop.cycle_difference(transistor + [0, 8e-12, 0], transistor) == pytest.approx(8e-12)
+    assert loop.cycle_difference(transistor - [0, 8e-12, 0], transistor) == pytest.approx(8e-12)
+    assert loop.cycle_difference(transistor, transistor + [0, 0, 9e-12]) == pytest.approx(9e-12)
+
+
+@pytest.mark.parametrize("model", [np.array([1e-12, 2e-12]), np.array([1e-12, np.nan, 2e-12])])
+def test_cycle_difference_refuses_missing_cycles(model):
+    with pytest.raises(MeasureError):
+        loop.cycle_difference(model, np.array([1e-12, 2e-12, 3e-12]))
+
+
+def test_settling_plan_delays_the_dco_by_less_than_a_period():
+    period = 1.0e-9
+    least = loop.LEAST_DCO_DELAY
+    # the first run counted the edge at 47 ns and tripped 12.3 ns later; a trip at 59.45 ns needs the DCO 150 ps later
+    wanted, shift = loop.settling_plan(47e-9, 59.3e-9, 59.45e-9, period)
+    assert wanted == pytest.approx(47.15e-9)
+    assert shift == pytest.approx(least + 0.15e-9)
+    # a trip 150 ps earlier needs the next edge, a period less 150 ps later
+    wanted, shift = loop.settling_plan(47e-9, 59.3e-9, 59.15e-9, period)
+    assert wanted == pytest.approx(46.85e-9)
+    assert shift == pytest.approx(least + period - 0.15e-9)
+    with pytest.raises(MeasureError):
+        loop.settling_plan(47e-9, 46e-9, 59.15e-9, period)

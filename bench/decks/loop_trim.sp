@@ -19,8 +19,8 @@ vdda vdda 0 {vdd}
 rref ref_source ref_in 50
 xref ref_in ref clk_logic vdda 0 reference_buffer
 xbias ref vbp_dco vbp_dtc vdda 0 bias
-xdtc_source dtc_drain vbp_dtc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vdtc_drain dtc_drain 0 0.5
+* the DTC, idle, on vbp_dtc
+xdtc_load 0 0 0 0 0 0 0 0 0 0 vbp_dtc dtc_idle_out dtc_idle_trip vdda 0 dtc
 
 * preset codes
 * the DCO starts when it would in the loop deck
@@ -74,7 +74,7 @@ xdco vbp_dco dco_enable band0 band1 band2 band3 band4
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 ft15 ft16 ft17 ft18 ft19 ft20 ft21 ft22 ft23 ft24 ft25 ft26 ft27 ft28 ft29 ft30
 + fb0 fb1 fb2 dco_out vdda 0 dco
 xbuf dco_out clk_out vdda 0 clock_buffer
-xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1 m=1
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1 m=1 mult=1
 xdiv dco_out modulus0 modulus1 modulus2 divider_reset div_out vdda 0 divider
 
 .include stimulus.spice
@@ -84,7 +84,7 @@ xdiv dco_out modulus0 modulus1 modulus2 divider_reset div_out vdda 0 divider
 .control
 set num_threads=1
 run
-wrdata loop_trim.txt v(dco_out) v(xdco.vgate)
+wrdata loop_trim.txt v(dco_out) v(xdco.vgate) v(xdco.xoutput.vbias_filtered) v(vbp_dco)
 .endc
 
 .end

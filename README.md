@@ -53,7 +53,7 @@ schematic.
 | Bias settling with its loads (us) | plan: 0.5 | 0.508 | 0.553 | 0.476 | schematic, bias bench |
 | DTC range (ps) | at least 1300 | 1486 | 1440 | 1543 | schematic, DTC bench (not yet drawn) |
 | Largest DTC step (ps) | at most 15 | 7.22 | 8.22 | 6.72 | schematic, DTC bench (not yet drawn) |
-| Largest DTC carry step in five mismatch samples (ps) | at most 15 | 14.6 | | | schematic, mismatch bench |
+| Largest DTC carry step in mismatch samples 1 and 2, each unit with its own mismatch (ps) | at most 15 | 7.37 | | | schematic, mismatch bench, run of 21 December |
 | DTC INL over all codes (LSB) | stretch: 1 | 32.8 | 46.8 | 16.5 | schematic, DTC bench |
 | DTC INL over the codes in use (LSB) | plan: 1 | 0.25 | 0.33 | 0.22 | schematic, DTC bench |
 | DTC LSB (ps) | plan: 5.5 to 8 | 6.82 | 7.13 | 6.51 | schematic, DTC bench |
@@ -157,28 +157,40 @@ that the specification allows. The `loop` bench therefore uses the specification
 names the run that made it:
 
 - The settling run keeps the reference buffer, bias, DTC, BBPD and PFD on transistors. The DCO is a d_osc through
-  the DCO bench's band table at that corner, and the divider is a counter in the cosim library with the transistor
-  divider's latency. It starts from the preset band, fine code and k with a +100 ps phase error, steps the
+  the loop bench's own band table at that corner, and the divider is a counter in the cosim library with the
+  transistor divider's latency. It starts from the preset band, fine code and k with a +100 ps phase error, steps the
   reference by +150 ps at cycle 60 and runs 200 reference cycles. `locked_cycles` counts back from the end the
   cycles whose edge error at the detector stays within 100 ps, measured on the analog nodes.
-- The transistor run has every block on transistors for ten reference cycles, on a reference that is regular from
-  t = 0. The logic counts its reset and preset cycles on a short burst of bench edges added to its own clock, and one
-  more edge releases the divider when the bench chooses, so the runs skip the 16 preset cycles and the bias cell's
-  references never see a long cycle. A delay on the DCO's enable sets the DCO's phase. The fine code is first trimmed
-  from a short run of the DCO in place, the start is aimed from a run with the trimmed code, a check run to the first
-  trip takes its miss off the delay, and the ten cycles start 10 ps late, in lock. The bench counts the DCO edges in
-  each divided period against the modulus and judges every decision and fine step against the detector's lock point,
-  the mean edge error over the last 100 cycles of the settling run (doc/notes/loop-transistor-start.md). It also
-  prints the count by sign alone. `analog_power_mw` comes from this run.
+- The transistor run has every block on transistors for ten reference cycles. The fine code is trimmed from a
+  300 ns run of the DCO in place, and every later run starts from that run's vbp_dco, DCO input filter and gate
+  line, because the running ring pulls vbp_dco about 2 mV below where it sits with the ring stopped and the DCO
+  would otherwise creep through the ten cycles. The start is aimed from a run with the trimmed code, a check run to
+  the first trip takes its miss off the DCO's start delay, and the ten cycles start 10 ps late, in lock. The bench
+  counts the DCO edges in each divided period against the modulus, judges every decision and fine step against the
+  detector's lock point (the mean edge error over the last 100 cycles of the settling run), and takes the worst edge
+  error: these are the rows `lock_transistor_count`, `lock_transistor_sign` and `lock_transistor_window`.
+  `analog_power_mw` comes from this run.
+- Both runs keep the reference regular from t = 0. The logic counts its reset and preset cycles on a short burst of
+  bench edges added to its own clock, and one more edge releases the divider when the bench chooses, so the runs
+  skip the 16 preset cycles and the bias cell's references never see a long cycle. The transistor runs set the
+  DCO's phase with a delay on its enable, the settling run with the d_osc's initial phase.
 - The model runs the settling run's sequence with the same band table, presets and divider latency, and
   `model_step_error_pct` compares the time to correct 90% of the reference step at the slew that each run shows
   while it corrects the step (fitted from 20% to 80% of the step corrected). LMS is off in both runs, so k stays at
-  the preset. The time from the step to the 90% crossing is printed too, but it depends on the phase of the
-  bang-bang limit cycle at the step by a cycle or two either way (doc/notes/loop-model-agreement-ff.md).
+  the preset. The model also replays the ten transistor cycles from their presets and first edge error, with the
+  settling run's lock point as its detector offset, and the bench prints the largest difference of the two runs'
+  edge errors, cycle by cycle (`loop_ten_cycle_model_worst_diff_ps`). Both comparisons use the loop bench's band
+  table and a straight DTC line, and the model's DCO steps at once, because the loop bench measures no fine-step
+  response.
 
-Every run starts from the bias cell's nodes and the DCO's input filter as a 0.6 us run of the DTC fit deck at a
-1 ns step leaves them, itself started from the DCO bench's settled bias, because the switched-capacitor references
-would otherwise need 0.5 us of settling in every run. All loop runs use the reset gains of the register block.
+The bench runs its decks as two chains side by side, each ngspice run on its own core: after the fit (band sweep
+beside the DTC fit), the transistor chain runs trim, aim, check and the ten cycles, while the settling chain waits
+only for the aim run's divider latency and buffer delay. Every run starts from the bias cell's nodes as a 0.6 us run
+of the DTC fit deck at a 1 ns step leaves them, itself started from the DCO bench's settled bias. Each run prints a
+progress line with its CPU as it starts and ends, which `make loop` shows. The analog top carries wire estimates on
+the nets between blocks (clk_logic, vbp_dco, vbp_dtc, dco_out, div_out, dtc_out and trip), and the loop decks load
+clk_logic with a clock-tree root buffer and 1 pF of tree on a supply of its own. All loop runs use the reset gains
+of the register block.
 
 ## Model, noise budget and logic bench
 
@@ -214,7 +226,7 @@ means that everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make test` | builds the netlists, the cosim libraries and the model, then runs the known-answer tests, the RTL tests in Icarus and the model tests |
-| `make loop` | runs the closed loop at the typical corner (`signoff sim signoff/laitro.toml loop --corner tt`) |
+| `make loop` | runs the closed loop at the typical corner (`signoff sim signoff/laitro.toml loop --corner tt`), printing a line with the corner and CPU as each ngspice run starts and ends, as `make crossings` and `make channel-sweep` do |
 | `make model-runs` | runs the model at N.frac = 9.95 (the loop sequence), 9.3, 9.5 and 9.7 |
 | `make logic-lms`, `make logic-loop` | LMS on the model at five channels, and the logic's loop cases in Icarus |
 | `make logic-corner` | regenerates `tests/cases/logic_corner_tt.txt` from the tt block benches |
@@ -237,6 +249,12 @@ at tt, ss and ff (the three transistor runs 1,314 s, 1,048 s and 1,600 s of that
 35 s. These figures are the CPU of each bench's ngspice runs on a machine that all of CI shared. The whole run took
 109 minutes on 8 cores and 426 minutes of CPU (the faults 1,394 s), far over the 200 minutes that a 2-core machine allows, which stands in
 `signoff/pending` (`ci_cpu`).
+
+Since that run the loop bench runs its settling and transistor chains side by side, its band sweep runs fine 128 over
+five bands only and sizes each code's time step from its fastest band, and the mismatch bench sweeps at the sized
+step as well. On a machine shared with other simulations (21 December 2026), the loop bench at tt took 2,142 s of CPU
+and 25.5 minutes from its first ngspice run to its figures (doc/notes/loop-bench-cpu.md), and a mismatch sample
+318 to 321 s (doc/notes/bench-cpu.md). The CPU of a whole CI run on an idle machine has not been measured since.
 
 ## Faults
 
