@@ -191,3 +191,18 @@ crossings: all
 
 dtc-curve-check: netlists build/model/Vlaitro_model
 	$(PYTHON) -m bench.dtc_curve_check
+
+# DTC layout from its script; the GDS and .mag stay in build/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+all: layout
+
+layout: build/layout/dtc.gds
+
+build/layout/dtc.gds: layout/dtc.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/magic.log 2>&1 </dev/null
+	@grep -q 'Generating output for cell dtc' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }

@@ -25,7 +25,7 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
@@ -69,6 +69,7 @@ proc connect {net x y} {
 set X 0.0
 proc mos {kind l w nf gate drain source {dummies 0}} {
     global X
+    set l [expr {double($l)}]
     set wf [g [expr {double($w) / $nf}]]
     set sd 0.34
     set end 0.32
@@ -91,11 +92,13 @@ proc mos {kind l w nf gate drain source {dummies 0}} {
             if {$i < 0} {
                 rect poly $px -0.63 [expr {$px + $l}] [expr {$wf + 0.13}]
                 rect pc [expr {$px + $l / 2 - 0.085}] -0.55 [expr {$px + $l / 2 + 0.085}] -0.38
+                rect li [expr {$px + $l / 2 - 0.165}] -0.55 [expr {$px + $l / 2 + 0.165}] -0.38
                 rect viali [expr {$px + $l / 2 - 0.085}] -0.55 [expr {$px + $l / 2 + 0.085}] -0.38
                 rect m1 [expr {$px + $l / 2 - 0.145}] -0.8 [expr {$px + $l / 2 + 0.145}] -0.35
             } else {
                 rect poly $px -0.13 [expr {$px + $l}] [expr {$wf + 0.63}]
                 rect pc [expr {$px + $l / 2 - 0.085}] [expr {$wf + 0.38}] [expr {$px + $l / 2 + 0.085}] [expr {$wf + 0.55}]
+                rect li [expr {$px + $l / 2 - 0.165}] [expr {$wf + 0.38}] [expr {$px + $l / 2 + 0.165}] [expr {$wf + 0.55}]
                 rect viali [expr {$px + $l / 2 - 0.085}] [expr {$wf + 0.38}] [expr {$px + $l / 2 + 0.085}] [expr {$wf + 0.55}]
                 rect m1 [expr {$px + $l / 2 - 0.145}] [expr {$wf + 0.35}] [expr {$px + $l / 2 + 0.145}] [expr {$wf + $bar + 0.36}]
             }
@@ -109,7 +112,7 @@ proc mos {kind l w nf gate drain source {dummies 0}} {
         # gate pad over the middle source strip, below the raised drain bar
         set gx [expr {$x0 + $end + 2 * int($nf / 4) * $pitch - 0.17}]
         rect poly [expr {$x0 + $end}] [expr {$ybar - 0.1}] [expr {$x0 + $end + ($nf - 1) * $pitch + $l}] [expr {$ybar + 0.1}]
-        rect poly [expr {$gx - 0.165}] [expr {$ybar - 0.165}] [expr {$gx + 0.165}] [expr {$ybar + 0.165}]
+        rect poly [expr {$gx - 0.17}] [expr {$ybar - 0.165}] [expr {$gx + 0.17}] [expr {$ybar + 0.165}]
     } else {
         rect poly [expr {$x0 - 0.93}] [expr {$ybar - 0.1}] [expr {$x0 + $end + ($nf - 1) * $pitch + $l}] [expr {$ybar + 0.1}]
         rect poly [expr {$x0 - 0.93}] [expr {$ybar - 0.165}] [expr {$x0 - 0.6}] [expr {$ybar + 0.165}]
@@ -162,7 +165,7 @@ proc mos {kind l w nf gate drain source {dummies 0}} {
     if {$dummies} {
         # guard ring of n-tap around the matched units
         set gl [expr {$xl - 1.0}]
-        set gr [expr {$xr + 0.6}]
+        set gr [expr {$xr + 0.8}]
         set gb -1.6
         set gt [expr {$wf + $bar + 1.2}]
         foreach {x1 y1 x2 y2} [list $gl $gb $gr [expr {$gb + 0.41}] $gl [expr {$gt - 0.41}] $gr $gt \
@@ -178,7 +181,7 @@ proc mos {kind l w nf gate drain source {dummies 0}} {
             rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
         }
         rect viali [expr {$gl + 0.12}] [expr {$gb + 0.12}] [expr {$gr - 0.12}] [expr {$gb + 0.29}]
-        rect m1 [expr {$gl + 0.09}] [expr {$gb + 0.06}] [expr {$gr - 0.09}] [expr {$gb + 0.35}]
+        rect m1 [expr {$gl + 0.09}] [expr {$gb - 0.1}] [expr {$gr - 0.09}] [expr {$gb + 0.35}]
         set X [expr {$gr + 0.5}]
         return [list $xl $xr]
     }
@@ -307,7 +310,7 @@ for {set bit 0} {$bit < 8} {incr bit} {
     mos n 0.15 $w [fingers $w] plate_b$bit plate$bit vss
 }
 set X [expr {$X + 2.0}]
-rect nwell $nwell_left -1.9 $nwell_right 9.9
+rect nwell $nwell_left -1.9 $nwell_right 10.4
 
 # standard cells
 taps
@@ -323,15 +326,15 @@ taps
 std inv_1 A sensed_b Y stop
 std inv_1 A stop Y trip_b
 std inv_2 A trip_b Y trip
-std nand2_1 A out B wipe_b Y held
+std nand2_1 A out B wipe_b Y@0.685,1.19 held
 std nand2_2 A sensed_b B held Y out
 taps
 std inv_1 A clear Y clear_b
 std inv_1 A clear_b Y clear_d
-std dlygate4sd1_1 A clear_d X clear_mid
-std dlygate4sd1_1 A clear_mid X clear_late
+std dlygate4sd1_1 A clear_d X@2.615,1.19 clear_mid
+std dlygate4sd1_1 A clear_mid X@2.615,1.19 clear_late
 std inv_1 A clear_late Y clear_late_b
-std nand2_1 A clear_d B clear_late_b Y wipe_b
+std nand2_1 A clear_d B clear_late_b Y@0.685,1.19 wipe_b
 taps
 set row_right [expr {$X + 1.0}]
 
@@ -400,9 +403,14 @@ foreach s $stubs {
     if {![info exists left($net)] || $x < $left($net)} { set left($net) $x }
     if {![info exists right($net)] || $x > $right($net)} { set right($net) $x }
 }
+# a net's track runs at least 1 um past its stubs, 0.3 um past a lone stub's 1 um
+foreach net [array names left] {
+    set from($net) [expr {min($left($net), $right($net) - 1.0) - 0.3}]
+    set to($net) [expr {max($right($net), $left($net) + 1.0) + 0.3}]
+}
 set shared {}
 foreach net [array names left] {
-    if {![string match plate? $net]} { lappend shared [list $net $left($net)] }
+    if {![string match plate? $net]} { lappend shared [list $net $from($net)] }
 }
 set ends {}
 array set track {}
@@ -410,16 +418,16 @@ foreach item [lsort -real -index 1 $shared] {
     set net [lindex $item 0]
     set placed 0
     for {set t 0} {$t < [llength $ends]} {incr t} {
-        if {[lindex $ends $t] + 1.5 < $left($net)} {
+        if {[lindex $ends $t] + 0.5 < $from($net)} {
             set track($net) $t
-            lset ends $t $right($net)
+            lset ends $t $to($net)
             set placed 1
             break
         }
     }
     if {!$placed} {
         set track($net) [llength $ends]
-        lappend ends $right($net)
+        lappend ends $to($net)
     }
 }
 set shared_tracks [llength $ends]
@@ -455,9 +463,7 @@ for {set i 0} {$i < [llength $spans]} {incr i} {
 # tracks and stubs
 foreach net [array names left] {
     set y [tracky $net]
-    set x1 [expr {min($left($net), $right($net) - 1.0) - 0.3}]
-    set x2 [expr {max($right($net), $left($net) + 1.0) + 0.3}]
-    rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect m3 $from($net) [expr {$y - 0.2}] $to($net) [expr {$y + 0.2}]
 }
 set ramp_left 1e9
 foreach s $stubs {

@@ -437,18 +437,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5300 0 0 {name=C8 model=cap_mim_m3_1 W=9.55 
 C {lab_pin.sym} 0 5270 0 0 {name=l298 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 0 5330 0 0 {name=l299 sig_type=std_logic lab=vss}
 T {four large plates set the code-0 ramp, 1.58 ns at tt, and move less than a unit at the cap corners} -40 5360 0 0 0.15 0.15 {}
-C {capa.sym} 400 5300 0 0 {name=cwire_ramp m=1 value=40f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 400 5270 0 0 {name=l300 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 400 5330 0 0 {name=l301 sig_type=std_logic lab=vss}
-T {ramp wire across the array, 40 fF} 360 5360 0 0 0.15 0.15 {}
-C {capa.sym} 800 5300 0 0 {name=cwire_plate7 m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 800 5270 0 0 {name=l302 sig_type=std_logic lab=plate7}
-C {lab_pin.sym} 800 5330 0 0 {name=l303 sig_type=std_logic lab=vss}
-T {plate 7 wire, 15 fF} 760 5360 0 0 0.15 0.15 {}
-C {capa.sym} 1200 5300 0 0 {name=cwire_plate6 m=1 value=8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1200 5270 0 0 {name=l304 sig_type=std_logic lab=plate6}
-C {lab_pin.sym} 1200 5330 0 0 {name=l305 sig_type=std_logic lab=vss}
-T {plate 6 wire, 8 fF} 1160 5360 0 0 0.15 0.15 {}
 T {current source, always on, about 1 mA at tt} -40 5530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5600 0 0 {name=M80 W=8 L=1 nf=1 mult=57 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5630 0 0 {name=l306 sig_type=std_logic lab=source_drain}
