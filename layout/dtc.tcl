@@ -503,9 +503,12 @@ for {set y [expr {$fy + 1.0}]} {$y < $fy + 2 * $FIXED} {set y [expr {$y + 2.0}]}
 
 # code bank: a unit has its bottom plate on metal3 over the plate lines, the capacitor above the line vias,
 # and its top plate on metal4, tied along the row to the ramp. Dummies tie top to bottom and join the vss ring.
-proc plate {x y} {
+# A unit's plate is wide only along its row of line vias, so the ramp's row strip crosses no plate but its own.
+# Dummies keep whole plates, which join into the vss ring.
+proc plate {x y {full 0}} {
     global PY
-    rect m3 [expr {$x - 0.2}] $y [expr {$x + 3.2}] [expr {$y + 2.0}]
+    rect m3 [expr {$x - 0.2}] $y [expr {$x + 3.2}] [expr {$y + ($full ? 2.0 : 0.55)}]
+    rect m3 [expr {$x + 0.76}] $y [expr {$x + 2.24}] [expr {$y + 2.0}]
     rect mimcap [expr {$x + 0.9}] [expr {$y + 0.66}] [expr {$x + 2.1}] [expr {$y + 1.86}]
     rect mimcc [expr {$x + 0.98}] [expr {$y + 0.74}] [expr {$x + 2.02}] [expr {$y + 1.78}]
 }
@@ -515,7 +518,7 @@ for {set r -1} {$r <= 16} {incr r} {
         set x [colx $c]
         set y [rowy $r]
         if {$r < 0 || $r > 15 || $c < 0 || $c > 15} {
-            plate $x $y
+            plate $x $y 1
             rect m4 [expr {$x + 0.9}] [expr {$y + 0.09}] [expr {$x + 2.1}] [expr {$y + 1.86}]
             via3 [expr {$x + 1.5}] [expr {$y + 0.3}]
             if {$c < 16 && ($r < 0 || $r > 15)} { rect m3 [expr {$x + 3.2}] $y [expr {$x + 3.6}] [expr {$y + 2.0}] }
