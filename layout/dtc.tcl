@@ -65,10 +65,15 @@ proc connect {net x y} {
 }
 
 # One MOSFET as nf fingers of equal width in one diffusion, gate pad on the left, drains strapped above
-# and sources below. The tap on the right ties the body. With dummies, a shorted finger closes each end.
+# and sources below. The tap on the right ties the body, and a pfet has its own n-well. With dummies, a
+# shorted finger closes each end. A plate driver (align = its bit) is moved right until its drain strap
+# reaches a place where its stub can rise past the bank's plate lines.
 set X 0.0
-proc mos {kind l w nf gate drain source {dummies 0}} {
-    global X
+set last_kind ""
+proc mos {kind l w nf gate drain source {dummies 0} {align ""}} {
+    global X last_kind
+    if {$last_kind ne "" && $last_kind ne $kind} { set X [expr {$X + 0.6}] }
+    set last_kind $kind
     set l [expr {double($l)}]
     set wf [g [expr {double($w) / $nf}]]
     set sd 0.34
@@ -78,7 +83,17 @@ proc mos {kind l w nf gate drain source {dummies 0}} {
     set contact [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
     set first [expr {$dummies ? -1 : 0}]
     set last [expr {$dummies ? $nf : $nf - 1}]
+    set dvia ""
+    if {$align ne ""} {
+        # drains from j = 1, every other strip; the strap reaches 0.16 past the last
+        set x0 [expr {$X + 1.1}]
+        set low [expr {$x0 + $end + $pitch - 0.17 + 0.05}]
+        set high [expr {$x0 + $end + ($nf - ($nf % 2 ? 0 : 1)) * $pitch - 0.17}]
+        set dvia [plate_spot $align $low $high]
+        set X [expr {$X + max(0.0, $dvia - $high)}]
+    }
     set x0 [g [expr {$X + 1.1 - $first * $pitch}]]
+    set X0 $X
     set xl [expr {$x0 + $first * $pitch}]
     set xr [expr {$x0 + 2 * $end + ($last + 1) * $l + $last * $sd}]
     rect $diff $xl 0 $xr $wf
@@ -145,6 +160,7 @@ proc mos {kind l w nf gate drain source {dummies 0}} {
     set dtop [expr {$wf + $bar}]
     set dx [lindex $drains end]
     rect m1 [expr {[lindex $drains 0] - 0.115}] $dtop [expr {$dx + 0.16}] [expr {$dtop + 0.36}]
+    if {$dvia ne ""} { set dx $dvia }
     connect $drain $dx [expr {$dtop + 0.18}]
     set sx [lindex $sources end]
     if {$source eq "vdd" || $source eq "vss"} {
@@ -182,6 +198,7 @@ proc mos {kind l w nf gate drain source {dummies 0}} {
         }
         rect viali [expr {$gl + 0.12}] [expr {$gb + 0.12}] [expr {$gr - 0.12}] [expr {$gb + 0.29}]
         rect m1 [expr {$gl + 0.09}] [expr {$gb - 0.1}] [expr {$gr - 0.09}] [expr {$gb + 0.35}]
+        rect nwell [expr {$gl - 0.3}] [expr {$gb - 0.3}] [expr {$gr + 0.3}] [expr {$gt + 0.3}]
         set X [expr {$gr + 0.5}]
         return [list $xl $xr]
     }
@@ -192,6 +209,7 @@ proc mos {kind l w nf gate drain source {dummies 0}} {
     rect m1 [expr {$xt + 0.09}] 0.06 [expr {$xt + 0.32}] [expr {$wf - 0.06}]
     drop [expr {$xt + 0.205}] 0.06 $supply
     set X [expr {$xt + 0.41 + 0.5}]
+    if {$kind eq "p"} { rect nwell [expr {$X0 - 0.25}] -0.3 [expr {$X + 0.25}] [expr {$wf + 0.3}] }
     return [list $xl $xr]
 }
 
@@ -256,99 +274,6 @@ proc taps {} {
     via2 $x -2.6
 }
 
-# Device row
-# ramp group: reset and sense nfets, sense pfet, cascode and the 57 source units
-set X 0.0
-set row_left $X
-mos n 0.15 20 4 idle ramp vss
-mos n 0.15 20 4 ramp sensed_b vss
-set nwell_left [expr {$X + 0.2}]
-set X [expr {$X + 1.0}]
-mos p 0.15 40 6 ramp sensed_b vdd
-mos p 0.15 40 6 vss ramp source_drain
-set X [expr {$X + 0.5}]
-mos p 1 456 57 vbias source_drain vdd 1
-set X [expr {$X + 0.5}]
-
-# start path and latch pfets
-mos p 0.15 4 1 start start_b vdd
-mos p 0.15 8 1 start_b start_i vdd
-mos p 0.15 4 1 start_i aoi_mid vdd
-mos p 0.15 4 1 armed aoi_mid vdd
-mos p 0.15 4 1 run idle aoi_mid
-mos p 0.15 30 4 idle idle_b vdd
-set plate_left $X
-
-# plate drivers, pull-ups: NAND pair and plate pfet of each bit
-set nand_up {0.42 0.42 0.67 1.33 2.67 5.33 10.67 21.33}
-set plate_up {0.5 1 4 8 16 32 64 128}
-set nand_down {0.42 0.42 1.06 2.14 4.26 8.54 17.06 34.14}
-set plate_down {0.42 0.42 0.8 1.6 3.2 6.4 12.8 25.6}
-proc fingers {w} { return [expr {max(1, int(ceil($w / 6.0)))}] }
-for {set bit 0} {$bit < 8} {incr bit} {
-    set w [lindex $nand_up $bit]
-    mos p 0.15 $w [fingers $w] idle_b plate_b$bit vdd
-    mos p 0.15 $w [fingers $w] code_i$bit plate_b$bit vdd
-    set w [lindex $plate_up $bit]
-    mos p 0.15 $w [fingers $w] plate_b$bit plate$bit vdd
-}
-set nwell_right [expr {$X - 0.2}]
-set X [expr {$X + 1.5}]
-
-# nfets
-mos n 0.15 3 1 start start_b vss
-mos n 0.15 2 1 start_b start_i vss
-mos n 0.15 12 2 start_i idle aoi_low
-mos n 0.15 12 2 armed aoi_low vss
-mos n 0.15 2 1 run idle vss
-mos n 0.15 15 3 idle idle_b vss
-for {set bit 0} {$bit < 8} {incr bit} {
-    set w [lindex $nand_down $bit]
-    mos n 0.15 $w [fingers $w] idle_b plate_b$bit stack$bit
-    mos n 0.15 $w [fingers $w] code_i$bit stack$bit vss
-    set w [lindex $plate_down $bit]
-    mos n 0.15 $w [fingers $w] plate_b$bit plate$bit vss
-}
-set X [expr {$X + 2.0}]
-rect nwell $nwell_left -1.9 $nwell_right 10.4
-
-# standard cells
-taps
-for {set bit 0} {$bit < 8} {incr bit} {
-    std inv_1 A code$bit Y code_b$bit
-    std inv_1 A code_b$bit Y code_i$bit
-    if {$bit % 2} { taps }
-}
-std nor2_1 A stop B idle Y@0.69,0.57 run
-std nor2_1 A run B armed_bar Y@0.69,0.57 armed
-std nor2_1 A start_b B armed Y@0.69,0.57 armed_bar
-taps
-std inv_1 A sensed_b Y stop
-std inv_1 A stop Y trip_b
-std inv_2 A trip_b Y trip
-std nand2_1 A out B wipe_b Y@0.685,1.19 held
-std nand2_2 A sensed_b B held Y out
-taps
-std inv_1 A clear Y clear_b
-std inv_1 A clear_b Y clear_d
-std dlygate4sd1_1 A clear_d X@2.615,1.19 clear_mid
-std dlygate4sd1_1 A clear_mid X@2.615,1.19 clear_late
-std inv_1 A clear_late Y clear_late_b
-std nand2_1 A clear_d B clear_late_b Y@0.685,1.19 wipe_b
-taps
-set row_right [expr {$X + 1.0}]
-
-# Capacitors above the channel, x first: the four fixed plates, then the code bank of 16 by 16 units inside a
-# ring of dummy units, then the vbias hold capacitor at the right
-set FIXED 9.55
-set fixed_left -3.5
-set fixed_right [expr {$fixed_left + 1.2 + 2 * $FIXED + 0.84 + 0.14}]
-set PX 3.8
-set PY 3.2
-set col0 [expr {$fixed_right + 0.2 + $PX}]
-proc colx {c} { global col0 PX; return [expr {$col0 + $c * $PX}] }
-set spine [expr {$col0 - 0.4}]
-
 # Bits of the code bank. A unit and its mirror through the centre take the same bit, so every bit from 1 up
 # has its centroid in the middle, and the ordered-dither value spreads each bit over the array. The mirror of
 # the one bit-0 unit is left empty.
@@ -372,6 +297,120 @@ for {set r 0} {$r < 8} {incr r} {
         set unit([expr {15 - $r}],[expr {15 - $c}]) [expr {$bit ? $bit : "none"}]
     }
 }
+set PX 3.8
+set PY 3.2
+proc colx {c} { global col0 PX; return [expr {$col0 + $c * $PX}] }
+
+# Where a plate driver's drain stub can rise into the plate tracks: clear of the bank's columns, in the gap
+# between two columns, or on a line of its own bit. Gives the highest place in low to high, else the next.
+proc plate_spot {bit low high} {
+    global col0 PX unit
+    set before [expr {$col0 - 0.4}]
+    set after [expr {$col0 + 15 * $PX + 3.42}]
+    if {$high <= $before} { return $high }
+    if {$low >= $after} { return $low }
+    if {$low <= $before} { return $before }
+    set spots {}
+    for {set c 0} {$c < 15} {incr c} { lappend spots [expr {$col0 + $c * $PX + 3.41}] }
+    for {set c 0} {$c < 16} {incr c} {
+        for {set r 0} {$r < 16} {incr r} {
+            if {$unit($r,$c) eq $bit} {
+                lappend spots [expr {$col0 + $c * $PX - 0.1 + $bit * 0.42 + 0.14}]
+                break
+            }
+        }
+    }
+    set spots [lsort -real $spots]
+    set best ""
+    foreach x $spots { if {$x >= $low && $x <= $high} { set best $x } }
+    if {$best ne ""} { return $best }
+    foreach x $spots { if {$x > $high} { return $x } }
+    return $after
+}
+
+# Device row, left to right: the 57 source units in their guard ring, the sense and latch cells, the start
+# path, the ramp group, the plate drivers under the bank and the input cells
+set X 0.0
+mos p 1 456 57 vbias source_drain vdd 1
+foreach s $stubs { if {[lindex $s 0] eq "vbias"} { set vbias_x [lindex $s 1] } }
+
+set X [expr {$X + 1.6}]
+taps
+std nor2_1 A stop B idle Y@0.69,0.57 run
+std nor2_1 A run B armed_bar Y@0.69,0.57 armed
+std nor2_1 A start_b B armed Y@0.69,0.57 armed_bar
+std inv_1 A sensed_b Y stop
+std inv_1 A stop Y trip_b
+std inv_2 A trip_b Y trip
+std nand2_1 A out B wipe_b Y@0.685,1.19 held
+std nand2_2 A sensed_b B held Y out
+taps
+set X [expr {$X + 2.0}]
+set last_kind ""
+
+# start path, inverters and AOI
+mos p 0.15 4 1 start start_b vdd
+mos n 0.15 3 1 start start_b vss
+mos p 0.15 8 1 start_b start_i vdd
+mos n 0.15 2 1 start_b start_i vss
+mos p 0.15 4 1 start_i aoi_mid vdd
+mos p 0.15 4 1 armed aoi_mid vdd
+mos p 0.15 4 1 run idle aoi_mid
+mos n 0.15 12 2 start_i idle aoi_low
+mos n 0.15 12 2 armed aoi_low vss
+mos n 0.15 2 1 run idle vss
+mos n 0.15 15 3 idle idle_b vss
+mos p 0.15 30 4 idle idle_b vdd
+
+# ramp group: reset and sense nfets, sense pfet and cascode, next to the bank's ramp spine
+mos p 0.15 40 6 vss ramp source_drain
+mos p 0.15 40 6 ramp sensed_b vdd
+mos n 0.15 20 4 ramp sensed_b vss
+mos n 0.15 20 4 idle ramp vss
+set col0 [expr {$X + 4.5}]
+
+# plate drivers of each bit, biggest first: NAND pair and inverter
+set nand_up {0.42 0.42 0.67 1.33 2.67 5.33 10.67 21.33}
+set plate_up {0.5 1 4 8 16 32 64 128}
+set nand_down {0.42 0.42 1.06 2.14 4.26 8.54 17.06 34.14}
+set plate_down {0.42 0.42 0.8 1.6 3.2 6.4 12.8 25.6}
+proc fingers {w} { return [expr {max(1, int(ceil($w / 6.0)))}] }
+for {set bit 7} {$bit >= 0} {incr bit -1} {
+    set w [lindex $nand_up $bit]
+    mos p 0.15 $w [fingers $w] idle_b plate_b$bit vdd
+    mos p 0.15 $w [fingers $w] code_i$bit plate_b$bit vdd
+    set w [lindex $plate_up $bit]
+    mos p 0.15 $w [fingers $w] plate_b$bit plate$bit vdd 0 $bit
+    set w [lindex $nand_down $bit]
+    mos n 0.15 $w [fingers $w] idle_b plate_b$bit stack$bit
+    mos n 0.15 $w [fingers $w] code_i$bit stack$bit vss
+    set w [lindex $plate_down $bit]
+    mos n 0.15 $w [fingers $w] plate_b$bit plate$bit vss 0 $bit
+}
+
+# code inputs and the clear pulse
+set X [expr {$X + 1.6}]
+taps
+for {set bit 0} {$bit < 8} {incr bit} {
+    std inv_1 A code$bit Y code_b$bit
+    std inv_1 A code_b$bit Y code_i$bit
+    if {$bit % 4 == 3} { taps }
+}
+std inv_1 A clear Y clear_b
+std inv_1 A clear_b Y clear_d
+std dlygate4sd1_1 A clear_d X@2.615,1.19 clear_mid
+std dlygate4sd1_1 A clear_mid X@2.615,1.19 clear_late
+std inv_1 A clear_late Y clear_late_b
+std nand2_1 A clear_d B clear_late_b Y@0.685,1.19 wipe_b
+taps
+set row_right [expr {$X + 1.0}]
+
+# Capacitors above the channel: the vbias hold capacitor over the source units, the four fixed plates next to
+# the ramp group, and the code bank of 16 by 16 units inside a ring of dummy units over the plate drivers
+set FIXED 9.55
+set fixed_right [expr {$col0 - 4.0}]
+set fixed_left [expr {$fixed_right - 1.2 - 2 * $FIXED - 0.84 - 0.14}]
+set spine [expr {$col0 - 0.4}]
 
 # plate lines: one metal2 line a bit under every column that holds the bit, from its top unit down
 set lines {}
@@ -386,10 +425,7 @@ for {set c 0} {$c < 16} {incr c} {
         }
     }
 }
-
-set vbias_left [expr {$row_right - 33.0}]
-set vbias_stub [expr {$row_right + 0.5}]
-stub vbias $vbias_stub 0 down
+stub vbias $vbias_x 0 down
 
 # Channel: one metal3 track a net, shared along the channel where nets do not overlap, and the eight plate
 # tracks on top next to the bank
@@ -544,13 +580,12 @@ foreach line $lines {
     rect m2 [expr {$x - 0.14}] $y2 [expr {$x + 0.14}] [expr {[rowy $top] + 0.49}]
     via2 $x $y2
 }
-set bank_right [expr {[colx 16] + 3.2}]
-if {$bank_right + 1.0 > $plate_left} { error "the plate drivers start under the bank" }
 
-# vbias hold capacitor: 15 plates of 10 um on one vdd bottom plate, tops on one metal4 sheet
-set vx $vbias_left
+# vbias hold capacitor: 15 plates of 10 um on one vdd bottom plate, tops on one metal4 sheet that drops to
+# the source units' gate stub
+set vx 0.0
 set vy $ybank
-rect m3 $vx $vy [expr {$row_right + 3.5}] [expr {$vy + 0.28 + 50 + 4 * 0.84}]
+rect m3 -3.4 $vy [expr {$vx + 32.52}] [expr {$vy + 0.28 + 50 + 4 * 0.84}]
 for {set i 0} {$i < 3} {incr i} {
     for {set j 0} {$j < 5} {incr j} {
         set cx [expr {$vx + 0.14 + $i * 10.84}]
@@ -560,24 +595,25 @@ for {set i 0} {$i < 3} {incr i} {
     }
 }
 rect m4 [expr {$vx + 0.14}] [expr {$vy + 0.14}] [expr {$vx + 32.38}] [expr {$vy + 0.14 + 50 + 4 * 0.84}]
-rect m4 [expr {$vx + 30.0}] [expr {$vy - 2.0}] [expr {$vbias_stub + 0.3}] [expr {$vy + 0.14}]
-rect m3 [expr {$vbias_stub - 0.3}] [expr {$vy - 2.0}] [expr {$vbias_stub + 0.3}] [expr {$vy - 1.4}]
-via3 $vbias_stub [expr {$vy - 1.7}]
-via2 $vbias_stub [expr {$vy - 1.7}]
-rect m2 [expr {$vbias_stub - 0.1}] [tracky vbias] [expr {$vbias_stub + 0.1}] [expr {$vy - 1.7}]
-via2 $vbias_stub [tracky vbias]
+rect m4 [expr {$vx + 30.0}] [expr {$vy - 2.0}] [expr {$vbias_x + 0.3}] [expr {$vy + 0.14}]
+rect m3 [expr {$vbias_x - 0.3}] [expr {$vy - 2.0}] [expr {$vbias_x + 0.3}] [expr {$vy - 1.4}]
+via3 $vbias_x [expr {$vy - 1.7}]
+via2 $vbias_x [expr {$vy - 1.7}]
+rect m2 [expr {$vbias_x - 0.1}] [tracky vbias] [expr {$vbias_x + 0.1}] [expr {$vy - 1.7}]
 
-# supplies: straps under the row, joined to the capacitors' bottom plates by metal4 at each end
-set xend [expr {$row_right + 3.5}]
-rect m3 -1.0 $VDD_LOW $xend $VDD_HIGH
-rect m2 $fixed_left $VSS_LOW $xend $VSS_HIGH
+# supplies: straps under the row, joined by metal4 to the hold capacitor's vdd plate at the left and to
+# the fixed plates' and dummies' vss plate
+set xend [expr {$row_right + 0.5}]
+rect m3 -3.4 $VDD_LOW $xend $VDD_HIGH
+rect m2 -1.0 $VSS_LOW $xend $VSS_HIGH
+rect m4 -3.3 -3.2 -2.3 [expr {$vy + 50}]
+for {set y -2.9} {$y < -1.6} {set y [expr {$y + 0.6}]} { via3 -2.8 $y }
+for {set y [expr {$vy + 1.0}]} {$y < $vy + 50} {set y [expr {$y + 2.0}]} { via3 -2.8 $y }
 rect m4 [expr {$fixed_left + 0.2}] -5.6 [expr {$fixed_left + 0.8}] [expr {$fy + 2 * $FIXED}]
 rect m3 [expr {$fixed_left + 0.2}] -5.6 [expr {$fixed_left + 0.8}] -4.8
 via3 [expr {$fixed_left + 0.5}] -5.2
 via2 [expr {$fixed_left + 0.5}] -5.2
-rect m4 [expr {$row_right + 2.2}] -3.2 [expr {$row_right + 3.2}] [expr {$vy + 50}]
-for {set y -2.9} {$y < -1.6} {set y [expr {$y + 0.6}]} { via3 [expr {$row_right + 2.7}] $y }
-for {set y [expr {$vy + 1.0}]} {$y < $vy + 50} {set y [expr {$y + 2.0}]} { via3 [expr {$row_right + 2.7}] $y }
+if {$ramp_left - 0.3 < $fixed_left + 1.2} { error "the ramp bus meets the vss drop" }
 
 # ports, labelled on their tracks and straps
 set index 0
