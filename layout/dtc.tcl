@@ -328,8 +328,8 @@ proc plate_spot {bit low high} {
     return $after
 }
 
-# Device row, left to right: the 57 source units in their guard ring, the sense and latch cells, the start
-# path, the ramp group, the plate drivers under the bank and the input cells
+# Device row, left to right: the 57 source units in their guard ring, the latch and clear-pulse cells, the
+# start path, the ramp group, the plate drivers under the bank and the code inverters
 set X 0.0
 mos p 1 456 57 vbias source_drain vdd 1
 foreach s $stubs { if {[lindex $s 0] eq "vbias"} { set vbias_x [lindex $s 1] } }
@@ -344,6 +344,12 @@ std inv_1 A stop Y trip_b
 std inv_2 A trip_b Y trip
 std nand2_1 A out B wipe_b Y@0.685,1.19 held
 std nand2_2 A sensed_b B held Y out
+std inv_1 A clear Y clear_b
+std inv_1 A clear_b Y clear_d
+std dlygate4sd1_1 A clear_d X@2.615,1.19 clear_mid
+std dlygate4sd1_1 A clear_mid X@2.615,1.19 clear_late
+std inv_1 A clear_late Y clear_late_b
+std nand2_1 A clear_d B clear_late_b Y@0.685,1.19 wipe_b
 taps
 set X [expr {$X + 2.0}]
 set last_kind ""
@@ -388,7 +394,7 @@ for {set bit 7} {$bit >= 0} {incr bit -1} {
     mos n 0.15 $w [fingers $w] plate_b$bit plate$bit vss 0 $bit
 }
 
-# code inputs and the clear pulse
+# code inverters
 set X [expr {$X + 1.6}]
 taps
 for {set bit 0} {$bit < 8} {incr bit} {
@@ -396,13 +402,6 @@ for {set bit 0} {$bit < 8} {incr bit} {
     std inv_1 A code_b$bit Y code_i$bit
     if {$bit % 4 == 3} { taps }
 }
-std inv_1 A clear Y clear_b
-std inv_1 A clear_b Y clear_d
-std dlygate4sd1_1 A clear_d X@2.615,1.19 clear_mid
-std dlygate4sd1_1 A clear_mid X@2.615,1.19 clear_late
-std inv_1 A clear_late Y clear_late_b
-std nand2_1 A clear_d B clear_late_b Y@0.685,1.19 wipe_b
-taps
 set row_right [expr {$X + 1.0}]
 
 # Capacitors above the channel: the vbias hold capacitor over the source units, the four fixed plates next to
