@@ -84,6 +84,7 @@ proc mos {kind l w nf gate drain source {dummies 0} {align ""}} {
     set first [expr {$dummies ? -1 : 0}]
     set last [expr {$dummies ? $nf : $nf - 1}]
     set dvia ""
+    set X0 $X
     if {$align ne ""} {
         # drains from j = 1, every other strip; the strap reaches 0.16 past the last
         set x0 [expr {$X + 1.1}]
@@ -93,7 +94,6 @@ proc mos {kind l w nf gate drain source {dummies 0} {align ""}} {
         set X [expr {$X + max(0.0, $dvia - $high)}]
     }
     set x0 [g [expr {$X + 1.1 - $first * $pitch}]]
-    set X0 $X
     set xl [expr {$x0 + $first * $pitch}]
     set xr [expr {$x0 + 2 * $end + ($last + 1) * $l + $last * $sd}]
     rect $diff $xl 0 $xr $wf
@@ -301,6 +301,14 @@ set PX 3.8
 set PY 3.2
 proc colx {c} { global col0 PX; return [expr {$col0 + $c * $PX}] }
 
+# Lanes of the plate lines under a column. The two big bits sit apart, with a bit that few columns hold
+# between them, to keep their plates from coupling along the whole column.
+set LANES {7 0 6 1 5 2 4 3}
+proc lanex {c bit} {
+    global LANES
+    return [expr {[colx $c] - 0.1 + [lsearch $LANES $bit] * 0.42 + 0.14}]
+}
+
 # Where a plate driver's drain stub can rise into the plate tracks: clear of the bank's columns, in the gap
 # between two columns, or on a line of its own bit. Gives the highest place in low to high, else the next.
 proc plate_spot {bit low high} {
@@ -315,7 +323,7 @@ proc plate_spot {bit low high} {
     for {set c 0} {$c < 16} {incr c} {
         for {set r 0} {$r < 16} {incr r} {
             if {$unit($r,$c) eq $bit} {
-                lappend spots [expr {$col0 + $c * $PX - 0.1 + $bit * 0.42 + 0.14}]
+                lappend spots [lanex $c $bit]
                 break
             }
         }
@@ -375,13 +383,14 @@ mos n 0.15 20 4 ramp sensed_b vss
 mos n 0.15 20 4 idle ramp vss
 set col0 [expr {$X + 4.5}]
 
-# plate drivers of each bit, biggest first: NAND pair and inverter
+# Plate drivers of each bit, NAND pair and inverter. The small bits go first, under the bank, because a long
+# plate track would outweigh their few units.
 set nand_up {0.42 0.42 0.67 1.33 2.67 5.33 10.67 21.33}
 set plate_up {0.5 1 4 8 16 32 64 128}
 set nand_down {0.42 0.42 1.06 2.14 4.26 8.54 17.06 34.14}
 set plate_down {0.42 0.42 0.8 1.6 3.2 6.4 12.8 25.6}
 proc fingers {w} { return [expr {max(1, int(ceil($w / 6.0)))}] }
-for {set bit 7} {$bit >= 0} {incr bit -1} {
+for {set bit 0} {$bit < 8} {incr bit} {
     set w [lindex $nand_up $bit]
     mos p 0.15 $w [fingers $w] idle_b plate_b$bit vdd
     mos p 0.15 $w [fingers $w] code_i$bit plate_b$bit vdd
@@ -418,7 +427,7 @@ for {set c 0} {$c < 16} {incr c} {
         set top -1
         for {set r 0} {$r < 16} {incr r} { if {$unit($r,$c) eq $bit} { set top $r } }
         if {$top >= 0} {
-            set x [expr {[colx $c] - 0.1 + $bit * 0.42 + 0.14}]
+            set x [lanex $c $bit]
             lappend lines [list $bit $x $top]
             stub plate$bit $x 0 down
         }
@@ -466,9 +475,10 @@ foreach item [lsort -real -index 1 $shared] {
     }
 }
 set shared_tracks [llength $ends]
-for {set bit 0} {$bit < 8} {incr bit} { set track(plate$bit) [expr {$shared_tracks + $bit}] }
+# the plate tracks take every other track, which halves their coupling to each other
+for {set bit 0} {$bit < 8} {incr bit} { set track(plate$bit) [expr {$shared_tracks + 2 * $bit}] }
 proc tracky {net} { global track ybase PITCH; return [expr {$ybase + 0.5 + $track($net) * $PITCH}] }
-set ytop [expr {$ybase + 0.5 + ($shared_tracks + 8) * $PITCH}]
+set ytop [expr {$ybase + 0.5 + ($shared_tracks + 15) * $PITCH}]
 set yramp [expr {$ytop + 0.6}]
 set ybank [expr {$yramp + 3.0}]
 puts "channel: $shared_tracks shared tracks, top at $ytop"
@@ -487,8 +497,10 @@ for {set i 0} {$i < [llength $spans]} {incr i} {
     for {set j [expr {$i + 1}]} {$j < [llength $spans]} {incr j} {
         lassign [lindex $spans $j] other xo o1 o2 oway
         if {$xo - $x >= 0.455} break
-        # the plate lines under the bank are drawn at their own pitch of 0.42 um
+        # the plate lines under the bank are drawn at their own pitch of 0.42 um, and a stub's via pad is as
+        # wide as a line
         if {$way eq "down" && $oway eq "down"} continue
+        if {($way eq "down" || $oway eq "down") && $xo - $x >= 0.415} continue
         if {$other ne $net && $o1 < $y2 && $y1 < $o2} {
             error "stubs of $net and $other meet near x = $x"
         }
@@ -564,7 +576,7 @@ for {set r -1} {$r <= 16} {incr r} {
         plate $x $y
         rect m4 [expr {$x + 0.9}] [expr {$y + 0.66}] [expr {$x + 2.1}] [expr {$y + 1.86}]
         set bit $unit($r,$c)
-        via2 [expr {$x - 0.1 + $bit * 0.42 + 0.14}] [expr {$y + 0.3}]
+        via2 [lanex $c $bit] [expr {$y + 0.3}]
     }
     if {$r >= 0 && $r <= 15} {
         set y [rowy $r]
