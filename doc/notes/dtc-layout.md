@@ -47,21 +47,21 @@ Extraction gives the ramp 176 fF of wiring in place of the schematic's 40 fF est
 
 | Figure | Schematic tt | Extracted tt | Schematic ss | Extracted ss | Schematic ff | Extracted ff | Limit |
 |---|---|---|---|---|---|---|---|
-| range (ps) | 1486 | 1623 | 1440 | 1564 | 1543 | FF_RANGE | at least 1300 |
-| largest step (ps) | 7.22 | 21.2 (code 208) | 8.22 | 29.2 (code 192) | 6.72 | FF_STEP | at most 15 |
-| largest step over the codes in use (ps) | | 12.1 | | 20.9 | | FF_STEPUSED | |
-| delay at code 0 (ps) | 1830 | 2112 | 1861 | 2167 | 1820 | FF_T0 | plan: at most 2000 |
-| ramp of code 0 (ps) | 1585 | 1759 | 1585 | 1760 | 1589 | FF_RAMP | plan: at least 1560 |
-| LSB over the codes in use (ps) | 6.82 | 7.41 | 7.13 | 7.55 | 6.51 | FF_LSB | plan: 5.5 to 8 |
-| INL over the codes in use (LSB) | 0.25 | 0.94 | 0.33 | 1.45 | 0.22 | FF_INL | plan: within 1 |
-| top code in use | 183 | 168 | 175 | 165 | | FF_TOP | |
-| code 0 after 255 less after 0 (ps) | −0.60 | −0.67 | −1.36 | −1.28 | −0.37 | FF_MEM | plan: within 2 |
-| largest move of vbias in a ramp (mV) | 0.75 | 1.40 | 1.08 | 1.97 | | FF_KICK | under 2 |
-| power at 100 MHz (mW) | 2.13 | 2.35 | 2.28 | 2.46 | 2.01 | FF_POWER | plan: at most 3 |
+| range (ps) | 1486 | 1623 | 1440 | 1564 | 1543 | 1694 | at least 1300 |
+| largest step (ps) | 7.22 | 21.2 (code 208) | 8.22 | 29.2 (code 192) | 6.72 | 16.4 (code 208) | at most 15 |
+| largest step over the codes in use (ps) | | 12.1 | | 20.9 | | 13.4 | |
+| delay at code 0 (ps) | 1830 | 2112 | 1861 | 2167 | 1820 | 2086 | plan: at most 2000 |
+| ramp of code 0 (ps) | 1585 | 1759 | 1585 | 1760 | 1589 | 1740 | plan: at least 1560 |
+| LSB over the codes in use (ps) | 6.82 | 7.41 | 7.13 | 7.55 | 6.51 | 7.28 | plan: 5.5 to 8 |
+| INL over the codes in use (LSB) | 0.25 | 0.94 | 0.33 | 1.45 | 0.22 | 1.56 | plan: within 1 |
+| top code in use | 183 | 168 | 175 | 165 | | 171 | |
+| code 0 after 255 less after 0 (ps) | −0.60 | −0.67 | −1.36 | −1.28 | −0.37 | −0.39 | plan: within 2 |
+| largest move of vbias in a ramp (mV) | 0.75 | 1.40 | 1.08 | 1.97 | | 1.47 | under 2 |
+| power at 100 MHz (mW) | 2.13 | 2.35 | 2.28 | 2.46 | 2.01 | 2.29 | plan: at most 3 |
 
-The schematic's figures are those of the clean-clone CI run of commit 8db0176, which the README gives. The extracted ones come from `signoff run signoff/dtc.toml -j 2` on commit f78a90a (run folders build/signoff/dtc/spec/dtc/CORNER), whose bench is the DTC bench of the blocks bench. The tt run of the blocks bench on the same layout, `LAITRO_BLOCKS=dtc signoff sim signoff/laitro.toml blocks --corner tt --out build/runs/laitro_dtc_tt4`, gave TT4_SAME. The DTC bench took 908 s of CPU at tt and 898 s at ss in that run, with other jobs sharing the machine.
+The schematic's figures are those of the clean-clone CI run of commit 8db0176, which the README gives. The extracted ones come from `signoff run signoff/dtc.toml -j 2` on commit f78a90a (run folders build/signoff/dtc/spec/dtc/CORNER), whose bench is the DTC bench of the blocks bench. The tt run of the blocks bench on the same layout, `LAITRO_BLOCKS=dtc signoff sim signoff/laitro.toml blocks --corner tt --out build/runs/laitro_dtc_tt4`, gave the same figures as the tt corner of that run. The DTC bench took 908 s, 898 s and 899 s of CPU at tt, ss and ff in that run, and the whole run 2,739 s (45.5 minutes), with other jobs sharing the machine.
 
-So the range holds with margin at every corner and the LSB stays inside the plan, but the largest step misses the specification's 15 ps at tt and ss above the codes in use, and the delay at code 0 and, at ss, the INL over the codes in use miss the plan. The step and the INL come from the small plates' wiring. Their drivers (a 0.5 um to 8 um pfet for bits 0 to 3) were sized for their units alone, so the remedy is either drivers sized for the drawn load, which is a change to the schematic, or a bank whose plate lines are much shorter. The delay at code 0 needs about 110 ps at tt and 170 ps at ss from less ramp capacitance or a faster start path.
+So the range holds with margin at every corner and the LSB stays inside the plan, but the largest step misses the specification's 15 ps at every corner, above the codes in use at tt and ff and just inside them at ss, and the delay at code 0 and, at ss and ff, the INL over the codes in use miss the plan. The step and the INL come from the small plates' wiring. Their drivers (a 0.5 um to 8 um pfet for bits 0 to 3) were sized for their units alone, so the remedy is either drivers sized for the drawn load, which is a change to the schematic, or a bank whose plate lines are much shorter. The delay at code 0 needs 90 to 170 ps from less ramp capacitance or a faster start path.
 
 Earlier placements, in the runs build/runs/laitro_dtc_tt and laitro_dtc_tt3 of the same blocks bench, put the plate drivers of bits 0 to 3 at the far end of the row (tt: largest step 21.3 ps, INL over the codes in use 0.88 LSB, delay at code 0 2111 ps) and, before that, the whole row in one long channel with the sense and latch cells 300 um from the ramp group (tt: largest step 38.7 ps, INL 1.80 LSB, delay at code 0 2320 ps, vbias kick 7.8 mV from 42 fF of coupling to start and start_b).
 
