@@ -59,7 +59,7 @@ Extraction gives the ramp 176 fF of wiring in place of the schematic's 40 fF est
 | largest move of vbias in a ramp (mV) | 0.75 | 1.40 | 1.08 | 1.97 | | 1.47 | under 2 |
 | power at 100 MHz (mW) | 2.13 | 2.35 | 2.28 | 2.46 | 2.01 | 2.29 | plan: at most 3 |
 
-The schematic's figures are those of the clean-clone CI run of commit 8db0176, which the README gives. The extracted ones come from `signoff run signoff/dtc.toml -j 2` on commit f78a90a (run folders build/signoff/dtc/spec/dtc/CORNER), whose bench is the DTC bench of the blocks bench. The tt run of the blocks bench on the same layout, `LAITRO_BLOCKS=dtc signoff sim signoff/laitro.toml blocks --corner tt --out build/runs/laitro_dtc_tt4`, gave the same figures as the tt corner of that run. The DTC bench took 908 s, 898 s and 899 s of CPU at tt, ss and ff in that run, and the whole run 2,739 s (45.5 minutes), with other jobs sharing the machine.
+The schematic's figures are those of the clean-clone CI run of commit 8db0176, which the README gives. The extracted ones come from `signoff run signoff/dtc.toml -j 2` on commit f78a90a (run folders build/signoff/dtc/spec/dtc/CORNER), whose bench is the DTC bench of the blocks bench. The tt run of the blocks bench on the same layout, `LAITRO_BLOCKS=dtc signoff sim signoff/laitro.toml blocks --corner tt --out build/runs/laitro_dtc_tt4`, gave the same figures as the tt corner of that run. That run ends SIGNOFF FAIL on its one row alone, which signoff judges "met on the schematic" because the bias cell that feeds the bench has no layout. The DTC bench took 908 s, 898 s and 899 s of CPU at tt, ss and ff in that run, and the whole run 2,739 s (45.5 minutes), with other jobs sharing the machine.
 
 So the range holds with margin at every corner and the LSB stays inside the plan, but the largest step misses the specification's 15 ps at every corner, above the codes in use at tt and ff and just inside them at ss, and the delay at code 0 and, at ss and ff, the INL over the codes in use miss the plan. The step and the INL come from the small plates' wiring. Their drivers (a 0.5 um to 8 um pfet for bits 0 to 3) were sized for their units alone, so the remedy is either drivers sized for the drawn load, which is a change to the schematic, or a bank whose plate lines are much shorter. The delay at code 0 needs 90 to 170 ps from less ramp capacitance or a faster start path.
 
