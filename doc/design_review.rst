@@ -299,6 +299,201 @@ The plan as revised after C1 to C14 was worked through again by arithmetic and a
      - ``tests/test_rtl_loop.py`` (band step in tracking with the stored step 8 LSB off); logic bench cases
        ``band_step_low`` and ``band_step_high``; logic bench case ``drift_ramp``.
 
+Review of the third landing
+---------------------------
+
+The loop as landed on commit 2028251 was read again and run on cases that its benches did not use: about 1,250 model
+runs and 100 Icarus loop runs, short schematic reruns, and one clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Lock was declared on a loop that slipped cycles. A preset start two bands low locked at 9.55 against 9.95, a
+       -4% DCO step after lock kept lock high while the edge wrapped through ±5 ns, and in Icarus preset bands 19 to
+       21 never locked and were never acquired again.
+     - serious
+     - A frequency check in the lock window counts the cycles in which a PFD output is still high at the logic
+       edge. A fifth such cycle restarts the window, and after lock 16 of them over two windows drop it. Before the
+       first lock, two windows in a row with 16 such cycles, a stranded integrator or a 920-cycle backstop start the
+       acquisition again. The model stops on a lock held while every edge error stays outside ±100 ps for 64 cycles.
+     - Logic bench cases ``preset_bands_low``, ``preset_bands_high``, ``dco_step_down`` and ``dco_step_up``;
+       ``tests/test_rtl_loop.py`` (preset starts on wrong bands); the model's lock assertion in every model run;
+       ``python3 -m bench.logic sweep`` outside CI (preset band offsets and DCO steps of ±2, 4 and 6%).
+   * - T2
+     - A channel write during the band search was forgotten, so a write of 8.5 one microsecond after reset ended in
+       a false lock with the output 10 to 31% off, and a step of 0 LSB was stored.
+     - serious
+     - A write that differs from the channel in use aborts the search or acquisition and restarts it at once, and a
+       write of the channel in use is ignored. A band step measured with a fine trial at a rail or below 8 LSB is
+       rejected. In acquisition a second band step waits until the integrator is back inside its window.
+     - Logic bench cases ``write_down_start`` and ``write_up_start`` (eight write instants from cycle 40 to 340);
+       ``tests/test_rtl_loop.py`` (writes during start-up, two writes in a row, a write during the restarted search,
+       a write of the channel in use, the band step).
+   * - T3
+     - LMS counted as settled after one reversal a rung, so the first lock came with k 2.51% off from k preset 40%
+       high, and near-integer cold starts left the calibration channel 2 to 5% off.
+     - serious
+     - Two reversals a rung from the 1/2 to the 1/8 code gear, and on the near-integer calibration channel only
+       residues more than 1/4 from 1/2 move k below the 1/2 gear. The accuracy test that the plan asks for was tried
+       three times and is not built (``runs/attempts/near_integer_calibration.md``).
+     - ``lms_gain_error_pct`` as the worst over the LMS channels and six cold starts from reset, eight seeds each, at
+       every corner; logic bench cases ``k_high`` and ``k_low`` over eight seeds; ``signoff/pending``.
+   * - T4
+     - The band search took 2.5 us and a near-integer start went back through acquisition after calibrating, so
+       three of 420 seeded cold starts locked after 10 us.
+     - serious
+     - The move from the calibration channel to the written one stays in tracking, with the integrator pushed ahead
+       by the channel change at a nominal 0.45 MHz per LSB. A shorter band search was tried four times and is not
+       kept (``runs/attempts/near_integer_calibration.md``).
+     - ``lock_time_us`` as the worst over the LMS runs and the cold starts, eight seeds each, at every corner;
+       ``python3 -m bench.logic sweep``; ``signoff/pending``.
+   * - T5
+     - The bias cell counted as settled at 1% of its node voltages, which is about 5% of the DTC current, so the
+       first band decisions saw the DTC current 58% low.
+     - serious
+     - The bias bench judges settling on the DCO ring current, the DCO reference and the DTC current, each to 1%,
+       and prints the start-up count that covers it. The sequencer's count is not raised yet.
+     - Bias bench ``bias_settle_dtc_us``, ``bias_settle_dco_us`` and ``bias_start_count_needed`` at every corner;
+       ``signoff/pending`` (``startup_count``).
+   * - T6
+     - The kit's MIM symbol writes ``MF`` and ``m`` but not ``mult``, while the model divides the mismatch by the
+       square root of ``mult``, so every array drew one unit's mismatch: mismatch sample 1 read a 14.6 ps carry
+       step where its units give 7.37 ps.
+     - serious
+     - A netlist step (``bench/netlist_mult.py``) writes ``mult`` equal to ``m`` on every kit device, and the DCO's
+       band bits and fine units take their unit count as a parameter. The fine units stay 34 instances with
+       ``mult``, because one instance a device would multiply the DCO bench's CPU.
+     - ``tests/test_netlist_mult.py``; mismatch bench (``dtc_step_mismatch``, ``dco_overlap_mismatch``).
+   * - T7
+     - The BBPD bench drove its data input from a copy of the reference buffer, so its offset (-1.8 to -6.4 ps)
+       missed the loop's lock point (-15.6 to -19.6 ps).
+     - minor
+     - The phase sweep takes a fine pass of 14 points around the lock point through the DTC's own output stage and
+       prints ``phase_sweep_threshold_ps``; its guard is that threshold plus 3 ps. The model still reads the BBPD
+       bench's offset.
+     - Phase sweep in ``blocks`` at every corner; ``tests/test_phase_sweep.py``; ``signoff/pending``
+       (``bbpd_offset_model``).
+   * - T8
+     - The ten-cycle transistor run gated nothing, and its edges walked 6 to 9 ps a cycle with the DCO's creep.
+     - serious
+     - Rows ``lock_transistor_count``, ``lock_transistor_sign`` and ``lock_transistor_window`` at every corner. The
+       trim run lasts 300 ns and the ten cycles start from its settled bias, gate line and input filter. The DCO's
+       start test runs 300 ns and prints its creep. The walk is still about 7 ps a cycle at tt.
+     - ``loop`` bench at every corner (``loop_transistor_walk_ps_per_cycle``); DCO bench ``dco_start_creep_pct``;
+       ``signoff/pending`` (``loop_transistor_creep``).
+   * - T9
+     - The analog top had no wire load on the nets between blocks, clk_logic had no clock-tree load, and several
+       decks loaded vbp_dtc and the divider with the first cut's DTC.
+     - minor
+     - Estimated wire loads on clk_logic, vbp_dco, vbp_dtc, dco_out, div_out, dtc_out and trip, a clock-tree root on
+       clk_logic, and the present DTC as the load of vbp_dtc and of the divider's output in the DCO, trim and
+       divider decks. The bias and noise decks still load vbp_dtc with the old source.
+     - Every block bench and the ``loop`` bench at every corner.
+   * - T10
+     - ``model_step_error_pct`` gave the model the settling run's own DCO table, so it could not see the DCO.
+     - serious
+     - The model replays the ten transistor cycles from their start state and decisions, and the edge errors are
+       compared cycle by cycle. At tt the replay is 410 ps off, because the band table reads the DCO 0.46% faster
+       than it runs in place.
+     - ``loop`` bench ``loop_ten_cycle_model_worst_diff_ps`` at every corner; ``signoff/pending``
+       (``loop_model_ten_cycle``).
+   * - T11
+     - The arbiter's and PFD's outputs reached the integrator, the sequencer and the band search unregistered.
+     - minor
+     - ``first``, ``up`` and ``down`` are registered once before any state machine sees them, and the flow's SDC
+       times them as asynchronous inputs into that register.
+     - Logic bench; ``flow`` bench (``flow/logic.sdc``).
+   * - T12
+     - Tests that could not see what they were listed for: C9's Icarus tests checked k only at the end, a test
+       re-implemented the sign-off's fault check, a model test skipped where it must fail, missing block results
+       fell back to first-cut values, and a band-step test accepted 12 to 44 LSB for 24.
+     - minor
+     - k is asserted at the first lock; the duplicate fault test is gone; the test fails without its patch tool;
+       a missing block result stops the blocks bench and ``make logic-corner``, which also runs the noise budget;
+       the band-step test needs 34 to 62 LSB for a 46.2 LSB step.
+     - ``tests/test_rtl_loop.py``; ``tests/test_model.py``; the logic bench's corner file, written by
+       ``make logic-corner`` with the noise budget.
+   * - T13
+     - The model's lead followed the register channel, so near-integer starts printed -100% before calibration.
+     - minor
+     - The lead follows the logic's working channel, and k at the first lock prints nan when it was never measured.
+     - ``tests/test_model.py`` (starts at 9.001, 8.999 and 9.95, and a run too short to measure k).
+   * - T14
+     - CI took 150 CPU-minutes and 45 minutes on an idle 8-core machine, with the loop bench's chains in series.
+     - minor
+     - The loop bench runs its settling and transistor chains side by side, its settling run starts on a regular
+       reference with bench edges before the release, its band sweep is windowed and sized from the fastest band
+       with a check of 50 steps a cycle, and every ngspice run writes its own CPU. ``make loop``, ``make crossings``
+       and ``make channel-sweep`` print a line as each run starts and ends.
+     - ``tests/test_session.py``, ``tests/test_follow.py``, ``tests/test_dco.py``; the README's CPU table from the
+       clean-clone CI run; ``signoff/pending`` (``ci_cpu``).
+
+Review of the plan revised after the third landing
+--------------------------------------------------
+
+The revised lock and calibration rules were worked through by arithmetic, a sign-sign LMS Monte Carlo and about 50
+model runs with the detector's offset varied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A frequency check that compares the arbiter with the detector fails a true lock, because the detector's lock
+       point sits 15 to 20 ps from the arbiter's, and a PFD paired one edge off is pending in every cycle.
+     - serious
+     - Only a PFD output still high at the logic edge counts. The PFD is not re-armed as a separate step: a PFD
+       paired one edge off is set right by the first divided edge that arrives after its reference edge, and the
+       two-window rule covers the rest.
+     - Logic bench (every locking case keeps its lock); ``python3 -m bench.logic sweep`` (leading starts with the
+       detector's offset); ``tests/test_rtl_loop.py``.
+   * - Q2
+     - An accuracy test that resolves 1% cannot fit a 3.5 us slot at today's limit cycle, where n sign-sign updates
+       resolve the gain to about 16.9%/√n.
+     - serious
+     - A smaller tracking step while LMS learns and updates only from residues far from 1/2 on the calibration
+       channel. The right-way rate at tt is 0.5 + 0.023 a percent at 9.95 and 0.054 to 0.057 a percent from the
+       residues far from 1/2 (doc/notes/logic-lms-near-integer.md). An accuracy test resolving 2% with margin needs
+       about 2.6 us of dwell, which does not fit the lock time with today's band search, so near-integer starts stay
+       pending with three recorded attempts.
+     - ``python3 -m bench.logic right-way``; ``lms_gain_error_pct`` and ``lock_time_us`` over the cold starts and
+       seeds; ``runs/attempts/near_integer_calibration.md``.
+   * - Q3
+     - A 3 us watchdog fires before the plan's own tracking budget, so a slow legitimate lock is acquired again and
+       again.
+     - serious
+     - Acquisition starts again on evidence (two windows in a row over the PFD count, or the integrator at a rail
+       with no band left), with a 920-cycle backstop, twice the tracking budget. LMS keeps its block and gear.
+     - Logic bench cases ``k_high`` and ``k_low`` (eight seeds, no re-acquisition); the model prints
+       ``reacquisitions``.
+   * - Q4
+     - A move from 9.05 to 9.001 in the tracking gear slips, and a band-step window of set length can leave over
+       400 ps when the 64-sign rule is armed again.
+     - serious
+     - The move pushes the integrator ahead by the channel change and then runs the acquisition gear's window, which
+       ends on the steady rule. Ending the windows on the plan's phase condition was tried and lost lock on 46 of 224
+       cold starts; a measured feed-forward is not built (doc/notes/logic-window-phase-end.md).
+     - Logic bench cases ``start_9p001``, ``band_step_low`` and ``band_step_high``; ``python3 -m bench.logic sweep``.
+   * - Q5
+     - Restarting the search only when it ends costs up to 2.4 us a write, and a write of the channel in use
+       restarted it for nothing.
+     - minor
+     - A write aborts and restarts at once, and a write of the channel in use is ignored.
+     - Logic bench cases ``write_down_start`` and ``write_up_start`` (writes up to 3.4 us after reset release);
+       ``tests/test_rtl_loop.py``.
+
 Review of the jitter and spur
 -----------------------------
 
@@ -314,6 +509,17 @@ with its noise varied, and swept the spur over more channels than its bench used
      - Severity
      - Fix
      - Covered by
+   * - T15
+     - The DCO reached -78.6 dBc/Hz at 1 MHz, because the flicker of the gate-line driver and of the bias cell's
+       DCO mirror was copied 75:4 onto the ring current.
+     - serious
+     - The gate-line driver's mirror is 32/4 (16 times the gate area at the same W/L), the DCO reference's diode and
+       copy 4/2, and the line filter 33 kOhm with 2 pF. The DCO now reads -81.0 dBc/Hz at 1 MHz at tt, because what
+       is left is thermal noise of the bias path, which gate area does not reduce. The noise budget also carries two
+       sources it had hidden (the bias diode held by a source, and the noiseless body of the kit's resistor).
+     - Noise budget at every corner: ``noise_dco_free_1mhz_dbc``, ``noise_dco_fom_dbc``, the largest contributors and the
+       jitter with 3 and 6 dB more DCO noise (``noise_jitter_dco_plus3db_ps``); ``signoff/pending``
+       (``dco_phase_noise_plan``).
    * - T16
      - The jitter figure was mostly deterministic: with every noise source off the model gave 8.14 ps at 9.95 at
        tt against the budget's 9.78 ps, and the budget's Python loop idled in a ±6 ps four-cycle pattern where the
