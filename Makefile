@@ -183,7 +183,7 @@ build/cosim-settling/laitro_settling.so: $(RTL) $(SETTLING) build/cosim/laitro_c
 work-config:
 	@test -n "$(WORKER)" || { echo "usage: make work-config WORKER=name"; exit 1; }
 	@mkdir -p build/work
-	sed 's/^include = .*/&\nname = "laitro_$(WORKER)"/' signoff/laitro.toml >build/work/$(WORKER).toml
+	sed '1s/^include = .*/&\nname = "laitro_$(WORKER)"/' signoff/laitro.toml >build/work/$(WORKER).toml
 	cat bench/crossings.toml >>build/work/$(WORKER).toml
 	signoff validate build/work/$(WORKER).toml
 
