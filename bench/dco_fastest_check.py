@@ -83,7 +83,7 @@ def configuration():
     if made.returncode != 0:
         raise MeasureError(f"make work-config failed: {(made.stdout + made.stderr).strip()[-300:]}")
     config = ROOT / "build" / "work" / f"{WORKER}.toml"
-    cells = ", ".join(f'"{cell}"' for cell in ("dco_stage", "dco_band_bit", "dco_dac_unit", "dco_output", "bias"))
+    cells = ", ".join(f'"{cell}"' for cell in ("dco_stage", "dco_band_bit", "dco_dac_unit", "dco_output", "bias", "dtc"))
     with open(config, "a") as handle:
         handle.write(f'\n[[bench]]\nname = "{BENCH}"\ncommand = "/usr/bin/python3 -m bench.dco_fastest_check bench"\n'
                      f"cell = [{cells}]\nminutes = 20\n")
