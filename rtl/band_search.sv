@@ -100,6 +100,20 @@ module band_search #(
 
   assign step_difference = (fine_home > fine_decided) ? fine_home - fine_decided : fine_decided - fine_home;
   assign step_valid      = !at_rail(fine_home[7:3]) && !at_rail(fine_decided[7:3]) && step_difference >= STEP_MIN;
+
+  // A fine range short of two band steps rails one of the two trials on most channels. When
+  // exactly one has railed, and on its own side (the faster band low, the slower band high), the
+  // true step is at least the difference, so a smaller stored step is raised to it. Keeping the
+  // stored step there would leave the filter's gains and window set for a far smaller step.
+  logic [7:0] fine_faster, fine_slower;
+  logic       faster_low, slower_high, step_bounded;
+
+  assign fine_faster  = (band > band_home) ? fine_decided : fine_home;
+  assign fine_slower  = (band > band_home) ? fine_home : fine_decided;
+  assign faster_low   = fine_faster[7:3] == 5'd0;
+  assign slower_high  = fine_slower[7:3] == 5'd31;
+  assign step_bounded = (faster_low != slower_high) && !at_rail(faster_low ? fine_slower[7:3] : fine_faster[7:3])
+                     && fine_slower > fine_faster && step_found > band_step;
   assign step_found      = (step_difference > STEP_MAX) ? STEP_MAX : step_difference;
   assign step_kept       = (step_learnt > STEP_MAX) ? STEP_MAX : step_learnt;
 
@@ -221,7 +235,7 @@ module band_search #(
 
             FINE_NEIGHBOUR: begin
               if (last_bit) begin
-                band_step <= step_valid ? step_found : band_step;
+                band_step <= (step_valid || step_bounded) ? step_found : band_step;
                 band      <= neighbour_nearer ? band : band_home;
                 fine      <= neighbour_nearer ? fine_decided : fine_home;
                 phase     <= HOME;

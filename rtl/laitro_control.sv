@@ -235,10 +235,15 @@ module laitro_control (
   // While LMS is learning towards its settled state the tracking gear runs at half its
   // proportional step, because the smaller limit cycle lets the detector's sign follow the DTC's
   // gain error more often. A frozen or disabled LMS learns nothing, so it keeps the full step.
+  // So does a band step of more than 96 LSB. The filter doubles its gains there for a fine LSB of
+  // under half the usual frequency, and halving them again leaves a limit cycle too small to
+  // follow the DCO's flicker, whose long runs of equal signs then hold LMS back.
+  localparam logic [7:0] STEP_SLOW = 8'd96;
+
   logic [3:0] beta_calibrating;
   logic       learning_gain;
 
-  assign learning_gain    = lms_enable && !lms_settled && !near_integer;
+  assign learning_gain    = lms_enable && !lms_settled && !near_integer && status_band_step <= STEP_SLOW;
   assign beta_calibrating = (learning_gain && beta_track >= 4'd2) ? beta_track >> 1 : beta_track;
 
   logic [7:0]  filter_fine, fine;
