@@ -19,7 +19,7 @@ The loop logic (`laitro_control`) runs on the inverted reference, so its rising 
 
 During reset the outputs are band 16, fine 128, DTC code 0, modulus 0, `divider_reset` high, `dco_enable` high, `lock` and `cal_fail` low. The DCO runs from reset, and the logic never drives `dco_enable` low.
 
-After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it and reads the arbiter 8 cycles later for a band bit and 16 for a fine bit. A divided edge first means the DCO is fast, so the trial bit is cleared. A band trial is released on the reference edge by the one flop on the falling logic edge. A fine trial is released on the logic edge with a first period two DCO cycles longer, and when `up` was still set at its first logic edge it reads fast on `up` at the end or on `early` without `up` at any of its logic edges (logic-search-offset.md). The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 224 LSB at most, is the band step in fine LSB, which is kept for band steps later. A step measured with a fine trial at a rail (top five bits all 0 or all 1) or below 8 LSB is rejected, and the stored step stays (48 LSB from `STEP` after reset). The one exception is a single trial railed on its own side (the faster band low or the slower band high), which shows that the step is at least the difference, so a smaller stored step is raised to it (logic-fine-short-noise.md). The search ends on whichever of the two bands has its fine code nearer mid-scale. It takes 263 cycles, and it ends with one more release on the chosen band and fine code, on the logic edge with a first period three DCO cycles longer, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
+After the synchroniser releases, the sequencer waits 32 cycles for the bias and the DCO, then runs the band search. Each trial sets a band and fine code, holds the divider for two cycles, releases it and reads the arbiter 8 cycles later for a band bit and 16 for a fine bit. A divided edge first means the DCO is fast, so the trial bit is cleared. A band trial is released on the reference edge by the one flop on the falling logic edge. A fine trial is released on the logic edge with a first period two DCO cycles longer, and when `up` was still set at its first logic edge it reads fast on `up` at the end or on `early` without `up` at any of its logic edges (logic-search-offset.md). The search decides the 5 band bits at fine 128, then the top five fine bits on that band, then the same five bits on the neighbouring band on the side the fine code leans to. The difference of the two fine codes, held at 224 LSB at most, is the band step in fine LSB, which is kept for band steps later. A step measured with a fine trial at a rail (top five bits all 0 or all 1) or below 8 LSB is rejected, and the stored step stays (48 LSB from `STEP` after reset). The one exception is a single trial railed on its own side (the faster band low or the slower band high), which shows that the step is at least the difference, so a smaller stored step is raised to it (the note "Short fine range with the DCO's measured flicker"). The search ends on whichever of the two bands has its fine code nearer mid-scale. It takes 263 cycles, and it ends with one more release on the chosen band and fine code, on the logic edge with a first period three DCO cycles longer, so that acquisition starts in phase. logic-band-search.md describes the trial in detail.
 
 Acquisition runs the filter in its acquisition gear on the PFD: while `up` or `down` is still high at the logic edge it decides the sign, and otherwise the arbiter does. With a PFD output pending the integrator step is four times the acquisition α. Until the sign first reverses, the band-step window is the widest one (8 to 247), because acquisition starts with the divided edge late, and a fine code near the edge of the normal window would step the band the wrong way in the first cycles (logic-band-search.md). After a band step in acquisition the next one waits until the integrator is back inside its window, so that a stored step far too small can't walk the band across the bank. After four reversals of the sign the sequencer hands over to `early`. The filter keeps its acquisition gear until the loop is steady in it (at most 255 cycles) and then drops to the tracking gear.
 
@@ -42,7 +42,7 @@ The integrator I is held as 8.6 fixed point between 0 and 255.0. With s = +1 whe
 | tracking | 2 | 2/64 | `beta_track` 2, `alpha_track` 2 |
 | acquisition | 15 | 1/2 (2 with a PFD output pending) | `beta_acquire` 15, `alpha_acquire` 32 |
 
-The tracking gains are twice the architecture's β = 1 LSB and α = 1/64 LSB, because the DCO's flicker noise moves its frequency by about one fine LSB rms, which the smaller gains could not follow without runs of 64 equal signs (logic-tracking-gains.md). Until LMS has settled the tracking gear uses half of `beta_track` (1 LSB at the reset value), because the smaller limit cycle lets the detector's sign follow the DTC's gain error more often (logic-k-high-first-lock.md). A stored band step above 96 LSB keeps the full step, since the filter's doubled gains there only make up for the finer LSB (logic-fine-short-noise.md).
+The tracking gains are twice the architecture's β = 1 LSB and α = 1/64 LSB, because the DCO's flicker noise moves its frequency by about one fine LSB rms, which the smaller gains could not follow without runs of 64 equal signs (logic-tracking-gains.md). Until LMS has settled the tracking gear uses half of `beta_track` (1 LSB at the reset value), because the smaller limit cycle lets the detector's sign follow the DTC's gain error more often (logic-k-high-first-lock.md). A stored band step above 96 LSB keeps the full step, since the filter's doubled gains there only make up for the finer LSB (the note "Short fine range with the DCO's measured flicker").
 
 When the integrator leaves the middle two thirds of its range (below 85 or above 170), in acquisition or in tracking, the band steps by one and I jumps by the stored band step in the opposite direction. That window serves a band step of up to 80 LSB. A larger step would land the jump outside it and step the band straight back, so for a step S above 80 LSB the window runs from 128 − (S + 16)/2 to 127 + (S + 16)/2, at most 8 to 247. A step above 96 LSB also doubles α and β in both gears, because a fine LSB then moves the frequency by less than half the usual 0.4 to 0.5 MHz and the loop would lose its bandwidth against the DCO's noise. In the DCO tables of the channel sweep's block runs every band step is under 80 LSB at tt and ff, while at ss the bands from 25 up step by 81 to 97 LSB. The logic bench's `fine_short`, with band steps of about 170 LSB, is the case that needs both rules (model-logic-bench.md). After a band step in tracking the filter runs its acquisition gear until the loop is steady again, with the loss rules held. If the window ends with the loop steady, the difference between the integrator before the jump and after the window replaces the stored step, because both hold the same frequency. In `make logic-loop` a stored step 8 LSB off the true one of 24 LSB keeps the phase error after lock under 190 ps.
 

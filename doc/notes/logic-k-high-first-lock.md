@@ -20,3 +20,7 @@ Neither change alone was enough. In model runs of the kind of the sweep's `k_pre
 Logic bench (`signoff sim signoff/laitro.toml logic --corner tt`): `k_high` and `k_low` pass on all eight seeds, with k at the first lock within 1.69% (worst `k_low` seed 1), lock at 3.1 to 6.2 us and a residual of at most 0.73% at the end of the 5000 cycles. The sweep (`python3 -m bench.logic sweep`, build/logic-sweep) ran k presets of ±20 and ±40% at five channels over eight seeds: the worst k at the first lock was 1.97% and the worst residual 0.73%, with lock at 6.17 us at the latest.
 
 The slower ladder costs lock time on the channels that calibrate away from an integer. In the sweep's 224 cold starts six near-integer starts lock at 10.06 to 10.19 us, over the specification's 10 us (logic-lms-near-integer.md).
+
+## With the noise budget's corner file
+
+On the corner file written with the noise budget's DCO flicker (0.42 ps), `k_high` seed 3 declares its first lock at 4.09 us with the model's k estimate 2.17% low, while the register reads 0.95% low. Its 1/4 and 1/8-code rungs each pass on the least possible two blocks, and LMS counts as settled with k 1.4% low and still rising. The sweep's k presets have one more such run (9.95, −20%, seed 1, at −2.12%). Two stricter ladders were tried and dropped, because each pushed cold starts or writes over 10 us (record "logic_bench_noise: the logic bench on the corner file with the noise budget's figures"), so the run stands as a listed miss of the logic bench.
