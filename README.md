@@ -27,8 +27,15 @@ switched-capacitor references of MIM plates clocked by the reference, so the DCO
 the capacitor corner instead of a resistor. The DTC's current source always conducts and is steered, so one ramp
 leaves no trace on the next.
 
-The DTC is not drawn yet and the logic has not been through its OpenROAD flow. `signoff/pending` lists these and
-every other open item, with its reason.
+Lock means that the loop neither slips nor wanders. Besides the detector's signs and the integrator, the lock window
+counts the cycles in which a PFD output is still high at the logic edge, which never happens in lock and happens in
+about half the cycles of a loop that slips. A slip after lock drops the lock flag and starts the acquisition again,
+and a channel write during the band search or acquisition restarts the search at once.
+
+The DTC is drawn by a Magic script (`layout/dtc.tcl`), passes DRC and LVS, and every bench simulates its extracted
+netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. `signoff/pending` lists every open item
+with its reason, among them the extracted DTC's largest step, the calibration of integer and near-integer cold
+starts, and the routed logic's setup slack at the slow corner.
 
 ## Results
 
@@ -208,9 +215,12 @@ devices are silent in a transient.
 The plot is drawn by `doc/plots/phase_noise.py` from the tt noise budget of the clean-clone run of 8db0176.
 
 The logic bench (`bench/logic.py`) closes the real logic around the model at tt with the committed corner file
-`tests/cases/logic_corner_tt.txt` and runs 15 cases, among them a DTC whose range is too short, channel writes after
-lock, a start at 9.001, band steps in tracking and a drift over the temperature and supply range. It also runs the
-Icarus reset test of `laitro_logic`. A case that fails stays in as a listed miss.
+`tests/cases/logic_corner_tt.txt`, written by `make logic-corner` with the noise budget, and runs 21 cases. Among
+them are a DTC whose range is too short, k preset 40% high and low over eight noise seeds, preset starts two bands
+low and high, DCO steps of -4% and +4% after lock, channel writes at eight instants of the start-up and after lock, a
+start at 9.001, band steps in tracking and a drift over the temperature and supply range. It also runs the Icarus
+reset test of `laitro_logic`. A case that fails stays in as a listed miss. `python3 -m bench.logic sweep` runs 511
+more cases outside CI (cold starts on 26 channels with eight seeds, k presets, band offsets, DCO steps and writes).
 
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
@@ -236,8 +246,10 @@ means that everything that failed is on the pending list.
 | `make dco-fastest-check` | the DCO's fastest band alone at ss against the specification's 1 GHz, the check of the DCO keeper fault |
 | `make lock-plot` | the model's cold start from reset on the logic bench's tt corner file, drawn into `doc/plots/lock_from_reset.png`; `LOCK_RUNS="tt=CSV ss=CSV ff=CSV"` draws the `model/cold_start.csv` files of a run's blocks bench instead |
 | `make datasheet LABEL=commit` | `doc/datasheet.md` and the results table of this README from the run folder `build/signoff/laitro` of a whole `signoff run` (another with `DATASHEET_RUN=folder`) |
+| `make layout` | the DTC's layout from `layout/dtc.tcl` into `build/layout/dtc.gds` (part of `make all`) |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow`, with its slack, violations and area |
 | `make work-config WORKER=name` | a private copy of the configuration with the crossings as corners, for one designer's runs |
-| `signoff run signoff/laitro.toml` | the whole sign-off at tt, ss and ff, as CI runs it |
+| `signoff run signoff/laitro.toml` | the whole sign-off at tt, ss and ff, as CI runs it; `signoff run signoff/dtc.toml` signs off the drawn DTC alone (DRC, LVS, extraction and its range) |
 
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
@@ -266,6 +278,7 @@ failing one.
 | `logic_lock_before_lms` | lock detection is told that LMS is ready whenever calibration has not failed, so lock comes before LMS has settled | `tests/test_rtl_loop.py -k short_dtc`: a short DTC must raise cal_fail and never lock |
 | `dtc_top_plate_pullup` | the top bit's plate pull-up (M74) drawn at 10 um instead of 128 um, which bends the upper half of the DTC curve | `make dtc-curve-check`: the DTC bench at tt and the model's worst fractional spur on the measured curve, against the specification's -30 dBc |
 | `dco_keeper_half` | the DCO stage's cross-coupled keepers drawn at half the width of the inverters instead of a quarter, which slows the ring | `make dco-fastest-check`: the fastest band at full fine code alone at ss, against the specification's 1000 MHz |
+| `dtc_layout_short_line` | in the DTC's layout script the search for each bit's top unit stops one row short, so the units of row 15 float off their plate lines | LVS of the drawn DTC in `signoff/dtc.toml` |
 
 ## Layout of the project
 
@@ -275,8 +288,10 @@ failing one.
 | `spice/` | hand-written levels above the leaves: `dco`, `divider` and the analog top `laitro_analog` |
 | `rtl/` | the logic (`laitro_logic` with its registers, `laitro_control` and their modules) and the d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model around the real logic, and the settling run's divider and wrapper |
+| `layout/` | the DTC's Magic layout script; `make layout` writes its GDS to `build/layout/` |
+| `flow/` | the logic's stock OpenROAD flow: its script, configuration and SDC |
 | `bench/` | the block, loop, mismatch and logic benches that `signoff` runs, their ngspice decks, the noise budget and the measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`laitro.toml` for the whole design, `dtc.toml` for the drawn DTC), the locked limits and the pending list |
 | `tests/` | known-answer tests of the measurement code, the RTL tests, the model tests and the faults; `tests/cases/` holds the run files |
 | `doc/` | the design review table, short notes on the design and on each design failure met so far, and the plots with their scripts |
 
