@@ -429,9 +429,36 @@ def right_way(folder, binary=model.MODEL, seeds=4):
     return 0
 
 
+# The slip and start-up write cases, outside CI, on the model corner files of a blocks run at other corners
+CORNER_CASES = ("preset_bands_low", "preset_bands_high", "dco_step_down", "dco_step_up", "channel_down",
+                "write_down_start", "write_up_start")
+
+
+def other_corners(paths, binary):
+    rules = dict(CASES)
+    misses = 0
+    for index, path in enumerate(paths):
+        bands, delays = model.read_corner(path)
+        folder = ROOT / "build" / "logic-corners" / str(index)
+        for name in CORNER_CASES:
+            reasons, _ = run_case(name, rules[name], path, bands, delays, folder, binary)
+            misses += bool(reasons)
+            print(f"* {path}: case {name}: {'pass' if not reasons else 'MISS'}")
+            for reason in reasons:
+                print(f"*   {reason}")
+    print(f"* {misses} misses in {len(paths) * len(CORNER_CASES)} cases")
+    return 1 if misses else 0
+
+
 def main(argv):
     if len(argv) > 1 and argv[1] == "right-way":
         return right_way(ROOT / "build" / "logic-right-way", Path(argv[2]) if len(argv) > 2 else model.MODEL)
+    if len(argv) > 2 and argv[1] == "corners":
+        try:
+            return other_corners([Path(path).resolve() for path in argv[2:]], model.MODEL)
+        except ModelError as error:
+            print(f"corner cases failed: {error}", file=sys.stderr)
+            return 1
     if len(argv) > 1 and argv[1] == "sweep":
         folder = ROOT / "build" / "logic-sweep"
         return sweep(folder, Path(argv[2]) if len(argv) > 2 else model.MODEL)

@@ -267,3 +267,13 @@ def test_right_way_share_refuses_a_short_or_garbled_file(tmp_path):
     (tmp_path / "b.csv").write_text("cycle,early\n1,0\n")
     with pytest.raises(ModelError, match="can't read"):
         logic.right_way_share(tmp_path / "b.csv", 100.0, 1.0)
+
+
+def test_other_corners_fail_on_a_missing_corner_file(tmp_path, capsys):
+    assert logic.main(["logic", "corners", str(tmp_path / "corner.txt")]) == 1
+    assert "corner cases failed" in capsys.readouterr().err
+
+
+def test_other_corner_cases_have_their_files():
+    for name in logic.CORNER_CASES:
+        assert name in dict(logic.CASES) and (model.CASES / f"logic_{name}.txt").exists()
