@@ -15,7 +15,6 @@ On the tt, ss and ff corner files of the clean-clone CI run of f556c41 (`build/s
 | `preset_bands_high` | never locks in the run | lock within 10 us |
 | `dco_step_down` | lock again 18.2 us after the -4% step | 10 us |
 
-No slipping loop was declared locked in any of them, and the model's lock assertion held. The cause is not found
-yet. At ss the DCO's fine gain is 0.328 MHz per LSB, the lowest of the three corners, so a band-sized frequency error
-takes the most fine codes and the longest integrator walk to take up, and the acquisition that follows a slip comes
-closest to its backstop there.
+No slipping loop was declared locked in any of them, and the model's lock assertion held. The cause is not traced
+yet. One candidate is the DCO's fine gain, which at ss is 0.328 MHz per LSB, the lowest of the three corners, so a
+band-sized frequency error takes the most fine codes and the longest integrator walk to take up there.
