@@ -80,6 +80,11 @@ def main(work=WORK):
         bands, delays = model.read_corner(corner)
         worst = max(model.spur_figures(corner, bands, delays, work / "model"))
         model_cpu = model.cpu_seconds() - spent
+    except model.ModelStopped as error:
+        # A loop that breaks the model's own assertions on this curve has no spur figure to meet the row with
+        print(f"{FAILED} can't be met with the measured DTC curve, because the loop stopped the model on one of "
+              f"its assertions ({error})")
+        return 1
     except MeasureError as error:
         print(f"DTC curve check could not run: {error}", file=sys.stderr)
         return 2

@@ -66,6 +66,10 @@ class ModelError(MeasureError):
     pass
 
 
+class ModelStopped(ModelError):
+    """The model ran and stopped on one of its own assertions."""
+
+
 # Block results
 
 def read_band_table(path):
@@ -498,7 +502,7 @@ def run_model(corner, run, folder, name, edges=False, model=MODEL, check=True):
             except ValueError:
                 raise ModelError(f"{name}: can't read '{line}'; see {folder / name}.log") from None
     if check and done.returncode != 0:
-        raise ModelError(f"{name}: the model stopped with {done.returncode}; see {folder / name}.log")
+        raise ModelStopped(f"{name}: the model stopped with {done.returncode}; see {folder / name}.log")
     figures["returncode"] = done.returncode
     return figures
 

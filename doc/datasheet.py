@@ -26,7 +26,7 @@ STDCELL_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STATUS = re.compile(r"^(met|missed|not measured)( on the [a-z ]+?)?( \((stretch|pending|out of reach)\))?$")
+STATUS = re.compile(r"^(met|missed|measured|not measured)( on the [a-z ]+?)?( \((stretch|pending|out of reach)\))?$")
 SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>\d+)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -105,7 +105,7 @@ AREA_FACTOR = 3.0
 # Diffusion beside each gate (um), and the spacing that a MIM plate needs to its neighbour (um)
 DIFFUSION = 0.29
 MIM_SPACING = 1.2
-LOGIC_AREA = ["logic_area_um2", "design_area_um2", "core_area_um2", "die_area_um2"]
+LOGIC_AREA = ["area_um2", "logic_area_um2", "design_area_um2", "core_area_um2", "die_area_um2"]
 
 PLOTS = [
     ("DCO tuning curves at tt, ss and ff", "plots/dco_tuning.png", "doc/plots/dco_tuning.py"),
@@ -500,12 +500,11 @@ def source(row, netlists, drawn):
         kind = None
     figure = row["figure"].split(".")[1]
     cell = "dtc" if figure.startswith("dtc_") else "dco_stage" if figure.startswith("dco_") else None
-    if netlists & {"extracted", "layout"}:
+    # signoff calls a run of kind models "schematic" while any cell is, so a drawn cell's own rows are named here
+    if netlists & {"extracted", "layout"} or (cell is not None and cell in drawn):
         circuit = "extracted"
-    elif "schematic" in netlists or not drawn:
+    elif not drawn or cell is not None:
         circuit = "schematic"
-    elif cell is not None:
-        circuit = "extracted" if cell in drawn else "schematic"
     else:
         circuit = "schematic with the extracted " + ", ".join(sorted(drawn))
     kind = kind or circuit

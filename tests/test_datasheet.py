@@ -193,3 +193,13 @@ def test_main_writes_nothing_on_a_failure(case, tmp_path, capsys):
     assert datasheet.main(["abc1234", "--run", str(case / "run"), "--out", str(out)]) == 1
     assert not out.exists()
     assert "datasheet:" in capsys.readouterr().err
+
+
+def test_a_drawn_cells_rows_are_named_extracted_though_the_run_says_schematic():
+    dtc = {"figure": "blocks.dtc_step_max_ps", "about": "Largest delay step (extracted layout, DTC bench)"}
+    dco = {"figure": "blocks.dco_fmax_mhz", "about": "Highest DCO frequency (schematic, DCO bench)"}
+    loop = {"figure": "loop.locked_cycles", "about": "Cycles in lock (schematic)"}
+    assert datasheet.source(dtc, {"schematic"}, {"dtc"}).startswith("extracted")
+    assert datasheet.source(dtc, {"schematic"}, set()).startswith("schematic")
+    assert datasheet.source(dco, {"schematic"}, {"dtc"}).startswith("schematic,")
+    assert datasheet.source(loop, {"schematic"}, {"dtc"}) == "schematic with the extracted dtc"

@@ -89,3 +89,14 @@ def test_a_model_that_stops_is_no_verdict(monkeypatch, tmp_path, capsys):
     assert check.main(tmp_path) == 2
     captured = capsys.readouterr()
     assert check.FAILED not in captured.out + captured.err
+
+
+def test_a_model_stopped_by_its_assertions_fails_the_row(monkeypatch, tmp_path, capsys):
+    def stopped(corner, bands, delays, folder):
+        raise check.model.ModelStopped("spur_8p015625_seed3: the model stopped with 1")
+
+    monkeypatch.setattr(check, "run_dtc_bench", lambda work: (CURVE, 400.0))
+    monkeypatch.setattr(check.model, "spur_figures", stopped)
+    assert check.main(tmp_path) == 1
+    out = capsys.readouterr().out
+    assert out.startswith(check.FAILED) and "spur_8p015625_seed3" in out

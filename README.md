@@ -39,64 +39,81 @@ starts, and the routed logic's setup slack at the slow corner.
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` on commit 8db0176 (`signoff run signoff/laitro.toml`). Its
-`make test` passed (347 tests, no listed misses), both faults were caught, and every row of the specification that is built held at
-every corner except the logic bench, whose case `k_high` is a listed miss (the stretch row for the DTC's INL over all
-codes, which gates nothing, was missed too). The run ended SIGNOFF OPEN, with the logic bench and the rows of the logic's OpenROAD flow in `signoff/pending`. "Model" figures come from the real-number model fitted to the block benches of
-the same run, "schematic" ones from the transistor benches. Rows whose limit says "plan" are the plan's budgets,
-printed by the benches but not rows of the specification. The DTC is not drawn yet, so its rows come from the
-schematic.
+The figures come from one clean-clone run of `.ci/run` on commit f556c41, with an empty HOME and nothing else on the
+machine. Its `make test` passed (638 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
+The drawn DTC's own configuration (`signoff run signoff/dtc.toml`) passed DRC, LVS, extraction and its layout fault,
+and ended SIGNOFF OPEN on its one row, which the sign-off judges on the schematic while the bias cell that feeds the
+DTC's bench is not drawn. `signoff run signoff/laitro.toml` met 17 of its 27 rows. Every miss is in
+`signoff/pending`: the extracted DTC's largest step and the fractional spur at ff that follows from its curve, the
+LMS residual, settling and lock time of the cold starts, the logic bench's `k_high` case on one seed, two of the
+transistor run's rows (one wrong correction at ss, a 132 ps edge at tt after a trim that missed by 1,860 ppm), and
+the routed logic's setup slack at the slow corner. The logic fault and the DCO keeper fault were caught. The DTC
+curve fault drove the spur to -23.6 dBc, but one of its model runs stopped on an assertion, which the check then
+reported as a run it could not finish, so that fault was not seen as caught. The check now reports such a stop as a
+failed row, and the pending list was brought up to the run's misses, in the commits that follow it.
 
-| Row or figure | Limit | tt | ss | ff | From |
-|---|---|---|---|---|---|
-| Lowest DCO frequency (MHz) | at most 800 | 624.0 | 524.2 | 740.1 | schematic, DCO bench |
-| Highest DCO frequency (MHz) | at least 1000 | 1261 | 1107 | 1416 | schematic, DCO bench |
-| Least band overlap (band) | at least 1/3 | 0.738 | 0.645 | 0.812 | schematic, DCO bench |
-| Least band overlap in five mismatch samples (band) | at least 1/3 | 0.735 | | | schematic, mismatch bench |
-| DCO start error from 50 ns on (%) | plan: 0.2 | 0.088 | 0.105 | 0.077 | schematic, DCO bench |
-| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 1.11 | 0.50 | 0.66 | schematic, DCO bench |
-| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.405 | 0.331 | 0.489 | schematic, DCO bench |
-| DCO power near 1 GHz (mW) | plan: 4.0 | 3.85 | 3.57 | 4.06 | schematic, DCO bench |
-| Bias settling with its loads (us) | plan: 0.5 | 0.508 | 0.553 | 0.476 | schematic, bias bench |
-| DTC range (ps) | at least 1300 | 1486 | 1440 | 1543 | schematic, DTC bench (not yet drawn) |
-| Largest DTC step (ps) | at most 15 | 7.22 | 8.22 | 6.72 | schematic, DTC bench (not yet drawn) |
-| Largest DTC carry step in mismatch samples 1 and 2, each unit with its own mismatch (ps) | at most 15 | 7.37 | | | schematic, mismatch bench, run of 21 December |
-| DTC INL over all codes (LSB) | stretch: 1 | 32.8 | 46.8 | 16.5 | schematic, DTC bench |
-| DTC INL over the codes in use (LSB) | plan: 1 | 0.25 | 0.33 | 0.22 | schematic, DTC bench |
-| DTC LSB (ps) | plan: 5.5 to 8 | 6.82 | 7.13 | 6.51 | schematic, DTC bench |
-| DTC delay at code 0 (ps) | plan: 2000 | 1830 | 1861 | 1820 | schematic, DTC bench |
-| Largest DTC delay at code 0 in five mismatch samples (ps) | plan: 2000 | 1833 | | | schematic, mismatch bench |
-| DTC ramp from code 0 (ps) | plan: at least 1560 | 1585 | 1585 | 1589 | schematic, DTC bench |
-| DTC start of the top code in use (share of the ramp) | plan: 0.8 | 0.787 | 0.786 | 0.783 | schematic, DTC bench |
-| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -0.60 | -1.36 | -0.37 | schematic, DTC bench |
-| DTC power (mW) | plan: 3 | 2.13 | 2.28 | 2.01 | schematic, DTC bench |
-| Divider count errors, moduli 8 to 15 | 0 | 0 | 0 | 0 | schematic, divider bench |
-| Wrong decisions in the DTC-plus-BBPD sweep | 0 | 0 | 0 | 0 | schematic, phase sweep |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 20 (stretch 15), tt | 9.78 | 8.99 | 10.65 | model estimate, noise budget |
-| Worst fractional spur after LMS (dBc) | at most -30 | -40.9 | -42.8 | -39.9 | model |
-| Residual DTC gain error after LMS (%) | at most 2 | 0.27 | 0.34 | 0.47 | model |
-| LMS settling (us) | at most 40 | 5.15 | 3.87 | 2.84 | model |
-| DTC gain error before calibration (%) | printed | -3.35 | 1.10 | -7.71 | model |
-| Lock declared after reset (us) | at most 10 | 6.68 | 6.66 | 6.20 | model |
-| Cycles in lock at the end of 200 | at least 100 | 130 | 126 | 131 | schematic, settling run |
-| Model against transistors, 90% step correction at the slew (%) | at most 20 | 1.89 | 1.86 | 10.93 | model and schematic, settling run |
-| Analog power near 1 GHz (mW) | at most 12 (tt) | 9.39 | 9.20 | 9.54 | transistor run, schematic |
-| Transistor run start, against its +10 ps aim (ps) | plan: 20 | -15.3 | 11.1 | 0.2 | schematic, transistor run |
-| Transistor run, worst edge error of ten cycles (ps) | plan: 100 | 60.3 | 63.9 | 34.2 | schematic, transistor run |
-| Transistor run, early and late decisions | both signs | 8 and 2 | 6 and 4 | 6 and 4 | schematic, transistor run |
-| Transistor run, divider count errors | 0 | 0 | 0 | 0 | schematic, transistor run |
-| Transistor run, wrong corrections from the lock point | 0 | 0 | 0 | 0 | schematic, transistor run |
-| Transistor run, wrong corrections by sign alone | printed | 2 | 2 | 2 | schematic, transistor run |
-| Detector lock point in the settling run (ps) | printed | -18.8 | -15.6 | -19.6 | schematic, settling run |
-| Logic bench failures | 0 | 1 | | | model with the real logic |
-| Logic bench, short DTC raises cal_fail | 1 | 1 | | | model with the real logic |
-| Logic outputs unknown after reset | 0 | 0 | | | logic, Icarus reset test |
+"Model" figures come from the real-number model fitted to the block benches of the same run, "schematic" ones from
+the transistor benches, and "extracted" ones from benches on the drawn DTC's extracted netlist. Every bench of the
+run simulates the extracted DTC, so the loop's rows are named "schematic with the extracted dtc". The Status column
+is the sign-off's own word, which calls every row of this configuration "on the schematic" while any cell is one.
+Rows whose limit says "plan" are the plan's budgets, printed by the benches but not rows of the specification. The
+table and `doc/datasheet.md` are written by `make datasheet LABEL=f556c41` from that run's folder.
 
-At ss the phase sweep's 4.4 ns lead asks the DTC to trip 0.43 ns after its latch is cleared, where dtc_out stays
-high through the clear and reads as a lead (doc/notes/dtc-clear-to-set.md). The logic bench's case `k_high`
-declares its first lock with k 2.51% off against the case's 2% on the corner file of the present schematics
-(doc/notes/logic-k-high-first-lock.md), and at tt with passives high the DTC's ramp from code 0 is 1514 ps against
-1560 ps (doc/crossings.md). These and the other open items stand in `signoff/pending`.
+| Row or figure | Limit | tt | ss | ff | Status | From |
+|---|---|---|---|---|---|---|
+| Lowest DCO frequency: slowest band, fine code 0 (MHz) | at most 800 | 626 | 517 | 744 | met on the schematic | schematic, DCO bench |
+| Highest DCO frequency: fastest band, full fine code (MHz) | at least 1000 | 1266 | 1095 | 1424 | met on the schematic | schematic, DCO bench |
+| Least overlap of adjacent bands, as a share of one band's fine range (band) | at least 0.333 | 0.738 | 0.647 | 0.811 | met on the schematic | schematic, DCO bench |
+| Least band overlap in each mismatch sample at the typical corner (band), 5 mismatch samples | at least 0.333 | 0.735 (worst of 5) |  |  | met on the schematic | schematic, DCO bench |
+| DTC delay span from the least to the greatest code (ps) | at least 1300 | 1623 | 1564 | 1694 | met on the schematic | extracted, DTC bench |
+| Largest delay step between adjacent DTC codes (ps) | at most 15 | 21.2 | 29.2 | 16.5 | missed on the schematic | extracted, DTC bench |
+| Largest DTC step in each mismatch sample at the typical corner (ps), 5 mismatch samples | at most 15 | 21.7 (worst of 5) |  |  | missed on the schematic | extracted, DTC bench |
+| DTC integral nonlinearity over the whole code range (LSB) | stretch: at most 1 | 32.3 | 44.1 | 20.4 | missed on the schematic (stretch) | extracted, DTC bench |
+| Integrated jitter from 10 kHz to 50 MHz, fractional channel near 1.0 GHz (ps) | at most 20 (tt) | 11 |  |  | met on the schematic | model estimate, noise budget |
+| Integrated jitter, stretch limit (ps) | stretch: at most 15 (tt) | 11 |  |  | met on the schematic (stretch) | model estimate, noise budget |
+| Worst fractional spur after LMS over a sweep of near-integer channels, with the extracted DTC curve (dBc) | at most -30 | -36.3 | -31 | -28.3 | missed on the schematic | model |
+| Residual DTC gain error after LMS (%) | at most 2 | 2.03 | 1.75 | 3.49 | missed on the schematic | model |
+| LMS settling time from the start of calibration (us) | at most 40 | 30.6 | 55.7 | 53.1 | missed on the schematic | model |
+| DTC gain error before calibration, printed for comparison (%) | printed | 5.39 | 7.04 | 3.39 | measured on the schematic (stretch) | model |
+| Lock declared after reset release (us) | at most 10 | 10 | 11.1 | 9.88 | missed on the schematic | model |
+| Reference cycles in lock at the end of the closed-loop run on transistors (cycles) | at least 100 (tt) | 128 |  |  | met on the schematic | schematic with the extracted dtc |
+| Reference cycles in lock at the end of the closed-loop run on transistors, every corner (cycles) | at least 100 | 128 | 125 | 127 | met on the schematic | schematic with the extracted dtc |
+| Divider count errors in the ten reference cycles with every block on transistors, started in lock (errors) | at most 0 | 0 | 0 | 0 | met on the schematic | schematic with the extracted dtc |
+| Corrections of the wrong sign in the ten reference cycles on transistors, judged from the detector's lock point (corrections) | at most 0 | 0 | 1 | 0 | missed on the schematic | schematic with the extracted dtc |
+| Largest edge error at the detector in the ten reference cycles on transistors (ps) | at most 100 | 132 | 44 | 70.7 | missed on the schematic | schematic with the extracted dtc |
+| Analog supply power in lock near 1.0 GHz (mW) | at most 12 (tt) | 9.69 |  |  | met on the schematic | schematic with the extracted dtc, closed-loop run |
+| Model against transistors on the response to a reference phase step (%) | at most 20 | 16 | 6.12 | 18.3 | met on the schematic | model and schematic |
+| Failures of the self-checking logic bench closed around the model (failures) | at most 0 (tt) | 1 |  |  | missed | model with the real logic |
+| Calibration reports failure on a DTC whose range is too short (flag) | at least 1 (tt) | 1 |  |  | met | model with the real logic |
+| Outputs still unknown after reset (outputs) | at most 0 (tt) | 0 |  |  | met | logic, Icarus reset test |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | -8.28 |  |  | missed | routed logic |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | 0.206 |  |  | met | routed logic |
+| Detailed-routing DRC violations of the logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
+| Antenna violations of the routed logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
+| Slew, capacitance and fanout violations of the routed logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
+| DCO start error from 50 ns on (%) | plan: 0.2 | 0.217 | 0.2 | 0.232 | outside plan | schematic, DCO bench |
+| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 0.221 | 0.267 | 0.153 | within plan | schematic, DCO bench |
+| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.407 | 0.331 | 0.493 | outside plan | schematic, DCO bench |
+| Bias settling with its loads (us) | plan: 0.5 | 0.597 | 0.655 | 0.563 | outside plan | schematic, bias bench |
+| DTC INL over the codes in use (LSB) | plan: 1 | 0.941 | 1.45 | 1.57 | outside plan | DTC bench |
+| DTC LSB (ps) | plan: 5.5 to 8 | 7.41 | 7.55 | 7.28 | within plan | DTC bench |
+| DTC delay at code 0 (ps) | plan: 2000 | 2112 | 2167 | 2086 | outside plan | DTC bench |
+| DTC ramp from code 0 (ps) | plan: at least 1560 | 1759 | 1760 | 1740 | within plan | DTC bench |
+| DTC start of the top code in use (share of the ramp) | plan: 0.8 | 0.708 | 0.709 | 0.713 | within plan | DTC bench |
+| DTC memory, code 0 after 255 against after 0 (ps) | plan: 2 | -0.674 | -1.28 | -0.385 | within plan | DTC bench |
+| Divider count errors, moduli 8 to 15 | plan: 0 | 0 | 0 | 0 | within plan | schematic, divider bench |
+| Divider retiming margin (% of the DCO period) | plan: at least 25 | 33.8 | 32 | 33.8 | within plan | schematic, divider bench |
+| Wrong decisions in the DTC-plus-BBPD sweep | plan: 0 | 2 | 2 | 0 | outside plan | phase sweep |
+| Clock buffer duty cycle, least (%) | plan: 45 to 55 | 48.5 | 48.1 | 48.6 | within plan | schematic, buffer bench |
+| Clock buffer duty cycle, greatest (%) | plan: 45 to 55 | 48.8 | 48.4 | 49 | within plan | schematic, buffer bench |
+| Transistor run start, against its +10 ps aim (ps) | plan: 20 | 17.2 | -40.9 | 4.53 | outside plan | schematic, transistor run |
+| Detector lock point in the settling run (ps) | printed | -43 | -42.5 | -37.5 | printed | schematic, settling run |
+
+The ten transistor cycles start from a fine code trimmed in a 300 ns run of the DCO in place. In this run the
+trim missed by 1,860 ppm at tt and 5,500 ppm at ss, so the edges walked 13.6 and 3.9 ps a cycle, and the model's
+replay of the ten cycles differs from them by up to 472 ps (doc/notes/loop-ten-cycle-replay.md). On the extracted DTC
+the phase sweep at tt and ss finds no trip at lags of 1.5 and 4.5 ns and reads both as leads (two wrong decisions and
+four missed trips at each, none at ff), which stands in `signoff/pending` (`phase_sweep_extracted`).
 
 ![Edge error of the settling run at tt, ss and ff](doc/lock_transient.png)
 
@@ -254,19 +271,27 @@ means that everything that failed is on the pending list.
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
 
-In the clean-clone run of commit 8db0176 the DCO bench took 1,040 to 1,122 s of CPU a corner, the DTC bench 894 to
-1,020 s, the noise budget 314 to 552 s and the phase sweep 245 to 413 s, the loop bench 3,525 s, 3,130 s and 3,953 s
-at tt, ss and ff (the three transistor runs 1,314 s, 1,048 s and 1,600 s of that, against 1,842 s, 1,488 s and
-2,188 s before they skipped the preset cycles), the five mismatch samples about 4,070 s together and the logic bench
-35 s. These figures are the CPU of each bench's ngspice runs on a machine that all of CI shared. The whole run took
-109 minutes on 8 cores and 426 minutes of CPU (the faults 1,394 s), far over the 200 minutes that a 2-core machine allows, which stands in
-`signoff/pending` (`ci_cpu`).
+CI runs both configurations at once. In the clean-clone run of f556c41 each bench took, in CPU seconds:
 
-Since that run the loop bench runs its settling and transistor chains side by side, its band sweep runs fine 128 over
-five bands only and sizes each code's time step from its fastest band, and the mismatch bench sweeps at the sized
-step as well. On a machine shared with other simulations (21 December 2026), the loop bench at tt took 2,142 s of CPU
-and 25.5 minutes from its first ngspice run to its figures (doc/notes/loop-bench-cpu.md), and a mismatch sample
-318 to 321 s (doc/notes/bench-cpu.md). The CPU of a whole CI run on an idle machine has not been measured since.
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| blocks, of which | 3,133 | 3,075 | 3,430 |
+| DCO (sweep, dynamics, drift) | 1,546 | 1,436 | 1,577 |
+| DTC, extracted | 837 | 906 | 935 |
+| phase sweep | 319 | 313 | 395 |
+| noise budget | 161 | 146 | 215 |
+| model | 39 | 39 | 39 |
+| loop (the transistor runs) | 2,910 (1,241) | 2,554 (1,020) | 3,226 (1,508) |
+| mismatch, five samples at tt | 3,946 | | |
+| logic | 20 | | |
+| flow | 2,699 | | |
+| DTC's own configuration, three corners | 2,752 | | |
+
+The whole run took 95 minutes on 8 cores and 492 minutes of CPU: the spec check 67 minutes, then the faults 26
+minutes, of which the DTC curve fault's two DTC benches took most. Both are far over the 150 CPU-minutes (190 with
+the layout and the flow) that a 2-core machine allows, and CI's time stands in `signoff/pending` (`ci_cpu`). The
+figures are the CPU of each bench's own runs with the rest of CI on the other cores, which raises them by up to two to
+four times against a bench run alone.
 
 ## Faults
 
