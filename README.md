@@ -33,7 +33,9 @@ about half the cycles of a loop that slips. A slip after lock drops the lock fla
 and a channel write during the band search or acquisition restarts the search at once.
 
 The DTC is drawn by a Magic script (`layout/dtc.tcl`), passes DRC and LVS, and every bench simulates its extracted
-netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. `signoff/pending` lists every open item
+netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of f556c41 the
+drawn DTC measures 420.5 by 95.9 um (40,326 um²) and the routed logic 392.9 um square (0.154 mm²), and
+`doc/datasheet.md` gives the area of every block, the undrawn ones estimated. `signoff/pending` lists every open item
 with its reason, among them the extracted DTC's largest step, the calibration of integer and near-integer cold
 starts, and the routed logic's setup slack at the slow corner.
 
