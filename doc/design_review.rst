@@ -385,7 +385,8 @@ runs and 100 Icarus loop runs, short schematic reruns, and one clean-clone CI ru
      - serious
      - Rows ``lock_transistor_count``, ``lock_transistor_sign`` and ``lock_transistor_window`` at every corner. The
        trim run lasts 300 ns and the ten cycles start from its settled bias, gate line and input filter. The DCO's
-       start test runs 300 ns and prints its creep. The walk is still about 7 ps a cycle at tt.
+       start test runs 300 ns and prints its creep. The trim still misses: in the clean-clone CI run of f556c41 the
+       edges walk 13.6, 3.9 and 6.9 ps a cycle at tt, ss and ff, and the rows miss at tt and ss.
      - ``loop`` bench at every corner (``loop_transistor_walk_ps_per_cycle``); DCO bench ``dco_start_creep_pct``;
        ``signoff/pending`` (``loop_transistor_creep``).
    * - T9
@@ -400,8 +401,8 @@ runs and 100 Icarus loop runs, short schematic reruns, and one clean-clone CI ru
      - ``model_step_error_pct`` gave the model the settling run's own DCO table, so it could not see the DCO.
      - serious
      - The model replays the ten transistor cycles from their start state and decisions, and the edge errors are
-       compared cycle by cycle. At tt the replay is 410 ps off, because the band table reads the DCO 0.46% faster
-       than it runs in place.
+       compared cycle by cycle. The replay is up to 472 ps off at tt in the clean-clone CI run of f556c41, because
+       the band table reads the DCO faster than it runs in place.
      - ``loop`` bench ``loop_ten_cycle_model_worst_diff_ps`` at every corner; ``signoff/pending``
        (``loop_model_ten_cycle``).
    * - T11
