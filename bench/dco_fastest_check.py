@@ -4,13 +4,12 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from bench import dco
-from bench.measure import MeasureError, crossings, read_wrdata
+from bench.measure import MeasureError, crossings, locked_limit, read_wrdata
 from bench.session import ROOT, BenchError, Session, child_cpu_seconds
 
 LIMITS = ROOT / "signoff" / "laitro.limits.toml"
@@ -29,14 +28,7 @@ FAILED = "FAIL: the fastest DCO band"
 
 def fmax_limit(path=LIMITS):
     """The specification's least highest frequency (MHz), from the locked limits."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
-    for row in rows:
-        if row.get("figure") == FMAX_FIGURE and "min" in row:
-            return float(row["min"])
-    raise MeasureError(f"{path} has no lower limit on {FMAX_FIGURE}")
+    return locked_limit(path, FMAX_FIGURE, "min")
 
 
 def fastest_frequency(time, out, level, stop=STOP, window=WINDOW, step=dco.SWEEP_STEP):

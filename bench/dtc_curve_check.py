@@ -4,11 +4,10 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from bench import model
-from bench.measure import MeasureError
+from bench.measure import MeasureError, locked_limit
 from bench.session import ROOT
 
 LIMITS = ROOT / "signoff" / "laitro.limits.toml"
@@ -21,14 +20,7 @@ FAILED = "FAIL: the worst fractional spur"
 
 def spur_limit(path=LIMITS):
     """The specification's highest worst spur (dBc), from the locked limits."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
-    for row in rows:
-        if row.get("figure") == SPUR_FIGURE and "max" in row:
-            return float(row["max"])
-    raise MeasureError(f"{path} has no upper limit on {SPUR_FIGURE}")
+    return locked_limit(path, SPUR_FIGURE, "max")
 
 
 def corner_with_curve(text, delays):

@@ -1,5 +1,8 @@
 """Figures from simulated waveforms: edges, periods, DTC curves, lock counts, power."""
 
+import tomllib
+from pathlib import Path
+
 import numpy as np
 
 
@@ -151,3 +154,16 @@ def worst(values, key=max):
     if not values or not all(np.isfinite(values)):
         raise MeasureError("no figures to pick the worst of")
     return key(values)
+
+
+def locked_limit(path, figure, bound):
+    """The specification's bound ("min" or "max") on figure, from the locked limits file at path."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    for row in rows:
+        if row.get("figure") == figure and bound in row:
+            return float(row[bound])
+    side = "lower" if bound == "min" else "upper"
+    raise MeasureError(f"{path} has no {side} limit on {figure}")

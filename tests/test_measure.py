@@ -156,3 +156,15 @@ def test_dtc_used_codes_inl_of_a_bow_from_both_lines():
     height = 42e-12 * (top / 178.0) ** 2
     assert used["inl_lsb"] == pytest.approx(height / 6 / used["lsb"], rel=0.05)
     assert used["inl_endpoint_lsb"] == pytest.approx(height / 4 / ((bow[0] - bow[top]) / top), rel=0.05)
+
+
+def test_locked_limit_reads_each_bound(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nfigure = "a.low"\nmin = 3\n\n[[spec]]\nfigure = "a.high"\nmax = -7\n')
+    assert measure.locked_limit(path, "a.low", "min") == 3
+    assert measure.locked_limit(path, "a.high", "max") == -7
+    with pytest.raises(measure.MeasureError, match="no upper limit"):
+        measure.locked_limit(path, "a.low", "max")
+    path.write_text("[[spec]\n")
+    with pytest.raises(measure.MeasureError, match="can't read"):
+        measure.locked_limit(path, "a.low", "min")
