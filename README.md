@@ -52,7 +52,10 @@ transistor run's rows (one wrong correction at ss, a 132 ps edge at tt after a t
 the routed logic's setup slack at the slow corner. The logic fault and the DCO keeper fault were caught. The DTC
 curve fault drove the spur to -23.6 dBc, but one of its model runs stopped on an assertion, which the check then
 reported as a run it could not finish, so that fault was not seen as caught. The check now reports such a stop as a
-failed row, and the pending list was brought up to the run's misses, in the commits that follow it.
+failed row, and the pending list was brought up to the run's misses, in the commits that follow it. On a clean clone
+of those commits, `signoff run signoff/laitro.toml --only faults` caught all three faults of this configuration: the
+patched DTC curve gave fractional tones of -23.6 to -26.5 dBc before a spur run at 8.0156 stopped the model on an
+assertion. The whole CI was not run again after those commits.
 
 "Model" figures come from the real-number model fitted to the block benches of the same run, "schematic" ones from
 the transistor benches, and "extracted" ones from benches on the drawn DTC's extracted netlist. Every bench of the

@@ -18,3 +18,14 @@ The fault is a slip in the plate drivers. M74, the pull-up of the top bit's plat
 The figures come from `make dtc-curve-check` on 21 December 2026, clean in the worktree at commit 79536b0 with the DTC change of runs/attempts/dtc_attempt1.diff and the bench's warm-up (see the note "DTC bench: warm-up before the memory figure"), and with the fault on a copy of the same files with the patch applied and its netlist remade (`make -B build/netlist/dtc.spice`). The two ran at the same time, from 02:22 to 02:33 UTC. The clean check ends with "The worst fractional spur with the measured DTC curve is -41.7 dBc, within -30 dBc" and exits with 0, the patched one with "FAIL: the worst fractional spur with the measured DTC curve is -23.2 dBc, over the specification's -30 dBc". Under signoff the check runs on a clean copy and on the patched one, so the fault costs about twice its CPU.
 
 The first version of this fault drew M74 at 10 um instead of 64 um, on the schematic before the plate pfets were doubled. For the present schematic the width was chosen in short scratch runs at tt, each of 22 codes after 30 periods of code 0, on the netlist of the whole-bench run with M74 changed, which are recorded in the record "dtc_t0: attempts on the DTC schematic". At 12.8 um code 128 came 12.6 ps early and the step from code 127 to 128 grew to 19.4 ps, which the DTC's step row would catch as well. At 10 um the codes from 128 up came 0.9 to 162 ps late, most near code 224, and the sampled codes kept falling. A step against the slope would only stop the model, as an 8 um pull-up did on the first version.
+
+## On the drawn DTC
+
+Since the DTC is drawn, the fault patches the layout script's top plate pull-up as well as the schematic, so the
+patched copy still passes LVS. In the clean-clone CI run of f556c41 the patched curve gave fractional tones of -23.6
+to -26.5 dBc on the first 14 spur runs, and then the model stopped on one of its assertions at 8.0156, seed 3. The
+check took that stop for a run it could not finish and printed no verdict, so the fault counted as not caught. A
+model stopped by its own assertions now fails the row, because a loop that breaks them on this curve has no spur
+figure that could meet it, while any other error still leaves the check without a verdict. With that change,
+`signoff run signoff/laitro.toml --only faults` on a clean clone caught the fault.
+
