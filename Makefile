@@ -15,13 +15,11 @@ netlists: $(NETLISTS)
 
 # xschem keeps its settings under HOME, which CI leaves empty. The kit's MIM symbol writes no mult, while the
 # kit's models divide the mismatch by its square root, so every device gets mult equal to its m afterwards.
-# xschem's own netlist stays in build/netlist/raw for a layout check that counts m alone.
 build/netlist/%.spice: xschem/%.sch bench/netlist_mult.py
-	@mkdir -p build/netlist/raw build/xschem-home/.xschem
+	@mkdir -p build/netlist build/xschem-home/.xschem
 	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath build/netlist) $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
-	cp $@ build/netlist/raw/$*.spice
 	$(PYTHON) -m bench.netlist_mult $@
 
 test: all

@@ -62,7 +62,9 @@ the transistor benches, and "extracted" ones from benches on the drawn DTC's ext
 run simulates the extracted DTC, so the loop's rows are named "schematic with the extracted dtc". The Status column
 is the sign-off's own word, which calls every row of this configuration "on the schematic" while any cell is one.
 Rows whose limit says "plan" are the plan's budgets, printed by the benches but not rows of the specification. The
-table and `doc/datasheet.md` are written by `make datasheet LABEL=f556c41` from that run's folder.
+table and `doc/datasheet.md` are written by `python3 doc/datasheet.py f556c41 --run RUN/build/signoff/laitro
+--dtc-run RUN/build/signoff/dtc/report.json --readme README.md` on that run's clone (RUN), which is what
+`make datasheet LABEL=f556c41` does inside the clone itself.
 
 | Row or figure | Limit | tt | ss | ff | Status | From |
 |---|---|---|---|---|---|---|
