@@ -109,7 +109,7 @@ LOGIC_AREA = ["area_um2", "logic_area_um2", "design_area_um2", "core_area_um2", 
 
 PLOTS = [
     ("DCO tuning curves at tt, ss and ff", "plots/dco_tuning.png", "doc/plots/dco_tuning.py"),
-    ("Lock from reset on the model at tt", "plots/lock_from_reset.png", "doc/plots/lock_from_reset.py"),
+    ("Lock from reset on the model at tt, ss and ff", "plots/lock_from_reset.png", "doc/plots/lock_from_reset.py"),
     ("Edge error of the settling run at tt, ss and ff", "lock_transient.png", "doc/plots/lock_transient.py"),
     ("Phase noise by source at tt, an estimate", "phase_noise.png", "doc/plots/phase_noise.py"),
     ("The DTC's layout", "plots/dtc_layout.png", "doc/plots/dtc_layout.py"),

@@ -236,7 +236,7 @@ devices are silent in a transient.
 
 ![Phase noise by source at tt, an estimate](doc/phase_noise.png)
 
-The plot is drawn by `doc/plots/phase_noise.py` from the tt noise budget of the clean-clone run of 8db0176.
+The plot is drawn by `doc/plots/phase_noise.py` from the tt noise budget of the clean-clone run of f556c41.
 
 The logic bench (`bench/logic.py`) closes the real logic around the model at tt with the committed corner file
 `tests/cases/logic_corner_tt.txt`, written by `make logic-corner` with the noise budget, and runs 21 cases. Among
@@ -249,7 +249,7 @@ more cases outside CI (cold starts on 26 channels with eight seeds, k presets, b
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
 The tuning curves are drawn by `doc/plots/dco_tuning.py` from the DCO bench's band tables at tt, ss and ff in the
-clean-clone run of 8db0176.
+clean-clone run of f556c41.
 
 ## Using it
 
@@ -268,7 +268,7 @@ means that everything that failed is on the pending list.
 | `make crossings` | each block's bench once at the four crossings, into `doc/crossings.csv` and `doc/crossings.md` (outside CI); `--blocks` in `bench/crossings.py` reruns some blocks and keeps the others |
 | `make dtc-curve-check` | the DTC bench at tt and the model's worst spur on the curve it measured, the check of the DTC curve fault |
 | `make dco-fastest-check` | the DCO's fastest band alone at ss against the specification's 1 GHz, the check of the DCO keeper fault |
-| `make lock-plot` | the model's cold start from reset on the logic bench's tt corner file, drawn into `doc/plots/lock_from_reset.png`; `LOCK_RUNS="tt=CSV ss=CSV ff=CSV"` draws the `model/cold_start.csv` files of a run's blocks bench instead |
+| `make lock-plot` | the model's cold start from reset on the logic bench's tt corner file, drawn into `doc/plots/lock_from_reset.png`; `LOCK_RUNS="tt=CSV ss=CSV ff=CSV"` draws the model's cold starts of a run's blocks bench instead (`model/cold_9p95_seed1.csv` at each corner) |
 | `make datasheet LABEL=commit` | `doc/datasheet.md` and the results table of this README from the run folder `build/signoff/laitro` of a whole `signoff run` (another with `DATASHEET_RUN=folder`) |
 | `make layout` | the DTC's layout from `layout/dtc.tcl` into `build/layout/dtc.gds` (part of `make all`) |
 | `make flow` | the logic through the stock OpenROAD flow into `build/flow`, with its slack, violations and area |

@@ -213,7 +213,7 @@ The phase_sweep runs were made on commit b5cfd26.
 
 Drawn by `doc/plots/dco_tuning.py`.
 
-![Lock from reset on the model at tt](plots/lock_from_reset.png)
+![Lock from reset on the model at tt, ss and ff](plots/lock_from_reset.png)
 
 Drawn by `doc/plots/lock_from_reset.py`.
 
