@@ -49,10 +49,11 @@ def configuration(corner):
 
 
 def run_block(worker, corner, block):
-    """(figures, failure) of one block's bench at one crossing."""
-    done = subprocess.run(["signoff", "sim", f"build/work/{worker}.toml", "blocks", "--corner", corner], cwd=ROOT,
-                          env={**os.environ, "LAITRO_BLOCKS": block}, capture_output=True, text=True)
-    log = ROOT / "build" / "signoff" / f"laitro_{worker}.sim.blocks" / "spec" / "blocks" / corner / "command.log"
+    """(figures, failure) of one block's bench at one crossing, in a run folder of its own."""
+    out = ROOT / "build" / "work" / "crossings" / corner / block
+    done = subprocess.run(["signoff", "sim", f"build/work/{worker}.toml", "blocks", "--corner", corner, "--out", str(out)],
+                          cwd=ROOT, env={**os.environ, "LAITRO_BLOCKS": block}, capture_output=True, text=True)
+    log = out / "spec" / "blocks" / corner / "command.log"
     if not log.exists():
         return {}, f"signoff wrote no command log (exit {done.returncode})"
     text = log.read_text(errors="replace")
@@ -65,11 +66,6 @@ def run_block(worker, corner, block):
         last = [line for line in text.splitlines() if line.strip()]
         failure = "the bench printed no figure" + (f", and its log ends: {last[-1].strip()}" if last else "")
     return found, failure
-
-
-def run_corner(corner, blocks):
-    worker = configuration(corner)
-    return corner, {block: run_block(worker, corner, block) for block in blocks}
 
 
 def commit():
@@ -203,6 +199,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks to run; the others keep their rows")
     parser.add_argument("--crossings", default=",".join(CROSSINGS), help="crossings to run; the others keep their rows")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="block runs at once, one core each")
     parser.add_argument("--results", default=str(ROOT / "doc" / "crossings.csv"))
     parser.add_argument("--output", default=str(ROOT / "doc" / "crossings.md"))
     args = parser.parse_args(argv)
@@ -215,8 +212,13 @@ def main(argv):
     bounds = limits()
     revision = commit()
     old = read_rows(args.results)
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        results = dict(pool.map(lambda corner: run_corner(corner, blocks), corners))
+    workers = {corner: configuration(corner) for corner in corners}
+    pairs = [(corner, block) for corner in corners for block in blocks]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        found = list(pool.map(lambda pair: run_block(workers[pair[0]], *pair), pairs))
+    results = {corner: {} for corner in corners}
+    for (corner, block), result in zip(pairs, found):
+        results[corner][block] = result
     new = rows_of(results, revision)
     rows = merged(old, new)
     with open(args.results, "w", newline="") as handle:
