@@ -90,12 +90,20 @@ def sweep_step(fastest, steps=STEPS_PER_CYCLE):
     return np.floor(1e13 / (steps * fastest)) / 1e13
 
 
+class StepTooLong(MeasureError):
+    """A sweep whose fastest band ran faster than its time step allows; fastest is that band's frequency."""
+
+    def __init__(self, message, fastest):
+        super().__init__(message)
+        self.fastest = fastest
+
+
 def check_sweep_step(points, step, steps=STEPS_PER_CYCLE):
     """Refuse a sweep whose fastest band held fewer than steps time steps a cycle."""
     fastest = max(point["frequency"] for point in points)
     if 1 / fastest < steps * step * (1 - 1e-9):
-        raise MeasureError(f"the sweep's fastest band ({fastest / 1e6:.1f} MHz) holds fewer than {steps} steps of "
-                           f"{step * 1e12:.1f} ps a cycle")
+        raise StepTooLong(f"the sweep's fastest band ({fastest / 1e6:.1f} MHz) holds fewer than {steps} steps of "
+                          f"{step * 1e12:.1f} ps a cycle", fastest)
 
 
 def band_sources(bands, level="vdd"):
@@ -116,7 +124,10 @@ def band_sources(bands, level="vdd"):
 
 def sweep_run(session, name, bias, fine, bands=range(BANDS), step=SWEEP_STEP):
     """One band sweep at one fine code over consecutive bands, at a maximum time step that is checked against its
-    fastest band; returns its points."""
+    fastest band; returns its points.
+
+    A sweep whose fastest band outruns the step runs once more, at the step that band needs with 2% to spare.
+    """
     bands = list(bands)
     if bands != list(range(bands[0], bands[0] + len(bands))) or not 0 <= bands[0] <= bands[-1] < BANDS:
         raise MeasureError(f"a sweep runs consecutive bands from 0 to {BANDS - 1}, not {bands}")
@@ -124,12 +135,18 @@ def sweep_run(session, name, bias, fine, bands=range(BANDS), step=SWEEP_STEP):
         raise MeasureError(f"no fine code {fine}")
     link_stdcells(session, name)
     write_inputs(session.run_folder(name), session.vdd, bias=bias, codes=band_sources(bands))
-    params = {"start": START, "dwell": DWELL, "tmax": f"{step:.4e}", "fine": fine, "count": len(bands)}
-    folder = session.simulate(name, "dco_bands", params=params, expect=["dco_sweep.txt"])
-    time, out, current = read_wrdata(folder / "dco_sweep.txt", 2)
-    points = read_sweep(time, out, current, session.vdd, fine, bands)
-    check_sweep_step(points, step)
-    return points
+    for attempt in range(2):
+        params = {"start": START, "dwell": DWELL, "tmax": f"{step:.4e}", "fine": fine, "count": len(bands)}
+        folder = session.simulate(name, "dco_bands", params=params, expect=["dco_sweep.txt"])
+        time, out, current = read_wrdata(folder / "dco_sweep.txt", 2)
+        points = read_sweep(time, out, current, session.vdd, fine, bands)
+        try:
+            check_sweep_step(points, step)
+            return points
+        except StepTooLong as error:
+            if attempt:
+                raise
+            step = sweep_step(error.fastest * 1.02)
 
 
 def band_table(points):
@@ -186,6 +203,17 @@ def band_figures(table):
         "dco_fine_to_step_min": worst(ratios, min),
         "dco_fine_to_step_min_inband": worst(served, min),
     }
+
+
+def reachable(table, f_target_hz):
+    """f_target_hz, or the nearest end of the table's range where the DCO can't reach it.
+
+    A DCO that misses 1.0 GHz still gets its gain, start and drift measured at its nearest code, so that the range
+    rows report the miss instead of the bench stopping.
+    """
+    lowest = min(codes[0] for codes in table.values())
+    highest = max(codes[FINE_MAX] for codes in table.values())
+    return min(max(f_target_hz, lowest), highest)
 
 
 def fine_for(codes, f_target_hz):
@@ -435,7 +463,7 @@ def measure(session):
     spent = {"sweep": child_cpu_seconds() - begin}
     folder = session.run_folder("dco")
     figures = band_figures(table)
-    band, fine = preset_for(table, KDCO_TARGET)
+    band, fine = preset_for(table, reachable(table, KDCO_TARGET))
     figures["dco_kdco_mhz_per_lsb"] = fine_range(table[band]) / FINE_MAX / 1e6
     nearest = min(points, key=lambda point: abs(point["frequency"] - KDCO_TARGET))
     figures["dco_power_mw"] = nearest["power"] * 1e3

@@ -327,3 +327,53 @@ def test_settled_time_is_where_the_creep_drops_under_the_limit():
     # 2e-3 * exp(-t / 60 ns) falls under 1e-4 at 180 ns; windows are 10 ns long
     assert dco.settled_after(edges, 10e-9, 300e-9) == pytest.approx(180e-9, abs=12e-9)
     assert dco.settled_after(creeping_edges(creep=0.0), 10e-9, 300e-9) == 0.0
+
+
+class SweepSession:
+    """Writes a band sweep whose fastest band runs at fastest Hz, and records the time step of each run."""
+
+    def __init__(self, folder, fastest):
+        self.folder = folder
+        self.vdd = VDD
+        self.fastest = fastest
+        self.steps = []
+
+    def run_folder(self, name):
+        path = self.folder / name
+        path.mkdir(exist_ok=True)
+        return path
+
+    def simulate(self, name, deck, params=None, expect=()):
+        folder = self.run_folder(name)
+        self.steps.append(float(params["tmax"]))
+        time, out, current = square_sweep(lambda band: self.fastest * (0.7 + 0.1 * band), bands=params["count"])
+        np.savetxt(folder / "dco_sweep.txt", np.column_stack([time, out, time, current]))
+        return folder
+
+
+def test_sweep_that_outruns_its_step_runs_again_at_a_finer_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco, "link_stdcells", lambda session, name: None)
+    session = SweepSession(tmp_path, 1.75e9)
+    points = dco.sweep_run(session, "sweep", {"vbias": 0.3}, dco.FINE_MAX, bands=range(4))
+    assert session.steps[0] == pytest.approx(12.5e-12)
+    # 50 steps of the fastest band with 2% to spare: 1 / (50 * 1.785 GHz), rounded down to 0.1 ps
+    assert session.steps[1] == pytest.approx(11.2e-12)
+    assert max(point["frequency"] for point in points) == pytest.approx(1.75e9, rel=1e-3)
+
+
+def test_sweep_within_its_step_runs_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco, "link_stdcells", lambda session, name: None)
+    session = SweepSession(tmp_path, 1.5e9)
+    dco.sweep_run(session, "sweep", {"vbias": 0.3}, dco.FINE_MAX, bands=range(4))
+    assert session.steps == [pytest.approx(12.5e-12)]
+
+
+def test_a_target_out_of_reach_moves_to_the_nearest_end():
+    table = linear_table()
+    # the bands span 700 MHz (band 0, fine 0) to 1380 MHz (band 31, fine 255)
+    assert dco.reachable(table, 1e9) == 1e9
+    assert dco.reachable(table, 1.5e9) == pytest.approx(1380e6)
+    assert dco.reachable(table, 600e6) == pytest.approx(700e6)
+    slow = {band: {code: value * 0.7 for code, value in codes.items()} for band, codes in table.items()}
+    assert dco.reachable(slow, 1e9) == pytest.approx(966e6)
+    assert dco.preset_for(slow, dco.reachable(slow, 1e9)) == (31, 255)
