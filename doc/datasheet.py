@@ -455,6 +455,11 @@ def shown(value):
     return f"{value:.3g}"
 
 
+def misses(value, row):
+    """Whether value lies outside the row's min or max."""
+    return ("min" in row and not value >= row["min"]) or ("max" in row and not value <= row["max"])
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -631,6 +636,7 @@ def crossings_table(rows, crossings):
     figures = {row["figure"].split(".", 1)[1]: row for row in rows if row["figure"].startswith("blocks.")}
     plan = {entry[2]: entry for entry in PLAN if entry[1] == "blocks"}
     lines = []
+    missed = []
     for (block, name), found in values.items():
         if name in figures:
             label, limit = row_label(figures[name]), limit_text(figures[name])
@@ -638,10 +644,20 @@ def crossings_table(rows, crossings):
             label, limit = plan[name][0], plan[name][5]
         else:
             continue
-        lines.append([label, limit] + [shown(found.get(corner)) for corner in corners] + [block])
+        cells = []
+        for corner in corners:
+            value = found.get(corner)
+            binding = name in figures and not figures[name].get("stretch")
+            if value is not None and binding and misses(value, figures[name]):
+                missed.append(f"At {corner}, {label} reads {shown(value)} against {limit}.")
+                cells.append(f"{shown(value)} (missed)")
+            else:
+                cells.append(shown(value))
+        lines.append([label, limit] + cells + [block])
     if not lines:
         raise DatasheetError("the crossings hold no figure of a row or of the plan")
     text = table(["Row or figure", "Limit", *corners, "Block"], lines)
+    text += [""] + (missed or ["Every row of the specification in this table holds at every crossing."])
     text += [""] + [f"The {block} runs were made on commit {', '.join(sorted(found))}."
                     for block, found in sorted(commits.items())]
     if failures:

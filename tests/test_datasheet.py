@@ -138,6 +138,30 @@ def test_crossings_show_rows_and_failures(case):
     assert not any("dco_cpu_s" in line for line in lines)
 
 
+def test_crossings_say_every_row_holds(case):
+    text, _results = build(case)
+    assert "Every row of the specification in this table holds at every crossing." in text
+    assert "(missed)" not in text
+
+
+def test_crossings_mark_a_missed_row_on_either_bound(case):
+    with open(case / "crossings.csv", "a") as handle:
+        handle.write("dco,ss_passives_low,abc1234,dco_fmax_mhz,997,\n"
+                     "dtc,ss_cold,def5678,dtc_step_max_ps,8.85,\n"
+                     "dtc,ff_hot,def5678,dtc_step_max_ps,19.9,\n"
+                     "dtc,ss_cold,def5678,dtc_inl_lsb,44.2,\n")
+    text, _results = build(case)
+    lines = text.splitlines()
+    assert line_of(lines, "Highest DCO frequency (MHz) | at least 1000 | 1194")[2:] == ["1194", "1069", "997 (missed)",
+                                                                                   "dco"]
+    assert line_of(lines, "Largest DTC step (ps) | at most 15 | 8.85")[2:5] == ["8.85", "19.9 (missed)", ""]
+    # a stretch row gates nothing, so its miss is shown but not marked
+    assert "44.2 (missed)" not in text
+    assert "At ss_passives_low, Highest DCO frequency (MHz) reads 997 against at least 1000." in text
+    assert "At ff_hot, Largest DTC step (ps) reads 19.9 against at most 15." in text
+    assert "holds at every crossing" not in text
+
+
 def test_readme_gets_the_same_table(case):
     _text, results = build(case)
     readme = datasheet.replace_readme_table(case / "README.md", results)
