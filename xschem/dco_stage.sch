@@ -14,18 +14,18 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=foot}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
 T {inverters, one a phase} -40 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1P W=40 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1P W=32 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vtop}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vtop}
-T {lvt at its least length: keeps the speed at -40 C with vtop near 1.1 V} 40 40 0 0 0.2 0.2 {}
+T {lvt at its least length: keeps the speed at -40 C with vtop near 1.1 V. W = 32: this gate is most of the fastest band's load} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1N W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=foot}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M2P W=40 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M2P W=32 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=vtop}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=outp}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=foot}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
 T {keepers, a quarter of the inverters} -40 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M3P W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M3P W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l17 lab=vtop}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 20 290 0 0 {name=l19 lab=outn}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 420 230 0 0 {name=l21 lab=outn}
 C {lab_pin.sym} 380 260 0 0 {name=l22 lab=outp}
 C {lab_pin.sym} 420 290 0 0 {name=l23 lab=foot}
 C {lab_pin.sym} 420 260 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 260 0 0 {name=M4P W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 260 0 0 {name=M4P W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l25 lab=vtop}
 C {lab_pin.sym} 780 260 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} 820 290 0 0 {name=l27 lab=outp}
