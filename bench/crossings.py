@@ -85,6 +85,7 @@ def rows_of(results, revision):
     rows = []
     for corner, blocks in results.items():
         for block, (found, failure) in blocks.items():
+            failure = (failure or "").replace(f"{ROOT}/", "")
             rows += [{"block": block, "corner": corner, "commit": revision, "name": name, "value": f"{value:.6g}",
                       "failure": ""} for name, value in found.items()]
             if failure:

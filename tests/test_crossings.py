@@ -88,3 +88,9 @@ def test_results_file_with_other_columns_fails(tmp_path):
 
 def test_the_run_names_its_commit():
     assert crossings.commit().split()[0].isalnum()
+
+
+def test_a_failure_names_its_log_from_the_project_root():
+    log = crossings.ROOT / "build" / "work" / "crossings" / "ff_hot" / "dco" / "deck.log"
+    rows = crossings.rows_of({"ff_hot": {"dco": ({}, f"bench failed: see {log}")}}, "0123abc")
+    assert rows[0]["failure"] == "bench failed: see build/work/crossings/ff_hot/dco/deck.log"
