@@ -6,32 +6,33 @@ its row of the specification is marked. Do not edit by hand.
 
 ## dco
 
-Run on commit 2a75d0b with uncommitted changes at ss_cold, ff_hot, tt_passives_high, tt_passives_low and fd16d0f at ss_passives_low, ff_passives_high.
+Run on commit 2a75d0b with uncommitted changes at ss_cold, ff_hot, tt_passives_high, tt_passives_low and 2a09c4b at ss_passives_low, ff_passives_high.
 
 | Figure | Row | ss_cold | ff_hot | tt_passives_high | tt_passives_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
-| dco_fmin_mhz | at most 800 | 490 | 615.5 | 597.4 | 643.6 |  |  |
-| dco_fmax_mhz | at least 1000 | 1194 | 1069 | 1337 | 1182 |  |  |
-| dco_band_overlap | at least 0.3333 | 0.6676 | 0.8191 | 0.669 | 0.7974 |  |  |
-| dco_fine_to_step_min |  | 2.923 | 5.442 | 2.95 | 4.848 |  |  |
-| dco_fine_to_step_min_inband |  | 3.032 | 5.442 | 3.565 | 5.153 |  |  |
-| dco_kdco_mhz_per_lsb |  | 0.4444 | 0.4054 | 0.4038 | 0.4188 |  |  |
-| dco_power_mw |  | 3.155 | 3.379 | 4.187 | 3.522 |  |  |
-| dco_power_at_mhz |  | 992.6 | 999.1 | 1010 | 1001 |  |  |
-| dco_duty_pct |  | 49.23 | 52.72 | 50.32 | 51.9 |  |  |
-| dco_start_error_pct |  | 0.08721 | 0.1508 | 0.05873 | 0.1057 |  |  |
-| dco_fine_step_error_pct |  | 0.3455 | 0.5874 | 1.549 | 1.093 |  |  |
-| dco_drift_span_pct |  | 21.88 | 27.05 | 21.22 | 20.89 |  |  |
-| dco_drift_code |  | 7074 | 7810 | 5987 | 6531 |  |  |
-| dco_stopped_current_ua |  | 209.3 | 308.3 | 298 | 271.9 |  |  |
-| dco_sweep_cpu_s |  | 541.6 | 512.4 | 530.3 | 541.2 |  |  |
-| dco_dynamics_cpu_s |  | 213.9 | 192.7 | 218.4 | 213.7 |  |  |
-| dco_drift_cpu_s |  | 195.3 | 198.4 | 196.4 | 199.6 |  |  |
-| dco_cpu_s |  | 956.5 | 908.8 | 950.2 | 960.8 |  |  |
+| dco_fmin_mhz | at most 800 | 490 | 615.5 | 597.4 | 643.6 | 571.8 |  |
+| dco_fmax_mhz | at least 1000 | 1194 | 1069 | 1337 | 1182 | 997.1 (missed, under 1000) |  |
+| dco_band_overlap | at least 0.3333 | 0.6676 | 0.8191 | 0.669 | 0.7974 | 0.7805 |  |
+| dco_fine_to_step_min |  | 2.923 | 5.442 | 2.95 | 4.848 | 4.487 |  |
+| dco_fine_to_step_min_inband |  | 3.032 | 5.442 | 3.565 | 5.153 | 4.487 |  |
+| dco_kdco_mhz_per_lsb |  | 0.4444 | 0.4054 | 0.4038 | 0.4188 | 0.3312 |  |
+| dco_power_mw |  | 3.155 | 3.379 | 4.187 | 3.522 | 3.06 |  |
+| dco_power_at_mhz |  | 992.6 | 999.1 | 1010 | 1001 | 997.1 |  |
+| dco_duty_pct |  | 49.23 | 52.72 | 50.32 | 51.9 | 51.21 |  |
+| dco_start_error_pct |  | 0.08721 | 0.1508 | 0.05873 | 0.1057 | 0.3573 |  |
+| dco_fine_step_error_pct |  | 0.3455 | 0.5874 | 1.549 | 1.093 | 0.08629 |  |
+| dco_drift_span_pct |  | 21.88 | 27.05 | 21.22 | 20.89 | 22.93 |  |
+| dco_drift_code |  | 7074 | 7810 | 5987 | 6531 | 8191 |  |
+| dco_stopped_current_ua |  | 209.3 | 308.3 | 298 | 271.9 | 233.8 |  |
+| dco_sweep_cpu_s |  | 541.6 | 512.4 | 530.3 | 541.2 | 753 |  |
+| dco_dynamics_cpu_s |  | 213.9 | 192.7 | 218.4 | 213.7 | 851 |  |
+| dco_drift_cpu_s |  | 195.3 | 198.4 | 196.4 | 199.6 | 726.8 |  |
+| dco_cpu_s |  | 956.5 | 908.8 | 950.2 | 960.8 | 2340 |  |
+| dco_start_creep_pct |  |  |  |  |  | -0.08619 |  |
+| dco_start_settled_ns |  |  |  |  |  | 180 |  |
+| dco_start_final_mhz |  |  |  |  |  | 984 |  |
 
-At ss_passives_low the bench failed: bench failed: no band's fine range holds 1000.0 MHz
-
-At ff_passives_high the bench failed: bench failed: the sweep's fastest band (1632.8 MHz) holds fewer than 50 steps of 12.5 ps a cycle
+At ff_passives_high the bench failed: bench failed: dco_fine255: ngspice exited with 1; see build/work/crossings/ff_passives_high/dco/spec/blocks/ff_passives_high/dco_fine255/deck.log
 
 ## bias
 
@@ -136,6 +137,7 @@ Run on commit b5cfd26 at ss_cold, ff_hot, tt_passives_high, tt_passives_low and 
 
 - dtc_step_max_ps at ss_passives_low: 23.16, over 15 (dtc bench)
 - dtc_step_max_ps at ff_passives_high: 19.87, over 15 (dtc bench)
+- dco_fmax_mhz at ss_passives_low: 997.1, under 1000 (dco bench)
 
 ## Crossings
 
