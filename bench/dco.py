@@ -56,7 +56,9 @@ def sweep_points(bands=BANDS):
 def read_sweep(time, out, current, vdd, fine, bands=BANDS):
     """Frequency, power and duty cycle at each band of one run, over the whole periods after SETTLE.
 
-    current is the supply's branch current as ngspice gives it (negative while it delivers power).
+    A band takes its periods from its rising edges, or from its falling edges where its window holds one rising
+    edge, which happens below about 530 MHz (the bottom bands at ss and -40 C). current is the supply's branch
+    current as ngspice gives it (negative while it delivers power).
     """
     points = sweep_points(bands)
     if time[-1] < points[-1][1] + DWELL * 0.999:
@@ -65,20 +67,26 @@ def read_sweep(time, out, current, vdd, fine, bands=BANDS):
     falls = crossings(time, out, vdd / 2, "fall")
     found = []
     for band, begin in points:
-        edges = rises[(rises >= begin + SETTLE) & (rises < begin + DWELL)]
-        if len(edges) < 2:
-            raise MeasureError(f"band {band} fine {fine}: {len(edges)} rising edges in its window, 2 needed")
+        inside = [edges[(edges >= begin + SETTLE) & (edges < begin + DWELL)] for edges in (rises, falls)]
+        if len(inside[0]) >= 2:
+            edges, others, high_after_edge = inside[0], falls, True
+        elif len(inside[1]) >= 2:
+            edges, others, high_after_edge = inside[1], rises, False
+        else:
+            raise MeasureError(f"band {band} fine {fine}: {len(inside[0])} rising and {len(inside[1])} falling edges "
+                               f"in its window, 2 of one kind needed")
         period = (edges[-1] - edges[0]) / (len(edges) - 1)
-        highs = []
+        spans = []
         for edge in edges[:-1]:
-            later = falls[falls > edge]
+            later = others[others > edge]
             if len(later) == 0 or later[0] >= edge + period:
-                raise MeasureError(f"band {band} fine {fine}: no falling edge within a period of {edge:.4g} s")
-            highs.append(later[0] - edge)
+                raise MeasureError(f"band {band} fine {fine}: no opposite edge within a period of {edge:.4g} s")
+            spans.append(later[0] - edge)
+        share = float(np.mean(spans)) / period
         found.append({
             "band": band, "fine": fine, "frequency": 1 / period,
             "power": mean_power(time, -np.asarray(current), vdd, edges[0], edges[-1]),
-            "duty": float(np.mean(highs)) / period,
+            "duty": share if high_after_edge else 1 - share,
         })
     return found
 

@@ -40,6 +40,27 @@ def test_sweep_reads_known_frequencies_power_and_duty():
         assert point["duty"] == pytest.approx(0.4, abs=0.01)
 
 
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_sweep_reads_a_slow_band_from_its_falling_edges(duty):
+    # 440 MHz: band 0's window from 9.2 to 13 ns holds one rising edge (11.36 ns) and two falling ones
+    time, out, current = square_sweep(lambda band: 440e6 if band == 0 else 900e6, bands=2, duty=duty)
+    rises = dco.crossings(time, out, VDD / 2, "rise")
+    window = (rises >= dco.START + dco.SETTLE) & (rises < dco.START + dco.DWELL)
+    assert np.count_nonzero(window) == 1
+    points = dco.read_sweep(time, out, current, VDD, 0, bands=2)
+    assert points[0]["frequency"] == pytest.approx(440e6, rel=2e-3)
+    assert points[0]["duty"] == pytest.approx(duty, abs=0.01)
+    assert points[1]["frequency"] == pytest.approx(900e6, rel=2e-3)
+    assert points[1]["duty"] == pytest.approx(duty, abs=0.01)
+
+
+def test_band_with_one_edge_of_each_kind_fails():
+    # 300 MHz: one rising and one falling edge in band 0's window
+    time, out, current = square_sweep(lambda band: 300e6 if band == 0 else 900e6, bands=2)
+    with pytest.raises(MeasureError, match="band 0 fine 0: 1 rising and 1 falling"):
+        dco.read_sweep(time, out, current, VDD, 0, bands=2)
+
+
 def test_sweep_without_edges_fails():
     time, out, current = square_sweep(lambda band: 900e6, bands=3)
     out[(time > dco.START + dco.DWELL) & (time < dco.START + 2 * dco.DWELL)] = 0.0
