@@ -350,19 +350,14 @@ def test_settled_time_is_where_the_creep_drops_under_the_limit():
     assert dco.settled_after(creeping_edges(creep=0.0), 10e-9, 300e-9) == 0.0
 
 
-class SweepSession:
+class SweepSession(DriftSession):
     """Writes a band sweep whose fastest band runs at fastest Hz, and records the time step of each run."""
 
     def __init__(self, folder, fastest):
-        self.folder = folder
+        super().__init__(folder)
         self.vdd = VDD
         self.fastest = fastest
         self.steps = []
-
-    def run_folder(self, name):
-        path = self.folder / name
-        path.mkdir(exist_ok=True)
-        return path
 
     def simulate(self, name, deck, params=None, expect=()):
         folder = self.run_folder(name)
