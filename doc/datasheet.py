@@ -761,7 +761,8 @@ def build(label, run=RUN, config=CONFIG, root=ROOT, readme=README, crossings=CRO
         "## Crossings",
         "",
         "Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI "
-        "(`make crossings`, doc/crossings.md). All of these figures are from the schematic.",
+        "(`make crossings`, doc/crossings.md). The benches simulate the drawn DTC's extracted netlist and the other "
+        "blocks' schematics.",
         "",
         *crossings_table(rows, read_crossings(crossings)),
         "",
