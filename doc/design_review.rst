@@ -557,3 +557,8 @@ with its noise varied, and swept the spur over more channels than its bench used
      - ``spur_worst_dbc`` over the sweep at every corner; ``tests/test_spectrum.py`` (tone and other line apart, in
        both orders); ``tests/test_model_spur.py`` (the sweep's channels, the worst pick in both orders, missing or
        garbled runs).
+   * - T20
+     - ss, 1.71 V, 125 C, passives low: fastest code 997 MHz. The crossings crossed the passives only at tt.
+     - serious
+     - Pull-ups 40 to 32 um, band unit 1.68 um.
+     - ``make crossings``: six crossings, rows judged.

@@ -265,7 +265,7 @@ means that everything that failed is on the pending list.
 | `make logic-lms`, `make logic-loop` | LMS on the model at five channels, and the logic's loop cases in Icarus |
 | `make logic-corner` | regenerates `tests/cases/logic_corner_tt.txt` from the tt block benches |
 | `make channel-sweep` | cold starts on the model from 8.0 to 10.0 in eighth-band steps at every corner, into `doc/notes/model-channel-sweep.md` (outside CI) |
-| `make crossings` | each block's bench once at the four crossings, into `doc/crossings.csv` and `doc/crossings.md` (outside CI); `--blocks` in `bench/crossings.py` reruns some blocks and keeps the others |
+| `make crossings` | each block's bench once at the six crossings, every figure judged against its row of the specification, into `doc/crossings.csv` and `doc/crossings.md` (outside CI); `--blocks` and `--crossings` in `bench/crossings.py` rerun some blocks or crossings and keep the others |
 | `make dtc-curve-check` | the DTC bench at tt and the model's worst spur on the curve it measured, the check of the DTC curve fault |
 | `make dco-fastest-check` | the DCO's fastest band alone at ss against the specification's 1 GHz, the check of the DCO keeper fault |
 | `make lock-plot` | the model's cold start from reset on the logic bench's tt corner file, drawn into `doc/plots/lock_from_reset.png`; `LOCK_RUNS="tt=CSV ss=CSV ff=CSV"` draws the model's cold starts of a run's blocks bench instead (`model/cold_9p95_seed1.csv` at each corner) |

@@ -11,7 +11,7 @@ the fine code. The output stage turns one ring phase into a full-swing clock for
 ## Ring
 
 Each dco_stage holds two inverters, one for each phase, and a pair of cross-coupled keepers at a quarter of their
-width that hold the phases apart. The pull-ups are pfet_01v8_lvt of W = 40 um at their least length, 0.35 um,
+width that hold the phases apart. The pull-ups are pfet_01v8_lvt of W = 32 um at their least length, 0.35 um,
 with the bulk on vtop. The pull-downs are nfet_01v8 of W = 20 um at 0.15 um, and their sources go to a common
 footer, `foot`. Each stage also carries a third of the fixed current as 25 header devices (W = 6, L = 1), each a
 copy of the gate-line diode at about 21 uA, so the fixed current is 75 times 21 uA, about 1.6 mA at tt. The ring
@@ -21,15 +21,20 @@ We moved the pull-ups to low Vt because the regular pfet lost too much speed at 
 to rise beyond what the headers allow (see the crossings note). Each ring node also carries 12 fF of estimated
 wire, which covers about 50 um of ring wiring and the band bus across the 31 units of the bank.
 
+The pull-up gates are most of the load of the fastest band, which switches no MIM in, while the slowest band's
+load is about half MIM. Their width therefore sets how far the top band reaches at the slow corners against the
+bottom band at the fast ones. We narrowed them from 40 to 32 um to lift the top at ss with the passives low (see
+the note "DCO: top short of 1.0 GHz at ss with the passives low").
+
 Flicker noise sets a ring's phase noise, so longer devices help. The lvt pull-up at 0.35 um is 2.3 times the
-regular minimum and has 14 um2 of gate, against 6 um2 before. The pull-downs stay at 0.15 um, because the top band
+regular minimum and has 11.2 um2 of gate, against 6 um2 for the first ring's regular device. The pull-downs stay at 0.15 um, because the top band
 at fast and hot has little to spare and a longer NMOS would load the previous stage more. The noise budget puts the
 ring's own devices well under a picosecond of the output jitter (see the noise budget note), so a longer NMOS would
 buy nothing there.
 
 ## Band bank
 
-A dco_band_bit holds one capacitor per ring node (1.6 um square, about 6.1 fF) with an NMOS switch (W = 0.5 um)
+A dco_band_bit holds one capacitor per ring node (1.68 um square, about 6.7 fF) with an NMOS switch (W = 0.5 um)
 from its bottom plate to ground, and the input inverter that drives the six switch gates. The top level
 instantiates it with m = 1, 2, 4, 8 and 16. A band bit that is set opens its switches, so the band code counts up
 in frequency. An open switch leaves its plate floating, and the capacitor then loads the node only through the
@@ -82,7 +87,9 @@ about 0.5 us to settle. It loads `out` with 30 fF and a sky130_fd_sc_hd__inv_4 a
 ps edges. The sweep deck (dco_bands) makes three transients, one for each fine code (0, 128 and 255), each held
 from the operating point. In each transient the band code counts from 0 to 31, one band every 5 ns, after 8 ns of
 start-up. A band's frequency comes from the rising crossings of `out` between 1.2 ns after its band change and the
-next change. The dynamics deck (dco_dynamics) starts the DCO from enable and steps the fine code, and the drift
+next change. The fine-255 sweep runs at a 12.5 ps step, and again at the step its fastest band needs with 2% to
+spare where that band holds fewer than 50 steps a cycle (ff with the passives high); the other two take the step
+of the fastest band that the first one found. The dynamics deck (dco_dynamics) starts the DCO from enable and steps the fine code, and the drift
 deck (dco_drift) runs one code at five points of temperature and supply, each after its own bias run.
 
 The bench writes dco_table.csv (every band at fine 0, 128 and 255), dco_fine_step.csv (time from the step in ns
@@ -95,7 +102,7 @@ and frequency) in the dco run folder, and prints:
 | dco_band_overlap | least (f255 of band b minus f0 of band b+1) over the wider of the two fine ranges |
 | dco_fine_to_step_min | least fine range of a band over the larger of its steps to either neighbour, taken at fine 0 and 255 |
 | dco_fine_to_step_min_inband | the same over the bands whose fine range reaches into 0.8 to 1.0 GHz |
-| dco_kdco_mhz_per_lsb | fine range over 255 of the band that the loop would pick for 1.0 GHz |
+| dco_kdco_mhz_per_lsb | fine range over 255 of the band that the loop would pick for 1.0 GHz, or for the nearest frequency that the DCO reaches |
 | dco_power_mw, dco_power_at_mhz, dco_duty_pct | supply power and duty at the sweep point nearest 1.0 GHz |
 | dco_start_error_pct | largest error of a one-period window from 50 ns after enable, against the mean over the 20 ns before the step, % of the frequency |
 | dco_fine_step_error_pct | error of the window that starts 50 ns after a +38 LSB step, against the mean over the last 20 ns, % of the step |
@@ -110,38 +117,40 @@ fine code between the measured points. The loop bench uses it with `characterise
 ## Results
 
 Schematic with estimated wire loads, bench `blocks` through signoff (`LAITRO_BLOCKS=dco,bias,noise_budget signoff
-sim signoff/laitro.toml blocks --corner CORNER`), one run per corner on commit 4180b8b, 2026-12-21, with the bias
-path of the last section. The runs before that change are in the section on range margin and power and in the
-README.
+sim signoff/laitro.toml blocks --corner CORNER`), one run per corner on commit e2203d2, 2026-12-22, with the ring and
+band unit of the note "DCO: top short of 1.0 GHz at ss with the passives low". The runs before that change are in
+that note, in the sections below and in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| dco_fmin_mhz | 626.3 | 517.5 | 744.3 |
-| dco_fmax_mhz | 1266 | 1095 | 1424 |
-| dco_band_overlap | 0.737 | 0.645 | 0.811 |
-| dco_fine_to_step_min | 3.72 | 2.75 | 5.19 |
-| dco_fine_to_step_min_inband | 4.23 | 2.75 | 6.55 |
-| dco_kdco_mhz_per_lsb | 0.406 | 0.328 | 0.493 |
-| dco_power_mw (at MHz) | 3.87 (1003) | 3.51 (1006) | 4.09 (1003) |
-| dco_duty_pct | 50.7 | 50.4 | 51.8 |
-| dco_start_error_pct | 0.086 | 0.153 | 0.069 |
-| dco_fine_step_error_pct | 0.37 | 0.55 | 0.81 |
-| dco_drift_span_pct | 22.0 | 24.8 | 23.4 |
+| dco_fmin_mhz | 610.1 | 501.7 | 730.4 |
+| dco_fmax_mhz | 1360 | 1176 | 1530 |
+| dco_band_overlap | 0.678 | 0.572 | 0.764 |
+| dco_fine_to_step_min | 3.02 | 2.27 | 4.14 |
+| dco_fine_to_step_min_inband | 3.74 | 2.43 | 5.56 |
+| dco_kdco_mhz_per_lsb | 0.408 | 0.329 | 0.486 |
+| dco_power_mw (at MHz) | 3.87 (1002) | 3.50 (998) | 4.10 (999) |
+| dco_duty_pct | 51.0 | 50.3 | 52.0 |
+| dco_start_error_pct | 0.221 | 0.220 | 0.233 |
+| dco_fine_step_error_pct | 0.158 | 0.236 | 0.224 |
+| dco_drift_span_pct | 19.6 | 22.1 | 21.0 |
 | dco_stopped_current_ua | 285 | 252 | 329 |
 
-The crossings are in the crossings note. Every corner covers 0.8 to 1.0 GHz with 5% to spare at both ends (760 and
-1050 MHz), and the DCO draws 3.87 mW near 1 GHz at tt against its 4.0 mW budget (4.09 mW at ff). One figure misses
-the plan. The gain near 1 GHz at ss is 0.328 MHz per LSB against 0.4 to 0.5, while tt and ff sit near the two
-edges of that window. The gain spreads over the corners by 1.5 to 1 (1.4 to 1 before the change below), which no window of 1.25
-to 1 can hold. These are schematic figures. An extracted ring runs at 0.45 to 0.8 of its schematic
-frequency, so the band plan would have to be redone if the DCO were drawn.
+The crossings are in doc/crossings.md and the note on the top at ss with the passives low. Every corner covers 0.8
+to 1.0 GHz with 5% to spare at both ends (760 and 1050 MHz), and the DCO draws 3.87 mW near 1 GHz at tt against
+its 4.0 mW budget (4.10 mW at ff). Three figures miss the plan. The gain near 1 GHz at ss is 0.329 MHz per LSB
+against 0.4 to 0.5, while tt and ff sit near the two edges of that window. The gain spreads over the corners by 1.5
+to 1, which no window of 1.25 to 1 can hold. The fine range of the bands serving 0.8 to 1.0 GHz at ss is 2.43 band
+steps against 2.6, the price of the reach at the top. The start error, judged at 300 ns, is 0.22 to 0.23% against
+0.2%. These are schematic figures. An extracted ring runs at 0.45 to 0.8 of its schematic frequency, so the band
+plan would have to be redone if the DCO were drawn.
 
-The drift at one code is about 22 to 25% over -40 to 125 C and 1.71 to 1.89 V (27% at the fast and hot crossing
-before the bias path's change), so the loop must step bands while it tracks.
+The drift at one code is about 20 to 22% over -40 to 125 C and 1.71 to 1.89 V, so the loop must step bands while
+it tracks.
 
-One corner's DCO bench took 360 to 420 s of CPU in these runs, two at a time on a machine that other simulations
-shared: 190 to 245 s in the three sweep transients, 75 to 81 s in the dynamics run and 91 to 95 s in the five drift
-points and their bias runs.
+One corner's DCO bench took 2,740 to 3,030 s of CPU in these runs, with 15 or more simulations sharing 8 cores:
+1,210 to 1,440 s in the three sweep transients, 790 to 880 s in the 380 ns dynamics run and 690 to 720 s in the five
+drift points and their bias runs.
 
 ## Range margin and power
 
@@ -252,17 +261,9 @@ several times the 21.5 uA of the reference and the 129 uA of the driver, and the
 50 ns of a kick. The DCO's figure of merit therefore stays near −135 dBc/Hz, against the −150 dBc/Hz or so that a
 ring of this power can reach on its own devices.
 
-At the crossings after the change (`LAITRO_BLOCKS=dco,bias signoff sim build/work/noise.toml blocks --corner
-CROSSING`, build/work/noise.toml from `make work-config WORKER=noise`, commit 4180b8b) the range and power move by
-under 1% from the crossings note, and the fast and hot crossing keeps 1.5% over 1050 MHz at its top band.
-
-| Figure | ss, -40 C, 1.71 V, passives high | ff, 125 C, 1.71 V, passives low | tt, passives high | tt, passives low |
-|---|---|---|---|---|
-| dco_fmin_mhz | 488.2 | 613.7 | 597.4 | 646.1 |
-| dco_fmax_mhz | 1190 | 1066 | 1337 | 1186 |
-| dco_band_overlap | 0.669 | 0.820 | 0.668 | 0.797 |
-| dco_kdco_mhz_per_lsb | 0.457 | 0.405 | 0.404 | 0.419 |
-| dco_power_mw | 3.15 | 3.37 | 4.18 | 3.53 |
+At the four crossings of that time the change moved the range and power by under 1% (`LAITRO_BLOCKS=dco,bias
+signoff sim build/work/noise.toml blocks --corner CROSSING` on 4180b8b). The present ring's figures at every
+crossing are in doc/crossings.md.
 
 In the bias bench of the same runs, vbp_dco and the gate line settle within 0.26 to 0.45 us at every corner and
 crossing, and vbp_dtc stays the bias cell's last node (0.508 us at tt, 0.737 us at ss, -40 C and 1.71 V).

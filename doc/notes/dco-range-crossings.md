@@ -57,10 +57,12 @@ between 06:55 and 07:36 UTC. The limits with 5% to spare are 760 MHz at the bott
 | tt, passives high | 597.4 | 1337 | 0.669 | 3.57 | 0.404 |
 | tt, passives low | 643.6 | 1182 | 0.797 | 5.15 | 0.419 |
 
-Every corner and crossing covers 0.8 to 1.0 GHz with 5% to spare at both ends and more than a third of a band of
-overlap. The bottom at ff, which is itself the crossing of fast, cold, high supply and low passives, is 740.5 MHz.
-The top at the fast and hot crossing, 1069 MHz, is now the end with the least to spare. The start error stays
-within 0.151% and the fine-step error within 1.55% at every crossing.
+Every corner and crossing in the table covers 0.8 to 1.0 GHz with 5% to spare at both ends and more than a third of
+a band of overlap. The bottom at ff, which is itself the crossing of fast, cold, high supply and low passives, is
+740.5 MHz. The start error stays within 0.151% and the fine-step error within 1.55% at every crossing of the table.
+The table leaves out ss, 125 C, 1.71 V with the passives low, where this ring's fastest code ran at 997.1 MHz
+(`make crossings` on 2a09c4b) and that of the present ring reaches 1073 MHz (note "DCO: top short of 1.0 GHz at ss
+with the passives low").
 
 ![DCO band tables at every corner and crossing](../plots/dco_tuning.png)
 
