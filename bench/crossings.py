@@ -1,4 +1,4 @@
-"""Each block's bench once at the crossings, judged against its rows, into doc/crossings.csv and .md (make crossings)."""
+"""Each block's bench once at the crossings, judged against its rows, into doc/crossings.csv and .md."""
 
 import argparse
 import csv
@@ -51,8 +51,9 @@ def configuration(corner):
 def run_block(worker, corner, block):
     """(figures, failure) of one block's bench at one crossing, in a run folder of its own."""
     out = ROOT / "build" / "work" / "crossings" / corner / block
-    done = subprocess.run(["signoff", "sim", f"build/work/{worker}.toml", "blocks", "--corner", corner, "--out", str(out)],
-                          cwd=ROOT, env={**os.environ, "LAITRO_BLOCKS": block}, capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", f"build/work/{worker}.toml", "blocks", "--corner", corner,
+                           "--out", str(out)], cwd=ROOT, env={**os.environ, "LAITRO_BLOCKS": block},
+                          capture_output=True, text=True)
     log = out / "spec" / "blocks" / corner / "command.log"
     if not log.exists():
         return {}, f"signoff wrote no command log (exit {done.returncode})"
@@ -170,8 +171,10 @@ def table(rows, bounds):
         if len(runs) == 1:
             said = f"Run on commit {next(iter(runs))}."
         else:
-            said = "Run on commit " + " and ".join(f"{revision} at {', '.join(where)}" for revision, where in runs.items()) + "."
-        lines += [f"## {block}", "", said, "", "| Figure | Row | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+            said = "Run on commit " + " and ".join(f"{revision} at {', '.join(where)}"
+                                                   for revision, where in runs.items()) + "."
+        lines += [f"## {block}", "", said, "", "| Figure | Row | " + " | ".join(corners) + " |",
+                  "|---|---|" + "---|" * len(corners)]
         names = []
         for row in mine:
             if row["name"] and row["name"] not in names:
@@ -179,7 +182,8 @@ def table(rows, bounds):
         for name in names:
             cells = []
             for corner in corners:
-                value = next((float(row["value"]) for row in mine if row["name"] == name and row["corner"] == corner), None)
+                value = next((float(row["value"]) for row in mine if row["name"] == name and row["corner"] == corner),
+                             None)
                 said = verdict(value, bounds[name]) if value is not None and name in bounds else ""
                 cells.append("" if value is None else f"{value:.4g}" + (f" (missed, {said})" if said else ""))
             limit = limit_text(bounds[name]) if name in bounds else ""
@@ -190,7 +194,8 @@ def table(rows, bounds):
         lines.append("")
     missed = misses(rows, bounds)
     lines += ["## Rows missed", ""]
-    lines += [f"- {name} at {corner}: {value:.4g}, {said} ({block} bench)" for block, corner, name, value, said in missed]
+    lines += [f"- {name} at {corner}: {value:.4g}, {said} ({block} bench)"
+              for block, corner, name, value, said in missed]
     lines += ["Every figure that has a row meets it at every crossing."] if not missed else []
     lines += ["", "## Crossings", "", "| Name | Process, temperature, supply, passives |", "|---|---|"]
     lines += [f"| {corner} | {CROSSINGS[corner]} |" for corner in corners]
