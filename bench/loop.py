@@ -330,6 +330,19 @@ def ten_cycle_plan(dco_edges, counted, trip, target, period, aim_delay, least=LE
     return float(wanted), float(aim_delay + wanted - nearest)
 
 
+def corrected_delay(delay, miss, period, least=LEAST_DCO_DELAY):
+    """The DCO start delay less a check run's miss, moved up by whole DCO periods where it falls under least.
+
+    A start one period later puts a DCO edge at every instant where one was, so the divider takes the same instant.
+    """
+    if not period > 0 or not np.isfinite(delay - miss):
+        raise MeasureError(f"no start delay from {delay!r} less a miss of {miss!r} with a period of {period!r}")
+    corrected = delay - miss
+    if corrected < least:
+        corrected += period * np.ceil((least - corrected) / period)
+    return float(corrected)
+
+
 def detector_lock_point(errors, cycles=LOCK_POINT_CYCLES):
     """The edge error at which the in-loop detector turns: the mean over the last cycles of a locked run, around which
     its limit cycle runs."""
@@ -712,9 +725,7 @@ def transistor_runs(session, table, presets, bias, aim_result):
         raise MeasureError(f"the check run's divider took the DCO edge at {check_counted * 1e9:.3f} ns, planned "
                            f"{wanted * 1e9:.3f} ns")
     check_miss = first_rise_after(time, wave["dtc_out"], level, check_release, "dtc_out") - aim
-    delay -= check_miss
-    if delay < LEAST_DCO_DELAY:
-        raise MeasureError(f"the check run missed by {check_miss * 1e12:.1f} ps, more than the DCO's start can take")
+    delay = corrected_delay(delay, check_miss, dco_period)
     instant = release_instant(check_counted - check_miss, dco_period, logic_delay, np.concatenate([rises, falls]))
 
     # transistors alone for ten cycles, started in lock, with the check run's history up to its first trip

@@ -197,6 +197,24 @@ def test_ten_cycle_plan_moves_the_nearest_edge():
         loop.ten_cycle_plan(edges[:10], 47.3e-9, 59.5e-9, 60.16e-9, 1e-9, 0.5e-9)
 
 
+def test_check_miss_comes_off_the_start_delay():
+    least = loop.LEAST_DCO_DELAY
+    # 0.16 ns of delay with a trip 50 ps late leaves 0.11 ns; 50 ps early gives 0.21 ns
+    assert loop.corrected_delay(0.16e-9, 50e-12, 1e-9) == pytest.approx(0.11e-9, abs=1e-15)
+    assert loop.corrected_delay(0.16e-9, -50e-12, 1e-9) == pytest.approx(0.21e-9, abs=1e-15)
+    # a late trip of 157.6 ps on 0.1 ns of delay starts the DCO one 0.85 ns period later instead
+    assert loop.corrected_delay(0.1e-9, 157.6e-12, 0.85e-9) == pytest.approx(0.7924e-9, abs=1e-15)
+    # a delay just over the least stays, one just under moves up a period, and a miss of two periods moves up by two
+    assert loop.corrected_delay(0.07e-9, 0.05e-9, 1e-9) == pytest.approx(0.02e-9, abs=1e-15)
+    assert loop.corrected_delay(0.055e-9, 0.05e-9, 1e-9) == pytest.approx(1.005e-9, abs=1e-15)
+    assert loop.corrected_delay(0.07e-9, 0.05e-9, 1e-9) > least
+    assert loop.corrected_delay(0.2e-9, 2.1e-9, 1e-9) == pytest.approx(0.1e-9, abs=1e-15)
+    with pytest.raises(MeasureError):
+        loop.corrected_delay(0.2e-9, float("nan"), 1e-9)
+    with pytest.raises(MeasureError):
+        loop.corrected_delay(0.2e-9, 0.1e-9, 0.0)
+
+
 def test_lock_point_is_the_median_of_the_locked_end():
     # a limit cycle between -24 and -8 ps after a late start
     errors = np.concatenate([np.linspace(100e-12, 0, 50), -16e-12 + 8e-12 * np.array([1, -1] * 60)])

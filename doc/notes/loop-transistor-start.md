@@ -90,6 +90,10 @@ same amount. In the loop bench runs of 21 December 2026 (below, read from the ai
 and a 328 ps earlier start moved it 325 ps at ff. We have not examined why. The time from the counted edge to the first trip moved by 1 to 3 ps. The check runs
 missed the aim by +8.9, -11.0 and +6.5 ps, and the ten-cycle run takes that miss off the DCO delay.
 
+Where the miss is larger than the delay left to take it from, the DCO starts whole periods later instead, which puts
+a DCO edge at every instant where one was. Without that the bench stopped at ss in the clean-clone CI run of
+202d4d6, where the check run of the ring with narrower pull-ups missed by +157.6 ps.
+
 Note that the first logic edge after the release comes before the first trip, as it does on the chip, because the
 first divided period with the DTC's delay (about 12.5 ns) is longer than a reference cycle. The detector has no
 divided edge to compare then, and the logic takes a decision anyway. In the ten-cycle runs below it read late and
