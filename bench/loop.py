@@ -715,18 +715,30 @@ def transistor_runs(session, table, presets, bias, aim_result):
     instant = release_instant(wanted, dco_period, logic_delay, np.concatenate([rises, falls]))
 
     # A check run to the first trip with the moved DCO and release. A move of the DCO's start does not move its edges
-    # 40 ns later by exactly as much, so the ten-cycle run takes the check's miss off the delay as well.
-    wave = run_transistors(session, "transistor_check", points, presets, aim + 1e-9, bias,
-                           logic_burst(instant, rises, falls), delay)
-    time = wave["time"]
-    check_release = first_fall(time, wave["divider_reset"], level, "divider_reset")
-    check_counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, check_release)
-    if abs(check_counted - wanted) > dco_period / 4:
-        raise MeasureError(f"the check run's divider took the DCO edge at {check_counted * 1e9:.3f} ns, planned "
-                           f"{wanted * 1e9:.3f} ns")
-    check_miss = first_rise_after(time, wave["dtc_out"], level, check_release, "dtc_out") - aim
-    delay = corrected_delay(delay, check_miss, dco_period)
-    instant = release_instant(check_counted - check_miss, dco_period, logic_delay, np.concatenate([rises, falls]))
+    # 40 ns later by exactly as much, so the ten-cycle run takes the check's miss off the delay as well. A miss that
+    # moves the start by whole periods moves the edges less still, so that start gets a check run of its own.
+    first_miss = None
+    for name in ("transistor_check", "transistor_recheck"):
+        wave = run_transistors(session, name, points, presets, aim + 1e-9, bias, logic_burst(instant, rises, falls),
+                               delay)
+        time = wave["time"]
+        check_release = first_fall(time, wave["divider_reset"], level, "divider_reset")
+        check_counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, check_release)
+        if abs(check_counted - wanted) > dco_period / 4:
+            raise MeasureError(f"the {name} run's divider took the DCO edge at {check_counted * 1e9:.3f} ns, planned "
+                               f"{wanted * 1e9:.3f} ns")
+        check_miss = first_rise_after(time, wave["dtc_out"], level, check_release, "dtc_out") - aim
+        first_miss = check_miss if first_miss is None else first_miss
+        corrected = corrected_delay(delay, check_miss, dco_period)
+        wrapped = abs(corrected - (delay - check_miss)) > dco_period / 2
+        wanted = check_counted - check_miss
+        delay = corrected
+        instant = release_instant(wanted, dco_period, logic_delay, np.concatenate([rises, falls]))
+        if not wrapped:
+            break
+    else:
+        raise MeasureError(f"the check runs missed by {first_miss * 1e12:.1f} and {check_miss * 1e12:.1f} ps, more "
+                           f"than the DCO's start can take")
 
     # transistors alone for ten cycles, started in lock, with the check run's history up to its first trip
     rising = [cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST + TRANSISTOR_CYCLES + 1)]
