@@ -2,12 +2,13 @@
 
 import csv
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from bench.measure import MeasureError, crossings, mean_power, read_wrdata, worst
-from bench.session import child_cpu_seconds
+from bench.session import child_cpu_seconds, part
 
 BANDS = 32
 FINE_CODES = (0, 128, 255)
@@ -333,8 +334,11 @@ def run_sweep(session, name, bias=None, fines=FINE_CODES):
     bias = settled_bias(session, f"{name}_bias") if bias is None else bias
     points = sweep_run(session, f"{name}_fine{FINE_MAX}", bias, FINE_MAX)
     step = sweep_step(max(point["frequency"] for point in points))
-    for fine in sorted(set(fines) - {FINE_MAX}):
-        points += sweep_run(session, f"{name}_fine{fine}", bias, fine, step=step)
+    lower = sorted(set(fines) - {FINE_MAX})
+    with ThreadPoolExecutor(len(lower)) as pool:
+        runs = [pool.submit(part(sweep_run, session, f"{name}_fine{fine}", bias, fine, step=step)) for fine in lower]
+        for run in runs:
+            points += run.result()
     table = band_table(points)
     write_table(table, session.run_folder(name) / "dco_table.csv")
     return table, points
@@ -426,9 +430,8 @@ def run_drift(session, name, band, fine, points=DRIFT_POINTS, settled=None):
     settled maps (temperature, supply) to a bias already settled there, which is used in place of a new run.
     """
     settled = settled or {}
-    found = []
-    for index, (temp, supply) in enumerate(points):
-        folder_name = f"{name}_{index}"
+
+    def point(folder_name, temp, supply):
         bias = settled.get((temp, supply)) or settled_bias(session, f"{folder_name}_bias", supply, temp)
         link_stdcells(session, folder_name)
         write_inputs(session.run_folder(folder_name), supply, temp, bias, code_lines(band, fine, level="supply"))
@@ -436,8 +439,11 @@ def run_drift(session, name, band, fine, points=DRIFT_POINTS, settled=None):
                                   expect=["dco_drift.txt"])
         time, out = read_wrdata(folder / "dco_drift.txt", 1)
         edges = crossings(time, out, supply / 2, "rise")
-        found.append((temp, supply, window_frequency(edges, DRIFT_STOP - WINDOW, DRIFT_STOP)))
-    return found
+        return temp, supply, window_frequency(edges, DRIFT_STOP - WINDOW, DRIFT_STOP)
+
+    with ThreadPoolExecutor(len(points)) as pool:
+        runs = [pool.submit(part(point, f"{name}_{index}", temp, supply)) for index, (temp, supply) in enumerate(points)]
+        return [run.result() for run in runs]
 
 
 def write_rows(path, header, rows):
@@ -478,11 +484,23 @@ def measure(session):
     figures["dco_power_at_mhz"] = nearest["frequency"] / 1e6
     figures["dco_duty_pct"] = nearest["duty"] * 100
 
-    # start from enable, then the fine step, around the code nearest 1 GHz
+    # start from enable and fine step, drift and the stopped state side by side
     low = int(np.clip(fine - STEP_LSB // 2, 0, FINE_MAX - STEP_LSB))
-    mark = child_cpu_seconds()
-    _, edges = run_dynamics(session, "dco_dynamics", bias, band, low)
-    spent["dynamics"] = child_cpu_seconds() - mark
+
+    def metered(function, *args, **kwargs):
+        mark = child_cpu_seconds()
+        return function(*args, **kwargs), child_cpu_seconds() - mark
+
+    with ThreadPoolExecutor(3) as pool:
+        dynamics = pool.submit(part(metered, run_dynamics, session, "dco_dynamics", bias, band, low))
+        # the corner's own point needs no second bias run
+        drifting = pool.submit(part(metered, run_drift, session, "dco_drift", band, fine,
+                                    settled={(session.temp, session.vdd): bias}))
+        stopped = pool.submit(part(stopped_current, session, "dco_off", bias))
+        (_, edges), spent["dynamics"] = dynamics.result()
+        drift, spent["drift"] = drifting.result()
+        figures["dco_stopped_current_ua"] = stopped.result() * 1e6
+
     figures["dco_start_error_pct"] = start_error(edges, ENABLE, SETTLE_LIMIT, STEP_AT) * 100
     figures["dco_start_creep_pct"] = start_creep(edges, ENABLE, CREEP_AFTER, STEP_AT) * 100
     figures["dco_start_settled_ns"] = settled_after(edges, ENABLE, STEP_AT) * 1e9
@@ -493,18 +511,13 @@ def measure(session):
     write_rows(folder / "dco_fine_step.csv", ["time_ns", "frequency_mhz"],
                [[f"{time * 1e9:.4f}", f"{value / 1e6:.3f}"] for time, value in zip(times, frequencies)])
 
-    # the corner's own point needs no second bias run
-    mark = child_cpu_seconds()
-    drift = run_drift(session, "dco_drift", band, fine, settled={(session.temp, session.vdd): bias})
-    spent["drift"] = child_cpu_seconds() - mark
     write_rows(folder / "dco_drift.csv", ["temp_c", "vdd_v", "frequency_mhz"],
                [[temp, supply, f"{value / 1e6:.3f}"] for temp, supply, value in drift])
     values = [value for _, _, value in drift]
     figures["dco_drift_span_pct"] = (max(values) - min(values)) / float(np.mean(values)) * 100
     figures["dco_drift_code"] = band * 256 + fine
 
-    figures["dco_stopped_current_ua"] = stopped_current(session, "dco_off", bias) * 1e6
-    for part, seconds in spent.items():
-        figures[f"dco_{part}_cpu_s"] = seconds
+    for name, seconds in spent.items():
+        figures[f"dco_{name}_cpu_s"] = seconds
     figures["dco_cpu_s"] = child_cpu_seconds() - begin
     return figures

@@ -1,10 +1,12 @@
 """DTC bench: code-to-delay curve, memory and bias kick, with the bias cell's switched-capacitor reference."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from bench.measure import (MeasureError, crossings, dtc_curve, dtc_used_codes, largest_time_step, mean_power,
                            read_wrdata)
-from bench.session import child_cpu_seconds
+from bench.session import child_cpu_seconds, part
 
 CODES = 256
 PERIOD = 10e-9
@@ -155,13 +157,13 @@ def memory_figure(delays):
     return float(delays[LEAD + 1] - delays[LEAD - 1]), drift
 
 
-def run_sequence(session, name, sequence):
+def run_sequence(session, name, sequence, bias=None):
     """Run one code sequence after the bias has settled and WARM_UP periods of code 0; return each period's delay
     and the figures of memory, ramp, kick, drift, power and the largest solver step, for a sequence that begins with
     LEAD periods of code 0, code 255 and code 0 again. The warm-up's delays are not returned."""
     if sequence[:LEAD + 2] != [0] * LEAD + [255, 0]:
         raise MeasureError("a DTC sequence begins with code 0, then 255 and 0 again")
-    bias = settled_bias(session, f"{name}_settle")
+    bias = settled_bias(session, f"{name}_settle") if bias is None else bias
     ran = [0] * WARM_UP + list(sequence)
     windows = guard_windows(len(ran))
     stop = len(ran) * PERIOD + 2e-9
@@ -209,15 +211,49 @@ def run_sequence(session, name, sequence):
     return folder, delays, found
 
 
-def sweep(session, name):
+def piece_sequences(pieces):
+    """The rising part split into pieces, each after the lead-in and with the code before its first, whose delay is
+    dropped, so that every code follows the one below it as in the whole sweep; returns (first code, sequence)."""
+    if not 1 <= pieces <= 16:
+        raise MeasureError(f"the DTC sweep runs in 1 to 16 pieces, not {pieces}")
+    bounds = np.linspace(1, CODES, pieces + 1).round().astype(int)
+    found = []
+    for first, end in zip(bounds[:-1], bounds[1:]):
+        before = [first - 1] if first > 1 else []
+        found.append((int(first), [0] * LEAD + [255, 0] + before + list(range(first, end)) + [0]))
+    return found
+
+
+def sweep(session, name, pieces=1):
     """Run the whole sweep; return codes 0 to 255, their delays (s) and the run's other figures.
 
-    Code 0 is the last lead-in period, so it follows code 0; the rest come from the rising part."""
-    folder, delays, found = run_sequence(session, name, SEQUENCE)
+    Code 0 is the last lead-in period, so it follows code 0; the rest come from the rising part. A sweep in pieces
+    runs them side by side from one settled bias. Its memory, ramp and power are the first piece's, and its kick,
+    bias drift and largest step the worst of the pieces.
+    """
     codes = np.arange(CODES)
     curve = np.empty(CODES)
-    curve[0] = delays[LEAD - 1]
-    curve[1:] = delays[LEAD + 2:LEAD + 2 + CODES - 1]
+    if pieces == 1:
+        folder, delays, found = run_sequence(session, name, SEQUENCE)
+        curve[0] = delays[LEAD - 1]
+        curve[1:] = delays[LEAD + 2:LEAD + 2 + CODES - 1]
+    else:
+        plan = piece_sequences(pieces)
+        bias = settled_bias(session, f"{name}_settle")
+        with ThreadPoolExecutor(pieces) as pool:
+            runs = [pool.submit(part(run_sequence, session, f"{name}_piece{index}", sequence, bias))
+                    for index, (_first, sequence) in enumerate(plan)]
+            results = [run.result() for run in runs]
+        for (first, sequence), (_folder, delays, _found) in zip(plan, results):
+            rising = sequence[LEAD + 2:-1]
+            skip = rising.index(first)
+            curve[first:first + len(rising) - skip] = delays[LEAD + 2 + skip:LEAD + 2 + len(rising)]
+        curve[0] = results[0][1][LEAD - 1]
+        found = dict(results[0][2])
+        for key in ("kick", "step"):
+            found[key] = max(result[2][key] for result in results)
+        found["drift"] = max((result[2]["drift"] for result in results), key=abs)
+        folder = session.run_folder(name)
     np.savetxt(folder / "dtc_curve.csv", np.column_stack([codes, curve * 1e12]), delimiter=",",
                fmt=["%d", "%.3f"], header="code,delay_ps", comments="")
     return codes, curve, found
@@ -249,7 +285,7 @@ def curve_figures(codes, delays):
 
 def measure(session):
     spent = child_cpu_seconds()
-    codes, delays, found = sweep(session, "dtc")
+    codes, delays, found = sweep(session, "dtc", session.dtc_pieces)
     figures = curve_figures(codes, delays)
     top = figures["dtc_top_code"]
     figures.update({

@@ -15,6 +15,8 @@ CORNER = ROOT / "tests" / "cases" / "logic_corner_tt.txt"
 WORK = ROOT / "build" / "dtc_curve_check"
 WORKER = "dtc_curve"
 SPUR_FIGURE = "blocks.spur_worst_dbc"
+# the check runs on an otherwise idle machine after the spec check, so the sweep runs in pieces side by side
+PIECES = 4
 FAILED = "FAIL: the worst fractional spur"
 
 
@@ -42,7 +44,8 @@ def bench_cpu(log):
 
 
 def run_dtc_bench(work):
-    """The DTC bench at tt through signoff on the project's netlist; returns its curve (ps) and CPU (s)."""
+    """The DTC bench at tt through signoff on the project's netlist, its sweep in pieces; returns its curve (ps) and
+    CPU (s)."""
     work.mkdir(parents=True, exist_ok=True)
     made = subprocess.run(["make", "-s", "work-config", f"WORKER={WORKER}"], cwd=ROOT, capture_output=True, text=True)
     if made.returncode != 0:
@@ -50,7 +53,7 @@ def run_dtc_bench(work):
     config = ROOT / "build" / "work" / f"{WORKER}.toml"
     out = work / "sim"
     done = subprocess.run(["signoff", "sim", str(config), "blocks", "--corner", "tt", "--out", str(out)],
-                          cwd=ROOT, env={**os.environ, "LAITRO_BLOCKS": "dtc"}, capture_output=True, text=True)
+                          cwd=ROOT, env={**os.environ, "LAITRO_BLOCKS": "dtc", "LAITRO_DTC_PIECES": str(PIECES)}, capture_output=True, text=True)
     (work / "signoff.log").write_text(done.stdout + done.stderr)
     run = out / "spec" / "blocks" / "tt"
     try:

@@ -2,12 +2,13 @@
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from bench import dco, dtc
 from bench.measure import MeasureError, worst
-from bench.session import BenchError, child_cpu_seconds, Session
+from bench.session import BenchError, child_cpu_seconds, part, Session
 
 # Mismatch moves the bank's weights, so the steps that change it most are those where the upper bits carry.
 CARRIES = [16 * index - 1 for index in range(1, 16)]
@@ -23,25 +24,35 @@ def carry_steps(delays, sequence=SEQUENCE):
     return worst(np.abs(steps), max)
 
 
-def measure(session):
+def dtc_part(session):
     spent = child_cpu_seconds()
     _folder, delays, found = dtc.run_sequence(session, "dtc_mismatch", SEQUENCE)
-    figures = {
+    return {
         "dtc_step_max_ps": carry_steps(delays) * 1e12,
         "dtc_t0_ps": float(delays[dtc.LEAD - 1]) * 1e12,
         "dtc_memory_ps": found["memory"] * 1e12,
         "dtc_time_step_ps": found["step"] * 1e12,
         "dtc_cpu_s": child_cpu_seconds() - spent,
     }
+
+
+def dco_part(session):
     spent = child_cpu_seconds()
     # the band edges need fine codes 0 and 255 alone
     table, _points = dco.run_sweep(session, "dco_mismatch", fines=dco.EDGE_CODES)
     bands = dco.band_figures(table)
-    figures["dco_band_overlap"] = bands["dco_band_overlap"]
-    figures["dco_fmin_mhz"] = bands["dco_fmin_mhz"]
-    figures["dco_fmax_mhz"] = bands["dco_fmax_mhz"]
-    figures["dco_cpu_s"] = child_cpu_seconds() - spent
-    return figures
+    return {
+        "dco_band_overlap": bands["dco_band_overlap"],
+        "dco_fmin_mhz": bands["dco_fmin_mhz"],
+        "dco_fmax_mhz": bands["dco_fmax_mhz"],
+        "dco_cpu_s": child_cpu_seconds() - spent,
+    }
+
+
+def measure(session):
+    with ThreadPoolExecutor(2) as pool:
+        parts = [pool.submit(part(measure_part, session)) for measure_part in (dtc_part, dco_part)]
+        return {name: value for run in parts for name, value in run.result().items()}
 
 
 def main():

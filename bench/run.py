@@ -3,17 +3,37 @@
 import importlib
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from bench.measure import MeasureError
-from bench.session import BenchError, Session
+from bench.session import BenchError, Session, part
 
 BLOCKS = ["dco", "divider", "dtc", "detectors", "bias", "buffers", "phase_sweep", "noise_budget", "model"]
+# the noise budget reads the DCO bench's band table, and the model every block's figures
+AFTER = {"noise_budget": ["dco"], "model": BLOCKS[:-1]}
 
 
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
+
+
+def run_blocks(session, blocks=BLOCKS, after=AFTER):
+    """Each wanted block's figures, in the order of blocks. Blocks run side by side, each once those it reads are done."""
+    wanted = [name for name in blocks if session.wanted(name)]
+    with ThreadPoolExecutor(len(blocks)) as pool:
+        started = {}
+
+        def measure(name):
+            for earlier in after.get(name, []):
+                if earlier in started:
+                    started[earlier].result()
+            return importlib.import_module(f"bench.{name}").measure(session)
+
+        for name in wanted:
+            started[name] = pool.submit(part(measure, name))
+        return [started[name].result() for name in wanted]
 
 
 def main(argv):
@@ -24,9 +44,8 @@ def main(argv):
     try:
         session = Session()
         if argv[1] == "blocks":
-            for name in BLOCKS:
-                if session.wanted(name):
-                    report(importlib.import_module(f"bench.{name}").measure(session))
+            for figures in run_blocks(session):
+                report(figures)
         else:
             report(importlib.import_module("bench.loop").measure(session))
     except (BenchError, MeasureError) as error:

@@ -1,5 +1,6 @@
 """Run folders and ngspice runs for the block and loop benches."""
 
+import contextvars
 import os
 import re
 import resource
@@ -15,10 +16,44 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Tim
                    re.M)
 
 
+# CPU meters of the parts of a bench that run side by side, innermost last
+_METERS = contextvars.ContextVar("laitro_cpu_meters", default=())
+_METER_LOCK = threading.Lock()
+
+
+class _Meter:
+    def __init__(self):
+        self.seconds = 0.0
+
+
 def child_cpu_seconds():
-    """CPU seconds of every finished ngspice run of this process."""
+    """CPU seconds of the finished ngspice runs of this part of the bench, or of the whole process outside parts."""
+    meters = _METERS.get()
+    if meters:
+        return meters[-1].seconds
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def charge(seconds):
+    """Add a finished run's CPU to the meter of its part and of every part that holds it."""
+    with _METER_LOCK:
+        for meter in _METERS.get():
+            meter.seconds += seconds
+
+
+def part(function, *args, **kwargs):
+    """A call of function that runs as a part of its own, for a thread pool.
+
+    Its runs count towards child_cpu_seconds inside it and inside every part that started it.
+    """
+    context = contextvars.copy_context()
+
+    def run():
+        _METERS.set(_METERS.get() + (_Meter(),))
+        return function(*args, **kwargs)
+
+    return lambda: context.run(run)
 
 
 class BenchError(Exception):
@@ -49,6 +84,10 @@ class Session:
             raise BenchError(f"{missing.args[0]} is not set: run the bench through signoff") from None
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.only = set(filter(None, environ.get("LAITRO_BLOCKS", "").split(",")))
+        try:
+            self.dtc_pieces = int(environ.get("LAITRO_DTC_PIECES", "1"))
+        except ValueError:
+            raise BenchError(f"LAITRO_DTC_PIECES is '{environ['LAITRO_DTC_PIECES']}', not a count") from None
         self.run_cpu = {}
         self._lock = threading.Lock()
 
@@ -115,6 +154,7 @@ class Session:
         cpu = usage.ru_utime + usage.ru_stime
         with self._lock:
             self.run_cpu[name] = cpu
+        charge(cpu)
         if expired.is_set():
             raise BenchError(f"{name}: ngspice had not finished after {minutes} minutes")
         progress(f"* {self.corner} {name}: ended {time.strftime('%H:%M:%S')}, {cpu:.0f} s of CPU")

@@ -209,3 +209,49 @@ def test_sweep_runs_the_warm_up_before_its_sequence(tmp_path, monkeypatch):
     bit7 = [float(word) for word in (tmp_path / "codes.spice").read_text().splitlines()[7].split("pwl(")[1]
             .rstrip(")").split()]
     assert bit7[2:4] == pytest.approx([(dtc.WARM_UP + dtc.LEAD) * dtc.PERIOD + dtc.CODE_AT, 0])
+
+
+class FolderSession:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def run_folder(self, name):
+        path = self.folder / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+
+def fake_sequence(folder):
+    # each delay depends on its code and on the code before it, as the DTC's memory does
+    def run_sequence(session, name, sequence, bias=None):
+        previous = [0] + list(sequence[:-1])
+        delays = np.array([2000e-12 - 6e-12 * code + 0.01e-12 * before for code, before in zip(sequence, previous)])
+        return session.run_folder(name), delays, {"memory": 1e-12, "lead_drift": 0.0, "ramp": 1.7e-9,
+                                                    "kick": 1e-4 * len(sequence), "step": 4.8e-12,
+                                                    "drift": -1e-5 * len(sequence), "power": 2e-3}
+    return run_sequence
+
+
+@pytest.mark.parametrize("pieces", [2, 4, 7])
+def test_sweep_in_pieces_gives_the_whole_sweeps_curve(tmp_path, monkeypatch, pieces):
+    monkeypatch.setattr(dtc, "run_sequence", fake_sequence(tmp_path))
+    monkeypatch.setattr(dtc, "settled_bias", lambda session, name: {"vbias": 0.5})
+    whole = dtc.sweep(FolderSession(tmp_path / "whole"), "dtc")
+    split = dtc.sweep(FolderSession(tmp_path / "split"), "dtc", pieces)
+    np.testing.assert_array_equal(split[0], whole[0])
+    np.testing.assert_allclose(split[1], whole[1], rtol=0, atol=1e-18)
+    assert split[2]["kick"] == pytest.approx(1e-4 * (dtc.LEAD + 4 + (dtc.CODES - 1) // pieces + 1), abs=2e-4)
+    assert (tmp_path / "split" / "dtc" / "dtc_curve.csv").exists()
+
+
+def test_pieces_cover_every_code_once_after_the_code_below():
+    plan = dtc.piece_sequences(4)
+    covered = []
+    for first, sequence in plan:
+        assert sequence[:dtc.LEAD + 2] == [0] * dtc.LEAD + [255, 0] and sequence[-1] == 0
+        rising = sequence[dtc.LEAD + 2:-1]
+        assert rising == list(range(max(first - 1, 1), rising[-1] + 1))
+        covered += rising[rising.index(first):]
+    assert covered == list(range(1, dtc.CODES))
+    with pytest.raises(MeasureError, match="1 to 16 pieces"):
+        dtc.piece_sequences(0)

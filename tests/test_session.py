@@ -1,9 +1,11 @@
 import os
 import stat
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
-from bench.session import BenchError, Session
+from bench.session import BenchError, Session, child_cpu_seconds, part
 
 
 @pytest.fixture
@@ -44,3 +46,38 @@ def test_failed_run_fails_and_unknown_cpu_fails(session, monkeypatch):
         bench.simulate("probe", "dco_off")
     with pytest.raises(BenchError, match="no CPU recorded for other"):
         bench.cpu_of("probe", "other")
+
+
+def test_parts_side_by_side_count_their_own_runs(session):
+    bench, _ = session
+
+    def runs(*names):
+        before = child_cpu_seconds()
+        for name in names:
+            bench.simulate(name, "dco_off", expect=["out.txt"])
+        return child_cpu_seconds() - before
+
+    def outer():
+        with ThreadPoolExecutor(2) as pool:
+            inner = [pool.submit(part(runs, "b1")), pool.submit(part(runs, "c1", "c2"))]
+            spent = [future.result() for future in inner]
+        return child_cpu_seconds(), spent
+
+    with ThreadPoolExecutor(2) as pool:
+        alone = pool.submit(part(runs, "a1", "a2", "a3"))
+        nested = pool.submit(part(outer))
+        one, (total, (two, three)) = alone.result(), nested.result()
+    assert one == pytest.approx(bench.cpu_of("a1", "a2", "a3"), abs=1e-6)
+    assert two == pytest.approx(bench.cpu_of("b1"), abs=1e-6)
+    assert three == pytest.approx(bench.cpu_of("c1", "c2"), abs=1e-6)
+    assert total == pytest.approx(two + three, abs=1e-6)
+    assert 0 < two < three
+
+
+def test_dtc_pieces_must_be_a_count(tmp_path):
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_CORNER": "tt",
+               "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    assert Session(environ).dtc_pieces == 1
+    assert Session({**environ, "LAITRO_DTC_PIECES": "4"}).dtc_pieces == 4
+    with pytest.raises(BenchError, match="not a count"):
+        Session({**environ, "LAITRO_DTC_PIECES": "four"})
