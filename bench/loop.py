@@ -73,6 +73,12 @@ RELEASE_MARGIN = 0.2e-9
 # The DCO starts this long after the logic's enable in the first aim run, so the later runs can move it either way
 AIM_DCO_DELAY = 0.5e-9
 LEAST_DCO_DELAY = 10e-12
+# A later DCO start moves its edges 40 ns on by less than the move at slow corners (about 0.6 at ss), so the check
+# runs measure the gain, and a start is checked again until it misses by at most CHECK_MISS
+START_GAIN = (0.3, 1.5)
+GAIN_LEAST_MOVE = 50e-12
+CHECK_MISS = 30e-12
+CHECK_RUNS = 4
 # Settling cycles whose mean edge error gives the detector's lock point
 LOCK_POINT_CYCLES = 100
 
@@ -330,17 +336,32 @@ def ten_cycle_plan(dco_edges, counted, trip, target, period, aim_delay, least=LE
     return float(wanted), float(aim_delay + wanted - nearest)
 
 
-def corrected_delay(delay, miss, period, least=LEAST_DCO_DELAY):
-    """The DCO start delay less a check run's miss, moved up by whole DCO periods where it falls under least.
+def next_delay(delay, miss, period, gain=1.0, least=LEAST_DCO_DELAY):
+    """The DCO start delay that moves the edges by -miss at the given start gain (edge move over start move), and
+    the whole DCO periods added to keep it at least least; returns (delay, periods).
 
-    A start one period later puts a DCO edge at every instant where one was, so the divider takes the same instant.
+    Edges moved by a whole period more land where edges were, so the divider takes the same instant.
     """
-    if not period > 0 or not np.isfinite(delay - miss):
-        raise MeasureError(f"no start delay from {delay!r} less a miss of {miss!r} with a period of {period!r}")
-    corrected = delay - miss
-    if corrected < least:
-        corrected += period * np.ceil((least - corrected) / period)
-    return float(corrected)
+    if not period > 0 or not np.isfinite(delay - miss) or not START_GAIN[0] <= gain <= START_GAIN[1]:
+        raise MeasureError(f"no start delay from {delay!r} less a miss of {miss!r} with a period of {period!r} "
+                           f"and a start gain of {gain!r}")
+    periods = 0
+    while delay + (periods * period - miss) / gain < least:
+        periods += 1
+    return float(delay + (periods * period - miss) / gain), periods
+
+
+def start_gain(before, after, periods, period, gain):
+    """Edge move over start move between two check runs, each (start delay, counted edge), the second started
+    periods whole DCO periods further on; gain stays where the start hardly moved."""
+    moved = after[0] - before[0]
+    if abs(moved) < GAIN_LEAST_MOVE:
+        return gain
+    found = (after[1] - before[1] + periods * period) / moved
+    if not START_GAIN[0] <= found <= START_GAIN[1]:
+        raise MeasureError(f"a start moved by {moved * 1e12:.1f} ps moved the counted edge by "
+                           f"{(after[1] - before[1]) * 1e12:.1f} ps, a gain of {found:.3g}")
+    return float(found)
 
 
 def detector_lock_point(errors, cycles=LOCK_POINT_CYCLES):
@@ -714,31 +735,31 @@ def transistor_runs(session, table, presets, bias, aim_result):
     wanted, delay = ten_cycle_plan(dco_edges[dco_edges < trip], counted, trip, aim, dco_period, AIM_DCO_DELAY)
     instant = release_instant(wanted, dco_period, logic_delay, np.concatenate([rises, falls]))
 
-    # A check run to the first trip with the moved DCO and release. A move of the DCO's start does not move its edges
-    # 40 ns later by exactly as much, so the ten-cycle run takes the check's miss off the delay as well. A miss that
-    # moves the start by whole periods moves the edges less still, so that start gets a check run of its own.
-    first_miss = None
-    for name in ("transistor_check", "transistor_recheck"):
+    # Check runs to the first trip with the moved DCO and release, each taking its miss off the DCO's start delay
+    gain, checks, check_names = 1.0, [], []
+    for run in range(CHECK_RUNS):
+        name = "transistor_check" if run == 0 else f"transistor_check{run + 1}"
+        check_names.append(name)
         wave = run_transistors(session, name, points, presets, aim + 1e-9, bias, logic_burst(instant, rises, falls),
                                delay)
         time = wave["time"]
         check_release = first_fall(time, wave["divider_reset"], level, "divider_reset")
         check_counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, check_release)
-        if abs(check_counted - wanted) > dco_period / 4:
+        if abs(check_counted - wanted) > dco_period / 2:
             raise MeasureError(f"the {name} run's divider took the DCO edge at {check_counted * 1e9:.3f} ns, planned "
                                f"{wanted * 1e9:.3f} ns")
         check_miss = first_rise_after(time, wave["dtc_out"], level, check_release, "dtc_out") - aim
-        first_miss = check_miss if first_miss is None else first_miss
-        corrected = corrected_delay(delay, check_miss, dco_period)
-        wrapped = abs(corrected - (delay - check_miss)) > dco_period / 2
+        if checks:
+            gain = start_gain(checks[-1][:2], (delay, check_counted), periods, dco_period, gain)
+        checks.append((delay, check_counted, check_miss))
         wanted = check_counted - check_miss
-        delay = corrected
+        delay, periods = next_delay(delay, check_miss, dco_period, gain)
         instant = release_instant(wanted, dco_period, logic_delay, np.concatenate([rises, falls]))
-        if not wrapped:
+        if abs(check_miss) <= CHECK_MISS and periods == 0:
             break
     else:
-        raise MeasureError(f"the check runs missed by {first_miss * 1e12:.1f} and {check_miss * 1e12:.1f} ps, more "
-                           f"than the DCO's start can take")
+        misses = ", ".join(f"{miss * 1e12:.1f}" for _delay, _counted, miss in checks)
+        raise MeasureError(f"{CHECK_RUNS} check runs missed the aim by {misses} ps")
 
     # transistors alone for ten cycles, started in lock, with the check run's history up to its first trip
     rising = [cycle * REFERENCE_PERIOD for cycle in range(1, TEN_FIRST + TRANSISTOR_CYCLES + 1)]
@@ -772,8 +793,9 @@ def transistor_runs(session, table, presets, bias, aim_result):
         "trimmed_frequency": trimmed_frequency,
         "fout": waves.frequency(time[time > reference[0]], wave["clk_out"][time > reference[0]], level),
         "divider_latency": divider_latency, "check_miss": check_miss, "delay": delay,
+        "check_runs": float(len(checks)), "start_gain": gain,
         "release_lead": ten_counted - ten_release,
-        "cpu": session.cpu_of("transistor_trim", "transistor_aim", "transistor_check", "transistor"),
+        "cpu": session.cpu_of("transistor_trim", "transistor_aim", *check_names, "transistor"),
     }
 
 
@@ -895,6 +917,8 @@ def figures(ten, settled, presets, fit_cpu, total_cpu):
         "loop_settling_run_cpu_s": settled["run_cpu"],
         "loop_transistor_runs_cpu_s": ten["cpu"],
         "loop_transistor_check_miss_ps": ten["check_miss"] * 1e12,
+        "loop_transistor_check_runs": ten["check_runs"],
+        "loop_transistor_start_gain": ten["start_gain"],
         "loop_transistor_dco_delay_ps": ten["delay"] * 1e12,
         "loop_transistor_release_lead_ps": ten["release_lead"] * 1e12,
         "loop_cpu_s": total_cpu,

@@ -200,19 +200,36 @@ def test_ten_cycle_plan_moves_the_nearest_edge():
 def test_check_miss_comes_off_the_start_delay():
     least = loop.LEAST_DCO_DELAY
     # 0.16 ns of delay with a trip 50 ps late leaves 0.11 ns; 50 ps early gives 0.21 ns
-    assert loop.corrected_delay(0.16e-9, 50e-12, 1e-9) == pytest.approx(0.11e-9, abs=1e-15)
-    assert loop.corrected_delay(0.16e-9, -50e-12, 1e-9) == pytest.approx(0.21e-9, abs=1e-15)
-    # a late trip of 157.6 ps on 0.1 ns of delay starts the DCO one 0.85 ns period later instead
-    assert loop.corrected_delay(0.1e-9, 157.6e-12, 0.85e-9) == pytest.approx(0.7924e-9, abs=1e-15)
+    assert loop.next_delay(0.16e-9, 50e-12, 1e-9) == (pytest.approx(0.11e-9, abs=1e-15), 0)
+    assert loop.next_delay(0.16e-9, -50e-12, 1e-9) == (pytest.approx(0.21e-9, abs=1e-15), 0)
+    # at a start gain of 0.5 the start moves twice as far
+    assert loop.next_delay(0.16e-9, -50e-12, 1e-9, 0.5) == (pytest.approx(0.26e-9, abs=1e-15), 0)
+    # a late trip of 157.6 ps on 0.1 ns of delay moves the edges one 0.85 ns period on instead
+    assert loop.next_delay(0.1e-9, 157.6e-12, 0.85e-9) == (pytest.approx(0.7924e-9, abs=1e-15), 1)
+    assert loop.next_delay(0.1e-9, 157.6e-12, 0.85e-9, 0.5) == (pytest.approx(1.4848e-9, abs=1e-15), 1)
     # a delay just over the least stays, one just under moves up a period, and a miss of two periods moves up by two
-    assert loop.corrected_delay(0.07e-9, 0.05e-9, 1e-9) == pytest.approx(0.02e-9, abs=1e-15)
-    assert loop.corrected_delay(0.055e-9, 0.05e-9, 1e-9) == pytest.approx(1.005e-9, abs=1e-15)
-    assert loop.corrected_delay(0.07e-9, 0.05e-9, 1e-9) > least
-    assert loop.corrected_delay(0.2e-9, 2.1e-9, 1e-9) == pytest.approx(0.1e-9, abs=1e-15)
-    with pytest.raises(MeasureError):
-        loop.corrected_delay(0.2e-9, float("nan"), 1e-9)
-    with pytest.raises(MeasureError):
-        loop.corrected_delay(0.2e-9, 0.1e-9, 0.0)
+    assert loop.next_delay(0.07e-9, 0.05e-9, 1e-9) == (pytest.approx(0.02e-9, abs=1e-15), 0)
+    assert loop.next_delay(0.055e-9, 0.05e-9, 1e-9) == (pytest.approx(1.005e-9, abs=1e-15), 1)
+    assert loop.next_delay(0.07e-9, 0.05e-9, 1e-9)[0] > least
+    assert loop.next_delay(0.2e-9, 2.1e-9, 1e-9) == (pytest.approx(0.1e-9, abs=1e-15), 2)
+    for bad in ((0.2e-9, float("nan"), 1e-9), (0.2e-9, 0.1e-9, 0.0), (0.2e-9, 0.1e-9, 1e-9, 0.1)):
+        with pytest.raises(MeasureError):
+            loop.next_delay(*bad)
+
+
+def test_start_gain_from_two_check_runs():
+    period = 1.005e-9
+    # ss: a start 847 ps later, one period on, moved the counted edge 470 ps earlier, a gain of 0.632
+    before, after = (0.12e-9, 48.600e-9), (0.967e-9, 48.130e-9)
+    assert loop.start_gain(before, after, 1, period, 1.0) == pytest.approx(0.535 / 0.847, abs=1e-3)
+    # without the period the same runs read a negative gain, which is refused
+    with pytest.raises(MeasureError, match="gain of"):
+        loop.start_gain(before, after, 0, period, 1.0)
+    # an earlier start moving the edge earlier by less
+    assert loop.start_gain((0.5e-9, 48.0e-9), (0.3e-9, 47.88e-9), 0, period, 1.0) == pytest.approx(0.6, abs=1e-9)
+    assert loop.start_gain((0.3e-9, 47.88e-9), (0.5e-9, 48.0e-9), 0, period, 1.0) == pytest.approx(0.6, abs=1e-9)
+    # a move under the least keeps the gain it had
+    assert loop.start_gain((0.5e-9, 48.0e-9), (0.52e-9, 48.0e-9), 0, period, 0.7) == 0.7
 
 
 def test_lock_point_is_the_median_of_the_locked_end():
