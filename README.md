@@ -266,7 +266,7 @@ means that everything that failed is on the pending list.
 | `make logic-corner` | regenerates `tests/cases/logic_corner_tt.txt` from the tt block benches |
 | `make channel-sweep` | cold starts on the model from 8.0 to 10.0 in eighth-band steps at every corner, into `doc/notes/model-channel-sweep.md` (outside CI) |
 | `make crossings` | each block's bench once at the six crossings, every figure judged against its row of the specification, into `doc/crossings.csv` and `doc/crossings.md` (outside CI); `--blocks` and `--crossings` in `bench/crossings.py` rerun some blocks or crossings and keep the others |
-| `make dtc-curve-check` | the DTC bench at tt and the model's worst spur on the curve it measured, the check of the DTC curve fault |
+| `make dtc-curve-check` | the DTC bench at tt, its sweep in four pieces side by side, and the model's worst spur on the curve it measured, the check of the DTC curve fault |
 | `make dco-fastest-check` | the DCO's fastest band alone at ss against the specification's 1 GHz, the check of the DCO keeper fault |
 | `make lock-plot` | the model's cold start from reset on the logic bench's tt corner file, drawn into `doc/plots/lock_from_reset.png`; `LOCK_RUNS="tt=CSV ss=CSV ff=CSV"` draws the model's cold starts of a run's blocks bench instead (`model/cold_9p95_seed1.csv` at each corner) |
 | `make datasheet LABEL=commit` | `doc/datasheet.md` and the results table of this README from the run folder `build/signoff/laitro` of a whole `signoff run` (another with `DATASHEET_RUN=folder`) |
@@ -308,7 +308,7 @@ failing one.
 | Fault | Patch | Caught by |
 |---|---|---|
 | `logic_lock_before_lms` | lock detection is told that LMS is ready whenever calibration has not failed, so lock comes before LMS has settled | `tests/test_rtl_loop.py -k short_dtc`: a short DTC must raise cal_fail and never lock |
-| `dtc_top_plate_pullup` | the top bit's plate pull-up (M74) drawn at 10 um instead of 128 um, which bends the upper half of the DTC curve | `make dtc-curve-check`: the DTC bench at tt and the model's worst fractional spur on the measured curve, against the specification's -30 dBc |
+| `dtc_top_plate_pullup` | the top bit's plate pull-up (M74) drawn at 10 um instead of 128 um, which bends the upper half of the DTC curve | `make dtc-curve-check`: the DTC bench at tt, its sweep in four pieces, and the model's worst fractional spur on the measured curve, against the specification's -30 dBc |
 | `dco_keeper_half` | the DCO stage's cross-coupled keepers drawn at half the width of the inverters instead of a quarter, which slows the ring | `make dco-fastest-check`: the fastest band at full fine code alone at ss, against the specification's 1000 MHz |
 | `dtc_layout_short_line` | in the DTC's layout script the search for each bit's top unit stops one row short, so the units of row 15 float off their plate lines | LVS of the drawn DTC in `signoff/dtc.toml` |
 

@@ -108,6 +108,27 @@ only from 230 ns on (`dco_start_settled_ns`). The start run costs about 50 s mor
 The machine was shared with other simulations, so these CPU figures are high by a share that depends on the load.
 A mismatch sample took about 814 s in the clean-clone CI run of 8db0176, under a heavier load.
 
+## Parts side by side
+
+The whole CI run of 4629258 did not finish within CI's two hours. Most of the wall time went into the blocks bench,
+serial inside at each corner, and into the faults after the spec check, where the DTC curve check runs the DTC
+bench twice. The blocks bench now runs its blocks side by side in threads, one ngspice process each. The noise
+budget waits for the DCO bench's band table and the model for every block. Inside the DCO bench, fine codes 0 and
+128 sweep side by side after fine code 255, and the start run, the five drift points and the stopped run go side by
+side after the sweep. A mismatch sample runs its DTC and DCO parts side by side. Each part keeps its own CPU
+figure (`dco_sweep_cpu_s`, `dtc_cpu_s` and the rest), counted over its own ngspice runs.
+
+| Run, tt, 22 December 2026 | Wall | CPU s |
+|---|---|---|
+| blocks bench, whole (`signoff sim signoff/laitro.toml blocks --corner tt`) | 12.1 min | 1,857 |
+| DCO bench, of which the sweep, the start and the drift | 10.0 min | 845 (410, 211, 219) |
+| DTC bench | 10.4 min | 534 |
+
+The blocks figures at tt are those of the serial bench in the clean-clone CI run of 202d4d6 (610.1 and 1360 MHz at
+the band ends, overlap 0.678, 0.408 MHz per LSB, 3.87 mW, start error 0.221%). The run shared the machine with a
+loop bench at ss and two DTC curve checks. One after the other, its blocks would take at least their 31 minutes of
+CPU.
+
 ## Open points
 
 The sweep ran at 14 ps in every run above, which gave the fastest band at ff 46 steps a cycle, short of the 50

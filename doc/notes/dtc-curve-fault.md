@@ -29,3 +29,15 @@ model stopped by its own assertions now fails the row, because a loop that break
 figure that could meet it, while any other error still leaves the check without a verdict. With that change,
 `signoff run signoff/laitro.toml --only faults` on a clean clone caught the fault.
 
+
+## The sweep in pieces
+
+The check runs after the spec check, on a machine that is otherwise nearly idle, and signoff runs it twice. Its DTC
+bench therefore sweeps the codes in four pieces side by side (`LAITRO_DTC_PIECES=4`), each from the same settled
+bias, after the usual warm-up and lead-in, and with the code below its first so that every code follows the one
+below it, as in the whole sweep. On 22 December 2026 at commit 4a0cb48 the clean check at tt took 6.3 minutes
+(from 14:53 to 14:59 UTC, 812 s of DTC CPU) and gave a range of 1622.57 ps, against 1622.58 ps from the whole sweep
+of the blocks bench at tt run beside it. The two curves differ by at most 1.14 ps (code 128, the first of the third
+piece) and by -0.09 ps on average. The worst spur was -36.6 dBc, within -30 dBc. The patched check on a worktree of
+the same commit gave a range of 1534.44 ps, fractional tones of -26.3 to -26.5 dBc, and then the model stopped on
+one of its assertions at 8.0156, seed 3, so it failed with `FAIL: the worst fractional spur`.

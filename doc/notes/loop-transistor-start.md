@@ -81,7 +81,7 @@ The DCO's phase is set with a digital delay between the logic's `dco_enable` and
 |---|---|---|
 | `transistor_trim` | DCO in place at the preset code, its frequency from the sixth reference edge over ten cycles | 160 ns |
 | `transistor_aim` | trimmed code, DCO delay 0.5 ns, release placed from the tt figures of the clean-clone run | 63 ns |
-| `transistor_check` | DCO delay and release moved so that the aim run's nearest DCO edge starts the first period | about 61 ns |
+| `transistor_check` | DCO delay and release moved so that the aim run's nearest DCO edge starts the first period; `transistor_check2` to `4` where it misses by more than 30 ps | about 61 ns |
 | `transistor` | the check run's history with its miss taken off the DCO delay, then the ten cycles | 157.5 ns |
 
 The check run is needed because a change of the DCO delay does not always move the DCO's edges 40 ns later by the
@@ -90,9 +90,15 @@ same amount. In the loop bench runs of 21 December 2026 (below, read from the ai
 and a 328 ps earlier start moved it 325 ps at ff. We have not examined why. The time from the counted edge to the first trip moved by 1 to 3 ps. The check runs
 missed the aim by +8.9, -11.0 and +6.5 ps, and the ten-cycle run takes that miss off the DCO delay.
 
-Where the miss is larger than the delay left to take it from, the DCO starts whole periods later instead, which puts
-a DCO edge at every instant where one was. Without that the bench stopped at ss in the clean-clone CI run of
-202d4d6, where the check run of the ring with narrower pull-ups missed by +157.6 ps.
+At ss the start moves the edges by less still. In the clean-clone CI run of 202d4d6 the check run of the ring with
+narrower pull-ups missed by +157.6 ps, more than the delay left to take it from, and the bench stopped. Starting the
+DCO a whole period later instead, less the miss, left the edges 312 ps early in the next check, because a start
+847 ps later moved them only 535 ps. So each check run now measures the start gain (edge move over start move)
+against the one before and takes its miss off the delay at that gain, adding whole periods of edge move where the
+delay would fall under 10 ps. A start is checked again, up to four check runs in all, until it misses by at most
+30 ps without such a wrap. At ss on 22 December 2026 (`signoff sim signoff/laitro.toml loop --corner ss` on
+the bench of d73583c) three check runs gave a gain of 0.64 and a last miss of +18.2 ps, and the ten cycles
+started 5.2 ps early and stayed within 34.9 ps, with no wrong correction.
 
 Note that the first logic edge after the release comes before the first trip, as it does on the chip, because the
 first divided period with the DTC's delay (about 12.5 ns) is longer than a reference cycle. The detector has no
