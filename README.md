@@ -195,8 +195,9 @@ names the run that made it:
 - The transistor run has every block on transistors for ten reference cycles. The fine code is trimmed from a
   300 ns run of the DCO in place, and every later run starts from that run's vbp_dco, DCO input filter and gate
   line, because the running ring pulls vbp_dco about 2 mV below where it sits with the ring stopped and the DCO
-  would otherwise creep through the ten cycles. The start is aimed from a run with the trimmed code, a check run to
-  the first trip takes its miss off the DCO's start delay, and the ten cycles start 10 ps late, in lock. The bench
+  would otherwise creep through the ten cycles. The start is aimed from a run with the trimmed code. Check runs to
+  the first trip take their miss off the DCO's start delay, at the start gain they measure, until the start misses
+  by at most 30 ps, and the ten cycles start 10 ps late, in lock. The bench
   counts the DCO edges in each divided period against the modulus, judges every decision and fine step against the
   detector's lock point (the mean edge error over the last 100 cycles of the settling run), and takes the worst edge
   error: these are the rows `lock_transistor_count`, `lock_transistor_sign` and `lock_transistor_window`.
