@@ -98,7 +98,9 @@ against the one before and takes its miss off the delay at that gain, adding who
 delay would fall under 10 ps. A start is checked again, up to four check runs in all, until it misses by at most
 30 ps without such a wrap. At ss on 22 December 2026 (`signoff sim signoff/laitro.toml loop --corner ss` on
 the bench of d73583c) three check runs gave a gain of 0.64 and a last miss of +18.2 ps, and the ten cycles
-started 5.2 ps early and stayed within 34.9 ps, with no wrong correction.
+started 5.2 ps early and stayed within 34.9 ps, with no wrong correction. The same bench at tt and ff needed one and two
+check runs, and the ten cycles stayed within 128.1 ps at tt, where they walk 14.3 ps a cycle with all ten decisions
+late, and within 83.2 ps at ff, again with no wrong correction.
 
 Note that the first logic edge after the release comes before the first trip, as it does on the chip, because the
 first divided period with the DTC's delay (about 12.5 ns) is longer than a reference cycle. The detector has no
