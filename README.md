@@ -33,7 +33,7 @@ about half the cycles of a loop that slips. A slip after lock drops the lock fla
 and a channel write during the band search or acquisition restarts the search at once.
 
 The DTC is drawn by a Magic script (`layout/dtc.tcl`), passes DRC and LVS, and every bench simulates its extracted
-netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of f556c41 the
+netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of 45f4e90 the
 drawn DTC measures 420.5 by 95.9 um (40,326 um²) and the routed logic 392.9 um square (0.154 mm²), and
 `doc/datasheet.md` gives the area of every block, the undrawn ones estimated. `signoff/pending` lists every open item
 with its reason, among them the extracted DTC's largest step, the calibration of integer and near-integer cold
@@ -41,55 +41,51 @@ starts, and the routed logic's setup slack at the slow corner.
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` on commit f556c41, with an empty HOME and nothing else on the
-machine. Its `make test` passed (638 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
+The figures come from one clean-clone run of `.ci/run` on commit 45f4e90, with an empty HOME and nothing else on the
+machine. Its `make test` passed (668 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
 The drawn DTC's own configuration (`signoff run signoff/dtc.toml`) passed DRC, LVS, extraction and its layout fault,
 and ended SIGNOFF OPEN on its one row, which the sign-off judges on the schematic while the bias cell that feeds the
-DTC's bench is not drawn. `signoff run signoff/laitro.toml` met 17 of its 27 rows. Every miss is in
-`signoff/pending`: the extracted DTC's largest step and the fractional spur at ff that follows from its curve, the
-LMS residual, settling and lock time of the cold starts, the logic bench's `k_high` case on one seed, two of the
-transistor run's rows (one wrong correction at ss, a 132 ps edge at tt after a trim that missed by 1,860 ppm), and
-the routed logic's setup slack at the slow corner. The logic fault and the DCO keeper fault were caught. The DTC
-curve fault drove the spur to -23.6 dBc, but one of its model runs stopped on an assertion, which the check then
-reported as a run it could not finish, so that fault was not seen as caught. The check now reports such a stop as a
-failed row, and the pending list was brought up to the run's misses, in the commits that follow it. On a clean clone
-of those commits, `signoff run signoff/laitro.toml --only faults` caught all three faults of this configuration: the
-patched DTC curve gave fractional tones of -23.6 to -26.5 dBc before a spur run at 8.0156 stopped the model on an
-assertion. The whole CI was not run again after those commits.
+DTC's bench is not drawn. `signoff run signoff/laitro.toml` met 18 of its 27 rows and ended SIGNOFF OPEN. Every miss
+is in `signoff/pending`: the extracted DTC's largest step and the fractional spur at ff that follows from its curve,
+the LMS residual, settling and lock time of the cold starts, the logic bench's `k_high` case on one seed, the
+transistor run's worst edge at tt (128 ps after a trim that missed by 1,960 ppm), and the routed logic's setup slack
+at the slow corner. All three faults were caught. The DCO keeper fault took the fastest band at ss from 1185 MHz to
+943.5 MHz, and the DTC curve fault gave fractional tones of -23.6 dBc and worse before a spur run at 8.0156 stopped
+the model on an assertion, while the clean curve gave -36.6 dBc.
 
 "Model" figures come from the real-number model fitted to the block benches of the same run, "schematic" ones from
 the transistor benches, and "extracted" ones from benches on the drawn DTC's extracted netlist. Every bench of the
 run simulates the extracted DTC, so the loop's rows are named "schematic with the extracted dtc". The Status column
 is the sign-off's own word, which calls every row of this configuration "on the schematic" while any cell is one.
 Rows whose limit says "plan" are the plan's budgets, printed by the benches but not rows of the specification. The
-table and `doc/datasheet.md` are written by `python3 doc/datasheet.py f556c41 --run RUN/build/signoff/laitro
+table and `doc/datasheet.md` are written by `python3 doc/datasheet.py 45f4e90 --run RUN/build/signoff/laitro
 --dtc-run RUN/build/signoff/dtc/report.json --readme README.md` on that run's clone (RUN), which is what
-`make datasheet LABEL=f556c41` does inside the clone itself.
+`make datasheet LABEL=45f4e90` does inside the clone itself.
 
 | Row or figure | Limit | tt | ss | ff | Status | From |
 |---|---|---|---|---|---|---|
-| Lowest DCO frequency: slowest band, fine code 0 (MHz) | at most 800 | 626 | 517 | 744 | met on the schematic | schematic, DCO bench |
-| Highest DCO frequency: fastest band, full fine code (MHz) | at least 1000 | 1266 | 1095 | 1424 | met on the schematic | schematic, DCO bench |
-| Least overlap of adjacent bands, as a share of one band's fine range (band) | at least 0.333 | 0.738 | 0.647 | 0.811 | met on the schematic | schematic, DCO bench |
-| Least band overlap in each mismatch sample at the typical corner (band), 5 mismatch samples | at least 0.333 | 0.735 (worst of 5) |  |  | met on the schematic | schematic, DCO bench |
+| Lowest DCO frequency: slowest band, fine code 0 (MHz) | at most 800 | 610 | 502 | 730 | met on the schematic | schematic, DCO bench |
+| Highest DCO frequency: fastest band, full fine code (MHz) | at least 1000 | 1360 | 1176 | 1530 | met on the schematic | schematic, DCO bench |
+| Least overlap of adjacent bands, as a share of one band's fine range (band) | at least 0.333 | 0.678 | 0.572 | 0.764 | met on the schematic | schematic, DCO bench |
+| Least band overlap in each mismatch sample at the typical corner (band), 5 mismatch samples | at least 0.333 | 0.675 (worst of 5) |  |  | met on the schematic | schematic, DCO bench |
 | DTC delay span from the least to the greatest code (ps) | at least 1300 | 1623 | 1564 | 1694 | met on the schematic | extracted, DTC bench |
 | Largest delay step between adjacent DTC codes (ps) | at most 15 | 21.2 | 29.2 | 16.5 | missed on the schematic | extracted, DTC bench |
 | Largest DTC step in each mismatch sample at the typical corner (ps), 5 mismatch samples | at most 15 | 21.7 (worst of 5) |  |  | missed on the schematic | extracted, DTC bench |
 | DTC integral nonlinearity over the whole code range (LSB) | stretch: at most 1 | 32.3 | 44.1 | 20.4 | missed on the schematic (stretch) | extracted, DTC bench |
 | Integrated jitter from 10 kHz to 50 MHz, fractional channel near 1.0 GHz (ps) | at most 20 (tt) | 11 |  |  | met on the schematic | model estimate, noise budget |
 | Integrated jitter, stretch limit (ps) | stretch: at most 15 (tt) | 11 |  |  | met on the schematic (stretch) | model estimate, noise budget |
-| Worst fractional spur after LMS over a sweep of near-integer channels, with the extracted DTC curve (dBc) | at most -30 | -36.3 | -31 | -28.3 | missed on the schematic | model |
-| Residual DTC gain error after LMS (%) | at most 2 | 2.03 | 1.75 | 3.49 | missed on the schematic | model |
-| LMS settling time from the start of calibration (us) | at most 40 | 30.6 | 55.7 | 53.1 | missed on the schematic | model |
-| DTC gain error before calibration, printed for comparison (%) | printed | 5.39 | 7.04 | 3.39 | measured on the schematic (stretch) | model |
-| Lock declared after reset release (us) | at most 10 | 10 | 11.1 | 9.88 | missed on the schematic | model |
-| Reference cycles in lock at the end of the closed-loop run on transistors (cycles) | at least 100 (tt) | 128 |  |  | met on the schematic | schematic with the extracted dtc |
-| Reference cycles in lock at the end of the closed-loop run on transistors, every corner (cycles) | at least 100 | 128 | 125 | 127 | met on the schematic | schematic with the extracted dtc |
+| Worst fractional spur after LMS over a sweep of near-integer channels, with the extracted DTC curve (dBc) | at most -30 | -36.4 | -31 | -28.7 | missed on the schematic | model |
+| Residual DTC gain error after LMS (%) | at most 2 | 1.88 | 1.55 | 3.05 | missed on the schematic | model |
+| LMS settling time from the start of calibration (us) | at most 40 | 5.64 | 55.7 | 60 | missed on the schematic | model |
+| DTC gain error before calibration, printed for comparison (%) | printed | 5.42 | 7.04 | 3.41 | measured on the schematic (stretch) | model |
+| Lock declared after reset release (us) | at most 10 | 9.45 | 11.4 | 9.7 | missed on the schematic | model |
+| Reference cycles in lock at the end of the closed-loop run on transistors (cycles) | at least 100 (tt) | 125 |  |  | met on the schematic | schematic with the extracted dtc |
+| Reference cycles in lock at the end of the closed-loop run on transistors, every corner (cycles) | at least 100 | 125 | 119 | 130 | met on the schematic | schematic with the extracted dtc |
 | Divider count errors in the ten reference cycles with every block on transistors, started in lock (errors) | at most 0 | 0 | 0 | 0 | met on the schematic | schematic with the extracted dtc |
-| Corrections of the wrong sign in the ten reference cycles on transistors, judged from the detector's lock point (corrections) | at most 0 | 0 | 1 | 0 | missed on the schematic | schematic with the extracted dtc |
-| Largest edge error at the detector in the ten reference cycles on transistors (ps) | at most 100 | 132 | 44 | 70.7 | missed on the schematic | schematic with the extracted dtc |
+| Corrections of the wrong sign in the ten reference cycles on transistors, judged from the detector's lock point (corrections) | at most 0 | 0 | 0 | 0 | met on the schematic | schematic with the extracted dtc |
+| Largest edge error at the detector in the ten reference cycles on transistors (ps) | at most 100 | 128 | 34.9 | 83.2 | missed on the schematic | schematic with the extracted dtc |
 | Analog supply power in lock near 1.0 GHz (mW) | at most 12 (tt) | 9.69 |  |  | met on the schematic | schematic with the extracted dtc, closed-loop run |
-| Model against transistors on the response to a reference phase step (%) | at most 20 | 16 | 6.12 | 18.3 | met on the schematic | model and schematic |
+| Model against transistors on the response to a reference phase step (%) | at most 20 | 8.89 | 19.6 | 1.39 | met on the schematic | model and schematic |
 | Failures of the self-checking logic bench closed around the model (failures) | at most 0 (tt) | 1 |  |  | missed | model with the real logic |
 | Calibration reports failure on a DTC whose range is too short (flag) | at least 1 (tt) | 1 |  |  | met | model with the real logic |
 | Outputs still unknown after reset (outputs) | at most 0 (tt) | 0 |  |  | met | logic, Icarus reset test |
@@ -98,9 +94,9 @@ table and `doc/datasheet.md` are written by `python3 doc/datasheet.py f556c41 --
 | Detailed-routing DRC violations of the logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
 | Antenna violations of the routed logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
 | Slew, capacitance and fanout violations of the routed logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
-| DCO start error from 50 ns on (%) | plan: 0.2 | 0.217 | 0.2 | 0.232 | outside plan | schematic, DCO bench |
-| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 0.221 | 0.267 | 0.153 | within plan | schematic, DCO bench |
-| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.407 | 0.331 | 0.493 | outside plan | schematic, DCO bench |
+| DCO start error from 50 ns on (%) | plan: 0.2 | 0.221 | 0.22 | 0.233 | outside plan | schematic, DCO bench |
+| DCO error 50 ns after a 38-LSB step (% of the step) | plan: 2 | 0.158 | 0.236 | 0.224 | within plan | schematic, DCO bench |
+| DCO gain near 1 GHz (MHz per LSB) | plan: 0.4 to 0.5 | 0.408 | 0.329 | 0.486 | outside plan | schematic, DCO bench |
 | Bias settling with its loads (us) | plan: 0.5 | 0.597 | 0.655 | 0.563 | outside plan | schematic, bias bench |
 | DTC INL over the codes in use (LSB) | plan: 1 | 0.941 | 1.45 | 1.57 | outside plan | DTC bench |
 | DTC LSB (ps) | plan: 5.5 to 8 | 7.41 | 7.55 | 7.28 | within plan | DTC bench |
@@ -113,8 +109,8 @@ table and `doc/datasheet.md` are written by `python3 doc/datasheet.py f556c41 --
 | Wrong decisions in the DTC-plus-BBPD sweep | plan: 0 | 2 | 2 | 0 | outside plan | phase sweep |
 | Clock buffer duty cycle, least (%) | plan: 45 to 55 | 48.5 | 48.1 | 48.6 | within plan | schematic, buffer bench |
 | Clock buffer duty cycle, greatest (%) | plan: 45 to 55 | 48.8 | 48.4 | 49 | within plan | schematic, buffer bench |
-| Transistor run start, against its +10 ps aim (ps) | plan: 20 | 17.2 | -40.9 | 4.53 | outside plan | schematic, transistor run |
-| Detector lock point in the settling run (ps) | printed | -43 | -42.5 | -37.5 | printed | schematic, settling run |
+| Transistor run start, against its +10 ps aim (ps) | plan: 20 | 7.18 | 4.81 | 9.94 | within plan | schematic, transistor run |
+| Detector lock point in the settling run (ps) | printed | -45.5 | -44 | -42.1 | printed | schematic, settling run |
 
 The ten transistor cycles start from a fine code trimmed in a 300 ns run of the DCO in place. In this run the
 trim missed by 1,860 ppm at tt and 5,500 ppm at ss, so the edges walked 13.6 and 3.9 ps a cycle, and the model's
@@ -279,27 +275,28 @@ means that everything that failed is on the pending list.
 CI (`.ci/run`) installs what it uses, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`.
 
-CI runs both configurations at once. In the clean-clone run of f556c41 each bench took, in CPU seconds:
+CI runs both configurations at once. Inside the blocks bench the blocks run side by side, as do the DCO bench's
+sweeps, its start, drift and stopped runs, and each mismatch sample's DTC and DCO parts. The DTC curve check sweeps
+in four pieces side by side. In the clean-clone run of 45f4e90 each bench took, in CPU seconds:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, of which | 3,133 | 3,075 | 3,430 |
-| DCO (sweep, dynamics, drift) | 1,546 | 1,436 | 1,577 |
-| DTC, extracted | 837 | 906 | 935 |
-| phase sweep | 319 | 313 | 395 |
-| noise budget | 161 | 146 | 215 |
-| model | 39 | 39 | 39 |
-| loop (the transistor runs) | 2,910 (1,241) | 2,554 (1,020) | 3,226 (1,508) |
-| mismatch, five samples at tt | 3,946 | | |
-| logic | 20 | | |
-| flow | 2,699 | | |
-| DTC's own configuration, three corners | 2,752 | | |
+| blocks, of which | 2,617 | 2,591 | 2,801 |
+| DCO (sweep, dynamics, drift) | 1,270 | 1,262 | 1,290 |
+| DTC, extracted | 741 | 739 | 751 |
+| phase sweep | 297 | 291 | 379 |
+| noise budget | 100 | 98 | 156 |
+| model | 29 | 27 | 36 |
+| loop (the transistor runs) | 1,708 (709) | 1,736 (767) | 2,021 (956) |
+| mismatch, five samples at tt | 3,574 | | |
+| logic | 16 | | |
+| flow | 1,819 | | |
+| DTC's own configuration, three corners | 2,224 | | |
 
-The whole run took 95 minutes on 8 cores and 492 minutes of CPU: the spec check 67 minutes, then the faults 26
-minutes, of which the DTC curve fault's two DTC benches took most. Both are far over the 150 CPU-minutes (190 with
-the layout and the flow) that a 2-core machine allows, and CI's time stands in `signoff/pending` (`ci_cpu`). The
-figures are the CPU of each bench's own runs with the rest of CI on the other cores, which raises them by up to two to
-four times against a bench run alone.
+The whole run took 61 minutes on 8 cores and 382 minutes of CPU: the spec check 51 minutes, then the faults 9
+minutes. That is still far over the 150 CPU-minutes (190 with the layout and the flow) that a 2-core machine
+allows, and CI's CPU stands in `signoff/pending` (`ci_cpu`). The figures are the CPU of each bench's own runs with
+the rest of CI on the other cores, which raises them by up to two to four times against a bench run alone.
 
 ## Faults
 
