@@ -206,7 +206,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks to run; the others keep their rows")
     parser.add_argument("--crossings", default=",".join(CROSSINGS), help="crossings to run; the others keep their rows")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="block runs at once, one core each")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="block runs at once")
     parser.add_argument("--results", default=str(ROOT / "doc" / "crossings.csv"))
     parser.add_argument("--output", default=str(ROOT / "doc" / "crossings.md"))
     args = parser.parse_args(argv)

@@ -246,7 +246,8 @@ more cases outside CI (cold starts on 26 channels with eight seeds, k presets, b
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
 The tuning curves are drawn by `doc/plots/dco_tuning.py` from the DCO bench's band tables at tt, ss and ff in the
-clean-clone run of f556c41.
+clean-clone run of 45f4e90, and at the two crossings of the passives against the transistors from `make crossings`
+(`--blocks dco`) on the same circuits.
 
 ## Using it
 

@@ -7,7 +7,7 @@ by hand.
 
 ## dco
 
-Run on commit 09f5d3c at ss_cold and e2203d2 at ff_hot, tt_passives_high, tt_passives_low, ss_passives_low, ff_passives_high.
+Run on commit 09f5d3c at ss_cold and e2203d2 at ff_hot, tt_passives_high, tt_passives_low and 45f4e90 with uncommitted changes at ss_passives_low, ff_passives_high.
 
 | Figure | Row | ss_cold | ff_hot | tt_passives_high | tt_passives_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
@@ -28,10 +28,10 @@ Run on commit 09f5d3c at ss_cold and e2203d2 at ff_hot, tt_passives_high, tt_pas
 | dco_drift_span_pct |  | 21.62 | 24.34 | 21.06 | 19 | 19.83 | 23.01 |
 | dco_drift_code |  | 7006 | 6792 | 5736 | 6001 | 7793 | 3988 |
 | dco_stopped_current_ua |  | 208 | 307.6 | 297.4 | 272.2 | 233.8 | 359.5 |
-| dco_sweep_cpu_s |  | 1031 | 1172 | 1351 | 1306 | 1178 | 2057 |
-| dco_dynamics_cpu_s |  | 663.5 | 727.9 | 881.5 | 851 | 771.8 | 834.9 |
-| dco_drift_cpu_s |  | 550.3 | 761 | 692 | 729.8 | 734.5 | 743.7 |
-| dco_cpu_s |  | 2253 | 2670 | 2936 | 2897 | 2694 | 3648 |
+| dco_sweep_cpu_s |  | 1031 | 1172 | 1351 | 1306 | 284.1 | 561.3 |
+| dco_dynamics_cpu_s |  | 663.5 | 727.9 | 881.5 | 851 | 255.2 | 240 |
+| dco_drift_cpu_s |  | 550.3 | 761 | 692 | 729.8 | 256.9 | 230.9 |
+| dco_cpu_s |  | 2253 | 2670 | 2936 | 2897 | 800.5 | 1040 |
 
 ## bias
 

@@ -64,8 +64,9 @@ The table leaves out ss, 125 C, 1.71 V with the passives low, where this ring's 
 (`make crossings` on 2a09c4b) and that of the present ring reaches 1073 MHz (note "DCO: top short of 1.0 GHz at ss
 with the passives low").
 
-![DCO band tables at every corner and crossing](../plots/dco_tuning.png)
+![DCO band tables of the present ring](../plots/dco_tuning.png)
 
 The plot shows each band's span from fine 0 to 255, with fine 128 as a line, drawn by `doc/plots/dco_tuning.py
-OUT.png CORNER=CSV ...` from the dco_table.csv of each run. It has not been redrawn since the ring was scaled, so it
-still shows the design with 31 headers a stage and 1.8 um units.
+OUT.png CORNER=CSV ...` from the dco_table.csv of each run. It shows the present ring at tt, ss and ff from the
+clean-clone CI run of 45f4e90 and at the two crossings of the passives against the transistors from `make crossings`
+(`--blocks dco`) on the same circuits, not the crossings of the table.
