@@ -487,9 +487,9 @@ def measure(session):
     # start from enable and fine step, drift and the stopped state side by side
     low = int(np.clip(fine - STEP_LSB // 2, 0, FINE_MAX - STEP_LSB))
 
+    # each part's meter starts at zero
     def metered(function, *args, **kwargs):
-        mark = child_cpu_seconds()
-        return function(*args, **kwargs), child_cpu_seconds() - mark
+        return function(*args, **kwargs), child_cpu_seconds()
 
     with ThreadPoolExecutor(3) as pool:
         dynamics = pool.submit(part(metered, run_dynamics, session, "dco_dynamics", bias, band, low))

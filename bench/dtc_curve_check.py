@@ -52,8 +52,9 @@ def run_dtc_bench(work):
         raise MeasureError(f"make work-config failed: {(made.stdout + made.stderr).strip()[-300:]}")
     config = ROOT / "build" / "work" / f"{WORKER}.toml"
     out = work / "sim"
+    environ = {**os.environ, "LAITRO_BLOCKS": "dtc", "LAITRO_DTC_PIECES": str(PIECES)}
     done = subprocess.run(["signoff", "sim", str(config), "blocks", "--corner", "tt", "--out", str(out)],
-                          cwd=ROOT, env={**os.environ, "LAITRO_BLOCKS": "dtc", "LAITRO_DTC_PIECES": str(PIECES)}, capture_output=True, text=True)
+                          cwd=ROOT, env=environ, capture_output=True, text=True)
     (work / "signoff.log").write_text(done.stdout + done.stderr)
     run = out / "spec" / "blocks" / "tt"
     try:

@@ -351,12 +351,12 @@ def next_delay(delay, miss, period, gain=1.0, least=LEAST_DCO_DELAY):
     return float(delay + (periods * period - miss) / gain), periods
 
 
-def start_gain(before, after, periods, period, gain):
+def start_gain(before, after, periods, period):
     """Edge move over start move between two check runs, each (start delay, counted edge), the second started
-    periods whole DCO periods further on; gain stays where the start hardly moved."""
+    periods whole DCO periods further on."""
     moved = after[0] - before[0]
     if abs(moved) < GAIN_LEAST_MOVE:
-        return gain
+        raise MeasureError(f"a start moved by {moved * 1e12:.1f} ps is too short a move to measure its gain")
     found = (after[1] - before[1] + periods * period) / moved
     if not START_GAIN[0] <= found <= START_GAIN[1]:
         raise MeasureError(f"a start moved by {moved * 1e12:.1f} ps moved the counted edge by "
@@ -736,7 +736,7 @@ def transistor_runs(session, table, presets, bias, aim_result):
     instant = release_instant(wanted, dco_period, logic_delay, np.concatenate([rises, falls]))
 
     # Check runs to the first trip with the moved DCO and release, each taking its miss off the DCO's start delay
-    gain, checks, check_names = 1.0, [], []
+    gain, measured, periods, checks, check_names = 1.0, False, 0, [], []
     for run in range(CHECK_RUNS):
         name = "transistor_check" if run == 0 else f"transistor_check{run + 1}"
         check_names.append(name)
@@ -745,12 +745,13 @@ def transistor_runs(session, table, presets, bias, aim_result):
         time = wave["time"]
         check_release = first_fall(time, wave["divider_reset"], level, "divider_reset")
         check_counted = first_counted_edge(time, wave["dco_out"], wave["hold"], level, check_release)
-        if abs(check_counted - wanted) > dco_period / 2:
+        # a wrap planned before any gain was measured may land up to half a period off; any other plan within a quarter
+        if abs(check_counted - wanted) > dco_period / (2 if periods and not measured else 4):
             raise MeasureError(f"the {name} run's divider took the DCO edge at {check_counted * 1e9:.3f} ns, planned "
                                f"{wanted * 1e9:.3f} ns")
         check_miss = first_rise_after(time, wave["dtc_out"], level, check_release, "dtc_out") - aim
-        if checks:
-            gain = start_gain(checks[-1][:2], (delay, check_counted), periods, dco_period, gain)
+        if checks and abs(delay - checks[-1][0]) >= GAIN_LEAST_MOVE:
+            gain, measured = start_gain(checks[-1][:2], (delay, check_counted), periods, dco_period), True
         checks.append((delay, check_counted, check_miss))
         wanted = check_counted - check_miss
         delay, periods = next_delay(delay, check_miss, dco_period, gain)

@@ -221,15 +221,16 @@ def test_start_gain_from_two_check_runs():
     period = 1.005e-9
     # ss: a start 847 ps later, one period on, moved the counted edge 470 ps earlier, a gain of 0.632
     before, after = (0.12e-9, 48.600e-9), (0.967e-9, 48.130e-9)
-    assert loop.start_gain(before, after, 1, period, 1.0) == pytest.approx(0.535 / 0.847, abs=1e-3)
+    assert loop.start_gain(before, after, 1, period) == pytest.approx(0.535 / 0.847, abs=1e-3)
     # without the period the same runs read a negative gain, which is refused
     with pytest.raises(MeasureError, match="gain of"):
-        loop.start_gain(before, after, 0, period, 1.0)
+        loop.start_gain(before, after, 0, period)
     # an earlier start moving the edge earlier by less
-    assert loop.start_gain((0.5e-9, 48.0e-9), (0.3e-9, 47.88e-9), 0, period, 1.0) == pytest.approx(0.6, abs=1e-9)
-    assert loop.start_gain((0.3e-9, 47.88e-9), (0.5e-9, 48.0e-9), 0, period, 1.0) == pytest.approx(0.6, abs=1e-9)
-    # a move under the least keeps the gain it had
-    assert loop.start_gain((0.5e-9, 48.0e-9), (0.52e-9, 48.0e-9), 0, period, 0.7) == 0.7
+    assert loop.start_gain((0.5e-9, 48.0e-9), (0.3e-9, 47.88e-9), 0, period) == pytest.approx(0.6, abs=1e-9)
+    assert loop.start_gain((0.3e-9, 47.88e-9), (0.5e-9, 48.0e-9), 0, period) == pytest.approx(0.6, abs=1e-9)
+    # a move under the least measures nothing
+    with pytest.raises(MeasureError, match="too short a move"):
+        loop.start_gain((0.5e-9, 48.0e-9), (0.52e-9, 48.0e-9), 0, period)
 
 
 def test_lock_point_is_the_median_of_the_locked_end():
