@@ -15,7 +15,7 @@ from bench import model
 from bench.model import ModelError
 from bench.session import ROOT, child_cpu_seconds
 
-CORNER = model.CASES / "logic_corner_tt.txt"
+CORNER = model.LOGIC_CORNER
 RESET_TEST = ROOT / "bench" / "logic_reset.py"
 LOCK_LIMIT_US = 10.0
 GAIN_LIMIT_PCT = 2.0

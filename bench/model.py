@@ -60,6 +60,10 @@ RESET_PRESETS = (16, 128, 1429)
 SEED = 1
 
 SETTLING_RUN = CASES / "model_run_loop.txt"
+# The logic bench's corner file, written by make logic-corner from a tt block run. The blocks bench at tt fails when
+# its band table is further than this from the one that it has just measured.
+LOGIC_CORNER = CASES / "logic_corner_tt.txt"
+LOGIC_CORNER_BAND_LIMIT_PCT = 1.0
 
 
 class ModelError(MeasureError):
@@ -742,6 +746,24 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def band_table_difference_pct(bands, reference):
+    """Largest difference of two band tables at fine codes 0, 128 and 255, in percent of the reference."""
+    if not reference or sorted(bands) != sorted(reference):
+        raise ModelError(f"the band tables hold bands {sorted(bands)} and {sorted(reference)}")
+    return max(abs(value - against) / against * 100 for band in reference
+               for value, against in zip(bands[band], reference[band]))
+
+
+def check_logic_corner(bands, path=LOGIC_CORNER, limit_pct=LOGIC_CORNER_BAND_LIMIT_PCT):
+    """The band table difference of the logic bench's corner file from a band table measured at tt, or an error
+    when it is over the limit, because the logic would then be judged on another DCO."""
+    difference = band_table_difference_pct(read_corner(path)[0], bands)
+    if difference > limit_pct:
+        raise ModelError(f"the band table of {shown_path(path)} is up to {difference:.2f}% off the one measured "
+                         f"at tt, against {limit_pct:g}%: run make logic-corner")
+    return difference
+
+
 def measure(session):
     spent = cpu_seconds()
     folder = session.run_folder("model")
@@ -749,6 +771,8 @@ def measure(session):
     corner = folder / "corner.txt"
     bands, delays = read_corner(corner)
     figures = {}
+    if session.corner == "tt":
+        figures["logic_corner_band_error_pct"] = check_logic_corner(bands)
 
     lms = lms_figures(corner, bands, delays, folder)
     starts = cold_start_figures(corner, delays, folder)

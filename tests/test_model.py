@@ -614,8 +614,8 @@ def test_sweep_targets_step_an_eighth_band():
 
 
 class FakeSession:
-    def __init__(self, folder):
-        self.folder, self.vdd, self.temp = folder, 1.8, 27.0
+    def __init__(self, folder, corner="tt"):
+        self.folder, self.vdd, self.temp, self.corner = folder, 1.8, 27.0, corner
 
     def run_folder(self, name):
         (self.folder / name).mkdir(parents=True, exist_ok=True)
@@ -676,3 +676,58 @@ def test_divider_latency_without_a_reset_fails(tmp_path):
                                       time, np.zeros_like(time)]))
     with pytest.raises(ModelError, match="reset fell 0 times"):
         bench_model.divider_latency_ps(path, 1.8)
+
+
+# Logic corner file against the band table measured at tt
+
+def table(scale_band=None, scale=1.0):
+    return {band: tuple(value * (scale if band == scale_band else 1.0) for value in (700.0 + 10 * band, 750.0 + 10 * band,
+                                                                                      800.0 + 10 * band))
+            for band in range(32)}
+
+
+def test_band_table_difference_is_relative_to_the_measured_table():
+    assert bench_model.band_table_difference_pct(table(), table()) == 0.0
+    assert bench_model.band_table_difference_pct(table(5, 1.015), table()) == pytest.approx(1.5)
+    assert bench_model.band_table_difference_pct(table(), table(5, 1.015)) == pytest.approx(1.5 / 1.015)
+    assert bench_model.band_table_difference_pct(table(31, 0.98), table(0, 1.01)) == pytest.approx(2.0)
+
+
+def test_band_table_difference_needs_the_same_bands():
+    short = table()
+    del short[31]
+    with pytest.raises(ModelError, match="bands"):
+        bench_model.band_table_difference_pct(short, table())
+    with pytest.raises(ModelError, match="bands"):
+        bench_model.band_table_difference_pct({}, {})
+
+
+def logic_corner_copy(path, band, scale):
+    lines = []
+    for line in bench_model.LOGIC_CORNER.read_text().splitlines():
+        tokens = line.split()
+        if tokens[:2] == ["band", str(band)]:
+            line = " ".join(tokens[:2] + [f"{float(value) * scale:.4f}" for value in tokens[2:]])
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_stale_logic_corner_fails_and_a_fresh_one_passes(tmp_path):
+    measured, _ = bench_model.read_corner(bench_model.LOGIC_CORNER)
+    assert bench_model.check_logic_corner(measured) == 0.0
+    near = logic_corner_copy(tmp_path / "near.txt", 22, 1.005)
+    assert bench_model.check_logic_corner(measured, near) == pytest.approx(0.5, abs=1e-4)
+    for scale in (1.02, 0.98):
+        with pytest.raises(ModelError, match="2.00% off.*make logic-corner"):
+            bench_model.check_logic_corner(measured, logic_corner_copy(tmp_path / "stale.txt", 22, scale))
+
+
+def test_garbled_or_missing_logic_corner_fails(tmp_path):
+    measured, _ = bench_model.read_corner(bench_model.LOGIC_CORNER)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(bench_model.LOGIC_CORNER.read_text().replace("band 7 ", "band 7 x"))
+    with pytest.raises(ModelError):
+        bench_model.check_logic_corner(measured, garbled)
+    with pytest.raises(ModelError, match="can't read"):
+        bench_model.check_logic_corner(measured, tmp_path / "none.txt")
