@@ -562,3 +562,9 @@ with its noise varied, and swept the spur over more channels than its bench used
      - serious
      - Pull-ups 40 to 32 um, band unit 1.68 um.
      - ``make crossings``: six crossings, rows judged.
+   * - T21
+     - A preset start two bands off stopped the model or locked late. LMS learnt while slipping, and the stored
+       band step was wrong.
+     - serious
+     - LMS holds while slipping. A loss on presets runs the search.
+     - Logic bench, six seeds.

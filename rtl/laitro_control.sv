@@ -63,7 +63,7 @@ module laitro_control (
     end
   end
 
-  logic       load, search_start, acquire, acquire_start, track, gear_acquire, mask, released;
+  logic       load, search_start, acquire, acquire_start, track, gear_acquire, mask, released, from_presets;
 
   // Working channel
   // Until LMS has settled, a channel within 0.05 of an integer is replaced by one 0.05 away,
@@ -106,7 +106,7 @@ module laitro_control (
   logic       sequencer_hold;
   logic       acquire_sign;
   logic       band_up, band_down;
-  logic       lost, steady, holding;
+  logic       lost, steady, holding, slipping;
   logic [13:0] integrator;
 
   // An integrator at a rail with no band left to step can't be helped by tracking or acquisition
@@ -167,7 +167,8 @@ module laitro_control (
     .track         (track),
     .gear_acquire  (gear_acquire),
     .mask          (mask),
-    .released      (released)
+    .released      (released),
+    .from_presets  (from_presets)
   );
 
   // Band step learnt from each band step in tracking
@@ -327,7 +328,7 @@ module laitro_control (
     .residue       (residue),
     .early         (early),
     .load          (load),
-    .adapt         (track && (!mask || gear_acquire) && lms_enable),
+    .adapt         (track && (!mask || gear_acquire) && lms_enable && !slipping),
     .holding       (holding),
     .weighted      (calibrating),
     .override      (search_busy),
@@ -350,13 +351,15 @@ module laitro_control (
     .early      (early),
     .up_seen    (up_seen),
     .down_seen  (down_seen),
+    .from_presets (from_presets),
     .lms_ready  (((lms_settled && !cal_fail) || near_integer || !lms_enable) && !calibrating),
     .retune     (retune || research),
     .integrator (integrator),
     .steady     (steady),
     .holding    (holding),
     .lock       (lock),
-    .lost       (lost)
+    .lost       (lost),
+    .slipping   (slipping)
   );
 
 endmodule

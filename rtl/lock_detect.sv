@@ -11,7 +11,8 @@
 // tracking range drops lock. Before the first lock, two windows in a row with 16 such cycles each, or tracking for
 // the backstop count without lock, ask for re-acquisition. While mask is high the loss rules
 // and the lock flag are held, and steady is still judged. LMS learns on a looser holding flag,
-// the same window in the tracking gear with runs of up to 32 equal signs.
+// the same window in the tracking gear with runs of up to 32 equal signs, and not at all while
+// the loop slips.
 module lock_detect #(
   parameter int unsigned WINDOW_CYCLES   = 64,
   parameter int unsigned RUN_LIMIT       = 12,
@@ -32,12 +33,14 @@ module lock_detect #(
   input  logic        up_seen,
   input  logic        down_seen,
   input  logic        lms_ready,
+  input  logic        from_presets,
   input  logic        retune,
   input  logic [13:0] integrator,
   output logic        steady,
   output logic        holding,
   output logic        lock,
-  output logic        lost
+  output logic        lost,
+  output logic        slipping
 );
 
   localparam logic [6:0] RUN_TOP       = 7'(LOSS_RUN);
@@ -154,6 +157,44 @@ module lock_detect #(
 
   assign backstop = (backstop_count == BACKSTOP_LAST);
 
+  // Slip guard for LMS
+  // A slipping loop shows PFD cycles in runs that come and go, and its detector signs then
+  // follow the slip rather than the DTC's gain error. So a run of PFD cycles that starts within
+  // a window of the last one holds k until a whole window has passed without a PFD cycle. A
+  // single long run is a PFD paired one edge off after a start with a leading edge, with the
+  // loop itself in lock, and LMS keeps learning there. The release mask of a preset start is
+  // left out, because its first edge comes before the first trip.
+  logic       counted, counted_last, run_start;
+  logic [5:0] quiet_count, since_start;
+
+  assign counted   = run && pending && (gear || !mask);
+  assign run_start = counted && !counted_last;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slipping     <= 1'b0;
+      counted_last <= 1'b0;
+      quiet_count  <= '0;
+      since_start  <= WINDOW_LAST;
+    end else begin
+      counted_last <= counted;
+      if (run_start)
+        since_start <= '0;
+      else if (since_start != WINDOW_LAST)
+        since_start <= since_start + 6'd1;
+
+      if (counted)
+        quiet_count <= '0;
+      else if (quiet_count != WINDOW_LAST)
+        quiet_count <= quiet_count + 6'd1;
+
+      if (run_start && since_start != WINDOW_LAST)
+        slipping <= 1'b1;
+      else if (!counted && quiet_count == WINDOW_LAST)
+        slipping <= 1'b0;
+    end
+  end
+
   assign run_next = (sign != last_sign || run_length == 7'd0) ? 7'd1
                   : (run_length == RUN_TOP) ? RUN_TOP
                   : run_length + 7'd1;
@@ -167,7 +208,8 @@ module lock_detect #(
   // in a row, and a loop stuck for any other reason meets the backstop
   assign lost     = run && ((lock && !mask && (recent_slipped || run_next == RUN_TOP))
                          || (!lock && !mask && check_count == WINDOW_LAST && window_slipped && slipped_last)
-                         || (!lock && backstop));
+                         || (!lock && backstop)
+                         || (from_presets && !lock && !mask && slipping && window_slipped));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

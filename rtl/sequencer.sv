@@ -6,8 +6,8 @@
 // filter keeps its acquisition gear after the hand-over and after a band step in tracking,
 // until the loop is steady in it, and after the move from the calibration channel. A loss of
 // lock, a slip seen before the first lock or any other channel change goes back to acquisition,
-// and a channel change of 1/16 or more, any change during the search or acquisition, or an
-// integrator stranded at a rail back to the band search.
+// and a channel change of 1/16 or more, any change during the search or acquisition, an
+// integrator stranded at a rail or a loss of a loop that runs on presets back to the band search.
 module sequencer #(
   parameter int unsigned PRESET_CYCLES    = 16,
   parameter int unsigned START_CYCLES     = 32,
@@ -39,7 +39,8 @@ module sequencer #(
   output logic       track,
   output logic       gear_acquire,
   output logic       mask,
-  output logic       released
+  output logic       released,
+  output logic       from_presets
 );
 
   localparam logic [5:0] PRESET_LAST = 6'(PRESET_CYCLES - 1);
@@ -75,9 +76,12 @@ module sequencer #(
       window        <= '0;
       window_gear   <= 1'b0;
       released      <= 1'b0;
+      from_presets  <= 1'b0;
     end else begin
       search_start <= 1'b0;
       released     <= 1'b0;
+      if (state == SEARCH)
+        from_presets <= 1'b0;
       // The acquisition gear ends once the loop is steady in it, or at the end of its window
       // steady from before the window takes two edges to clear
       if (window_gear && steady && window < GEAR_LAST - 8'd2)
@@ -99,6 +103,7 @@ module sequencer #(
               divider_reset <= 1'b0;
               window        <= MASK_LAST;
               window_gear   <= 1'b0;
+              from_presets  <= 1'b1;
             end
           end else if (count == START_LAST) begin
             state         <= SEARCH;
@@ -137,9 +142,11 @@ module sequencer #(
           end
         end
 
-        // A band step or the move opens a window in the acquisition gear with the lock rules held
+        // A band step or the move opens a window in the acquisition gear with the lock rules held.
+        // On presets the band step is the stored one, not one measured on this DCO, and the
+        // acquisition's band steps would jump by the wrong amount, so a loss runs the search.
         TRACK: begin
-          if (research) begin
+          if (research || (lost && from_presets)) begin
             state        <= SEARCH;
             search_start <= 1'b1;
           end else if (lost || (retune && !move)) begin

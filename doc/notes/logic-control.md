@@ -31,7 +31,7 @@ The logic keeps the channel in use, the one that the search, acquisition or trac
 
 ## Start from presets
 
-With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The edge after the release comes before the first trip, so the filter takes no decision there. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step`.
+With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The edge after the release comes before the first trip, so the filter takes no decision there. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step` (48 LSB after reset), which need not be this DCO's: the present ring steps by 62 LSB at 9.95 at tt and by 96 at ss. Until a band search has run, a loss therefore restarts the search rather than acquisition, whose band steps would jump the integrator by the stored step. Before its first lock such a loop is declared lost as soon as LMS holds for a slip (below) and the present 64-cycle window has 16 cycles with a PFD output still high (logic-slip-cases-corners.md).
 
 ## Loop filter
 
@@ -76,6 +76,8 @@ The step comes down a ladder of gears. Each rung ends when k reverses its direct
 
 LMS starts in gear 1. Before the first reversal, two blocks in which at least 12 of the 16 updates went the same way take gear 0, so that a k far off, or the limit of a DTC that is too short, is reached sooner. The reversal that ends gear 0 does not count towards the two of gear 1, because k is then still a few percent off and a block's direction below gear 0 is close to a coin toss. Counting it let the noiseless Icarus loop settle 5% low from k 40% low. LMS keeps its gear and the settled state across channel writes and re-acquisition, because k does not depend on the channel. Only reset or a calibration failure restart the ladder.
 
+LMS holds k while the loop slips, because the detector's signs then follow the slip and correlate with the residue. A slip shows as runs of cycles with a PFD output still high that come and go, so the hold starts when such a run begins within 64 cycles of the last one, and it ends after 64 cycles without one. A single long run is a PFD paired one edge off after a start with a leading edge, with the loop itself in lock (logic-pending-window.md), and LMS keeps learning through it. The release mask of a preset start is left out.
+
 `holding` is the lock rules of a 64-cycle window in the tracking gear with runs of equal signs allowed up to 32. Before the loop holds, its phase offset makes k swing with the residue pattern, and those swings would pass for reversals. The lock rule of at most 12 equal signs is not used here, because at 9.95 the code's sawtooth over the DTC's curvature breaks it every hundred cycles or so while k is still being learned (model-lock-time.md).
 
 `cal_fail` is set when, for 16 updates in a row, k sits within 32 of either limit (256 and 2560) or the code at r = 0 reaches 255, and it stays set until reset. A failure also restarts the ladder and drops lock.
@@ -94,7 +96,7 @@ After lock, each of these drops lock and sends the sequencer back to acquisition
 - 16 cycles with a PFD output still high, counted over the present and the last 64-cycle window;
 - a channel write outside the tracking range.
 
-Before the first lock the loop is re-acquired when two 64-cycle windows in a row each have 16 such cycles, or when it has tracked for 920 cycles (twice the tracking budget) without lock. An integrator at a rail with no band left to step restarts the search. LMS keeps its block and gear through all of these. A PFD paired one edge off after a preset start with a leading edge sorts itself out once a divided edge comes after its reference edge (logic-pending-window.md), and if it did not, the two-window rule would re-acquire the loop.
+Before the first lock the loop is re-acquired when two 64-cycle windows in a row each have 16 such cycles, or when it has tracked for 920 cycles (twice the tracking budget) without lock. An integrator at a rail with no band left to step restarts the search, and so does any loss while the loop runs on presets with no search since. LMS keeps its block and gear through all of these. A PFD paired one edge off after a preset start with a leading edge sorts itself out once a divided edge comes after its reference edge (logic-pending-window.md), and if it did not, the two-window rule would send the loop to the search.
 
 ## Co-simulation
 
