@@ -48,8 +48,9 @@ fails above 1% (`logic_corner_band_error_pct`), so that a DCO change can't leave
 
 ## Results
 
-Preset starts two bands off at 9.95, seeds 1 to 6, on the logic of the fix and the model corner files of block
-runs of d85af8b's circuits (the tt file is the committed one, identical to the run's):
+Preset starts two bands off at 9.95, seeds 1 to 6, and the DCO steps of `python3 -m bench.logic corners`, on the
+logic of f84dca1 and the model corner files of block runs of d85af8b's circuits (the tt file is identical to the
+committed one):
 
 | Corner | Two bands high | Two bands low | -4% DCO step, relock | +4% DCO step, relock |
 |---|---|---|---|---|
@@ -59,13 +60,11 @@ runs of d85af8b's circuits (the tt file is the committed one, identical to the r
 
 No run stopped the model. All 21 corner cases pass at the three corners. The model rows of the blocks bench
 (LMS error and settling, lock time, spurs, jitter) came out as in the clean-clone CI run of 8b601f7 at every
-corner, since no PFD cycle appears in those runs.
+corner, figure for figure.
 
-Still missed, on the tt corner file: `band_sweep` at 9.4926 locks at 10.35 us with seed 1 (seeds 2 and 3 lock
-within 9.1 us), and `k_high` with seed 5 and four k presets of the logic sweep at 9.95 declare their first lock with
-k 2.40 to 3.19% off. These are LMS counting as settled on reversals that a gain error of 2% still gives by chance
-(design review T3, `runs/attempts/logic_bench_noise.md`). With the band lines of the earlier ring in the same file
-the same runs pass, but the preset there sits on another band at fine 133 instead of 106, and the fine gain at the
-two points differs by 4% only (0.395 and 0.412 MHz per LSB), so no rule of the logic that reads the band table was
-found behind them. Tracking at the full proportional step while LMS learns was tried and gave three `k_low` seeds
-at 2.17 to 3.75% instead.
+Still missed, on the tt corner file: `band_sweep` at 9.4926 locks at 10.35 us with seed 1, and `k_high` with seed 5 and four k presets of the logic sweep at 9.95 declare their first lock with
+k 2.40 to 3.19% off. With the earlier ring's band lines in the same file these runs pass, but over more seeds both
+files miss alike: k presets at 9.95 more than 2% off at the first lock in 15 and 19 of 192 runs, and cold starts
+across a band near 9.5 after 10 us in 0 and 2 of 252 (worst 9.79 and 10.35 us). The first is LMS counting as settled
+on chance reversals (design review T3), and the second the tail of the lock time, whose search takes 2.63 us
+(`laitro:spec:lock_time`). `runs/attempts/logic_preset_slip.md` keeps the variants and these runs.
