@@ -30,7 +30,9 @@ leaves no trace on the next.
 Lock means that the loop neither slips nor wanders. Besides the detector's signs and the integrator, the lock window
 counts the cycles in which a PFD output is still high at the logic edge, which never happens in lock and happens in
 about half the cycles of a loop that slips. A slip after lock drops the lock flag and starts the acquisition again,
-and a channel write during the band search or acquisition restarts the search at once.
+and a channel write during the band search or acquisition restarts the search at once. A loop started from presets
+goes back to the band search instead until a search has run, because its stored band step need not be this DCO's.
+LMS holds k while the loop slips.
 
 The DTC is drawn by a Magic script (`layout/dtc.tcl`), passes DRC and LVS, and every bench simulates its extracted
 netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of 8b601f7 the
@@ -238,9 +240,11 @@ The plot is drawn by `doc/plots/phase_noise.py` from the tt noise budget of the 
 The logic bench (`bench/logic.py`) closes the real logic around the model at tt with the committed corner file
 `tests/cases/logic_corner_tt.txt`, written by `make logic-corner` with the noise budget, and runs 21 cases. Among
 them are a DTC whose range is too short, k preset 40% high and low over eight noise seeds, preset starts two bands
-low and high, DCO steps of -4% and +4% after lock, channel writes at eight instants of the start-up and after lock, a
+low and high over six, DCO steps of -4% and +4% after lock, channel writes at eight instants of the start-up and after lock, a
 start at 9.001, band steps in tracking and a drift over the temperature and supply range. It also runs the Icarus
-reset test of `laitro_logic`. A case that fails stays in as a listed miss. `python3 -m bench.logic sweep` runs 511
+reset test of `laitro_logic`. A case that fails stays in as a listed miss. The blocks bench at tt compares the
+corner file's band table with the one that it has just measured and fails when they differ by more than 1%, so the
+logic bench can't be left on an older DCO. `python3 -m bench.logic sweep` runs 511
 more cases outside CI (cold starts on 26 channels with eight seeds, k presets, band offsets, DCO steps and writes).
 
 ![DCO tuning curves](doc/plots/dco_tuning.png)
