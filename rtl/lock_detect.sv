@@ -9,7 +9,8 @@
 // loop never is and a slipping one is about half the time. Once locked, a run of 64 equal
 // signs, 16 such PFD cycles in the present and the last window, or a channel write outside the
 // tracking range drops lock. Before the first lock, two windows in a row with 16 such cycles each, or tracking for
-// the backstop count without lock, ask for re-acquisition. While mask is high the loss rules
+// the backstop count without lock, ask for re-acquisition, and a loop on presets with no band search since needs
+// one such window once LMS holds for a slip. While mask is high the loss rules
 // and the lock flag are held, and steady is still judged. LMS learns on a looser holding flag,
 // the same window in the tracking gear with runs of up to 32 equal signs, and not at all while
 // the loop slips.
@@ -205,7 +206,8 @@ module lock_detect #(
   assign balanced = early_count >= 7'(WINDOW_CYCLES / 2 - IMBALANCE)
                  && early_count <= 7'(WINDOW_CYCLES / 2 + IMBALANCE);
   // Before the first lock a slipping loop shows the PFD count over its limit in two windows
-  // in a row, and a loop stuck for any other reason meets the backstop
+  // in a row, and a loop stuck for any other reason meets the backstop. On presets the slip
+  // hold tells a slip from a PFD paired one edge off, so one window is enough there.
   assign lost     = run && ((lock && !mask && (recent_slipped || run_next == RUN_TOP))
                          || (!lock && !mask && check_count == WINDOW_LAST && window_slipped && slipped_last)
                          || (!lock && backstop)
