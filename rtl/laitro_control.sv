@@ -351,13 +351,13 @@ module laitro_control (
     .early      (early),
     .up_seen    (up_seen),
     .down_seen  (down_seen),
-    .from_presets (from_presets),
     .lms_ready  (((lms_settled && !cal_fail) || near_integer || !lms_enable) && !calibrating),
     .retune     (retune || research),
     .integrator (integrator),
     .steady     (steady),
     .holding    (holding),
     .lock       (lock),
+    .from_presets (from_presets),
     .lost       (lost),
     .slipping   (slipping)
   );

@@ -31,7 +31,7 @@ The logic keeps the channel in use, the one that the search, acquisition or trac
 
 ## Start from presets
 
-With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The edge after the release comes before the first trip, so the filter takes no decision there. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step` (48 LSB after reset), which need not be this DCO's: the present ring steps by 62 LSB at 9.95 at tt and by 96 at ss. Until a band search has run, a loss therefore restarts the search rather than acquisition, whose band steps would jump the integrator by the stored step. Before its first lock such a loop is declared lost as soon as LMS holds for a slip (below) and the present 64-cycle window has 16 cycles with a PFD output still high (logic-slip-cases-corners.md).
+With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The edge after the release comes before the first trip, so the filter takes no decision there. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step` (48 LSB after reset), which need not be this DCO's: the present ring steps by 62 LSB at 9.95 at tt and by 96 at ss (the band tables of the model corner files of the clean-clone CI run of c2e542c). Until a band search has run, a loss therefore restarts the search rather than acquisition, whose band steps would jump the integrator by the stored step. Before its first lock such a loop is declared lost as soon as LMS holds for a slip (below) and the present 64-cycle window has 16 cycles with a PFD output still high (logic-slip-cases-corners.md).
 
 ## Loop filter
 

@@ -27,7 +27,7 @@ Two rules of the logic, each harmless while the stored band step was close to th
    cycle, and the model's residue check, which fits the code step on the last ramps, stopped the run (code step
    -114 against -64.5 +- 20.7).
 2. A preset start never measures the band step. Its jumps use `STEP`, 48 LSB after reset, where the present ring
-   steps by 62 LSB at 9.95 at tt and by 96 at ss (the band tables of the corner files). Acquisition then jumped the integrator by the wrong amount at each
+   steps by 62 LSB at 9.95 at tt and by 96 at ss (the band tables of the model corner files). Acquisition then jumped the integrator by the wrong amount at each
    band step, and at 9.95 both neighbouring bands hold the target near the edges of the 85 to 170 window (fine 106
    on band 22 and 168 on band 21 at tt), so the band went back and forth for about 390 cycles. At ss after the -4%
    step each tracking window ended with the loop not yet steady, and the loop went back to acquisition again.
@@ -49,7 +49,7 @@ fails above 1% (`logic_corner_band_error_pct`), so that a DCO change can't leave
 ## Results
 
 Preset starts two bands off at 9.95, seeds 1 to 6, and the DCO steps of `python3 -m bench.logic corners`, on the
-logic of f84dca1 and the model corner files of block runs of d85af8b's circuits (the tt file is identical to the
+logic of f84dca1 and the model corner files of the clean-clone CI run of c2e542c (the tt file is identical to the
 committed one):
 
 | Corner | Two bands high | Two bands low | -4% DCO step, relock | +4% DCO step, relock |

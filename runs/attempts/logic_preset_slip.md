@@ -4,7 +4,7 @@ Every run below was made on 22 December 2026 with the model built from the logic
 file `tests/cases/logic_corner_tt.txt` (`make logic-corner` on 6b048d7) unless a corner is named. The ss and ff
 corner files are the blocks bench's model corner files of `signoff sim signoff/laitro.toml blocks --corner ss` and
 `--corner ff` on d85af8b (blocks dco, dtc, divider, detectors and noise_budget), and the tt file of the same run is
-identical to the committed one. "Seeds" are the model's noise seeds 1 to 6 of `preset_bands_high` and
+identical to the committed one. All three are identical to those of the clean-clone CI run of c2e542c. "Seeds" are the model's noise seeds 1 to 6 of `preset_bands_high` and
 `preset_bands_low`.
 
 ## Logic variants
