@@ -35,24 +35,24 @@ goes back to the band search instead until a search has run, because its stored 
 LMS holds k while the loop slips.
 
 The DTC is drawn by a Magic script (`layout/dtc.tcl`), passes DRC and LVS, and every bench simulates its extracted
-netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of 8b601f7 the
-drawn DTC measures 420.5 by 95.9 um (40,326 um²) and the routed logic 392.9 um square (0.154 mm²), and
+netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of 6c1e760 the
+drawn DTC measures 420.5 by 95.9 um (40,326 um²) and the routed logic 390.2 um square (0.152 mm²), and
 `doc/datasheet.md` gives the area of every block, the undrawn ones estimated. `signoff/pending` lists every open item
 with its reason, among them the extracted DTC's largest step, the calibration of integer and near-integer cold
 starts, and the routed logic's setup slack at the slow corner.
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` on commit 8b601f7, with an empty HOME and nothing else on the
-machine. Its `make test` passed (668 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
+The figures come from one clean-clone run of `.ci/run` on commit 6c1e760, with an empty HOME and nothing else on the
+machine. Its `make test` passed (672 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
 The drawn DTC's own configuration (`signoff run signoff/dtc.toml`) passed DRC, LVS, extraction and its layout fault,
 and ended SIGNOFF OPEN on its one row, which the sign-off judges on the schematic while the bias cell that feeds the
 DTC's bench is not drawn. `signoff run signoff/laitro.toml` met 18 of its 27 rows and ended SIGNOFF OPEN. Every miss
 is in `signoff/pending`: the extracted DTC's largest step and the fractional spur at ff that follows from its curve,
-the LMS residual, settling and lock time of the cold starts, four of the logic bench's cases on the corner file of
-the present DCO ring, the transistor run's worst edge at tt (128 ps after a trim that missed by 1,960 ppm), and the routed logic's setup slack
+the LMS residual, settling and lock time of the cold starts, two of the logic bench's cases (a cold start at 9.4926
+that locks at 10.35 us and a k preset that first locks 2.52% off), the transistor run's worst edge at tt (128 ps after a trim that missed by 1,960 ppm), and the routed logic's setup slack
 at the slow corner. All three faults were caught. The DCO keeper fault took the fastest band at ss from 1185 MHz to
-943.5 MHz, and the DTC curve fault gave fractional tones of -23.6 dBc and worse before a spur run at 8.0156 stopped
+943.5 MHz, and the DTC curve fault gave fractional tones of -23.9 to -25.9 dBc before a spur run at 8.0156 stopped
 the model on an assertion, while the clean curve gave -36.6 dBc.
 
 "Model" figures come from the real-number model fitted to the block benches of the same run, "schematic" ones from
@@ -60,9 +60,9 @@ the transistor benches, and "extracted" ones from benches on the drawn DTC's ext
 run simulates the extracted DTC, so the loop's rows are named "schematic with the extracted dtc". The Status column
 is the sign-off's own word, which calls every row of this configuration "on the schematic" while any cell is one.
 Rows whose limit says "plan" are the plan's budgets, printed by the benches but not rows of the specification. The
-table and `doc/datasheet.md` are written by `python3 doc/datasheet.py 8b601f7 --run RUN/build/signoff/laitro
+table and `doc/datasheet.md` are written by `python3 doc/datasheet.py 6c1e760 --run RUN/build/signoff/laitro
 --dtc-run RUN/build/signoff/dtc/report.json --readme README.md` on that run's clone (RUN), which is what
-`make datasheet LABEL=8b601f7` does inside the clone itself.
+`make datasheet LABEL=6c1e760` does inside the clone itself.
 
 | Row or figure | Limit | tt | ss | ff | Status | From |
 |---|---|---|---|---|---|---|
@@ -88,11 +88,11 @@ table and `doc/datasheet.md` are written by `python3 doc/datasheet.py 8b601f7 --
 | Largest edge error at the detector in the ten reference cycles on transistors (ps) | at most 100 | 128 | 34.9 | 83.2 | missed on the schematic | schematic with the extracted dtc |
 | Analog supply power in lock near 1.0 GHz (mW) | at most 12 (tt) | 9.69 |  |  | met on the schematic | schematic with the extracted dtc, closed-loop run |
 | Model against transistors on the response to a reference phase step (%) | at most 20 | 8.89 | 19.6 | 1.39 | met on the schematic | model and schematic |
-| Failures of the self-checking logic bench closed around the model (failures) | at most 0 (tt) | 4 |  |  | missed | model with the real logic |
+| Failures of the self-checking logic bench closed around the model (failures) | at most 0 (tt) | 2 |  |  | missed | model with the real logic |
 | Calibration reports failure on a DTC whose range is too short (flag) | at least 1 (tt) | 1 |  |  | met | model with the real logic |
 | Outputs still unknown after reset (outputs) | at most 0 (tt) | 0 |  |  | met | logic, Icarus reset test |
-| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | -8.28 |  |  | missed | routed logic |
-| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | 0.206 |  |  | met | routed logic |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | -9.12 |  |  | missed | routed logic |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | 0.133 |  |  | met | routed logic |
 | Detailed-routing DRC violations of the logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
 | Antenna violations of the routed logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
 | Slew, capacitance and fanout violations of the routed logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
@@ -250,7 +250,7 @@ more cases outside CI (cold starts on 26 channels with eight seeds, k presets, b
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
 The tuning curves are drawn by `doc/plots/dco_tuning.py` from the DCO bench's band tables at tt, ss and ff in the
-clean-clone run of 45f4e90 (the same circuits and figures as that of 8b601f7), and at the two crossings of the passives against the transistors from `make crossings`
+clean-clone run of 45f4e90 (the same circuits and figures as that of 6c1e760), and at the two crossings of the passives against the transistors from `make crossings`
 (`--blocks dco`) on the same circuits.
 
 ## Using it
@@ -282,24 +282,25 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 CI runs both configurations at once. Inside the blocks bench the blocks run side by side, as do the DCO bench's
 sweeps, its start, drift and stopped runs, and each mismatch sample's DTC and DCO parts. The DTC curve check sweeps
-in four pieces side by side. In the clean-clone run of 8b601f7 each bench took, in CPU seconds:
+in four pieces side by side. In the clean-clone run of 6c1e760 each bench took, in CPU seconds:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, of which | 2,540 | 2,428 | 2,708 |
-| DCO (sweep, dynamics, drift) | 1,222 | 1,156 | 1,246 |
-| DTC, extracted | 708 | 691 | 716 |
-| phase sweep | 298 | 282 | 375 |
-| noise budget | 95 | 94 | 144 |
-| model | 29 | 24 | 28 |
-| loop (the transistor runs) | 1,470 (582) | 1,568 (673) | 1,785 (835) |
-| mismatch, five samples at tt | 3,531 | | |
+| blocks, of which | 2,941 | 2,857 | 3,246 |
+| DCO (sweep, dynamics, drift) | 1,448 | 1,387 | 1,545 |
+| DTC, extracted | 832 | 833 | 882 |
+| phase sweep | 300 | 290 | 402 |
+| noise budget | 121 | 116 | 173 |
+| model | 35 | 30 | 27 |
+| loop (the transistor runs) | 2,441 (975) | 2,367 (1,044) | 2,878 (1,355) |
+| mismatch, five samples at tt | 3,688 | | |
 | logic | 17 | | |
-| flow | 1,769 | | |
-| DTC's own configuration, three corners | 2,122 | | |
+| flow | 2,369 | | |
+| DTC's own configuration, three corners | 2,530 | | |
 
-The whole run took 60 minutes on 8 cores and 359 minutes of CPU: the spec check 50 minutes, then the faults 8
-minutes. That is still far over the 150 CPU-minutes (190 with the layout and the flow) that a 2-core machine
+The whole run took 73 minutes on 8 cores and 456 minutes of CPU: the spec check 62 minutes, then the faults 10
+minutes. The clean-clone run of 8b601f7 in an earlier session took 60 minutes and 359 minutes of CPU,
+with the same benches on the same circuits (its DCO bench took 1,222 s at tt). That is still far over the 150 CPU-minutes (190 with the layout and the flow) that a 2-core machine
 allows, and CI's CPU stands in `signoff/pending` (`ci_cpu`). The figures are the CPU of each bench's own runs with
 the rest of CI on the other cores, which raises them by up to two to four times against a bench run alone.
 

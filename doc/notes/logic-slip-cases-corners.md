@@ -58,12 +58,12 @@ committed one):
 | ss | 7.36 to 8.27 us | 7.02 to 8.80 us | 5.55 us | 5.06 us |
 | ff | 7.37 to 7.88 us | 7.72 to 8.76 us | 5.37 us | 4.74 us |
 
-No run stopped the model. All 21 corner cases pass at the three corners. The model rows of the blocks bench
-(LMS error and settling, lock time, spurs, jitter) came out as in the clean-clone CI run of 8b601f7 at every
-corner, figure for figure.
+No run stopped the model. All 21 corner cases pass at the three corners. In the clean-clone CI run of 6c1e760
+the model rows of the blocks bench (LMS error and settling, lock time, spurs, jitter) came out as in that of 8b601f7
+at every corner, figure for figure.
 
-Still missed, on the tt corner file: `band_sweep` at 9.4926 locks at 10.35 us with seed 1, and `k_high` with seed 5 and four k presets of the logic sweep at 9.95 declare their first lock with
-k 2.40 to 3.19% off. With the earlier ring's band lines in the same file these runs pass, but over more seeds both
+Still missed, on the tt corner file: `band_sweep` at 9.4926 locks at 10.35 us with seed 1, and `k_high` with seed 5
+and four k presets of the logic sweep at 9.95 declare their first lock with k 2.40 to 3.19% off. With the earlier ring's band lines in the same file these runs pass, but over more seeds both
 files miss alike: k presets at 9.95 more than 2% off at the first lock in 15 and 19 of 192 runs, and cold starts
 across a band near 9.5 after 10 us in 0 and 2 of 252 (worst 9.79 and 10.35 us). The first is LMS counting as settled
 on chance reversals (design review T3), and the second the tail of the lock time, whose search takes 2.63 us
