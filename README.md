@@ -49,8 +49,8 @@ The drawn DTC's own configuration (`signoff run signoff/dtc.toml`) passed DRC, L
 and ended SIGNOFF OPEN on its one row, which the sign-off judges on the schematic while the bias cell that feeds the
 DTC's bench is not drawn. `signoff run signoff/laitro.toml` met 18 of its 27 rows and ended SIGNOFF OPEN. Every miss
 is in `signoff/pending`: the extracted DTC's largest step and the fractional spur at ff that follows from its curve,
-the LMS residual, settling and lock time of the cold starts, two of the logic bench's cases (a cold start at 9.4926
-that locks at 10.35 us and a k preset that first locks 2.52% off), the transistor run's worst edge at tt (128 ps after a trim that missed by 1,960 ppm), and the routed logic's setup slack
+the LMS residual, settling and lock time of the cold starts, two of the logic bench's cases (in the model, a cold start at
+9.4926 that locks at 10.35 us and a k preset that first locks 2.52% off), the transistor run's worst edge at tt (128 ps after a trim that missed by 1,960 ppm), and the routed logic's setup slack
 at the slow corner. All three faults were caught. The DCO keeper fault took the fastest band at ss from 1185 MHz to
 943.5 MHz, and the DTC curve fault gave fractional tones of -23.9 to -25.9 dBc before a spur run at 8.0156 stopped
 the model on an assertion, while the clean curve gave -36.6 dBc.

@@ -68,3 +68,10 @@ files miss alike: k presets at 9.95 more than 2% off at the first lock in 15 and
 across a band near 9.5 after 10 us in 0 and 2 of 252 (worst 9.79 and 10.35 us). The first is LMS counting as settled
 on chance reversals (design review T3), and the second the tail of the lock time, whose search takes 2.63 us
 (`laitro:spec:lock_time`). `runs/attempts/logic_preset_slip.md` keeps the variants and these runs.
+
+Beyond the bench's cases, preset starts one and two bands off at seven channels from 8.0 to 10.0, seeds 1 to 6, on
+the logic of 6c1e760 and the model corner files of its clean-clone CI run (504 runs) never stopped the model, and
+501 locked within 10 us. Three starts one band off locked at 10.04 and 10.09 us at tt (9.5 and 9.95, seeds 4 and
+1) and 10.40 us at ff (8.3, seed 6). In the one at 9.95 the search had ended at 3.41 us, and k then wandered by about 8%
+over long runs of equal signs before the LMS ladder settled, which is the same tail as that of the cold starts
+(`logic_preset_one_band` in `signoff/pending`).
