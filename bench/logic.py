@@ -23,7 +23,7 @@ LOCKED_CYCLES = 100
 SWEEP_SHARES = [round(0.05 * step, 2) for step in range(21)]
 SWEEP_CHANNEL = 9.5
 FINE_SHORT_OFFSET = 0.9
-BENCH_KEYS = {"k_error", "band_offset", "seeds", "write_cycles", "step_at"}
+BENCH_KEYS = {"k_error", "band_offset", "seeds", "write_cycles", "step_at", "channels"}
 REFERENCE_PERIOD_US = 0.01
 
 
@@ -118,6 +118,11 @@ def locks_in_time(figures):
     return need(figures, "lock_time_us", lambda v: 0 <= v <= LOCK_LIMIT_US, f"0 to {LOCK_LIMIT_US:g}") + held(figures)
 
 
+def rule_preset_release(figures):
+    """A preset start on its band locks in time without leaving tracking, as the register table promises."""
+    return locks_in_time(figures) + need(figures, "reacquisitions", lambda v: v == 0, "0")
+
+
 def rule_short_dtc(figures):
     return need(figures, "cal_fail", lambda v: v == 1, "1") + need(figures, "first_lock_cycle", lambda v: v < 0, "no lock")
 
@@ -196,6 +201,7 @@ CASES = [
     ("register_clamp", rule_clamp),
     ("preset_bands_low", locks_in_time),
     ("preset_bands_high", locks_in_time),
+    ("preset_release", rule_preset_release),
     ("dco_step_down", rule_dco_step),
     ("dco_step_up", rule_dco_step),
     ("write_down_start", rule_write_start),
@@ -205,8 +211,15 @@ CASES = [
 
 def case_runs(name, pairs, bands, delays):
     """(run name, run text) of each run of a case: the band sweep has one a step, fine_short one, a case with
-    seeds one a seed, and one with write_cycles one a write instant."""
+    channels one a channel and seed, one with seeds one a seed, and one with write_cycles one a write instant."""
     keys = dict(pairs)
+    if "channels" in keys:
+        try:
+            channels = [float(value) for value in keys["channels"].split()]
+        except ValueError:
+            raise ModelError(f"{name}: channels '{keys['channels']}' are not numbers") from None
+        return [(f"{name}_{channel:g}_seed{seed}".replace(".", "p"), fill(pairs, bands, delays, channel, seed))
+                for channel in channels for seed in range(1, int(keys.get("seeds", 1)) + 1)]
     if "seeds" in keys:
         return [(f"{name}_seed{seed}", fill(pairs, bands, delays, seed=seed)) for seed in range(1, int(keys["seeds"]) + 1)]
     if "write_cycles" in keys:
@@ -429,9 +442,9 @@ def right_way(folder, binary=model.MODEL, seeds=4):
     return 0
 
 
-# The slip and start-up write cases, outside CI, on the model corner files of a blocks run at other corners
-CORNER_CASES = ("preset_bands_low", "preset_bands_high", "dco_step_down", "dco_step_up", "channel_down",
-                "write_down_start", "write_up_start")
+# The slip, preset release and start-up write cases, outside CI, on the model corner files of a blocks run at other corners
+CORNER_CASES = ("preset_bands_low", "preset_bands_high", "preset_release", "dco_step_down", "dco_step_up",
+                "channel_down", "write_down_start", "write_up_start")
 
 
 def other_corners(paths, binary):

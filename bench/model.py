@@ -36,6 +36,8 @@ LMS_CHANNELS = (9.95, 8.0625, 9.3, 9.5, 9.7)
 # the integer before they move to it
 COLD_START_CHANNELS = (9.95, 8.001, 9.0, 9.001, 9.97, 9.999)
 COLD_START_CYCLES = 4000
+# Preset starts on the preset band with the divider released as the sequencer releases it, across the range
+PRESET_RELEASE_CHANNELS = tuple(8.0 + 0.25 * step for step in range(9))
 SEEDS = tuple(range(1, 9))
 LMS_PRESET_ERROR = 0.4
 LMS_CYCLES = 6000
@@ -567,6 +569,25 @@ def cold_start_figures(corner, delays, folder, channels=COLD_START_CHANNELS, see
     return rows
 
 
+def preset_release_figures(corner, bands, delays, folder, channels=PRESET_RELEASE_CHANNELS, seeds=SEEDS):
+    """One row a preset start over the channels and seeds, with the presets of the channel and the divider released
+    as the sequencer releases it: the lock time and whether the loop left tracking."""
+    rows = []
+    length = LOCK_CYCLES * REFERENCE_PERIOD_PS * 1e-6
+    for channel in channels:
+        for seed in seeds:
+            name = f"release_{channel:g}_seed{seed}".replace(".", "p")
+            keys = loop_keys(bands, delays, channel, seed=seed, cycles=LOCK_CYCLES, preset_release=1)
+            figures = run_model(corner, run_text(**keys), folder, name)
+            row = {"run": name, "channel": channel, "seed": seed,
+                   "lock_time_us": reached(figures, "lock_time_us", name, length, "lock"),
+                   "reacquisitions": figure(figures, "reacquisitions", name)}
+            print(f"* model {name}: N.frac {channel:g}, seed {seed}, first lock at {row['lock_time_us']:.3g} us, "
+                  f"{row['reacquisitions']:g} returns from tracking")
+            rows.append(row)
+    return rows
+
+
 def figure(figures, key, name):
     """A figure of a model run, which must be there and be a number."""
     value = figures.get(key)
@@ -778,7 +799,9 @@ def measure(session):
     starts = cold_start_figures(corner, delays, folder)
     figures["lms_gain_error_pct"] = pick_worst(lms + starts, "gain_error_pct", "LMS gain error", "%", magnitude=True)[0]
     figures["lms_settle_us"] = pick_worst(lms, "settle_us", "LMS settling", "us")[0]
-    figures["lock_time_us"] = pick_worst(lms + starts, "lock_time_us", "lock time", "us")[0]
+    releases = preset_release_figures(corner, bands, delays, folder)
+    pick_worst(releases, "lock_time_us", "lock time of a released preset start", "us")
+    figures["lock_time_us"] = pick_worst(lms + starts + releases, "lock_time_us", "lock time", "us")[0]
     figures["lms_precal_error_pct"] = next(row["precal_error_pct"] for row in starts
                                            if row["channel"] == DEFAULT_CHANNEL and row["seed"] == SEED)
     sys.stdout.flush()

@@ -777,12 +777,19 @@ module laitro_model;
     end
   endtask
 
-  // The first divider edge is placed so that its trip lands phase_error_ps after a reference
-  // edge, as the loop bench starts from preset codes with a phase error. The DCO starts settled
-  // at its preset codes, as the loop bench's does.
+  // The DCO starts settled at its preset codes, as the loop bench's does. With preset_release the
+  // divider counts from the next DCO edge, as the sequencer's release does in the IP. Otherwise
+  // the first divider edge is placed so that its trip lands phase_error_ps after a reference
+  // edge, as the loop bench starts from preset codes with a phase error.
   task automatic preset_start();
     int index;
     lag_mhz = 0.0;
+    if (parameters.preset_release != 0) begin
+      start_cycle = next_reference;
+      divider_started = 1;
+      restart();
+      return;
+    end
     index = next_reference;
     first_edge_time = reference_time(index) + parameters.phase_error_ps - dtc.delay(applied.code) -
                       parameters.divider_latency_ps;

@@ -113,6 +113,7 @@ package laitro_model_pkg;
     real flicker_tau_ns[$];
     real flicker_rms_ps[$];
     int  dco_hold = 0;
+    int  preset_release = 0;
     real reference_jitter_ps = 0.0;
     real dtc_noise_ps = 0.0;
     real bbpd_noise_ps = 0.0;
@@ -278,6 +279,7 @@ package laitro_model_pkg;
           "drift_unit":          drift_unit = whole(tokens[1], 0, 2);
           "residue_checks":      residue_checks = whole(tokens[1], 0, 1);
           "dco_hold":            dco_hold = whole(tokens[1], 0, 1);
+          "preset_release":      preset_release = whole(tokens[1], 0, 1);
           default:               fail($sformatf("unknown key '%s'", tokens[0]));
         endcase
       end

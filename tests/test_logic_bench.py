@@ -38,7 +38,8 @@ def good(**changes):
 
 @pytest.mark.parametrize("rule", [logic.locks_in_time, logic.rule_k_preset, logic.rule_integer_drift,
                                   logic.rule_channel_down, logic.rule_write, logic.rule_start_near_integer,
-                                  logic.rule_band_step, logic.rule_clamp, logic.rule_dco_step, logic.rule_write_start])
+                                  logic.rule_band_step, logic.rule_clamp, logic.rule_dco_step, logic.rule_write_start,
+                                  logic.rule_preset_release])
 def test_rules_pass_a_good_run(rule):
     assert rule(good()) == []
 
@@ -53,6 +54,8 @@ def test_rules_pass_a_good_run(rule):
     (logic.rule_k_preset, "lms_gain_error_pct", 2.5),
     (logic.rule_k_preset, "lms_gain_error_pct", float("nan")),
     (logic.rule_k_preset, "reacquisitions", 1),
+    (logic.rule_preset_release, "reacquisitions", 1),
+    (logic.rule_preset_release, "lock_time_us", 10.5),
     (logic.rule_dco_step, "first_lock_cycle", 1600),
     (logic.rule_dco_step, "step_lock_drop", 0),
     (logic.rule_dco_step, "step_lock_us", 10.5),
@@ -125,6 +128,20 @@ def test_case_runs_cover_seeds_and_write_instants(corner):
     writes = logic.case_runs("write_down_start", logic.read_case(model.CASES / "logic_write_down_start.txt"), bands, delays)
     cycles = [int(dict(line.split(" ", 1) for line in text.splitlines())["write_cycle"]) for _, text in writes]
     assert min(cycles) == 40 and max(cycles) == 340 and len(cycles) >= 6
+
+
+def test_case_runs_cover_channels_and_seeds(corner):
+    bands, delays = corner
+    pairs = [("channel", "auto"), ("channels", "8.25 9.5"), ("seeds", "2"), ("preset_band", "auto"),
+             ("preset_release", "1")]
+    runs = logic.case_runs("release", pairs, bands, delays)
+    assert [name for name, _ in runs] == ["release_8p25_seed1", "release_8p25_seed2", "release_9p5_seed1",
+                                          "release_9p5_seed2"]
+    keys = dict(line.split(" ", 1) for line in runs[3][1].splitlines())
+    assert (float(keys["channel"]), keys["seed"], keys["preset_release"]) == (9.5, "2", "1")
+    assert int(keys["preset_band"]) == model.preset_for(bands, 9.5)[0] and "channels" not in keys
+    with pytest.raises(ModelError, match="not numbers"):
+        logic.case_runs("release", [("channel", "auto"), ("channels", "8.2x")], bands, delays)
 
 
 def write_lock_file(path, flags):

@@ -315,6 +315,7 @@ def test_missing_parameter_file_fails(model, tmp_path):
     (None, "drift 100 1\ndrift 50 2", "rising cycles"),
     (None, "write_cycle 100", "go together"),
     (None, "drift_unit 2", "drift_range_pct"),
+    (None, "preset_release 2", "outside 0 to 1"),
 ])
 def test_garbled_line_fails(model, tmp_path, key, bad, message):
     lines = [line for line in (CASES / "model_run_loop.txt").read_text().splitlines()
@@ -511,6 +512,53 @@ def test_cold_start_of_a_bad_model_output_fails(tmp_path, monkeypatch, printed, 
     delays = bench_model.read_corner(TT_CORNER)[1]
     with pytest.raises(ModelError, match=message):
         bench_model.cold_start_figures(TT_CORNER, delays, tmp_path, channels=(9.001,), seeds=(1,))
+
+
+def first_edge_error(path):
+    errors = column(path, "edge_error_ps")
+    return errors[np.isfinite(errors)][0]
+
+
+def test_released_preset_start_counts_from_the_next_dco_edge(model, tmp_path):
+    # At 9.95 on the tt corner file the released divider's first trip leads its reference edge by about 0.9 ns,
+    # wherever the placed start would have put it; a placed start lands within a few ps of phase_error_ps
+    bands, delays = bench_model.read_corner(TT_CORNER)
+    firsts = {}
+    for release, phase in ((1, -1000), (1, 500), (0, 0), (0, 500)):
+        keys = bench_model.loop_keys(bands, delays, 9.95, cycles=40, phase_error_ps=phase, preset_release=release)
+        run_file = tmp_path / f"run_{release}_{phase}.txt"
+        run_file.write_text(bench_model.run_text(**keys))
+        done, _ = run_loop(model, tmp_path, run_file, TT_CORNER)
+        assert done.returncode == 0, done.stdout + done.stderr
+        firsts[release, phase] = first_edge_error(tmp_path / "edges.csv")
+    assert firsts[1, -1000] == firsts[1, 500]
+    assert -1500 < firsts[1, 500] < -400
+    assert abs(firsts[0, 0]) < 50 and abs(firsts[0, 500] - 500) < 50
+
+
+def test_preset_release_rows_cover_channels_and_seeds(model, tmp_path):
+    bands, delays = bench_model.read_corner(TT_CORNER)
+    rows = bench_model.preset_release_figures(TT_CORNER, bands, delays, tmp_path, channels=(9.0, 9.5), seeds=(2, 3))
+    assert [(row["channel"], row["seed"]) for row in rows] == [(9.0, 2), (9.0, 3), (9.5, 2), (9.5, 3)]
+    text = (tmp_path / "release_9p5_seed3.run").read_text()
+    assert "preset_release 1\n" in text and "seed 3\n" in text
+    assert all(0 < row["lock_time_us"] < 30 and row["reacquisitions"] >= 0 for row in rows)
+
+
+@pytest.mark.parametrize("printed, message", [
+    ("lock_time_us = 7.5\n", "printed no reacquisitions"),
+    ("lock_time_us = -3\nreacquisitions = 0\n", "not a time"),
+    ("lock_time_us = 7.5\nreacquisitions = x\n", "can't read 'reacquisitions = x'"),
+])
+def test_preset_release_of_a_bad_model_output_fails(tmp_path, monkeypatch, printed, message):
+    fake = tmp_path / "fake_model"
+    fake.write_text(f"#!/bin/sh\nprintf '{printed}'\n")
+    fake.chmod(0o755)
+    real = bench_model.run_model
+    monkeypatch.setattr(bench_model, "run_model", lambda *args, **keys: real(*args, model=fake, **keys))
+    bands, delays = bench_model.read_corner(TT_CORNER)
+    with pytest.raises(ModelError, match=message):
+        bench_model.preset_release_figures(TT_CORNER, bands, delays, tmp_path, channels=(9.5,), seeds=(1,))
 
 
 def test_lms_rows_cover_channels_presets_and_seeds(model, tmp_path):
