@@ -268,6 +268,8 @@ def reset_test(folder):
 SWEEP_CHANNELS = (8.0, 8.001, 8.03, 8.0625, 8.2, 8.37, 8.5, 8.77, 8.97, 8.999, 9.0, 9.001, 9.03, 9.3, 9.5, 9.55,
                   9.7, 9.95, 9.97, 9.99, 9.999, 10.0)
 SWEEP_SEEDS = 8
+# Preset starts released as the sequencer releases the divider, every 0.05 from 8.0 to 10.0
+RELEASE_CHANNELS = tuple(round(8.0 + 0.05 * step, 2) for step in range(41))
 SWEEP_WORKERS = 2
 
 
@@ -302,6 +304,10 @@ def sweep_runs(bands, delays, seeds=SWEEP_SEEDS):
             runs.append(("dco_step", f"step_{channel:g}_{percent:+d}",
                          {**preset(channel), "channel": channel, "cycles": 3500, "seed": 3, "drift_unit": 0,
                           "drift": [(0, 0), (1500, 0), (1501, percent)]}))
+    for channel in RELEASE_CHANNELS:
+        for seed in range(1, seeds + 1):
+            runs.append(("release", f"release_{channel:g}_{seed}", {**preset(channel), "channel": channel, "cycles": 3000,
+                                                                  "seed": seed, "preset_release": 1}))
     for phase_error in (-300, -100, -30):
         runs.append(("lead", f"lead_{phase_error:+d}", {**preset(9.95), "channel": 9.95, "cycles": 2000, "seed": 1,
                                                         "phase_error_ps": phase_error}))
@@ -322,6 +328,8 @@ def sweep_verdict(group, figures):
         return rule_write_start(figures)
     if group == "dco_step":
         return rule_dco_step(figures)
+    if group == "release":
+        return rule_preset_release(figures)
     reasons = locks_in_time(figures) if group != "preset_band" else held(figures)
     if group == "k_preset":
         reasons += rule_k_preset(figures)
@@ -345,19 +353,19 @@ def lock_point_corner(text):
     return "\n".join(lines) + "\n"
 
 
-def sweep(folder, binary=model.MODEL, seeds=SWEEP_SEEDS):
-    """Run the sweep on the logic bench's corner file and print the worst figures of each group."""
+def sweep(folder, binary=model.MODEL, seeds=SWEEP_SEEDS, corner_file=CORNER):
+    """Run the sweep on a corner file, by default the logic bench's, and print the worst figures of each group."""
     from concurrent.futures import ThreadPoolExecutor
 
-    bands, delays = model.read_corner(CORNER)
+    bands, delays = model.read_corner(corner_file)
     runs = sweep_runs(bands, delays, seeds)
     folder.mkdir(parents=True, exist_ok=True)
     lagging = folder / "corner_lock_point.txt"
-    lagging.write_text(lock_point_corner(CORNER.read_text()))
+    lagging.write_text(lock_point_corner(Path(corner_file).read_text()))
 
     def one(run):
         group, name, keys = run
-        corner = lagging if group == "lead" else CORNER
+        corner = lagging if group == "lead" else corner_file
         figures = model.run_model(corner, model.run_text(**keys), folder, name, model=binary, check=False)
         if group == "dco_step" and figures["returncode"] == 0:
             figures["step_at"] = 1500
@@ -366,7 +374,7 @@ def sweep(folder, binary=model.MODEL, seeds=SWEEP_SEEDS):
 
     with ThreadPoolExecutor(SWEEP_WORKERS) as pool:
         results = list(pool.map(one, runs))
-    print(f"* logic sweep on {CORNER.relative_to(ROOT)}, {len(results)} runs in {folder}")
+    print(f"* logic sweep on {model.shown_path(corner_file)}, {len(results)} runs in {folder}")
     misses = 0
     for group in dict.fromkeys(group for group, _, _ in results):
         rows = [(name, figures) for kind, name, figures in results if kind == group]
@@ -474,7 +482,12 @@ def main(argv):
             return 1
     if len(argv) > 1 and argv[1] == "sweep":
         folder = ROOT / "build" / "logic-sweep"
-        return sweep(folder, Path(argv[2]) if len(argv) > 2 else model.MODEL)
+        try:
+            return sweep(folder, Path(argv[2]) if len(argv) > 2 else model.MODEL,
+                         corner_file=Path(argv[3]).resolve() if len(argv) > 3 else CORNER)
+        except ModelError as error:
+            print(f"sweep failed: {error}", file=sys.stderr)
+            return 1
     start = time.process_time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "logic")) / "logic"
     binary = Path(argv[1]) if len(argv) > 1 else model.MODEL

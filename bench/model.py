@@ -800,7 +800,8 @@ def measure(session):
     figures["lms_gain_error_pct"] = pick_worst(lms + starts, "gain_error_pct", "LMS gain error", "%", magnitude=True)[0]
     figures["lms_settle_us"] = pick_worst(lms, "settle_us", "LMS settling", "us")[0]
     releases = preset_release_figures(corner, bands, delays, folder)
-    pick_worst(releases, "lock_time_us", "lock time of a released preset start", "us")
+    figures["preset_release_lock_us"] = pick_worst(releases, "lock_time_us", "lock time of a released preset start",
+                                                   "us")[0]
     figures["lock_time_us"] = pick_worst(lms + starts + releases, "lock_time_us", "lock time", "us")[0]
     figures["lms_precal_error_pct"] = next(row["precal_error_pct"] for row in starts
                                            if row["channel"] == DEFAULT_CHANNEL and row["seed"] == SEED)

@@ -67,6 +67,8 @@ PLAN = [
      "schematic, buffer bench"),
     ("Transistor run start, against its +10 ps aim (ps)", "loop", "loop_transistor_start_error_ps", -20, 20,
      "plan: 20", "schematic, transistor run"),
+    ("Latest lock of a preset start with the divider released as the sequencer releases it, part of the lock row (us)",
+     "blocks", "preset_release_lock_us", None, None, "printed", "model"),
     ("Detector lock point in the settling run (ps)", "loop", "loop_detector_lock_point_ps", None, None, "printed",
      "schematic, settling run"),
 ]

@@ -81,6 +81,7 @@ def test_plan_figures_are_judged_on_every_corner(case):
     assert line_of(results, "DCO gain near 1 GHz")[-2] == "within plan"
     assert line_of(results, "Detector lock point")[2:] == ["-18.8", "-15.6", "-19.6", "printed",
                                                          "schematic, settling run"]
+    assert line_of(results, "Latest lock of a preset start")[2:] == ["5.91", "6.12", "5.04", "printed", "model"]
 
 
 def test_power_sums_the_blocks(case):

@@ -231,7 +231,10 @@ def test_short_dtc_case_raises_cal_fail(binary, corner, tmp_path):
 def test_sweep_runs_cover_the_groups(corner):
     runs = logic.sweep_runs(*corner, seeds=2)
     groups = {group for group, _, _ in runs}
-    assert groups == {"cold", "k_preset", "preset_band", "dco_step", "write", "lead"}
+    assert groups == {"cold", "k_preset", "preset_band", "dco_step", "write", "lead", "release"}
+    released = [keys for group, _, keys in runs if group == "release"]
+    assert len(released) == 41 * 2 and all(keys["preset_release"] == 1 for keys in released)
+    assert {keys["channel"] for keys in released} == {round(8.0 + 0.05 * step, 2) for step in range(41)}
     writes = [keys["write_cycle"] for group, _, keys in runs if group == "write"]
     assert 40 <= min(writes) and max(writes) <= 340
     assert len({name for _, name, _ in runs}) == len(runs)
@@ -245,6 +248,13 @@ def test_sweep_verdict_of_each_group():
     assert logic.sweep_verdict("k_preset", good(reacquisitions=2, returncode=0))[0].startswith("reacquisitions")
     assert logic.sweep_verdict("write", good(write_lock_us=11.0, returncode=0))[0].startswith("write_lock_us")
     assert logic.sweep_verdict("dco_step", good(step_lock_drop=0, returncode=0))[0].startswith("step_lock_drop")
+    assert logic.sweep_verdict("release", good(reacquisitions=1, returncode=0))[0].startswith("reacquisitions")
+    assert logic.sweep_verdict("release", good(lock_time_us=10.2, returncode=0))[0].startswith("lock_time_us")
+
+
+def test_sweep_fails_on_a_missing_corner_file(tmp_path, capsys):
+    assert logic.main(["logic", "sweep", str(model.MODEL), str(tmp_path / "corner.txt")]) == 1
+    assert "sweep failed" in capsys.readouterr().err
 
 
 def test_lock_point_corner_moves_the_offset():
