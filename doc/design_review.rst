@@ -568,3 +568,8 @@ with its noise varied, and swept the spur over more channels than its bench used
      - serious
      - LMS holds while slipping. A loss on presets runs the search.
      - Logic bench, six seeds.
+   * - T22
+     - A preset start released as the circuit releases it leads by up to 3 ns; the slip rule then ran the search.
+     - minor
+     - A start paired one edge off pulls in in the acquisition gear.
+     - Logic bench ``preset_release``; lock row.

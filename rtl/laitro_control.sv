@@ -106,7 +106,7 @@ module laitro_control (
   logic       sequencer_hold;
   logic       acquire_sign;
   logic       band_up, band_down;
-  logic       lost, steady, holding, slipping;
+  logic       lost, steady, holding, slipping, paired_off;
   logic [13:0] integrator;
 
   // An integrator at a rail with no band left to step can't be helped by tracking or acquisition
@@ -151,6 +151,7 @@ module laitro_control (
     .search_band   (search_band),
     .acquire_sign  (acquire_sign),
     .lost          (lost),
+    .paired_off    (paired_off),
     .steady        (steady),
     .retune        (retune),
     .move          (move),
@@ -359,7 +360,8 @@ module laitro_control (
     .lock       (lock),
     .from_presets (from_presets),
     .lost       (lost),
-    .slipping   (slipping)
+    .slipping   (slipping),
+    .paired_off (paired_off)
   );
 
 endmodule

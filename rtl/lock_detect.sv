@@ -1,19 +1,21 @@
 `timescale 1ns/1ps
 
-// The loop counts as steady after 64 tracking cycles in which the integrator stays within
-// 4 LSB of its value at the start of the window and no run of equal signs is longer than 12,
-// with the signs about even in the acquisition gear. Lock is declared while the loop is steady
-// in the tracking gear and LMS has been ready (settled, or frozen at an integer) for 64 cycles.
-// A fifth cycle with a PFD output still high at the logic edge restarts the window. A PFD output
-// is only still high there when the edges are more than half a period apart, which a locked
-// loop never is and a slipping one is about half the time. Once locked, a run of 64 equal
-// signs, 16 such PFD cycles in the present and the last window, or a channel write outside the
-// tracking range drops lock. Before the first lock, two windows in a row with 16 such cycles each, or tracking for
-// the backstop count without lock, ask for re-acquisition, and a loop on presets with no band search since needs
-// one such window once LMS holds for a slip. While mask is high the loss rules
-// and the lock flag are held, and steady is still judged. LMS learns on a looser holding flag,
-// the same window in the tracking gear with runs of up to 32 equal signs, and not at all while
-// the loop slips.
+// The loop counts as steady after 64 tracking cycles in which the integrator stays within 4 LSB of
+// its value at the start of the window and no run of equal signs is longer than 12, with the signs
+// about even in the acquisition gear. Lock is declared while the loop is steady in the tracking
+// gear and LMS has been ready (settled, or frozen at an integer) for 64 cycles. A fifth cycle with
+// a PFD output still high at the logic edge restarts the window. A PFD output is only still high
+// there when the edges are more than half a period apart, which a locked loop never is and a
+// slipping one is about half the time. Once locked, a run of 64 equal signs, 16 such PFD cycles in
+// the present and the last window, or a channel write outside the tracking range drops lock. Before
+// the first lock, two windows in a row with 16 such cycles each, or tracking for the backstop count
+// without lock, ask for re-acquisition, and a loop on presets with no band search since needs one
+// such window once LMS holds for a slip. A loop whose PFD output has been high at every logic edge
+// since it began tracking, for 16 cycles and with no slip, is paired one edge off after a start
+// with a leading edge (paired_off), which the sequencer pulls in in the acquisition gear before the
+// two-window rule can read it as a slip. While mask is high the loss rules and the lock flag are
+// held, and steady is still judged. LMS learns on a looser holding flag, the same window in the
+// tracking gear with runs of up to 32 equal signs, and not at all while the loop slips.
 module lock_detect #(
   parameter int unsigned WINDOW_CYCLES   = 64,
   parameter int unsigned RUN_LIMIT       = 12,
@@ -41,7 +43,8 @@ module lock_detect #(
   output logic        holding,
   output logic        lock,
   output logic        lost,
-  output logic        slipping
+  output logic        slipping,
+  output logic        paired_off
 );
 
   localparam logic [6:0] RUN_TOP       = 7'(LOSS_RUN);
@@ -52,6 +55,8 @@ module lock_detect #(
   localparam logic [4:0] LOSS_LAST     = 5'(PENDING_LOSS - 1);
   localparam logic [4:0] LOSS_TOP      = 5'(PENDING_LOSS);
   localparam logic [9:0] BACKSTOP_LAST = 10'(BACKSTOP_CYCLES - 1);
+  // A standing lead is told from a slip's first run by as many PFD cycles as a slipped window holds
+  localparam logic [4:0] PAIRED_RUN    = 5'(PENDING_LOSS);
 
   logic        sign, last_sign;
   logic        pending;
@@ -167,6 +172,8 @@ module lock_detect #(
   // left out, because its first edge comes before the first trip.
   logic       counted, counted_last, run_start;
   logic [5:0] quiet_count, since_start;
+  logic [4:0] run_count;
+  logic       unbroken;
 
   assign counted   = run && pending && (gear || !mask);
   assign run_start = counted && !counted_last;
@@ -177,12 +184,25 @@ module lock_detect #(
       counted_last <= 1'b0;
       quiet_count  <= '0;
       since_start  <= WINDOW_LAST;
+      run_count    <= '0;
+      unbroken     <= 1'b0;
     end else begin
+      // Armed until tracking begins, and broken by the first counted cycle without a PFD output
+      if (!run)
+        unbroken <= 1'b1;
+      else if (!pending && (gear || !mask))
+        unbroken <= 1'b0;
+
       counted_last <= counted;
       if (run_start)
         since_start <= '0;
       else if (since_start != WINDOW_LAST)
         since_start <= since_start + 6'd1;
+
+      if (!counted)
+        run_count <= '0;
+      else if (run_count != PAIRED_RUN)
+        run_count <= run_count + 5'd1;
 
       if (counted)
         quiet_count <= '0;
@@ -195,6 +215,8 @@ module lock_detect #(
         slipping <= 1'b0;
     end
   end
+
+  assign paired_off = unbroken && (run_count == PAIRED_RUN) && !slipping;
 
   assign run_next = (sign != last_sign || run_length == 7'd0) ? 7'd1
                   : (run_length == RUN_TOP) ? RUN_TOP

@@ -8,6 +8,7 @@
 // lock, a slip seen before the first lock or any other channel change goes back to acquisition,
 // and a channel change of 1/16 or more, any change during the search or acquisition, an
 // integrator stranded at a rail or a loss of a loop that runs on presets back to the band search.
+// A preset start whose PFD is paired one edge off tracks in the acquisition gear until steady.
 module sequencer #(
   parameter int unsigned PRESET_CYCLES    = 16,
   parameter int unsigned START_CYCLES     = 32,
@@ -23,6 +24,7 @@ module sequencer #(
   input  logic [4:0] search_band,
   input  logic       acquire_sign,
   input  logic       lost,
+  input  logic       paired_off,
   input  logic       steady,
   input  logic       retune,
   input  logic       move,
@@ -145,6 +147,9 @@ module sequencer #(
         // A band step or the move opens a window in the acquisition gear with the lock rules held.
         // On presets the band step is the stored one, not one measured on this DCO, and the
         // acquisition's band steps would jump by the wrong amount, so a loss runs the search.
+        // A preset start whose PFD is paired one edge off, its first divided edge ahead of its
+        // reference by up to a few ns, opens the same window, which pulls the lead in about
+        // eight times faster than the tracking gear and holds the loss rules meanwhile.
         TRACK: begin
           if (research || (lost && from_presets)) begin
             state        <= SEARCH;
@@ -158,6 +163,9 @@ module sequencer #(
             window_gear <= 1'b1;
           end else if (band_up || band_down) begin
             band        <= band_up ? band + 5'd1 : band - 5'd1;
+            window      <= GEAR_LAST;
+            window_gear <= 1'b1;
+          end else if (paired_off && from_presets && window == '0) begin
             window      <= GEAR_LAST;
             window_gear <= 1'b1;
           end

@@ -32,7 +32,9 @@ counts the cycles in which a PFD output is still high at the logic edge, which n
 about half the cycles of a loop that slips. A slip after lock drops the lock flag and starts the acquisition again,
 and a channel write during the band search or acquisition restarts the search at once. A loop started from presets
 goes back to the band search instead until a search has run, because its stored band step need not be this DCO's.
-LMS holds k while the loop slips.
+Its divider counts from the first DCO edge after the release, so its first divided edge can lead the reference by up
+to about 3 ns with the PFD paired one edge off; the loop then pulls the lead in in the fast filter gear, with the
+loss rules held until it is steady. LMS holds k while the loop slips.
 
 The DTC is drawn by a Magic script (`layout/dtc.tcl`), passes DRC and LVS, and every bench simulates its extracted
 netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of 6c1e760 the
@@ -161,7 +163,7 @@ above 10.0 is written as the nearer limit and sets `clamped`, which the next in-
 |---|---|---|---|---|---|
 | 0x00 | CHANNEL | read, write | 19:0 | N.frac in 4.16 fixed point, 8.0 to 10.0 | 0x9F333 (9.95) |
 | 0x04 | CONTROL | read, write | 0 | lms_enable | 1 |
-| | | | 1 | preset_start: start in tracking from the presets, no band search | 0 |
+| | | | 1 | preset_start: start in tracking from the presets, with no band search; a loss while on the presets runs the search | 0 |
 | 0x08 | PRESET | read, write | 4:0 | preset_band | 16 |
 | | | | 15:8 | preset_fine | 128 |
 | | | | 27:16 | preset_k (Tref/LSB) | 1429 |
@@ -238,14 +240,16 @@ devices are silent in a transient.
 The plot is drawn by `doc/plots/phase_noise.py` from the tt noise budget of the clean-clone run of f556c41.
 
 The logic bench (`bench/logic.py`) closes the real logic around the model at tt with the committed corner file
-`tests/cases/logic_corner_tt.txt`, written by `make logic-corner` with the noise budget, and runs 21 cases. Among
+`tests/cases/logic_corner_tt.txt`, written by `make logic-corner` with the noise budget, and runs 22 cases. Among
 them are a DTC whose range is too short, k preset 40% high and low over eight noise seeds, preset starts two bands
-low and high over six, DCO steps of -4% and +4% after lock, channel writes at eight instants of the start-up and after lock, a
+low and high over six, preset starts on their band at nine channels with the divider released as the sequencer
+releases it, DCO steps of -4% and +4% after lock, channel writes at eight instants of the start-up and after lock, a
 start at 9.001, band steps in tracking and a drift over the temperature and supply range. It also runs the Icarus
 reset test of `laitro_logic`. A case that fails stays in as a listed miss. The blocks bench at tt compares the
 corner file's band table with the one that it has just measured and fails when they differ by more than 1%, so the
-logic bench can't be left on an older DCO. `python3 -m bench.logic sweep` runs 511
-more cases outside CI (cold starts on 26 channels with eight seeds, k presets, band offsets, DCO steps and writes).
+logic bench can't be left on an older DCO. `python3 -m bench.logic sweep [MODEL [CORNER]]` runs
+839 more cases outside CI (cold starts on 26 channels with eight seeds, k presets, band offsets, released preset
+starts every 0.05 from 8.0 to 10.0, DCO steps and writes).
 
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 

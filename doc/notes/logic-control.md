@@ -31,7 +31,7 @@ The logic keeps the channel in use, the one that the search, acquisition or trac
 
 ## Start from presets
 
-With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The edge after the release comes before the first trip, so the filter takes no decision there. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step` (48 LSB after reset), which need not be this DCO's: the present ring steps by 62 LSB at 9.95 at tt and by 96 at ss (the band tables of the model corner files of the clean-clone CI run of c2e542c). Until a band search has run, a loss therefore restarts the search rather than acquisition, whose band steps would jump the integrator by the stored step. Before its first lock such a loop is declared lost as soon as LMS holds for a slip (below) and the present 64-cycle window has 16 cycles with a PFD output still high (logic-slip-cases-corners.md).
+With `preset_start` set, the sequencer loads `preset_band`, `preset_fine` and `preset_k` for 16 cycles and releases the divider on the 18th logic edge after `rst_n` rises, as the first cut did. From that edge on the loop tracks in the tracking gear. The divider counts from the next DCO edge, so the first divided edge can lead its reference by up to about 3 ns, and the PFD is then paired one edge off: its output stays high at every logic edge until the lead is pulled in. When it has been high at every logic edge for 16 cycles after the release with no slip held (`paired_off`), the sequencer opens the acquisition-gear window of a band step, which pulls the lead in about seven times faster and holds the loss rules until the loop is steady (logic-preset-release-lead.md). The edge after the release comes before the first trip, so the filter takes no decision there. The loss rules are held for the first 8 cycles, because the PFD still holds the `up` it took while the divider was held. The band step for this path comes from `preset_step` (48 LSB after reset), which need not be this DCO's: the present ring steps by 62 LSB at 9.95 at tt and by 96 at ss (the band tables of the model corner files of the clean-clone CI run of c2e542c). Until a band search has run, a loss therefore restarts the search rather than acquisition, whose band steps would jump the integrator by the stored step. Before its first lock such a loop is declared lost as soon as LMS holds for a slip (below) and the present 64-cycle window has 16 cycles with a PFD output still high (logic-slip-cases-corners.md).
 
 ## Loop filter
 
@@ -96,7 +96,7 @@ After lock, each of these drops lock and sends the sequencer back to acquisition
 - 16 cycles with a PFD output still high, counted over the present and the last 64-cycle window;
 - a channel write outside the tracking range.
 
-Before the first lock the loop is re-acquired when two 64-cycle windows in a row each have 16 such cycles, or when it has tracked for 920 cycles (twice the tracking budget) without lock. An integrator at a rail with no band left to step restarts the search, and so does any loss while the loop runs on presets with no search since. LMS keeps its block and gear through all of these. A PFD paired one edge off after a preset start with a leading edge sorts itself out once a divided edge comes after its reference edge (logic-pending-window.md), and if it did not, the two-window rule would send the loop to the search.
+Before the first lock the loop is re-acquired when two 64-cycle windows in a row each have 16 such cycles, or when it has tracked for 920 cycles (twice the tracking budget) without lock. An integrator at a rail with no band left to step restarts the search, and so does any loss while the loop runs on presets with no search since. LMS keeps its block and gear through all of these. A PFD paired one edge off after a preset start is pulled in in the acquisition gear before these rules see it (Start from presets above).
 
 ## Co-simulation
 

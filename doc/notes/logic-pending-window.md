@@ -6,4 +6,4 @@ The first version of the frequency check counted the cycles with a PFD output st
 
 A fifth cycle with a PFD output still high now restarts the window, like a drift of the integrator or a long run of equal signs, and the count goes on while the window stays complete. In the sweep (build/logic-sweep) the starts 300, 100 and 30 ps early lock at 5.85, 3.45 and 3.29 us with no re-acquisition.
 
-These runs also show why the PFD needs no separate re-arming at the start of tracking. A PFD paired one edge off keeps its output high until a divided edge arrives after its reference edge, and the loop's approach to its lock point makes one do so within the first few tens of cycles. Where it would not, the two-window rule of logic-false-lock.md re-acquires the loop, and acquisition always leaves the PFD paired right.
+The PFD needs no separate re-arming at the start of tracking. A PFD paired one edge off keeps its output high until a divided edge arrives after its reference edge. Leads of a few hundred picoseconds are pulled in within the first few tens of cycles; the leads of up to about 3 ns that the divider's release gives are pulled in in the acquisition gear (logic-preset-release-lead.md).

@@ -31,7 +31,7 @@
 |---|---|---|---|---|---|
 | 0x00 | CHANNEL | read, write | 19:0 | N.frac in 4.16 fixed point, clamped to 8.0..10.0 | 0x9F333 (9.95) |
 | 0x04 | CONTROL | read, write | 0 | lms_enable | 1 |
-| | | | 1 | preset_start: start in tracking from the presets, no band search | 0 |
+| | | | 1 | preset_start: start in tracking from the presets, with no band search; a loss while on the presets runs the search | 0 |
 | 0x08 | PRESET | read, write | 4:0 | preset_band | 16 |
 | | | | 15:8 | preset_fine | 128 |
 | | | | 27:16 | preset_k (Tref/LSB) | 1429 |
