@@ -497,6 +497,15 @@ def test_cold_start_k_error_on_an_integer_channel(model, tmp_path, lsb, k):
     assert 0 < rows[0]["lock_time_us"] < 40
 
 
+def fake_model_printing(printed, tmp_path, monkeypatch):
+    """Every model run of the bench code goes to a script that prints the given text."""
+    fake = tmp_path / "fake_model"
+    fake.write_text(f"#!/bin/sh\nprintf '{printed}'\n")
+    fake.chmod(0o755)
+    real = bench_model.run_model
+    monkeypatch.setattr(bench_model, "run_model", lambda *args, **keys: real(*args, model=fake, **keys))
+
+
 @pytest.mark.parametrize("printed, message", [
     ("lock_time_us = 7.5\n", "printed no k_register_end"),
     ("lock_time_us = nan\nk_register_end = 1460\nlms_precal_error_pct = -2.5\n", "lock_time_us is nan"),
@@ -504,11 +513,7 @@ def test_cold_start_k_error_on_an_integer_channel(model, tmp_path, lsb, k):
     ("lock_time_us = 7.5\nk_register_end = 14x0\n", "can't read 'k_register_end = 14x0'"),
 ])
 def test_cold_start_of_a_bad_model_output_fails(tmp_path, monkeypatch, printed, message):
-    fake = tmp_path / "fake_model"
-    fake.write_text(f"#!/bin/sh\nprintf '{printed}'\n")
-    fake.chmod(0o755)
-    real = bench_model.run_model
-    monkeypatch.setattr(bench_model, "run_model", lambda *args, **keys: real(*args, model=fake, **keys))
+    fake_model_printing(printed, tmp_path, monkeypatch)
     delays = bench_model.read_corner(TT_CORNER)[1]
     with pytest.raises(ModelError, match=message):
         bench_model.cold_start_figures(TT_CORNER, delays, tmp_path, channels=(9.001,), seeds=(1,))
@@ -551,11 +556,7 @@ def test_preset_release_rows_cover_channels_and_seeds(model, tmp_path):
     ("lock_time_us = 7.5\nreacquisitions = x\n", "can't read 'reacquisitions = x'"),
 ])
 def test_preset_release_of_a_bad_model_output_fails(tmp_path, monkeypatch, printed, message):
-    fake = tmp_path / "fake_model"
-    fake.write_text(f"#!/bin/sh\nprintf '{printed}'\n")
-    fake.chmod(0o755)
-    real = bench_model.run_model
-    monkeypatch.setattr(bench_model, "run_model", lambda *args, **keys: real(*args, model=fake, **keys))
+    fake_model_printing(printed, tmp_path, monkeypatch)
     bands, delays = bench_model.read_corner(TT_CORNER)
     with pytest.raises(ModelError, match=message):
         bench_model.preset_release_figures(TT_CORNER, bands, delays, tmp_path, channels=(9.5,), seeds=(1,))
