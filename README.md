@@ -37,23 +37,23 @@ to about 3 ns with the PFD paired one edge off; the loop then pulls the lead in 
 loss rules held until it is steady. LMS holds k while the loop slips.
 
 The DTC is drawn by a Magic script (`layout/dtc.tcl`), passes DRC and LVS, and every bench simulates its extracted
-netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of 6c1e760 the
-drawn DTC measures 420.5 by 95.9 um (40,326 um²) and the routed logic 390.2 um square (0.152 mm²), and
+netlist. The logic goes through the stock OpenROAD flow by `flow/run.sh`. In the clean-clone CI run of dba4b01 the
+drawn DTC measures 420.5 by 95.9 um (40,326 um²) and the routed logic 394.8 um square (0.156 mm²), and
 `doc/datasheet.md` gives the area of every block, the undrawn ones estimated. `signoff/pending` lists every open item
 with its reason, among them the extracted DTC's largest step, the calibration of integer and near-integer cold
-starts, and the routed logic's setup slack at the slow corner.
+starts, and the routed logic's setup slack.
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` on commit 6c1e760, with an empty HOME and nothing else on the
-machine. Its `make test` passed (672 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
+The figures come from one clean-clone run of `.ci/run` on commit dba4b01, with an empty HOME and nothing else on the
+machine. Its `make test` passed (683 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
 The drawn DTC's own configuration (`signoff run signoff/dtc.toml`) passed DRC, LVS, extraction and its layout fault,
 and ended SIGNOFF OPEN on its one row, which the sign-off judges on the schematic while the bias cell that feeds the
 DTC's bench is not drawn. `signoff run signoff/laitro.toml` met 18 of its 27 rows and ended SIGNOFF OPEN. Every miss
 is in `signoff/pending`: the extracted DTC's largest step and the fractional spur at ff that follows from its curve,
 the LMS residual, settling and lock time of the cold starts, two of the logic bench's cases (in the model, a cold start at
 9.4926 that locks at 10.35 us and a k preset that first locks 2.52% off), the transistor run's worst edge at tt (128 ps after a trim that missed by 1,960 ppm), and the routed logic's setup slack
-at the slow corner. All three faults were caught. The DCO keeper fault took the fastest band at ss from 1185 MHz to
+at the slow corner and, by 0.06 ns, on one output at the fast corner. All three faults were caught. The DCO keeper fault took the fastest band at ss from 1185 MHz to
 943.5 MHz, and the DTC curve fault gave fractional tones of -23.9 to -25.9 dBc before a spur run at 8.0156 stopped
 the model on an assertion, while the clean curve gave -36.6 dBc.
 
@@ -62,9 +62,9 @@ the transistor benches, and "extracted" ones from benches on the drawn DTC's ext
 run simulates the extracted DTC, so the loop's rows are named "schematic with the extracted dtc". The Status column
 is the sign-off's own word, which calls every row of this configuration "on the schematic" while any cell is one.
 Rows whose limit says "plan" are the plan's budgets, printed by the benches but not rows of the specification. The
-table and `doc/datasheet.md` are written by `python3 doc/datasheet.py 6c1e760 --run RUN/build/signoff/laitro
+table and `doc/datasheet.md` are written by `python3 doc/datasheet.py dba4b01 --run RUN/build/signoff/laitro
 --dtc-run RUN/build/signoff/dtc/report.json --readme README.md` on that run's clone (RUN), which is what
-`make datasheet LABEL=6c1e760` does inside the clone itself.
+`make datasheet LABEL=dba4b01` does inside the clone itself.
 
 | Row or figure | Limit | tt | ss | ff | Status | From |
 |---|---|---|---|---|---|---|
@@ -93,8 +93,8 @@ table and `doc/datasheet.md` are written by `python3 doc/datasheet.py 6c1e760 --
 | Failures of the self-checking logic bench closed around the model (failures) | at most 0 (tt) | 2 |  |  | missed | model with the real logic |
 | Calibration reports failure on a DTC whose range is too short (flag) | at least 1 (tt) | 1 |  |  | met | model with the real logic |
 | Outputs still unknown after reset (outputs) | at most 0 (tt) | 0 |  |  | met | logic, Icarus reset test |
-| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | -9.12 |  |  | missed | routed logic |
-| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | 0.133 |  |  | met | routed logic |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | -9.2 |  |  | missed | routed logic |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (ns) | at least 0 (tt) | 0.115 |  |  | met | routed logic |
 | Detailed-routing DRC violations of the logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
 | Antenna violations of the routed logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
 | Slew, capacitance and fanout violations of the routed logic (violations) | at most 0 (tt) | 0 |  |  | met | routed logic |
@@ -114,7 +114,13 @@ table and `doc/datasheet.md` are written by `python3 doc/datasheet.py 6c1e760 --
 | Clock buffer duty cycle, least (%) | plan: 45 to 55 | 48.5 | 48.1 | 48.6 | within plan | schematic, buffer bench |
 | Clock buffer duty cycle, greatest (%) | plan: 45 to 55 | 48.8 | 48.4 | 49 | within plan | schematic, buffer bench |
 | Transistor run start, against its +10 ps aim (ps) | plan: 20 | 7.18 | 4.81 | 9.94 | within plan | schematic, transistor run |
+| Latest lock of a preset start with the divider released as the sequencer releases it, part of the lock row (us) | printed | 6 | 5.37 | 6.64 | printed | model |
 | Detector lock point in the settling run (ps) | printed | -45.5 | -44 | -42.1 | printed | schematic, settling run |
+
+The lock row is the latest first lock over the LMS runs, the cold starts and 72 preset starts a corner (nine channels
+from 8.0 to 10.0, eight seeds) with the divider released as the sequencer releases it; the latest of those preset
+starts is the printed row above it, 6.01, 5.37 and 6.65 us at tt, ss and ff, none of them leaving tracking. Its miss at
+ss is a cold start at 8.001 (11.38 us).
 
 The ten transistor cycles start from a fine code trimmed in a 300 ns run of the DCO in place. In this run the
 trim missed by 1,860 ppm at tt and 5,500 ppm at ss, so the edges walked 13.6 and 3.9 ps a cycle, and the model's
@@ -286,25 +292,25 @@ configuration in `signoff/`, and prints `signoff/pending`.
 
 CI runs both configurations at once. Inside the blocks bench the blocks run side by side, as do the DCO bench's
 sweeps, its start, drift and stopped runs, and each mismatch sample's DTC and DCO parts. The DTC curve check sweeps
-in four pieces side by side. In the clean-clone run of 6c1e760 each bench took, in CPU seconds:
+in four pieces side by side. In the clean-clone run of dba4b01 each bench took, in CPU seconds:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks, of which | 2,941 | 2,857 | 3,246 |
-| DCO (sweep, dynamics, drift) | 1,448 | 1,387 | 1,545 |
-| DTC, extracted | 832 | 833 | 882 |
-| phase sweep | 300 | 290 | 402 |
-| noise budget | 121 | 116 | 173 |
-| model | 35 | 30 | 27 |
-| loop (the transistor runs) | 2,441 (975) | 2,367 (1,044) | 2,878 (1,355) |
-| mismatch, five samples at tt | 3,688 | | |
-| logic | 17 | | |
-| flow | 2,369 | | |
-| DTC's own configuration, three corners | 2,530 | | |
+| blocks, of which | 2,120 | 2,070 | 2,270 |
+| DCO (sweep, dynamics, drift) | 1,033 | 999 | 1,048 |
+| DTC, extracted | 596 | 600 | 620 |
+| phase sweep | 226 | 214 | 291 |
+| noise budget | 93 | 90 | 135 |
+| model | 27 | 27 | 26 |
+| loop (the transistor runs) | 1,388 (524) | 1,403 (572) | 1,683 (750) |
+| mismatch, five samples at tt | 2,710 | | |
+| logic | 16 | | |
+| flow | 1,582 | | |
+| DTC's own configuration, three corners | 1,823 | | |
 
-The whole run took 73 minutes on 8 cores and 456 minutes of CPU: the spec check 62 minutes, then the faults 10
-minutes. The clean-clone run of 8b601f7 in an earlier session took 60 minutes and 359 minutes of CPU,
-with the same benches on the same circuits (its DCO bench took 1,222 s at tt). That is still far over the 150 CPU-minutes (190 with the layout and the flow) that a 2-core machine
+The whole run took 52 minutes on 8 cores and 313 minutes of CPU: the spec check 42 minutes, then the faults 9
+minutes. The clean-clone run of 6c1e760 in an earlier session took 73 minutes and 456 minutes of CPU with the same
+benches on the same circuits (its DCO bench took 1,448 s at tt), so these figures move with the machine. That is still far over the 150 CPU-minutes (190 with the layout and the flow) that a 2-core machine
 allows, and CI's CPU stands in `signoff/pending` (`ci_cpu`). The figures are the CPU of each bench's own runs with
 the rest of CI on the other cores, which raises them by up to two to four times against a bench run alone.
 
