@@ -786,8 +786,7 @@ module laitro_model;
     lag_mhz = 0.0;
     if (parameters.preset_release != 0) begin
       start_cycle = next_reference;
-      divider_started = 1;
-      restart();
+      cold_start();
       return;
     end
     index = next_reference;

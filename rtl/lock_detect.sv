@@ -56,7 +56,7 @@ module lock_detect #(
   localparam logic [4:0] LOSS_TOP      = 5'(PENDING_LOSS);
   localparam logic [9:0] BACKSTOP_LAST = 10'(BACKSTOP_CYCLES - 1);
   // A standing lead is told from a slip's first run by as many PFD cycles as a slipped window holds
-  localparam logic [4:0] PAIRED_RUN    = 5'(PENDING_LOSS);
+  localparam logic [5:0] PAIRED_LAST   = 6'(PENDING_LOSS - 1);
 
   logic        sign, last_sign;
   logic        pending;
@@ -172,7 +172,6 @@ module lock_detect #(
   // left out, because its first edge comes before the first trip.
   logic       counted, counted_last, run_start;
   logic [5:0] quiet_count, since_start;
-  logic [4:0] run_count;
   logic       unbroken;
 
   assign counted   = run && pending && (gear || !mask);
@@ -184,7 +183,6 @@ module lock_detect #(
       counted_last <= 1'b0;
       quiet_count  <= '0;
       since_start  <= WINDOW_LAST;
-      run_count    <= '0;
       unbroken     <= 1'b0;
     end else begin
       // Armed until tracking begins, and broken by the first counted cycle without a PFD output
@@ -199,11 +197,6 @@ module lock_detect #(
       else if (since_start != WINDOW_LAST)
         since_start <= since_start + 6'd1;
 
-      if (!counted)
-        run_count <= '0;
-      else if (run_count != PAIRED_RUN)
-        run_count <= run_count + 5'd1;
-
       if (counted)
         quiet_count <= '0;
       else if (quiet_count != WINDOW_LAST)
@@ -216,7 +209,8 @@ module lock_detect #(
     end
   end
 
-  assign paired_off = unbroken && (run_count == PAIRED_RUN) && !slipping;
+  // Unbroken, the run has gone on since it started, so since_start is its length less one
+  assign paired_off = unbroken && counted_last && since_start >= PAIRED_LAST && !slipping;
 
   assign run_next = (sign != last_sign || run_length == 7'd0) ? 7'd1
                   : (run_length == RUN_TOP) ? RUN_TOP

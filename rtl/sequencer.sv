@@ -149,7 +149,7 @@ module sequencer #(
         // acquisition's band steps would jump by the wrong amount, so a loss runs the search.
         // A preset start whose PFD is paired one edge off, its first divided edge ahead of its
         // reference by up to a few ns, opens the same window, which pulls the lead in about
-        // eight times faster than the tracking gear and holds the loss rules meanwhile.
+        // seven times faster than the tracking gear and holds the loss rules meanwhile.
         TRACK: begin
           if (research || (lost && from_presets)) begin
             state        <= SEARCH;
