@@ -46,7 +46,10 @@ starts, and the routed logic's setup slack.
 ## Results
 
 The figures come from one clean-clone run of `.ci/run` on commit dba4b01, with an empty HOME and nothing else on the
-machine. Its `make test` passed (683 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
+machine. The commit after it that changes code, 15571ab, reads the paired-off run's length from a counter that the lock
+detector already had instead of a second one; the model's runs of the logic bench, the corner cases and the sweep are
+byte for byte the same, but the routed logic's figures are those of dba4b01, since the clean-clone run of 15571ab had
+not ended when this was written. Its `make test` passed (683 tests, one listed miss: the bias deck's DTC hold capacitor still lacks `mult`).
 The drawn DTC's own configuration (`signoff run signoff/dtc.toml`) passed DRC, LVS, extraction and its layout fault,
 and ended SIGNOFF OPEN on its one row, which the sign-off judges on the schematic while the bias cell that feeds the
 DTC's bench is not drawn. `signoff run signoff/laitro.toml` met 18 of its 27 rows and ended SIGNOFF OPEN. Every miss
@@ -117,7 +120,7 @@ table and `doc/datasheet.md` are written by `python3 doc/datasheet.py dba4b01 --
 | Latest lock of a preset start with the divider released as the sequencer releases it, part of the lock row (us) | printed | 6 | 5.37 | 6.64 | printed | model |
 | Detector lock point in the settling run (ps) | printed | -45.5 | -44 | -42.1 | printed | schematic, settling run |
 
-The lock row is the latest first lock over the LMS runs, the cold starts and 72 preset starts a corner (nine channels
+The lock row is the model's latest first lock over the LMS runs, the cold starts and 72 preset starts a corner (nine channels
 from 8.0 to 10.0, eight seeds) with the divider released as the sequencer releases it; the latest of those preset
 starts is the printed row above it, 6.01, 5.37 and 6.65 us at tt, ss and ff, none of them leaving tracking. Its miss at
 ss is a cold start at 8.001 (11.38 us).

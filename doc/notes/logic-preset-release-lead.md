@@ -58,3 +58,8 @@ logic bench and of `corners`, the sweep's cold, k preset, DCO step and write gro
 bench at tt, ss and ff gave the same figures as on the logic of 2bdb7c3. The sweep's placed leads of 30 to 300 ps
 now lock within 5.04, 3.92 and 4.08 us (9.03 us at ss before, a miss), and its worst preset start off its band at ff
 within 9.22 us (9.37 before).
+
+Channel writes into released starts, outside the benches (9.95 to 8.5 and 8.2 to 9.7 at cycles 30 to 100, seeds 1 to
+8, 112 runs a corner on the same corner files): one run at ff relocks 10.11 us after its write against 8.76 us at
+worst on the logic of 2bdb7c3, after a band search that ended two bands high (`logic_release_write_ff` in
+`signoff/pending`); over the three corners 32 runs relock after 8 us against 37 before.
